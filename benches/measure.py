@@ -1,0 +1,196 @@
+# ============================================================================
+# measure.py          Waveform measurements of the gazestrobe benches
+# ============================================================================
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Input checks
+# ----------------------------------------------------------------------------
+
+def _trace(time, value):
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
+        raise MeasureError("a trace needs equal time and value vectors of two points or more")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasureError("the trace holds a value that is not a number")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("the time vector does not increase")
+    return time, value
+
+
+def read_columns(path, columns):
+    """Columns of an ngspice wrdata file, which repeats the time before every vector."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"{path}: {error}") from None
+    if data.shape[1] != 2 * columns:
+        raise MeasureError(f"{path}: {data.shape[1]} columns, expected {2 * columns}")
+    return data[:, 0], [data[:, 2 * index + 1] for index in range(columns)]
+
+
+# ----------------------------------------------------------------------------
+# Edges and periods
+# ----------------------------------------------------------------------------
+
+def crossings(time, value, level, rising=True):
+    """Times at which the trace crosses level, interpolated linearly."""
+    time, value = _trace(time, value)
+    above = value >= level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    first, second = value[index], value[index + 1]
+    return time[index] + (level - first) / (second - first) * (time[index + 1] - time[index])
+
+
+def frequency(time, value, level, settle=0.0):
+    """Mean frequency from the rising crossings after settle."""
+    edges = crossings(time, value, level)
+    edges = edges[edges >= settle]
+    if edges.size < 3:
+        raise MeasureError("fewer than three rising edges, so there is no frequency")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+# ----------------------------------------------------------------------------
+# Oscillator bands
+# ----------------------------------------------------------------------------
+
+def band_figures(rows):
+    """f_low, f_high and the overlap of each adjacent pair, from (band, vctrl, hz) rows.
+
+    Overlap is the top of band b over the bottom of band b + 1, less one, in
+    percent. A band with a point that did not oscillate (0 Hz) is an error.
+    """
+    rows = [tuple(row) for row in rows]
+    if not rows or any(len(row) != 3 for row in rows):
+        raise MeasureError("band rows need band, vctrl and frequency")
+    bands = sorted({int(row[0]) for row in rows})
+    if bands != list(range(len(bands))) or len(bands) < 2:
+        raise MeasureError(f"the bands are not 0 to N without a gap: {bands}")
+    spans = {}
+    for band in bands:
+        hertz = [float(row[2]) for row in rows if int(row[0]) == band]
+        if len(hertz) < 2:
+            raise MeasureError(f"band {band} has fewer than two points")
+        if min(hertz) <= 0 or not np.all(np.isfinite(hertz)):
+            raise MeasureError(f"band {band} did not oscillate at every point")
+        spans[band] = (min(hertz), max(hertz))
+    overlaps = [100.0 * (spans[band][1] / spans[band + 1][0] - 1.0) for band in bands[:-1]]
+    low = min(span[0] for span in spans.values())
+    high = max(span[1] for span in spans.values())
+    return low, high, overlaps
+
+
+def read_band_rows(path):
+    try:
+        text = open(path).read()
+    except OSError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    rows = []
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            if len(words) != 3:
+                raise ValueError
+            rows.append((int(words[0]), float(words[1]), float(words[2])))
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not 'band vctrl hz': {line!r}") from None
+    return rows
+
+
+# ----------------------------------------------------------------------------
+# Output phases
+# ----------------------------------------------------------------------------
+
+def phase_spacing(time, waves, level, settle=0.0):
+    """Worst error from an even spacing, in degrees, and whether the order holds.
+
+    Each phase's rising edges are placed against phase 0's, so phase k must
+    trail phase 0 by k x 360 / len(waves) degrees.
+    """
+    if len(waves) < 2:
+        raise MeasureError("phase spacing needs two phases or more")
+    edges = [crossings(time, wave, level) for wave in waves]
+    edges = [found[found >= settle] for found in edges]
+    reference = edges[0]
+    if reference.size < 3:
+        raise MeasureError("phase 0 has fewer than three edges")
+    period = float(np.mean(np.diff(reference)))
+    step = 360.0 / len(waves)
+    worst, ordered = 0.0, True
+    for index, found in enumerate(edges):
+        if found.size < 2:
+            raise MeasureError(f"phase {index} has fewer than two edges")
+        lags = []
+        for edge in reference[:-1]:
+            later = found[found >= edge]
+            if later.size:
+                lags.append((later[0] - edge) / period * 360.0 % 360.0)
+        angle = float(np.mean(lags))
+        # an edge a hair before phase 0 reads near 360 for phase 0 itself
+        if index == 0 and angle > 180.0:
+            angle -= 360.0
+        error = angle - index * step
+        worst = max(worst, abs(error))
+        ordered = ordered and abs(error) < step / 2
+    return worst, ordered, period
+
+
+# ----------------------------------------------------------------------------
+# Loop lock
+# ----------------------------------------------------------------------------
+
+def phase_errors(refd_edges, fb_edges, period):
+    """fb minus refd for each refd edge with an fb edge within half a period."""
+    refd_edges, fb_edges = np.asarray(refd_edges, float), np.asarray(fb_edges, float)
+    if fb_edges.size == 0:
+        raise MeasureError("fb has no edge")
+    pairs = []
+    for edge in refd_edges:
+        nearest = fb_edges[np.argmin(np.abs(fb_edges - edge))]
+        if abs(nearest - edge) < period / 2:
+            pairs.append((edge, nearest - edge))
+    return np.array(pairs).reshape(-1, 2)
+
+
+def lock_decision(time, ref, refd, fb, vctrl, level, period, cycles=20,
+                  phase_pp_max=100e-12, vctrl_move_max=5e-3):
+    """Lock over the last cycles reference periods of a run.
+
+    The loop is locked when the fb edges and the reference edges in the
+    window are equal in number, the fb to refd phase error moves by less
+    than phase_pp_max peak to peak, and vctrl moves by less than
+    vctrl_move_max.
+    """
+    time, vctrl = _trace(time, vctrl)
+    end = time[-1]
+    start = end - cycles * period
+    if start <= time[0]:
+        raise MeasureError("the run is shorter than the lock window")
+    ref_edges = crossings(time, ref, level)
+    refd_edges = crossings(time, refd, level)
+    fb_edges = crossings(time, fb, level)
+    count_ref = int(np.sum((ref_edges >= start) & (ref_edges < end)))
+    count_fb = int(np.sum((fb_edges >= start) & (fb_edges < end)))
+    errors = phase_errors(refd_edges[refd_edges >= start], fb_edges, period)
+    if count_ref < cycles - 1 or errors.shape[0] < cycles - 2:
+        return dict(locked=0, count_ref=count_ref, count_fb=count_fb, phase_pp=float("inf"),
+                    phase_mean=float("nan"), vctrl_move=float("inf"))
+    inside = time >= start
+    phase_pp = float(np.ptp(errors[:, 1]))
+    vctrl_move = float(np.ptp(vctrl[inside]))
+    locked = count_ref == count_fb and phase_pp < phase_pp_max and vctrl_move < vctrl_move_max
+    return dict(locked=int(locked), count_ref=count_ref, count_fb=count_fb, phase_pp=phase_pp,
+                phase_mean=float(np.mean(errors[:, 1])), vctrl_move=vctrl_move)
