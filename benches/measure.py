@@ -165,6 +165,18 @@ def phase_errors(refd_edges, fb_edges, period):
     return np.array(pairs).reshape(-1, 2)
 
 
+def cycle_means(time, value, start, period, cycles):
+    """Time average of value over each of cycles periods from start."""
+    means = []
+    for index in range(cycles):
+        low, high = start + index * period, start + (index + 1) * period
+        inside = (time >= low) & (time <= high)
+        if np.count_nonzero(inside) < 2:
+            raise MeasureError("a reference period holds fewer than two points")
+        means.append(np.trapezoid(value[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+    return np.array(means)
+
+
 def lock_decision(time, ref, refd, fb, vctrl, level, period, cycles=20,
                   phase_pp_max=100e-12, vctrl_move_max=5e-3):
     """Lock over the last cycles reference periods of a run.
@@ -172,7 +184,8 @@ def lock_decision(time, ref, refd, fb, vctrl, level, period, cycles=20,
     The loop is locked when the fb edges and the reference edges in the
     window are equal in number, the fb to refd phase error moves by less
     than phase_pp_max peak to peak, and vctrl moves by less than
-    vctrl_move_max.
+    vctrl_move_max. vctrl is averaged over each reference period first, so
+    the oscillator's own ripple on it does not count as movement.
     """
     time, vctrl = _trace(time, vctrl)
     end = time[-1]
@@ -188,9 +201,8 @@ def lock_decision(time, ref, refd, fb, vctrl, level, period, cycles=20,
     if count_ref < cycles - 1 or errors.shape[0] < cycles - 2:
         return dict(locked=0, count_ref=count_ref, count_fb=count_fb, phase_pp=float("inf"),
                     phase_mean=float("nan"), vctrl_move=float("inf"))
-    inside = time >= start
     phase_pp = float(np.ptp(errors[:, 1]))
-    vctrl_move = float(np.ptp(vctrl[inside]))
+    vctrl_move = float(np.ptp(cycle_means(time, vctrl, start, period, cycles)))
     locked = count_ref == count_fb and phase_pp < phase_pp_max and vctrl_move < vctrl_move_max
     return dict(locked=int(locked), count_ref=count_ref, count_fb=count_fb, phase_pp=phase_pp,
                 phase_mean=float(np.mean(errors[:, 1])), vctrl_move=vctrl_move)

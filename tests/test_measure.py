@@ -178,7 +178,7 @@ REF = 20e-9
 LOCK_TIME = np.arange(0, 1.2e-6, 5e-12)
 
 
-def lock_traces(fb_offset=0.0, wander=0.0, slope=0.0, skip=None):
+def lock_traces(fb_offset=0.0, wander=0.0, slope=0.0, skip=None, ripple=0.0):
     ref = square(LOCK_TIME, REF, delay=1e-9, edge=100e-12)
     refd = square(LOCK_TIME, REF, delay=3e-9, edge=50e-12)
     # the shift steps a quarter period before each edge, while fb is low
@@ -188,7 +188,7 @@ def lock_traces(fb_offset=0.0, wander=0.0, slope=0.0, skip=None):
     if skip is not None:
         gone = (LOCK_TIME > skip) & (LOCK_TIME < skip + REF)
         fb[gone] = 0.0
-    vctrl = 0.8 + slope * LOCK_TIME
+    vctrl = 0.8 + slope * LOCK_TIME + ripple * np.sin(2 * np.pi * 612.5e6 * LOCK_TIME)
     return ref, refd, fb, vctrl
 
 
@@ -217,6 +217,11 @@ def test_phase_wander_breaks_lock():
 def test_vctrl_drift_breaks_lock():
     assert decide(slope=4e-3 / 400e-9)["locked"] == 1
     assert decide(slope=6e-3 / 400e-9)["locked"] == 0
+
+
+def test_oscillator_ripple_is_not_movement():
+    assert decide(ripple=20e-3)["vctrl_move"] < 1e-3
+    assert decide(ripple=20e-3)["locked"] == 1
 
 
 def test_missing_fb_edge_breaks_lock():

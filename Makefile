@@ -1,0 +1,57 @@
+# ============================================================================
+# Makefile          Build, test and sign-off targets of gazestrobe
+# ============================================================================
+
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CONFIG  := signoff/gazestrobe.toml
+VVP     := build/vvp
+
+RTL     := rtl/gs_accum.sv
+BEH     := benches/behavioural/gs_beh_loop.sv
+
+.PHONY: all build lint test loop behavioural signoff pending clean
+
+all: build
+
+# ----------------------------------------------------------------------------
+# Logic and co-simulation images
+# ----------------------------------------------------------------------------
+
+build: lint $(VVP)/gs_beh_loop.vvp $(VVP)/gs_accum_cosim.vvp
+
+lint:
+	verilator --lint-only -Wall -Wno-DECLFILENAME -Wno-UNUSEDSIGNAL $(RTL)
+
+$(VVP)/gs_beh_loop.vvp: $(RTL) $(BEH)
+	mkdir -p $(VVP)
+	iverilog -g2012 -o $@ $(RTL) $(BEH)
+
+$(VVP)/gs_accum_cosim.vvp: $(RTL) tb/gs_accum_cosim.sv
+	mkdir -p $(VVP)
+	iverilog -g2012 -o $@ $(RTL) tb/gs_accum_cosim.sv
+
+# ----------------------------------------------------------------------------
+# Tests and runs
+# ----------------------------------------------------------------------------
+
+test: build
+	$(PYTHON) -m pytest -q
+
+# main job: the transistor loop at the typical corner, with its lock plot
+loop: build
+	$(SIGNOFF) sim $(CONFIG) loop --corner tt
+	mkdir -p doc/plots
+	cp build/signoff/gazestrobe.sim.loop/spec/loop/tt/lock_transient.png doc/plots/lock_transient.png
+
+behavioural: build
+	$(SIGNOFF) sim $(CONFIG) loop_beh --corner tt
+
+signoff: build
+	$(SIGNOFF) run $(CONFIG)
+
+pending:
+	cat signoff/pending
+
+clean:
+	rm -rf build
