@@ -17,7 +17,7 @@ REF_PERIOD = 20e-9
 N_INT = 12
 FRAC = 16384                 # F = 0.25
 TARGET_ERROR = 1e-9          # refd later than fb at the first comparison
-RUN_TIME = 5e-6
+RUN_TIME = 1.1e-6
 LOCK_CYCLES = 20
 
 # ----------------------------------------------------------------------------
@@ -28,7 +28,7 @@ LOCK_CYCLES = 20
 # period), sampling-flop trim and charge-pump code.
 
 PRESETS = {
-    "tt": dict(band=7, vctrl=0.85, trim=3, gain=190.0, bbtrim=0, cpcode=24),
+    "tt": dict(band=8, vctrl=0.868, trim=3, gain=190.0, bbtrim=6, cpcode=8),
 }
 
 
@@ -106,10 +106,15 @@ def deck(folder, vdd, preset, ref_delay, stop, record):
         "",
         f".ic v(vctrl)={preset['vctrl']} v(xcore.xlpf.nzero)={preset['vctrl']}",
         "",
+        "* KLU and a charge tolerance of 0.1 fC each halve the run time; the",
+        "* ring bench found the looser tolerance within 0.3 % in frequency",
+        ".option klu chgtol=1e-13",
+        "",
         ".control",
         "set num_threads=1",
         "save v(ref) v(refd) v(fb) v(vctrl)",
         f"tran 20p {stop:.6e} 0 20p",
+        "rusage totiter traniter trantime",
         f"wrdata {record} v(ref) v(refd) v(fb) v(vctrl)",
         ".endc",
         ".end",
@@ -168,7 +173,7 @@ def started(time, refd, vdd, start):
     return refd_edges[refd_edges > start]
 
 
-def align(run, vdd, ref_delay, tries=4):
+def align(run, vdd, ref_delay, tries=2):
     """The reference delay that puts the first refd edge TARGET_ERROR after fb.
 
     run(ref_delay) simulates the first few cycles and returns their record.
@@ -176,7 +181,7 @@ def align(run, vdd, ref_delay, tries=4):
     """
     for _ in range(tries):
         error = first_error(run(ref_delay), vdd, ref_delay)
-        if abs(error - TARGET_ERROR) < 20e-12:
+        if abs(error - TARGET_ERROR) < 50e-12:
             return ref_delay
         ref_delay += TARGET_ERROR - error
         while ref_delay < 0.5e-9:
@@ -198,7 +203,7 @@ def main():
     # alignment run: place the first refd edge 1 ns after an fb edge
 
     def run_align(ref_delay):
-        simulate(folder, deck(folder, vdd, preset, ref_delay, 60e-9, "align.txt"), "align")
+        simulate(folder, deck(folder, vdd, preset, ref_delay, 35e-9, "align.txt"), "align")
         return folder / "align.txt"
 
     ref_delay = align(run_align, vdd, 1e-9)

@@ -4,10 +4,10 @@
 * Stimulus
 * ============================================================================
 
-.param icp = 50u
+.param icp = 33.3u
 .param fvco = 612.5meg
-.param kvco = 150meg
-.param vlock = 0.85
+.param kvco = 890meg
+.param vlock = 0.868
 
 * 50 MHz reference through a 50 ohm source and a kit buffer. It starts high,
 * so the accumulator launches its first ratio and code at the first falling
@@ -28,8 +28,11 @@ vss vss 0 0
 aadc [rstsrc refbuf] [rst_d ref_d] bridge_in
 .model bridge_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12
 
+* tuning curve of band 8 at tt from the ring bench, with the slope measured
+* at the lock point (kvco) over +-0.2 V
 avco vctrl vco_d vco
-.model vco d_osc cntl_array=[0 1.8] freq_array=[{fvco - kvco*vlock} {fvco + kvco*(1.8 - vlock)}]
+.model vco d_osc cntl_array=[0.4 {vlock - 0.2} {vlock} {vlock + 0.2} 1.3]
++ freq_array=[423meg {fvco - 0.2*kvco} {fvco} {fvco + 0.2*kvco} 969meg]
 + duty_cycle=0.5 init_phase=0 rise_delay=1e-12 fall_delay=1e-12
 
 aloop [rst_d vco_d ref_d] [up_d dn_d refd_d fb_d] loop_logic
@@ -41,7 +44,7 @@ aout [up_d dn_d refd_d fb_d] [up dn refd fb] bridge_out
 * charge pump: ideal only in this behavioural bench
 bcp vss vctrl i = {icp} * (v(up) - v(dn)) / {vdd}
 xlpf vctrl vss gs_lpf
-.ic v(vctrl)={vlock}
+.ic v(vctrl)={vlock} v(xlpf.nzero)={vlock}
 
 .control
 set num_threads=1
