@@ -1,0 +1,54 @@
+* ============================================================================
+* gs_bias.spice          Square-law PTAT current reference
+* ============================================================================
+
+.subckt gs_bias vdd vss en ib_dtc ib_thr ib_cp
+
+* enable
+xinv en vss vss vdd vdd enb sky130_fd_sc_hd__inv_1
+
+* ----------------------------------------------------------------------------
+* PTAT core
+* ----------------------------------------------------------------------------
+* pfet mirror
+xp1 ng pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58          $ 2 um long for matching
+xp2 pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58          $ same as xp1
+
+* weak-inversion pair, 1 to 8
+xm1 ng ng vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58         $ weak inversion at 1 uA
+xm2 pg ng nr vss sky130_fd_pr__nfet_01v8 w=160 l=1 nf=8 ad=46.4 as=46.4 pd=324.6 ps=324.6     $ 8x xm1 for n VT ln 8
+xr1 nr vss vss sky130_fd_pr__res_high_po w=0.5 l=100                                            $ sets 1 uA at tt
+
+* ----------------------------------------------------------------------------
+* Squaring stage
+* ----------------------------------------------------------------------------
+* The PTAT copy lifts the gate above a threshold replica by Vptat = I R2, so
+* the outputs carry k/2 Vptat^2 and R1 and R2 enter only as a ratio.
+xp3 b pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58          $ 1:1 copy of the core current
+xr2 b a vss sky130_fd_pr__res_high_po w=0.5 l=880                                               $ R2/R1 = 8.8, overdrive near 0.45 V where mobility loss flattens I(T)
+xmt a a vss vss sky130_fd_pr__nfet_01v8 w=720 l=20 nf=8 ad=52.2 as=52.2 pd=362.3 ps=362.3      $ threshold replica near weak inversion, same L as the outputs
+cw_b b vss 5f                                                                                   $ gate line to the three outputs
+
+* ----------------------------------------------------------------------------
+* Outputs
+* ----------------------------------------------------------------------------
+* square-law sinks, gate at Vth + Vptat
+xmcp  ib_cp  b vss vss sky130_fd_pr__nfet_01v8 w=7.2 l=20 nf=1 ad=2.09 as=2.09 pd=14.98 ps=14.98  $ 10 uA at tt, long L for output resistance
+xmdtc ib_dtc b vss vss sky130_fd_pr__nfet_01v8 w=7.2 l=20 nf=1 ad=2.09 as=2.09 pd=14.98 ps=14.98  $ same as xmcp
+xmthr ib_thr b vss vss sky130_fd_pr__nfet_01v8 w=7.2 l=20 nf=1 ad=2.09 as=2.09 pd=14.98 ps=14.98  $ same as xmcp
+cw_ib_cp  ib_cp  vss 20f                                                                        $ route to gs_cp
+cw_ib_dtc ib_dtc vss 10f                                                                        $ route to gs_dtc
+cw_ib_thr ib_thr vss 10f                                                                        $ route to gs_dtc
+
+* ----------------------------------------------------------------------------
+* Start-up and power-down
+* ----------------------------------------------------------------------------
+xpsu s enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42      $ weak pull-up, well under 1 uA
+xnsn s ng vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58       $ 2 uA copy overrides xpsu once running
+xnsu pg s vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58        $ kicks the mirror on from the zero state
+xnsd s enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58   $ holds start-up off when disabled
+xpof pg en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ pfet gates to vdd when disabled
+xnof1 ng enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ nfet gates to vss when disabled
+xnof2 b enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58  $ output gates to vss when disabled
+
+.ends gs_bias
