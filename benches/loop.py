@@ -28,7 +28,7 @@ LOCK_CYCLES = 20
 # period), sampling-flop trim and charge-pump code.
 
 PRESETS = {
-    "tt": dict(band=8, vctrl=0.868, trim=3, gain=190.0, bbtrim=6, cpcode=8),
+    "tt": dict(band=8, vctrl=0.868, trim=4, gain=213.0, bbtrim=6, cpcode=8),
 }
 
 
@@ -94,7 +94,7 @@ def deck(folder, vdd, preset, ref_delay, stop, record):
     lines += [
         "",
         "* accumulator RTL through d_cosim, launched on the falling reference edge",
-        f"vrst rst_a 0 {vdd}",
+        f"vrst rst_a 0 pwl(0 0 0.5n 0 0.6n {vdd})",
         "aadc [rst_a ref] [rst_d ref_d] bridge_in",
         f".model bridge_in adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1e-12 fall_delay=1e-12",
         "aacc [rst_d ref_d] [" + " ".join(f"{pin}_d" for pin in dynamic) + "] accum",
@@ -104,7 +104,9 @@ def deck(folder, vdd, preset, ref_delay, stop, record):
         "",
         "xcore " + " ".join(nodes[pin] for pin in pins) + " gs_core",
         "",
+        "* filter preset, and a kick that starts the ring from one state every run",
         f".ic v(vctrl)={preset['vctrl']} v(xcore.xlpf.nzero)={preset['vctrl']}",
+        f".ic v(xcore.xring.a1p)={vdd} v(xcore.xring.a1n)=0",
         "",
         "* KLU and a charge tolerance of 0.1 fC each halve the run time; the",
         "* ring bench found the looser tolerance within 0.3 % in frequency",
@@ -126,6 +128,13 @@ REVERSAL = re.compile(r"Error: time reversal \(([-+0-9.eE]+)->([-+0-9.eE]+)\) in
 REVERSAL_LIMIT = 25e-12
 
 
+def read_log(output):
+    """The d_cosim time reversals of an ngspice log, in seconds, and its other error lines."""
+    reversals = [float(ahead) - float(back) for ahead, back in REVERSAL.findall(output)]
+    rest = REVERSAL.sub("", output)
+    return reversals, re.findall(r"(?m)^.*(?:Error|error:|Timestep too small|aborted|Unable to open).*$", rest)
+
+
 def simulate(folder, text, name):
     """Run a deck in the folder and return its log.
 
@@ -140,9 +149,7 @@ def simulate(folder, text, name):
     with open(log, "w") as stream:
         done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
     output = log.read_text(errors="replace")
-    reversals = [float(ahead) - float(back) for ahead, back in REVERSAL.findall(output)]
-    rest = REVERSAL.sub("", output)
-    trouble = re.findall(r"(?m)^.*(?:Error|error:|Timestep too small|aborted|Unable to open).*$", rest)
+    reversals, trouble = read_log(output)
     if done.returncode != 0 or trouble:
         raise BenchError(f"ngspice failed in {name}: {trouble[:2] or done.returncode}; see {log}")
     if reversals and max(reversals) > REVERSAL_LIMIT:

@@ -64,7 +64,9 @@ of this project checks the finding today.
      - Blocks dtc_full_scale
      - nfet_01v8 square-law device, pfet_01v8 threshold device, DAC span
        referred to a matched Vgs.
-     - dtc bench at every corner; bias bench over temperature.
+     - dtc bench at every corner; bias bench at -40, 27 and 125 C, whose
+       slow cold point (5.69 ns) misses, since the DAC span is still referred
+       to vdd. Pending.
    * - R7
      - 0.3 LSB of nonlinearity at 5.4 ns full scale is 6.3 ps, -34 dBc alone.
      - Risks spur
