@@ -10,7 +10,7 @@ VVP     := build/vvp
 RTL     := rtl/gs_accum.sv
 BEH     := benches/behavioural/gs_beh_loop.sv
 
-.PHONY: all build lint test loop behavioural signoff pending clean
+.PHONY: all build lint test loop behavioural signoff plots pending clean
 
 all: build
 
@@ -49,6 +49,12 @@ behavioural: build
 
 signoff: build
 	$(SIGNOFF) run $(CONFIG)
+
+# plots written by benches/loop.py and benches/ring_post.py in the last sign-off run
+plots:
+	mkdir -p doc/plots
+	cp build/signoff/gazestrobe/spec/loop/tt/lock_transient.png doc/plots/lock_transient.png
+	cp build/signoff/gazestrobe/spec/ring/tt/ring_bands.png doc/plots/ring_bands.png
 
 pending:
 	cat signoff/pending

@@ -31,7 +31,37 @@ from the sign-off run `signoff run signoff/gazestrobe.toml`, bench and corner
 as named. The corners are tt (1.8 V, 27 C), ss_hot (ss, 1.71 V, 125 C, high R
 and C) and ff_cold (ff, 1.89 V, -40 C, low R and C).
 
-RESULTS_TABLE
+The figures are given in the following table, worst value per corner.
+
+| Figure | Limit | tt | ss_hot | ff_cold | Bench | Source |
+|---|---|---|---|---|---|---|
+| Lowest ring frequency (MHz) | at most 400 | 243.4 | 154.7 | 372.2 | ring | schematic |
+| Highest ring frequency (MHz) | at least 800 | 1458.2 | 1062.2 | 1950.1 | ring | schematic |
+| Worst overlap of adjacent bands (%) | at least 8 | 113.6 | 121.8 | 104.9 | ring | schematic |
+| DTC full scale, trim 0 (ns) | 2.6 to 5.4 | 4.19 | 4.13 | 3.95 | dtc | schematic |
+| DTC range at the 400 MHz trim (ns) | at least 2.5 | 2.85 | 2.83 | 2.68 | dtc | schematic |
+| DTC full scale at -40 C (ns) | 2.6 to 5.4 | 4.78 | 5.68 (missed) | 3.95 | bias | schematic |
+| DTC full scale at 125 C (ns) | 2.6 to 5.4 | 3.61 | 4.13 | 3.24 | bias | schematic |
+| Power at 793 MHz, N = 15, F = 65535/65536 (mW) | at most 22 | 9.99 | | | power | schematic |
+| Closed loop locked, N = 12, F = 0.25, 1 ns initial error | 1 | 1 | not built | not built | loop | schematic (transistors) |
+| Loop phase error over the last 20 cycles, peak to peak (ps) | under 100 | 19.7 | | | loop | schematic (transistors) |
+| Phase spacing error of the eight outputs (deg) | at most 5 | 0.60 | 0.59 | 0.66 | phases | schematic |
+| Drift margin, band chosen at one extreme (%) | at least 0 | 2.73 | 2.50 | 4.84 | drift | schematic |
+| Divider cycles of the wrong length | 0 | 0 | 0 | 0 | mmd | schematic |
+| Sampling flop against pump zero, best trim (ps) | within 5 (stretch) | -0.11 | 0.88 | 1.67 | skew | schematic |
+| Pump up/down mismatch, vctrl 0.4 to 1.3 V (%) | at most 1 (stretch) | 0.07 | 0.43 | 0.07 | skew | schematic |
+| Lock time, bandwidth, peaking, LMS, spur, jitter | specification | not built | not built | not built | model | model |
+
+The loop figures are from the closed loop of every analog block on
+transistors with the accumulator RTL in Icarus, at the typical corner. The
+loop settles from its 1 ns initial error in about 0.3 us, with fb trailing
+refd by 41 ps in lock (`doc/plots/lock_transient.png`). It starts from preset
+band, vctrl, DTC trim and gain, sampling-flop trim and pump code, since the
+calibration logic is not built yet; the other two corners have no presets
+yet and their loop runs stop with that reason. The ring's tuning curves at
+tt are in `doc/plots/ring_bands.png`. Both plots are written by the benches
+(`benches/loop.py` and `benches/ring_post.py`) in the sign-off run and copied
+by `make plots`.
 
 Rows that are not met or not built yet are listed in `signoff/pending`, which
 CI prints. The phase-domain model, the calibration and start-up logic, the
@@ -61,7 +91,9 @@ failing item is on the pending list.
 
 `.ci/run` installs the Python packages into `build/venv`, runs `make test`,
 runs `signoff run` on each configuration in `signoff/`, and prints the
-pending list. BENCH_TIMES
+pending list. On 8 cores the whole run took 32 minutes. The transistor loop
+at tt takes 31 minutes of it (57,000 time steps over 1.1 us, 2050 MOSFETs)
+and the other benches 2 to 8 minutes a corner, all in parallel.
 
 ## Documents
 
