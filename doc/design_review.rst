@@ -93,9 +93,11 @@ of this project checks the finding today.
 2. Second review of the plan
 ============================
 
-A second reading of the plan and the specification gave six cases. Each was
-checked against the design as it stands, with the result in the following
-table.
+A second reading of the plan and the specification gave six cases. Cases S4
+and S6 concern circuits and were simulated on the schematic at every corner.
+Cases S1, S2, S3 and S5 concern logic that is not built yet, so their rules
+are written into the logic's description (datasheet, section 4) and they
+stay on the pending list. The results are in the following table.
 
 .. list-table::
    :header-rows: 1

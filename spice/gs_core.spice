@@ -14,6 +14,8 @@
 * ----------------------------------------------------------------------------
 * Logic-side drivers, kit cells at 1.8 V
 * ----------------------------------------------------------------------------
+* buf_1 on the register bits, which settle once; buf_2 on code and ratio,
+* which move every reference cycle and must settle within 1 ns
 
 xdrv_en en vss vss vdd vdd en_b sky130_fd_sc_hd__buf_1
 xdrv_preset preset vss vss vdd vdd preset_b sky130_fd_sc_hd__buf_1
