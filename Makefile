@@ -8,7 +8,7 @@ CONFIG  := signoff/gazestrobe.toml
 VVP     := build/vvp
 
 RTL     := rtl/gs_accum.sv
-BEH     := benches/behavioural/gs_beh_loop.sv
+BEH     := tb/gs_accum_cosim.sv benches/behavioural/gs_beh_loop.sv
 
 .PHONY: all build lint test loop behavioural signoff plots pending clean
 

@@ -109,8 +109,8 @@ the following table.
        rail, comparator tripping at a matched pfet_01v8 Vgs, 3-bit slope trim,
        bypass mux. A larger code gives a longer delay.
    * - gs_pfd
-     - TSPC halves with keepers, reset through a NAND and three inverters
-       (169 ps at tt), complementary outputs pulled to a common crossing.
+     - TSPC halves with keepers, reset through a NAND and three inverters,
+       complementary outputs pulled to a common crossing.
    * - gs_bbpd
      - Matched inverter chains on refd and fb, a switched 3.3 fF trim on the
        refd side, and a kit flip-flop.
@@ -121,7 +121,8 @@ the following table.
    * - gs_lpf
      - R1 = 3.56 kohm (res_high_po), C1 = 137.6 pF and C2 = 9.2 pF
        (cap_mim_m3_1), for a 1.3 MHz crossover at Icp x Kvco = 30 uA x GHz/V
-       and N = 12.25, 62 degrees of phase margin.
+       and N = 12.25, 62 degrees of phase margin (hand calculation of the
+       linear loop).
    * - gs_ring
      - Four cells of nfet_01v8_lvt (0.3 um) and pfet_01v8 (0.15 um) with
        cross-coupled pairs, tail starved by vctrl beside a floor device,
@@ -133,9 +134,10 @@ the following table.
        high for 2 ck periods.
    * - gs_mmdload
      - The clocked devices of gs_mmd's first cell and its retiming flop, held
-       quiet. 1.3 fF heavier than gs_mmd's 13.4 fF.
+       quiet. It is slightly heavier than gs_mmd's clock input, and the
+       phases bench measures what that costs in spacing.
    * - gs_buf
-     - Two inverters, 3/1.5 um then 16/7 um, 92 ps rise into 100 fF at tt.
+     - Two inverters, 3/1.5 um then 16/7 um, into 100 fF.
 
 4. Logic
 ========
@@ -184,13 +186,13 @@ table, which stand in for the calibrations until the logic is built.
      - Source
    * - band
      - 8
-     - ring bench, 612 MHz at vctrl 0.868 V
+     - ring bench table, and a scratch run giving 612 MHz at 0.868 V
    * - vctrl
      - 0.868 V
-     - ring bench
+     - the same scratch run
    * - DTC slope trim
      - 4
-     - dtc bench, range 1.96 ns
+     - scratch DTC run, range 1.96 ns at trim 4
    * - DTC gain
      - 213 codes
      - one 1.633 ns period over 1.96 ns / 255
@@ -199,17 +201,20 @@ table, which stand in for the calibrations until the logic is built.
      - skew bench, best trim at tt
    * - pump code
      - 8 (33 uA)
-     - loop filter design at the ring's 890 MHz/V
+     - loop filter design at 890 MHz/V (scratch slope run)
 
 6. Known departures
 ===================
 
 The DTC's DAC plates swing between the rails, so the full scale goes as
-C x vdd / I and follows the supply, with a temperature exponent of about -0.5
-instead of the planned 0.1. It meets the full-scale row at the three CI
-corners, but reads 5.69 ns at the slow process, 1.71 V and -40 C, above the
-5.4 ns limit. The DTC's INL is 1.7 ps at trim 0 and 4 to 9 ps at the trims
-used, above the 1 ps budget. The ring tunes 2.2 to 2.4 times per band for
-supply and temperature drift, so its gain is about 0.9 GHz/V near 600 MHz,
-and the pump runs near the bottom of its DAC. Each of these is on the
-pending list.
+C x vdd / I and follows the supply, with a temperature exponent of -0.37 to
+-0.60 (bias bench) instead of the planned 0.1. It meets the full-scale row
+at the three CI corners (dtc bench), but reads 5.69 ns at the slow process,
+1.71 V and -40 C (bias bench), above the 5.4 ns limit. The DTC's INL is 1.7
+to 4.5 ps at trim 0 and 3.9 to 8.6 ps at the 400 MHz trim (dtc bench), above
+the 1 ps budget. The ring tunes 2.2 to 2.4 times per band for supply and
+temperature drift (ring bench), so its gain near 600 MHz is about 0.9 GHz/V.
+That slope comes from a scratch run on the schematic that steps vctrl by
+20 mV, outside the sign-off benches. The pump therefore runs near the bottom
+of its DAC. Each of these is on the pending list. All figures in this
+section are from the schematic.

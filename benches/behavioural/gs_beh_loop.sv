@@ -30,20 +30,16 @@ module gs_beh_loop #(
     // Accumulator (product RTL)
     // ------------------------------------------------------------------------
 
-    logic [4:0]  ratio;
-    logic [7:0]  code;
-    logic [15:0] residue;
+    logic [4:0] ratio;
+    logic [7:0] code;
 
-    gs_accum accum (
-        .ref_clk (ref_clk),
-        .rst_n   (rst_n),
-        .frac_en (1'b1),
-        .n_int   (5'(N_INT)),
-        .frac    (16'(FRAC)),
-        .gain    (16'(GAIN)),
-        .ratio   (ratio),
-        .code    (code),
-        .residue (residue)
+    gs_accum_cosim #(
+        .N_INT (N_INT),
+        .FRAC  (FRAC),
+        .GAIN  (GAIN)
+    ) accum (
+        .ctl ({rst_n, ref_clk}),
+        .q   ({code, ratio})
     );
 
     // ------------------------------------------------------------------------
