@@ -60,16 +60,23 @@ def build_accumulator(folder, gain):
 # Deck
 # ----------------------------------------------------------------------------
 
+def core_ports():
+    """gs_core's ports in order, from its .subckt line."""
+    text = (ROOT / "spice/gs_core.spice").read_text().replace("\n+", " ")
+    match = re.search(r"(?m)^\.subckt gs_core (.*)$", text)
+    if not match:
+        raise BenchError("spice/gs_core.spice has no .subckt gs_core line")
+    return match[1].split()
+
+
 def deck(folder, vdd, preset, ref_delay, stop, record):
     statics = {"en": 1, "preset": 0, "bypass": 0}
     statics |= bits(preset["trim"], 3, "trim") | bits(preset["bbtrim"], 4, "bbtrim")
     statics |= bits(preset["cpcode"], 6, "cpcode") | bits(preset["band"], 4, "band")
     dynamic = [f"code{bit}" for bit in range(7, -1, -1)] + [f"ratio{bit}" for bit in range(4, -1, -1)]
-    pins = (["vdd", "vss", "ref", "en", "preset", "bypass"] + [f"code{i}" for i in range(8)]
-            + [f"trim{i}" for i in range(3)] + [f"bbtrim{i}" for i in range(4)]
-            + [f"cpcode{i}" for i in range(6)] + [f"band{i}" for i in range(4)]
-            + [f"ratio{i}" for i in range(5)] + [f"clk{i}" for i in range(8)]
-            + ["fb", "refd", "sign", "vctrl"])
+    pins = core_ports()
+    if missing := [pin for pin in [*statics, *dynamic] if pin not in pins]:
+        raise BenchError(f"gs_core has no port {missing[0]}")
     nodes = {pin: pin for pin in pins}
     nodes |= {pin: f"{pin}_pin" for pin in statics}
     lines = [

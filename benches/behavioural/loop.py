@@ -19,9 +19,14 @@ def main():
                       f".include {os.environ['SIGNOFF_NETLIST']}", body])
 
     def run(ref_delay, stop, name):
-        deck = text.replace(".param ref_delay = 1.0003n", f".param ref_delay = {ref_delay:.6e}")
-        deck = deck.replace("tran 5p 6u 0 20p uic", f"tran 5p {stop:.6e} 0 20p uic")
-        return simulate(folder, deck.replace("loop_beh.txt", f"{name}.txt"), name)[1]
+        deck = text
+        for old, new in ((".param ref_delay = 1.0003n", f".param ref_delay = {ref_delay:.6e}"),
+                         ("tran 5p 6u 0 20p uic", f"tran 5p {stop:.6e} 0 20p uic"),
+                         ("loop_beh.txt", f"{name}.txt")):
+            if old not in deck:
+                raise BenchError(f"benches/behavioural/loop_beh.sp no longer holds '{old}'")
+            deck = deck.replace(old, new)
+        return simulate(folder, deck, name)[1]
 
     def run_align(ref_delay):
         run(ref_delay, 60e-9, "align")
