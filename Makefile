@@ -7,7 +7,8 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/gazestrobe.toml
 VVP     := build/vvp
 
-RTL     := rtl/gs_accum.sv
+RTL     := rtl/gs_accum.sv rtl/gs_regs.sv rtl/gs_seq.sv rtl/gs_band_search.sv rtl/gs_lock_det.sv \
+           rtl/gs_lms.sv rtl/gs_bwcal.sv rtl/gs_ctrl.sv
 BEH     := tb/gs_accum_cosim.sv benches/behavioural/gs_beh_loop.sv
 
 .PHONY: all build lint test loop behavioural signoff plots pending clean

@@ -11,6 +11,8 @@ module gs_accum (
     input  logic [4:0]  n_int,
     input  logic [15:0] frac,
     input  logic [15:0] gain,      // DTC codes per VCO period, 8 fraction bits
+    input  logic        flip,      // loop-gain step of 128 codes
+    input  logic [8:0]  offset,    // signed codes added after shaping
     output logic [4:0]  ratio,
     output logic [7:0]  code,
     output logic [15:0] residue
@@ -36,11 +38,28 @@ module gs_accum (
     logic [32:0] product;
     logic [24:0] shaped;
     logic [15:0] shaping_error;
+    logic [7:0]  saturated;
+    logic [10:0] offset_sum;
+    logic [7:0]  stepped;
 
     assign complement = 17'h10000 - {1'b0, acc};
     assign product    = {16'b0, complement} * {17'b0, gain};
     // product carries 24 fraction bits; keep 16 of them for the shaping error
     assign shaped     = product[32:8] + {9'b0, shaping_error};
+
+    // saturate: r = 0 at the top gain plus the shaping carry gives 256
+    assign saturated  = (shaped[24:16] > 9'd255) ? 8'd255 : shaped[23:16];
+
+    // ------------------------------------------------------------------------
+    // Loop-gain calibration steps
+    // ------------------------------------------------------------------------
+    // The steps enter this register, not a later adder, so that the code stays
+    // a falling-edge flop output. Flipping the top bit is a step of 128 codes
+    // whose sign always keeps the code inside 0 to 255.
+
+    assign offset_sum = {3'b0, saturated} + {{2{offset[8]}}, offset};
+    assign stepped    = offset_sum[10]         ? 8'd0   :
+                        (offset_sum[9:8] != 0) ? 8'd255 : offset_sum[7:0];
 
     always_ff @(negedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -60,8 +79,7 @@ module gs_accum (
             ratio         <= n_int + {4'b0, acc_sum[16]};
             residue       <= acc;
             shaping_error <= shaped[15:0];
-            // saturate: r = 0 at the top gain plus the shaping carry gives 256
-            code          <= (shaped[24:16] > 9'd255) ? 8'd255 : shaped[23:16];
+            code          <= {stepped[7] ^ flip, stepped[6:0]};
         end
     end
 

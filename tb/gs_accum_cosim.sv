@@ -26,6 +26,8 @@ module gs_accum_cosim #(
         .n_int   (5'(N_INT)),
         .frac    (16'(FRAC)),
         .gain    (16'(GAIN)),
+        .flip    (1'b0),
+        .offset  (9'd0),
         .ratio   (ratio),
         .code    (code),
         .residue (residue)

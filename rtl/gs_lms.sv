@@ -1,0 +1,318 @@
+// ============================================================================
+// gs_lms.sv          Sampling-flop offset servo and DTC gain LMS
+// ============================================================================
+
+`timescale 1ns / 1ps
+
+module gs_lms #(
+    parameter logic [15:0] RESET_GAIN   = 16'd205 << 8,
+    parameter logic [2:0]  RESET_TRIM   = 3'd4,
+    parameter logic [3:0]  RESET_BBTRIM = 4'd8,
+    parameter bit          RESET_GEARED = 1'b0
+) (
+    input  logic        ref_clk,
+    input  logic        rst_n,
+    input  logic        sign,          // after the two-flop synchroniser
+    input  logic [15:0] residue,       // delayed to match sign
+    input  logic        init,
+    input  logic        offset_run,
+    input  logic        gain_run,
+    input  logic        track_run,
+    input  logic        scale_start,
+    input  logic [4:0]  n_int,
+    input  logic [15:0] frac,
+    input  logic        hold_gain,
+    input  logic        hold_trim,
+    input  logic        hold_bbtrim,
+    output logic [15:0] gain,
+    output logic [2:0]  trim,
+    output logic [3:0]  bbtrim,
+    output logic [4:0]  cal_n_int,
+    output logic [15:0] cal_frac,
+    output logic        near_integer,
+    output logic        offset_done,
+    output logic        gain_done,
+    output logic        scale_done,
+    output logic        geared,
+    output logic        cal_fail
+);
+
+    localparam int          OFFSET_WINDOW = 128;
+    localparam int          BLOCK         = 32;
+    localparam int          REVERSALS     = 8;
+    localparam int          COARSE_LIMIT  = 4096;
+    localparam int          FINE_CYCLES   = 1024;
+    localparam logic [15:0] NEAR          = 16'd4096;     // 1/16
+    localparam logic [15:0] EIGHTH        = 16'd8192;     // 1/8
+    localparam logic [7:0]  WINDOW_LOW    = 8'd169;
+    localparam logic [7:0]  WINDOW_HIGH   = 8'd241;
+    localparam logic [7:0]  FAIL_LOW      = 8'd160;
+    localparam logic [7:0]  FAIL_HIGH     = 8'd254;
+
+    // ------------------------------------------------------------------------
+    // Near-integer rule
+    // ------------------------------------------------------------------------
+    // F within 1/16 of an integer M, strictly, calibrates at M - 1/8, or at
+    // M + 1/8 where M - 1/8 lies below N = 8.
+
+    logic near_low;
+    logic near_high;
+
+    assign near_low     = (frac < NEAR);
+    assign near_high    = (frac > 16'hffff - NEAR + 16'd1);
+    assign near_integer = near_low || near_high;
+
+    always_comb begin
+        if (near_high) begin
+            cal_n_int = n_int;
+            cal_frac  = 16'hffff - EIGHTH + 16'd1;
+        end else if (near_low && n_int > 5'd8) begin
+            cal_n_int = n_int - 5'd1;
+            cal_frac  = 16'hffff - EIGHTH + 16'd1;
+        end else if (near_low) begin
+            cal_n_int = n_int;
+            cal_frac  = EIGHTH;
+        end else begin
+            cal_n_int = n_int;
+            cal_frac  = frac;
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Running mean of the sign
+    // ------------------------------------------------------------------------
+
+    logic [15:0] mean;
+    logic [16:0] mean_target;
+    logic [16:0] error_weight;         // sign less its mean, magnitude
+
+    assign mean_target  = sign ? 17'h0ffff : 17'h0;
+    assign error_weight = sign ? 17'h10000 - {1'b0, mean} : {1'b0, mean};
+
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n)
+            mean <= 16'h8000;
+        else if (init)
+            mean <= 16'h8000;
+        else
+            mean <= 16'($signed({1'b0, mean}) + ($signed(mean_target - {1'b0, mean}) >>> 5));
+    end
+
+    // ------------------------------------------------------------------------
+    // Offset servo on the sampling-flop trim
+    // ------------------------------------------------------------------------
+    // A later flop clock makes ones more likely, so a majority of ones steps
+    // the trim down. The servo stops at the first reversal or at a limit.
+
+    logic [7:0] offset_timer;
+    logic [7:0] ones;
+    logic [1:0] last_move;             // 01 up, 10 down
+    logic       move_up;
+    logic       move_down;
+
+    assign move_down = (ones > 8'(OFFSET_WINDOW / 2));
+    assign move_up   = (ones < 8'(OFFSET_WINDOW / 2));
+
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            bbtrim       <= RESET_BBTRIM;
+            offset_timer <= '0;
+            ones         <= '0;
+            last_move    <= '0;
+            offset_done  <= 1'b0;
+        end else if (init) begin
+            offset_timer <= '0;
+            ones         <= '0;
+            last_move    <= '0;
+            offset_done  <= 1'b0;
+        end else if (!offset_run || hold_bbtrim) begin
+            offset_timer <= '0;
+            ones         <= '0;
+            offset_done  <= offset_run;
+        end else if (!offset_done) begin
+            offset_timer <= offset_timer + 8'd1;
+            ones         <= ones + {7'd0, sign};
+            if (offset_timer == 8'(OFFSET_WINDOW - 1)) begin
+                offset_timer <= '0;
+                ones         <= '0;
+                if (move_down && last_move != 2'b01 && bbtrim != 4'd0) begin
+                    bbtrim    <= bbtrim - 4'd1;
+                    last_move <= 2'b10;
+                end else if (move_up && last_move != 2'b10 && bbtrim != 4'd15) begin
+                    bbtrim    <= bbtrim + 4'd1;
+                    last_move <= 2'b01;
+                end else begin
+                    offset_done <= 1'b1;
+                    last_move   <= '0;
+                end
+            end
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Sign-sign LMS of the DTC gain
+    // ------------------------------------------------------------------------
+    // The gain grows when a late residue meets a sign of one. The error term
+    // is the sign less its running mean, so a sampling-flop offset that holds
+    // the sign still moves nothing.
+
+    logic [31:0] gain_fine;            // 24 fraction bits
+    logic [31:0] step;
+    logic        step_up;
+    logic        updating;
+    logic [31:0] gain_added;
+    logic [31:0] gain_taken;
+    logic [31:0] gain_moved;
+    logic signed [15:0] trend;
+    logic [4:0]  block_timer;
+    logic        trend_up;
+    logic        trend_valid;
+    logic [3:0]  reversals;
+    logic [12:0] phase_timer;
+    logic [3:0]  trim_moves;
+    logic [15:0] gain_up;
+    logic [15:0] gain_down;
+    logic [7:0]  gain_code;
+    logic        gain_done_hold;
+
+    assign gain       = gain_fine[31:16];
+    assign gain_code  = gain[15:8];
+    assign step       = geared ? {13'd0, error_weight, 2'b0} : {9'd0, error_weight, 6'b0};
+    assign step_up    = sign ~^ residue[15];
+    assign gain_done_hold = gain_done && !track_run;
+    assign updating   = (gain_run || track_run) && !hold_gain && !gain_done_hold;
+    assign gain_added = (gain_fine > 32'hffffffff - step) ? 32'hffffffff : gain_fine + step;
+    assign gain_taken = (gain_fine < step) ? 32'd0 : gain_fine - step;
+    assign gain_moved = step_up ? gain_added : gain_taken;
+
+    // trim steps scale the ramp current by about 1.22
+    assign gain_up   = gain + (gain >> 2) - (gain >> 5);
+    assign gain_down = gain - (gain >> 3) - (gain >> 4) + (gain >> 6);
+
+    // ------------------------------------------------------------------------
+    // Sequential divider for the near-integer scaling
+    // ------------------------------------------------------------------------
+
+    logic [20:0] ratio_cal;
+    logic [20:0] ratio_programmed;
+    logic [36:0] dividend;
+    logic [36:0] quotient;
+    logic [21:0] remainder;
+    logic [21:0] remainder_shifted;
+    logic [5:0]  divide_bit;
+    logic        dividing;
+    logic        fits;
+    logic [36:0] quotient_next;
+
+    assign ratio_cal         = {cal_n_int, cal_frac};
+    assign ratio_programmed  = {n_int, frac};
+    assign remainder_shifted = {remainder[20:0], dividend[36]};
+    assign fits              = (remainder_shifted >= {1'b0, ratio_programmed});
+    assign quotient_next     = {quotient[35:0], fits};
+
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            gain_fine   <= {RESET_GAIN, 16'd0};
+            trim        <= RESET_TRIM;
+            geared      <= RESET_GEARED;
+            trend       <= '0;
+            block_timer <= '0;
+            trend_up    <= 1'b0;
+            trend_valid <= 1'b0;
+            reversals   <= RESET_GEARED ? 4'(REVERSALS) : 4'd0;
+            phase_timer <= '0;
+            trim_moves  <= '0;
+            gain_done   <= 1'b0;
+            cal_fail    <= 1'b0;
+            dividend    <= '0;
+            quotient    <= '0;
+            remainder   <= '0;
+            divide_bit  <= '0;
+            dividing    <= 1'b0;
+            scale_done  <= 1'b0;
+        end else if (init) begin
+            gain_fine   <= {RESET_GAIN, 16'd0};
+            trim        <= (n_int < 5'd10) ? 3'd2 : (n_int < 5'd12) ? 3'd3 :
+                           (n_int < 5'd14) ? 3'd4 : 3'd5;
+            geared      <= 1'b0;
+            trend       <= '0;
+            block_timer <= '0;
+            trend_valid <= 1'b0;
+            reversals   <= '0;
+            phase_timer <= '0;
+            trim_moves  <= '0;
+            gain_done   <= 1'b0;
+            cal_fail    <= 1'b0;
+            dividing    <= 1'b0;
+            scale_done  <= 1'b0;
+        end else begin
+
+            // update
+            if (updating) begin
+                gain_fine   <= gain_moved;
+                block_timer <= block_timer + 5'd1;
+                trend       <= trend + (step_up ? 16'sd1 : -16'sd1);
+                if (block_timer == 5'(BLOCK - 1)) begin
+                    trend       <= '0;
+                    trend_up    <= (trend > 0);
+                    trend_valid <= (trend != 0);
+                    if (trend != 0 && trend_valid && ((trend > 0) != trend_up) && !geared)
+                        reversals <= reversals + 4'd1;
+                end
+            end
+
+            // gear down, then slope trim check after the fine run
+            if (gain_run && !gain_done && !hold_gain) begin
+                phase_timer <= phase_timer + 13'd1;
+                if (!geared && (reversals >= 4'(REVERSALS) || phase_timer == 13'(COARSE_LIMIT - 1))) begin
+                    geared      <= 1'b1;
+                    phase_timer <= '0;
+                end else if (geared && phase_timer == 13'(FINE_CYCLES - 1)) begin
+                    phase_timer <= '0;
+                    if (!hold_trim && gain_code < WINDOW_LOW && trim != 3'd7 && trim_moves != 4'd15) begin
+                        trim        <= trim + 3'd1;
+                        gain_fine   <= {gain_up, 16'd0};
+                        geared      <= 1'b0;
+                        reversals   <= '0;
+                        trend_valid <= 1'b0;
+                        trim_moves  <= trim_moves + 4'd1;
+                    end else if (!hold_trim && gain_code > WINDOW_HIGH && trim != 3'd0 && trim_moves != 4'd15) begin
+                        trim        <= trim - 3'd1;
+                        gain_fine   <= {gain_down, 16'd0};
+                        geared      <= 1'b0;
+                        reversals   <= '0;
+                        trend_valid <= 1'b0;
+                        trim_moves  <= trim_moves + 4'd1;
+                    end else begin
+                        gain_done <= 1'b1;
+                        cal_fail  <= (gain_code < FAIL_LOW) || (gain_code > FAIL_HIGH);
+                    end
+                end
+            end else if (gain_run && hold_gain) begin
+                gain_done <= 1'b1;
+            end
+
+            // g x (N_cal + F_cal) / (N + F), one quotient bit a cycle
+            if (scale_start) begin
+                dividend   <= {16'd0, gain} * {16'd0, ratio_cal};
+                remainder  <= '0;
+                quotient   <= '0;
+                divide_bit <= 6'd36;
+                dividing   <= 1'b1;
+                scale_done <= 1'b0;
+            end else if (dividing) begin
+                dividend   <= dividend << 1;
+                remainder  <= fits ? remainder_shifted - {1'b0, ratio_programmed} : remainder_shifted;
+                quotient   <= quotient_next;
+                divide_bit <= divide_bit - 6'd1;
+                if (divide_bit == 6'd0) begin
+                    dividing   <= 1'b0;
+                    scale_done <= 1'b1;
+                    gain_fine  <= (quotient_next[36:16] != 21'd0) ? 32'hffff0000
+                                                                  : {quotient_next[15:0], 16'd0};
+                end
+            end
+        end
+    end
+
+endmodule
