@@ -48,6 +48,7 @@ module gs_lms #(
     localparam logic [7:0]  WINDOW_HIGH   = 8'd241;
     localparam logic [7:0]  FAIL_LOW      = 8'd160;
     localparam logic [7:0]  FAIL_HIGH     = 8'd254;
+    localparam logic [7:0]  PINNED_LOW    = 8'd100;
 
     // ------------------------------------------------------------------------
     // Near-integer rule
@@ -174,9 +175,11 @@ module gs_lms #(
     logic [15:0] gain_down;
     logic [7:0]  gain_code;
     logic        gain_done_hold;
+    logic        pinned;
 
     assign gain       = gain_fine[31:16];
     assign gain_code  = gain[15:8];
+    assign pinned     = (gain_code == 8'd255) || (gain_code < PINNED_LOW);
     assign step       = geared ? {13'd0, error_weight, 2'b0} : {9'd0, error_weight, 6'b0};
     assign step_up    = sign ~^ residue[15];
     assign gain_done_hold = gain_done && !track_run;
@@ -264,7 +267,24 @@ module gs_lms #(
             // gear down, then slope trim check after the fine run
             if (gain_run && !gain_done && !hold_gain) begin
                 phase_timer <= phase_timer + 13'd1;
-                if (!geared && (reversals >= 4'(REVERSALS) || phase_timer == 13'(COARSE_LIMIT - 1))) begin
+                if (!geared && pinned) begin
+                    // a gain pinned far outside the window moves the trim at once
+                    phase_timer <= '0;
+                    if (!hold_trim && gain_code < WINDOW_LOW && trim != 3'd7 && trim_moves != 4'd15) begin
+                        trim        <= trim + 3'd1;
+                        gain_fine   <= {gain_up, 16'd0};
+                        trend_valid <= 1'b0;
+                        trim_moves  <= trim_moves + 4'd1;
+                    end else if (!hold_trim && gain_code > WINDOW_HIGH && trim != 3'd0 && trim_moves != 4'd15) begin
+                        trim        <= trim - 3'd1;
+                        gain_fine   <= {gain_down, 16'd0};
+                        trend_valid <= 1'b0;
+                        trim_moves  <= trim_moves + 4'd1;
+                    end else begin
+                        gain_done <= 1'b1;
+                        cal_fail  <= 1'b1;
+                    end
+                end else if (!geared && (reversals >= 4'(REVERSALS) || phase_timer == 13'(COARSE_LIMIT - 1))) begin
                     geared      <= 1'b1;
                     phase_timer <= '0;
                 end else if (geared && phase_timer == 13'(FINE_CYCLES - 1)) begin

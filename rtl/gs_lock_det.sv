@@ -90,7 +90,8 @@ module gs_lock_det #(
             carried       <= '0;
         end else if (!enable) begin
             window_count  <= '0;
-            primed        <= 1'b0;
+            window_start  <= fb_count;
+            primed        <= 1'b1;
             equal_windows <= '0;
             locked        <= 1'b0;
             lost          <= 1'b0;

@@ -1,0 +1,41 @@
+# ============================================================================
+# calibrated_test.py          Entry through the calibrated reset state
+# ============================================================================
+
+import json
+import os
+
+import cocotb
+import numpy as np
+
+from model.timedomain import Plant
+from tb.logic_bench import Outcome, column, params
+from tb.loop_driver import LoopDriver
+
+TRACK_STATE = 11
+CYCLES      = 3_000
+
+
+@cocotb.test()
+async def calibrated_reset(dut):
+    outcome = Outcome("calibrated_reset")
+    state = json.loads(os.environ["GS_STATE"])
+    plant = Plant(params(), seed=1, noise=False)
+    plant.vctrl = state["vctrl"]
+    loop = LoopDriver(dut, plant)
+
+    # reset held for one cycle only, as in the transistor deck
+    await loop.start(reset_cycles=1)
+    states = []
+    for _ in range(CYCLES):
+        await loop.run(1)
+        states.append(int(dut.seq.state.value))
+    outcome.data["cycles"] = CYCLES
+    for flag in ("ready", "locked", "en"):
+        outcome.check(column(loop, flag)[2:].all(), f"{flag} fell")
+    outcome.check(not column(loop, "preset").any(), "preset rose")
+    outcome.check(all(code == TRACK_STATE for code in states), "the sequencer left tracking")
+    outcome.check(not column(loop, "bypass").any(), "DTC bypassed in fractional mode")
+    codes = np.unique(column(loop, "code")[-64:])
+    outcome.check(len(codes) > 1, "the DTC code does not follow the residue")
+    outcome.finish()

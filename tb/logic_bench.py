@@ -1,0 +1,460 @@
+# ============================================================================
+# logic_bench.py          Self-checking cases of gs_ctrl around the plant
+# ============================================================================
+
+import json
+import os
+from pathlib import Path
+
+import cocotb
+import numpy as np
+
+from model.timedomain import Plant
+from tb.logic_measure import MeasureError, gain_error, lock_time, rises
+from tb.loop_driver import PERIOD_PS, REF_HZ, LoopDriver
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# ----------------------------------------------------------------------------
+# Register map and limits
+# ----------------------------------------------------------------------------
+
+CTRL, N_REG, F_REG, HOLD = 0x00, 0x01, 0x02, 0x03
+GAIN_SET, STATUS, F_ACTIVE = 0x06, 0x10, 0x16
+
+LOCK_LIMIT_US   = 20.0
+READY_LIMIT_US  = 300.0
+GAIN_TOLERANCE  = 0.02
+SLACK           = 0.003      # frequency allowance over the near-integer rule
+COLD_CYCLES     = 17_500
+SCALE_STATE     = 9
+SETTLE_STATE    = 10
+
+
+def params():
+    path = Path(os.environ.get("GS_PARAMS", ROOT / "tests/cases/params_nominal.json"))
+    return json.loads(path.read_text())
+
+
+def fraction_word(value):
+    return int(round(value * 65536))
+
+
+def calibration_ratio(n, frac):
+    """The pair at which step 6 runs, by the near-integer rule."""
+    if frac < 4096:
+        return n - 1 + 0.875 if n > 8 else n + 0.125
+    if frac > 61440:
+        return n + 0.875
+    return n + frac / 65536
+
+
+class Outcome:
+    """Collects the checks of one case and writes them for the runner."""
+
+    def __init__(self, name):
+        self.name = name
+        self.misses = []
+        self.data = {}
+
+    def check(self, condition, message):
+        if not condition:
+            self.misses.append(message)
+        return condition
+
+    def finish(self):
+        folder = Path(os.environ.get("GS_RESULTS", "."))
+        folder.mkdir(parents=True, exist_ok=True)
+        record = {"case": self.name, "passed": not self.misses, "misses": self.misses, "data": self.data}
+        (folder / f"{self.name}.json").write_text(json.dumps(record, indent=1))
+        assert not self.misses, "; ".join(self.misses)
+
+
+# ----------------------------------------------------------------------------
+# Common steps
+# ----------------------------------------------------------------------------
+
+async def program(loop, n, frac, integer=False):
+    errors = [await loop.write(F_REG, frac), await loop.write(N_REG, n),
+              await loop.write(CTRL, 1 | (int(integer) << 1))]
+    return errors
+
+
+async def cold_start(dut, n, frac, cycles=COLD_CYCLES, integer=False, tree_ps=0, **plant_options):
+    plant = Plant(params(), seed=1, noise=False, **plant_options)
+    loop = LoopDriver(dut, plant, tree_ps=tree_ps)
+    await loop.start()
+    errors = await program(loop, n, frac, integer)
+    if any(errors):
+        raise AssertionError(f"valid writes refused: {errors}")
+    await loop.run(cycles)
+    return loop
+
+
+def times(loop):
+    return np.array([sample.time_us for sample in loop.record.samples])
+
+
+def column(loop, name):
+    return np.array(loop.record.column(name))
+
+
+def calibrated_state(loop):
+    last = loop.record.samples[-1]
+    return {"band": last.values["band"], "trim": last.values["trim"], "gain": last.gain,
+            "cpcode": last.values["cpcode"], "bbtrim": last.values["bbtrim"],
+            "vctrl": float(loop.plant.vctrl)}
+
+
+def frequency_rule(outcome, loop, n, frac):
+    """Between the lock flag and ready the output stays under the programmed
+    frequency, except for the near-integer rule's M + 1/8 at N = 8."""
+    locked = column(loop, "locked")
+    ready = column(loop, "ready")
+    f_vco = np.array([sample.f_vco for sample in loop.record.samples])
+    programmed = REF_HZ * (n + frac / 65536)
+    allowed = programmed * max(1.0, calibration_ratio(n, frac) / (n + frac / 65536)) * (1 + SLACK)
+    first_lock = np.argmax(locked > 0) if locked.any() else len(locked)
+    first_ready = np.argmax(ready > 0) if ready.any() else len(ready)
+    worst = 0.0
+    for start in range(first_lock, first_ready - 63, 64):
+        worst = max(worst, float(np.mean(f_vco[start:start + 64])))
+    outcome.data["worst_before_ready_mhz"] = worst / 1e6
+    outcome.check(worst <= allowed,
+                  f"output {worst / 1e6:.2f} MHz before ready, above {allowed / 1e6:.2f} MHz")
+
+
+def state_entries(loop):
+    """Cycle at which each sequencer state was entered, after reset release."""
+    entries = []
+    last = None
+    for sample in loop.record.samples:
+        if sample.state != last:
+            entries.append((sample.state, sample.cycle))
+            last = sample.state
+    return entries
+
+
+def cold_checks(outcome, loop, n, frac, integer=False):
+    outcome.data["states"] = state_entries(loop)
+    time_us = times(loop)
+    ready = column(loop, "ready")
+    locked = column(loop, "locked")
+    try:
+        lock_us = lock_time(time_us, locked, loop.released_us)
+    except MeasureError as error:
+        outcome.check(False, f"no lock: {error}")
+        return
+    outcome.data["lock_time_us"] = lock_us
+    outcome.check(lock_us <= LOCK_LIMIT_US, f"lock after {lock_us:.2f} us")
+    outcome.check(ready.any(), "ready never rose")
+    if not ready.any():
+        return
+    first_ready = int(np.argmax(ready > 0))
+    ready_us = time_us[first_ready] - loop.released_us
+    outcome.data["ready_us"] = ready_us
+    outcome.check(ready_us <= READY_LIMIT_US, f"ready after {ready_us:.1f} us")
+    outcome.check(ready[first_ready:].all(), "ready fell after rising")
+    outcome.check(not column(loop, "band_fail").any() and not column(loop, "cal_fail").any(),
+                  "a failure flag rose")
+    frequency_rule(outcome, loop, n, frac)
+
+    # locked output frequency over the last 256 cycles
+    f_vco = np.array([sample.f_vco for sample in loop.record.samples[-256:]])
+    programmed = REF_HZ * (n + (0 if integer else frac) / 65536)
+    error = float(np.mean(f_vco)) / programmed - 1
+    outcome.data["final_frequency_error"] = error
+    outcome.check(abs(error) < 1e-3, f"final frequency {error * 100:.3f} % off")
+    outcome.data["state"] = calibrated_state(loop)
+
+    fractional = not integer and frac != 0
+    residue = np.array([sample.residue for sample in loop.record.samples[-1000:]]) / 65536
+    if fractional and np.ptp(residue) >= 0.25:
+        relative = gain_tail(loop, 1000)
+        outcome.data["gain_error"] = relative
+        outcome.check(abs(relative) < GAIN_TOLERANCE, f"DTC gain {relative * 100:.2f} % off")
+    elif fractional:
+        # the residue moves too slowly to read the gain, so check the scaling
+        scaled = scaling_error(loop, n, frac)
+        outcome.data["scaling_error"] = scaled
+        outcome.check(abs(scaled) < 2e-3, f"gain scaled {scaled * 100:.3f} % off the period ratio")
+
+
+def scaling_error(loop, n, frac):
+    """Gain entering the programmed mode against the calibrated gain times
+    the ratio of VCO periods."""
+    scale = [sample for sample in loop.record.samples if sample.state == SCALE_STATE]
+    settle = [sample for sample in loop.record.samples if sample.state == SETTLE_STATE]
+    if not scale or not settle:
+        raise MeasureError("no scaling step in the record")
+    expected = scale[0].gain * calibration_ratio(n, frac) / (n + frac / 65536)
+    return settle[0].gain / expected - 1
+
+
+def gain_tail(loop, count):
+    samples = loop.record.samples[-count:]
+    residue = np.array([sample.residue / 65536 for sample in samples])
+    error = np.array([sample.phase_error for sample in samples])
+    period = 1 / float(np.mean([sample.f_vco for sample in samples]))
+    return gain_error(residue, error, period)
+
+
+async def cold_case(dut, name, n, frac, integer=False, **plant_options):
+    outcome = Outcome(name)
+    loop = await cold_start(dut, n, frac, integer=integer, **plant_options)
+    cold_checks(outcome, loop, n, frac, integer)
+    return outcome, loop
+
+
+# ----------------------------------------------------------------------------
+# Cold starts
+# ----------------------------------------------------------------------------
+
+@cocotb.test()
+async def cold_n8_integer(dut):
+    outcome, _ = await cold_case(dut, "cold_n8_integer", 8, 0)
+    outcome.finish()
+
+
+@cocotb.test()
+async def cold_n12_quarter(dut):
+    outcome, _ = await cold_case(dut, "cold_n12_quarter", 12, 16384)
+    outcome.finish()
+
+
+@cocotb.test()
+async def cold_n16_integer(dut):
+    outcome, _ = await cold_case(dut, "cold_n16_integer", 16, 0)
+    outcome.finish()
+
+
+@cocotb.test()
+async def cold_n15_top(dut):
+    outcome, _ = await cold_case(dut, "cold_n15_top", 15, 65535)
+    outcome.finish()
+
+
+@cocotb.test()
+async def cold_near_integer(dut):
+    outcome, _ = await cold_case(dut, "cold_near_integer", 12, fraction_word(0.01))
+    outcome.finish()
+
+
+# ----------------------------------------------------------------------------
+# Offset, loss of lock, drift, band boundary
+# ----------------------------------------------------------------------------
+
+@cocotb.test()
+async def offset_30ps(dut):
+    outcome, loop = await cold_case(dut, "offset_30ps", 12, 16384, bbpd_extra_offset=30e-12)
+    signs = [sample for sample in loop.record.samples[-2000:]]
+    outcome.data["bbtrim"] = signs[-1].values["bbtrim"]
+    outcome.finish()
+
+
+@cocotb.test()
+async def loss_of_lock(dut):
+    outcome = Outcome("loss_of_lock")
+    loop = await cold_start(dut, 12, 16384, cycles=15_000)
+    ready = column(loop, "ready")
+    if not outcome.check(ready.any() and ready[-1], "not ready before the frequency error"):
+        outcome.finish()
+
+    # fb from a clock 1 % slow, continuing from the last edge of the loop
+    period = 1 / (0.99 * REF_HZ)
+    state = {"next": None}
+
+    def slow_fb(start_ps):
+        start = start_ps * 1e-12
+        if state["next"] is None:
+            state["next"] = start + 3e-9
+        edges = []
+        while state["next"] < start + PERIOD_PS * 1e-12:
+            edges.append(state["next"] - start)
+            state["next"] += period
+        return edges
+
+    switch = len(loop.record.samples)
+    loop.fb_source = slow_fb
+    await loop.run(600)
+    locked = column(loop, "locked")[switch:]
+    ready = column(loop, "ready")[switch:]
+    fell = np.flatnonzero(locked == 0)
+    if outcome.check(len(fell) > 0, "lock flag never fell at a 1 % error"):
+        cycles = int(fell[0])
+        outcome.data["cycles_to_loss"] = cycles
+        # a slip every 100 cycles; two are needed, the window adds up to 64
+        outcome.check(120 <= cycles <= 364, f"lock flag fell {cycles} cycles after the error")
+        # the sequencer takes the loss one cycle after the flag
+        outcome.check(not ready[cycles + 2:].any(), "ready stayed high after loss of lock")
+        outcome.check(column(loop, "preset")[switch + cycles:].any(), "no restart after loss of lock")
+    outcome.finish()
+
+
+async def drift_case(dut, name, frac):
+    outcome = Outcome(name)
+    loop = await cold_start(dut, 12, frac, cycles=15_000)
+    ready = column(loop, "ready")
+    if not outcome.check(ready.any() and ready[-1], "not ready before the drift"):
+        outcome.finish()
+    before = gain_tail(loop, 1000)
+    loop.plant.set(dtc_gain_scale=1.055)
+    switch = len(loop.record.samples)
+    await loop.run(12_500)
+    after = gain_tail(loop, 1000)
+    outcome.data.update(gain_error_before=before, gain_error_after=after)
+    outcome.check(abs(after) < GAIN_TOLERANCE, f"DTC gain {after * 100:.2f} % off 250 us after the drift")
+    outcome.check(column(loop, "ready")[switch:].all(), "ready fell during the drift")
+    outcome.finish()
+
+
+@cocotb.test()
+async def gain_drift_quarter(dut):
+    await drift_case(dut, "gain_drift_quarter", 16384)
+
+
+@cocotb.test()
+async def gain_drift_near_integer(dut):
+    await drift_case(dut, "gain_drift_near_integer", fraction_word(0.01))
+
+
+@cocotb.test()
+async def band_preset_plus_2pct(dut):
+    band = 8
+    target = params()["ring"]["f_preset"][band] * 1.02
+    ratio = target / REF_HZ
+    n, frac = int(ratio), fraction_word(ratio - int(ratio))
+    outcome, loop = await cold_case(dut, "band_preset_plus_2pct", n, frac)
+    outcome.data["band"] = loop.record.samples[-1].values["band"]
+    outcome.check(outcome.data["band"] in (band, band + 1), f"band {outcome.data['band']} chosen")
+    outcome.finish()
+
+
+# ----------------------------------------------------------------------------
+# Calibrations that can't succeed
+# ----------------------------------------------------------------------------
+
+def failure_checks(outcome, loop, flag):
+    values = column(loop, flag)
+    if not outcome.check(values.any(), f"{flag} never rose"):
+        return
+    first = int(np.argmax(values > 0))
+    outcome.data["flag_us"] = float(times(loop)[first] - loop.released_us)
+    outcome.check(values[first:].all(), f"{flag} fell again")
+    outcome.check(not column(loop, "ready").any(), "ready rose")
+    # no restart: the band and the preset hold from the flag on
+    outcome.check(len(set(column(loop, "band")[first:])) == 1, "band search ran again after the flag")
+    outcome.check(column(loop, "preset")[first + 1:].all() or not column(loop, "preset")[first + 1:].any(),
+                  "preset toggled after the flag")
+
+
+@cocotb.test()
+async def beyond_band_15(dut):
+    outcome = Outcome("beyond_band_15")
+    loop = await cold_start(dut, 16, 0, cycles=15_000, ring_scale=0.25)
+    failure_checks(outcome, loop, "band_fail")
+    outcome.finish()
+
+
+@cocotb.test()
+async def gain_outside_trim(dut):
+    outcome = Outcome("gain_outside_trim")
+    loop = await cold_start(dut, 12, 16384, cycles=20_000, dtc_gain_scale=3.0)
+    failure_checks(outcome, loop, "cal_fail")
+    outcome.finish()
+
+
+# ----------------------------------------------------------------------------
+# Register writes
+# ----------------------------------------------------------------------------
+
+@cocotb.test()
+async def register_writes(dut):
+    outcome = Outcome("register_writes")
+    plant = Plant(params(), seed=1, noise=False)
+    loop = LoopDriver(dut, plant)
+    await loop.start()
+
+    async def expect(address, data, refused, label):
+        before = [await loop.read(a) for a in (CTRL, N_REG, F_REG, F_ACTIVE)]
+        error = await loop.write(address, data)
+        after = [await loop.read(a) for a in (CTRL, N_REG, F_REG, F_ACTIVE)]
+        outcome.check(error == int(refused), f"{label}: pslverr {error}")
+        if refused:
+            outcome.check(before == after, f"{label}: registers changed {before} -> {after}")
+        return after
+
+    await expect(N_REG, 12, False, "N = 12")
+    await expect(N_REG, 7, True, "N = 7")
+    await expect(N_REG, 17, True, "N = 17")
+    await expect(N_REG, 31, True, "N = 31")
+    await expect(CTRL, 0b100, True, "reserved mode 2")
+    await expect(CTRL, 0b111, True, "reserved mode 3")
+    await expect(STATUS, 1, True, "read-only status")
+    await expect(0x1F, 1, True, "unmapped address")
+
+    # F first, N second: N = 16 is refused while the shadow holds F != 0
+    await expect(F_REG, 100, False, "F = 100 into the shadow")
+    await expect(N_REG, 16, True, "N = 16 after F = 100")
+    await expect(F_REG, 0, False, "F = 0")
+    after = await expect(N_REG, 16, False, "N = 16 after F = 0")
+    outcome.check(after[1] == 16 and after[3] == 0, f"N = 16 not taken with F = 0: {after}")
+
+    # N = 16 first, F second: the shadow changes, the running pair does not
+    after = await expect(F_REG, 5, False, "F = 5 while N = 16")
+    outcome.check(after[1] == 16 and after[3] == 0, f"F reached the running pair at N = 16: {after}")
+    await expect(N_REG, 16, True, "N = 16 again with F = 5 in the shadow")
+    after = await expect(N_REG, 15, False, "N = 15 commits F = 5")
+    outcome.check(after[1] == 15 and after[3] == 5, f"pair not committed: {after}")
+    outcome.finish()
+
+
+# ----------------------------------------------------------------------------
+# Falling-edge fb count with the DTC straddling the clock tree
+# ----------------------------------------------------------------------------
+
+@cocotb.test()
+async def falling_edge_count(dut):
+    outcome = Outcome("falling_edge_count")
+    table = params()["dtc"]["trims"]
+    trim = table.get("3", table.get(3))
+    codes = np.array(trim["codes"], dtype=float)
+    delays = np.array(trim["delay"], dtype=float)
+    tree_ps = int(round(float(np.interp(128, codes, delays)) * 1e12))
+    outcome.data["tree_ps"] = tree_ps
+    n, frac = 11, 65 * 512
+    loop = await cold_start(dut, n, frac, cycles=6_000, tree_ps=tree_ps)
+    time_us = times(loop)
+    locked = column(loop, "locked")
+    try:
+        lock_us = lock_time(time_us, locked, loop.released_us)
+        outcome.data["lock_time_us"] = lock_us
+        outcome.check(lock_us <= LOCK_LIMIT_US, f"lock after {lock_us:.2f} us")
+        first = int(np.argmax(locked > 0))
+        outcome.check(rises(locked[first:]) == 0 and locked[first:].all(), "lock flag fell after lock")
+    except MeasureError as error:
+        outcome.check(False, f"no lock: {error}")
+    outcome.finish()
+
+
+# ----------------------------------------------------------------------------
+# Top gain with r = 0
+# ----------------------------------------------------------------------------
+
+@cocotb.test()
+async def top_gain_saturation(dut):
+    outcome = Outcome("top_gain_saturation")
+    plant = Plant(params(), seed=1, noise=False)
+    loop = LoopDriver(dut, plant)
+    await loop.start()
+    await loop.write(GAIN_SET, 0xFFFF)
+    await loop.write(HOLD, 0b00100)
+    await program(loop, 12, 16384)
+    await loop.run(600)
+    zero = [sample for sample in loop.record.samples
+            if sample.residue == 0 and sample.values["en"] and not sample.values["bypass"]]
+    outcome.data["zero_residues"] = len(zero)
+    outcome.check(len(zero) >= 50, f"only {len(zero)} cycles with r = 0")
+    wrapped = [sample.values["code"] for sample in zero if sample.values["code"] != 255]
+    outcome.check(not wrapped, f"codes at r = 0 other than 255: {sorted(set(wrapped))}")
+    outcome.finish()

@@ -1,0 +1,95 @@
+# ============================================================================
+# run_logic.py          Logic bench: cases around the plant, reset test
+# ============================================================================
+
+import json
+import os
+import sys
+import time
+from pathlib import Path
+
+from tb.sim import ROOT, SimulationError, build, read_result, run
+
+CASES = ["cold_n8_integer", "cold_n12_quarter", "cold_n16_integer", "cold_n15_top",
+         "cold_near_integer", "offset_30ps", "loss_of_lock", "gain_drift_quarter",
+         "gain_drift_near_integer", "band_preset_plus_2pct", "beyond_band_15",
+         "gain_outside_trim", "register_writes", "falling_edge_count", "top_gain_saturation"]
+CALIBRATED = "calibrated_reset"
+STATE_CASE = "cold_n12_quarter"
+
+
+def listed_misses(path):
+    """Case name, then its reason, one a line; '#' starts a comment."""
+    misses = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        line = line.split("#", 1)[0].strip()
+        if not line:
+            continue
+        parts = line.split(None, 1)
+        if len(parts) != 2:
+            raise SimulationError(f"{path}:{number}: a miss needs a case and a reason")
+        misses[parts[0]] = parts[1]
+    return misses
+
+
+def calibrated_parameters(state):
+    return {"RESET_TRACKING": 1, "RESET_N": 12, "RESET_F": 16384, "RESET_FRAC_MODE": 1,
+            "RESET_BAND": state["band"], "RESET_TRIM": state["trim"], "RESET_GAIN": state["gain"],
+            "RESET_CPCODE": state["cpcode"], "RESET_BBTRIM": state["bbtrim"]}
+
+
+def main():
+    start = time.time()
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic"))
+    results = folder / "results"
+    misses = listed_misses(ROOT / "tb" / "misses.txt")
+    unknown = set(misses) - set(CASES) - {CALIBRATED}
+    if unknown:
+        raise SimulationError(f"tb/misses.txt lists cases the bench does not have: {sorted(unknown)}")
+    environment = {"GS_PARAMS": os.environ.get("GS_PARAMS", str(ROOT / "tests/cases/params_nominal.json"))}
+
+    # reset test, then the cases on the ordinary reset
+    runner = build(folder / "image")
+    run(runner, folder / "image", "tb.reset_test", results, environment=environment)
+    reset = read_result(results, "reset_unknowns")
+    if reset is None:
+        raise SimulationError("the reset test left no result")
+    run(runner, folder / "image", "tb.logic_bench", results, environment=environment)
+
+    # the calibrated reset state comes from the cold start at N = 12, F = 0.25
+    state_case = read_result(results, STATE_CASE)
+    if state_case is not None and "state" in state_case["data"]:
+        state = state_case["data"]["state"]
+        calibrated = build(folder / "calibrated", calibrated_parameters(state))
+        run(calibrated, folder / "calibrated", "tb.calibrated_test", results,
+            environment=dict(environment, GS_STATE=json.dumps(state)))
+
+    failures = 0
+    for case in CASES + [CALIBRATED]:
+        record = read_result(results, case)
+        if record is None:
+            verdict, detail = "MISSING", "the case left no result"
+        elif record["passed"]:
+            verdict, detail = "pass", ""
+        else:
+            verdict, detail = "FAIL", "; ".join(record["misses"])
+        if verdict != "pass" and case in misses:
+            print(f"listed miss {case}: {detail} (listed: {misses[case]})")
+        elif verdict != "pass":
+            failures += 1
+            print(f"{verdict} {case}: {detail}")
+        else:
+            note = " (listed as a miss, now passes)" if case in misses else ""
+            print(f"pass {case}{note}")
+        if record is not None and record.get("data"):
+            print(f"    {json.dumps(record['data'])}")
+    print(f"bench wall time {time.time() - start:.0f} s")
+    print(f"failures = {failures}")
+    print(f"reset_unknowns = {reset['unknowns']}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, OSError, KeyError, ValueError) as error:
+        sys.exit(f"logic: {error}")
