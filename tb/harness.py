@@ -1,0 +1,45 @@
+# ============================================================================
+# harness.py          Cold start of gs_ctrl around the fitted plant
+# ============================================================================
+
+import json
+from pathlib import Path
+
+from tb.sim import SimulationError, build, run
+
+
+def cold_start(params_path, n=None, frac=None, work="build/harness", cases=None):
+    """Runs gs_ctrl from reset around the plant built from params_path.
+
+    Each case runs 15,000 reference cycles (300 us) and gives lock_time_us,
+    from reset release to the lock flag, and lms_settle_us, from the lock flag
+    until the DTC gain stays within 2 % of its final value, the mean over the
+    last 50 us of the run. It also gives the calibrated state (band, vctrl,
+    trim, gain with 8 fraction bits, cpcode, bbtrim) and the flags at the end.
+    With cases, a list of {"n", "frac"}, one simulation runs them all and a
+    list of results comes back in the same order; otherwise one result."""
+    single = cases is None
+    if single:
+        cases = [{"n": n, "frac": frac}]
+    cases = [{"n": int(case["n"]), "frac": int(case["frac"])} for case in cases]
+    work = Path(work)
+    results = work / "results"
+    for old in results.glob("harness_*.json"):
+        old.unlink()
+
+    runner = build(work / "image")
+    environment = {"GS_PARAMS": str(Path(params_path).resolve()), "GS_CASES": json.dumps(cases)}
+    _, failed = run(runner, work / "image", "tb.harness_test", results, environment=environment)
+    if failed:
+        raise SimulationError(f"the cold-start run failed, see {results}")
+
+    found = []
+    for index in range(len(cases)):
+        path = results / f"harness_{index}.json"
+        if not path.is_file():
+            raise SimulationError(f"case {cases[index]} left no result")
+        record = json.loads(path.read_text())
+        if "error" in record:
+            raise SimulationError(f"case {cases[index]}: {record['error']}")
+        found.append(record)
+    return found[0] if single else found
