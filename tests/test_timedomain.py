@@ -1,0 +1,154 @@
+# ============================================================================
+# test_timedomain.py          Known-answer tests of the per-cycle plant
+# ============================================================================
+
+import copy
+import json
+import math
+from pathlib import Path
+
+import pytest
+
+from model.params import ParamsError
+from model.timedomain import REF_PERIOD, Controls, Plant
+
+CASES = Path(__file__).resolve().parent / "cases"
+NOMINAL = json.loads((CASES / "params_nominal.json").read_text())
+
+
+def plant(**changes):
+    return Plant(copy.deepcopy(NOMINAL), **changes)
+
+
+# ----------------------------------------------------------------------------
+# Filter
+# ----------------------------------------------------------------------------
+
+def test_filter_keeps_charge_and_settles_to_it():
+    model = plant(vctrl_start=0.9)
+    current, width = 40e-6, 1e-9
+    new1, new2, _, _, _ = model._segment(width, current, False)
+    model._commit(new1, new2)
+    total = model.c1 + model.c2
+    assert model.c1 * model.v1 + model.c2 * model.v2 == pytest.approx(0.9 * total + current * width, rel=1e-9)
+
+    # just after a short pulse nearly all of it sits on C2
+    assert model.v2 - 0.9 == pytest.approx(current * width / model.c2, rel=0.05)
+    new1, new2, _, _, _ = model._segment(2e-6, 0.0, False)
+    assert new2 - 0.9 == pytest.approx(current * width / total, rel=1e-6)
+
+
+def test_filter_step_through_zero_resistor():
+    model = plant(vctrl_start=0.5)
+    current = 10e-6
+    new1, new2, _, _, _ = model._segment(1e-6, current, False)
+    ramp = current * 1e-6 / (model.c1 + model.c2)
+    step = current * model.r1 * model.c1 / (model.c1 + model.c2)
+    assert new2 - 0.5 == pytest.approx(ramp + step * model.c1 / (model.c1 + model.c2), rel=1e-3)
+
+
+# ----------------------------------------------------------------------------
+# Divider and ring
+# ----------------------------------------------------------------------------
+
+def test_divider_counts_vco_periods_open_loop():
+    model = plant(vctrl_start=0.9)
+    controls = Controls(en=0, band=8, ratio=10)
+    edges = []
+    for cycle in range(40):
+        edges += [cycle * REF_PERIOD + edge for edge in model.cycle(controls).fb_edges]
+    frequency = model.ring_frequency(8, 0.9)[0]
+    spacing = [b - a for a, b in zip(edges[3:], edges[4:])]
+    assert spacing == pytest.approx([10 / frequency] * len(spacing), rel=1e-9)
+    assert frequency == pytest.approx(NOMINAL["ring"]["f_preset"][8], rel=1e-6)
+
+
+def test_ratio_reload_and_several_edges_in_a_cycle():
+    model = plant(vctrl_start=1.3)
+    counts = [len(model.cycle(Controls(en=0, band=15, ratio=8)).fb_edges) for _ in range(20)]
+    assert max(counts) >= 2
+    frequency = model.ring_frequency(15, 1.3)[0]
+    assert sum(counts[5:]) == pytest.approx(15 * REF_PERIOD * frequency / 8, abs=1)
+
+
+def test_band_without_curve_passes_its_preset_frequency():
+    params = copy.deepcopy(NOMINAL)
+    params["ring"]["curves"] = {"8": params["ring"]["curves"]["8"]}
+    model = Plant(params)
+    for band in (0, 5, 15):
+        assert model.ring_frequency(band, 0.9)[0] == pytest.approx(params["ring"]["f_preset"][band], rel=1e-9)
+    assert model.ring_frequency(12, 1.2)[0] > model.ring_frequency(12, 0.9)[0]
+
+
+# ----------------------------------------------------------------------------
+# Detector polarity
+# ----------------------------------------------------------------------------
+
+def test_pump_raises_vctrl_when_refd_leads():
+    model = plant(vctrl_start=0.9)
+    model.en, model.en_time = 1, -1.0
+    model.to_edge = 5.0
+    model.cycle(Controls(en=1, bypass=1, band=8, ratio=12, cpcode=24))
+    assert model.vctrl > 0.9
+
+
+@pytest.mark.parametrize("lead, expected", [(+1, 1), (-1, 0)])
+def test_sign_reads_one_when_fb_leads(lead, expected):
+    model = plant(vctrl_start=0.9)
+    model.en, model.en_time = 1, -1.0
+    frequency = model.ring_frequency(8, 0.9)[0]
+    refd = model.dtc_delay(128, 4)
+    # first fb edge 20 ps before or after refd
+    model.to_edge = (refd - lead * 20e-12 - model.divider_delay) * frequency
+    result = model.cycle(Controls(en=1, code=128, trim=4, band=8, bbtrim=6, ratio=12))
+    assert result.refd == pytest.approx(refd, rel=1e-12)
+    assert result.phase_error == pytest.approx(-lead * 20e-12, abs=0.5e-12)
+    assert result.sign == expected
+
+
+def test_bbtrim_moves_switch_point_later():
+    model = plant()
+    assert model.switch_point(15, 0.9) - model.switch_point(0, 0.9) == pytest.approx(75e-12, rel=1e-6)
+
+
+# ----------------------------------------------------------------------------
+# Start-up
+# ----------------------------------------------------------------------------
+
+def test_bias_reaches_99_percent_at_its_settle_time():
+    model = plant()
+    model.cycle(Controls(en=1, preset=1))
+    settle = NOMINAL["startup"]["bias_settle"]
+    assert model.bias_fraction(model.en_time + settle) == pytest.approx(0.99, abs=1e-9)
+    assert model.bias_fraction(model.en_time + settle / 2) == pytest.approx(0.9, abs=1e-9)
+
+
+def test_preset_from_rail_settles_to_one_percent():
+    model = plant(vctrl_start=0.0)
+    cycles = math.ceil(NOMINAL["startup"]["preset_settle"] / REF_PERIOD)
+    for _ in range(cycles):
+        model.cycle(Controls(en=1, preset=1, band=8))
+    target = NOMINAL["startup"]["preset_vctrl"]
+    assert abs(model.vctrl - target) <= 0.01 * target
+    assert abs(model.v1 - target) <= 0.01 * target
+
+
+# ----------------------------------------------------------------------------
+# Inputs
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("group, key", [("lpf", "c1"), ("dtc", "trims"), ("startup", "bias_settle"), ("bbpd", "offset")])
+def test_missing_key_fails(group, key):
+    params = copy.deepcopy(NOMINAL)
+    del params[group][key]
+    with pytest.raises(ParamsError, match=key):
+        Plant(params)
+
+
+def test_garbled_value_fails():
+    params = copy.deepcopy(NOMINAL)
+    params["ring"]["f_preset"][3] = "fast"
+    with pytest.raises(ParamsError):
+        Plant(params)
+    with pytest.raises(ParamsError):
+        Plant(CASES / "no_such_file.json")
