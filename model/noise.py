@@ -1,0 +1,141 @@
+# ============================================================================
+# noise.py          Phase noise by source and integrated jitter
+# ============================================================================
+
+import math
+
+import numpy as np
+
+BOLTZMANN     = 1.380649e-23
+REF_FREQUENCY = 50e6
+BAND          = (10e3, 25e6)         # integration band of the jitter row
+
+
+# ----------------------------------------------------------------------------
+# Ring from its impulse sensitivity function
+# ----------------------------------------------------------------------------
+
+def isf_figures(samples):
+    """Gamma_rms and the DC term Gamma_dc of an ISF sampled over one period."""
+    gamma = np.asarray(samples, float)
+    if gamma.ndim != 1 or gamma.size < 8 or not np.all(np.isfinite(gamma)):
+        raise ValueError("the ISF needs at least 8 finite samples over one period")
+    return float(np.sqrt(np.mean(gamma ** 2))), float(np.mean(gamma))
+
+
+def isf_phase_noise(samples, charge_max, white_a2_hz, offsets, flicker_corner_hz=0.0, sources=1):
+    """L(f) (dBc/Hz) of a free-running oscillator from its ISF and node noise.
+
+    White current noise i^2/df on a node of swing charge q_max gives
+    L = Gamma_rms^2 i^2/df / (2 q_max^2 w^2); its flicker part is
+    upconverted by Gamma_dc, which adds the 1/f^3 region.
+    """
+    rms, mean = isf_figures(samples)
+    offsets = np.asarray(offsets, float)
+    omega = 2 * math.pi * offsets
+    white = sources * rms ** 2 * white_a2_hz / (2 * charge_max ** 2 * omega ** 2)
+    flicker = sources * mean ** 2 * white_a2_hz * flicker_corner_hz / (2 * charge_max ** 2 * omega ** 2 * offsets)
+    return 10 * np.log10(white + flicker)
+
+
+# ----------------------------------------------------------------------------
+# Integration
+# ----------------------------------------------------------------------------
+
+def integrate_jitter(offsets, dbc_hz, f_out, band=BAND):
+    """rms jitter (s) of an SSB phase noise L(f) over the band.
+
+    The phase variance is 2 x the integral of L, taken over log-log
+    segments so a slope integrates exactly.
+    """
+    offsets = np.asarray(offsets, float)
+    level = 10 ** (np.asarray(dbc_hz, float) / 10)
+    if offsets.shape != level.shape or offsets.size < 2 or np.any(np.diff(offsets) <= 0):
+        raise ValueError("phase noise needs increasing offsets, one level each")
+    if offsets[0] > band[0] * 1.0001 or offsets[-1] < band[1] * 0.9999:
+        raise ValueError("the phase noise does not span the integration band")
+    inside = (offsets > band[0]) & (offsets < band[1])
+    grid = np.concatenate(([band[0]], offsets[inside], [band[1]]))
+    values = 10 ** np.interp(np.log10(grid), np.log10(offsets), np.log10(level))
+    total = 0.0
+    for (f1, l1), (f2, l2) in zip(zip(grid, values), zip(grid[1:], values[1:])):
+        slope = math.log(l2 / l1) / math.log(f2 / f1)
+        if abs(slope + 1) < 1e-9:
+            total += l1 * f1 * math.log(f2 / f1)
+        else:
+            total += l1 * f1 / (slope + 1) * ((f2 / f1) ** (slope + 1) - 1)
+    return math.sqrt(2 * total) / (2 * math.pi * f_out)
+
+
+# ----------------------------------------------------------------------------
+# Sources through the loop
+# ----------------------------------------------------------------------------
+
+def ring_free_running(ring_noise, f_out, offsets):
+    """Free-running ring L(f) at f_out, from the fitted key nearest to it, scaled as f0^2."""
+    keys = sorted(ring_noise, key=lambda key: abs(float(key) * 1e6 - f_out))
+    table = ring_noise[keys[0]]
+    shift = 20 * math.log10(f_out / (float(keys[0]) * 1e6))
+    log_level = np.interp(np.log10(offsets), np.log10(table["offset_hz"]), table["dbc_hz"])
+    return log_level + shift
+
+
+def by_source(loop, params, f_out, offsets, icp, kvco, dtc_active, duty, temperature=None):
+    """L(f) in dBc/Hz of each source at the output, shaped by the loop.
+
+    loop is a model.linear.Loop. duty is the share of a reference period
+    for which the pump conducts in lock.
+    """
+    noise = params["noise"]
+    s = 2j * math.pi * np.asarray(offsets, float)
+    through = np.abs(loop.closed_loop(s)) ** 2           # input sources, unity at DC
+    rejected = np.abs(1 - loop.closed_loop(s)) ** 2      # ring and its input
+    n = loop.n
+    result = {}
+
+    # ring
+    result["ring"] = ring_free_running(noise["ring"], f_out, offsets) + 10 * np.log10(rejected + 1e-300)
+
+    # pump current, on for duty of each period, referred to the detector input
+    pump = noise["cp_current_a2_hz"]
+    current = pump["white"] * (1 + pump["flicker_corner_hz"] / np.asarray(offsets, float)) * duty
+    s_phase = current / (icp / (2 * math.pi)) ** 2 * n ** 2 * through
+    result["pump"] = 10 * np.log10(s_phase / 2)
+
+    # R1 thermal noise reaches vctrl as C1/Ct over (1 + s tau), then the ring
+    temperature = float(params["temp"] if temperature is None else temperature) + 273.15
+    r1, c1, c2 = loop.r1, loop.c1, loop.c2
+    tau = r1 * c1 * c2 / (c1 + c2)
+    voltage = 4 * BOLTZMANN * temperature * r1 * np.abs(c1 / (c1 + c2) / (1 + s * tau)) ** 2
+    s_phase = voltage * (2 * math.pi * kvco) ** 2 / np.abs(s) ** 2 * rejected
+    result["filter"] = 10 * np.log10(s_phase / 2 + 1e-300)
+
+    # edge jitter at the reference rate, white up to half the reference
+    def edges(sigma):
+        s_time = 2 * sigma ** 2 / REF_FREQUENCY
+        return 10 * np.log10((2 * math.pi * f_out) ** 2 * s_time * through / 2 + 1e-300)
+
+    result["reference"] = edges(float(noise["ref_buffer_jitter_s"]))
+    if dtc_active:
+        result["dtc"] = edges(float(noise["dtc_jitter_s"]))
+    return result
+
+
+def total_db(levels):
+    return 10 * np.log10(sum(10 ** (np.asarray(level) / 10) for level in levels.values()))
+
+
+def residue_jitter(error, loop, f_out, band=BAND, fref=REF_FREQUENCY):
+    """rms output jitter (s) of the deterministic fractional error in the band.
+
+    The detector's time error sequence is split into its DFT tones, each
+    shaped by the closed loop, and the tones in the band are summed.
+    """
+    error = np.asarray(error, float)
+    if error.ndim != 1 or error.size < 1024 or not np.all(np.isfinite(error)):
+        raise ValueError("the time error needs at least 1024 finite samples")
+    power = np.abs(np.fft.rfft(error - error.mean())) ** 2 * 2 / error.size ** 2
+    frequency = np.fft.rfftfreq(error.size, 1 / fref)
+    inside = (frequency >= band[0]) & (frequency <= band[1])
+    through = np.abs(loop.closed_loop(2j * math.pi * frequency[inside])) ** 2
+    return math.sqrt(float(np.sum(power[inside] * through)))
