@@ -15,6 +15,7 @@ REF_PERIOD = 20e-9
 MAX_STEP   = 2.5e-9          # relinearise the ring at least this often
 GRID_STEP  = 1e-3            # ring table step in vctrl (V)
 FB_HIGH    = 2               # fb stays high for two VCO periods
+RATIO_LEAD = 3               # gs_mmd registers the ratio three VCO periods before fb
 
 
 @dataclass
@@ -151,6 +152,7 @@ class Plant:
         self.v1 = self.v2 = float(vctrl_start)
         self.band = 8
         self.to_edge = 8.0
+        self.provisional = None
         self.queue = []
         self.fb_history = []
         self.pfd = 0
@@ -320,6 +322,11 @@ class Plant:
         self.en = int(bool(c.en))
         bias = self.bias_fraction(start)
 
+        # a reload after the last falling edge takes the ratio launched there
+        if self.provisional is not None:
+            self.to_edge += c.ratio - self.provisional
+            self.provisional = None
+
         # refd edge
         refd = None
         if c.bypass:
@@ -349,8 +356,11 @@ class Plant:
             reached, crossed = self._run_until(time, max(when, time), current, bool(c.preset))
             time = reached
             if crossed:
+                fb = time + self.divider_delay
                 self.to_edge = float(c.ratio)
-                bisect.insort(self.queue, time + self.divider_delay)
+                registered = fb - RATIO_LEAD / max(self.f_vco, 1.0)
+                self.provisional = c.ratio if registered >= start + REF_PERIOD / 2 else None
+                bisect.insort(self.queue, fb)
                 continue
             if kind == "end":
                 break

@@ -1,0 +1,118 @@
+# ============================================================================
+# step.py          Model phase-step response against the transistor loop
+# ============================================================================
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+from model.accumulator import Accumulator
+from model.timedomain import REF_PERIOD, Controls, Plant
+
+
+@dataclass
+class StepStart:
+    """The transistor run's own start: its presets and where it locked."""
+    n_int: int
+    frac: int
+    band: int
+    trim: int
+    gain: int                    # codes per VCO period, 8 fraction bits
+    cpcode: int
+    bbtrim: int
+    preset_vctrl: float          # vctrl at the start of the transistor run (V)
+    lock_vctrl: float            # vctrl where the transistor run settled (V)
+    initial_error: float = -1e-9  # fb minus refd at the first refd edge (s)
+
+
+def lock_vctrl(plant, band, target):
+    """vctrl at which the model's ring runs at the target frequency."""
+    low, high = 0.0, plant.vdd
+    if not plant.ring_frequency(band, low)[0] < target < plant.ring_frequency(band, high)[0]:
+        raise ValueError(f"band {band} does not reach {target / 1e6:.3f} MHz")
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if plant.ring_frequency(band, middle)[0] < target:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+def frequency_error(plant, start):
+    """Relative frequency error that the transistor run's preset leaves, (lock - preset) x Kvco / f."""
+    target = (start.n_int + start.frac / 65536) / REF_PERIOD
+    model_lock = lock_vctrl(plant, start.band, target)
+    kvco = plant.ring_frequency(start.band, model_lock)[1]
+    return (start.preset_vctrl - start.lock_vctrl) * kvco / target
+
+
+# ----------------------------------------------------------------------------
+# Model run
+# ----------------------------------------------------------------------------
+
+def run(params, start, cycles, **plant_options):
+    """fb minus refd at each refd edge of the model started like the transistor run.
+
+    The model's vctrl starts as far from its own lock point as the
+    transistor's preset was from its lock point, so both rings start with
+    the same frequency error.
+    """
+    plant = Plant(params, **plant_options)
+    target = (start.n_int + start.frac / 65536) / REF_PERIOD
+    vctrl = lock_vctrl(plant, start.band, target) + start.preset_vctrl - start.lock_vctrl
+    plant.v1 = plant.v2 = vctrl
+    plant.band = start.band
+    plant.en, plant.en_time = 1, -1.0
+
+    # first edges: refd at its code, fb initial_error from it
+    accumulator = Accumulator(start.n_int, start.frac, start.gain)
+    ratio, code, _ = accumulator.step()
+    controls = Controls(en=1, preset=0, bypass=0, code=code, trim=start.trim, bbtrim=start.bbtrim,
+                        cpcode=start.cpcode, band=start.band, ratio=ratio)
+    frequency = plant.ring_frequency(start.band, vctrl)[0]
+    fb = plant.dtc_delay(code, start.trim) + start.initial_error
+    vco_edge = fb - plant.divider_delay
+    if fb < 0:
+        raise ValueError("the first fb edge would fall before the first reference edge")
+    if vco_edge >= 0:
+        plant.to_edge = vco_edge * frequency
+    else:
+        plant.queue = [fb]
+        plant.to_edge = ratio + vco_edge * frequency
+
+    errors = []
+    for _ in range(cycles):
+        result = plant.cycle(controls)
+        errors.append(math.nan if result.phase_error is None else result.phase_error)
+        ratio, code, _ = accumulator.step()
+        controls = Controls(en=1, preset=0, bypass=0, code=code, trim=start.trim, bbtrim=start.bbtrim,
+                            cpcode=start.cpcode, band=start.band, ratio=ratio)
+    return np.array(errors)
+
+
+# ----------------------------------------------------------------------------
+# Comparison
+# ----------------------------------------------------------------------------
+
+def step_error_pct(model, transistor):
+    """rms difference of the two phase-error trajectories, in % of the transistor's own rms.
+
+    Both are fb minus refd at successive refd edges from the first one after
+    the step, over the whole settling run; the shorter sets the length. The
+    transistor's rms over the same edges, not the step alone, is the
+    reference, so a long settled tail does not dilute a wrong loop gain.
+    """
+    model = np.asarray(model, float)
+    transistor = np.asarray(transistor, float)
+    length = min(model.size, transistor.size)
+    if length < 10:
+        raise ValueError("fewer than ten refd edges to compare")
+    model, transistor = model[:length], transistor[:length]
+    if not (np.all(np.isfinite(model)) and np.all(np.isfinite(transistor))):
+        raise ValueError("a trajectory has a refd edge without an fb edge")
+    reference = math.sqrt(float(np.mean(transistor ** 2)))
+    if reference == 0:
+        raise ValueError("the transistor trajectory never leaves zero")
+    return 100.0 * math.sqrt(float(np.mean((model - transistor) ** 2))) / reference

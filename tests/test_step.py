@@ -1,0 +1,81 @@
+# ============================================================================
+# test_step.py          Step comparison catches a wrong loop gain
+# ============================================================================
+
+import copy
+import json
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import step
+from model.timedomain import REF_PERIOD, Plant
+
+CASES = Path(__file__).resolve().parent / "cases"
+NOMINAL = json.loads((CASES / "params_nominal.json").read_text())
+CYCLES = 33
+
+
+def start(frequency_error):
+    """A transistor-like start at N = 12, F = 0.25 whose preset leaves the given frequency error."""
+    plant = Plant(copy.deepcopy(NOMINAL))
+    target = 12.25 / REF_PERIOD
+    lock = step.lock_vctrl(plant, 8, target)
+    kvco = plant.ring_frequency(8, lock)[1]
+    gain = int(round(1 / target / plant.dtc_lsb(4) * 256))
+    preset = lock - frequency_error * target / kvco
+    return step.StepStart(n_int=12, frac=16384, band=8, trim=4, gain=gain, cpcode=8, bbtrim=6,
+                          preset_vctrl=preset, lock_vctrl=lock)
+
+
+def scaled_pump(scale):
+    params = copy.deepcopy(NOMINAL)
+    params["cp"]["current"] = [scale * value for value in params["cp"]["current"]]
+    return params
+
+
+@pytest.fixture(scope="module")
+def transistor():
+    return step.run(copy.deepcopy(NOMINAL), start(0.003), CYCLES)
+
+
+def test_start_carries_the_preset_frequency_error():
+    plant = Plant(copy.deepcopy(NOMINAL))
+    assert step.frequency_error(plant, start(0.003)) == pytest.approx(-0.003, rel=0.02)
+
+
+def test_run_starts_with_the_step(transistor):
+    assert transistor[0] == pytest.approx(-1e-9, abs=2e-12)
+    assert abs(transistor[-1]) < 0.3e-9
+
+
+def test_true_loop_passes(transistor):
+    assert step.step_error_pct(step.run(copy.deepcopy(NOMINAL), start(0.003), CYCLES), transistor) < 1.0
+
+
+@pytest.mark.parametrize("scale", [1.5, 1 / 1.5])
+def test_loop_gain_off_by_half_fails(transistor, scale):
+    assert step.step_error_pct(step.run(scaled_pump(scale), start(0.003), CYCLES), transistor) > 20.0
+
+
+def test_ignoring_the_preset_frequency_error_fails(transistor):
+    assert step.step_error_pct(step.run(copy.deepcopy(NOMINAL), start(0.0), CYCLES), transistor) > 20.0
+
+
+def test_comparison_in_both_orders_and_known_value():
+    first = np.array([-1.0, -0.5, 0.2, 0.4, 0.3, 0.2, 0.1, 0.05, 0.0, 0.0]) * 1e-9
+    second = first + 0.1e-9
+    rms = np.sqrt(np.mean(first ** 2))
+    assert step.step_error_pct(second, first) == pytest.approx(100 * 0.1e-9 / rms, rel=1e-9)
+    assert step.step_error_pct(first, second) == pytest.approx(100 * 0.1e-9 / np.sqrt(np.mean(second ** 2)), rel=1e-9)
+
+
+def test_garbled_trajectories_fail():
+    good = np.linspace(-1e-9, 0, 20)
+    with pytest.raises(ValueError):
+        step.step_error_pct(good[:5], good[:5])
+    broken = good.copy()
+    broken[3] = np.nan
+    with pytest.raises(ValueError):
+        step.step_error_pct(broken, good)
