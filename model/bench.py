@@ -1,0 +1,307 @@
+# ============================================================================
+# bench.py          Model bench: lock, bandwidth, LMS, spur and jitter
+# ============================================================================
+
+import argparse
+import json
+import math
+import os
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from model import noise, params as params_module, spur
+from model.linear import Loop
+from model.timedomain import REF_PERIOD, Plant
+
+ROOT = Path(__file__).resolve().parent.parent
+ONE = 65536
+
+# ----------------------------------------------------------------------------
+# Cases
+# ----------------------------------------------------------------------------
+# Settings are (N, F word). N = 16 takes F = 0 only, and F = 0 runs as
+# integer mode with the DTC bypassed.
+
+LOCK_CASES      = [(8, 0), (12, 16384), (16, 0), (15, 65535), (12, 655)]
+BANDWIDTH_CASES = [(8, 0), (12, 16384), (16, 0)]
+SPUR_N          = (8, 12, 15)
+SPUR_FRACS      = (1, 1024, 4095, 4097, 16384, 32768, 61439, 61441, 65535)
+SPUR_EXTRA      = [(16, 0)]
+JITTER_CASES    = [(8, 0), (12, 0), (16, 0), (8, 1024), (12, 1024), (15, 65535)]
+
+BANDWIDTH_LIMITS = (1.5e6, 2.5e6)
+OFFSETS          = np.geomspace(1e3, 25e6, 400)
+PLOT_CORNER      = "tt"
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def label(setting):
+    n, frac = setting
+    return f"n{n}_f{frac}"
+
+
+def frequency(setting):
+    n, frac = setting
+    return (n + frac / ONE) / REF_PERIOD
+
+
+# ----------------------------------------------------------------------------
+# Parameters
+# ----------------------------------------------------------------------------
+
+def fitted_params(folder):
+    """Parameters fitted to this corner's block runs; any fit failure fails the bench."""
+    try:
+        from model import fits
+    except ImportError as error:
+        raise BenchError(f"the block fits are not available ({error})") from None
+    try:
+        values = fits.fit_all(folder)
+    except Exception as error:
+        raise BenchError(f"a block fit failed: {type(error).__name__}: {error}") from None
+    return values
+
+
+def boundary_case(params):
+    """R4's case: a target 2 % below the preset frequency of the band nearest 600 MHz."""
+    presets = params["ring"]["f_preset"]
+    band = min(range(1, 16), key=lambda b: abs(presets[b] - 600e6))
+    target = 0.98 * presets[band]
+    ratio = target * REF_PERIOD
+    n = int(ratio)
+    frac = int(round((ratio - n) * ONE))
+    if not 8 <= n <= 15:
+        raise BenchError(f"the band boundary target {target / 1e6:.1f} MHz is outside 400 to 800 MHz")
+    return n, frac
+
+
+# ----------------------------------------------------------------------------
+# Cold starts through the RTL
+# ----------------------------------------------------------------------------
+
+STATE_KEYS = ("lock_time_us", "band", "vctrl", "trim", "gain", "cpcode", "bbtrim")
+
+
+def cold_starts(params_path, settings, folder):
+    """Calibrated state of each setting from the RTL's cold start around the plant."""
+    try:
+        from tb import harness
+    except ImportError as error:
+        raise BenchError(f"the RTL cold-start harness is not available ({error})") from None
+    states = {}
+    for setting in settings:
+        n, frac = setting
+        work = folder / f"cold_{label(setting)}"
+        work.mkdir(exist_ok=True)
+        try:
+            state = harness.cold_start(str(params_path), n, frac, work=str(work))
+        except Exception as error:
+            raise BenchError(f"cold start at N = {n}, F = {frac}/65536 failed: {type(error).__name__}: {error}") from None
+        states[setting] = check_state(state, setting)
+    return states
+
+
+def check_state(state, setting):
+    """The state must hold every key; integer mode runs no LMS, so only a fractional one needs its time."""
+    if not isinstance(state, dict):
+        raise BenchError(f"cold start at {label(setting)} returned no mapping")
+    for key in STATE_KEYS + (("lms_settle_us",) if setting[1] else ()):
+        value = state.get(key)
+        if value is None or isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise BenchError(f"cold start at {label(setting)} gave no usable {key}: {value!r}")
+    return state
+
+
+# ----------------------------------------------------------------------------
+# Loop figures
+# ----------------------------------------------------------------------------
+
+def loop_of(plant, setting, state):
+    """Linear loop at a calibrated state, Kvco from the fitted curve at the lock vctrl."""
+    n, frac = setting
+    kvco = plant.ring_frequency(int(state["band"]), float(state["vctrl"]))[1]
+    if kvco <= 0:
+        raise BenchError(f"the ring has no gain at band {state['band']}, {state['vctrl']:.3f} V ({label(setting)})")
+    return Loop(icp=plant.pump_current(int(state["cpcode"])), kvco=kvco, n=n + frac / ONE,
+                r1=plant.r1, c1=plant.c1, c2=plant.c2)
+
+
+def margin_to(value, limits):
+    """Least distance to either limit, negative outside."""
+    return min(value - limits[0], limits[1] - value)
+
+
+def worst_bandwidth(figures):
+    """The (setting, bandwidth) with least margin to the 1.5 to 2.5 MHz window."""
+    return min(figures.items(), key=lambda item: margin_to(item[1], BANDWIDTH_LIMITS))
+
+
+def pump_margin_pct(plant, code):
+    """Current margin of a pump code to the nearer end of the DAC, in % of its current."""
+    current = plant.pump_current(code)
+    low, high = plant.pump_current(0), plant.pump_current(63)
+    return 100.0 * min(1.0 - low / current, high / current - 1.0)
+
+
+# ----------------------------------------------------------------------------
+# Spur and jitter
+# ----------------------------------------------------------------------------
+
+def dtc_table(plant, trim):
+    return [plant.dtc_delay(code, trim) for code in range(256)]
+
+
+def case_spur(plant, setting, state):
+    n, frac = setting
+    if frac == 0:
+        return spur.FLOOR_DBC, 0.0
+    loop = loop_of(plant, setting, state)
+    error = spur.time_error(dtc_table(plant, int(state["trim"])), n, frac, int(state["gain"]))
+    return spur.worst_spur(error, loop.closed_loop, frequency(setting))
+
+
+def case_jitter(plant, params, setting, state):
+    n, frac = setting
+    loop = loop_of(plant, setting, state)
+    f_out = frequency(setting)
+    active = frac != 0
+    residue = 0.0
+    duty = plant.pfd_reset / REF_PERIOD
+    if active:
+        error = spur.time_error(dtc_table(plant, int(state["trim"])), n, frac, int(state["gain"]), cycles=1 << 17)
+        residue = noise.residue_jitter(error, loop, f_out)
+        duty += float(np.sqrt(np.mean(error ** 2))) / REF_PERIOD
+    levels = noise.by_source(loop, params, f_out, OFFSETS, loop.icp, loop.kvco, active, duty)
+    parts = {name: noise.integrate_jitter(OFFSETS, level, f_out) for name, level in levels.items()}
+    parts["residue"] = residue
+    total = math.sqrt(sum(value ** 2 for value in parts.values()))
+    return total, parts, levels
+
+
+def plot_noise(path, levels, setting, corner):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    figure, axes = plt.subplots(figsize=(6, 4))
+    for name, level in levels.items():
+        axes.semilogx(OFFSETS, level, linewidth=0.9, label=name)
+    axes.semilogx(OFFSETS, noise.total_db(levels), "k", linewidth=1.4, label="total")
+    axes.set_xlabel("offset (Hz)")
+    axes.set_ylabel("L(f) (dBc/Hz)")
+    axes.set_ylim(-170, -60)
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=7)
+    axes.set_title(f"Phase noise by source, N = {setting[0]}, F = {setting[1]}/65536, {corner} "
+                   "(model estimate)", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
+
+
+# ----------------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="model.bench")
+    parser.add_argument("--params", help="a parameter file in place of the block fits (hand runs only)")
+    options = parser.parse_args(argv)
+
+    folder = Path(os.environ.get("SIGNOFF_DIR", "build/model"))
+    folder.mkdir(parents=True, exist_ok=True)
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    sample = bool(os.environ.get("SIGNOFF_SEED"))
+    clock = {"start": time.monotonic()}
+
+    def lap(name):
+        now = time.monotonic()
+        print(f"time_{name}_s = {now - clock.get('last', clock['start']):.1f}")
+        clock["last"] = now
+
+    # parameters
+    if options.params:
+        params = params_module.load(options.params)
+    else:
+        params = params_module.load(fitted_params(folder))
+    params_path = folder / "params.json"
+    params_path.write_text(json.dumps(params, indent=1))
+    plant = Plant(params)
+    lap("fits")
+
+    # cold starts
+    spur_cases = [(n, frac) for n in SPUR_N for frac in SPUR_FRACS] + SPUR_EXTRA
+    if sample:
+        settings = spur_cases
+    else:
+        lock_cases = LOCK_CASES + [boundary_case(params)]
+        settings = list(dict.fromkeys(lock_cases + BANDWIDTH_CASES + spur_cases + JITTER_CASES))
+    states = cold_starts(params_path, settings, folder)
+    lap("cold_starts")
+
+    # spur, the only figure of a mismatch sample
+    spurs = {setting: case_spur(plant, setting, states[setting]) for setting in spur_cases}
+    worst = max(spurs, key=lambda setting: spurs[setting][0])
+    print(f"spur_dbc = {spurs[worst][0]:.2f}")
+    print(f"spur_offset_hz = {spurs[worst][1]:.0f}")
+    print(f"spur_n = {worst[0]}")
+    print(f"spur_frac = {worst[1]}")
+    lap("spur")
+    if sample:
+        lap("total")
+        return
+
+    # lock and LMS
+    lock = max(lock_cases, key=lambda setting: states[setting]["lock_time_us"])
+    print(f"lock_time_us = {states[lock]['lock_time_us']:.3f}")
+    print(f"lock_n = {lock[0]}")
+    print(f"lock_frac = {lock[1]}")
+    lms = max((setting for setting in settings if setting[1]), key=lambda setting: states[setting]["lms_settle_us"])
+    print(f"lms_settle_us = {states[lms]['lms_settle_us']:.3f}")
+    print(f"lms_n = {lms[0]}")
+    print(f"lms_frac = {lms[1]}")
+
+    # bandwidth, peaking and the pump code after calibration
+    bandwidth, peaking, margins = {}, {}, {}
+    for setting in BANDWIDTH_CASES:
+        loop = loop_of(plant, setting, states[setting])
+        bandwidth[setting] = loop.bandwidth_hz()
+        peaking[setting] = loop.peaking_db()
+        margins[setting] = pump_margin_pct(plant, int(states[setting]["cpcode"]))
+        print(f"bandwidth_{label(setting)}_mhz = {bandwidth[setting] / 1e6:.3f}")
+        print(f"peaking_{label(setting)}_db = {peaking[setting]:.3f}")
+        print(f"cp_code_{label(setting)} = {int(states[setting]['cpcode'])}")
+    narrow = worst_bandwidth(bandwidth)
+    print(f"bandwidth_mhz = {narrow[1] / 1e6:.3f}")
+    print(f"peaking_db = {max(peaking.values()):.3f}")
+    tight = min(margins, key=margins.get)
+    print(f"cp_code = {int(states[tight]['cpcode'])}")
+    print(f"cp_margin_pct = {margins[tight]:.1f}")
+    lap("loop")
+
+    # jitter
+    jitters = {setting: case_jitter(plant, params, setting, states[setting]) for setting in JITTER_CASES}
+    rough = max(jitters, key=lambda setting: jitters[setting][0])
+    total, parts, levels = jitters[rough]
+    print(f"jitter_ps = {total * 1e12:.3f}")
+    print(f"jitter_n = {rough[0]}")
+    print(f"jitter_frac = {rough[1]}")
+    for name, value in parts.items():
+        print(f"jitter_{name}_ps = {value * 1e12:.3f}")
+    if corner == PLOT_CORNER:
+        plot_noise(folder / "phase_noise.png", levels, rough, corner)
+    lap("jitter")
+    clock.pop("last")
+    lap("total")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, params_module.ParamsError, ValueError, KeyError) as error:
+        sys.exit(f"model: {error}")

@@ -1,0 +1,181 @@
+# ============================================================================
+# test_bench.py          Model bench inputs, worst picks and figures
+# ============================================================================
+
+import copy
+import json
+import re
+import sys
+import types
+from pathlib import Path
+
+import pytest
+
+from model import bench, step
+from model.params import ParamsError
+from model.timedomain import REF_PERIOD, Plant
+
+CASES = Path(__file__).resolve().parent / "cases"
+NOMINAL_PATH = CASES / "params_nominal.json"
+NOMINAL = json.loads(NOMINAL_PATH.read_text())
+
+
+# ----------------------------------------------------------------------------
+# Stand-ins for the fits and the RTL cold start
+# ----------------------------------------------------------------------------
+
+def stand_in_state(params_path, n, frac, work=None):
+    """A plausible calibrated state, not the logic's: the nearest band, its lock
+    vctrl, the trim that puts the gain in 160 to 250 codes, pump code 8."""
+    plant = Plant(json.loads(Path(params_path).read_text()))
+    target = (n + frac / 65536) / REF_PERIOD
+    band = next(b for b in range(16) if plant.ring_frequency(b, 1.3)[0] > target)
+    trim = next(t for t in range(8) if 160 <= 1 / target / plant.dtc_lsb(t) <= 250)
+    return {"lock_time_us": 10.0 + n / 10, "lms_settle_us": 50.0 + frac / 65536, "band": band,
+            "vctrl": step.lock_vctrl(plant, band, target), "trim": trim,
+            "gain": int(round(256 / target / plant.dtc_lsb(trim))), "cpcode": 8, "bbtrim": 6}
+
+
+@pytest.fixture
+def harness(monkeypatch):
+    module = types.ModuleType("tb.harness")
+    module.cold_start = stand_in_state
+    package = types.ModuleType("tb")
+    package.harness = module
+    monkeypatch.setitem(sys.modules, "tb", package)
+    monkeypatch.setitem(sys.modules, "tb.harness", module)
+    return module
+
+
+@pytest.fixture
+def folder(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.delenv("SIGNOFF_SEED", raising=False)
+    return tmp_path
+
+
+def fits_returning(monkeypatch, fit_all):
+    module = types.ModuleType("model.fits")
+    module.fit_all = fit_all
+    monkeypatch.setitem(sys.modules, "model.fits", module)
+
+
+def figures(text):
+    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", text)}
+
+
+# ----------------------------------------------------------------------------
+# Inputs
+# ----------------------------------------------------------------------------
+
+def test_params_file_missing_a_key_fails(folder, harness, tmp_path):
+    params = copy.deepcopy(NOMINAL)
+    del params["startup"]["preset_tau"]
+    path = tmp_path / "broken.json"
+    path.write_text(json.dumps(params))
+    with pytest.raises(ParamsError, match="preset_tau"):
+        bench.main(["--params", str(path)])
+
+
+def test_garbled_params_file_fails(folder, harness, tmp_path):
+    path = tmp_path / "garbled.json"
+    path.write_text(NOMINAL_PATH.read_text()[:500])
+    with pytest.raises(ParamsError, match="not JSON"):
+        bench.main(["--params", str(path)])
+
+
+def test_fit_missing_a_key_fails(folder, harness, monkeypatch):
+    def fit_all(work):
+        params = copy.deepcopy(NOMINAL)
+        del params["cp"]["mismatch"]
+        return params
+    fits_returning(monkeypatch, fit_all)
+    with pytest.raises(ParamsError, match="mismatch"):
+        bench.main([])
+
+
+def test_failing_fit_fails(folder, harness, monkeypatch):
+    def fit_all(work):
+        raise RuntimeError("ngspice stopped")
+    fits_returning(monkeypatch, fit_all)
+    with pytest.raises(bench.BenchError, match="ngspice stopped"):
+        bench.main([])
+
+
+def test_missing_fits_fail(folder, harness, monkeypatch):
+    monkeypatch.setitem(sys.modules, "model.fits", None)
+    with pytest.raises(bench.BenchError, match="fits"):
+        bench.main([])
+
+
+def test_missing_harness_fails(folder, monkeypatch):
+    monkeypatch.setitem(sys.modules, "tb.harness", None)
+    with pytest.raises(bench.BenchError, match="harness"):
+        bench.main(["--params", str(NOMINAL_PATH)])
+
+
+def test_cold_start_missing_a_key_fails(folder, harness):
+    def broken(params_path, n, frac, work=None):
+        state = stand_in_state(params_path, n, frac)
+        del state["cpcode"]
+        return state
+    harness.cold_start = broken
+    with pytest.raises(bench.BenchError, match="cpcode"):
+        bench.main(["--params", str(NOMINAL_PATH)])
+
+
+# ----------------------------------------------------------------------------
+# Worst picks
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("values, expected", [
+    ({"a": 1.4e6, "b": 2.0e6}, "a"),
+    ({"b": 2.0e6, "a": 1.4e6}, "a"),
+    ({"a": 2.0e6, "b": 2.7e6}, "b"),
+    ({"b": 2.7e6, "a": 2.0e6}, "b"),
+    ({"a": 1.6e6, "b": 2.45e6}, "b"),
+    ({"b": 2.45e6, "a": 1.6e6}, "b"),
+])
+def test_worst_bandwidth_has_least_margin(values, expected):
+    assert bench.worst_bandwidth(values)[0] == expected
+
+
+def test_pump_margin_of_known_codes():
+    plant = Plant(copy.deepcopy(NOMINAL))
+    # code c sums 24 + c fingers, so code 8 is 32 of 24 to 87
+    assert bench.pump_margin_pct(plant, 8) == pytest.approx(25.0, rel=1e-9)
+    assert bench.pump_margin_pct(plant, 24) == pytest.approx(50.0, rel=1e-9)
+    assert bench.pump_margin_pct(plant, 60) == pytest.approx(100 * (87 / 84 - 1), rel=1e-9)
+    assert bench.pump_margin_pct(plant, 0) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_boundary_case_sits_below_a_band_preset():
+    n, frac = bench.boundary_case(NOMINAL)
+    target = (n + frac / 65536) / REF_PERIOD
+    assert any(target == pytest.approx(0.98 * preset, rel=1e-4) for preset in NOMINAL["ring"]["f_preset"])
+
+
+# ----------------------------------------------------------------------------
+# Whole bench on the stand-ins
+# ----------------------------------------------------------------------------
+
+def test_bench_prints_every_row_figure(folder, harness, capsys):
+    bench.main(["--params", str(NOMINAL_PATH)])
+    printed = figures(capsys.readouterr().out)
+    for name in ("lock_time_us", "bandwidth_mhz", "peaking_db", "lms_settle_us", "spur_dbc", "jitter_ps",
+                 "cp_code", "cp_margin_pct"):
+        assert name in printed
+    assert printed["lock_time_us"] == pytest.approx(11.6)
+    assert printed["cp_code"] == 8
+    assert -120 < printed["spur_dbc"] < -20
+    assert 1 < printed["jitter_ps"] < 50
+    assert (folder / "phase_noise.png").stat().st_size > 1000
+
+
+def test_sample_run_prints_spur_only(folder, harness, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_SEED", "3")
+    bench.main(["--params", str(NOMINAL_PATH)])
+    printed = figures(capsys.readouterr().out)
+    assert "spur_dbc" in printed
+    assert "jitter_ps" not in printed and "lock_time_us" not in printed
