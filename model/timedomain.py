@@ -12,7 +12,8 @@ from scipy.interpolate import PchipInterpolator
 from model import params as params_module
 
 REF_PERIOD = 20e-9
-MAX_STEP   = 2.5e-9          # relinearise the ring at least this often
+MAX_STEP   = 2.5e-9          # relinearise the ring at least this often while vctrl moves
+QUIET      = 2e-3            # node difference (V) below which vctrl barely moves
 GRID_STEP  = 1e-3            # ring table step in vctrl (V)
 FB_HIGH    = 2               # fb stays high for two VCO periods
 RATIO_LEAD = 3               # gs_mmd registers the ratio three VCO periods before fb
@@ -266,8 +267,9 @@ class Plant:
     def _run_until(self, start, stop, current, preset):
         """Advance from start to stop, or to the VCO edge that ends the divider count."""
         time = start
+        quiet = current == 0.0 and not preset and abs(self.v2 - self.v1) < QUIET
         while time < stop:
-            length = min(stop - time, MAX_STEP)
+            length = stop - time if quiet else min(stop - time, MAX_STEP)
             new1, new2, phase, freq, slope = self._segment(length, current, preset)
             if phase >= self.to_edge:
                 cross = min(self.to_edge / max(freq, 1.0), length)
