@@ -50,11 +50,12 @@ behavioural: build
 signoff: build
 	$(SIGNOFF) run $(CONFIG)
 
-# plots written by benches/loop.py and benches/ring_post.py in the last sign-off run
+# plots written by benches/loop.py, benches/ring_post.py and model/bench.py in the last sign-off run
 plots:
 	mkdir -p doc/plots
 	cp build/signoff/gazestrobe/spec/loop/tt/lock_transient.png doc/plots/lock_transient.png
 	cp build/signoff/gazestrobe/spec/ring/tt/ring_bands.png doc/plots/ring_bands.png
+	cp build/signoff/gazestrobe/spec/model/tt/phase_noise.png doc/plots/phase_noise.png
 
 pending:
 	cat signoff/pending
