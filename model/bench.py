@@ -288,6 +288,7 @@ def main(argv=None):
     jitters = {setting: case_jitter(plant, params, setting, states[setting]) for setting in JITTER_CASES}
     rough = max(jitters, key=lambda setting: jitters[setting][0])
     total, parts, levels = jitters[rough]
+    print("jitter below is a model estimate from the fitted device noise, the ring's L(f) and the loop")
     print(f"jitter_ps = {total * 1e12:.3f}")
     print(f"jitter_n = {rough[0]}")
     print(f"jitter_frac = {rough[1]}")
