@@ -12,16 +12,24 @@ from model.timedomain import Plant
 from tb.logic_bench import Outcome, column, params
 from tb.loop_driver import LoopDriver
 
-TRACK_STATE = 11
-CYCLES      = 3_000
+TRACK_STATE   = 11
+CYCLES        = 3_000
+INITIAL_ERROR = 1e-9
+SETTLED       = 10e-12
 
 
 @cocotb.test()
 async def calibrated_reset(dut):
     outcome = Outcome("calibrated_reset")
     state = json.loads(os.environ["GS_STATE"])
-    plant = Plant(params(), seed=1, noise=False)
-    plant.vctrl = state["vctrl"]
+    # the plant starts as the transistor run does: bias settled, vctrl at the
+    # calibrated value, and fb 1 ns after the refd of the reset code
+    plant = Plant(params(), seed=1, noise=False, vctrl_start=state["vctrl"])
+    plant.band = state["band"]
+    plant.en, plant.en_time = 1, -1.0
+    frequency = plant.ring_frequency(state["band"], state["vctrl"])[0]
+    first_fb = plant.dtc_delay(0, state["trim"]) + INITIAL_ERROR
+    plant.to_edge = (first_fb - plant.divider_delay) * frequency
     loop = LoopDriver(dut, plant)
 
     # reset held for one cycle only, as in the transistor deck
@@ -36,6 +44,9 @@ async def calibrated_reset(dut):
     outcome.check(not column(loop, "preset").any(), "preset rose")
     outcome.check(all(code == TRACK_STATE for code in states), "the sequencer left tracking")
     outcome.check(not column(loop, "bypass").any(), "DTC bypassed in fractional mode")
+    errors = np.array([sample.phase_error for sample in loop.record.samples[-200:]])
+    outcome.data["final_phase_error_ps"] = float(np.mean(errors)) * 1e12
+    outcome.check(abs(np.mean(errors)) < SETTLED, "phase error not settled")
     codes = np.unique(column(loop, "code")[-64:])
     outcome.check(len(codes) > 1, "the DTC code does not follow the residue")
     outcome.finish()

@@ -32,6 +32,32 @@ def listed_misses(path):
     return misses
 
 
+def count(cases, results, misses):
+    """Failures among the cases: a case with no result or a failed one counts
+    unless it is a listed miss."""
+    failures = 0
+    lines = []
+    for case in cases:
+        record = read_result(results, case)
+        if record is None:
+            verdict, detail = "MISSING", "the case left no result"
+        elif record.get("passed") is True:
+            verdict, detail = "pass", ""
+        else:
+            verdict, detail = "FAIL", "; ".join(record.get("misses") or ["no reason given"])
+        if verdict != "pass" and case in misses:
+            lines.append(f"listed miss {case}: {detail} (listed: {misses[case]})")
+        elif verdict != "pass":
+            failures += 1
+            lines.append(f"{verdict} {case}: {detail}")
+        else:
+            note = " (listed as a miss, now passes)" if case in misses else ""
+            lines.append(f"pass {case}{note}")
+        if record is not None and record.get("data"):
+            lines.append(f"    {json.dumps(record['data'])}")
+    return failures, lines
+
+
 def calibrated_parameters(state):
     return {"RESET_TRACKING": 1, "RESET_N": 12, "RESET_F": 16384, "RESET_FRAC_MODE": 1,
             "RESET_BAND": state["band"], "RESET_TRIM": state["trim"], "RESET_GAIN": state["gain"],
@@ -42,6 +68,8 @@ def main():
     start = time.time()
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic"))
     results = folder / "results"
+    for old in results.glob("*.json"):
+        old.unlink()
     misses = listed_misses(ROOT / "tb" / "misses.txt")
     unknown = set(misses) - set(CASES) - {CALIBRATED}
     if unknown:
@@ -64,25 +92,8 @@ def main():
         run(calibrated, folder / "calibrated", "tb.calibrated_test", results,
             environment=dict(environment, GS_STATE=json.dumps(state)))
 
-    failures = 0
-    for case in CASES + [CALIBRATED]:
-        record = read_result(results, case)
-        if record is None:
-            verdict, detail = "MISSING", "the case left no result"
-        elif record["passed"]:
-            verdict, detail = "pass", ""
-        else:
-            verdict, detail = "FAIL", "; ".join(record["misses"])
-        if verdict != "pass" and case in misses:
-            print(f"listed miss {case}: {detail} (listed: {misses[case]})")
-        elif verdict != "pass":
-            failures += 1
-            print(f"{verdict} {case}: {detail}")
-        else:
-            note = " (listed as a miss, now passes)" if case in misses else ""
-            print(f"pass {case}{note}")
-        if record is not None and record.get("data"):
-            print(f"    {json.dumps(record['data'])}")
+    failures, lines = count(CASES + [CALIBRATED], results, misses)
+    print("\n".join(lines))
     print(f"bench wall time {time.time() - start:.0f} s")
     print(f"failures = {failures}")
     print(f"reset_unknowns = {reset['unknowns']}")

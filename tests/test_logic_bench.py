@@ -1,0 +1,90 @@
+# ============================================================================
+# test_logic_bench.py          Tests of the logic bench's counting
+# ============================================================================
+
+import json
+from types import SimpleNamespace
+
+import pytest
+
+from tb.reset_test import OUTPUTS, unknown_bits
+from tb.run_logic import count, listed_misses
+from tb.sim import SimulationError
+
+
+def write(folder, case, passed, misses=()):
+    record = {"case": case, "passed": passed, "misses": list(misses), "data": {}}
+    (folder / f"{case}.json").write_text(json.dumps(record))
+
+
+# ----------------------------------------------------------------------------
+# Failure count
+# ----------------------------------------------------------------------------
+
+def test_count_passes_and_failures(tmp_path):
+    write(tmp_path, "a", True)
+    write(tmp_path, "b", False, ["lock after 30 us"])
+    failures, lines = count(["a", "b"], tmp_path, {})
+    assert failures == 1
+    assert "FAIL b: lock after 30 us" in lines
+
+
+def test_count_missing_case_fails(tmp_path):
+    write(tmp_path, "a", True)
+    failures, lines = count(["a", "b"], tmp_path, {})
+    assert failures == 1
+    assert any(line.startswith("MISSING b") for line in lines)
+
+
+def test_count_listed_miss_is_printed_not_counted(tmp_path):
+    write(tmp_path, "a", False, ["drifts"])
+    failures, lines = count(["a"], tmp_path, {"a": "known drift"})
+    assert failures == 0
+    assert lines[0].startswith("listed miss a: drifts")
+
+
+def test_count_listed_miss_that_passes_is_noted(tmp_path):
+    write(tmp_path, "a", True)
+    failures, lines = count(["a"], tmp_path, {"a": "known drift"})
+    assert failures == 0
+    assert "now passes" in lines[0]
+
+
+def test_count_garbled_record_fails(tmp_path):
+    (tmp_path / "a.json").write_text(json.dumps({"case": "a"}))
+    failures, _ = count(["a"], tmp_path, {})
+    assert failures == 1
+
+
+# ----------------------------------------------------------------------------
+# Listed misses
+# ----------------------------------------------------------------------------
+
+def test_misses_file_parsed(tmp_path):
+    path = tmp_path / "misses.txt"
+    path.write_text("# comment\n\ncase_one  the reason here\ncase_two other reason # note\n")
+    assert listed_misses(path) == {"case_one": "the reason here", "case_two": "other reason"}
+
+
+def test_misses_without_reason_fail(tmp_path):
+    path = tmp_path / "misses.txt"
+    path.write_text("case_one\n")
+    with pytest.raises(SimulationError):
+        listed_misses(path)
+
+
+# ----------------------------------------------------------------------------
+# Unknown outputs
+# ----------------------------------------------------------------------------
+
+def fake_dut(values):
+    return SimpleNamespace(**{name: SimpleNamespace(value=values.get(name, "0")) for name in OUTPUTS})
+
+
+def test_unknown_bits_none():
+    assert unknown_bits(fake_dut({"code": "10101010"})) == set()
+
+
+def test_unknown_bits_counts_each_bit():
+    found = unknown_bits(fake_dut({"code": "1x0z1010", "ready": "X"}))
+    assert found == {("code", 1), ("code", 3), ("ready", 0)}
