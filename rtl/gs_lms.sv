@@ -151,6 +151,31 @@ module gs_lms #(
     end
 
     // ------------------------------------------------------------------------
+    // Residue jumps, for tracking at a near-integer fraction
+    // ------------------------------------------------------------------------
+    // There the residue's fundamental lies inside the loop bandwidth, and the
+    // loop turns the correlation of the sign with the residue round. The
+    // cycle after a jump of the residue is read before the loop responds, so
+    // the LMS updates only there, by the sign of the jump and at the coarse
+    // step, since jumps are rare.
+
+    logic [15:0] residue_last;
+    logic [16:0] jump;                 // bit 16 set: the residue jumped down
+    logic        jumped;
+    logic        jump_mode;
+
+    assign jump      = {1'b0, residue} - {1'b0, residue_last};
+    assign jumped    = jump[16] ? (jump[15:0] < 16'h8000) : (jump[15:0] > 16'h8000);
+    assign jump_mode = track_run && near_integer;
+
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n)
+            residue_last <= '0;
+        else
+            residue_last <= residue;
+    end
+
+    // ------------------------------------------------------------------------
     // Sign-sign LMS of the DTC gain
     // ------------------------------------------------------------------------
     // The gain grows when a late residue meets a sign of one. The error term
@@ -180,10 +205,11 @@ module gs_lms #(
     assign gain       = gain_fine[31:16];
     assign gain_code  = gain[15:8];
     assign pinned     = (gain_code == 8'd255) || (gain_code < PINNED_LOW);
-    assign step       = geared ? {13'd0, error_weight, 2'b0} : {9'd0, error_weight, 6'b0};
-    assign step_up    = sign ~^ residue[15];
+    assign step       = (geared && !jump_mode) ? {13'd0, error_weight, 2'b0} : {9'd0, error_weight, 6'b0};
+    assign step_up    = jump_mode ? sign ^ jump[16] : sign ~^ residue[15];
     assign gain_done_hold = gain_done && !track_run;
-    assign updating   = (gain_run || track_run) && !hold_gain && !gain_done_hold;
+    assign updating   = (gain_run || track_run) && !hold_gain && !gain_done_hold &&
+                        (!jump_mode || jumped);
     assign gain_added = (gain_fine > 32'hffffffff - step) ? 32'hffffffff : gain_fine + step;
     assign gain_taken = (gain_fine < step) ? 32'd0 : gain_fine - step;
     assign gain_moved = step_up ? gain_added : gain_taken;
