@@ -11,7 +11,7 @@ RTL     := rtl/gs_accum.sv rtl/gs_regs.sv rtl/gs_seq.sv rtl/gs_band_search.sv rt
            rtl/gs_lms.sv rtl/gs_bwcal.sv rtl/gs_ctrl.sv
 BEH     := tb/gs_accum_cosim.sv benches/behavioural/gs_beh_loop.sv
 
-.PHONY: all build lint test loop behavioural signoff plots pending clean
+.PHONY: all build lint test loop behavioural logic signoff plots pending clean
 
 all: build
 
@@ -19,18 +19,22 @@ all: build
 # Logic and co-simulation images
 # ----------------------------------------------------------------------------
 
-build: lint $(VVP)/gs_beh_loop.vvp $(VVP)/gs_accum_cosim.vvp
+build: lint $(VVP)/gs_beh_loop.vvp $(VVP)/gs_accum_cosim.vvp $(VVP)/gs_ctrl_cosim.vvp
 
 lint:
 	verilator --lint-only -Wall -Wno-DECLFILENAME -Wno-UNUSEDSIGNAL $(RTL)
 
-$(VVP)/gs_beh_loop.vvp: $(RTL) $(BEH)
+$(VVP)/gs_beh_loop.vvp: rtl/gs_accum.sv $(BEH)
 	mkdir -p $(VVP)
-	iverilog -g2012 -o $@ $(RTL) $(BEH)
+	iverilog -g2012 -o $@ rtl/gs_accum.sv $(BEH)
 
-$(VVP)/gs_accum_cosim.vvp: $(RTL) tb/gs_accum_cosim.sv
+$(VVP)/gs_accum_cosim.vvp: rtl/gs_accum.sv tb/gs_accum_cosim.sv
 	mkdir -p $(VVP)
-	iverilog -g2012 -o $@ $(RTL) tb/gs_accum_cosim.sv
+	iverilog -g2012 -o $@ rtl/gs_accum.sv tb/gs_accum_cosim.sv
+
+$(VVP)/gs_ctrl_cosim.vvp: $(RTL) tb/gs_ctrl_cosim.sv
+	mkdir -p $(VVP)
+	iverilog -g2012 -o $@ $(RTL) tb/gs_ctrl_cosim.sv
 
 # ----------------------------------------------------------------------------
 # Tests and runs
@@ -47,6 +51,9 @@ loop: build
 
 behavioural: build
 	$(SIGNOFF) sim $(CONFIG) loop_beh --corner tt
+
+logic: build
+	$(SIGNOFF) sim $(CONFIG) logic --corner tt
 
 signoff: build
 	$(SIGNOFF) run $(CONFIG)

@@ -11,8 +11,8 @@ module gs_accum (
     input  logic [4:0]  n_int,
     input  logic [15:0] frac,
     input  logic [15:0] gain,      // DTC codes per VCO period, 8 fraction bits
-    input  logic        flip,      // loop-gain step of 128 codes
-    input  logic [8:0]  offset,    // signed codes added after shaping
+    input  logic        flip   = 1'b0,  // loop-gain step of 128 codes
+    input  logic [8:0]  offset = 9'd0,  // signed codes added after shaping
     output logic [4:0]  ratio,
     output logic [7:0]  code,
     output logic [15:0] residue

@@ -409,6 +409,36 @@ async def register_writes(dut):
     outcome.finish()
 
 
+@cocotb.test()
+async def rewrite_restart(dut):
+    outcome = Outcome("rewrite_restart")
+    loop = await cold_start(dut, 12, 16384, cycles=8_000)
+    ready = column(loop, "ready")
+    if not outcome.check(ready.any() and ready[-1], "not ready before the writes"):
+        outcome.finish()
+
+    # F alone goes to the shadow and leaves the running pair and ready alone
+    mark = len(loop.record.samples)
+    await loop.write(F_REG, 32768)
+    await loop.run(200)
+    outcome.check(column(loop, "ready")[mark:].all(), "ready fell on an F write alone")
+
+    # the N write commits the pair, drops ready at once and restarts
+    mark = len(loop.record.samples)
+    await loop.write(N_REG, 12)
+    await loop.run(12_000)
+    ready = column(loop, "ready")[mark:]
+    outcome.data["ready_again_us"] = float(np.argmax(ready[4:] > 0) + 4) * 0.02 if ready[4:].any() else None
+    outcome.check(not ready[:4].all(), "ready did not fall on the N write")
+    outcome.check(column(loop, "preset")[mark:].any(), "no restart after the N write")
+    outcome.check(bool(ready[-1]), "ready did not rise again")
+    f_vco = np.array([sample.f_vco for sample in loop.record.samples[-256:]])
+    error = float(np.mean(f_vco)) / (REF_HZ * 12.5) - 1
+    outcome.data["final_frequency_error"] = error
+    outcome.check(abs(error) < 1e-3, f"new frequency {error * 100:.3f} % off")
+    outcome.finish()
+
+
 # ----------------------------------------------------------------------------
 # Falling-edge fb count with the DTC straddling the clock tree
 # ----------------------------------------------------------------------------
