@@ -54,28 +54,28 @@ module gs_bwcal #(
 
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
-            running  <= 1'b0;
-            timer    <= '0;
-            result   <= '0;
-            bit_mask <= '0;
-            reading  <= '0;
-            strong_count   <= '0;
-            step_up  <= 1'b0;
-            flip     <= 1'b0;
-            offset   <= '0;
-            cpcode   <= RESET_CPCODE;
-            done     <= 1'b0;
+            running      <= 1'b0;
+            timer        <= '0;
+            result       <= '0;
+            bit_mask     <= '0;
+            reading      <= '0;
+            strong_count <= '0;
+            step_up      <= 1'b0;
+            flip         <= 1'b0;
+            offset       <= '0;
+            cpcode       <= RESET_CPCODE;
+            done         <= 1'b0;
         end else if (start) begin
-            running  <= 1'b1;
-            timer    <= '0;
-            result   <= '0;
-            bit_mask <= 6'b100000;
-            reading  <= '0;
-            strong_count   <= '0;
-            cpcode   <= 6'b100000;
-            flip     <= 1'b0;
-            offset   <= '0;
-            done     <= 1'b0;
+            running      <= 1'b1;
+            timer        <= '0;
+            result       <= '0;
+            bit_mask     <= 6'b100000;
+            reading      <= '0;
+            strong_count <= '0;
+            cpcode       <= 6'b100000;
+            flip         <= 1'b0;
+            offset       <= '0;
+            done         <= 1'b0;
         end else if (running) begin
             timer  <= timer + 6'd1;
             flip   <= (timer == 6'(SPACING - 1));
@@ -89,11 +89,11 @@ module gs_bwcal #(
 
             // one reading per step, a binary decision per pump-code bit
             if (timer == 6'(READ_AT) && bit_mask != 6'd0 && step_taken) begin
-                strong_count  <= strong_count + {3'd0, too_strong};
-                reading <= reading + 3'd1;
+                strong_count <= strong_count + {3'd0, too_strong};
+                reading      <= reading + 3'd1;
                 if (reading == 3'(READINGS - 1)) begin
-                    reading  <= '0;
-                    strong_count   <= '0;
+                    reading      <= '0;
+                    strong_count <= '0;
                     if (!decided)
                         result <= result | bit_mask;
                     bit_mask <= bit_mask >> 1;

@@ -176,11 +176,11 @@ module gs_lms #(
     end
 
     // ------------------------------------------------------------------------
-    // Sign-sign LMS of the DTC gain
+    // LMS of the DTC gain
     // ------------------------------------------------------------------------
-    // The gain grows when a late residue meets a sign of one. The error term
-    // is the sign less its running mean, so a sampling-flop offset that holds
-    // the sign still moves nothing.
+    // The gain grows when a late residue meets a sign of one. Each step is
+    // scaled by the sign less its running mean, so a sampling-flop offset
+    // that holds the sign still moves nothing.
 
     logic [31:0] gain_fine;            // 24 fraction bits
     logic [31:0] step;
@@ -202,17 +202,18 @@ module gs_lms #(
     logic        gain_done_hold;
     logic        pinned;
 
-    assign gain       = gain_fine[31:16];
-    assign gain_code  = gain[15:8];
-    assign pinned     = (gain_code == 8'd255) || (gain_code < PINNED_LOW);
-    assign step       = (geared && !jump_mode) ? {13'd0, error_weight, 2'b0} : {9'd0, error_weight, 6'b0};
-    assign step_up    = jump_mode ? sign ^ jump[16] : sign ~^ residue[15];
+    assign gain           = gain_fine[31:16];
+    assign gain_code      = gain[15:8];
+    assign pinned         = (gain_code == 8'd255) || (gain_code < PINNED_LOW);
+    assign step           = (geared && !jump_mode) ? {13'd0, error_weight, 2'b0}
+                                                   : {9'd0, error_weight, 6'b0};
+    assign step_up        = jump_mode ? sign ^ jump[16] : sign ~^ residue[15];
     assign gain_done_hold = gain_done && !track_run;
-    assign updating   = (gain_run || track_run) && !hold_gain && !gain_done_hold &&
-                        (!jump_mode || jumped);
-    assign gain_added = (gain_fine > 32'hffffffff - step) ? 32'hffffffff : gain_fine + step;
-    assign gain_taken = (gain_fine < step) ? 32'd0 : gain_fine - step;
-    assign gain_moved = step_up ? gain_added : gain_taken;
+    assign updating       = (gain_run || track_run) && !hold_gain && !gain_done_hold &&
+                            (!jump_mode || jumped);
+    assign gain_added     = (gain_fine > 32'hffffffff - step) ? 32'hffffffff : gain_fine + step;
+    assign gain_taken     = (gain_fine < step) ? 32'd0 : gain_fine - step;
+    assign gain_moved     = step_up ? gain_added : gain_taken;
 
     // trim steps scale the ramp current by about 1.22
     assign gain_up   = gain + (gain >> 2) - (gain >> 5);

@@ -51,19 +51,19 @@ module gs_seq #(
     localparam int RESTARTS     = 4;
 
     typedef enum logic [3:0] {
-        IDLE     = 4'd0,
-        BIAS     = 4'd1,
-        BAND     = 4'd2,
-        ACQUIRE_ = 4'd3,
-        LOCK     = 4'd4,
-        OFFSET   = 4'd5,
-        GAIN     = 4'd6,
-        RETRIM   = 4'd7,
-        BWCAL    = 4'd8,
-        SCALE    = 4'd9,
-        SETTLING = 4'd10,
-        TRACK    = 4'd11,
-        FAIL     = 4'd12
+        IDLE      = 4'd0,
+        BIAS      = 4'd1,
+        BAND      = 4'd2,
+        ACQUIRING = 4'd3,
+        LOCK      = 4'd4,
+        OFFSET    = 4'd5,
+        GAIN      = 4'd6,
+        RETRIM    = 4'd7,
+        BWCAL     = 4'd8,
+        SCALE     = 4'd9,
+        SETTLING  = 4'd10,
+        TRACK     = 4'd11,
+        FAIL      = 4'd12
     } state_t;
 
     state_t      state;
@@ -146,17 +146,17 @@ module gs_seq #(
                     // steps 1 to 3: bias and preset, band search
                     BIAS: if (timer == 11'(WAIT_CYCLES - 1)) begin
                         timer      <= '0;
-                        state      <= state_t'(hold_band ? ACQUIRE_ : BAND);
+                        state      <= state_t'(hold_band ? ACQUIRING : BAND);
                         band_start <= !hold_band;
                     end
 
                     BAND: if (band_done && !band_start) begin
                         timer <= '0;
-                        state <= ACQUIRE_;
+                        state <= ACQUIRING;
                     end
 
                     // steps 4 and 5: acquisition and lock
-                    ACQUIRE_: if (timer == 11'(ACQUIRE - 1)) begin
+                    ACQUIRING: if (timer == 11'(ACQUIRE - 1)) begin
                         timer <= '0;
                         state <= LOCK;
                     end

@@ -26,6 +26,7 @@ LOCK_LIMIT_US   = 20.0
 READY_LIMIT_US  = 300.0
 GAIN_TOLERANCE  = 0.02
 SLACK           = 0.003      # frequency allowance over the near-integer rule
+OFFSET_STEP     = 5.5e-12    # one sampling-flop trim step
 COLD_CYCLES     = 17_500
 SCALE_STATE     = 9
 SETTLE_STATE    = 10
@@ -157,7 +158,7 @@ def cold_checks(outcome, loop, n, frac, integer=False):
     outcome.check(ready[first_ready:].all(), "ready fell after rising")
     outcome.check(not column(loop, "band_fail").any() and not column(loop, "cal_fail").any(),
                   "a failure flag rose")
-    frequency_rule(outcome, loop, n, frac)
+    frequency_rule(outcome, loop, n, 0 if integer else frac)
 
     # locked output frequency over the last 256 cycles
     f_vco = np.array([sample.f_vco for sample in loop.record.samples[-256:]])
@@ -235,6 +236,13 @@ async def cold_n15_top(dut):
 
 
 @cocotb.test()
+async def cold_n12_integer_mode(dut):
+    # integer mode runs N alone, whatever F holds
+    outcome, _ = await cold_case(dut, "cold_n12_integer_mode", 12, 16384, integer=True)
+    outcome.finish()
+
+
+@cocotb.test()
 async def cold_near_integer(dut):
     outcome, _ = await cold_case(dut, "cold_near_integer", 12, fraction_word(0.01))
     outcome.finish()
@@ -246,9 +254,12 @@ async def cold_near_integer(dut):
 
 @cocotb.test()
 async def offset_30ps(dut):
-    outcome, loop = await cold_case(dut, "offset_30ps", 12, 16384, bbpd_extra_offset=30e-12)
-    signs = [sample for sample in loop.record.samples[-2000:]]
-    outcome.data["bbtrim"] = signs[-1].values["bbtrim"]
+    extra = 30e-12
+    outcome, loop = await cold_case(dut, "offset_30ps", 12, 16384, bbpd_extra_offset=extra)
+    bbtrim = loop.record.samples[-1].values["bbtrim"]
+    left = params()["bbpd"]["offset"][bbtrim] + extra
+    outcome.data["offset_left_ps"] = left * 1e12
+    outcome.check(abs(left) <= OFFSET_STEP, f"{left * 1e12:.1f} ps of offset left at trim {bbtrim}")
     outcome.finish()
 
 
