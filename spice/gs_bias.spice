@@ -26,16 +26,33 @@ xr1 nr vss vss sky130_fd_pr__res_high_po w=0.5 l=100                            
 * the outputs carry k/2 Vptat^2 and R1 and R2 enter only as a ratio.
 xp3 b pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58          $ 1:1 copy of the core current
 xr2 b a vss sky130_fd_pr__res_high_po w=0.5 l=880                                               $ R2/R1 = 8.8, overdrive near 0.45 V where mobility loss flattens I(T)
-xmt a a vss vss sky130_fd_pr__nfet_01v8 w=720 l=20 nf=8 ad=52.2 as=52.2 pd=362.3 ps=362.3      $ threshold replica near weak inversion, same L as the outputs
-cw_b b vss 5f                                                                                   $ gate line to the three outputs
+cw_b b vss 5f                                                                                   $ resistor end to the buffer input
+
+* The replica is 4 um long rather than the outputs' 20 um, which cuts its
+* gate time constant from 2.4 us to 0.13 us. Its width matches node a to a
+* 20 um replica at 27 C. From -40 to 125 C the two part by 8 mV, which moves
+* the outputs by under 2 %.
+xmt a a vss vss sky130_fd_pr__nfet_01v8 w=208 l=4 nf=8 ad=60.32 as=60.32 pd=420.6 ps=420.6    $ threshold replica near weak inversion
+
+* ----------------------------------------------------------------------------
+* Gate line buffer
+* ----------------------------------------------------------------------------
+* Unity-gain amplifier from b to the output gates, so R2 no longer charges
+* the 2.5 pF of the three outputs.
+xbt  t    ng   vss vss sky130_fd_pr__nfet_01v8 w=160 l=1 nf=8 ad=46.4 as=46.4 pd=324.6 ps=324.6       $ 8x xm1, 8 uA tail slews the gate line at 3 V/us
+xbi  x    b    t   vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58           $ 20 um2 against offset
+xbf  gate gate t   vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58           $ same as xbi
+xbl1 x    x    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=2 ad=4.64 as=4.64 pd=32.58 ps=32.58     $ low Vt keeps x near the gate line, long for output resistance
+xbl2 gate x    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=2 ad=4.64 as=4.64 pd=32.58 ps=32.58     $ same as xbl1
+cw_gate gate vss 20f                                                                                 $ gate line to the three outputs
 
 * ----------------------------------------------------------------------------
 * Outputs
 * ----------------------------------------------------------------------------
 * square-law sinks, gate at Vth + Vptat
-xmcp  ib_cp  b vss vss sky130_fd_pr__nfet_01v8 w=7.2 l=20 nf=1 ad=2.09 as=2.09 pd=14.98 ps=14.98  $ 10 uA at tt, long L for output resistance
-xmdtc ib_dtc b vss vss sky130_fd_pr__nfet_01v8 w=7.2 l=20 nf=1 ad=2.09 as=2.09 pd=14.98 ps=14.98  $ same as xmcp
-xmthr ib_thr b vss vss sky130_fd_pr__nfet_01v8 w=7.2 l=20 nf=1 ad=2.09 as=2.09 pd=14.98 ps=14.98  $ same as xmcp
+xmcp  ib_cp  gate vss vss sky130_fd_pr__nfet_01v8 w=7.2 l=20 nf=1 ad=2.09 as=2.09 pd=14.98 ps=14.98  $ 10 uA at tt, long L for output resistance
+xmdtc ib_dtc gate vss vss sky130_fd_pr__nfet_01v8 w=7.2 l=20 nf=1 ad=2.09 as=2.09 pd=14.98 ps=14.98  $ same as xmcp
+xmthr ib_thr gate vss vss sky130_fd_pr__nfet_01v8 w=7.2 l=20 nf=1 ad=2.09 as=2.09 pd=14.98 ps=14.98  $ same as xmcp
 cw_ib_cp  ib_cp  vss 20f                                                                        $ route to gs_cp
 cw_ib_dtc ib_dtc vss 10f                                                                        $ route to gs_dtc
 cw_ib_thr ib_thr vss 10f                                                                        $ route to gs_dtc
@@ -47,8 +64,16 @@ xpsu s enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1
 xnsn s ng vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58       $ 2 uA copy overrides xpsu once running
 xnsu pg s vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58        $ kicks the mirror on from the zero state
 xnsd s enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58   $ holds start-up off when disabled
+
+* While the kick holds pg low, a boosted copy of the core current charges
+* node a. It stops with the kick, once xnsn finds the core running.
+xsinv s vss vss vdd vdd sb sky130_fd_sc_hd__inv_1
+xpbc  ab pg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58      $ 2x xp3, strong while pg is kicked low
+xpbs  a  sb ab  vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ closed only during the kick
+
 xpof pg en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ pfet gates to vdd when disabled
 xnof1 ng enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ nfet gates to vss when disabled
-xnof2 b enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58  $ output gates to vss when disabled
+xnof2 b enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58  $ buffer input to vss when disabled
+xnof3 gate enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ output gates to vss when disabled
 
 .ends gs_bias
