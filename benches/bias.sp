@@ -45,7 +45,7 @@ echo "ib_cp_m40c_ua = $&icp_m40c"
 echo "ib_dtc_m40c_ua = $&idtc_m40c"
 echo "ib_thr_m40c_ua = $&ithr_m40c"
 set icp_m40c = "$&icp_m40c"
-tran 2p 52n 0 5p
+tran 10p 52n 0 20p
 let d0 = -1
 let d255 = -1
 meas tran d0   trig v(ref) val=0.9 rise=2 targ v(refd) val=0.9 rise=2
@@ -69,7 +69,7 @@ let ithr_27c = i(vithr)*1e6
 echo "ib_cp_27c_ua = $&icp_27c"
 echo "ib_dtc_27c_ua = $&idtc_27c"
 echo "ib_thr_27c_ua = $&ithr_27c"
-tran 2p 52n 0 5p
+tran 10p 52n 0 20p
 let d0 = -1
 let d255 = -1
 meas tran d0   trig v(ref) val=0.9 rise=2 targ v(refd) val=0.9 rise=2
@@ -92,7 +92,7 @@ echo "ib_cp_125c_ua = $&icp_125c"
 echo "ib_dtc_125c_ua = $&idtc_125c"
 echo "ib_thr_125c_ua = $&ithr_125c"
 set icp_125c = "$&icp_125c"
-tran 2p 52n 0 5p
+tran 10p 52n 0 20p
 let d0 = -1
 let d255 = -1
 meas tran d0   trig v(ref) val=0.9 rise=2 targ v(refd) val=0.9 rise=2
