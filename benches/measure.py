@@ -206,3 +206,35 @@ def lock_decision(time, ref, refd, fb, vctrl, level, period, cycles=20,
     locked = count_ref == count_fb and phase_pp < phase_pp_max and vctrl_move < vctrl_move_max
     return dict(locked=int(locked), count_ref=count_ref, count_fb=count_fb, phase_pp=phase_pp,
                 phase_mean=float(np.mean(errors[:, 1])), vctrl_move=vctrl_move)
+
+
+# ----------------------------------------------------------------------------
+# Settling
+# ----------------------------------------------------------------------------
+
+def settle_time(time, waves, finals, start, band=0.01):
+    """Time from start until every wave stays within band of its final value.
+
+    Each wave's settling point is where it last leaves the band, interpolated
+    linearly to the band edge. The worst wave sets the result. A wave still
+    outside at the end of the record, or never outside after start, cannot
+    be timed.
+    """
+    if len(waves) != len(finals) or len(waves) == 0:
+        raise MeasureError("one final value is needed for each wave")
+    worst = None
+    for wave, final in zip(waves, finals):
+        time, wave = _trace(time, wave)
+        final = float(final)
+        if not np.isfinite(final) or final == 0:
+            raise MeasureError("a final value must be a nonzero number")
+        error = np.abs(wave - final) - band * abs(final)
+        outside = np.nonzero((error > 0) & (time >= start))[0]
+        if outside.size == 0:
+            raise MeasureError("a wave never leaves its band after start, so no settling was seen")
+        last = outside[-1]
+        if last == time.size - 1:
+            raise MeasureError("a wave is still outside its band at the end of the record")
+        settled = time[last] + error[last] / (error[last] - error[last + 1]) * (time[last + 1] - time[last])
+        worst = settled if worst is None else max(worst, settled)
+    return worst - start

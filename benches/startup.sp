@@ -41,71 +41,42 @@ rmid mid vctrl 1k
 .control
 set num_threads=1
 set noaskquit
+set wr_singlescale = false
 
 * ----------------------------------------------------------------------------
 * Settled currents
 * ----------------------------------------------------------------------------
 op
-let vsup   = v(vdd)
-let icp_f  = i(vicp)
-let idtc_f = i(vidtc)
-let ithr_f = i(vithr)
-let icp_ua  = icp_f*1e6
-let idtc_ua = idtc_f*1e6
-let ithr_ua = ithr_f*1e6
+let vsup    = v(vdd)
+let icp_ua  = i(vicp)*1e6
+let idtc_ua = i(vidtc)*1e6
+let ithr_ua = i(vithr)*1e6
 echo "ib_cp_ua = $&icp_ua"
 echo "ib_dtc_ua = $&idtc_ua"
 echo "ib_thr_ua = $&ithr_ua"
-set icp_f  = "$&icp_f"
-set idtc_f = "$&idtc_f"
-set ithr_f = "$&ithr_f"
-set vsup   = "$&vsup"
+let finals = vector(3)
+let finals[0] = i(vicp)
+let finals[1] = i(vidtc)
+let finals[2] = i(vithr)
+print finals[0] finals[1] finals[2] > startup_final.txt
+set vsup = "$&vsup"
 
 * ----------------------------------------------------------------------------
-* Start from en, off state as the operating point
+* Start runs
 * ----------------------------------------------------------------------------
-* The settling time is the last sample at which any output lies outside 1 %
-* of its settled value. An output still outside at the end reads as the
-* whole run.
+* startup_post.py times each run. The first starts from the off state as
+* its operating point, the second from every node at 0 V.
 tran 1n 1.5u 0 5n
-meas tran t_en when v(en_b)=0.9 rise=1
-let off = (abs(i(vicp)-$icp_f) gt 0.01*$icp_f) + (abs(i(vidtc)-$idtc_f) gt 0.01*$idtc_f) + (abs(i(vithr)-$ithr_f) gt 0.01*$ithr_f)
-let bad = off gt 0
-let n = length(bad)
-let settle = (vecmax(bad*time) - t_en)*1e6
-if bad[n-1] gt 0
-  let settle = (time[n-1] - t_en)*1e6
-end
-echo "bias_settle_us = $&settle"
+wrdata startup_en.txt i(vicp) i(vidtc) i(vithr) v(en_b)
 
-* ----------------------------------------------------------------------------
-* Start from zero, every node at 0 V
-* ----------------------------------------------------------------------------
 tran 1n 1.5u 0 5n uic
-meas tran t_en0 when v(en_b)=0.9 rise=1
-let off = (abs(i(vicp)-$icp_f) gt 0.01*$icp_f) + (abs(i(vidtc)-$idtc_f) gt 0.01*$idtc_f) + (abs(i(vithr)-$ithr_f) gt 0.01*$ithr_f)
-let bad = off gt 0
-let n = length(bad)
-let settle = (vecmax(bad*time) - t_en0)*1e6
-if bad[n-1] gt 0
-  let settle = (time[n-1] - t_en0)*1e6
-end
-echo "bias_zero_start_us = $&settle"
+wrdata startup_zero.txt i(vicp) i(vidtc) i(vithr) v(en_b)
 
-* ----------------------------------------------------------------------------
-* Supply ramp from 0 V in 1 us with en held high
-* ----------------------------------------------------------------------------
+* supply ramp from 0 V in 1 us with en held high
 alter @vdd[pwl] = [ 0 0 1u $vsup 10u $vsup ]
 alter @ven[pwl] = [ 0 0 1u $vsup 10u $vsup ]
 tran 1n 2.5u 0 5n uic
-let off = (abs(i(vicp)-$icp_f) gt 0.01*$icp_f) + (abs(i(vidtc)-$idtc_f) gt 0.01*$idtc_f) + (abs(i(vithr)-$ithr_f) gt 0.01*$ithr_f)
-let bad = off gt 0
-let n = length(bad)
-let settle = vecmax(bad*time)*1e6
-if bad[n-1] gt 0
-  let settle = time[n-1]*1e6
-end
-echo "bias_ramp_settle_us = $&settle"
+wrdata startup_ramp.txt i(vicp) i(vidtc) i(vithr)
 .endc
 
 .end

@@ -235,3 +235,75 @@ def test_short_run_fails():
     traces = [trace[short] for trace in lock_traces()]
     with pytest.raises(MeasureError):
         measure.lock_decision(LOCK_TIME[short], *traces, level=0.9, period=REF)
+
+
+# ----------------------------------------------------------------------------
+# Settling
+# ----------------------------------------------------------------------------
+
+SETTLE_TIME = np.arange(0, 2e-6, 1e-9)
+
+
+def rising(tau, start=0.0, final=10e-6):
+    """First-order rise from zero at start, 1 % band reached tau x ln 100 later."""
+    return np.where(SETTLE_TIME < start, 0.0, final * (1 - np.exp(-(SETTLE_TIME - start) / tau)))
+
+
+def test_settle_of_first_order_rise():
+    tau = 100e-9
+    wave = rising(tau, start=50e-9)
+    assert measure.settle_time(SETTLE_TIME, [wave], [10e-6], 50e-9) == pytest.approx(tau * np.log(100), abs=2e-9)
+
+
+def test_settle_from_above_counts_the_overshoot():
+    tau = 80e-9
+    wave = 10e-6 * (1 + 0.5 * np.exp(-SETTLE_TIME / tau))
+    assert measure.settle_time(SETTLE_TIME, [wave], [10e-6], 0.0) == pytest.approx(tau * np.log(50), abs=2e-9)
+
+
+def test_settle_is_counted_from_start():
+    wave = rising(100e-9, start=300e-9)
+    early = measure.settle_time(SETTLE_TIME, [wave], [10e-6], 0.0)
+    late = measure.settle_time(SETTLE_TIME, [wave], [10e-6], 300e-9)
+    assert early - late == pytest.approx(300e-9, abs=1e-12)
+
+
+def test_settle_takes_the_slowest_wave_in_either_order():
+    fast, slow = rising(50e-9), rising(150e-9)
+    expected = 150e-9 * np.log(100)
+    finals = [10e-6, 10e-6]
+    assert measure.settle_time(SETTLE_TIME, [fast, slow], finals, 0.0) == pytest.approx(expected, abs=2e-9)
+    assert measure.settle_time(SETTLE_TIME, [slow, fast], finals, 0.0) == pytest.approx(expected, abs=2e-9)
+
+
+def test_settle_band_is_relative_to_each_final():
+    small = rising(100e-9, final=1e-6)
+    large = rising(100e-9, final=20e-6)
+    result = measure.settle_time(SETTLE_TIME, [small, large], [1e-6, 20e-6], 0.0)
+    assert result == pytest.approx(100e-9 * np.log(100), abs=2e-9)
+
+
+def test_unsettled_wave_fails():
+    with pytest.raises(MeasureError):
+        measure.settle_time(SETTLE_TIME, [rising(1e-6)], [10e-6], 0.0)
+
+
+def test_wave_already_settled_at_start_fails():
+    with pytest.raises(MeasureError):
+        measure.settle_time(SETTLE_TIME, [np.full(SETTLE_TIME.size, 10e-6)], [10e-6], 0.0)
+
+
+def test_settle_needs_one_final_per_wave():
+    with pytest.raises(MeasureError):
+        measure.settle_time(SETTLE_TIME, [rising(1e-7), rising(1e-7)], [10e-6], 0.0)
+
+
+def test_settle_rejects_garbled_input():
+    wave = rising(100e-9)
+    wave[100] = np.nan
+    with pytest.raises(MeasureError):
+        measure.settle_time(SETTLE_TIME, [wave], [10e-6], 0.0)
+    with pytest.raises(MeasureError):
+        measure.settle_time(SETTLE_TIME, [rising(100e-9)[:-1]], [10e-6], 0.0)
+    with pytest.raises(MeasureError):
+        measure.settle_time(SETTLE_TIME, [rising(100e-9)], [0.0], 0.0)
