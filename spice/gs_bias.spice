@@ -35,15 +35,22 @@ cw_b b vss 5f                                                                   
 xmt a a vss vss sky130_fd_pr__nfet_01v8 w=208 l=4 nf=8 ad=60.32 as=60.32 pd=420.6 ps=420.6    $ threshold replica near weak inversion
 
 * ----------------------------------------------------------------------------
-* Gate line buffer
+* Gate line buffer and filter
 * ----------------------------------------------------------------------------
-* Unity-gain amplifier from b to the output gates, so R2 no longer charges
-* the 2.5 pF of the three outputs.
-xbt  t    ng   vss vss sky130_fd_pr__nfet_01v8 w=160 l=1 nf=8 ad=46.4 as=46.4 pd=324.6 ps=324.6       $ 8x xm1, 8 uA tail slews the gate line at 3 V/us
-xbi  x    b    t   vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58           $ 20 um2 against offset
-xbf  gate gate t   vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58           $ same as xbi
-xbl1 x    x    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=2 ad=4.64 as=4.64 pd=32.58 ps=32.58     $ low Vt keeps x near the gate line, long for output resistance
-xbl2 gate x    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=2 ad=4.64 as=4.64 pd=32.58 ps=32.58     $ same as xbl1
+* Unity-gain amplifier from b, so R2 no longer charges the 2.5 pF of the
+* three output gates. Its output reaches the gate line through a 30 kHz
+* filter that xswp and xswn bypass while starting. Without the filter the
+* fast nodes pass the core's noise, 1.07 mV rms on the gate line against
+* 0.30 mV for the slow first design (10 kHz to 25 MHz, .noise at tt).
+xbt  t     ng    vss vss sky130_fd_pr__nfet_01v8 w=160 l=1 nf=8 ad=46.4 as=46.4 pd=324.6 ps=324.6     $ 8x xm1, 8 uA tail slews the gate line at 2 V/us
+xbi  x     b     t   vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58         $ 20 um2 against offset
+xbf  drive drive t   vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58         $ same as xbi
+xbl1 x     x     vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=2 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ low Vt keeps x near the gate line, long for output resistance
+xbl2 drive x     vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=2 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ same as xbl1
+xcd  drive vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                                  $ 1.8 pF, keeps the buffer stable once the filter opens
+xrf  drive gate vss sky130_fd_pr__res_high_po w=0.5 l=1500                                          $ 2 Mohm, 30 kHz with the output gates
+xswp gate  wo    drive vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bypass of xrf, low Vt since the gate line sits mid-rail
+xswn gate  wb    drive vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same, the pair passes the gate line at ss and -40 C
 cw_gate gate vss 20f                                                                                 $ gate line to the three outputs
 
 * ----------------------------------------------------------------------------
@@ -70,6 +77,15 @@ xnsd s enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.15 as=0.15 pd=
 xsinv s vss vss vdd vdd sb sky130_fd_sc_hd__inv_1
 xpbc  ab pg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58      $ 2x xp3, strong while pg is kicked low
 xpbs  a  sb ab  vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ closed only during the kick
+
+* The bypass window opens when the kick ends and closes when 1 uA of core
+* current has charged xcw past the inverter threshold, 2 to 3 us later.
+xpw  wp    pg    vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ 1:1 copy of the core current
+xpws w     s     wp  vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ off during the kick, when the copy is far too strong
+xcw  w     vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40                                                  $ 3.2 pF timing capacitor
+xnw  w     enb   vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58   $ clears the window when disabled
+xwi  w     vss vss vdd vdd wb sky130_fd_sc_hd__inv_1
+xwo  wb    vss vss vdd vdd wo sky130_fd_sc_hd__inv_1
 
 xpof pg en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ pfet gates to vdd when disabled
 xnof1 ng enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ nfet gates to vss when disabled
