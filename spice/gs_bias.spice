@@ -39,9 +39,9 @@ xmt a a vss vss sky130_fd_pr__nfet_01v8 w=208 l=4 nf=8 ad=60.32 as=60.32 pd=420.
 * ----------------------------------------------------------------------------
 * Unity-gain amplifier from b, so R2 no longer charges the 2.5 pF of the
 * three output gates. Its output reaches the gate line through a 30 kHz
-* filter that xswp and xswn bypass while starting. Without the filter the
-* fast nodes pass the core's noise, 1.07 mV rms on the gate line against
-* 0.30 mV for the slow first design (10 kHz to 25 MHz, .noise at tt).
+* filter that xswp and xswn bypass while starting. The filter holds the gate
+* line to 0.24 mV rms from 10 kHz to 25 MHz (.noise at tt), where the fast
+* nodes alone would pass 1.07 mV.
 xbt  t     ng    vss vss sky130_fd_pr__nfet_01v8 w=160 l=1 nf=8 ad=46.4 as=46.4 pd=324.6 ps=324.6     $ 8x xm1, 8 uA tail slews the gate line at 2 V/us
 xbi  x     b     t   vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58         $ 20 um2 against offset
 xbf  drive drive t   vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58         $ same as xbi
@@ -79,7 +79,7 @@ xpbc  ab pg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=16.5
 xpbs  a  sb ab  vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ closed only during the kick
 
 * The bypass window opens when the kick ends and closes when 1 uA of core
-* current has charged xcw past the inverter threshold, 2 to 3 us later.
+* current has charged xcw past the inverter threshold, about 2 us later at tt.
 xpw  wp    pg    vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ 1:1 copy of the core current
 xpws w     s     wp  vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ off during the kick, when the copy is far too strong
 xcw  w     vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40                                                  $ 3.2 pF timing capacitor
