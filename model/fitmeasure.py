@@ -1,0 +1,171 @@
+# ============================================================================
+# fitmeasure.py          Measurements behind the model's block fits
+# ============================================================================
+
+import numpy as np
+
+from benches.measure import MeasureError, crossings
+
+
+def _finite(values, what):
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise MeasureError(f"{what} is empty or holds a value that is not a number")
+    return values
+
+
+# ----------------------------------------------------------------------------
+# Edges
+# ----------------------------------------------------------------------------
+
+def edge_after(time, value, level, start, rising=True):
+    """First crossing of level after start."""
+    edges = crossings(time, value, level, rising)
+    edges = edges[edges > start]
+    if edges.size == 0:
+        raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {level} after {start:.4g} s")
+    return float(edges[0])
+
+
+def edge_delay(time, trigger, target, level, start=0.0):
+    """Rising edge of target after the first rising edge of trigger after start."""
+    begin = edge_after(time, trigger, level, start)
+    return edge_after(time, target, level, begin) - begin
+
+
+def window_period(edges, start, stop, settle):
+    """Last full period whose first edge lies settle or more after start and whose second lies before stop."""
+    edges = np.asarray(edges, dtype=float)
+    inside = edges[(edges >= start + settle) & (edges <= stop)]
+    if inside.size < 2:
+        raise MeasureError(f"fewer than two settled edges between {start:.4g} and {stop:.4g} s")
+    return float(inside[-2]), float(inside[-1])
+
+
+def settled_period(edges, tolerance=5e-3):
+    """The last period of a run, checked against the one before it."""
+    edges = _finite(edges, "the edge list")
+    if edges.size < 3:
+        raise MeasureError("fewer than three edges, so the period can't be checked")
+    last, before = edges[-1] - edges[-2], edges[-2] - edges[-3]
+    if abs(last - before) > tolerance * last:
+        raise MeasureError(f"the period has not settled: {before:.4e} s then {last:.4e} s")
+    return float(last)
+
+
+# ----------------------------------------------------------------------------
+# Lines and zeros
+# ----------------------------------------------------------------------------
+
+def line_fit(x, y):
+    """Slope, intercept and worst residual of a least-squares line."""
+    x, y = _finite(x, "x"), _finite(y, "y")
+    if x.shape != y.shape or x.size < 2 or np.ptp(x) == 0:
+        raise MeasureError("a line needs two distinct x values and as many y values")
+    slope, intercept = np.polyfit(x, y, 1)
+    return float(slope), float(intercept), float(np.max(np.abs(y - (slope * x + intercept))))
+
+
+def zero_crossing(x, y):
+    """x at which y changes sign, interpolated, from a monotonic sweep with one change."""
+    x, y = _finite(x, "x"), _finite(y, "y")
+    if x.shape != y.shape or x.size < 2:
+        raise MeasureError("a zero needs equal x and y vectors of two points or more")
+    order = np.argsort(x)
+    x, y = x[order], y[order]
+    change = np.nonzero(np.sign(y[:-1]) != np.sign(y[1:]))[0]
+    if change.size != 1:
+        raise MeasureError(f"y changes sign {change.size} times, not once")
+    k = change[0]
+    return float(x[k] - y[k] * (x[k + 1] - x[k]) / (y[k + 1] - y[k]))
+
+
+def settle_time(time, value, final, fraction, start=0.0):
+    """Time after start from which value stays within fraction of final."""
+    time, value = _finite(time, "time"), _finite(value, "value")
+    if time.shape != value.shape or time.size < 2:
+        raise MeasureError("a settle time needs equal time and value vectors")
+    if final == 0:
+        raise MeasureError("a settle time needs a final value other than zero")
+    outside = np.nonzero(np.abs(value - final) > fraction * abs(final))[0]
+    if outside.size == 0:
+        return 0.0
+    if outside[-1] == time.size - 1:
+        raise MeasureError("the value has not settled by the end of the run")
+    return float(time[outside[-1] + 1] - start)
+
+
+# ----------------------------------------------------------------------------
+# DTC linearity
+# ----------------------------------------------------------------------------
+
+def inl_dnl(codes, delays):
+    """INL and DNL in LSB against the line through the end codes.
+
+    DNL is given for each pair of adjacent codes in the table, as the step
+    over its code distance less one LSB, so a table every 8 codes gives the
+    mean DNL of each span and a pair such as 127 and 128 the carry itself.
+    """
+    codes, delays = _finite(codes, "codes"), _finite(delays, "delays")
+    if codes.shape != delays.shape or codes.size < 3:
+        raise MeasureError("INL needs three codes or more with a delay each")
+    if np.any(np.diff(codes) <= 0):
+        raise MeasureError("the codes do not increase")
+    lsb = (delays[-1] - delays[0]) / (codes[-1] - codes[0])
+    if lsb <= 0:
+        raise MeasureError("the delay does not grow from the first code to the last")
+    inl = (delays - delays[0] - (codes - codes[0]) * lsb) / lsb
+    dnl = np.diff(delays) / np.diff(codes) / lsb - 1.0
+    return float(lsb), inl, dnl
+
+
+# ----------------------------------------------------------------------------
+# Impulse sensitivity
+# ----------------------------------------------------------------------------
+
+def kick_shifts(edges, kick_times, period, before=2, after=3):
+    """Phase shift in seconds that each kick leaves on the edge train.
+
+    The train before a kick is extended by the mean of its last periods, and
+    the shift is how far the edges a few cycles after the kick lie from that
+    line, positive when they come later.
+    """
+    edges = _finite(edges, "the edge list")
+    shifts = []
+    for kick in np.asarray(kick_times, dtype=float):
+        earlier = edges[edges < kick]
+        later = edges[edges > kick]
+        if earlier.size < before + 1 or later.size < after + 1:
+            raise MeasureError(f"too few edges around the kick at {kick:.4e} s")
+        local = float(np.mean(np.diff(earlier[-before - 1:])))
+        if abs(local - period) > 0.05 * period:
+            raise MeasureError(f"the period before the kick at {kick:.4e} s is {local:.4e} s, not {period:.4e} s")
+        anchor = earlier[-1]
+        count = np.round((later[after] - anchor) / local)
+        shifts.append(later[after] - anchor - count * local)
+    return np.asarray(shifts)
+
+
+def isf_from_shifts(phases, shifts, charge, q_max, period, harmonics=4):
+    """Fourier terms and rms of the impulse sensitivity function.
+
+    A kick of charge q at phase x advances the phase by Gamma(x) q / q_max,
+    which moves the edges by -Gamma(x) q / q_max x T / 2 pi.
+    """
+    phases, shifts = _finite(phases, "phases"), _finite(shifts, "shifts")
+    if phases.shape != shifts.shape or phases.size < 2 * harmonics + 1:
+        raise MeasureError("too few kicks for the harmonics asked")
+    if charge == 0 or q_max <= 0 or period <= 0:
+        raise MeasureError("kick charge, q_max and period must be given")
+    gamma = -shifts * 2 * np.pi / period * q_max / charge
+    angle = 2 * np.pi * phases
+    columns = [np.ones_like(angle)]
+    for n in range(1, harmonics + 1):
+        columns += [np.cos(n * angle), np.sin(n * angle)]
+    solution = np.linalg.lstsq(np.stack(columns, axis=1), gamma, rcond=None)[0]
+    return {
+        "c0": float(solution[0]),
+        "cos": [float(value) for value in solution[1::2]],
+        "sin": [float(value) for value in solution[2::2]],
+        "rms": float(np.sqrt(np.mean(gamma ** 2))),
+    }

@@ -1,0 +1,271 @@
+# ============================================================================
+# test_fitmeasure.py          Known-answer tests of the block-fit measurements
+# ============================================================================
+
+import numpy as np
+import pytest
+
+from benches.measure import MeasureError
+from model import fitmeasure as fm
+from model.fits import FitError, admittance_fit, trims_in_use
+
+TIME = np.arange(0, 40e-9, 1e-12)
+
+
+def square(time, period, delay=0.0, high=1.8, edge=20e-12):
+    phase = ((time - delay) % period) / period
+    ramp = np.clip(phase * period / edge, 0, 1)
+    fall = np.clip((phase - 0.5) * period / edge, 0, 1)
+    return high * (ramp - fall)
+
+
+# ----------------------------------------------------------------------------
+# Edges
+# ----------------------------------------------------------------------------
+
+def test_edge_after_finds_the_next_rising_and_falling_edge():
+    wave = square(TIME, 4e-9, delay=1e-9)
+    assert fm.edge_after(TIME, wave, 0.9, 2e-9) == pytest.approx(5e-9 + 10e-12, abs=1e-13)
+    assert fm.edge_after(TIME, wave, 0.9, 2e-9, rising=False) == pytest.approx(3e-9 + 10e-12, abs=1e-13)
+
+
+def test_edge_delay_has_the_sign_of_the_lag():
+    trigger = square(TIME, 20e-9, delay=1e-9)
+    target = square(TIME, 20e-9, delay=3.5e-9)
+    assert fm.edge_delay(TIME, trigger, target, 0.9) == pytest.approx(2.5e-9, abs=1e-13)
+    assert fm.edge_delay(TIME, target, trigger, 0.9) == pytest.approx(17.5e-9, abs=1e-13)
+
+
+def test_edge_after_fails_without_an_edge():
+    with pytest.raises(MeasureError):
+        fm.edge_after(TIME, np.zeros_like(TIME), 0.9, 0.0)
+    with pytest.raises(MeasureError):
+        fm.edge_after(TIME, np.full(TIME.size, np.nan), 0.9, 0.0)
+
+
+def test_window_period_takes_the_last_settled_period():
+    edges = [1.0, 2.0, 3.1, 4.3, 5.6]
+    assert fm.window_period(edges, 0.0, 5.0, 1.5) == (3.1, 4.3)
+    with pytest.raises(MeasureError):
+        fm.window_period(edges, 0.0, 3.0, 2.5)
+
+
+def test_settled_period_checks_the_last_two_periods():
+    assert fm.settled_period([0.0, 1.0, 2.0, 3.0]) == pytest.approx(1.0)
+    with pytest.raises(MeasureError):
+        fm.settled_period([0.0, 1.0, 2.0, 3.1])
+    with pytest.raises(MeasureError):
+        fm.settled_period([0.0, 1.0])
+
+
+# ----------------------------------------------------------------------------
+# Lines, zeros and settling
+# ----------------------------------------------------------------------------
+
+def test_line_fit_returns_slope_intercept_and_residual():
+    x = np.arange(10.0)
+    y = 3.0 * x - 2.0
+    y[4] += 0.5
+    slope, intercept, residual = fm.line_fit(x, y)
+    assert slope == pytest.approx(3.0, abs=0.02)
+    assert intercept == pytest.approx(-2.0 + 0.05, abs=0.1)
+    assert residual == pytest.approx(0.45, abs=0.05)
+
+
+def test_line_fit_rejects_garbled_input():
+    with pytest.raises(MeasureError):
+        fm.line_fit([1.0, 1.0], [2.0, 3.0])
+    with pytest.raises(MeasureError):
+        fm.line_fit([1.0, 2.0, 3.0], [1.0, np.nan, 3.0])
+    with pytest.raises(MeasureError):
+        fm.line_fit([1.0, 2.0], [1.0])
+
+
+def test_zero_crossing_in_either_order_and_sign():
+    x = np.array([0.4, 0.6, 0.8, 1.0, 1.2])
+    assert fm.zero_crossing(x, 0.9 - x) == pytest.approx(0.9)
+    assert fm.zero_crossing(x[::-1], (x - 0.9)[::-1]) == pytest.approx(0.9)
+
+
+def test_zero_crossing_needs_exactly_one_change():
+    x = np.linspace(0, 1, 11)
+    with pytest.raises(MeasureError):
+        fm.zero_crossing(x, np.cos(8 * x))
+    with pytest.raises(MeasureError):
+        fm.zero_crossing(x, x + 1)
+
+
+def test_settle_time_of_an_exponential():
+    time = np.linspace(0, 10e-6, 100001)
+    value = 0.9 * (1 - np.exp(-time / 1e-6))
+    assert fm.settle_time(time, value, 0.9, 0.01) == pytest.approx(np.log(100) * 1e-6, rel=1e-3)
+    assert fm.settle_time(time, value, 0.9, 0.01, start=1e-6) == pytest.approx((np.log(100) - 1) * 1e-6, rel=1e-3)
+
+
+def test_settle_time_fails_when_not_settled():
+    time = np.linspace(0, 2e-6, 1001)
+    with pytest.raises(MeasureError):
+        fm.settle_time(time, 1 - np.exp(-time / 1e-6), 1.0, 0.01)
+
+
+# ----------------------------------------------------------------------------
+# DTC linearity
+# ----------------------------------------------------------------------------
+
+def test_inl_of_a_bowed_line():
+    codes = np.arange(0, 256, 8.0)
+    codes[-1] = 255
+    delays = 1e-9 + codes * 10e-12 + 20e-12 * (codes / 255) * (1 - codes / 255)
+    lsb, inl, dnl = fm.inl_dnl(codes, delays)
+    assert lsb == pytest.approx(10e-12)
+    assert np.max(inl) == pytest.approx(0.5, abs=0.01)
+    assert np.argmax(inl) in (15, 16)
+    assert inl[0] == pytest.approx(0) and inl[-1] == pytest.approx(0)
+    assert dnl[0] > 0 > dnl[-1]
+
+
+def test_dnl_of_a_carry_step():
+    codes = np.array([0, 126, 127, 128, 129, 255])
+    delays = codes * 10e-12
+    delays[3:] += 5e-12
+    lsb, inl, dnl = fm.inl_dnl(codes, delays)
+    assert dnl[2] == pytest.approx(0.5 - 5 / 255 * 0 - (lsb - 10e-12) / lsb, abs=0.01)
+    assert dnl[2] == pytest.approx(max(dnl))
+
+
+def test_inl_rejects_bad_tables():
+    with pytest.raises(MeasureError):
+        fm.inl_dnl([0, 128, 64], [0.0, 1.0, 2.0])
+    with pytest.raises(MeasureError):
+        fm.inl_dnl([0, 128, 255], [2.0, 1.0, 0.0])
+    with pytest.raises(MeasureError):
+        fm.inl_dnl([0, 255], [0.0, 1.0])
+
+
+# ----------------------------------------------------------------------------
+# Impulse sensitivity
+# ----------------------------------------------------------------------------
+
+def kicked_train(period, kicks, shifts, count=200):
+    edges = np.arange(count) * period
+    for kick, shift in zip(kicks, shifts):
+        edges[edges > kick] += shift
+    return edges
+
+
+def test_kick_shifts_read_each_kick_with_its_sign():
+    period = 1e-9
+    kicks = [10.3e-9, 20.6e-9, 30.1e-9]
+    shifts = [2e-12, -3e-12, 0.5e-12]
+    edges = kicked_train(period, kicks, shifts)
+    assert fm.kick_shifts(edges, kicks, period) == pytest.approx(shifts, abs=1e-15)
+
+
+def test_kick_shifts_fail_near_the_end_of_the_run():
+    edges = kicked_train(1e-9, [], [], count=20)
+    with pytest.raises(MeasureError):
+        fm.kick_shifts(edges, [18.5e-9], 1e-9)
+    with pytest.raises(MeasureError):
+        fm.kick_shifts(edges, [10.5e-9], 1.2e-9)
+
+
+def test_isf_recovers_known_terms():
+    period, charge, q_max = 1e-9, 1e-15, 100e-15
+    phases = np.arange(32) / 32
+    gamma = 0.1 + 0.8 * np.cos(2 * np.pi * phases) - 0.3 * np.sin(4 * np.pi * phases)
+    shifts = -gamma * charge / q_max * period / (2 * np.pi)
+    isf = fm.isf_from_shifts(phases, shifts, charge, q_max, period)
+    assert isf["c0"] == pytest.approx(0.1, abs=1e-6)
+    assert isf["cos"][0] == pytest.approx(0.8, abs=1e-6)
+    assert isf["sin"][1] == pytest.approx(-0.3, abs=1e-6)
+    assert isf["rms"] == pytest.approx(np.sqrt(0.01 + 0.32 + 0.045), rel=1e-6)
+
+
+def test_isf_needs_enough_kicks():
+    with pytest.raises(MeasureError):
+        fm.isf_from_shifts(np.arange(5) / 5, np.zeros(5), 1e-15, 1e-13, 1e-9)
+
+
+# ----------------------------------------------------------------------------
+# Filter fit and trim choice
+# ----------------------------------------------------------------------------
+
+def test_admittance_fit_recovers_the_filter():
+    frequency = np.logspace(3, 10, 71)
+    s = 2j * np.pi * frequency
+    r1, c1, c2 = 3.6e3, 138e-12, 9.3e-12
+    admittance = s * c2 + s * c1 / (1 + s * r1 * c1)
+    found = admittance_fit(frequency, admittance)
+    assert found["r1"] == pytest.approx(r1, rel=1e-3)
+    assert found["c1"] == pytest.approx(c1, rel=1e-3)
+    assert found["c2"] == pytest.approx(c2, rel=1e-3)
+
+
+def test_admittance_fit_rejects_a_plain_capacitor():
+    frequency = np.logspace(3, 10, 71)
+    with pytest.raises(FitError):
+        admittance_fit(frequency, 2j * np.pi * frequency * 10e-12 + 1e-9)
+
+
+def test_trims_grow_with_frequency():
+    chosen = trims_in_use(4.2e-9)
+    assert chosen["400"] < chosen["600"] < chosen["800"]
+    assert trims_in_use(5.2e-9)["400"] > chosen["400"]
+
+
+# ----------------------------------------------------------------------------
+# Ring staircase and band choice
+# ----------------------------------------------------------------------------
+
+def staircase_file(path, plan, step=5e-12, vdd=1.8):
+    """A wrdata file of ph0 and vctrl for steps of (frequency, vctrl, hold)."""
+    time = np.arange(0, sum(hold for _, _, hold in plan), step)
+    phase = np.zeros_like(time)
+    vctrl = np.zeros_like(time)
+    start, cycles = 0.0, 0.0
+    for frequency, level, hold in plan:
+        inside = (time >= start) & (time < start + hold)
+        phase[inside] = cycles + (time[inside] - start) * frequency
+        vctrl[inside] = level
+        cycles += hold * frequency
+        start += hold
+    wave = vdd * ((phase % 1.0) < 0.5)
+    np.savetxt(path, np.column_stack([time, wave, time, vctrl]))
+
+
+def test_staircase_frequencies_read_each_step(tmp_path):
+    from model.fits import Corner, staircase_frequencies
+    plan = [(500e6, 0.6, 6e-9), (700e6, 0.9, 3.2e-9), (650e6, 1.1, 3.2e-9)]
+    staircase_file(tmp_path / "steps.txt", plan)
+    corner = Corner("tt", 1.8, 27, "", "")
+    steps = [(8, level, hold) for _, level, hold in plan]
+    volts, hertz = staircase_frequencies(tmp_path, corner, "steps.txt", steps, [1e-9, 0.5e-9, 0.5e-9])
+    assert volts == pytest.approx([0.6, 0.9, 1.1])
+    assert hertz == pytest.approx([500e6, 700e6, 650e6], rel=5e-3)
+
+
+def test_staircase_frequencies_fail_on_a_short_step(tmp_path):
+    from model.fits import Corner, staircase_frequencies
+    plan = [(500e6, 0.6, 6e-9), (700e6, 0.9, 1.5e-9)]
+    staircase_file(tmp_path / "steps.txt", plan)
+    corner = Corner("tt", 1.8, 27, "", "")
+    with pytest.raises(MeasureError):
+        staircase_frequencies(tmp_path, corner, "steps.txt", [(8, 0.6, 6e-9), (8, 0.9, 1.5e-9)], [1e-9, 0.5e-9])
+
+
+def test_staircase_frequencies_fail_on_a_garbled_file(tmp_path):
+    from model.fits import Corner, staircase_frequencies
+    (tmp_path / "steps.txt").write_text("0 1 0\n1e-9 x 1e-9\n")
+    with pytest.raises(FitError):
+        staircase_frequencies(tmp_path, Corner("tt", 1.8, 27, "", ""), "steps.txt", [(8, 0.6, 1e-9)], [0.2e-9])
+    with pytest.raises(FitError):
+        staircase_frequencies(tmp_path, Corner("tt", 1.8, 27, "", ""), "missing.txt", [(8, 0.6, 1e-9)], [0.2e-9])
+
+
+def test_used_bands_pick_the_nearest_band_to_each_case():
+    from model.fits import used_bands
+    preset = {band: 380e6 * 1.068 ** band for band in range(16)}
+    bands = used_bands(preset)
+    assert 1 in bands and 7 in bands and 11 in bands
+    shifted = {band: hertz * 1.068 for band, hertz in preset.items()}
+    assert used_bands(shifted) == [band - 1 for band in bands]
