@@ -33,6 +33,29 @@ def edge_delay(time, trigger, target, level, start=0.0):
     return edge_after(time, target, level, begin) - begin
 
 
+def smooth_crossings(time, value, level):
+    """Rising crossings of level, each from a cubic through the four nearest samples.
+
+    On a coarse time grid this is far closer than straight-line
+    interpolation, whose error changes from edge to edge with the grid.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float) - level
+    coarse = crossings(time, value, 0.0)
+    found = []
+    for edge in coarse:
+        k = int(np.searchsorted(time, edge)) - 1
+        if k < 1 or k + 2 >= time.size:
+            found.append(edge)
+            continue
+        span = time[k - 1:k + 3] - time[k]
+        roots = np.roots(np.polyfit(span, value[k - 1:k + 3], 3))
+        roots = roots[np.abs(roots.imag) < 1e-30].real
+        roots = roots[(roots >= 0) & (roots <= time[k + 1] - time[k])]
+        found.append(time[k] + roots[0] if roots.size else edge)
+    return np.asarray(found)
+
+
 def window_period(edges, start, stop, settle):
     """Last full period whose first edge lies settle or more after start and whose second lies before stop."""
     edges = np.asarray(edges, dtype=float)
@@ -127,8 +150,8 @@ def kick_shifts(edges, kick_times, period, before=2, after=3):
     """Phase shift in seconds that each kick leaves on the edge train.
 
     The train before a kick is extended by the mean of its last periods, and
-    the shift is how far the edges a few cycles after the kick lie from that
-    line, positive when they come later.
+    the shift is how far the second to the after-th edge past the kick lie
+    from that line on average, positive when they come later.
     """
     edges = _finite(edges, "the edge list")
     shifts = []
@@ -141,8 +164,8 @@ def kick_shifts(edges, kick_times, period, before=2, after=3):
         if abs(local - period) > 0.05 * period:
             raise MeasureError(f"the period before the kick at {kick:.4e} s is {local:.4e} s, not {period:.4e} s")
         anchor = earlier[-1]
-        count = np.round((later[after] - anchor) / local)
-        shifts.append(later[after] - anchor - count * local)
+        offsets = [later[j] - anchor - np.round((later[j] - anchor) / local) * local for j in range(1, after + 1)]
+        shifts.append(float(np.mean(offsets)))
     return np.asarray(shifts)
 
 
@@ -162,10 +185,13 @@ def isf_from_shifts(phases, shifts, charge, q_max, period, harmonics=4):
     columns = [np.ones_like(angle)]
     for n in range(1, harmonics + 1):
         columns += [np.cos(n * angle), np.sin(n * angle)]
-    solution = np.linalg.lstsq(np.stack(columns, axis=1), gamma, rcond=None)[0]
+    matrix = np.stack(columns, axis=1)
+    solution = np.linalg.lstsq(matrix, gamma, rcond=None)[0]
+    residual = gamma - matrix @ solution
     return {
         "c0": float(solution[0]),
         "cos": [float(value) for value in solution[1::2]],
         "sin": [float(value) for value in solution[2::2]],
         "rms": float(np.sqrt(np.mean(gamma ** 2))),
+        "residual_rms": float(np.sqrt(np.mean(residual ** 2))),
     }

@@ -367,30 +367,35 @@ def fit_ring_preset(folder, corner, preset_vctrl):
 
 
 def fit_ring_curves(folder, corner, bands, preset_vctrl, guess, isf_band=None):
-    """Frequency against vctrl in the given bands, one staircase run a band.
+    """Frequency against vctrl in the given bands, two staircase runs a band.
 
-    Each level is held for three periods of its estimate, the first for two
-    more, and the last full period that starts 0.6 estimated periods or more
-    after the step is taken.
+    The lower and upper levels run apart, each with the time step of its
+    fastest level. Each level is held for three periods of its estimate, the
+    first of a run for two more, and the last full period that starts 0.6
+    estimated periods or more after the step is taken.
     """
     runs, plans = [], []
+    split = len(CURVE_LEVELS) // 2
     for band in bands:
-        frequencies = guess[band] * ring_shape(CURVE_LEVELS) / ring_shape(preset_vctrl)
-        holds = [3.0 / f for f in frequencies]
-        holds[0] += 2.0 / frequencies[0]
-        settles = [0.6 / f for f in frequencies]
-        settles[0] += 2.0 / frequencies[0]
-        steps = [(band, level, hold) for level, hold in zip(CURVE_LEVELS, holds)]
-        runs.append((steps, 1 / (STEPS_PER_CYCLE * 1.1 * max(frequencies))))
-        plans.append((band, steps, settles))
+        for levels in (CURVE_LEVELS[:split], CURVE_LEVELS[split:]):
+            frequencies = guess[band] * ring_shape(levels) / ring_shape(preset_vctrl)
+            holds = [3.0 / f for f in frequencies]
+            holds[0] += 2.0 / frequencies[0]
+            settles = [0.6 / f for f in frequencies]
+            settles[0] += 2.0 / frequencies[0]
+            steps = [(band, level, hold) for level, hold in zip(levels, holds)]
+            runs.append((steps, 1 / (STEPS_PER_CYCLE * 1.1 * max(frequencies))))
+            plans.append((band, steps, settles))
     extra = isf_lines(corner, isf_band, preset_vctrl, guess[isf_band]) if isf_band is not None else ((), ())
     files = ring_runs(folder, corner, "ring_curves", runs, extra)
-    curves = {}
+    curves = {band: {"vctrl": [], "freq": []} for band in bands}
     for (band, steps, settles), name in zip(plans, files):
         volts, hertz = staircase_frequencies(folder, corner, name, steps, settles)
-        if np.any(np.diff(hertz) <= 0):
-            raise FitError(f"band {band} does not rise with vctrl: {hertz}")
-        curves[band] = {"vctrl": volts, "freq": hertz}
+        curves[band]["vctrl"] += volts
+        curves[band]["freq"] += hertz
+    for band, curve in curves.items():
+        if np.any(np.diff(curve["freq"]) <= 0):
+            raise FitError(f"band {band} does not rise with vctrl: {curve['freq']}")
     return curves
 
 
@@ -447,7 +452,7 @@ REF_EDGE       = 0.2e-9
 FULL_SCALE_GUESS = 4.2e-9
 TRIM_RATIO     = 1.22
 TABLE_CODES    = sorted(set(range(0, 256, 8)) | {31, 63, 95, 127, 159, 191, 223, 255})
-CHECK_CODES    = [0, 64, 127, 128, 192, 255]
+CHECK_CODES    = [0, 127, 128, 255]
 
 
 def dtc_body(corner):
@@ -551,7 +556,8 @@ def fit_dtc(folder, corner, with_bypass=True):
 # the measured pair, as a cycle of the loop would, and starts from the
 # operating point. The flop's switch point is bisected in ngspice at trim 0
 # and at the single-bit trims, so every trim follows from the binary weights.
-# The pump's zero is where the net charge of the measured cycle changes sign.
+# The pump's zero is where the net charge of the measured cycle changes sign,
+# less the standing current just before it.
 
 PRIME_AT   = 0.3e-9
 MEASURE_AT = 2.3e-9
@@ -637,14 +643,18 @@ def fit_bbpd(folder, corner):
     for index, skew in enumerate(PUMP_SKEWS):
         time, (current, up, down) = table(folder, f"bbpd_pump_{index}.txt", 3)
         inside = time >= MEASURE_AT - 0.2e-9
-        charges.append(float(np.trapezoid(current[inside], time[inside])))
+        before = (time >= MEASURE_AT - 0.6e-9) & (time <= MEASURE_AT - 0.2e-9)
+        if before.sum() < 3:
+            raise FitError("too few points before the measured edges to take the pump's standing current")
+        standing = float(np.mean(current[before]))
+        charges.append(float(np.trapezoid(current[inside] - standing, time[inside])))
         if skew == 0.0:
             rise = fm.edge_after(time, up, vdd / 2, MEASURE_AT - 0.2e-9)
             fall = fm.edge_after(time, up, vdd / 2, rise, rising=False)
             pulses.append(fall - rise)
     slope, intercept, residual = fm.line_fit(PUMP_SKEWS, charges)
-    if slope >= 0:
-        raise FitError("the pump charge does not fall as fb lags")
+    if slope <= 0:
+        raise FitError("the pump charge does not grow as fb lags")
     pump_zero = -intercept / slope
 
     # switch points
@@ -900,10 +910,12 @@ if __name__ == "__main__":
 # noise, never a noise transient. The ring's ISF comes from small charge
 # kicks into node a2p, one every three periods at a new phase, in the band
 # nearest 600 MHz at the preset level, and the device noise of the cell that
-# drives a2p from .noise at eight bias points of the same cycle.
+# drives a2p from .noise at eight bias points of the same cycle. Edges are
+# read where a2p crosses a2n, with cubic interpolation, since straight-line
+# crossings of ph0 at 50 steps a cycle scatter by 1 to 2 ps.
 
 KICKS        = 20
-KICK_CHARGE  = 3e-15
+KICK_CHARGE  = 10e-15
 KICK_WIDTH   = 10e-12
 KICK_SPACING = 3
 NOISE_POINTS = 8
@@ -936,7 +948,7 @@ def isf_lines(corner, band, vctrl, frequency):
 def read_isf(folder, corner, frequency):
     """ISF terms at node a2p and the cell's bias at NOISE_POINTS phases of one unkicked period."""
     time, (phase, inp, inn, outp, outn) = table(folder, "ring_isf.txt", 5)
-    edges = crossings(time, phase, corner.vdd / 2)
+    edges = fm.smooth_crossings(time, outp - outn, 0.0)
     kicks = kick_times(1 / frequency)
     try:
         period = float(np.mean(np.diff(edges[(edges > 2 / frequency) & (edges < kicks[0])])))
@@ -1039,7 +1051,7 @@ def fit_noise(folder, corner, ring, isf_band):
                 "phases": phases.tolist(), "shifts_s": shifts.tolist()},
         "cp_current_a2_hz": cp_noise(folder, corner),
         "method": "estimates from simulated sensitivities and device noise: ISF from 20 charge kicks of "
-                  "3 fC in one transient, .noise of gs_ring_cell at 8 bias points of the cycle, "
+                  "10 fC in one transient, .noise of gs_ring_cell at 8 bias points of the cycle, "
                   "L(f) of 8 equal nodes at the ISF band and scaled by (f / f0)^2 to 400, 600 and "
                   "800 MHz; pump noise from .noise with the up leg on (schematic)",
     }

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from benches.measure import MeasureError
+from benches.measure import MeasureError, crossings
 from model import fitmeasure as fm
 from model.fits import FitError, admittance_fit, trims_in_use
 
@@ -41,6 +41,23 @@ def test_edge_after_fails_without_an_edge():
         fm.edge_after(TIME, np.zeros_like(TIME), 0.9, 0.0)
     with pytest.raises(MeasureError):
         fm.edge_after(TIME, np.full(TIME.size, np.nan), 0.9, 0.0)
+
+
+def test_smooth_crossings_beat_straight_lines_on_a_coarse_grid():
+    time = np.arange(0, 20e-9, 33e-12)
+    wave = np.sin(2 * np.pi * 600e6 * (time - 0.123e-9))
+    exact = 0.123e-9 + (np.arange(12) + np.arcsin(0.6) / (2 * np.pi)) / 600e6
+    exact = exact[exact < time[-1] - 0.1e-9]
+    smooth = fm.smooth_crossings(time, wave, 0.6)
+    straight = crossings(time, wave, 0.6)
+    assert np.max(np.abs(smooth[:exact.size] - exact)) < 0.02e-12
+    assert np.max(np.abs(straight[:exact.size] - exact)) > 0.1e-12
+
+
+def test_smooth_crossings_keep_the_level():
+    time = np.arange(0, 10e-9, 10e-12)
+    wave = 0.9 + 0.9 * np.sin(2 * np.pi * 400e6 * time)
+    assert fm.smooth_crossings(time, wave, 1.35)[0] == pytest.approx(np.arcsin(0.5) / (2 * np.pi * 400e6), abs=1e-14)
 
 
 def test_window_period_takes_the_last_settled_period():
