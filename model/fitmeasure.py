@@ -65,6 +65,16 @@ def window_period(edges, start, stop, settle):
     return float(inside[-2]), float(inside[-1])
 
 
+def window_periods(edges, start, stop, settle):
+    """First and last edge and the number of whole periods between them, for the
+    edges that lie settle or more after start and before stop."""
+    edges = np.asarray(edges, dtype=float)
+    inside = edges[(edges >= start + settle) & (edges <= stop)]
+    if inside.size < 2:
+        raise MeasureError(f"fewer than two settled edges between {start:.4g} and {stop:.4g} s")
+    return float(inside[0]), float(inside[-1]), inside.size - 1
+
+
 def settled_period(edges, tolerance=5e-3):
     """The last period of a run, checked against the one before it."""
     edges = _finite(edges, "the edge list")

@@ -16,9 +16,6 @@ import numpy as np
 from benches.measure import MeasureError, crossings, read_columns
 from model import fitmeasure as fm
 
-ROOT = Path(__file__).resolve().parent.parent
-
-
 class FitError(RuntimeError):
     pass
 
@@ -27,7 +24,6 @@ class FitError(RuntimeError):
 # Plan constants
 # ----------------------------------------------------------------------------
 
-REF_PERIOD     = 20e-9
 NOMINAL_CPCODE = 24                       # 0.5 + 24/48 of nominal, the DAC's centre
 CP_CODES       = [0, 8, 16, 24, 32, 40, 48, 56, 63]
 VCTRL_WINDOW   = (0.4, 1.3)
@@ -312,7 +308,7 @@ def ring_runs(folder, corner, name, runs, extra=((), ())):
             control.append(f"alter @vband{bit}[pwl] = [ {points} ]")
         control += [f"alter @vctl[pwl] = [ {' '.join(levels)} ]",
                     f"tran {tmax:.4e} {start:.6e} 0 {tmax:.4e}",
-                    f"wrdata {name}_{index}.txt v(ph0) v(vctrl)",
+                    f"wrdata {name}_{index}.txt v(xring.a1p) v(xring.a1n) v(vctrl)",
                     "destroy all"]
         outputs.append(f"{name}_{index}.txt")
     simulate(folder, name, deck(corner, "ring frequency", ring_body(corner, runs[0][0][0][1]), control + list(extra[0])),
@@ -321,19 +317,21 @@ def ring_runs(folder, corner, name, runs, extra=((), ())):
 
 
 def staircase_frequencies(folder, corner, name, steps, settles):
-    """vctrl and frequency of the last full period in each step of a staircase run.
+    """vctrl and mean frequency of the settled periods in each step of a staircase run.
 
     settles gives, for each step, the time after its start before which no
-    edge is taken.
+    edge is taken. Edges are where ring node a1p crosses a1n, read with cubic
+    interpolation, since the sharp tap output ph0 moved by up to one time
+    step from edge to edge at 50 steps a cycle.
     """
-    time, (phase, vctrl) = table(folder, name, 2)
-    edges = crossings(time, phase, corner.vdd / 2)
+    time, (positive, negative, vctrl) = table(folder, name, 3)
+    edges = fm.smooth_crossings(time, positive - negative, 0.0)
     start, volts, hertz = 0.0, [], []
     for (_, _, hold), settle in zip(steps, settles):
-        first, second = fm.window_period(edges, start, start + hold, settle)
-        inside = (time >= first) & (time <= second)
+        first, last, count = fm.window_periods(edges, start, start + hold, settle)
+        inside = (time >= first) & (time <= last)
         volts.append(float(np.mean(vctrl[inside])))
-        hertz.append(1.0 / (second - first))
+        hertz.append(count / (last - first))
         start += hold
     return volts, hertz
 
@@ -552,79 +550,108 @@ def fit_dtc(folder, corner, with_bypass=True):
 # ----------------------------------------------------------------------------
 # Sampling flop and pump zero
 # ----------------------------------------------------------------------------
-# Each run primes the detectors with a coincident pair of edges 2 ns before
-# the measured pair, as a cycle of the loop would, and starts from the
-# operating point. The flop's switch point is bisected in ngspice at trim 0
-# and at the single-bit trims, so every trim follows from the binary weights.
 # The pump's zero is where the net charge of the measured cycle changes sign,
-# less the standing current just before it.
+# less the standing current just before it. Those runs prime the PFD with a
+# coincident pair of edges 2 ns earlier, as a loop cycle would. The flop
+# needs no priming, so its switch point is bisected in short runs of gs_bbpd
+# alone at trim 0 and at the single-bit trims, and every trim follows from
+# the binary weights.
 
 PRIME_AT   = 0.3e-9
 MEASURE_AT = 2.3e-9
-FLOP_STEP  = 2e-12
-BBPD_TRIMS = [0, 1, 2, 4, 8, 15]
+PUMP_STEP  = 10e-12
 PUMP_SKEWS = [-30e-12, 0.0, 30e-12]
+FLOP_AT    = 0.3e-9
+FLOP_STEP  = 5e-12
+FLOP_RANGE = 120e-12
+FLOP_HALVINGS = 7
+BBPD_TRIMS = [0, 1, 2, 4, 8, 15]
 
 
-def edge_pulse(name, node, vdd, delay):
-    """Two rising edges, PRIME_AT and MEASURE_AT + delay, each 0.8 ns wide, 50 ps edges."""
-    return (f"v{name} {name}_src 0 pwl(0 0 {PRIME_AT:.4e} 0 {PRIME_AT + 50e-12:.4e} {vdd} "
-            f"{PRIME_AT + 0.8e-9:.4e} {vdd} {PRIME_AT + 0.85e-9:.4e} 0 "
-            f"{MEASURE_AT + delay:.4e} 0 {MEASURE_AT + delay + 50e-12:.4e} {vdd} 10n {vdd})")
-
-
-def skew_pwl(vdd, delay):
-    times = [0, PRIME_AT, PRIME_AT + 50e-12, PRIME_AT + 0.8e-9, PRIME_AT + 0.85e-9,
-             MEASURE_AT + delay, MEASURE_AT + delay + 50e-12, 10e-9]
-    levels = [0, 0, vdd, vdd, 0, 0, vdd, vdd]
+def skew_pwl(vdd, delay, prime=True):
+    """A rising edge at MEASURE_AT + delay, after one 0.8 ns priming pulse at PRIME_AT."""
+    times = [0, PRIME_AT, PRIME_AT + 50e-12, PRIME_AT + 0.8e-9, PRIME_AT + 0.85e-9] if prime else [0]
+    levels = [0, 0, vdd, vdd, 0] if prime else [0]
+    times += [MEASURE_AT + delay, MEASURE_AT + delay + 50e-12, 10e-9]
+    levels += [0, vdd, vdd]
     return " ".join(f"{t:.5e} {v}" for t, v in zip(times, levels))
 
 
-def fit_bbpd(folder, corner):
-    vdd = corner.vdd
-    body = [*pin("en", vdd), *pin("preset", 0),
-            *bus("cpcode", 6, NOMINAL_CPCODE, vdd),
-            *bus("bbtrim", 4, 0, vdd),
-            *bias_lines(("dtc", "thr")),
-            "",
-            "* detector edges through kit buffers, as from gs_dtc and gs_mmd",
-            edge_pulse("refs", "refs", vdd, 0.0),
-            edge_pulse("fbs", "fbs", vdd, 0.0),
+def edge_drivers(vdd):
+    return [f"vrefs refs_src 0 pwl({skew_pwl(vdd, 0.0)})",
+            f"vfbs fbs_src 0 pwl({skew_pwl(vdd, 0.0)})",
             "xrefd refs_src vss vss vdd vdd refd sky130_fd_sc_hd__buf_2",
             "xfb fbs_src vss vss vdd vdd fb sky130_fd_sc_hd__buf_2",
             "cw_refd refd vss 30f",
-            "cw_fb fb vss 30f",
-            "",
+            "cw_fb fb vss 30f"]
+
+
+def fit_pump_zero(folder, corner):
+    """Skew of fb behind refd at which the pump's net charge is zero, and the PFD's reset pulse."""
+    vdd = corner.vdd
+    body = [*pin("en", vdd), *pin("preset", 0),
+            *bus("cpcode", 6, NOMINAL_CPCODE, vdd),
+            *bias_lines(("dtc", "thr")),
+            *edge_drivers(vdd),
             "xpfd vdd vss refd fb up upb dn dnb gs_pfd",
             "xcp vdd vss up upb dn dnb ib_cp cpcode0 cpcode1 cpcode2 cpcode3 cpcode4 cpcode5 en preset vctrl gs_cp",
             "xlpf vctrl_f vss gs_lpf",
             "vhold vctrl vctrl_f 0",
-            "rpreset vctrl_f vset 1",
+            "rset vctrl_f vset 1",
             "vset vset vss 0.9",
+            "xbbpd vdd vss refd fb vss vss vss vss sign gs_bbpd",
+            "csign sign vss 2f",
+            ".option klu"]
+    control = []
+    for index, skew in enumerate(PUMP_SKEWS):
+        control += [f"alter @vfbs[pwl] = [ {skew_pwl(vdd, skew)} ]",
+                    f"tran {PUMP_STEP:.2e} {MEASURE_AT + 3e-9:.4e} 0 {PUMP_STEP:.2e}",
+                    f"wrdata pump_zero_{index}.txt i(vhold) v(up) v(dn)",
+                    "destroy all"]
+    outputs = [f"pump_zero_{index}.txt" for index in range(len(PUMP_SKEWS))]
+    simulate(folder, "pump_zero", deck(corner, "pump zero", body, control), outputs)
+
+    charges, pulse = [], None
+    for index, skew in enumerate(PUMP_SKEWS):
+        time, (current, up, down) = table(folder, f"pump_zero_{index}.txt", 3)
+        inside = time >= MEASURE_AT - 0.2e-9
+        before = (time >= MEASURE_AT - 0.6e-9) & (time <= MEASURE_AT - 0.2e-9)
+        if before.sum() < 3:
+            raise FitError("too few points before the measured edges to take the pump's standing current")
+        standing = float(np.mean(current[before]))
+        charges.append(float(np.trapezoid(current[inside] - standing, time[inside])))
+        if skew == 0.0:
+            rise = fm.edge_after(time, up, vdd / 2, MEASURE_AT - 0.2e-9)
+            pulse = fm.edge_after(time, up, vdd / 2, rise, rising=False) - rise
+    slope, intercept, residual = fm.line_fit(PUMP_SKEWS, charges)
+    if slope <= 0:
+        raise FitError("the pump charge does not grow as fb lags")
+    return -intercept / slope, residual, pulse
+
+
+def fit_bbpd(folder, corner):
+    vdd = corner.vdd
+    pump_zero, residual, pulse = fit_pump_zero(folder, corner)
+    body = [*bus("bbtrim", 4, 0, vdd),
+            f"vrefs refs_src 0 pwl({skew_pwl(vdd, 0.0, prime=False)})",
+            f"vfbs fbs_src 0 pwl({skew_pwl(vdd, 0.0, prime=False)})",
+            "xrefd refs_src vss vss vdd vdd refd sky130_fd_sc_hd__buf_2",
+            "xfb fbs_src vss vss vdd vdd fb sky130_fd_sc_hd__buf_2",
+            "cw_refd refd vss 30f",
+            "cw_fb fb vss 30f",
             "xbbpd vdd vss refd fb bbtrim0 bbtrim1 bbtrim2 bbtrim3 sign gs_bbpd",
             "csign sign vss 2f",
             ".option klu"]
-    stop = MEASURE_AT + 1.2e-9
-    control = ["let vdd = " + str(vdd)]
-
-    # pump charge at three skews, fb lagging positive
-    for index, skew in enumerate(PUMP_SKEWS):
-        control += [f"alter @vfbs[pwl] = [ {skew_pwl(vdd, skew)} ]",
-                    f"tran {FLOP_STEP:.2e} {MEASURE_AT + 3e-9:.4e} 0 {FLOP_STEP * 2.5:.2e}",
-                    f"wrdata bbpd_pump_{index}.txt i(vhold) v(up) v(dn)",
-                    "destroy all"]
-    control.append(f"alter @vfbs[pwl] = [ {skew_pwl(vdd, 0.0)} ]")
-
-    # flop switch point by bisection, fb lagging positive
+    stop = MEASURE_AT + 0.9e-9
+    control = [f"let vdd = {vdd}"]
     for trim in BBPD_TRIMS:
         control += set_bus("bbtrim", 4, trim, vdd)
-        control += ["let low = -120e-12", "let high = 120e-12", "repeat 8",
+        control += [f"let low = {-FLOP_RANGE}", f"let high = {FLOP_RANGE}", f"repeat {FLOP_HALVINGS}",
                     "let middle = (low + high) / 2",
-                    "let late = " + f"{MEASURE_AT:.5e}" + " + middle",
+                    f"let late = {MEASURE_AT:.5e} + middle",
                     "let late2 = late + 50e-12",
-                    f"alter @vfbs[pwl] = [ 0 0 {PRIME_AT:.5e} 0 {PRIME_AT + 50e-12:.5e} {vdd} "
-                    f"{PRIME_AT + 0.8e-9:.5e} {vdd} {PRIME_AT + 0.85e-9:.5e} 0 $&late 0 $&late2 {vdd} 10e-9 {vdd} ]",
-                    f"tran {FLOP_STEP:.2e} {stop:.4e} 0 {FLOP_STEP * 2.5:.2e}",
+                    f"alter @vfbs[pwl] = [ 0 0 $&late 0 $&late2 {vdd} 10e-9 {vdd} ]",
+                    f"tran {FLOP_STEP:.2e} {stop:.4e} 0 {FLOP_STEP:.2e}",
                     "let final = v(sign)[length(v(sign)) - 1]",
                     "if final > vdd / 2",
                     "let low = middle",
@@ -635,51 +662,29 @@ def fit_bbpd(folder, corner):
                     "end",
                     "let switch = (low + high) / 2",
                     f"echo bbpd_switch {trim} $&switch $&low $&high"]
-    outputs = [f"bbpd_pump_{index}.txt" for index in range(len(PUMP_SKEWS))]
-    log = simulate(folder, "bbpd", deck(corner, "sampling flop and pump zero", body, control), outputs)
+    log = simulate(folder, "bbpd", deck(corner, "sampling flop switch point", body, control), [])
 
-    # pump zero from the net charge of the measured cycle
-    charges, pulses = [], []
-    for index, skew in enumerate(PUMP_SKEWS):
-        time, (current, up, down) = table(folder, f"bbpd_pump_{index}.txt", 3)
-        inside = time >= MEASURE_AT - 0.2e-9
-        before = (time >= MEASURE_AT - 0.6e-9) & (time <= MEASURE_AT - 0.2e-9)
-        if before.sum() < 3:
-            raise FitError("too few points before the measured edges to take the pump's standing current")
-        standing = float(np.mean(current[before]))
-        charges.append(float(np.trapezoid(current[inside] - standing, time[inside])))
-        if skew == 0.0:
-            rise = fm.edge_after(time, up, vdd / 2, MEASURE_AT - 0.2e-9)
-            fall = fm.edge_after(time, up, vdd / 2, rise, rising=False)
-            pulses.append(fall - rise)
-    slope, intercept, residual = fm.line_fit(PUMP_SKEWS, charges)
-    if slope <= 0:
-        raise FitError("the pump charge does not grow as fb lags")
-    pump_zero = -intercept / slope
-
-    # switch points
     found = {}
     for match in re.finditer(r"(?m)^bbpd_switch (\d+) (\S+) (\S+) (\S+)\s*$", log):
-        trim, switch, low, high = int(match[1]), float(match[2]), float(match[3]), float(match[4])
-        if min(switch - (-120e-12), 120e-12 - switch) < 2e-12:
-            raise FitError(f"the flop's switch point at trim {trim} lies outside +-120 ps")
+        trim, switch = int(match[1]), float(match[2])
+        if FLOP_RANGE - abs(switch) < 2 * FLOP_RANGE / 2 ** FLOP_HALVINGS:
+            raise FitError(f"the flop's switch point at trim {trim} lies outside +-{FLOP_RANGE * 1e12:.0f} ps")
         found[trim] = switch
     if sorted(found) != sorted(BBPD_TRIMS):
         raise FitError(f"switch points found for trims {sorted(found)}, not {BBPD_TRIMS}")
     steps = [found[1 << bit] - found[0] for bit in range(4)]
     offsets = [found[0] + sum(steps[bit] for bit in range(4) if (trim >> bit) & 1) - pump_zero
                for trim in range(16)]
-    check15 = offsets[15] - (found[15] - pump_zero)
     return {
         "trims": list(range(16)),
         "offset": [float(value) for value in offsets],
         "switch_points": {str(trim): value for trim, value in found.items()},
         "pump_zero": float(pump_zero),
         "pump_charge_residual_c": residual,
-        "superposition_error_trim15": float(check15),
-        "method": "bisection of fb against refd at trims 0, 1, 2, 4, 8, 15 and the pump's net charge at "
-                  "three skews, primed by one coincident pair of edges (schematic)",
-    }, (pulses[0] if pulses else None)
+        "superposition_error_trim15": float(offsets[15] - (found[15] - pump_zero)),
+        "method": "bisection of fb against refd on gs_bbpd alone at trims 0, 1, 2, 4, 8 and 15, and the "
+                  "pump's net charge at three skews through gs_pfd and gs_cp (schematic)",
+    }, pulse
 
 
 # ----------------------------------------------------------------------------

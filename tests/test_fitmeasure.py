@@ -60,6 +60,13 @@ def test_smooth_crossings_keep_the_level():
     assert fm.smooth_crossings(time, wave, 1.35)[0] == pytest.approx(np.arcsin(0.5) / (2 * np.pi * 400e6), abs=1e-14)
 
 
+def test_window_periods_count_the_settled_periods():
+    edges = [1.0, 2.0, 3.1, 4.3, 5.6]
+    assert fm.window_periods(edges, 0.0, 5.0, 1.5) == (2.0, 4.3, 2)
+    with pytest.raises(MeasureError):
+        fm.window_periods(edges, 0.0, 3.0, 2.5)
+
+
 def test_window_period_takes_the_last_settled_period():
     edges = [1.0, 2.0, 3.1, 4.3, 5.6]
     assert fm.window_period(edges, 0.0, 5.0, 1.5) == (3.1, 4.3)
@@ -246,8 +253,9 @@ def staircase_file(path, plan, step=5e-12, vdd=1.8):
         vctrl[inside] = level
         cycles += hold * frequency
         start += hold
-    wave = vdd * ((phase % 1.0) < 0.5)
-    np.savetxt(path, np.column_stack([time, wave, time, vctrl]))
+    positive = 0.9 + 0.8 * np.sin(2 * np.pi * phase)
+    negative = 0.9 - 0.8 * np.sin(2 * np.pi * phase)
+    np.savetxt(path, np.column_stack([time, positive, time, negative, time, vctrl]))
 
 
 def test_staircase_frequencies_read_each_step(tmp_path):
@@ -257,7 +265,7 @@ def test_staircase_frequencies_read_each_step(tmp_path):
     corner = Corner("tt", 1.8, 27, "", "")
     steps = [(8, level, hold) for _, level, hold in plan]
     volts, hertz = staircase_frequencies(tmp_path, corner, "steps.txt", steps, [1e-9, 0.5e-9, 0.5e-9])
-    assert volts == pytest.approx([0.6, 0.9, 1.1])
+    assert volts == pytest.approx([0.6, 0.9, 1.1], abs=1e-3)
     assert hertz == pytest.approx([500e6, 700e6, 650e6], rel=5e-3)
 
 
