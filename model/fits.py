@@ -12,6 +12,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import least_squares
 
 from benches.measure import MeasureError, crossings, read_columns
 from model import fitmeasure as fm
@@ -219,7 +220,10 @@ def fit_lpf(folder, corner):
     body = ["xlpf vctrl vss gs_lpf", "vtest vctrl vss dc 0 ac 1"]
     control = ["ac dec 10 1k 10g", "wrdata lpf_ac.txt i(vtest)", "destroy all"]
     simulate(folder, "lpf", deck(corner, "loop filter admittance", body, control), ["lpf_ac.txt"])
-    raw = np.loadtxt(folder / "lpf_ac.txt", ndmin=2)
+    try:
+        raw = np.loadtxt(folder / "lpf_ac.txt", ndmin=2)
+    except (OSError, ValueError) as error:
+        raise FitError(f"lpf_ac.txt: {error}") from None
     if raw.shape[1] != 3:
         raise FitError("lpf_ac.txt is not frequency with a complex current")
     frequency = raw[:, 0]
@@ -240,7 +244,6 @@ def admittance_fit(frequency, admittance):
         raise FitError("the filter admittance has no series R1-C1 branch")
     peak = np.argmax(admittance.real)
     r1 = 1.0 / (omega[peak] * c1)
-    from scipy.optimize import least_squares
 
     def residual(x):
         r, a, b = np.exp(x)
@@ -741,13 +744,19 @@ def fit_divider(folder, corner):
 
 EN_AT        = 10e-9
 STARTUP_STOP = 20e-6
+IB_CP_PLAN   = 10e-6
 
 
 def fit_startup(folder, corner):
+    """Bias start-up with the pump running, then the filter preset from 0 V.
+
+    The pump's input diode is open while preset is high, so ib_cp is only
+    drawn, and only measured, in the first run with preset low.
+    """
     vdd = corner.vdd
     body = [f"ven en_src 0 pwl(0 0 {EN_AT:.3e} 0 {EN_AT + 100e-12:.3e} {vdd})",
             "xen en_src vss vss vdd vdd en sky130_fd_sc_hd__buf_1",
-            *pin("preset", vdd),
+            *pin("preset", 0),
             *pin("up", 0), *pin("upb", vdd), *pin("dn", 0), *pin("dnb", vdd),
             *bus("cpcode", 6, NOMINAL_CPCODE, vdd),
             "xbias vdd vss en ib_dtc ib_thr ib_cp gs_bias",
@@ -758,25 +767,44 @@ def fit_startup(folder, corner):
             "xlpf vctrl vss gs_lpf",
             "cw_vctrl vctrl vss 40f",
             ".ic v(vctrl)=0 v(xlpf.nzero)=0"]
-    control = [f"tran 1e-9 {STARTUP_STOP:.3e} 0 5e-9",
-               "wrdata startup.txt i(vicp) v(vctrl)", "destroy all"]
-    simulate(folder, "startup", deck(corner, "bias start-up and filter preset", body, control), ["startup.txt"])
-    time, (current, vctrl) = table(folder, "startup.txt", 2)
+    control = [f"tran 1e-9 {STARTUP_STOP:.3e} 0 5e-9", "wrdata startup_bias.txt i(vicp)", "destroy all",
+               f"alter vpreset dc = {vdd}",
+               f"tran 1e-9 {STARTUP_STOP:.3e} 0 5e-9", "wrdata startup_preset.txt v(vctrl)", "destroy all"]
+    simulate(folder, "startup", deck(corner, "bias start-up and filter preset", body, control),
+             ["startup_bias.txt", "startup_preset.txt"])
+    result = {"method": f"gs_bias, gs_cp and gs_lpf from en rising at 10 ns, {STARTUP_STOP * 1e6:.0f} us runs, "
+                        "preset low for ib_cp and high for vctrl from 0 V (schematic)"}
+
+    # filter preset
+    time, (vctrl,) = table(folder, "startup_preset.txt", 1)
+    tail = time > 0.9 * time[-1]
+    final_vctrl = float(np.mean(vctrl[tail]))
+    if np.ptp(vctrl[tail]) > 1e-3 * final_vctrl:
+        raise FitError(f"vctrl still moves in the last tenth of the preset run, {np.ptp(vctrl[tail]) * 1e3:.2f} mV")
+    try:
+        result["preset_settle"] = fm.settle_time(time, vctrl, final_vctrl, 0.01)
+        result["preset_tau"] = fm.edge_after(time, vctrl, (1 - np.exp(-1)) * final_vctrl, 0.0)
+    except MeasureError as error:
+        raise FitError(f"preset: {error}") from None
+    result["preset_vctrl"] = final_vctrl
+
+    # A bias that has not started is kept as a failure beside the preset figures
+    time, (current,) = table(folder, "startup_bias.txt", 1)
     current = np.abs(current)
     tail = time > 0.9 * time[-1]
-    final_current, final_vctrl = float(np.mean(current[tail])), float(np.mean(vctrl[tail]))
-    if np.ptp(current[tail]) > 1e-3 * final_current or np.ptp(vctrl[tail]) > 1e-3 * final_vctrl:
-        raise FitError("ib_cp or vctrl still moves in the last tenth of the start-up run")
-    try:
-        bias_settle = fm.settle_time(time, current, final_current, 0.01, start=EN_AT)
-        preset_settle = fm.settle_time(time, vctrl, final_vctrl, 0.01)
-        preset_tau = fm.edge_after(time, vctrl, (1 - np.exp(-1)) * final_vctrl, 0.0)
-    except MeasureError as error:
-        raise FitError(f"start-up: {error}") from None
-    return {"bias_settle": bias_settle, "ib_cp_final_a": final_current,
-            "preset_tau": preset_tau, "preset_settle": preset_settle, "preset_vctrl": final_vctrl,
-            "method": "gs_bias, gs_cp and gs_lpf from en rising at 10 ns, vctrl from 0 V with preset high "
-                      "(schematic)"}
+    final_current = float(np.mean(current[tail]))
+    result["ib_cp_final_a"] = final_current
+    result["bias_settle"] = None
+    if not 0.5 * IB_CP_PLAN < final_current < 2 * IB_CP_PLAN:
+        result["bias_failure"] = (f"ib_cp is {final_current * 1e6:.3f} uA {STARTUP_STOP * 1e6:.0f} us after en, "
+                                  f"not near the planned {IB_CP_PLAN * 1e6:.0f} uA")
+    elif np.ptp(current[tail]) > 1e-3 * final_current:
+        result["bias_failure"] = (f"ib_cp has not settled {STARTUP_STOP * 1e6:.0f} us after en, "
+                                  f"{np.min(current[tail]) * 1e6:.3f} to {np.max(current[tail]) * 1e6:.3f} uA "
+                                  "in the last tenth of the run")
+    else:
+        result["bias_settle"] = fm.settle_time(time, current, final_current, 0.01, start=EN_AT)
+    return result
 
 
 # ----------------------------------------------------------------------------
@@ -832,6 +860,8 @@ def fit_all(folder):
     delays["divider"] = fitter.run("divider", fit_divider)
     params["delays"] = delays
     params["startup"] = fitter.run("startup", fit_startup)
+    if params["startup"] and params["startup"]["bias_settle"] is None:
+        fitter.failures["startup"] = params["startup"]["bias_failure"]
     if ring:
         params["noise"] = fitter.run("noise", fit_noise, params["ring"], params["ring"]["isf_band"])
     return fitter.finish()
@@ -884,8 +914,9 @@ def summary(params):
             lines.append(f"delay_{name}_ps = {value * 1e12:.2f}")
     startup = params.get("startup")
     if startup:
-        lines += [f"bias_settle_us = {startup['bias_settle'] * 1e6:.4f}",
-                  f"preset_tau_us = {startup['preset_tau'] * 1e6:.4f}",
+        if startup["bias_settle"] is not None:
+            lines.append(f"bias_settle_us = {startup['bias_settle'] * 1e6:.4f}")
+        lines += [f"preset_tau_us = {startup['preset_tau'] * 1e6:.4f}",
                   f"preset_settle_us = {startup['preset_settle'] * 1e6:.4f}"]
     return lines
 
@@ -903,9 +934,6 @@ def main():
     if failed:
         sys.exit(f"fits: {failed}")
 
-
-if __name__ == "__main__":
-    main()
 
 
 # ----------------------------------------------------------------------------
@@ -1041,6 +1069,40 @@ def cp_noise(folder, corner):
     return {"white": white, "flicker_corner_hz": corner_hz}
 
 
+def buffer_jitter(folder, corner):
+    """Edge jitter of the reference buffer, its output noise at the trip point over its slew.
+
+    The buffer is the kit's buf_4 behind 50 ohm, loaded by the three kit
+    gates that take ref inside gs_dtc. Integrating the noise at a frozen trip
+    point over 1 kHz to 10 GHz overstates what a passing edge collects, so
+    this is an upper estimate.
+    """
+    vdd = corner.vdd
+    body = ["vin insrc 0 dc 0 ac 1 pulse(0 {0} 1n 100p 100p 4n 10n)".format(vdd),
+            "rin insrc pad 50",
+            "xbuf pad vss vss vdd vdd ref sky130_fd_sc_hd__buf_4",
+            "xl1 ref vdd vdd vss vss vdd vdd l1 sky130_fd_sc_hd__o21ai_4",
+            "xl2 ref vdd vss vss vdd vdd l2 sky130_fd_sc_hd__and2_4",
+            "xl3 ref vss vss vdd vdd l3 sky130_fd_sc_hd__buf_2",
+            "cw_ref ref vss 10f"]
+    control = [f"dc vin 0 {vdd} 0.002", "wrdata buffer_dc.txt v(ref)", "destroy all",
+               "tran 2e-12 3e-9 0 2e-12", "wrdata buffer_edge.txt v(ref)", "destroy all"]
+    simulate(folder, "buffer", deck(corner, "reference buffer transfer and edge", body, control),
+             ["buffer_dc.txt", "buffer_edge.txt"])
+    volts, (out,) = table(folder, "buffer_dc.txt", 1)
+    trip = fm.zero_crossing(volts, out - vdd / 2)
+    time, (edge,) = table(folder, "buffer_edge.txt", 1)
+    rise = fm.edge_after(time, edge, vdd / 2, 0.0)
+    slope = float(np.interp(rise, time[1:], np.diff(edge) / np.diff(time)))
+    control = [f"alter vin dc = {trip}", "noise v(ref) vin dec 10 1k 10g", "setplot noise2",
+               "let total = onoise_total", "echo buffer_noise $&total", "destroy all"]
+    log = simulate(folder, "buffer_noise", deck(corner, "reference buffer noise", body, control), [])
+    match = re.search(r"(?m)^buffer_noise (\S+)\s*$", log)
+    if not match or slope <= 0:
+        raise FitError("the buffer noise run printed no total or the edge has no slope")
+    return float(match[1]) / slope
+
+
 def fit_noise(folder, corner, ring, isf_band):
     frequency = ring["f_preset"][isf_band]
     isf, period, phases, shifts, bias = read_isf(folder, corner, frequency)
@@ -1055,8 +1117,15 @@ def fit_noise(folder, corner, ring, isf_band):
         "isf": {"band": isf_band, "f0": frequency, "node": "a2p", "gamma_over_qmax_per_c": isf,
                 "phases": phases.tolist(), "shifts_s": shifts.tolist()},
         "cp_current_a2_hz": cp_noise(folder, corner),
+        "ref_buffer_jitter_s": buffer_jitter(folder, corner),
+        "dtc_jitter_s": None,
         "method": "estimates from simulated sensitivities and device noise: ISF from 20 charge kicks of "
                   "10 fC in one transient, .noise of gs_ring_cell at 8 bias points of the cycle, "
                   "L(f) of 8 equal nodes at the ISF band and scaled by (f / f0)^2 to 400, 600 and "
-                  "800 MHz; pump noise from .noise with the up leg on (schematic)",
+                  "800 MHz; pump noise from .noise with the up leg on; buffer jitter as its output noise "
+                  "at the trip point over its slew; the DTC's jitter is not estimated yet (schematic)",
     }
+
+
+if __name__ == "__main__":
+    main()
