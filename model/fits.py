@@ -1015,7 +1015,7 @@ def cell_noise(folder, corner, vctrl, bias):
     """Short-circuit noise current PSD of the cell's outp at each bias point, A^2/Hz against frequency."""
     body = [f"vctl vctrl vss {vctrl}"]
     for m, (inp, inn, outp, outn) in enumerate(bias):
-        body += [f"vinp{m} inp{m} vss {inp}", f"vinn{m} inn{m} vss {inn}",
+        body += [f"vinp{m} inp{m} vss dc {inp} ac 1", f"vinn{m} inn{m} vss {inn}",
                  f"xcell{m} vdd vss vctrl inp{m} inn{m} outp{m} outn{m} gs_ring_cell",
                  f"rsp{m} outp{m} setp{m} 1", f"vsp{m} setp{m} vss {outp}",
                  f"rsn{m} outn{m} setn{m} 1", f"vsn{m} setn{m} vss {outn}"]
@@ -1057,7 +1057,7 @@ def cp_noise(folder, corner):
             "xcp vdd vss up upb dn dnb ib_cp cpcode0 cpcode1 cpcode2 cpcode3 cpcode4 cpcode5 en preset vctrl gs_cp",
             "xlpf vctrl vss gs_lpf",
             "rsense vctrl hold 1",
-            "vhold hold vss 0.85"]
+            "vhold hold vss dc 0.85 ac 1"]
     control = ["noise v(vctrl,hold) vhold dec 5 1k 1g", "setplot noise1",
                "wrdata cp_noise.txt onoise_spectrum", "destroy all"]
     simulate(folder, "cp_noise", deck(corner, "pump current noise", body, control), ["cp_noise.txt"])
@@ -1070,12 +1070,14 @@ def cp_noise(folder, corner):
 
 
 def buffer_jitter(folder, corner):
-    """Edge jitter of the reference buffer, its output noise at the trip point over its slew.
+    """Edge jitter of the reference buffer from its input-referred noise at the trip point.
 
     The buffer is the kit's buf_4 behind 50 ohm, loaded by the three kit
-    gates that take ref inside gs_dtc. Integrating the noise at a frozen trip
-    point over 1 kHz to 10 GHz overstates what a passing edge collects, so
-    this is an upper estimate.
+    gates that take ref inside gs_dtc. The flat part of the input-referred
+    noise, 10 MHz to 1 GHz, is taken over the bandwidth of the input edge,
+    1 / (2 x its 10-90 % rise time), and divided by that edge's slope. The
+    output noise at a frozen trip point carries the whole small-signal gain
+    and gave several ps, which no passing edge collects.
     """
     vdd = corner.vdd
     body = ["vin insrc 0 dc 0 ac 1 pulse(0 {0} 1n 100p 100p 4n 10n)".format(vdd),
@@ -1086,21 +1088,23 @@ def buffer_jitter(folder, corner):
             "xl3 ref vss vss vdd vdd l3 sky130_fd_sc_hd__buf_2",
             "cw_ref ref vss 10f"]
     control = [f"dc vin 0 {vdd} 0.002", "wrdata buffer_dc.txt v(ref)", "destroy all",
-               "tran 2e-12 3e-9 0 2e-12", "wrdata buffer_edge.txt v(ref)", "destroy all"]
+               "tran 2e-12 3e-9 0 2e-12", "wrdata buffer_edge.txt v(pad)", "destroy all"]
     simulate(folder, "buffer", deck(corner, "reference buffer transfer and edge", body, control),
              ["buffer_dc.txt", "buffer_edge.txt"])
     volts, (out,) = table(folder, "buffer_dc.txt", 1)
     trip = fm.zero_crossing(volts, out - vdd / 2)
     time, (edge,) = table(folder, "buffer_edge.txt", 1)
-    rise = fm.edge_after(time, edge, vdd / 2, 0.0)
-    slope = float(np.interp(rise, time[1:], np.diff(edge) / np.diff(time)))
-    control = [f"alter vin dc = {trip}", "noise v(ref) vin dec 10 1k 10g", "setplot noise2",
-               "let total = onoise_total", "echo buffer_noise $&total", "destroy all"]
-    log = simulate(folder, "buffer_noise", deck(corner, "reference buffer noise", body, control), [])
-    match = re.search(r"(?m)^buffer_noise (\S+)\s*$", log)
-    if not match or slope <= 0:
-        raise FitError("the buffer noise run printed no total or the edge has no slope")
-    return float(match[1]) / slope
+    middle = fm.edge_after(time, edge, vdd / 2, 0.0)
+    rise = fm.edge_after(time, edge, 0.9 * vdd, 0.0) - fm.edge_after(time, edge, 0.1 * vdd, 0.0)
+    slope = float(np.interp(middle, time[1:], np.diff(edge) / np.diff(time)))
+    control = [f"alter vin dc = {trip}", "noise v(ref) vin dec 10 1k 10g", "setplot noise1",
+               "wrdata buffer_noise.txt inoise_spectrum", "destroy all"]
+    simulate(folder, "buffer_noise", deck(corner, "reference buffer noise", body, control), ["buffer_noise.txt"])
+    frequency, (density,) = table(folder, "buffer_noise.txt", 1)
+    flat = (frequency >= 1e7) & (frequency <= 1e9)
+    if rise <= 0 or slope <= 0 or not flat.any():
+        raise FitError("the buffer's edge or noise spectrum is unusable")
+    return float(np.sqrt(np.median(density[flat] ** 2) / (2 * rise)) / slope)
 
 
 def fit_noise(folder, corner, ring, isf_band):
@@ -1123,7 +1127,7 @@ def fit_noise(folder, corner, ring, isf_band):
                   "10 fC in one transient, .noise of gs_ring_cell at 8 bias points of the cycle, "
                   "L(f) of 8 equal nodes at the ISF band and scaled by (f / f0)^2 to 400, 600 and "
                   "800 MHz; pump noise from .noise with the up leg on; buffer jitter as its output noise "
-                  "at the trip point over its slew; the DTC's jitter is not estimated yet (schematic)",
+                  "at the trip point over one edge's bandwidth and slope; the DTC's jitter is not estimated yet (schematic)",
     }
 
 
