@@ -565,16 +565,17 @@ MEASURE_AT = 2.3e-9
 PUMP_STEP  = 10e-12
 PUMP_SKEWS = [-30e-12, 0.0, 30e-12]
 FLOP_AT    = 0.3e-9
+FLOP_SETTLE = 2e-9                        # sign rose 0.7 ns after refd at ss_hot, trim 15
 FLOP_STEP  = 5e-12
-FLOP_RANGE = 120e-12
-FLOP_HALVINGS = 7
+FLOP_RANGE = 250e-12
+FLOP_HALVINGS = 8
 BBPD_TRIMS = [0, 1, 2, 4, 8, 15]
 
 
-def skew_pwl(vdd, delay, prime=True):
+def skew_pwl(vdd, delay):
     """A rising edge at MEASURE_AT + delay, after one 0.8 ns priming pulse at PRIME_AT."""
-    times = [0, PRIME_AT, PRIME_AT + 50e-12, PRIME_AT + 0.8e-9, PRIME_AT + 0.85e-9] if prime else [0]
-    levels = [0, 0, vdd, vdd, 0] if prime else [0]
+    times = [0, PRIME_AT, PRIME_AT + 50e-12, PRIME_AT + 0.8e-9, PRIME_AT + 0.85e-9]
+    levels = [0, 0, vdd, vdd, 0]
     times += [MEASURE_AT + delay, MEASURE_AT + delay + 50e-12, 10e-9]
     levels += [0, vdd, vdd]
     return " ".join(f"{t:.5e} {v}" for t, v in zip(times, levels))
@@ -636,8 +637,8 @@ def fit_bbpd(folder, corner):
     vdd = corner.vdd
     pump_zero, residual, pulse = fit_pump_zero(folder, corner)
     body = [*bus("bbtrim", 4, 0, vdd),
-            f"vrefs refs_src 0 pwl({skew_pwl(vdd, 0.0, prime=False)})",
-            f"vfbs fbs_src 0 pwl({skew_pwl(vdd, 0.0, prime=False)})",
+            f"vrefs refs_src 0 pwl(0 0 {FLOP_AT:.5e} 0 {FLOP_AT + 50e-12:.5e} {vdd} 10e-9 {vdd})",
+            f"vfbs fbs_src 0 pwl(0 0 {FLOP_AT:.5e} 0 {FLOP_AT + 50e-12:.5e} {vdd} 10e-9 {vdd})",
             "xrefd refs_src vss vss vdd vdd refd sky130_fd_sc_hd__buf_2",
             "xfb fbs_src vss vss vdd vdd fb sky130_fd_sc_hd__buf_2",
             "cw_refd refd vss 30f",
@@ -645,13 +646,13 @@ def fit_bbpd(folder, corner):
             "xbbpd vdd vss refd fb bbtrim0 bbtrim1 bbtrim2 bbtrim3 sign gs_bbpd",
             "csign sign vss 2f",
             ".option klu"]
-    stop = MEASURE_AT + 0.9e-9
+    stop = FLOP_AT + FLOP_SETTLE
     control = [f"let vdd = {vdd}"]
     for trim in BBPD_TRIMS:
         control += set_bus("bbtrim", 4, trim, vdd)
         control += [f"let low = {-FLOP_RANGE}", f"let high = {FLOP_RANGE}", f"repeat {FLOP_HALVINGS}",
                     "let middle = (low + high) / 2",
-                    f"let late = {MEASURE_AT:.5e} + middle",
+                    f"let late = {FLOP_AT:.5e} + middle",
                     "let late2 = late + 50e-12",
                     f"alter @vfbs[pwl] = [ 0 0 $&late 0 $&late2 {vdd} 10e-9 {vdd} ]",
                     f"tran {FLOP_STEP:.2e} {stop:.4e} 0 {FLOP_STEP:.2e}",
