@@ -446,7 +446,10 @@ def fit_ring(folder, corner, preset_vctrl):
 # Each run starts from the operating point with ref low, the DAC's preset
 # state, and stops when refd rises, so no code pays for a 20 ns cycle. Steps
 # of 20 ps give the INL within 0.3 ps of 10 ps steps at tt and trim 4, while
-# 50 ps steps moved it by 9 ps.
+# 50 ps steps moved it by 9 ps. refd drives copies of the gates that take it
+# in gs_pfd and gs_bbpd rather than the blocks themselves, since their
+# latches took 2000 iterations of gmin stepping at every operating point at
+# ff_cold.
 
 DTC_STEP       = 20e-12
 REF_EDGE       = 0.2e-9
@@ -471,10 +474,11 @@ def dtc_body(corner):
             "xdtc vdd vss ref ib_dtc ib_thr code0 code1 code2 code3 code4 code5 code6 code7",
             "+ trim0 trim1 trim2 bypass en refd gs_dtc",
             "",
-            "* refd loads as in the core, fb held low",
-            "vfb fb vss 0",
-            "xpfd vdd vss refd fb up upb dn dnb gs_pfd",
-            "xbbpd vdd vss refd fb vss vss vss vss sign gs_bbpd",
+            "* refd loads: the gates that take refd in gs_pfd and gs_bbpd, and the core's wire",
+            "xlpp vdd refd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+            "xlpn vss refd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+            "xlbp vdd refd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+            "xlbn vss refd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58",
             "cw_refd refd vss 30f",
             ".option klu"]
     return body
