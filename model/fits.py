@@ -794,8 +794,9 @@ def fit_startup(folder, corner):
     result["preset_vctrl"] = final_vctrl
 
     # A bias that has not started is kept as a failure beside the preset figures
+    # trap rings on this branch current from step to step, so pairs are averaged
     time, (current,) = table(folder, "startup_bias.txt", 1)
-    current = np.abs(current)
+    time, current = 0.5 * (time[1:] + time[:-1]), 0.5 * np.abs(current[1:] + current[:-1])
     tail = time > 0.9 * time[-1]
     final_current = float(np.mean(current[tail]))
     result["ib_cp_final_a"] = final_current
