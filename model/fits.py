@@ -445,13 +445,14 @@ def fit_ring(folder, corner, preset_vctrl):
 # ----------------------------------------------------------------------------
 # Each run starts from the operating point with ref low, the DAC's preset
 # state, and stops when refd rises, so no code pays for a 20 ns cycle. Steps
-# of 20 ps give the INL within 0.3 ps of 10 ps steps at tt and trim 4, while
-# 50 ps steps moved it by 9 ps. refd drives copies of the gates that take it
+# of 10 ps are needed at ff_cold, where 20 ps steps put 0.7 LSB of false DNL
+# on the carries; at tt 20 ps came within 0.3 ps of 10 ps and 50 ps moved the
+# INL by 9 ps. refd drives copies of the gates that take it
 # in gs_pfd and gs_bbpd rather than the blocks themselves, since their
 # latches took 2000 iterations of gmin stepping at every operating point at
 # ff_cold.
 
-DTC_STEP       = 20e-12
+DTC_STEP       = 10e-12
 REF_EDGE       = 0.2e-9
 FULL_SCALE_GUESS = 4.2e-9
 TRIM_RATIO     = 1.22
@@ -548,7 +549,7 @@ def fit_dtc(folder, corner, with_bypass=True):
             "dnl_lsb_carries": carries,
         }
     output = {"trims": result, "trim_for_group": groups, "table_trim": table_trim,
-              "method": "one run a code from the preset state to the refd edge, 20 ps steps (schematic)"}
+              "method": "one run a code from the preset state to the refd edge, 10 ps steps (schematic)"}
     if with_bypass:
         output["bypass_delay"] = delays["dtc_bypass"]
     return output
