@@ -1,0 +1,1142 @@
+# ============================================================================
+# fits.py          Model parameters fitted to short block runs
+# ============================================================================
+
+import json
+import os
+import re
+import subprocess
+import sys
+import time as clock
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import least_squares
+
+from benches.measure import MeasureError, crossings, read_columns
+from model import fitmeasure as fm
+
+class FitError(RuntimeError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Plan constants
+# ----------------------------------------------------------------------------
+
+NOMINAL_CPCODE = 24                       # 0.5 + 24/48 of nominal, the DAC's centre
+CP_CODES       = [0, 8, 16, 24, 32, 40, 48, 56, 63]
+VCTRL_WINDOW   = (0.4, 1.3)
+CURVE_LEVELS   = [round(0.4 + 0.1125 * k, 4) for k in range(9)]
+STEPS_PER_CYCLE = 50
+
+# Case frequencies of the model bench (integer, fractional and across bands)
+TARGETS_HZ = {
+    "400": [400e6, 400.0008e6, 403.125e6, 412.5e6, 425e6],
+    "600": [600e6, 600.0008e6, 612.5e6, 625e6, 650e6],
+    "800": [750.78e6, 775e6, 799.99e6, 800e6],
+}
+
+# One VCO period should fill most of the DTC range, 160 to 250 codes
+GAIN_AIM = 215.0
+
+# Ring estimates that size each run: band 8 at tt against vctrl, normalised
+# at 0.9 V, the band ratio, and the speed of each corner against tt
+RING_SHAPE_VOLTS = [0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.3]
+RING_SHAPE       = [0.638, 0.642, 0.665, 0.740, 0.861, 1.0, 1.138, 1.264, 1.371, 1.460]
+RING_BAND8_HZ    = 641.7e6
+RING_BAND_RATIO  = 1.068
+RING_SPEED       = {"tt": 1.0, "ss_hot": 0.7, "ff_cold": 1.43}
+
+
+@dataclass
+class Corner:
+    name: str
+    vdd: float
+    temp: float
+    header: str
+    netlist: str
+
+
+def corner_from_environment():
+    try:
+        return Corner(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]),
+                      float(os.environ["SIGNOFF_TEMP"]), os.environ["SIGNOFF_HEADER"],
+                      os.environ["SIGNOFF_NETLIST"])
+    except KeyError as missing:
+        raise FitError(f"the environment has no {missing.args[0]}") from None
+    except ValueError as error:
+        raise FitError(f"unreadable supply or temperature: {error}") from None
+
+
+# ----------------------------------------------------------------------------
+# Decks and runs
+# ----------------------------------------------------------------------------
+
+TROUBLE = re.compile(r"(?mi)^.*(?:error|timestep too small|aborted|unable to open|singular matrix"
+                     r"|could not find|no such|unknown).*$")
+
+
+def deck(corner, title, body, control):
+    lines = [f"gazestrobe fit: {title}",
+             f".include {corner.header}",
+             f".include {corner.netlist}",
+             "",
+             f"vdd vdd 0 {corner.vdd}",
+             "vss vss 0 0",
+             *body,
+             "",
+             ".control",
+             "set num_threads=1",
+             *control,
+             ".endc",
+             ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(folder, name, text, outputs):
+    """Run a deck and return its log, failing on any error line or missing output."""
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    log = folder / f"{name}.log"
+    for output in outputs:
+        (folder / output).unlink(missing_ok=True)
+    with open(log, "w") as stream:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=stream,
+                              stderr=subprocess.STDOUT)
+    result = log.read_text(errors="replace")
+    trouble = TROUBLE.findall(result)
+    if done.returncode != 0 or trouble:
+        raise FitError(f"ngspice failed in {name}: {trouble[:2] or done.returncode}; see {log}")
+    missing = [output for output in outputs if not (folder / output).is_file()]
+    if missing:
+        raise FitError(f"{name} wrote no {missing[0]}; see {log}")
+    return result
+
+
+def pin(name, level, cell="sky130_fd_sc_hd__buf_1"):
+    """A static logic pin from a kit cell, its source altered by name."""
+    return [f"v{name} {name}_src 0 {level}",
+            f"x{name} {name}_src vss vss vdd vdd {name} {cell}"]
+
+
+def bus(prefix, width, value, vdd, cell="sky130_fd_sc_hd__buf_1"):
+    lines = []
+    for bit in range(width):
+        lines += pin(f"{prefix}{bit}", vdd * ((value >> bit) & 1), cell)
+    return lines
+
+
+def set_bus(prefix, width, value, vdd):
+    return [f"alter v{prefix}{bit} dc = {vdd * ((value >> bit) & 1)}" for bit in range(width)]
+
+
+def bias_lines(loads=("dtc", "thr", "cp")):
+    """gs_bias from en, each output loaded by the input diode that takes it in the core."""
+    lines = ["xbias vdd vss en ib_dtc ib_thr ib_cp gs_bias"]
+    diodes = {
+        "dtc": "xdio_dtc ib_dtc ib_dtc vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58",
+        "thr": "xdio_thr ib_thr ib_thr vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.45 nf=1 ad=1.02 as=1.02 pd=7.58 ps=7.58",
+        "cp": "xdio_cp ib_cp ib_cp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 nf=48 ad=6.96 as=6.96 pd=48.58 ps=48.58",
+    }
+    return lines + [diodes[name] for name in loads]
+
+
+def table(folder, name, columns):
+    try:
+        return read_columns(folder / name, columns)
+    except MeasureError as error:
+        raise FitError(str(error)) from None
+
+
+# ----------------------------------------------------------------------------
+# Charge pump and preset level
+# ----------------------------------------------------------------------------
+# Static legs: with up (or dn) held on, the pump and its replica loop settle
+# as a DC circuit, so one DC sweep gives a leg's current over the window.
+
+def fit_cp(folder, corner):
+    vdd = corner.vdd
+    body = [*pin("en", vdd), *pin("preset", vdd),
+            *pin("up", 0), *pin("upb", vdd), *pin("dn", 0), *pin("dnb", vdd),
+            *bus("cpcode", 6, NOMINAL_CPCODE, vdd),
+            *bias_lines(("dtc", "thr")),
+            "xcp vdd vss up upb dn dnb ib_cp cpcode0 cpcode1 cpcode2 cpcode3 cpcode4 cpcode5 en preset vctrl gs_cp",
+            "xlpf vctrl vss gs_lpf",
+            "vhold vctrl vss 0.85"]
+    low, high = VCTRL_WINDOW
+    sweep = f"dc vhold {low} {high} 0.05"
+    control = [sweep, "wrdata cp_preset.txt i(vhold)", "destroy all",
+               "alter vpreset dc = 0"]
+    legs = {"up": (vdd, 0, 0, vdd), "dn": (0, vdd, vdd, 0)}
+    outputs = ["cp_preset.txt"]
+    for leg, (up, upb, dn, dnb) in legs.items():
+        control += [f"alter vup dc = {up}", f"alter vupb dc = {upb}",
+                    f"alter vdn dc = {dn}", f"alter vdnb dc = {dnb}"]
+        control += set_bus("cpcode", 6, NOMINAL_CPCODE, vdd)
+        control += [sweep, f"wrdata cp_{leg}_sweep.txt i(vhold)", "destroy all"]
+        outputs.append(f"cp_{leg}_sweep.txt")
+        for code in CP_CODES:
+            control += set_bus("cpcode", 6, code, vdd)
+            control += ["dc vhold 0.85 0.85 0.05", f"wrdata cp_{leg}_{code}.txt i(vhold)", "destroy all"]
+            outputs.append(f"cp_{leg}_{code}.txt")
+    simulate(folder, "cp", deck(corner, "charge pump legs and preset", body, control), outputs)
+
+    volts, (current,) = table(folder, "cp_preset.txt", 1)
+    preset_vctrl = fm.zero_crossing(volts, current)
+    _, (up,) = table(folder, "cp_up_sweep.txt", 1)
+    sweep_volts, (down,) = table(folder, "cp_dn_sweep.txt", 1)
+    down = -down
+    if np.any(up <= 0) or np.any(down <= 0):
+        raise FitError("a pump leg does not source its current over the whole window")
+    mismatch = (up - down) / (0.5 * (up + down))
+    currents = []
+    for code in CP_CODES:
+        i_up = table(folder, f"cp_up_{code}.txt", 1)[1][0][0]
+        i_dn = -table(folder, f"cp_dn_{code}.txt", 1)[1][0][0]
+        if i_up <= 0 or i_dn <= 0:
+            raise FitError(f"pump code {code} gives no current")
+        currents.append(float(0.5 * (i_up + i_dn)))
+    slope, intercept, residual = fm.line_fit(CP_CODES, currents)
+    return {
+        "codes": CP_CODES,
+        "current": currents,
+        "law": {"a_per_code": slope, "a_at_zero": intercept, "worst_residual_a": residual},
+        "vctrl": [float(v) for v in sweep_volts],
+        "mismatch": [float(m) for m in mismatch],
+        "nominal_code": NOMINAL_CPCODE,
+        "method": "static legs, DC sweep with up or dn held on (schematic)",
+    }, preset_vctrl
+
+
+# ----------------------------------------------------------------------------
+# Loop filter
+# ----------------------------------------------------------------------------
+# The admittance of R1 in series with C1, with C2 across, is fitted to a small
+# AC run of gs_lpf, so the kit's corner values of both devices are in it.
+
+def fit_lpf(folder, corner):
+    body = ["xlpf vctrl vss gs_lpf", "vtest vctrl vss dc 0 ac 1"]
+    control = ["ac dec 10 1k 10g", "wrdata lpf_ac.txt i(vtest)", "destroy all"]
+    simulate(folder, "lpf", deck(corner, "loop filter admittance", body, control), ["lpf_ac.txt"])
+    try:
+        raw = np.loadtxt(folder / "lpf_ac.txt", ndmin=2)
+    except (OSError, ValueError) as error:
+        raise FitError(f"lpf_ac.txt: {error}") from None
+    if raw.shape[1] != 3:
+        raise FitError("lpf_ac.txt is not frequency with a complex current")
+    frequency = raw[:, 0]
+    admittance = -(raw[:, 1] + 1j * raw[:, 2])
+    return admittance_fit(frequency, admittance)
+
+
+def admittance_fit(frequency, admittance):
+    """R1, C1 and C2 from Y = s C2 + s C1 / (1 + s R1 C1)."""
+    omega = 2 * np.pi * np.asarray(frequency, dtype=float)
+    admittance = np.asarray(admittance, dtype=complex)
+    if omega.size < 10 or not np.all(np.isfinite(admittance)):
+        raise FitError("too few or bad points for the filter fit")
+    c_total = admittance[0].imag / omega[0]
+    c2 = admittance[-1].imag / omega[-1]
+    c1 = c_total - c2
+    if not (c1 > 0.5 * c2 > 0):
+        raise FitError("the filter admittance has no series R1-C1 branch")
+    peak = np.argmax(admittance.real)
+    r1 = 1.0 / (omega[peak] * c1)
+
+    def residual(x):
+        r, a, b = np.exp(x)
+        model = 1j * omega * b + 1j * omega * a / (1 + 1j * omega * r * a)
+        error = (model - admittance) / np.abs(admittance)
+        return np.concatenate([error.real, error.imag])
+
+    found = least_squares(residual, np.log([r1, c1, c2]), x_scale=1.0)
+    r1, c1, c2 = np.exp(found.x)
+    worst = float(np.max(np.abs(residual(found.x))))
+    if worst > 0.02 or not (c1 > c2 > 0 and r1 > 0):
+        raise FitError(f"the filter admittance does not fit R1, C1 and C2 (worst error {worst:.3f})")
+    return {"r1": float(r1), "c1": float(c1), "c2": float(c2), "fit_error": worst,
+            "method": "AC admittance of gs_lpf, 1 kHz to 10 GHz (schematic)"}
+
+
+# ----------------------------------------------------------------------------
+# Ring
+# ----------------------------------------------------------------------------
+# gs_mmdload stands in for gs_mmd on ph0 as well, since the divider's kit flops
+# double the deck's set-up time; the replica is 1.3 fF heavier than gs_mmd.
+
+def ring_body(corner, preset_vctrl):
+    vdd = corner.vdd
+    body = [f"vctl vctrl_src 0 pwl(0 {preset_vctrl} 1 {preset_vctrl})",
+            "rctl vctrl_src vctrl 3k",
+            "cw_vctrl vctrl vss 40f"]
+    for bit in range(4):
+        body += [f"vband{bit} band{bit}_src 0 pwl(0 0 1 0)",
+                 f"xband{bit} band{bit}_src vss vss vdd vdd band{bit} sky130_fd_sc_hd__buf_1"]
+    body += ["xring vdd vss vctrl band0 band1 band2 band3 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 gs_ring",
+             "ikick vss xring.a2p pwl(0 0 1 0)"]
+    for phase in range(8):
+        body += [f"xload{phase} vdd vss ph{phase} gs_mmdload",
+                 f"xbuf{phase} vdd vss ph{phase} clk{phase} gs_buf",
+                 f"cpad{phase} clk{phase} vss 100f",
+                 f"cw_ph{phase} ph{phase} vss 12f"]
+    body += ["", "* start kick, the same state every run",
+             f".ic v(xring.a1p)={vdd} v(xring.a1n)=0",
+             ".option chgtol=1e-13"]
+    return body
+
+
+def ring_shape(vctrl):
+    return np.interp(vctrl, RING_SHAPE_VOLTS, RING_SHAPE)
+
+
+def ring_runs(folder, corner, name, runs, extra=((), ())):
+    """Each run is a staircase of (band, vctrl, hold) steps with its tmax; returns the file of each.
+
+    extra holds further control lines and their outputs, run in the same deck.
+    """
+    control = []
+    outputs = []
+    for index, (steps, tmax) in enumerate(runs):
+        levels, bands, start = [], [], 0.0
+        for band, level, hold in steps:
+            levels += [f"{start:.6e} {level}", f"{start + hold - 20e-12:.6e} {level}"]
+            bits = [f"{start:.6e} {corner.vdd * ((band >> bit) & 1)}" for bit in range(4)]
+            bits2 = [f"{start + hold - 20e-12:.6e} {corner.vdd * ((band >> bit) & 1)}" for bit in range(4)]
+            bands.append((bits, bits2))
+            start += hold
+        for bit in range(4):
+            points = " ".join(f"{first[bit]} {second[bit]}" for first, second in bands)
+            control.append(f"alter @vband{bit}[pwl] = [ {points} ]")
+        control += [f"alter @vctl[pwl] = [ {' '.join(levels)} ]",
+                    f"tran {tmax:.4e} {start:.6e} 0 {tmax:.4e}",
+                    f"wrdata {name}_{index}.txt v(xring.a1p) v(xring.a1n) v(vctrl)",
+                    "destroy all"]
+        outputs.append(f"{name}_{index}.txt")
+    simulate(folder, name, deck(corner, "ring frequency", ring_body(corner, runs[0][0][0][1]), control + list(extra[0])),
+             outputs + list(extra[1]))
+    return outputs
+
+
+def staircase_frequencies(folder, corner, name, steps, settles):
+    """vctrl and mean frequency of the settled periods in each step of a staircase run.
+
+    settles gives, for each step, the time after its start before which no
+    edge is taken. Edges are where ring node a1p crosses a1n, read with cubic
+    interpolation, since the sharp tap output ph0 moved by up to one time
+    step from edge to edge at 50 steps a cycle.
+    """
+    time, (positive, negative, vctrl) = table(folder, name, 3)
+    edges = fm.smooth_crossings(time, positive - negative, 0.0)
+    start, volts, hertz = 0.0, [], []
+    for (_, _, hold), settle in zip(steps, settles):
+        first, last, count = fm.window_periods(edges, start, start + hold, settle)
+        inside = (time >= first) & (time <= last)
+        volts.append(float(np.mean(vctrl[inside])))
+        hertz.append(count / (last - first))
+        start += hold
+    return volts, hertz
+
+
+def fit_ring_preset(folder, corner, preset_vctrl):
+    """Frequency of every band at the preset level, four bands a run.
+
+    Each band is held for 3.5 periods of its estimate and its last full period
+    is taken if it starts one estimated period or more after the band change,
+    since the first period after a change is off by about 2 %.
+    """
+    known = corner.name in RING_SPEED
+    speed = RING_SPEED.get(corner.name, 1.0)
+    cycles, fast = (3.5, 1.2) if known else (5.0, 1.7)
+    runs, plans = [], []
+    for first in range(0, 16, 4):
+        steps, settles = [], []
+        for band in range(first, first + 4):
+            estimate = RING_BAND8_HZ * speed * RING_BAND_RATIO ** (band - 8) * ring_shape(preset_vctrl) / ring_shape(0.9)
+            hold = (cycles + (2.0 if band == first else 0.0)) / estimate
+            steps.append((band, preset_vctrl, hold))
+            settles.append((3.0 if band == first else 1.0) / estimate)
+        runs.append((steps, 1 / (STEPS_PER_CYCLE * fast * estimate)))
+        plans.append((steps, settles))
+    files = ring_runs(folder, corner, "ring_preset", runs)
+    result = {}
+    for (steps, settles), name in zip(plans, files):
+        _, hertz = staircase_frequencies(folder, corner, name, steps, settles)
+        result |= {band: value for (band, _, _), value in zip(steps, hertz)}
+    return result
+
+
+def fit_ring_curves(folder, corner, bands, preset_vctrl, guess, isf_band=None):
+    """Frequency against vctrl in the given bands, two staircase runs a band.
+
+    The lower and upper levels run apart, each with the time step of its
+    fastest level. Each level is held for three periods of its estimate, the
+    first of a run for two more, and the last full period that starts 0.6
+    estimated periods or more after the step is taken.
+    """
+    runs, plans = [], []
+    split = len(CURVE_LEVELS) // 2
+    for band in bands:
+        for levels in (CURVE_LEVELS[:split], CURVE_LEVELS[split:]):
+            frequencies = guess[band] * ring_shape(levels) / ring_shape(preset_vctrl)
+            holds = [3.0 / f for f in frequencies]
+            holds[0] += 2.0 / frequencies[0]
+            settles = [0.6 / f for f in frequencies]
+            settles[0] += 2.0 / frequencies[0]
+            steps = [(band, level, hold) for level, hold in zip(levels, holds)]
+            runs.append((steps, 1 / (STEPS_PER_CYCLE * 1.1 * max(frequencies))))
+            plans.append((band, steps, settles))
+    extra = isf_lines(corner, isf_band, preset_vctrl, guess[isf_band]) if isf_band is not None else ((), ())
+    files = ring_runs(folder, corner, "ring_curves", runs, extra)
+    curves = {band: {"vctrl": [], "freq": []} for band in bands}
+    for (band, steps, settles), name in zip(plans, files):
+        volts, hertz = staircase_frequencies(folder, corner, name, steps, settles)
+        curves[band]["vctrl"] += volts
+        curves[band]["freq"] += hertz
+    for band, curve in curves.items():
+        if np.any(np.diff(curve["freq"]) <= 0):
+            raise FitError(f"band {band} does not rise with vctrl: {curve['freq']}")
+    return curves
+
+
+def bands_near(f_preset, target):
+    frequencies = np.array([f_preset[band] for band in range(16)])
+    return int(np.argmin(np.abs(np.log(frequencies / target))))
+
+
+def used_bands(f_preset):
+    """For each case frequency, the band nearest it at the preset level and the one beyond."""
+    bands = set()
+    frequencies = np.array([f_preset[band] for band in range(16)])
+    for targets in TARGETS_HZ.values():
+        for target in targets:
+            nearest = int(np.argmin(np.abs(np.log(frequencies / target))))
+            bands.add(nearest)
+    return sorted(bands)
+
+
+def fit_ring(folder, corner, preset_vctrl):
+    started = clock.time()
+    f_preset = fit_ring_preset(folder, corner, preset_vctrl)
+    if any(np.diff([f_preset[band] for band in range(16)]) <= 0):
+        raise FitError("the preset frequency does not rise with the band")
+    middle = clock.time()
+    bands = used_bands(f_preset)
+    isf_band = bands_near(f_preset, 600e6)
+    curves = fit_ring_curves(folder, corner, bands, preset_vctrl, f_preset, isf_band)
+    slopes = {}
+    for band, curve in curves.items():
+        volts, hertz = np.array(curve["vctrl"]), np.array(curve["freq"])
+        slopes[band] = [float(s) for s in np.diff(hertz) / np.diff(volts)]
+    return {
+        "preset_vctrl": preset_vctrl,
+        "f_preset": [f_preset[band] for band in range(16)],
+        "curves": {str(band): curve for band, curve in curves.items()},
+        "kvco_hz_per_v": {str(band): slope for band, slope in slopes.items()},
+        "isf_band": isf_band,
+        "method": "transient from a start kick, 50 steps a cycle, ring with gs_mmdload and gs_buf "
+                  "loads on every phase (schematic)",
+    }, {"ring_preset": middle - started, "ring_curves": clock.time() - middle}
+
+
+# ----------------------------------------------------------------------------
+# DTC
+# ----------------------------------------------------------------------------
+# Each run starts from the operating point with ref low, the DAC's preset
+# state, and stops when refd rises, so no code pays for a 20 ns cycle. Steps
+# of 10 ps are needed at ff_cold, where 20 ps steps put 0.7 LSB of false DNL
+# on the carries; at tt 20 ps came within 0.3 ps of 10 ps and 50 ps moved the
+# INL by 9 ps. refd drives copies of the gates that take it
+# in gs_pfd and gs_bbpd rather than the blocks themselves, since their
+# latches took 2000 iterations of gmin stepping at every operating point at
+# ff_cold.
+
+DTC_STEP       = 10e-12
+REF_EDGE       = 0.2e-9
+FULL_SCALE_GUESS = 4.2e-9
+TRIM_RATIO     = 1.22
+TABLE_CODES    = sorted(set(range(0, 256, 8)) | {31, 63, 95, 127, 159, 191, 223, 255})
+CHECK_CODES    = [0, 127, 128, 255]
+
+
+def dtc_body(corner):
+    vdd = corner.vdd
+    body = [*pin("en", vdd), *pin("bypass", 0),
+            *bus("code", 8, 0, vdd, "sky130_fd_sc_hd__buf_2"),
+            *bus("trim", 3, 0, vdd),
+            *bias_lines(("cp",)),
+            "",
+            "* reference, 100 ps edges through 50 ohm and a kit clock buffer",
+            f"vref refsrc 0 pulse(0 {vdd} {REF_EDGE:.3e} 100p 100p 30n 60n)",
+            "rref refsrc refpad 50",
+            "xrefbuf refpad vss vss vdd vdd ref sky130_fd_sc_hd__buf_4",
+            "",
+            "xdtc vdd vss ref ib_dtc ib_thr code0 code1 code2 code3 code4 code5 code6 code7",
+            "+ trim0 trim1 trim2 bypass en refd gs_dtc",
+            "",
+            "* refd loads: the gates that take refd in gs_pfd and gs_bbpd, and the core's wire",
+            "xlpp vdd refd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+            "xlpn vss refd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+            "xlbp vdd refd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+            "xlbn vss refd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+            "cw_refd refd vss 30f",
+            ".option klu"]
+    return body
+
+
+def trims_in_use(full_scale0=FULL_SCALE_GUESS):
+    """The slope trim that puts one VCO period nearest GAIN_AIM codes, for each case group."""
+    chosen = {}
+    for group, targets in TARGETS_HZ.items():
+        period = 1.0 / np.mean(targets)
+        lsb = period / GAIN_AIM
+        trim = int(np.clip(np.round(np.log(full_scale0 / (255 * lsb)) / np.log(TRIM_RATIO)), 0, 7))
+        chosen[group] = trim
+    return chosen
+
+
+def dtc_plan(trims, table_trim):
+    """(name, code, trim, bypass) of every run, the whole table at table_trim."""
+    plan = []
+    for trim in trims:
+        codes = TABLE_CODES if trim == table_trim else CHECK_CODES
+        plan += [(f"dtc_t{trim}_c{code}", code, trim, 0) for code in codes]
+    return plan
+
+
+def fit_dtc(folder, corner, with_bypass=True):
+    vdd = corner.vdd
+    groups = trims_in_use()
+    trims = sorted(set(groups.values()))
+    table_trim = groups["600"]
+    plan = dtc_plan(trims, table_trim)
+    if with_bypass:
+        plan.append(("dtc_bypass", 0, table_trim, 1))
+    control, outputs = [], []
+    for name, code, trim, bypass in plan:
+        control += set_bus("code", 8, code, vdd) + set_bus("trim", 3, trim, vdd)
+        control += [f"alter vbypass dc = {vdd * bypass}",
+                    f"stop when v(refd) > {0.95 * vdd}",
+                    f"tran 5e-12 30e-9 0 {DTC_STEP:.3e}",
+                    f"wrdata {name}.txt v(ref) v(refd)",
+                    "destroy all", "delete all"]
+        outputs.append(f"{name}.txt")
+    simulate(folder, "dtc", deck(corner, "DTC delay per code", dtc_body(corner), control), outputs)
+
+    delays = {}
+    for name, code, trim, bypass in plan:
+        time, (ref, refd) = table(folder, f"{name}.txt", 2)
+        try:
+            delays[name] = fm.edge_delay(time, ref, refd, vdd / 2)
+        except MeasureError as error:
+            raise FitError(f"{name}: {error}") from None
+
+    result = {}
+    for trim in trims:
+        codes = TABLE_CODES if trim == table_trim else CHECK_CODES
+        values = np.array([delays[f"dtc_t{trim}_c{code}"] for code in codes])
+        lsb, inl, dnl = fm.inl_dnl(codes, values)
+        carries = {f"{code}/{code + 1}": float(dnl[codes.index(code)]) for code in codes[:-1]
+                   if code + 1 in codes}
+        result[str(trim)] = {
+            "codes": list(codes),
+            "delay": values.tolist(),
+            "full_scale": float(values[-1] - values[0]),
+            "lsb": lsb,
+            "inl_lsb": inl.tolist(),
+            "inl_ps_max": float(np.max(np.abs(inl)) * lsb * 1e12),
+            "dnl_lsb_carries": carries,
+        }
+    output = {"trims": result, "trim_for_group": groups, "table_trim": table_trim,
+              "method": "one run a code from the preset state to the refd edge, 10 ps steps (schematic)"}
+    if with_bypass:
+        output["bypass_delay"] = delays["dtc_bypass"]
+    return output
+
+
+# ----------------------------------------------------------------------------
+# Sampling flop and pump zero
+# ----------------------------------------------------------------------------
+# The pump's zero is where the net charge of the measured cycle changes sign,
+# less the standing current just before it. Those runs prime the PFD with a
+# coincident pair of edges 2 ns earlier, as a loop cycle would. The flop
+# needs no priming, so its switch point is bisected in short runs of gs_bbpd
+# alone at trim 0 and at the single-bit trims, and every trim follows from
+# the binary weights.
+
+PRIME_AT   = 0.3e-9
+MEASURE_AT = 2.3e-9
+PUMP_STEP  = 10e-12
+PUMP_SKEWS = [-30e-12, 0.0, 30e-12]
+FLOP_AT    = 0.3e-9
+FLOP_SETTLE = 2e-9                        # sign rose 0.7 ns after refd at ss_hot, trim 15
+FLOP_STEP  = 5e-12
+FLOP_RANGE = 250e-12
+FLOP_HALVINGS = 8
+BBPD_TRIMS = [0, 1, 2, 4, 8, 15]
+
+
+def skew_pwl(vdd, delay):
+    """A rising edge at MEASURE_AT + delay, after one 0.8 ns priming pulse at PRIME_AT."""
+    times = [0, PRIME_AT, PRIME_AT + 50e-12, PRIME_AT + 0.8e-9, PRIME_AT + 0.85e-9]
+    levels = [0, 0, vdd, vdd, 0]
+    times += [MEASURE_AT + delay, MEASURE_AT + delay + 50e-12, 10e-9]
+    levels += [0, vdd, vdd]
+    return " ".join(f"{t:.5e} {v}" for t, v in zip(times, levels))
+
+
+def edge_drivers(vdd):
+    return [f"vrefs refs_src 0 pwl({skew_pwl(vdd, 0.0)})",
+            f"vfbs fbs_src 0 pwl({skew_pwl(vdd, 0.0)})",
+            "xrefd refs_src vss vss vdd vdd refd sky130_fd_sc_hd__buf_2",
+            "xfb fbs_src vss vss vdd vdd fb sky130_fd_sc_hd__buf_2",
+            "cw_refd refd vss 30f",
+            "cw_fb fb vss 30f"]
+
+
+def fit_pump_zero(folder, corner):
+    """Skew of fb behind refd at which the pump's net charge is zero, and the PFD's reset pulse."""
+    vdd = corner.vdd
+    body = [*pin("en", vdd), *pin("preset", 0),
+            *bus("cpcode", 6, NOMINAL_CPCODE, vdd),
+            *bias_lines(("dtc", "thr")),
+            *edge_drivers(vdd),
+            "xpfd vdd vss refd fb up upb dn dnb gs_pfd",
+            "xcp vdd vss up upb dn dnb ib_cp cpcode0 cpcode1 cpcode2 cpcode3 cpcode4 cpcode5 en preset vctrl gs_cp",
+            "xlpf vctrl_f vss gs_lpf",
+            "vhold vctrl vctrl_f 0",
+            "rset vctrl_f vset 1",
+            "vset vset vss 0.9",
+            "xbbpd vdd vss refd fb vss vss vss vss sign gs_bbpd",
+            "csign sign vss 2f",
+            ".option klu"]
+    control = []
+    for index, skew in enumerate(PUMP_SKEWS):
+        control += [f"alter @vfbs[pwl] = [ {skew_pwl(vdd, skew)} ]",
+                    f"tran {PUMP_STEP:.2e} {MEASURE_AT + 3e-9:.4e} 0 {PUMP_STEP:.2e}",
+                    f"wrdata pump_zero_{index}.txt i(vhold) v(up) v(dn)",
+                    "destroy all"]
+    outputs = [f"pump_zero_{index}.txt" for index in range(len(PUMP_SKEWS))]
+    simulate(folder, "pump_zero", deck(corner, "pump zero", body, control), outputs)
+
+    charges, pulse = [], None
+    for index, skew in enumerate(PUMP_SKEWS):
+        time, (current, up, down) = table(folder, f"pump_zero_{index}.txt", 3)
+        inside = time >= MEASURE_AT - 0.2e-9
+        before = (time >= MEASURE_AT - 0.6e-9) & (time <= MEASURE_AT - 0.2e-9)
+        if before.sum() < 3:
+            raise FitError("too few points before the measured edges to take the pump's standing current")
+        standing = float(np.mean(current[before]))
+        charges.append(float(np.trapezoid(current[inside] - standing, time[inside])))
+        if skew == 0.0:
+            rise = fm.edge_after(time, up, vdd / 2, MEASURE_AT - 0.2e-9)
+            pulse = fm.edge_after(time, up, vdd / 2, rise, rising=False) - rise
+    slope, intercept, residual = fm.line_fit(PUMP_SKEWS, charges)
+    if slope <= 0:
+        raise FitError("the pump charge does not grow as fb lags")
+    return -intercept / slope, residual, pulse
+
+
+def fit_bbpd(folder, corner):
+    vdd = corner.vdd
+    pump_zero, residual, pulse = fit_pump_zero(folder, corner)
+    body = [*bus("bbtrim", 4, 0, vdd),
+            f"vrefs refs_src 0 pwl(0 0 {FLOP_AT:.5e} 0 {FLOP_AT + 50e-12:.5e} {vdd} 10e-9 {vdd})",
+            f"vfbs fbs_src 0 pwl(0 0 {FLOP_AT:.5e} 0 {FLOP_AT + 50e-12:.5e} {vdd} 10e-9 {vdd})",
+            "xrefd refs_src vss vss vdd vdd refd sky130_fd_sc_hd__buf_2",
+            "xfb fbs_src vss vss vdd vdd fb sky130_fd_sc_hd__buf_2",
+            "cw_refd refd vss 30f",
+            "cw_fb fb vss 30f",
+            "xbbpd vdd vss refd fb bbtrim0 bbtrim1 bbtrim2 bbtrim3 sign gs_bbpd",
+            "csign sign vss 2f",
+            ".option klu"]
+    stop = FLOP_AT + FLOP_SETTLE
+    control = [f"let vdd = {vdd}"]
+    for trim in BBPD_TRIMS:
+        control += set_bus("bbtrim", 4, trim, vdd)
+        control += [f"let low = {-FLOP_RANGE}", f"let high = {FLOP_RANGE}", f"repeat {FLOP_HALVINGS}",
+                    "let middle = (low + high) / 2",
+                    f"let late = {FLOP_AT:.5e} + middle",
+                    "let late2 = late + 50e-12",
+                    f"alter @vfbs[pwl] = [ 0 0 $&late 0 $&late2 {vdd} 10e-9 {vdd} ]",
+                    f"tran {FLOP_STEP:.2e} {stop:.4e} 0 {FLOP_STEP:.2e}",
+                    "let final = v(sign)[length(v(sign)) - 1]",
+                    "if final > vdd / 2",
+                    "let low = middle",
+                    "else",
+                    "let high = middle",
+                    "end",
+                    "destroy all",
+                    "end",
+                    "let switch = (low + high) / 2",
+                    f"echo bbpd_switch {trim} $&switch $&low $&high"]
+    log = simulate(folder, "bbpd", deck(corner, "sampling flop switch point", body, control), [])
+
+    found = {}
+    for match in re.finditer(r"(?m)^bbpd_switch (\d+) (\S+) (\S+) (\S+)\s*$", log):
+        trim, switch = int(match[1]), float(match[2])
+        if FLOP_RANGE - abs(switch) < 2 * FLOP_RANGE / 2 ** FLOP_HALVINGS:
+            raise FitError(f"the flop's switch point at trim {trim} lies outside +-{FLOP_RANGE * 1e12:.0f} ps")
+        found[trim] = switch
+    if sorted(found) != sorted(BBPD_TRIMS):
+        raise FitError(f"switch points found for trims {sorted(found)}, not {BBPD_TRIMS}")
+    steps = [found[1 << bit] - found[0] for bit in range(4)]
+    offsets = [found[0] + sum(steps[bit] for bit in range(4) if (trim >> bit) & 1) - pump_zero
+               for trim in range(16)]
+    return {
+        "trims": list(range(16)),
+        "offset": [float(value) for value in offsets],
+        "switch_points": {str(trim): value for trim, value in found.items()},
+        "pump_zero": float(pump_zero),
+        "pump_charge_residual_c": residual,
+        "superposition_error_trim15": float(offsets[15] - (found[15] - pump_zero)),
+        "method": "bisection of fb against refd on gs_bbpd alone at trims 0, 1, 2, 4, 8 and 15, and the "
+                  "pump's net charge at three skews through gs_pfd and gs_cp (schematic)",
+    }, pulse
+
+
+# ----------------------------------------------------------------------------
+# Divider delay
+# ----------------------------------------------------------------------------
+# gs_mmd at ratio 12 from a 612.5 MHz clock, fb loaded by both detectors. The
+# delay is taken from the clock edge just before each fb edge, which is
+# unambiguous while it stays under half a clock period.
+
+DIVIDER_CLOCK = 612.5e6
+DIVIDER_RATIO = 12
+
+
+def fit_divider(folder, corner):
+    vdd = corner.vdd
+    period = 1 / DIVIDER_CLOCK
+    body = [*bus("ratio", 5, DIVIDER_RATIO, vdd, "sky130_fd_sc_hd__buf_2"),
+            "* clock, 50 ps edges through 50 ohm and a kit buffer, as a ring tap would drive",
+            f"vck cksrc 0 pulse(0 {vdd} 0.5n 50p 50p {period / 2 - 50e-12:.5e} {period:.5e})",
+            "rck cksrc ckpad 50",
+            "xckbuf ckpad vss vss vdd vdd ck sky130_fd_sc_hd__buf_4",
+            "cw_ck ck vss 12f",
+            "xmmd vdd vss ck ratio0 ratio1 ratio2 ratio3 ratio4 fb gs_mmd",
+            "vrefd refd vss 0",
+            "xpfd vdd vss refd fb up upb dn dnb gs_pfd",
+            "xbbpd vdd vss refd fb vss vss vss vss sign gs_bbpd",
+            "cw_fb fb vss 30f",
+            ".option klu"]
+    stop = 0.5e-9 + (3 * DIVIDER_RATIO + 2) * period
+    control = [f"tran 5e-12 {stop:.5e} 0 {period / STEPS_PER_CYCLE:.4e}",
+               "wrdata divider.txt v(ck) v(fb)", "destroy all"]
+    simulate(folder, "divider", deck(corner, "divider delay", body, control), ["divider.txt"])
+    time, (ck, fb) = table(folder, "divider.txt", 2)
+    clock_edges = crossings(time, ck, vdd / 2)
+    fb_edges = crossings(time, fb, vdd / 2)
+    if fb_edges.size < 2:
+        raise FitError("the divider gave fewer than two fb edges")
+    counts = np.round(np.diff(fb_edges) / period)
+    if np.any(counts != DIVIDER_RATIO):
+        raise FitError(f"the divider counted {counts.tolist()}, not {DIVIDER_RATIO}")
+    delays = []
+    for edge in fb_edges[1:]:
+        before = clock_edges[clock_edges < edge]
+        delays.append(edge - before[-1])
+    delay = float(np.mean(delays))
+    if delay > 0.5 * period or np.ptp(delays) > 2e-12:
+        raise FitError(f"the divider delay {delays} is not one clear value under half a period")
+    return delay
+
+
+# ----------------------------------------------------------------------------
+# Start-up: bias from en, filter preset from 0 V
+# ----------------------------------------------------------------------------
+
+EN_AT        = 10e-9
+STARTUP_STOP = 20e-6
+IB_CP_PLAN   = 10e-6
+
+
+def fit_startup(folder, corner):
+    """Bias start-up with the pump running, then the filter preset from 0 V.
+
+    The pump's input diode is open while preset is high, so ib_cp is only
+    drawn, and only measured, in the first run with preset low.
+    """
+    vdd = corner.vdd
+    body = [f"ven en_src 0 pwl(0 0 {EN_AT:.3e} 0 {EN_AT + 100e-12:.3e} {vdd})",
+            "xen en_src vss vss vdd vdd en sky130_fd_sc_hd__buf_1",
+            *pin("preset", 0),
+            *pin("up", 0), *pin("upb", vdd), *pin("dn", 0), *pin("dnb", vdd),
+            *bus("cpcode", 6, NOMINAL_CPCODE, vdd),
+            "xbias vdd vss en ib_dtc ib_thr ib_cp gs_bias",
+            "xdio_dtc ib_dtc ib_dtc vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58",
+            "xdio_thr ib_thr ib_thr vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.45 nf=1 ad=1.02 as=1.02 pd=7.58 ps=7.58",
+            "vicp ib_cp_pump ib_cp 0",
+            "xcp vdd vss up upb dn dnb ib_cp_pump cpcode0 cpcode1 cpcode2 cpcode3 cpcode4 cpcode5 en preset vctrl gs_cp",
+            "xlpf vctrl vss gs_lpf",
+            "cw_vctrl vctrl vss 40f",
+            ".ic v(vctrl)=0 v(xlpf.nzero)=0"]
+    control = [f"tran 1e-9 {STARTUP_STOP:.3e} 0 5e-9", "wrdata startup_bias.txt i(vicp)", "destroy all",
+               f"alter vpreset dc = {vdd}",
+               f"tran 1e-9 {STARTUP_STOP:.3e} 0 5e-9", "wrdata startup_preset.txt v(vctrl)", "destroy all"]
+    simulate(folder, "startup", deck(corner, "bias start-up and filter preset", body, control),
+             ["startup_bias.txt", "startup_preset.txt"])
+    result = {"method": f"gs_bias, gs_cp and gs_lpf from en rising at 10 ns, {STARTUP_STOP * 1e6:.0f} us runs, "
+                        "preset low for ib_cp and high for vctrl from 0 V (schematic)"}
+
+    # filter preset
+    time, (vctrl,) = table(folder, "startup_preset.txt", 1)
+    tail = time > 0.9 * time[-1]
+    final_vctrl = float(np.mean(vctrl[tail]))
+    if np.ptp(vctrl[tail]) > 1e-3 * final_vctrl:
+        raise FitError(f"vctrl still moves in the last tenth of the preset run, {np.ptp(vctrl[tail]) * 1e3:.2f} mV")
+    try:
+        result["preset_settle"] = fm.settle_time(time, vctrl, final_vctrl, 0.01)
+        result["preset_tau"] = fm.edge_after(time, vctrl, (1 - np.exp(-1)) * final_vctrl, 0.0)
+    except MeasureError as error:
+        raise FitError(f"preset: {error}") from None
+    result["preset_vctrl"] = final_vctrl
+
+    # A bias that has not started is kept as a failure beside the preset figures
+    # trap rings on this branch current from step to step, so pairs are averaged
+    time, (current,) = table(folder, "startup_bias.txt", 1)
+    time, current = 0.5 * (time[1:] + time[:-1]), 0.5 * np.abs(current[1:] + current[:-1])
+    tail = time > 0.9 * time[-1]
+    final_current = float(np.mean(current[tail]))
+    result["ib_cp_final_a"] = final_current
+    result["bias_settle"] = None
+    if not 0.5 * IB_CP_PLAN < final_current < 2 * IB_CP_PLAN:
+        result["bias_failure"] = (f"ib_cp is {final_current * 1e6:.3f} uA {STARTUP_STOP * 1e6:.0f} us after en, "
+                                  f"not near the planned {IB_CP_PLAN * 1e6:.0f} uA")
+    elif np.ptp(current[tail]) > 1e-3 * final_current:
+        result["bias_failure"] = (f"ib_cp has not settled {STARTUP_STOP * 1e6:.0f} us after en, "
+                                  f"{np.min(current[tail]) * 1e6:.3f} to {np.max(current[tail]) * 1e6:.3f} uA "
+                                  "in the last tenth of the run")
+    else:
+        result["bias_settle"] = fm.settle_time(time, current, final_current, 0.01, start=EN_AT)
+    return result
+
+
+# ----------------------------------------------------------------------------
+# All fits
+# ----------------------------------------------------------------------------
+
+class Fitter:
+    """Runs fits one after another, keeping each one's wall time and failure."""
+
+    def __init__(self, folder):
+        self.corner = corner_from_environment()
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.params = {"corner": self.corner.name, "vdd": self.corner.vdd, "temp": self.corner.temp,
+                       "times": {}}
+        self.failures = {}
+
+    def run(self, name, function, *args):
+        started = clock.time()
+        try:
+            return function(self.folder, self.corner, *args)
+        except (FitError, MeasureError) as error:
+            self.failures[name] = str(error)
+            return None
+        finally:
+            self.params["times"][name] = round(clock.time() - started, 2)
+
+    def finish(self):
+        if self.failures:
+            error = FitError("; ".join(f"{name}: {text}" for name, text in self.failures.items()))
+            error.params = self.params
+            raise error
+        return self.params
+
+
+def fit_all(folder):
+    fitter = Fitter(folder)
+    params = fitter.params
+    found = fitter.run("cp", fit_cp)
+    preset_vctrl = fitter.corner.vdd / 2
+    if found:
+        params["cp"], preset_vctrl = found
+    params["lpf"] = fitter.run("lpf", fit_lpf)
+    ring = fitter.run("ring", fit_ring, preset_vctrl)
+    if ring:
+        params["ring"], parts = ring
+        params["times"] |= {name: round(value, 2) for name, value in parts.items()}
+    params["dtc"] = fitter.run("dtc", fit_dtc)
+    bbpd = fitter.run("bbpd", fit_bbpd)
+    delays = {}
+    if bbpd:
+        params["bbpd"], delays["pfd_reset"] = bbpd
+    delays["divider"] = fitter.run("divider", fit_divider)
+    params["delays"] = delays
+    params["startup"] = fitter.run("startup", fit_startup)
+    if params["startup"] and params["startup"]["bias_settle"] is None:
+        fitter.failures["startup"] = params["startup"]["bias_failure"]
+    if ring:
+        params["noise"] = fitter.run("noise", fit_noise, params["ring"], params["ring"]["isf_band"])
+    return fitter.finish()
+
+
+def fit_dtc_only(folder):
+    """The fits a mismatch sample needs for the DTC and the spur."""
+    fitter = Fitter(folder)
+    found = fitter.run("cp", fit_cp)
+    if found:
+        fitter.params["cp"] = found[0]
+    fitter.params["dtc"] = fitter.run("dtc", fit_dtc)
+    return fitter.finish()
+
+
+# ----------------------------------------------------------------------------
+# Summary
+# ----------------------------------------------------------------------------
+
+def summary(params):
+    lines = [f"fit_{name}_s = {value:.1f}" for name, value in params["times"].items()]
+    ring = params.get("ring")
+    if ring:
+        lines += [f"ring_preset_band{band}_mhz = {hertz / 1e6:.2f}" for band, hertz in enumerate(ring["f_preset"])]
+        for band, curve in ring["curves"].items():
+            slope = np.interp(ring["preset_vctrl"], curve["vctrl"][:-1], ring["kvco_hz_per_v"][band])
+            lines.append(f"ring_kvco_band{band}_mhz_per_v = {slope / 1e6:.1f}")
+    dtc = params.get("dtc")
+    if dtc:
+        for trim, table_ in dtc["trims"].items():
+            lines += [f"dtc_full_scale_trim{trim}_ns = {table_['full_scale'] * 1e9:.4f}",
+                      f"dtc_lsb_trim{trim}_ps = {table_['lsb'] * 1e12:.3f}",
+                      f"dtc_inl_trim{trim}_ps = {table_['inl_ps_max']:.2f}"]
+        if "bypass_delay" in dtc:
+            lines.append(f"dtc_bypass_delay_ns = {dtc['bypass_delay'] * 1e9:.4f}")
+    cp = params.get("cp")
+    if cp:
+        lines += [f"cp_current_code{code}_ua = {current * 1e6:.3f}" for code, current in zip(cp["codes"], cp["current"])]
+        lines.append(f"cp_mismatch_max_pct = {100 * max(abs(m) for m in cp['mismatch']):.3f}")
+    bbpd = params.get("bbpd")
+    if bbpd:
+        lines += [f"bbpd_offset_trim0_ps = {bbpd['offset'][0] * 1e12:.2f}",
+                  f"bbpd_offset_trim15_ps = {bbpd['offset'][15] * 1e12:.2f}"]
+    lpf = params.get("lpf")
+    if lpf:
+        lines += [f"lpf_r1_kohm = {lpf['r1'] / 1e3:.4f}", f"lpf_c1_pf = {lpf['c1'] * 1e12:.3f}",
+                  f"lpf_c2_pf = {lpf['c2'] * 1e12:.4f}"]
+    for name, value in params.get("delays", {}).items():
+        if value is not None:
+            lines.append(f"delay_{name}_ps = {value * 1e12:.2f}")
+    startup = params.get("startup")
+    if startup:
+        if startup["bias_settle"] is not None:
+            lines.append(f"bias_settle_us = {startup['bias_settle'] * 1e6:.4f}")
+        lines += [f"preset_tau_us = {startup['preset_tau'] * 1e6:.4f}",
+                  f"preset_settle_us = {startup['preset_settle'] * 1e6:.4f}"]
+    return lines
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "build/fits"))
+    try:
+        params = fit_all(folder)
+        failed = None
+    except FitError as error:
+        params, failed = getattr(error, "params", None), error
+    if params is not None:
+        (folder / "params.json").write_text(json.dumps(params, indent=1) + "\n")
+        print("\n".join(summary(params)))
+    if failed:
+        sys.exit(f"fits: {failed}")
+
+
+
+# ----------------------------------------------------------------------------
+# Noise estimates
+# ----------------------------------------------------------------------------
+# Every figure here is an estimate from simulated sensitivities and device
+# noise, never a noise transient. The ring's ISF comes from small charge
+# kicks into node a2p, one every three periods at a new phase, in the band
+# nearest 600 MHz at the preset level, and the device noise of the cell that
+# drives a2p from .noise at eight bias points of the same cycle. Edges are
+# read where a2p crosses a2n, with cubic interpolation, since straight-line
+# crossings of ph0 at 50 steps a cycle scatter by 1 to 2 ps.
+
+KICKS        = 20
+KICK_CHARGE  = 10e-15
+KICK_WIDTH   = 10e-12
+KICK_SPACING = 3
+NOISE_POINTS = 8
+NOISE_OFFSETS = [1e4, 3e4, 1e5, 3e5, 1e6, 3e6, 1e7, 2.5e7]
+RING_NODES   = 8
+
+
+def kick_times(period):
+    return [(5 + KICK_SPACING * k + k / KICKS) * period for k in range(KICKS)]
+
+
+def isf_lines(corner, band, vctrl, frequency):
+    period = 1 / frequency
+    kicks = kick_times(period)
+    peak = 2 * KICK_CHARGE / KICK_WIDTH
+    points = ["0 0"]
+    for moment in kicks:
+        points += [f"{moment - KICK_WIDTH / 2:.6e} 0", f"{moment:.6e} {peak:.6e}", f"{moment + KICK_WIDTH / 2:.6e} 0"]
+    stop = kicks[-1] + 4 * period
+    lines = [f"alter @vband{bit}[pwl] = [ 0 {corner.vdd * ((band >> bit) & 1)} 1 {corner.vdd * ((band >> bit) & 1)} ]"
+             for bit in range(4)]
+    lines += [f"alter @vctl[pwl] = [ 0 {vctrl} 1 {vctrl} ]",
+              f"alter @ikick[pwl] = [ {' '.join(points)} ]",
+              f"tran {period / STEPS_PER_CYCLE:.4e} {stop:.6e} 0 {period / STEPS_PER_CYCLE:.4e}",
+              "wrdata ring_isf.txt v(ph0) v(xring.a1p) v(xring.a1n) v(xring.a2p) v(xring.a2n)",
+              "destroy all"]
+    return lines, ["ring_isf.txt"]
+
+
+def read_isf(folder, corner, frequency):
+    """ISF terms at node a2p and the cell's bias at NOISE_POINTS phases of one unkicked period."""
+    time, (phase, inp, inn, outp, outn) = table(folder, "ring_isf.txt", 5)
+    edges = fm.smooth_crossings(time, outp - outn, 0.0)
+    kicks = kick_times(1 / frequency)
+    try:
+        period = float(np.mean(np.diff(edges[(edges > 2 / frequency) & (edges < kicks[0])])))
+        shifts = fm.kick_shifts(edges, kicks, period, before=2, after=2)
+    except (MeasureError, ValueError) as error:
+        raise FitError(f"ISF run: {error}") from None
+    phases = []
+    for moment in kicks:
+        anchor = edges[edges < moment][-1]
+        phases.append(((moment - anchor) / period) % 1.0)
+    phases = np.array(phases)
+    isf = fm.isf_from_shifts(phases, shifts, KICK_CHARGE, 1.0, period)
+
+    # bias points in the period before the first kick
+    anchor = edges[edges < kicks[0]][-1] - period
+    bias = []
+    for m in range(NOISE_POINTS):
+        moment = anchor + m * period / NOISE_POINTS
+        bias.append([float(np.interp(moment, time, wave)) for wave in (inp, inn, outp, outn)])
+    return isf, period, phases, shifts, bias
+
+
+def gamma_over_qmax(isf, x):
+    """Gamma(x) / q_max from the Fourier terms, which were fitted with q_max = 1 C."""
+    value = isf["c0"] + sum(a * np.cos((n + 1) * 2 * np.pi * x) + b * np.sin((n + 1) * 2 * np.pi * x)
+                            for n, (a, b) in enumerate(zip(isf["cos"], isf["sin"])))
+    return value
+
+
+def cell_noise(folder, corner, vctrl, bias):
+    """Short-circuit noise current PSD of the cell's outp at each bias point, A^2/Hz against frequency."""
+    body = [f"vctl vctrl vss {vctrl}"]
+    for m, (inp, inn, outp, outn) in enumerate(bias):
+        body += [f"vinp{m} inp{m} vss dc {inp} ac 1", f"vinn{m} inn{m} vss {inn}",
+                 f"xcell{m} vdd vss vctrl inp{m} inn{m} outp{m} outn{m} gs_ring_cell",
+                 f"rsp{m} outp{m} setp{m} 1", f"vsp{m} setp{m} vss {outp}",
+                 f"rsn{m} outn{m} setn{m} 1", f"vsn{m} setn{m} vss {outn}"]
+    control = []
+    for m in range(len(bias)):
+        control += [f"noise v(outp{m},setp{m}) vinp{m} dec 5 1k 1g",
+                    "setplot noise1", f"wrdata ring_noise_{m}.txt onoise_spectrum", "destroy all"]
+    outputs = [f"ring_noise_{m}.txt" for m in range(len(bias))]
+    simulate(folder, "ring_noise", deck(corner, "ring cell noise at bias points", body, control), outputs)
+    spectra = []
+    for m in range(len(bias)):
+        frequency, (voltage,) = table(folder, f"ring_noise_{m}.txt", 1)
+        spectra.append(voltage ** 2)
+    return frequency, np.array(spectra)
+
+
+def phase_noise(isf, spectra, frequency, f0):
+    """Free-running L(f) in dBc/Hz of RING_NODES equal nodes, white and flicker parts."""
+    x = np.arange(NOISE_POINTS) / NOISE_POINTS
+    gamma = np.array([gamma_over_qmax(isf, value) for value in x])
+    white = spectra[:, -1]
+    result = []
+    for offset in NOISE_OFFSETS:
+        total = np.array([np.interp(np.log(offset), np.log(frequency), np.log(spectrum)) for spectrum in spectra])
+        flicker = np.clip(np.exp(total) - white, 0, None)
+        upconverted = np.mean(gamma * np.sqrt(flicker)) ** 2
+        level = RING_NODES * (np.mean(gamma ** 2 * white) + upconverted) / (2 * (2 * np.pi * offset) ** 2)
+        result.append(float(10 * np.log10(level)))
+    return result
+
+
+def cp_noise(folder, corner):
+    """Output current noise of the up leg at the nominal code and mid vctrl, white level and 1/f corner."""
+    vdd = corner.vdd
+    body = [*pin("en", vdd), *pin("preset", 0),
+            *pin("up", vdd), *pin("upb", 0), *pin("dn", 0), *pin("dnb", vdd),
+            *bus("cpcode", 6, NOMINAL_CPCODE, vdd),
+            *bias_lines(("dtc", "thr")),
+            "xcp vdd vss up upb dn dnb ib_cp cpcode0 cpcode1 cpcode2 cpcode3 cpcode4 cpcode5 en preset vctrl gs_cp",
+            "xlpf vctrl vss gs_lpf",
+            "rsense vctrl hold 1",
+            "vhold hold vss dc 0.85 ac 1"]
+    control = ["noise v(vctrl,hold) vhold dec 5 1k 1g", "setplot noise1",
+               "wrdata cp_noise.txt onoise_spectrum", "destroy all"]
+    simulate(folder, "cp_noise", deck(corner, "pump current noise", body, control), ["cp_noise.txt"])
+    frequency, (voltage,) = table(folder, "cp_noise.txt", 1)
+    density = voltage ** 2
+    white = float(np.median(density[(frequency > 1e7) & (frequency < 1e8)]))
+    low = float(density[0])
+    corner_hz = float(frequency[0] * (low / white - 1)) if low > white else 0.0
+    return {"white": white, "flicker_corner_hz": corner_hz}
+
+
+def buffer_jitter(folder, corner):
+    """Edge jitter of the reference buffer from its input-referred noise at the trip point.
+
+    The buffer is the kit's buf_4 behind 50 ohm, loaded by the three kit
+    gates that take ref inside gs_dtc. The flat part of the input-referred
+    noise, 10 MHz to 1 GHz, is taken over the bandwidth of the input edge,
+    1 / (2 x its 10-90 % rise time), and divided by that edge's slope. The
+    output noise at a frozen trip point carries the whole small-signal gain
+    and gave several ps, which no passing edge collects.
+    """
+    vdd = corner.vdd
+    body = ["vin insrc 0 dc 0 ac 1 pulse(0 {0} 1n 100p 100p 4n 10n)".format(vdd),
+            "rin insrc pad 50",
+            "xbuf pad vss vss vdd vdd ref sky130_fd_sc_hd__buf_4",
+            "xl1 ref vdd vdd vss vss vdd vdd l1 sky130_fd_sc_hd__o21ai_4",
+            "xl2 ref vdd vss vss vdd vdd l2 sky130_fd_sc_hd__and2_4",
+            "xl3 ref vss vss vdd vdd l3 sky130_fd_sc_hd__buf_2",
+            "cw_ref ref vss 10f"]
+    control = [f"dc vin 0 {vdd} 0.002", "wrdata buffer_dc.txt v(ref)", "destroy all",
+               "tran 2e-12 3e-9 0 2e-12", "wrdata buffer_edge.txt v(pad)", "destroy all"]
+    simulate(folder, "buffer", deck(corner, "reference buffer transfer and edge", body, control),
+             ["buffer_dc.txt", "buffer_edge.txt"])
+    volts, (out,) = table(folder, "buffer_dc.txt", 1)
+    trip = fm.zero_crossing(volts, out - vdd / 2)
+    time, (edge,) = table(folder, "buffer_edge.txt", 1)
+    middle = fm.edge_after(time, edge, vdd / 2, 0.0)
+    rise = fm.edge_after(time, edge, 0.9 * vdd, 0.0) - fm.edge_after(time, edge, 0.1 * vdd, 0.0)
+    slope = float(np.interp(middle, time[1:], np.diff(edge) / np.diff(time)))
+    control = [f"alter vin dc = {trip}", "noise v(ref) vin dec 10 1k 10g", "setplot noise1",
+               "wrdata buffer_noise.txt inoise_spectrum", "destroy all"]
+    simulate(folder, "buffer_noise", deck(corner, "reference buffer noise", body, control), ["buffer_noise.txt"])
+    frequency, (density,) = table(folder, "buffer_noise.txt", 1)
+    flat = (frequency >= 1e7) & (frequency <= 1e9)
+    if rise <= 0 or slope <= 0 or not flat.any():
+        raise FitError("the buffer's edge or noise spectrum is unusable")
+    return float(np.sqrt(np.median(density[flat] ** 2) / (2 * rise)) / slope)
+
+
+def fit_noise(folder, corner, ring, isf_band):
+    frequency = ring["f_preset"][isf_band]
+    isf, period, phases, shifts, bias = read_isf(folder, corner, frequency)
+    spectrum_hz, spectra = cell_noise(folder, corner, ring["preset_vctrl"], bias)
+    base = phase_noise(isf, spectra, spectrum_hz, frequency)
+    ring_noise = {}
+    for key, f0 in (("400", 400e6), ("600", 600e6), ("800", 800e6)):
+        shift = 20 * np.log10(f0 / frequency)
+        ring_noise[key] = {"offset_hz": NOISE_OFFSETS, "dbc_hz": [level + shift for level in base]}
+    return {
+        "ring": ring_noise,
+        "isf": {"band": isf_band, "f0": frequency, "node": "a2p", "gamma_over_qmax_per_c": isf,
+                "phases": phases.tolist(), "shifts_s": shifts.tolist()},
+        "cp_current_a2_hz": cp_noise(folder, corner),
+        "ref_buffer_jitter_s": buffer_jitter(folder, corner),
+        "dtc_jitter_s": None,
+        "method": "estimates from simulated sensitivities and device noise: ISF from 20 charge kicks of "
+                  "10 fC in one transient, .noise of gs_ring_cell at 8 bias points of the cycle, "
+                  "L(f) of 8 equal nodes at the ISF band and scaled by (f / f0)^2 to 400, 600 and "
+                  "800 MHz; pump noise from .noise with the up leg on; buffer jitter as its output noise "
+                  "at the trip point over one edge's bandwidth and slope; the DTC's jitter is not estimated yet (schematic)",
+    }
+
+
+if __name__ == "__main__":
+    main()
