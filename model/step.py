@@ -116,3 +116,58 @@ def step_error_pct(model, transistor):
     if reference == 0:
         raise ValueError("the transistor trajectory never leaves zero")
     return 100.0 * math.sqrt(float(np.mean((model - transistor) ** 2))) / reference
+
+
+# ----------------------------------------------------------------------------
+# Loop-gain calibration target
+# ----------------------------------------------------------------------------
+
+def first_cycle_correction(params, n_int, band, trim, step_codes=128, code=64, settle=400):
+    """Codes by which fb follows a DTC step of step_codes in the cycle after it.
+
+    The loop runs in lock at integer N with the DTC active at a constant
+    code, then the code steps; the change of fb minus refd between the
+    step's edge and the next one is the first cycle's correction.
+    """
+    plant = Plant(params)
+    target = n_int / REF_PERIOD
+    vctrl = lock_vctrl(plant, band, target)
+    plant.v1 = plant.v2 = vctrl
+    plant.band = band
+    plant.en, plant.en_time = 1, -1.0
+    controls = Controls(en=1, code=code, trim=trim, bbtrim=0, cpcode=24, band=band, ratio=n_int)
+    plant.to_edge = (plant.dtc_delay(code, trim) - plant.divider_delay) * plant.ring_frequency(band, vctrl)[0]
+    if plant.to_edge <= 0:
+        raise ValueError("the DTC delay at the resting code is shorter than the divider delay")
+    for _ in range(settle):
+        plant.cycle(controls)
+    before = plant.cycle(Controls(**{**controls.__dict__, "code": code + step_codes})).phase_error
+    after = plant.cycle(Controls(**{**controls.__dict__, "code": code + step_codes})).phase_error
+    return (after - before) / plant.dtc_lsb(trim)
+
+
+def pump_for_bandwidth(params, n, band, vctrl, bandwidth=2e6):
+    """Pump current (A) that gives the linear loop the wanted bandwidth at this Kvco."""
+    from scipy.optimize import brentq
+
+    from model.linear import Loop
+
+    plant = Plant(params)
+    kvco = plant.ring_frequency(band, vctrl)[1]
+
+    def miss(current):
+        return Loop(icp=current, kvco=kvco, n=n, r1=plant.r1, c1=plant.c1, c2=plant.c2).bandwidth_hz() - bandwidth
+
+    return brentq(miss, 1e-6, 1e-3, xtol=1e-9)
+
+
+def bwcal_target(params, n_int, band, trim, bandwidth=2e6, step_codes=128):
+    """First-cycle correction, in codes of a step_codes step, of a loop whose pump gives the wanted bandwidth."""
+    plant = Plant(params)
+    vctrl = lock_vctrl(plant, band, n_int / REF_PERIOD)
+    current = pump_for_bandwidth(params, n_int, band, vctrl, bandwidth)
+    scaled = dict(params)
+    scaled["cp"] = dict(params["cp"])
+    scale = current / plant.pump_current(24)
+    scaled["cp"]["current"] = [value * scale for value in params["cp"]["current"]]
+    return first_cycle_correction(scaled, n_int, band, trim, step_codes=step_codes), current

@@ -79,3 +79,44 @@ def test_garbled_trajectories_fail():
     broken[3] = np.nan
     with pytest.raises(ValueError):
         step.step_error_pct(broken, good)
+
+
+# ----------------------------------------------------------------------------
+# Loop-gain calibration target
+# ----------------------------------------------------------------------------
+
+def filter_first_cycle(plant, charge, kvco, frequency):
+    """fb shift (s) one period after a charge lands on C2, from the filter's step response."""
+    total = plant.c1 + plant.c2
+    period = REF_PERIOD
+    area = charge * (period / total + plant.c1 / total / plant.c2 * plant.tau * (1 - np.exp(-period / plant.tau)))
+    return kvco * area / frequency
+
+
+def test_first_cycle_correction_follows_the_filter():
+    params = copy.deepcopy(NOMINAL)
+    plant = Plant(params)
+    vctrl = step.lock_vctrl(plant, 7, 12 / REF_PERIOD)
+    kvco = plant.ring_frequency(7, vctrl)[1]
+    lsb = plant.dtc_lsb(4)
+    charge = plant.pump_current(24) * 128 * lsb
+    expected = filter_first_cycle(plant, charge, kvco, 12 / REF_PERIOD) / lsb
+    measured = step.first_cycle_correction(params, 12, 7, 4)
+    assert measured == pytest.approx(expected, rel=0.1)
+    assert measured > 0
+
+
+def test_first_cycle_correction_doubles_with_the_pump():
+    single = step.first_cycle_correction(scaled_pump(1.0), 12, 7, 4)
+    double = step.first_cycle_correction(scaled_pump(2.0), 12, 7, 4)
+    assert double / single == pytest.approx(2.0, rel=0.05)
+
+
+def test_bwcal_target_pump_gives_the_bandwidth():
+    from model.linear import Loop
+    target, current = step.bwcal_target(copy.deepcopy(NOMINAL), 12, 7, 4, bandwidth=2e6)
+    plant = Plant(copy.deepcopy(NOMINAL))
+    vctrl = step.lock_vctrl(plant, 7, 12 / REF_PERIOD)
+    loop = Loop(icp=current, kvco=plant.ring_frequency(7, vctrl)[1], n=12, r1=plant.r1, c1=plant.c1, c2=plant.c2)
+    assert loop.bandwidth_hz() == pytest.approx(2e6, rel=1e-4)
+    assert 1 < target < 64
