@@ -24,7 +24,11 @@ NOMINAL = json.loads(NOMINAL_PATH.read_text())
 # Stand-ins for the fits and the RTL cold start
 # ----------------------------------------------------------------------------
 
-def stand_in_state(params_path, n, frac, work=None):
+def stand_in_cases(params_path, n=None, frac=None, work=None, cases=None):
+    return [stand_in_state(params_path, case["n"], case["frac"]) for case in cases]
+
+
+def stand_in_state(params_path, n, frac):
     """A plausible calibrated state, not the logic's: the nearest band, its lock
     vctrl, the trim that puts the gain in 160 to 250 codes, pump code 8."""
     plant = Plant(json.loads(Path(params_path).read_text()))
@@ -39,7 +43,7 @@ def stand_in_state(params_path, n, frac, work=None):
 @pytest.fixture
 def harness(monkeypatch):
     module = types.ModuleType("tb.harness")
-    module.cold_start = stand_in_state
+    module.cold_start = stand_in_cases
     package = types.ModuleType("tb")
     package.harness = module
     monkeypatch.setitem(sys.modules, "tb", package)
@@ -116,12 +120,28 @@ def test_missing_harness_fails(folder, monkeypatch):
 
 
 def test_cold_start_missing_a_key_fails(folder, harness):
-    def broken(params_path, n, frac, work=None):
-        state = stand_in_state(params_path, n, frac)
-        del state["cpcode"]
-        return state
+    def broken(params_path, n=None, frac=None, work=None, cases=None):
+        states = stand_in_cases(params_path, cases=cases)
+        del states[2]["cpcode"]
+        return states
     harness.cold_start = broken
     with pytest.raises(bench.BenchError, match="cpcode"):
+        bench.main(["--params", str(NOMINAL_PATH)])
+
+
+def test_cold_start_ending_unready_fails(folder, harness):
+    def unready(params_path, n=None, frac=None, work=None, cases=None):
+        states = stand_in_cases(params_path, cases=cases)
+        states[-1]["ready"] = 0
+        return states
+    harness.cold_start = unready
+    with pytest.raises(bench.BenchError, match="ready = 0"):
+        bench.main(["--params", str(NOMINAL_PATH)])
+
+
+def test_cold_start_with_too_few_results_fails(folder, harness):
+    harness.cold_start = lambda params_path, n=None, frac=None, work=None, cases=None: [{}]
+    with pytest.raises(bench.BenchError, match="cases"):
         bench.main(["--params", str(NOMINAL_PATH)])
 
 
