@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import noise, params as params_module, spur
+from model import noise, params as params_module, spur, step
 from model.linear import Loop
 from model.timedomain import REF_PERIOD, Plant
 
@@ -89,7 +89,18 @@ def boundary_case(params):
 STATE_KEYS = ("lock_time_us", "band", "vctrl", "trim", "gain", "cpcode", "bbtrim")
 
 
-def cold_starts(params_path, settings, folder):
+def bwcal_target(params):
+    """First-cycle correction (codes of a 128-code step) of a 2 MHz loop near 600 MHz."""
+    presets = params["ring"]["f_preset"]
+    band = min(range(16), key=lambda b: abs(presets[b] - 600e6))
+    try:
+        correction, _ = step.bwcal_target(params, 12, band, 4, bandwidth=2e6)
+    except ValueError as error:
+        raise BenchError(f"no loop-gain calibration target: {error}") from None
+    return int(round(correction))
+
+
+def cold_starts(params_path, settings, folder, target):
     """Calibrated state of each setting from the RTL's cold start around the plant, in one run."""
     if not settings:
         return {}
@@ -97,7 +108,7 @@ def cold_starts(params_path, settings, folder):
         from tb import harness
     except ImportError as error:
         raise BenchError(f"the RTL cold-start harness is not available ({error})") from None
-    cases = [{"n": n, "frac": frac} for n, frac in settings]
+    cases = [{"n": n, "frac": frac, "target": target} for n, frac in settings]
     try:
         found = harness.cold_start(str(params_path), cases=cases, work=str(folder / "cold"))
     except Exception as error:
@@ -246,7 +257,9 @@ def main(argv=None):
         lock_cases = LOCK_CASES + [boundary_case(params)]
         settings = list(dict.fromkeys(lock_cases + BANDWIDTH_CASES + spur_cases + JITTER_CASES))
     print(f"cold_start_cases = {len(settings)}")
-    states = cold_starts(params_path, settings, folder)
+    target = bwcal_target(params)
+    print(f"bwcal_target_codes = {target}")
+    states = cold_starts(params_path, settings, folder, target)
     lap("cold_starts")
 
     # spur, the only figure of a mismatch sample; integer mode has no fractional spur
