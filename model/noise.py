@@ -6,9 +6,10 @@ import math
 
 import numpy as np
 
-BOLTZMANN     = 1.380649e-23
-REF_FREQUENCY = 50e6
-BAND          = (10e3, 25e6)         # integration band of the jitter row
+BOLTZMANN      = 1.380649e-23
+REF_FREQUENCY  = 50e6
+BAND           = (10e3, 25e6)        # integration band of the jitter row
+NOMINAL_CPCODE = 24                  # pump code of the fitted current noise
 
 
 # ----------------------------------------------------------------------------
@@ -97,8 +98,11 @@ def by_source(loop, params, f_out, offsets, icp, kvco, dtc_active, duty, tempera
     result["ring"] = ring_free_running(noise["ring"], f_out, offsets) + 10 * np.log10(rejected + 1e-300)
 
     # pump current, on for duty of each period, referred to the detector input
+    # The noise was measured at the nominal code; it is scaled with the current,
+    # which is exact for devices in weak inversion and pessimistic above it.
     pump = noise["cp_current_a2_hz"]
-    current = pump["white"] * (1 + pump["flicker_corner_hz"] / np.asarray(offsets, float)) * duty
+    nominal = float(np.interp(NOMINAL_CPCODE, params["cp"]["codes"], params["cp"]["current"]))
+    current = pump["white"] * (1 + pump["flicker_corner_hz"] / np.asarray(offsets, float)) * duty * icp / nominal
     s_phase = current / (icp / (2 * math.pi)) ** 2 * n ** 2 * through
     result["pump"] = 10 * np.log10(s_phase / 2)
 

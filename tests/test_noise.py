@@ -102,7 +102,8 @@ def test_pump_noise_falls_with_pump_current():
     offsets = np.geomspace(1e3, 25e6, 50)
     low = noise.by_source(Flat(), NOMINAL, 600e6, offsets, 20e-6, 0.9e9, dtc_active=True, duty=0.01)
     high = noise.by_source(Flat(), NOMINAL, 600e6, offsets, 40e-6, 0.9e9, dtc_active=True, duty=0.01)
-    assert low["pump"] - high["pump"] == pytest.approx(np.full(50, 6.02), abs=0.01)
+    # twice the current gives four times the gain and twice the noise current
+    assert low["pump"] - high["pump"] == pytest.approx(np.full(50, 3.01), abs=0.01)
 
 
 def test_loop_rejects_ring_in_band_and_passes_it_outside():
