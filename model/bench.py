@@ -3,6 +3,7 @@
 # ============================================================================
 
 import argparse
+import importlib
 import json
 import math
 import os
@@ -30,10 +31,12 @@ BANDWIDTH_CASES = [(8, 0), (12, 16384), (16, 0)]
 SPUR_N          = (8, 12, 15)
 SPUR_FRACS      = (1, 1024, 4095, 4097, 32768, 65535)
 SPUR_INTEGER    = [(16, 0)]
-SAMPLE_SPUR     = [(15, 1), (15, 1024), (15, 4097), (15, 32768), (15, 65535), (8, 1024), (12, 1024)]
+SAMPLE_SPUR     = [(n, frac) for n in (8, 12, 15) for frac in (1, 1024, 4095, 4097, 32768, 65535)]
 JITTER_CASES    = [(8, 0), (12, 0), (16, 0), (8, 1024), (12, 1024), (15, 65535)]
 
 BANDWIDTH_LIMITS = (1.5e6, 2.5e6)
+PEAKING_LIMIT_DB = 2.0
+GAIN_RANGE       = (160, 250)          # codes per VCO period that the slope trim keeps
 OFFSETS          = np.geomspace(1e3, 25e6, 400)
 PLOT_CORNER      = "tt"
 
@@ -56,14 +59,17 @@ def frequency(setting):
 # Parameters
 # ----------------------------------------------------------------------------
 
-def fitted_params(folder):
-    """Parameters fitted to this corner's block runs; any fit failure fails the bench."""
+def fitted_params(folder, sample=False):
+    """Parameters fitted to this corner's block runs; any fit failure fails the bench.
+
+    A mismatch sample fits the DTC and the pump alone.
+    """
     try:
-        from model import fits
+        fits = importlib.import_module("model.fits")
     except ImportError as error:
         raise BenchError(f"the block fits are not available ({error})") from None
     try:
-        values = fits.fit_all(folder)
+        values = fits.fit_dtc_only(folder) if sample else fits.fit_all(folder)
     except Exception as error:
         raise BenchError(f"a block fit failed: {type(error).__name__}: {error}") from None
     return values
@@ -105,7 +111,7 @@ def cold_starts(params_path, settings, folder, target):
     if not settings:
         return {}
     try:
-        from tb import harness
+        harness = importlib.import_module("tb.harness")
     except ImportError as error:
         raise BenchError(f"the RTL cold-start harness is not available ({error})") from None
     cases = [{"n": n, "frac": frac, "target": target} for n, frac in settings]
@@ -180,6 +186,44 @@ def case_spur(plant, setting, state):
     return spur.worst_spur(error, loop.closed_loop, frequency(setting))
 
 
+def sample_spur(params, settings):
+    """Worst spur of a mismatch sample, from its own DTC alone.
+
+    A sample fits only the DTC and the pump, so it has no plant for the cold
+    start. The gain is taken as the best-fit slope of the sample's DTC over
+    the codes in use (where a converged calibration would sit, without its
+    dither), and every trim that puts the gain inside GAIN_RANGE is tried.
+    The closed loop is bounded by the 2 dB peaking limit up to the 2.5 MHz
+    bandwidth limit and by a 20 dB a decade fall above it, which no loop that
+    meets the bandwidth and peaking rows exceeds.
+    """
+    peak = 10 ** (PEAKING_LIMIT_DB / 20)
+
+    def bound(s):
+        offset = np.abs(s) / (2 * math.pi)
+        return peak * np.minimum(1.0, BANDWIDTH_LIMITS[1] / np.maximum(offset, 1.0))
+
+    worst = (spur.FLOOR_DBC, 0.0, None)
+    for setting in settings:
+        n, frac = setting
+        period = 1.0 / frequency(setting)
+        tried = 0
+        for trim, table in params["dtc"]["trims"].items():
+            delay = np.interp(np.arange(256), table["codes"], table["delay"])
+            if not GAIN_RANGE[0] <= period * 255 / (delay[255] - delay[0]) <= GAIN_RANGE[1]:
+                continue
+            used = np.arange(int(math.ceil(period * 255 / (delay[255] - delay[0]))) + 1)
+            slope = np.polyfit(used, delay[used], 1)[0]
+            error = spur.time_error(delay, n, frac, int(round(period / slope * 256)))
+            level, offset = spur.worst_spur(error, bound, frequency(setting))
+            tried += 1
+            if level > worst[0]:
+                worst = (level, offset, (n, frac, int(trim)))
+        if not tried:
+            raise BenchError(f"no fitted DTC trim puts {label(setting)} inside {GAIN_RANGE} codes")
+    return worst
+
+
 def case_jitter(plant, params, setting, state):
     n, frac = setting
     loop = loop_of(plant, setting, state)
@@ -239,30 +283,41 @@ def main(argv=None):
         clock["last"] = now
 
     # parameters
+    groups = ("dtc", "cp") if sample else None
     if options.params:
-        params = params_module.load(options.params)
+        params = params_module.load(options.params, groups)
     else:
-        params = params_module.load(fitted_params(folder))
+        params = params_module.load(fitted_params(folder, sample), groups)
     params_path = folder / "params.json"
     params_path.write_text(json.dumps(params, indent=1))
-    plant = Plant(params)
     lap("fits")
 
-    # cold starts; a mismatch sample runs a shorter spur sweep to keep within its time
+    # a mismatch sample prints its spur alone
     if sample:
-        spur_cases = SAMPLE_SPUR
-        settings = spur_cases
-    else:
-        spur_cases = [(n, frac) for n in SPUR_N for frac in SPUR_FRACS]
-        lock_cases = LOCK_CASES + [boundary_case(params)]
-        settings = list(dict.fromkeys(lock_cases + BANDWIDTH_CASES + spur_cases + JITTER_CASES))
+        level, offset, worst = sample_spur(params, SAMPLE_SPUR)
+        print("spur_dbc below is from the sample's DTC at its best-fit gain, through a bound of the closed loop")
+        print(f"spur_dbc = {level:.2f}")
+        print(f"spur_offset_hz = {offset:.0f}")
+        print(f"spur_n = {worst[0]}")
+        print(f"spur_frac = {worst[1]}")
+        print(f"spur_trim = {worst[2]}")
+        lap("spur")
+        clock.pop("last")
+        lap("total")
+        return
+    plant = Plant(params)
+
+    # cold starts
+    spur_cases = [(n, frac) for n in SPUR_N for frac in SPUR_FRACS]
+    lock_cases = LOCK_CASES + [boundary_case(params)]
+    settings = list(dict.fromkeys(lock_cases + BANDWIDTH_CASES + spur_cases + JITTER_CASES))
     print(f"cold_start_cases = {len(settings)}")
     target = bwcal_target(params)
     print(f"bwcal_target_codes = {target}")
     states = cold_starts(params_path, settings, folder, target)
     lap("cold_starts")
 
-    # spur, the only figure of a mismatch sample; integer mode has no fractional spur
+    # spur; integer mode has no fractional spur
     spurs = {setting: case_spur(plant, setting, states[setting]) for setting in spur_cases}
     spurs |= {setting: (spur.FLOOR_DBC, 0.0) for setting in SPUR_INTEGER}
     worst = max(spurs, key=lambda setting: spurs[setting][0])
@@ -271,9 +326,6 @@ def main(argv=None):
     print(f"spur_n = {worst[0]}")
     print(f"spur_frac = {worst[1]}")
     lap("spur")
-    if sample:
-        lap("total")
-        return
 
     # lock and LMS
     lock = max(lock_cases, key=lambda setting: states[setting]["lock_time_us"])

@@ -52,10 +52,16 @@ def _increasing(values, where):
 # Check
 # ----------------------------------------------------------------------------
 
-def check(params):
-    """Raise ParamsError unless params holds every key the model reads, with sane values."""
+def check(params, groups=None):
+    """Raise ParamsError unless params holds every key the model reads, with sane values.
+
+    groups limits the check to some groups (a mismatch sample fits the DTC
+    and the pump alone).
+    """
     if not isinstance(params, dict):
         raise ParamsError("the parameters are not a mapping")
+    if groups is not None:
+        return _check_groups(params, groups)
     for group, keys in REQUIRED.items():
         if not isinstance(params.get(group), dict):
             raise ParamsError(f"parameters have no group {group}")
@@ -67,45 +73,7 @@ def check(params):
             raise ParamsError(f"parameters have no {key}")
     _number(params["vdd"], "vdd", positive=True)
 
-    ring = params["ring"]
-    _numbers(ring["f_preset"], "ring.f_preset", length=16, positive=True)
-    _number(ring["preset_vctrl"], "ring.preset_vctrl", positive=True)
-    if not isinstance(ring["curves"], dict) or not ring["curves"]:
-        raise ParamsError("ring.curves holds no band")
-    for band, curve in ring["curves"].items():
-        if not str(band).isdigit() or not 0 <= int(band) <= 15:
-            raise ParamsError(f"ring.curves has a band key {band!r}")
-        if not isinstance(curve, dict) or "vctrl" not in curve or "freq" not in curve:
-            raise ParamsError(f"ring.curves.{band} needs vctrl and freq")
-        vctrl = _numbers(curve["vctrl"], f"ring.curves.{band}.vctrl", minimum=9)
-        _numbers(curve["freq"], f"ring.curves.{band}.freq", length=len(vctrl), positive=True)
-        _increasing(vctrl, f"ring.curves.{band}.vctrl")
-
-    dtc = params["dtc"]
-    _number(dtc["bypass_delay"], "dtc.bypass_delay")
-    if not isinstance(dtc["trims"], dict) or not dtc["trims"]:
-        raise ParamsError("dtc.trims holds no trim")
-    for trim, table in dtc["trims"].items():
-        if not isinstance(table, dict) or any(key not in table for key in ("codes", "delay", "full_scale")):
-            raise ParamsError(f"dtc.trims.{trim} needs codes, delay and full_scale")
-        codes = _numbers(table["codes"], f"dtc.trims.{trim}.codes")
-        _numbers(table["delay"], f"dtc.trims.{trim}.delay", length=len(codes))
-        _number(table["full_scale"], f"dtc.trims.{trim}.full_scale", positive=True)
-        _increasing(codes, f"dtc.trims.{trim}.codes")
-        if codes[0] > 0 or codes[-1] < 255:
-            raise ParamsError(f"dtc.trims.{trim}.codes do not span 0 to 255")
-
-    pump = params["cp"]
-    codes = _numbers(pump["codes"], "cp.codes")
-    _numbers(pump["current"], "cp.current", length=len(codes), positive=True)
-    _increasing(codes, "cp.codes")
-    vctrl = _numbers(pump["vctrl"], "cp.vctrl")
-    _numbers(pump["mismatch"], "cp.mismatch", length=len(vctrl))
-    _increasing(vctrl, "cp.vctrl")
-
-    bbpd = params["bbpd"]
-    trims = _numbers(bbpd["trims"], "bbpd.trims", length=16)
-    _numbers(bbpd["offset"], "bbpd.offset", length=len(trims))
+    _check_groups(params, ("ring", "dtc", "cp", "bbpd"))
 
     for key in REQUIRED["lpf"]:
         _number(params["lpf"][key], f"lpf.{key}", positive=True)
@@ -132,10 +100,68 @@ def check(params):
     return params
 
 
-def load(source):
+def _check_groups(params, groups):
+    for group in groups:
+        if not isinstance(params.get(group), dict):
+            raise ParamsError(f"parameters have no group {group}")
+        for key in REQUIRED[group]:
+            if key not in params[group]:
+                raise ParamsError(f"parameters have no {group}.{key}")
+    if "ring" in groups:
+        _check_ring(params["ring"])
+    if "dtc" in groups:
+        _check_dtc(params["dtc"])
+    if "cp" in groups:
+        _check_pump(params["cp"])
+    if "bbpd" in groups:
+        trims = _numbers(params["bbpd"]["trims"], "bbpd.trims", length=16)
+        _numbers(params["bbpd"]["offset"], "bbpd.offset", length=len(trims))
+    return params
+
+
+def _check_ring(ring):
+    _numbers(ring["f_preset"], "ring.f_preset", length=16, positive=True)
+    _number(ring["preset_vctrl"], "ring.preset_vctrl", positive=True)
+    if not isinstance(ring["curves"], dict) or not ring["curves"]:
+        raise ParamsError("ring.curves holds no band")
+    for band, curve in ring["curves"].items():
+        if not str(band).isdigit() or not 0 <= int(band) <= 15:
+            raise ParamsError(f"ring.curves has a band key {band!r}")
+        if not isinstance(curve, dict) or "vctrl" not in curve or "freq" not in curve:
+            raise ParamsError(f"ring.curves.{band} needs vctrl and freq")
+        vctrl = _numbers(curve["vctrl"], f"ring.curves.{band}.vctrl", minimum=9)
+        _numbers(curve["freq"], f"ring.curves.{band}.freq", length=len(vctrl), positive=True)
+        _increasing(vctrl, f"ring.curves.{band}.vctrl")
+
+
+def _check_dtc(dtc):
+    _number(dtc["bypass_delay"], "dtc.bypass_delay")
+    if not isinstance(dtc["trims"], dict) or not dtc["trims"]:
+        raise ParamsError("dtc.trims holds no trim")
+    for trim, table in dtc["trims"].items():
+        if not isinstance(table, dict) or any(key not in table for key in ("codes", "delay", "full_scale")):
+            raise ParamsError(f"dtc.trims.{trim} needs codes, delay and full_scale")
+        codes = _numbers(table["codes"], f"dtc.trims.{trim}.codes")
+        _numbers(table["delay"], f"dtc.trims.{trim}.delay", length=len(codes))
+        _number(table["full_scale"], f"dtc.trims.{trim}.full_scale", positive=True)
+        _increasing(codes, f"dtc.trims.{trim}.codes")
+        if codes[0] > 0 or codes[-1] < 255:
+            raise ParamsError(f"dtc.trims.{trim}.codes do not span 0 to 255")
+
+
+def _check_pump(pump):
+    codes = _numbers(pump["codes"], "cp.codes")
+    _numbers(pump["current"], "cp.current", length=len(codes), positive=True)
+    _increasing(codes, "cp.codes")
+    vctrl = _numbers(pump["vctrl"], "cp.vctrl")
+    _numbers(pump["mismatch"], "cp.mismatch", length=len(vctrl))
+    _increasing(vctrl, "cp.vctrl")
+
+
+def load(source, groups=None):
     """Parameters from a dict or a JSON file, checked."""
     if isinstance(source, dict):
-        return check(source)
+        return check(source, groups)
     try:
         text = Path(source).read_text()
     except OSError as error:
@@ -144,4 +170,4 @@ def load(source):
         params = json.loads(text)
     except json.JSONDecodeError as error:
         raise ParamsError(f"{source}: not JSON ({error})") from None
-    return check(params)
+    return check(params, groups)

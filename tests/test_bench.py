@@ -9,6 +9,7 @@ import sys
 import types
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from model import bench, step
@@ -199,3 +200,49 @@ def test_sample_run_prints_spur_only(folder, harness, capsys, monkeypatch):
     printed = figures(capsys.readouterr().out)
     assert "spur_dbc" in printed
     assert "jitter_ps" not in printed and "lock_time_us" not in printed
+
+
+# ----------------------------------------------------------------------------
+# Mismatch sample
+# ----------------------------------------------------------------------------
+
+def dtc_only(bow_s):
+    params = {"corner": "tt", "vdd": 1.8, "temp": 27, "cp": copy.deepcopy(NOMINAL["cp"]),
+              "dtc": copy.deepcopy(NOMINAL["dtc"])}
+    for table in params["dtc"]["trims"].values():
+        span = table["delay"][-1] - table["delay"][0]
+        table["delay"] = [table["delay"][0] + span * code / 255 + bow_s * np.sin(np.pi * code / 255)
+                          for code in table["codes"]]
+    return params
+
+
+def test_sample_spur_of_a_straight_dtc_is_truncation_only():
+    level, _, worst = bench.sample_spur(dtc_only(0.0), [(15, 1024)])
+    assert level < -62
+    assert worst[:2] == (15, 1024)
+
+
+def test_sample_spur_grows_with_the_bow():
+    small = bench.sample_spur(dtc_only(1e-12), [(15, 1024)])[0]
+    large = bench.sample_spur(dtc_only(4e-12), [(15, 1024)])[0]
+    # the bow's tones dominate, so four times the bow is close to 12 dB
+    assert large - small == pytest.approx(12.0, abs=2.0)
+    assert -60 < large < -30
+
+
+def test_sample_without_a_usable_trim_fails():
+    params = dtc_only(0.0)
+    params["dtc"]["trims"] = {"0": params["dtc"]["trims"]["0"]}
+    with pytest.raises(bench.BenchError, match="trim"):
+        bench.sample_spur(params, [(15, 1024)])
+
+
+def test_sample_fits_the_dtc_alone(folder, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_SEED", "2")
+    module = types.ModuleType("model.fits")
+    module.fit_dtc_only = lambda work: dtc_only(2e-12)
+    module.fit_all = lambda work: pytest.fail("a sample must not run every fit")
+    monkeypatch.setitem(sys.modules, "model.fits", module)
+    bench.main([])
+    printed = figures(capsys.readouterr().out)
+    assert printed["spur_dbc"] < -30
