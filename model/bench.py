@@ -71,6 +71,9 @@ def fitted_params(folder, sample=False):
     try:
         values = fits.fit_dtc_only(folder) if sample else fits.fit_all(folder)
     except Exception as error:
+        partial = getattr(error, "params", None)
+        if isinstance(partial, dict):
+            (Path(folder) / "params_partial.json").write_text(json.dumps(partial, indent=1))
         raise BenchError(f"a block fit failed: {type(error).__name__}: {error}") from None
     return values
 
