@@ -16,6 +16,7 @@ MAX_STEP   = 2.5e-9          # relinearise the ring at least this often while vc
 QUIET      = 2e-3            # node difference (V) below which vctrl barely moves
 GRID_STEP  = 1e-3            # ring table step in vctrl (V)
 FB_HIGH    = 2               # fb stays high for two VCO periods
+TRIM_STEP  = 1.22            # ramp current ratio of one slope-trim step, by design
 RATIO_LEAD = 3               # gs_mmd registers the ratio three VCO periods before fb
 
 
@@ -100,6 +101,44 @@ class Ring:
 
 
 # ----------------------------------------------------------------------------
+# DTC
+# ----------------------------------------------------------------------------
+
+def dtc_tables(trims):
+    """Delay of every code at every trim, from the trims that were fitted.
+
+    A trim without a fit takes the shape of the nearest fitted trim, scaled
+    to a full scale interpolated in log between the fitted ones; beyond them
+    each step keeps the ramp ratio of the nearest pair, or the design ratio
+    TRIM_STEP when only one trim was fitted.
+    """
+    fitted = {int(trim): np.interp(np.arange(256), table["codes"], table["delay"]) for trim, table in trims.items()}
+    known = sorted(fitted)
+    scale = {trim: math.log(fitted[trim][255] - fitted[trim][0]) for trim in known}
+    if len(known) > 1:
+        low_step = (scale[known[1]] - scale[known[0]]) / (known[1] - known[0])
+        high_step = (scale[known[-1]] - scale[known[-2]]) / (known[-1] - known[-2])
+    else:
+        low_step = high_step = -math.log(TRIM_STEP)
+    tables = {}
+    for trim in range(8):
+        if trim in fitted:
+            tables[trim] = fitted[trim].tolist()
+            continue
+        if trim < known[0]:
+            log_span = scale[known[0]] + low_step * (trim - known[0])
+        elif trim > known[-1]:
+            log_span = scale[known[-1]] + high_step * (trim - known[-1])
+        else:
+            log_span = float(np.interp(trim, known, [scale[k] for k in known]))
+        nearest = min(known, key=lambda k: (abs(k - trim), k))
+        base = fitted[nearest]
+        ratio = math.exp(log_span - scale[nearest])
+        tables[trim] = (base[0] + (base - base[0]) * ratio).tolist()
+    return tables
+
+
+# ----------------------------------------------------------------------------
 # Plant
 # ----------------------------------------------------------------------------
 
@@ -118,9 +157,7 @@ class Plant:
         self.ring = Ring(p["ring"], self.vdd)
 
         # DTC delay of every code, by trim
-        self.dtc_table = {}
-        for trim, table in p["dtc"]["trims"].items():
-            self.dtc_table[int(trim)] = np.interp(np.arange(256), table["codes"], table["delay"]).tolist()
+        self.dtc_table = dtc_tables(p["dtc"]["trims"])
         self.bypass_delay = float(p["dtc"]["bypass_delay"])
 
         # pump

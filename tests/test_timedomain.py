@@ -152,3 +152,28 @@ def test_garbled_value_fails():
         Plant(params)
     with pytest.raises(ParamsError):
         Plant(CASES / "no_such_file.json")
+
+
+# ----------------------------------------------------------------------------
+# DTC trims without a fit
+# ----------------------------------------------------------------------------
+
+def test_missing_trims_follow_the_fitted_ones():
+    params = copy.deepcopy(NOMINAL)
+    params["dtc"]["trims"] = {key: params["dtc"]["trims"][key] for key in ("2", "4", "5")}
+    model = Plant(params)
+    full = {trim: model.dtc_delay(255, trim) - model.dtc_delay(0, trim) for trim in range(8)}
+    nominal = {trim: NOMINAL["dtc"]["trims"][str(trim)]["full_scale"] for trim in range(8)}
+    # the hand-made set steps by exactly 1.22, so interpolation and extrapolation recover it
+    for trim in range(8):
+        assert full[trim] == pytest.approx(nominal[trim], rel=1e-6)
+    assert model.dtc_delay(128, 3) > model.dtc_delay(128, 4)
+
+
+def test_single_fitted_trim_steps_by_design_ratio():
+    params = copy.deepcopy(NOMINAL)
+    params["dtc"]["trims"] = {"4": params["dtc"]["trims"]["4"]}
+    model = Plant(params)
+    span = lambda trim: model.dtc_delay(255, trim) - model.dtc_delay(0, trim)
+    assert span(3) / span(4) == pytest.approx(1.22, rel=1e-9)
+    assert span(4) / span(6) == pytest.approx(1.22 ** 2, rel=1e-9)
