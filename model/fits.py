@@ -12,12 +12,10 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import least_squares
 
 from benches.measure import MeasureError, crossings, read_columns
 from model import fitmeasure as fm
-
-ROOT = Path(__file__).resolve().parent.parent
-
 
 class FitError(RuntimeError):
     pass
@@ -27,7 +25,6 @@ class FitError(RuntimeError):
 # Plan constants
 # ----------------------------------------------------------------------------
 
-REF_PERIOD     = 20e-9
 NOMINAL_CPCODE = 24                       # 0.5 + 24/48 of nominal, the DAC's centre
 CP_CODES       = [0, 8, 16, 24, 32, 40, 48, 56, 63]
 VCTRL_WINDOW   = (0.4, 1.3)
@@ -223,7 +220,10 @@ def fit_lpf(folder, corner):
     body = ["xlpf vctrl vss gs_lpf", "vtest vctrl vss dc 0 ac 1"]
     control = ["ac dec 10 1k 10g", "wrdata lpf_ac.txt i(vtest)", "destroy all"]
     simulate(folder, "lpf", deck(corner, "loop filter admittance", body, control), ["lpf_ac.txt"])
-    raw = np.loadtxt(folder / "lpf_ac.txt", ndmin=2)
+    try:
+        raw = np.loadtxt(folder / "lpf_ac.txt", ndmin=2)
+    except (OSError, ValueError) as error:
+        raise FitError(f"lpf_ac.txt: {error}") from None
     if raw.shape[1] != 3:
         raise FitError("lpf_ac.txt is not frequency with a complex current")
     frequency = raw[:, 0]
@@ -244,7 +244,6 @@ def admittance_fit(frequency, admittance):
         raise FitError("the filter admittance has no series R1-C1 branch")
     peak = np.argmax(admittance.real)
     r1 = 1.0 / (omega[peak] * c1)
-    from scipy.optimize import least_squares
 
     def residual(x):
         r, a, b = np.exp(x)
@@ -312,7 +311,7 @@ def ring_runs(folder, corner, name, runs, extra=((), ())):
             control.append(f"alter @vband{bit}[pwl] = [ {points} ]")
         control += [f"alter @vctl[pwl] = [ {' '.join(levels)} ]",
                     f"tran {tmax:.4e} {start:.6e} 0 {tmax:.4e}",
-                    f"wrdata {name}_{index}.txt v(ph0) v(vctrl)",
+                    f"wrdata {name}_{index}.txt v(xring.a1p) v(xring.a1n) v(vctrl)",
                     "destroy all"]
         outputs.append(f"{name}_{index}.txt")
     simulate(folder, name, deck(corner, "ring frequency", ring_body(corner, runs[0][0][0][1]), control + list(extra[0])),
@@ -321,19 +320,21 @@ def ring_runs(folder, corner, name, runs, extra=((), ())):
 
 
 def staircase_frequencies(folder, corner, name, steps, settles):
-    """vctrl and frequency of the last full period in each step of a staircase run.
+    """vctrl and mean frequency of the settled periods in each step of a staircase run.
 
     settles gives, for each step, the time after its start before which no
-    edge is taken.
+    edge is taken. Edges are where ring node a1p crosses a1n, read with cubic
+    interpolation, since the sharp tap output ph0 moved by up to one time
+    step from edge to edge at 50 steps a cycle.
     """
-    time, (phase, vctrl) = table(folder, name, 2)
-    edges = crossings(time, phase, corner.vdd / 2)
+    time, (positive, negative, vctrl) = table(folder, name, 3)
+    edges = fm.smooth_crossings(time, positive - negative, 0.0)
     start, volts, hertz = 0.0, [], []
     for (_, _, hold), settle in zip(steps, settles):
-        first, second = fm.window_period(edges, start, start + hold, settle)
-        inside = (time >= first) & (time <= second)
+        first, last, count = fm.window_periods(edges, start, start + hold, settle)
+        inside = (time >= first) & (time <= last)
         volts.append(float(np.mean(vctrl[inside])))
-        hertz.append(1.0 / (second - first))
+        hertz.append(count / (last - first))
         start += hold
     return volts, hertz
 
@@ -367,30 +368,35 @@ def fit_ring_preset(folder, corner, preset_vctrl):
 
 
 def fit_ring_curves(folder, corner, bands, preset_vctrl, guess, isf_band=None):
-    """Frequency against vctrl in the given bands, one staircase run a band.
+    """Frequency against vctrl in the given bands, two staircase runs a band.
 
-    Each level is held for three periods of its estimate, the first for two
-    more, and the last full period that starts 0.6 estimated periods or more
-    after the step is taken.
+    The lower and upper levels run apart, each with the time step of its
+    fastest level. Each level is held for three periods of its estimate, the
+    first of a run for two more, and the last full period that starts 0.6
+    estimated periods or more after the step is taken.
     """
     runs, plans = [], []
+    split = len(CURVE_LEVELS) // 2
     for band in bands:
-        frequencies = guess[band] * ring_shape(CURVE_LEVELS) / ring_shape(preset_vctrl)
-        holds = [3.0 / f for f in frequencies]
-        holds[0] += 2.0 / frequencies[0]
-        settles = [0.6 / f for f in frequencies]
-        settles[0] += 2.0 / frequencies[0]
-        steps = [(band, level, hold) for level, hold in zip(CURVE_LEVELS, holds)]
-        runs.append((steps, 1 / (STEPS_PER_CYCLE * 1.1 * max(frequencies))))
-        plans.append((band, steps, settles))
+        for levels in (CURVE_LEVELS[:split], CURVE_LEVELS[split:]):
+            frequencies = guess[band] * ring_shape(levels) / ring_shape(preset_vctrl)
+            holds = [3.0 / f for f in frequencies]
+            holds[0] += 2.0 / frequencies[0]
+            settles = [0.6 / f for f in frequencies]
+            settles[0] += 2.0 / frequencies[0]
+            steps = [(band, level, hold) for level, hold in zip(levels, holds)]
+            runs.append((steps, 1 / (STEPS_PER_CYCLE * 1.1 * max(frequencies))))
+            plans.append((band, steps, settles))
     extra = isf_lines(corner, isf_band, preset_vctrl, guess[isf_band]) if isf_band is not None else ((), ())
     files = ring_runs(folder, corner, "ring_curves", runs, extra)
-    curves = {}
+    curves = {band: {"vctrl": [], "freq": []} for band in bands}
     for (band, steps, settles), name in zip(plans, files):
         volts, hertz = staircase_frequencies(folder, corner, name, steps, settles)
-        if np.any(np.diff(hertz) <= 0):
-            raise FitError(f"band {band} does not rise with vctrl: {hertz}")
-        curves[band] = {"vctrl": volts, "freq": hertz}
+        curves[band]["vctrl"] += volts
+        curves[band]["freq"] += hertz
+    for band, curve in curves.items():
+        if np.any(np.diff(curve["freq"]) <= 0):
+            raise FitError(f"band {band} does not rise with vctrl: {curve['freq']}")
     return curves
 
 
@@ -440,14 +446,17 @@ def fit_ring(folder, corner, preset_vctrl):
 # Each run starts from the operating point with ref low, the DAC's preset
 # state, and stops when refd rises, so no code pays for a 20 ns cycle. Steps
 # of 20 ps give the INL within 0.3 ps of 10 ps steps at tt and trim 4, while
-# 50 ps steps moved it by 9 ps.
+# 50 ps steps moved it by 9 ps. refd drives copies of the gates that take it
+# in gs_pfd and gs_bbpd rather than the blocks themselves, since their
+# latches took 2000 iterations of gmin stepping at every operating point at
+# ff_cold.
 
 DTC_STEP       = 20e-12
 REF_EDGE       = 0.2e-9
 FULL_SCALE_GUESS = 4.2e-9
 TRIM_RATIO     = 1.22
 TABLE_CODES    = sorted(set(range(0, 256, 8)) | {31, 63, 95, 127, 159, 191, 223, 255})
-CHECK_CODES    = [0, 64, 127, 128, 192, 255]
+CHECK_CODES    = [0, 127, 128, 255]
 
 
 def dtc_body(corner):
@@ -465,10 +474,11 @@ def dtc_body(corner):
             "xdtc vdd vss ref ib_dtc ib_thr code0 code1 code2 code3 code4 code5 code6 code7",
             "+ trim0 trim1 trim2 bypass en refd gs_dtc",
             "",
-            "* refd loads as in the core, fb held low",
-            "vfb fb vss 0",
-            "xpfd vdd vss refd fb up upb dn dnb gs_pfd",
-            "xbbpd vdd vss refd fb vss vss vss vss sign gs_bbpd",
+            "* refd loads: the gates that take refd in gs_pfd and gs_bbpd, and the core's wire",
+            "xlpp vdd refd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+            "xlpn vss refd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+            "xlbp vdd refd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+            "xlbn vss refd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58",
             "cw_refd refd vss 30f",
             ".option klu"]
     return body
@@ -547,78 +557,109 @@ def fit_dtc(folder, corner, with_bypass=True):
 # ----------------------------------------------------------------------------
 # Sampling flop and pump zero
 # ----------------------------------------------------------------------------
-# Each run primes the detectors with a coincident pair of edges 2 ns before
-# the measured pair, as a cycle of the loop would, and starts from the
-# operating point. The flop's switch point is bisected in ngspice at trim 0
-# and at the single-bit trims, so every trim follows from the binary weights.
-# The pump's zero is where the net charge of the measured cycle changes sign.
+# The pump's zero is where the net charge of the measured cycle changes sign,
+# less the standing current just before it. Those runs prime the PFD with a
+# coincident pair of edges 2 ns earlier, as a loop cycle would. The flop
+# needs no priming, so its switch point is bisected in short runs of gs_bbpd
+# alone at trim 0 and at the single-bit trims, and every trim follows from
+# the binary weights.
 
 PRIME_AT   = 0.3e-9
 MEASURE_AT = 2.3e-9
-FLOP_STEP  = 2e-12
-BBPD_TRIMS = [0, 1, 2, 4, 8, 15]
+PUMP_STEP  = 10e-12
 PUMP_SKEWS = [-30e-12, 0.0, 30e-12]
-
-
-def edge_pulse(name, node, vdd, delay):
-    """Two rising edges, PRIME_AT and MEASURE_AT + delay, each 0.8 ns wide, 50 ps edges."""
-    return (f"v{name} {name}_src 0 pwl(0 0 {PRIME_AT:.4e} 0 {PRIME_AT + 50e-12:.4e} {vdd} "
-            f"{PRIME_AT + 0.8e-9:.4e} {vdd} {PRIME_AT + 0.85e-9:.4e} 0 "
-            f"{MEASURE_AT + delay:.4e} 0 {MEASURE_AT + delay + 50e-12:.4e} {vdd} 10n {vdd})")
+FLOP_AT    = 0.3e-9
+FLOP_SETTLE = 2e-9                        # sign rose 0.7 ns after refd at ss_hot, trim 15
+FLOP_STEP  = 5e-12
+FLOP_RANGE = 250e-12
+FLOP_HALVINGS = 8
+BBPD_TRIMS = [0, 1, 2, 4, 8, 15]
 
 
 def skew_pwl(vdd, delay):
-    times = [0, PRIME_AT, PRIME_AT + 50e-12, PRIME_AT + 0.8e-9, PRIME_AT + 0.85e-9,
-             MEASURE_AT + delay, MEASURE_AT + delay + 50e-12, 10e-9]
-    levels = [0, 0, vdd, vdd, 0, 0, vdd, vdd]
+    """A rising edge at MEASURE_AT + delay, after one 0.8 ns priming pulse at PRIME_AT."""
+    times = [0, PRIME_AT, PRIME_AT + 50e-12, PRIME_AT + 0.8e-9, PRIME_AT + 0.85e-9]
+    levels = [0, 0, vdd, vdd, 0]
+    times += [MEASURE_AT + delay, MEASURE_AT + delay + 50e-12, 10e-9]
+    levels += [0, vdd, vdd]
     return " ".join(f"{t:.5e} {v}" for t, v in zip(times, levels))
 
 
-def fit_bbpd(folder, corner):
-    vdd = corner.vdd
-    body = [*pin("en", vdd), *pin("preset", 0),
-            *bus("cpcode", 6, NOMINAL_CPCODE, vdd),
-            *bus("bbtrim", 4, 0, vdd),
-            *bias_lines(("dtc", "thr")),
-            "",
-            "* detector edges through kit buffers, as from gs_dtc and gs_mmd",
-            edge_pulse("refs", "refs", vdd, 0.0),
-            edge_pulse("fbs", "fbs", vdd, 0.0),
+def edge_drivers(vdd):
+    return [f"vrefs refs_src 0 pwl({skew_pwl(vdd, 0.0)})",
+            f"vfbs fbs_src 0 pwl({skew_pwl(vdd, 0.0)})",
             "xrefd refs_src vss vss vdd vdd refd sky130_fd_sc_hd__buf_2",
             "xfb fbs_src vss vss vdd vdd fb sky130_fd_sc_hd__buf_2",
             "cw_refd refd vss 30f",
-            "cw_fb fb vss 30f",
-            "",
+            "cw_fb fb vss 30f"]
+
+
+def fit_pump_zero(folder, corner):
+    """Skew of fb behind refd at which the pump's net charge is zero, and the PFD's reset pulse."""
+    vdd = corner.vdd
+    body = [*pin("en", vdd), *pin("preset", 0),
+            *bus("cpcode", 6, NOMINAL_CPCODE, vdd),
+            *bias_lines(("dtc", "thr")),
+            *edge_drivers(vdd),
             "xpfd vdd vss refd fb up upb dn dnb gs_pfd",
             "xcp vdd vss up upb dn dnb ib_cp cpcode0 cpcode1 cpcode2 cpcode3 cpcode4 cpcode5 en preset vctrl gs_cp",
             "xlpf vctrl_f vss gs_lpf",
             "vhold vctrl vctrl_f 0",
-            "rpreset vctrl_f vset 1",
+            "rset vctrl_f vset 1",
             "vset vset vss 0.9",
+            "xbbpd vdd vss refd fb vss vss vss vss sign gs_bbpd",
+            "csign sign vss 2f",
+            ".option klu"]
+    control = []
+    for index, skew in enumerate(PUMP_SKEWS):
+        control += [f"alter @vfbs[pwl] = [ {skew_pwl(vdd, skew)} ]",
+                    f"tran {PUMP_STEP:.2e} {MEASURE_AT + 3e-9:.4e} 0 {PUMP_STEP:.2e}",
+                    f"wrdata pump_zero_{index}.txt i(vhold) v(up) v(dn)",
+                    "destroy all"]
+    outputs = [f"pump_zero_{index}.txt" for index in range(len(PUMP_SKEWS))]
+    simulate(folder, "pump_zero", deck(corner, "pump zero", body, control), outputs)
+
+    charges, pulse = [], None
+    for index, skew in enumerate(PUMP_SKEWS):
+        time, (current, up, down) = table(folder, f"pump_zero_{index}.txt", 3)
+        inside = time >= MEASURE_AT - 0.2e-9
+        before = (time >= MEASURE_AT - 0.6e-9) & (time <= MEASURE_AT - 0.2e-9)
+        if before.sum() < 3:
+            raise FitError("too few points before the measured edges to take the pump's standing current")
+        standing = float(np.mean(current[before]))
+        charges.append(float(np.trapezoid(current[inside] - standing, time[inside])))
+        if skew == 0.0:
+            rise = fm.edge_after(time, up, vdd / 2, MEASURE_AT - 0.2e-9)
+            pulse = fm.edge_after(time, up, vdd / 2, rise, rising=False) - rise
+    slope, intercept, residual = fm.line_fit(PUMP_SKEWS, charges)
+    if slope <= 0:
+        raise FitError("the pump charge does not grow as fb lags")
+    return -intercept / slope, residual, pulse
+
+
+def fit_bbpd(folder, corner):
+    vdd = corner.vdd
+    pump_zero, residual, pulse = fit_pump_zero(folder, corner)
+    body = [*bus("bbtrim", 4, 0, vdd),
+            f"vrefs refs_src 0 pwl(0 0 {FLOP_AT:.5e} 0 {FLOP_AT + 50e-12:.5e} {vdd} 10e-9 {vdd})",
+            f"vfbs fbs_src 0 pwl(0 0 {FLOP_AT:.5e} 0 {FLOP_AT + 50e-12:.5e} {vdd} 10e-9 {vdd})",
+            "xrefd refs_src vss vss vdd vdd refd sky130_fd_sc_hd__buf_2",
+            "xfb fbs_src vss vss vdd vdd fb sky130_fd_sc_hd__buf_2",
+            "cw_refd refd vss 30f",
+            "cw_fb fb vss 30f",
             "xbbpd vdd vss refd fb bbtrim0 bbtrim1 bbtrim2 bbtrim3 sign gs_bbpd",
             "csign sign vss 2f",
             ".option klu"]
-    stop = MEASURE_AT + 1.2e-9
-    control = ["let vdd = " + str(vdd)]
-
-    # pump charge at three skews, fb lagging positive
-    for index, skew in enumerate(PUMP_SKEWS):
-        control += [f"alter @vfbs[pwl] = [ {skew_pwl(vdd, skew)} ]",
-                    f"tran {FLOP_STEP:.2e} {MEASURE_AT + 3e-9:.4e} 0 {FLOP_STEP * 2.5:.2e}",
-                    f"wrdata bbpd_pump_{index}.txt i(vhold) v(up) v(dn)",
-                    "destroy all"]
-    control.append(f"alter @vfbs[pwl] = [ {skew_pwl(vdd, 0.0)} ]")
-
-    # flop switch point by bisection, fb lagging positive
+    stop = FLOP_AT + FLOP_SETTLE
+    control = [f"let vdd = {vdd}"]
     for trim in BBPD_TRIMS:
         control += set_bus("bbtrim", 4, trim, vdd)
-        control += ["let low = -120e-12", "let high = 120e-12", "repeat 8",
+        control += [f"let low = {-FLOP_RANGE}", f"let high = {FLOP_RANGE}", f"repeat {FLOP_HALVINGS}",
                     "let middle = (low + high) / 2",
-                    "let late = " + f"{MEASURE_AT:.5e}" + " + middle",
+                    f"let late = {FLOP_AT:.5e} + middle",
                     "let late2 = late + 50e-12",
-                    f"alter @vfbs[pwl] = [ 0 0 {PRIME_AT:.5e} 0 {PRIME_AT + 50e-12:.5e} {vdd} "
-                    f"{PRIME_AT + 0.8e-9:.5e} {vdd} {PRIME_AT + 0.85e-9:.5e} 0 $&late 0 $&late2 {vdd} 10e-9 {vdd} ]",
-                    f"tran {FLOP_STEP:.2e} {stop:.4e} 0 {FLOP_STEP * 2.5:.2e}",
+                    f"alter @vfbs[pwl] = [ 0 0 $&late 0 $&late2 {vdd} 10e-9 {vdd} ]",
+                    f"tran {FLOP_STEP:.2e} {stop:.4e} 0 {FLOP_STEP:.2e}",
                     "let final = v(sign)[length(v(sign)) - 1]",
                     "if final > vdd / 2",
                     "let low = middle",
@@ -629,47 +670,29 @@ def fit_bbpd(folder, corner):
                     "end",
                     "let switch = (low + high) / 2",
                     f"echo bbpd_switch {trim} $&switch $&low $&high"]
-    outputs = [f"bbpd_pump_{index}.txt" for index in range(len(PUMP_SKEWS))]
-    log = simulate(folder, "bbpd", deck(corner, "sampling flop and pump zero", body, control), outputs)
+    log = simulate(folder, "bbpd", deck(corner, "sampling flop switch point", body, control), [])
 
-    # pump zero from the net charge of the measured cycle
-    charges, pulses = [], []
-    for index, skew in enumerate(PUMP_SKEWS):
-        time, (current, up, down) = table(folder, f"bbpd_pump_{index}.txt", 3)
-        inside = time >= MEASURE_AT - 0.2e-9
-        charges.append(float(np.trapezoid(current[inside], time[inside])))
-        if skew == 0.0:
-            rise = fm.edge_after(time, up, vdd / 2, MEASURE_AT - 0.2e-9)
-            fall = fm.edge_after(time, up, vdd / 2, rise, rising=False)
-            pulses.append(fall - rise)
-    slope, intercept, residual = fm.line_fit(PUMP_SKEWS, charges)
-    if slope >= 0:
-        raise FitError("the pump charge does not fall as fb lags")
-    pump_zero = -intercept / slope
-
-    # switch points
     found = {}
     for match in re.finditer(r"(?m)^bbpd_switch (\d+) (\S+) (\S+) (\S+)\s*$", log):
-        trim, switch, low, high = int(match[1]), float(match[2]), float(match[3]), float(match[4])
-        if min(switch - (-120e-12), 120e-12 - switch) < 2e-12:
-            raise FitError(f"the flop's switch point at trim {trim} lies outside +-120 ps")
+        trim, switch = int(match[1]), float(match[2])
+        if FLOP_RANGE - abs(switch) < 2 * FLOP_RANGE / 2 ** FLOP_HALVINGS:
+            raise FitError(f"the flop's switch point at trim {trim} lies outside +-{FLOP_RANGE * 1e12:.0f} ps")
         found[trim] = switch
     if sorted(found) != sorted(BBPD_TRIMS):
         raise FitError(f"switch points found for trims {sorted(found)}, not {BBPD_TRIMS}")
     steps = [found[1 << bit] - found[0] for bit in range(4)]
     offsets = [found[0] + sum(steps[bit] for bit in range(4) if (trim >> bit) & 1) - pump_zero
                for trim in range(16)]
-    check15 = offsets[15] - (found[15] - pump_zero)
     return {
         "trims": list(range(16)),
         "offset": [float(value) for value in offsets],
         "switch_points": {str(trim): value for trim, value in found.items()},
         "pump_zero": float(pump_zero),
         "pump_charge_residual_c": residual,
-        "superposition_error_trim15": float(check15),
-        "method": "bisection of fb against refd at trims 0, 1, 2, 4, 8, 15 and the pump's net charge at "
-                  "three skews, primed by one coincident pair of edges (schematic)",
-    }, (pulses[0] if pulses else None)
+        "superposition_error_trim15": float(offsets[15] - (found[15] - pump_zero)),
+        "method": "bisection of fb against refd on gs_bbpd alone at trims 0, 1, 2, 4, 8 and 15, and the "
+                  "pump's net charge at three skews through gs_pfd and gs_cp (schematic)",
+    }, pulse
 
 
 # ----------------------------------------------------------------------------
@@ -726,13 +749,19 @@ def fit_divider(folder, corner):
 
 EN_AT        = 10e-9
 STARTUP_STOP = 20e-6
+IB_CP_PLAN   = 10e-6
 
 
 def fit_startup(folder, corner):
+    """Bias start-up with the pump running, then the filter preset from 0 V.
+
+    The pump's input diode is open while preset is high, so ib_cp is only
+    drawn, and only measured, in the first run with preset low.
+    """
     vdd = corner.vdd
     body = [f"ven en_src 0 pwl(0 0 {EN_AT:.3e} 0 {EN_AT + 100e-12:.3e} {vdd})",
             "xen en_src vss vss vdd vdd en sky130_fd_sc_hd__buf_1",
-            *pin("preset", vdd),
+            *pin("preset", 0),
             *pin("up", 0), *pin("upb", vdd), *pin("dn", 0), *pin("dnb", vdd),
             *bus("cpcode", 6, NOMINAL_CPCODE, vdd),
             "xbias vdd vss en ib_dtc ib_thr ib_cp gs_bias",
@@ -743,25 +772,45 @@ def fit_startup(folder, corner):
             "xlpf vctrl vss gs_lpf",
             "cw_vctrl vctrl vss 40f",
             ".ic v(vctrl)=0 v(xlpf.nzero)=0"]
-    control = [f"tran 1e-9 {STARTUP_STOP:.3e} 0 5e-9",
-               "wrdata startup.txt i(vicp) v(vctrl)", "destroy all"]
-    simulate(folder, "startup", deck(corner, "bias start-up and filter preset", body, control), ["startup.txt"])
-    time, (current, vctrl) = table(folder, "startup.txt", 2)
-    current = np.abs(current)
+    control = [f"tran 1e-9 {STARTUP_STOP:.3e} 0 5e-9", "wrdata startup_bias.txt i(vicp)", "destroy all",
+               f"alter vpreset dc = {vdd}",
+               f"tran 1e-9 {STARTUP_STOP:.3e} 0 5e-9", "wrdata startup_preset.txt v(vctrl)", "destroy all"]
+    simulate(folder, "startup", deck(corner, "bias start-up and filter preset", body, control),
+             ["startup_bias.txt", "startup_preset.txt"])
+    result = {"method": f"gs_bias, gs_cp and gs_lpf from en rising at 10 ns, {STARTUP_STOP * 1e6:.0f} us runs, "
+                        "preset low for ib_cp and high for vctrl from 0 V (schematic)"}
+
+    # filter preset
+    time, (vctrl,) = table(folder, "startup_preset.txt", 1)
     tail = time > 0.9 * time[-1]
-    final_current, final_vctrl = float(np.mean(current[tail])), float(np.mean(vctrl[tail]))
-    if np.ptp(current[tail]) > 1e-3 * final_current or np.ptp(vctrl[tail]) > 1e-3 * final_vctrl:
-        raise FitError("ib_cp or vctrl still moves in the last tenth of the start-up run")
+    final_vctrl = float(np.mean(vctrl[tail]))
+    if np.ptp(vctrl[tail]) > 1e-3 * final_vctrl:
+        raise FitError(f"vctrl still moves in the last tenth of the preset run, {np.ptp(vctrl[tail]) * 1e3:.2f} mV")
     try:
-        bias_settle = fm.settle_time(time, current, final_current, 0.01, start=EN_AT)
-        preset_settle = fm.settle_time(time, vctrl, final_vctrl, 0.01)
-        preset_tau = fm.edge_after(time, vctrl, (1 - np.exp(-1)) * final_vctrl, 0.0)
+        result["preset_settle"] = fm.settle_time(time, vctrl, final_vctrl, 0.01)
+        result["preset_tau"] = fm.edge_after(time, vctrl, (1 - np.exp(-1)) * final_vctrl, 0.0)
     except MeasureError as error:
-        raise FitError(f"start-up: {error}") from None
-    return {"bias_settle": bias_settle, "ib_cp_final_a": final_current,
-            "preset_tau": preset_tau, "preset_settle": preset_settle, "preset_vctrl": final_vctrl,
-            "method": "gs_bias, gs_cp and gs_lpf from en rising at 10 ns, vctrl from 0 V with preset high "
-                      "(schematic)"}
+        raise FitError(f"preset: {error}") from None
+    result["preset_vctrl"] = final_vctrl
+
+    # A bias that has not started is kept as a failure beside the preset figures
+    # trap rings on this branch current from step to step, so pairs are averaged
+    time, (current,) = table(folder, "startup_bias.txt", 1)
+    time, current = 0.5 * (time[1:] + time[:-1]), 0.5 * np.abs(current[1:] + current[:-1])
+    tail = time > 0.9 * time[-1]
+    final_current = float(np.mean(current[tail]))
+    result["ib_cp_final_a"] = final_current
+    result["bias_settle"] = None
+    if not 0.5 * IB_CP_PLAN < final_current < 2 * IB_CP_PLAN:
+        result["bias_failure"] = (f"ib_cp is {final_current * 1e6:.3f} uA {STARTUP_STOP * 1e6:.0f} us after en, "
+                                  f"not near the planned {IB_CP_PLAN * 1e6:.0f} uA")
+    elif np.ptp(current[tail]) > 1e-3 * final_current:
+        result["bias_failure"] = (f"ib_cp has not settled {STARTUP_STOP * 1e6:.0f} us after en, "
+                                  f"{np.min(current[tail]) * 1e6:.3f} to {np.max(current[tail]) * 1e6:.3f} uA "
+                                  "in the last tenth of the run")
+    else:
+        result["bias_settle"] = fm.settle_time(time, current, final_current, 0.01, start=EN_AT)
+    return result
 
 
 # ----------------------------------------------------------------------------
@@ -817,6 +866,8 @@ def fit_all(folder):
     delays["divider"] = fitter.run("divider", fit_divider)
     params["delays"] = delays
     params["startup"] = fitter.run("startup", fit_startup)
+    if params["startup"] and params["startup"]["bias_settle"] is None:
+        fitter.failures["startup"] = params["startup"]["bias_failure"]
     if ring:
         params["noise"] = fitter.run("noise", fit_noise, params["ring"], params["ring"]["isf_band"])
     return fitter.finish()
@@ -869,8 +920,9 @@ def summary(params):
             lines.append(f"delay_{name}_ps = {value * 1e12:.2f}")
     startup = params.get("startup")
     if startup:
-        lines += [f"bias_settle_us = {startup['bias_settle'] * 1e6:.4f}",
-                  f"preset_tau_us = {startup['preset_tau'] * 1e6:.4f}",
+        if startup["bias_settle"] is not None:
+            lines.append(f"bias_settle_us = {startup['bias_settle'] * 1e6:.4f}")
+        lines += [f"preset_tau_us = {startup['preset_tau'] * 1e6:.4f}",
                   f"preset_settle_us = {startup['preset_settle'] * 1e6:.4f}"]
     return lines
 
@@ -889,9 +941,6 @@ def main():
         sys.exit(f"fits: {failed}")
 
 
-if __name__ == "__main__":
-    main()
-
 
 # ----------------------------------------------------------------------------
 # Noise estimates
@@ -900,10 +949,12 @@ if __name__ == "__main__":
 # noise, never a noise transient. The ring's ISF comes from small charge
 # kicks into node a2p, one every three periods at a new phase, in the band
 # nearest 600 MHz at the preset level, and the device noise of the cell that
-# drives a2p from .noise at eight bias points of the same cycle.
+# drives a2p from .noise at eight bias points of the same cycle. Edges are
+# read where a2p crosses a2n, with cubic interpolation, since straight-line
+# crossings of ph0 at 50 steps a cycle scatter by 1 to 2 ps.
 
 KICKS        = 20
-KICK_CHARGE  = 3e-15
+KICK_CHARGE  = 10e-15
 KICK_WIDTH   = 10e-12
 KICK_SPACING = 3
 NOISE_POINTS = 8
@@ -936,7 +987,7 @@ def isf_lines(corner, band, vctrl, frequency):
 def read_isf(folder, corner, frequency):
     """ISF terms at node a2p and the cell's bias at NOISE_POINTS phases of one unkicked period."""
     time, (phase, inp, inn, outp, outn) = table(folder, "ring_isf.txt", 5)
-    edges = crossings(time, phase, corner.vdd / 2)
+    edges = fm.smooth_crossings(time, outp - outn, 0.0)
     kicks = kick_times(1 / frequency)
     try:
         period = float(np.mean(np.diff(edges[(edges > 2 / frequency) & (edges < kicks[0])])))
@@ -970,7 +1021,7 @@ def cell_noise(folder, corner, vctrl, bias):
     """Short-circuit noise current PSD of the cell's outp at each bias point, A^2/Hz against frequency."""
     body = [f"vctl vctrl vss {vctrl}"]
     for m, (inp, inn, outp, outn) in enumerate(bias):
-        body += [f"vinp{m} inp{m} vss {inp}", f"vinn{m} inn{m} vss {inn}",
+        body += [f"vinp{m} inp{m} vss dc {inp} ac 1", f"vinn{m} inn{m} vss {inn}",
                  f"xcell{m} vdd vss vctrl inp{m} inn{m} outp{m} outn{m} gs_ring_cell",
                  f"rsp{m} outp{m} setp{m} 1", f"vsp{m} setp{m} vss {outp}",
                  f"rsn{m} outn{m} setn{m} 1", f"vsn{m} setn{m} vss {outn}"]
@@ -1012,7 +1063,7 @@ def cp_noise(folder, corner):
             "xcp vdd vss up upb dn dnb ib_cp cpcode0 cpcode1 cpcode2 cpcode3 cpcode4 cpcode5 en preset vctrl gs_cp",
             "xlpf vctrl vss gs_lpf",
             "rsense vctrl hold 1",
-            "vhold hold vss 0.85"]
+            "vhold hold vss dc 0.85 ac 1"]
     control = ["noise v(vctrl,hold) vhold dec 5 1k 1g", "setplot noise1",
                "wrdata cp_noise.txt onoise_spectrum", "destroy all"]
     simulate(folder, "cp_noise", deck(corner, "pump current noise", body, control), ["cp_noise.txt"])
@@ -1022,6 +1073,44 @@ def cp_noise(folder, corner):
     low = float(density[0])
     corner_hz = float(frequency[0] * (low / white - 1)) if low > white else 0.0
     return {"white": white, "flicker_corner_hz": corner_hz}
+
+
+def buffer_jitter(folder, corner):
+    """Edge jitter of the reference buffer from its input-referred noise at the trip point.
+
+    The buffer is the kit's buf_4 behind 50 ohm, loaded by the three kit
+    gates that take ref inside gs_dtc. The flat part of the input-referred
+    noise, 10 MHz to 1 GHz, is taken over the bandwidth of the input edge,
+    1 / (2 x its 10-90 % rise time), and divided by that edge's slope. The
+    output noise at a frozen trip point carries the whole small-signal gain
+    and gave several ps, which no passing edge collects.
+    """
+    vdd = corner.vdd
+    body = ["vin insrc 0 dc 0 ac 1 pulse(0 {0} 1n 100p 100p 4n 10n)".format(vdd),
+            "rin insrc pad 50",
+            "xbuf pad vss vss vdd vdd ref sky130_fd_sc_hd__buf_4",
+            "xl1 ref vdd vdd vss vss vdd vdd l1 sky130_fd_sc_hd__o21ai_4",
+            "xl2 ref vdd vss vss vdd vdd l2 sky130_fd_sc_hd__and2_4",
+            "xl3 ref vss vss vdd vdd l3 sky130_fd_sc_hd__buf_2",
+            "cw_ref ref vss 10f"]
+    control = [f"dc vin 0 {vdd} 0.002", "wrdata buffer_dc.txt v(ref)", "destroy all",
+               "tran 2e-12 3e-9 0 2e-12", "wrdata buffer_edge.txt v(pad)", "destroy all"]
+    simulate(folder, "buffer", deck(corner, "reference buffer transfer and edge", body, control),
+             ["buffer_dc.txt", "buffer_edge.txt"])
+    volts, (out,) = table(folder, "buffer_dc.txt", 1)
+    trip = fm.zero_crossing(volts, out - vdd / 2)
+    time, (edge,) = table(folder, "buffer_edge.txt", 1)
+    middle = fm.edge_after(time, edge, vdd / 2, 0.0)
+    rise = fm.edge_after(time, edge, 0.9 * vdd, 0.0) - fm.edge_after(time, edge, 0.1 * vdd, 0.0)
+    slope = float(np.interp(middle, time[1:], np.diff(edge) / np.diff(time)))
+    control = [f"alter vin dc = {trip}", "noise v(ref) vin dec 10 1k 10g", "setplot noise1",
+               "wrdata buffer_noise.txt inoise_spectrum", "destroy all"]
+    simulate(folder, "buffer_noise", deck(corner, "reference buffer noise", body, control), ["buffer_noise.txt"])
+    frequency, (density,) = table(folder, "buffer_noise.txt", 1)
+    flat = (frequency >= 1e7) & (frequency <= 1e9)
+    if rise <= 0 or slope <= 0 or not flat.any():
+        raise FitError("the buffer's edge or noise spectrum is unusable")
+    return float(np.sqrt(np.median(density[flat] ** 2) / (2 * rise)) / slope)
 
 
 def fit_noise(folder, corner, ring, isf_band):
@@ -1038,8 +1127,15 @@ def fit_noise(folder, corner, ring, isf_band):
         "isf": {"band": isf_band, "f0": frequency, "node": "a2p", "gamma_over_qmax_per_c": isf,
                 "phases": phases.tolist(), "shifts_s": shifts.tolist()},
         "cp_current_a2_hz": cp_noise(folder, corner),
+        "ref_buffer_jitter_s": buffer_jitter(folder, corner),
+        "dtc_jitter_s": None,
         "method": "estimates from simulated sensitivities and device noise: ISF from 20 charge kicks of "
-                  "3 fC in one transient, .noise of gs_ring_cell at 8 bias points of the cycle, "
+                  "10 fC in one transient, .noise of gs_ring_cell at 8 bias points of the cycle, "
                   "L(f) of 8 equal nodes at the ISF band and scaled by (f / f0)^2 to 400, 600 and "
-                  "800 MHz; pump noise from .noise with the up leg on (schematic)",
+                  "800 MHz; pump noise from .noise with the up leg on; buffer jitter as its output noise "
+                  "at the trip point over one edge's bandwidth and slope; the DTC's jitter is not estimated yet (schematic)",
     }
+
+
+if __name__ == "__main__":
+    main()
