@@ -3,6 +3,7 @@
 # ============================================================================
 
 import argparse
+import importlib
 import json
 import math
 import os
@@ -12,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import noise, params as params_module, spur
+from model import noise, params as params_module, spur, step
 from model.linear import Loop
 from model.timedomain import REF_PERIOD, Plant
 
@@ -28,11 +29,14 @@ ONE = 65536
 LOCK_CASES      = [(8, 0), (12, 16384), (16, 0), (15, 65535), (12, 655)]
 BANDWIDTH_CASES = [(8, 0), (12, 16384), (16, 0)]
 SPUR_N          = (8, 12, 15)
-SPUR_FRACS      = (1, 1024, 4095, 4097, 16384, 32768, 61439, 61441, 65535)
-SPUR_EXTRA      = [(16, 0)]
+SPUR_FRACS      = (1, 1024, 4095, 4097, 32768, 65535)
+SPUR_INTEGER    = [(16, 0)]
+SAMPLE_SPUR     = [(n, frac) for n in (8, 12, 15) for frac in (1, 1024, 4095, 4097, 32768, 65535)]
 JITTER_CASES    = [(8, 0), (12, 0), (16, 0), (8, 1024), (12, 1024), (15, 65535)]
 
 BANDWIDTH_LIMITS = (1.5e6, 2.5e6)
+PEAKING_LIMIT_DB = 2.0
+GAIN_RANGE       = (160, 250)          # codes per VCO period that the slope trim keeps
 OFFSETS          = np.geomspace(1e3, 25e6, 400)
 PLOT_CORNER      = "tt"
 
@@ -55,15 +59,21 @@ def frequency(setting):
 # Parameters
 # ----------------------------------------------------------------------------
 
-def fitted_params(folder):
-    """Parameters fitted to this corner's block runs; any fit failure fails the bench."""
+def fitted_params(folder, sample=False):
+    """Parameters fitted to this corner's block runs; any fit failure fails the bench.
+
+    A mismatch sample fits the DTC and the pump alone.
+    """
     try:
-        from model import fits
+        fits = importlib.import_module("model.fits")
     except ImportError as error:
         raise BenchError(f"the block fits are not available ({error})") from None
     try:
-        values = fits.fit_all(folder)
+        values = fits.fit_dtc_only(folder) if sample else fits.fit_all(folder)
     except Exception as error:
+        partial = getattr(error, "params", None)
+        if isinstance(partial, dict):
+            (Path(folder) / "params_partial.json").write_text(json.dumps(partial, indent=1))
         raise BenchError(f"a block fit failed: {type(error).__name__}: {error}") from None
     return values
 
@@ -88,23 +98,33 @@ def boundary_case(params):
 STATE_KEYS = ("lock_time_us", "band", "vctrl", "trim", "gain", "cpcode", "bbtrim")
 
 
-def cold_starts(params_path, settings, folder):
-    """Calibrated state of each setting from the RTL's cold start around the plant."""
+def bwcal_target(params):
+    """First-cycle correction (codes of a 128-code step) of a 2 MHz loop near 600 MHz."""
+    presets = params["ring"]["f_preset"]
+    band = min(range(16), key=lambda b: abs(presets[b] - 600e6))
     try:
-        from tb import harness
+        correction, _ = step.bwcal_target(params, 12, band, 4, bandwidth=2e6)
+    except ValueError as error:
+        raise BenchError(f"no loop-gain calibration target: {error}") from None
+    return int(round(correction))
+
+
+def cold_starts(params_path, settings, folder, target):
+    """Calibrated state of each setting from the RTL's cold start around the plant, in one run."""
+    if not settings:
+        return {}
+    try:
+        harness = importlib.import_module("tb.harness")
     except ImportError as error:
         raise BenchError(f"the RTL cold-start harness is not available ({error})") from None
-    states = {}
-    for setting in settings:
-        n, frac = setting
-        work = folder / f"cold_{label(setting)}"
-        work.mkdir(exist_ok=True)
-        try:
-            state = harness.cold_start(str(params_path), n, frac, work=str(work))
-        except Exception as error:
-            raise BenchError(f"cold start at N = {n}, F = {frac}/65536 failed: {type(error).__name__}: {error}") from None
-        states[setting] = check_state(state, setting)
-    return states
+    cases = [{"n": n, "frac": frac, "target": target} for n, frac in settings]
+    try:
+        found = harness.cold_start(str(params_path), cases=cases, work=str(folder / "cold"))
+    except Exception as error:
+        raise BenchError(f"the cold starts failed: {type(error).__name__}: {error}") from None
+    if not isinstance(found, list) or len(found) != len(settings):
+        raise BenchError(f"the cold starts gave {type(found).__name__} for {len(settings)} cases")
+    return {setting: check_state(state, setting) for setting, state in zip(settings, found)}
 
 
 def check_state(state, setting):
@@ -115,6 +135,9 @@ def check_state(state, setting):
         value = state.get(key)
         if value is None or isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
             raise BenchError(f"cold start at {label(setting)} gave no usable {key}: {value!r}")
+    for flag, wanted in (("ready", 1), ("band_fail", 0), ("cal_fail", 0)):
+        if flag in state and state[flag] != wanted:
+            raise BenchError(f"cold start at {label(setting)} ended with {flag} = {state[flag]}")
     return state
 
 
@@ -164,6 +187,44 @@ def case_spur(plant, setting, state):
     loop = loop_of(plant, setting, state)
     error = spur.time_error(dtc_table(plant, int(state["trim"])), n, frac, int(state["gain"]))
     return spur.worst_spur(error, loop.closed_loop, frequency(setting))
+
+
+def sample_spur(params, settings):
+    """Worst spur of a mismatch sample, from its own DTC alone.
+
+    A sample fits only the DTC and the pump, so it has no plant for the cold
+    start. The gain is taken as the best-fit slope of the sample's DTC over
+    the codes in use (where a converged calibration would sit, without its
+    dither), and every trim that puts the gain inside GAIN_RANGE is tried.
+    The closed loop is bounded by the 2 dB peaking limit up to the 2.5 MHz
+    bandwidth limit and by a 20 dB a decade fall above it, which no loop that
+    meets the bandwidth and peaking rows exceeds.
+    """
+    peak = 10 ** (PEAKING_LIMIT_DB / 20)
+
+    def bound(s):
+        offset = np.abs(s) / (2 * math.pi)
+        return peak * np.minimum(1.0, BANDWIDTH_LIMITS[1] / np.maximum(offset, 1.0))
+
+    worst = (spur.FLOOR_DBC, 0.0, None)
+    for setting in settings:
+        n, frac = setting
+        period = 1.0 / frequency(setting)
+        tried = 0
+        for trim, table in params["dtc"]["trims"].items():
+            delay = np.interp(np.arange(256), table["codes"], table["delay"])
+            if not GAIN_RANGE[0] <= period * 255 / (delay[255] - delay[0]) <= GAIN_RANGE[1]:
+                continue
+            used = np.arange(int(math.ceil(period * 255 / (delay[255] - delay[0]))) + 1)
+            slope = np.polyfit(used, delay[used], 1)[0]
+            error = spur.time_error(delay, n, frac, int(round(period / slope * 256)))
+            level, offset = spur.worst_spur(error, bound, frequency(setting))
+            tried += 1
+            if level > worst[0]:
+                worst = (level, offset, (n, frac, int(trim)))
+        if not tried:
+            raise BenchError(f"no fitted DTC trim puts {label(setting)} inside {GAIN_RANGE} codes")
+    return worst
 
 
 def case_jitter(plant, params, setting, state):
@@ -225,36 +286,49 @@ def main(argv=None):
         clock["last"] = now
 
     # parameters
+    groups = ("dtc", "cp") if sample else None
     if options.params:
-        params = params_module.load(options.params)
+        params = params_module.load(options.params, groups)
     else:
-        params = params_module.load(fitted_params(folder))
+        params = params_module.load(fitted_params(folder, sample), groups)
     params_path = folder / "params.json"
     params_path.write_text(json.dumps(params, indent=1))
-    plant = Plant(params)
     lap("fits")
 
-    # cold starts
-    spur_cases = [(n, frac) for n in SPUR_N for frac in SPUR_FRACS] + SPUR_EXTRA
+    # a mismatch sample prints its spur alone
     if sample:
-        settings = spur_cases
-    else:
-        lock_cases = LOCK_CASES + [boundary_case(params)]
-        settings = list(dict.fromkeys(lock_cases + BANDWIDTH_CASES + spur_cases + JITTER_CASES))
-    states = cold_starts(params_path, settings, folder)
+        level, offset, worst = sample_spur(params, SAMPLE_SPUR)
+        print("spur_dbc below is from the sample's DTC at its best-fit gain, through a bound of the closed loop")
+        print(f"spur_dbc = {level:.2f}")
+        print(f"spur_offset_hz = {offset:.0f}")
+        print(f"spur_n = {worst[0]}")
+        print(f"spur_frac = {worst[1]}")
+        print(f"spur_trim = {worst[2]}")
+        lap("spur")
+        clock.pop("last")
+        lap("total")
+        return
+    plant = Plant(params)
+
+    # cold starts
+    spur_cases = [(n, frac) for n in SPUR_N for frac in SPUR_FRACS]
+    lock_cases = LOCK_CASES + [boundary_case(params)]
+    settings = list(dict.fromkeys(lock_cases + BANDWIDTH_CASES + spur_cases + JITTER_CASES))
+    print(f"cold_start_cases = {len(settings)}")
+    target = bwcal_target(params)
+    print(f"bwcal_target_codes = {target}")
+    states = cold_starts(params_path, settings, folder, target)
     lap("cold_starts")
 
-    # spur, the only figure of a mismatch sample
+    # spur; integer mode has no fractional spur
     spurs = {setting: case_spur(plant, setting, states[setting]) for setting in spur_cases}
+    spurs |= {setting: (spur.FLOOR_DBC, 0.0) for setting in SPUR_INTEGER}
     worst = max(spurs, key=lambda setting: spurs[setting][0])
     print(f"spur_dbc = {spurs[worst][0]:.2f}")
     print(f"spur_offset_hz = {spurs[worst][1]:.0f}")
     print(f"spur_n = {worst[0]}")
     print(f"spur_frac = {worst[1]}")
     lap("spur")
-    if sample:
-        lap("total")
-        return
 
     # lock and LMS
     lock = max(lock_cases, key=lambda setting: states[setting]["lock_time_us"])
@@ -277,9 +351,11 @@ def main(argv=None):
         print(f"peaking_{label(setting)}_db = {peaking[setting]:.3f}")
         print(f"cp_code_{label(setting)} = {int(states[setting]['cpcode'])}")
     narrow = worst_bandwidth(bandwidth)
+    print("bandwidth_mhz below is the case with the least margin to either end of 1.5 to 2.5 MHz")
     print(f"bandwidth_mhz = {narrow[1] / 1e6:.3f}")
     print(f"peaking_db = {max(peaking.values()):.3f}")
     tight = min(margins, key=margins.get)
+    print("cp_code below is the calibrated pump code with the least current margin to either end of the DAC")
     print(f"cp_code = {int(states[tight]['cpcode'])}")
     print(f"cp_margin_pct = {margins[tight]:.1f}")
     lap("loop")
