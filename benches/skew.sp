@@ -41,6 +41,7 @@ xk3 code3  vdd skew_pin level={k3}
 xk4 code4  vdd skew_pin level={k4}
 xk5 code5  vdd skew_pin level={k5}
 xen en     vdd skew_pin level=1
+xbe ben    vdd skew_pin level=1
 xps preset vdd skew_pin level=0
 xt0 trim0  vdd skew_pin level={t0}
 xt1 trim1  vdd skew_pin level={t1}
@@ -61,12 +62,15 @@ xf2  nfb  0 0 vdd vdd fb   sky130_fd_sc_hd__inv_2
 * ----------------------------------------------------------------------------
 * Blocks
 * ----------------------------------------------------------------------------
-* gs_bias is replaced by a 10 uA sink. vhold keeps vctrl at vc and measures
-* the pump current, cring stands for the ring's control gate and csign for
-* the logic flop that takes sign.
+* gs_bias feeds the pump as in gs_core, with the DTC's input diodes on its
+* other pins. vhold keeps vctrl at vc and measures the pump current, cring
+* stands for the ring's control gate and csign for the logic flop that takes
+* sign.
 
+xbias vdd 0 ben ib_dtc ib_thr ib_cp gs_bias
+xdd   ib_dtc ib_dtc vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xdt   ib_thr ib_thr vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.45 nf=1 ad=1.02 as=1.02 pd=7.58 ps=7.58
 xpfd  vdd 0 refd fb up upb dn dnb gs_pfd
-ibias ib_cp 0 10u
 xcp   vdd 0 up upb dn dnb ib_cp code0 code1 code2 code3 code4 code5 en preset vctrl gs_cp
 xlpf  vctrl 0 gs_lpf
 cring vctrl 0 50f
@@ -163,7 +167,7 @@ set q_prev = 0
 foreach s -150 -100 -60 -30 -15 -8 -4 0 4 8 15 30 60 100 150
   alterparam skew = $s
   reset
-  tran 1p 8.9n 0 5p
+  tran 1p 8.9n 0 20p
   meas tran qnet integ i(vhold) from=4.5n to=8.9n
   meas tran vsign find v(sign) at=8.5n
   if $s = 0
@@ -234,7 +238,7 @@ if $found_q = 1
     set guess = "$&guess"
     alterparam skew = $guess
     reset
-    tran 1p 8.9n 0 5p
+    tran 1p 8.9n 0 20p
     meas tran qnet integ i(vhold) from=4.5n to=8.9n
     if qnet >= 0
       set qhi_s = $guess
@@ -260,7 +264,7 @@ if $found_z = 1
     set mid = "$&mid"
     alterparam skew = $mid
     reset
-    tran 1p 8.9n 0 5p
+    tran 1p 8.9n 0 20p
     meas tran vsign find v(sign) at=8.5n
     if vsign > 0.9
       set zlo = $mid
@@ -305,7 +309,7 @@ if $trim_ok = 1
     set mid = "$&mid"
     alterparam skew = $mid
     reset
-    tran 1p 8.9n 0 5p
+    tran 1p 8.9n 0 20p
     meas tran vsign find v(sign) at=8.5n
     if vsign > 0.9
       set zlo = $mid
@@ -364,7 +368,7 @@ if $trim_ok = 1
       set mid = "$&mid"
       alterparam skew = $mid
       reset
-      tran 1p 8.9n 0 5p
+      tran 1p 8.9n 0 20p
       meas tran vsign find v(sign) at=8.5n
       if vsign > 0.9
         set zlo = $mid

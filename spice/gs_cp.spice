@@ -36,6 +36,8 @@ xgenb en      vss vss vdd vdd enb      sky130_fd_sc_hd__inv_1
 xgon  enb     preset vss vss vdd vdd on sky130_fd_sc_hd__nor2_1
 xgonb on      vss vss vdd vdd onb      sky130_fd_sc_hd__inv_1
 xgpb  preset  vss vss vdd vdd presetb  sky130_fd_sc_hd__inv_1
+xgpon enb     presetb vss vss vdd vdd pon sky130_fd_sc_hd__nor2_1
+xgpnb pon     vss vss vdd vdd ponb     sky130_fd_sc_hd__inv_1
 xgc0  code0   vss vss vdd vdd cb0      sky130_fd_sc_hd__inv_1
 xgc1  code1   vss vss vdd vdd cb1      sky130_fd_sc_hd__inv_1
 xgc2  code2   vss vss vdd vdd cb2      sky130_fd_sc_hd__inv_1
@@ -108,13 +110,69 @@ xccm vbp vrep sky130_fd_pr__cap_mim_m3_1 w=20 l=20                              
 xotd vctrl vdump vdump pb vbt vdd vss gs_cp_ota
 xcdm vdump vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20                                                              $ 0.8 pF holds vdump while one leg dumps alone
 
-* preset, mid-supply divider switched on only while preset is high
-xmrpt rtop presetb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58            $ 230 ohm, equal to mrpb so vmid sits at vdd/2
-xrpt  rtop vmid vss sky130_fd_pr__res_high_po w=1 l=30                                                           $ 10 kohm, 5 kohm source with rpb
-xrpb  vmid rbot vss sky130_fd_pr__res_high_po w=1 l=30                                                           $ 10 kohm, 5 kohm source with rpt
-xmrpb rbot preset vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58                $ 230 ohm, small against 10 kohm
-xmptn vctrl preset  vmid vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58             $ pass gate under 1 kohm at mid-supply
-xmptp vctrl presetb vmid vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58           $ pass gate under 1 kohm at mid-supply
+* ----------------------------------------------------------------------------
+* Preset servo
+* ----------------------------------------------------------------------------
+* C1 sits behind R1, so a source on vctrl alone charges it with R1 C1, near
+* 0.5 us. The servo instead drives vctrl until a copy of the filter's R1-C1
+* branch reaches mid-supply. The copy is a sixteenth of the branch, built of
+* the same resistor and plate units as gs_lpf, and stays on vctrl at all
+* times, so it tracks nzero in service as well and is part of the filter.
+
+* mid-supply reference, on only while the servo runs
+xmrpt rtop ponb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58               $ 230 ohm, equal to mrpb so vmid sits at vdd/2
+xrpt  rtop vmid vss sky130_fd_pr__res_high_po w=1 l=30                                                           $ 10 kohm
+xrpb  vmid rbot vss sky130_fd_pr__res_high_po w=1 l=30                                                           $ 10 kohm
+xmrpb rbot pon vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58                $ 230 ohm, equal to mrpt
+cw_vmid vmid vss 5f
+
+* sense branch, one C1 plate behind fifteen R1 units
+* The tap one unit above nsense adds a zero at R1 C2 that cancels the
+* filter's ripple pole, so the servo loop is a plain integrator.
+xcs    nsense vss sky130_fd_pr__cap_mim_m3_1 w=65.6 l=65.6                                                      $ one C1 plate, 8.6 pF
+xrs1   nsense ntap  vss sky130_fd_pr__res_high_po w=1.41 l=15.55                                                $ R1 unit, 3.86 kohm
+xrs2   ntap   ns2   vss sky130_fd_pr__res_high_po w=1.41 l=15.55
+xrs3   ns2    ns3   vss sky130_fd_pr__res_high_po w=1.41 l=15.55
+xrs4   ns3    ns4   vss sky130_fd_pr__res_high_po w=1.41 l=15.55
+xrs5   ns4    ns5   vss sky130_fd_pr__res_high_po w=1.41 l=15.55
+xrs6   ns5    ns6   vss sky130_fd_pr__res_high_po w=1.41 l=15.55
+xrs7   ns6    ns7   vss sky130_fd_pr__res_high_po w=1.41 l=15.55
+xrs8   ns7    ns8   vss sky130_fd_pr__res_high_po w=1.41 l=15.55
+xrs9   ns8    ns9   vss sky130_fd_pr__res_high_po w=1.41 l=15.55
+xrs10  ns9    ns10  vss sky130_fd_pr__res_high_po w=1.41 l=15.55
+xrs11  ns10   ns11  vss sky130_fd_pr__res_high_po w=1.41 l=15.55
+xrs12  ns11   ns12  vss sky130_fd_pr__res_high_po w=1.41 l=15.55
+xrs13  ns12   ns13  vss sky130_fd_pr__res_high_po w=1.41 l=15.55
+xrs14  ns13   ns14  vss sky130_fd_pr__res_high_po w=1.41 l=15.55
+xrs15  ns14   vctrl vss sky130_fd_pr__res_high_po w=1.41 l=15.55
+cw_nsense nsense vss 5f
+
+* servo bias, takes ib_cp while the pump is off
+xmsb  ib_cp  psb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=10 ad=2.9 as=2.9 pd=20.58 ps=20.58                $ 10 uA diode
+xmsbn ib_cp  pon  psb vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58            $ diode switch, gate current only
+xmsbp ib_cp  ponb psb vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58            $ diode switch, gate current only
+xmsbo psb    pon  vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58            $ turns the servo mirrors off
+xmsm  ntd    psb  vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=40 ad=11.6 as=11.6 pd=80.58 ps=80.58          $ 40 uA to the tail diode
+xmstd ntd    ntd  vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58                  $ tail diode
+xmsto ntd    ponb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58            $ pulls the tail off
+xmstl nts    ntd  vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58                  $ tail 40 uA, sets the servo's slew
+
+* input pair, lvt for headroom under mid-supply at ss and 1.71 V
+xmsi1 nsa ntap nts vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58              $ long against offset
+xmsi2 nsp vmid nts vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58              $ long against offset
+xmsda nsa nsa  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58                   $ 4 fingers
+xmsdp nsp nsp  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58                   $ 4 fingers
+xmsca nsn nsa  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58                   $ 1:1 copy to the sink side
+xmscn nsn nsn  vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58                   $ 4 fingers
+
+* output, 20 times each side, 800 uA at full swing
+xmsop vctrl nsp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=80 ad=23.2 as=23.2 pd=160.6 ps=160.6             $ 80 fingers, 0.2 V drop at 800 uA
+xmson vctrl nsn vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=80 ad=23.2 as=23.2 pd=160.6 ps=160.6             $ 80 fingers, same as msop
+
+* servo off, both output gates pulled at once so the release leaves no net charge
+xmsfa nsa pon  vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsfp nsp pon  vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsfn nsn ponb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * wiring
 cw_vctrl vctrl vss 20f                                                                                           $ route to the filter and the ring

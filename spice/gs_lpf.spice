@@ -9,10 +9,15 @@
 
 .subckt gs_lpf vctrl vss
 
-* zero resistor R1 = 3.56 kohm
-xr1  vctrl nzero vss sky130_fd_pr__res_high_po w=1.41 l=14.5  $ 10.3 squares plus two heads
+* The preset servo in gs_cp holds a sixteenth of the R1-C1 branch, one plate
+* behind fifteen resistor units, so this branch is the other fifteen
+* sixteenths. Both branches have the same time constant and act as one
+* branch of 3.62 kohm and 137.6 pF.
 
-* integrating capacitor C1 = 137.6 pF, sixteen 8.6 pF plates
+* zero resistor, 3.86 kohm here and 3.62 kohm with the servo's copy
+xr1  vctrl nzero vss sky130_fd_pr__res_high_po w=1.41 l=15.55  $ the unit of the servo's copy
+
+* integrating capacitor, fifteen 8.6 pF plates here and one in the copy
 xc1_0  nzero vss sky130_fd_pr__cap_mim_m3_1 w=65.6 l=65.6  $ 2 fF/um2, zero at Fc/4
 xc1_1  nzero vss sky130_fd_pr__cap_mim_m3_1 w=65.6 l=65.6
 xc1_2  nzero vss sky130_fd_pr__cap_mim_m3_1 w=65.6 l=65.6
@@ -28,7 +33,6 @@ xc1_11 nzero vss sky130_fd_pr__cap_mim_m3_1 w=65.6 l=65.6
 xc1_12 nzero vss sky130_fd_pr__cap_mim_m3_1 w=65.6 l=65.6
 xc1_13 nzero vss sky130_fd_pr__cap_mim_m3_1 w=65.6 l=65.6
 xc1_14 nzero vss sky130_fd_pr__cap_mim_m3_1 w=65.6 l=65.6
-xc1_15 nzero vss sky130_fd_pr__cap_mim_m3_1 w=65.6 l=65.6
 
 * ripple capacitor C2 = 9.2 pF, pole at 4 Fc
 xc2_0 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=48 l=48  $ C1/15
