@@ -97,14 +97,14 @@ foreach v 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2 1.3
   alterparam refon = 1
   alterparam fbon = 0
   reset
-  tran 10p 151n 0 200p
+  tran 1n 151n 0 1n
   meas tran iup avg i(vhold) from=141n to=151n
   set iup = "$&iup"
   destroy all
   alterparam refon = 0
   alterparam fbon = 1
   reset
-  tran 10p 151n 0 200p
+  tran 1n 151n 0 1n
   meas tran idn avg i(vhold) from=141n to=151n
   let mismatch = 200*abs($iup + idn)/abs($iup - idn)
   if mismatch > $worst
@@ -126,7 +126,7 @@ alterparam fbon = 0
 alterparam k3 = 0
 alterparam k4 = 0
 reset
-tran 10p 151n 0 200p
+tran 1n 151n 0 1n
 meas tran ilow avg i(vhold) from=141n to=151n
 let ratio = ilow/$iup_nom
 echo "icp_ratio_min = $&ratio"
@@ -138,7 +138,7 @@ alterparam k3 = 1
 alterparam k4 = 1
 alterparam k5 = 1
 reset
-tran 10p 151n 0 200p
+tran 1n 151n 0 1n
 meas tran ihigh avg i(vhold) from=141n to=151n
 let ratio = ihigh/$iup_nom
 echo "icp_ratio_max = $&ratio"
@@ -167,7 +167,7 @@ set q_prev = 0
 foreach s -150 -100 -60 -30 -15 -8 -4 0 4 8 15 30 60 100 150
   alterparam skew = $s
   reset
-  tran 1p 8.9n 0 20p
+  tran 1p 8.9n 0 5p
   meas tran qnet integ i(vhold) from=4.5n to=8.9n
   meas tran vsign find v(sign) at=8.5n
   if $s = 0
@@ -238,7 +238,7 @@ if $found_q = 1
     set guess = "$&guess"
     alterparam skew = $guess
     reset
-    tran 1p 8.9n 0 20p
+    tran 1p 8.9n 0 5p
     meas tran qnet integ i(vhold) from=4.5n to=8.9n
     if qnet >= 0
       set qhi_s = $guess
@@ -264,7 +264,7 @@ if $found_z = 1
     set mid = "$&mid"
     alterparam skew = $mid
     reset
-    tran 1p 8.9n 0 20p
+    tran 1p 8.9n 0 5p
     meas tran vsign find v(sign) at=8.5n
     if vsign > 0.9
       set zlo = $mid
@@ -309,7 +309,7 @@ if $trim_ok = 1
     set mid = "$&mid"
     alterparam skew = $mid
     reset
-    tran 1p 8.9n 0 20p
+    tran 1p 8.9n 0 5p
     meas tran vsign find v(sign) at=8.5n
     if vsign > 0.9
       set zlo = $mid
@@ -368,7 +368,7 @@ if $trim_ok = 1
       set mid = "$&mid"
       alterparam skew = $mid
       reset
-      tran 1p 8.9n 0 20p
+      tran 1p 8.9n 0 5p
       meas tran vsign find v(sign) at=8.5n
       if vsign > 0.9
         set zlo = $mid

@@ -56,7 +56,7 @@ xmbt vbt pb  vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=2 nf=12 ad=1.74 as=1.74 pd=12
 xmnt vbt vbt vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58                        $ diode for the nmos tails
 xmot vbt onb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58                 $ pulls the tails off
 
-* current dac, (24 + code) fingers of 0.21 uA into the ndac diode
+* current dac, (24 + code) fingers of 0.22 uA into the ndac diode
 * Every pmos mirror is built from the same 0.5/2 finger, since narrow devices
 * carry up to 2.8 times their share of current in this PDK.
 xmd  ndac pb  vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 nf=24 ad=3.48 as=3.48 pd=24.58 ps=24.58                   $ 24 fingers, sets 0.5 of nominal at code 0
@@ -72,14 +72,14 @@ xms2 ndac cb2 d2  vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.14
 xms3 ndac cb3 d3  vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58                $ switch, microamps only
 xms4 ndac cb4 d4  vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58                    $ switch, 3.3 uA
 xms5 ndac cb5 d5  vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58                    $ switch, 6.7 uA
-xmnd ndac ndac vss vss sky130_fd_pr__nfet_01v8 w=6.15 l=1 nf=1 ad=1.7835 as=1.7835 pd=12.88 ps=12.88             $ 1/4.9 of the down source, 50 uA at code 24 and tt
+xmnd ndac ndac vss vss sky130_fd_pr__nfet_01v8 w=7.75 l=1 nf=1 ad=2.2475 as=2.2475 pd=16.08 ps=16.08             $ 1/3.9 of the down source, 42 uA at code 24 and tt
 xmod ndac onb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58                $ pulls the down sources off
 
-* down source, 4 x 12.5 uA at code 24
-xmdn1 sn ndac vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=1 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58                 $ 4.9x ndac in all, vdsat near 0.15 V at code 63
-xmdn2 sn ndac vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=1 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58                 $ 4.9x ndac in all, vdsat near 0.15 V at code 63
-xmdn3 sn ndac vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=1 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58                 $ 4.9x ndac in all, vdsat near 0.15 V at code 63
-xmdn4 sn ndac vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=1 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58                 $ 4.9x ndac in all, vdsat near 0.15 V at code 63
+* down source, 4 x 10.3 uA at code 24
+xmdn1 sn ndac vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=1 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58                 $ 3.9x ndac in all, vdsat near 0.13 V at code 63
+xmdn2 sn ndac vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=1 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58                 $ 3.9x ndac in all, vdsat near 0.13 V at code 63
+xmdn3 sn ndac vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=1 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58                 $ 3.9x ndac in all, vdsat near 0.13 V at code 63
+xmdn4 sn ndac vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=1 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58                 $ 3.9x ndac in all, vdsat near 0.13 V at code 63
 xmsd  vctrl dn  sn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58               $ same gate area as msu, so dn and upb see equal loads
 xmsdd vdump dnb sn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58               $ same as msd
 xmsdx vctrl dnb vctrl vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58            $ half of msd, cancels its gate feedthrough
