@@ -6,7 +6,9 @@
 * Rail-to-rail OTA, NMOS and PMOS pairs in parallel
 * ----------------------------------------------------------------------------
 * The pairs share one output, so either one serves when the other runs out of
-* headroom across the 0.4 to 1.3 V control window.
+* headroom across the 0.4 to 1.3 V control window. A regular pfet load sat
+* 0.95 V below vdd at ss_hot, under the nmos pair's source at 1.3 V, and the
+* replica lost vctrl by 90 mV.
 
 .subckt gs_cp_ota inp inn out pb vbt vdd vss
 
@@ -14,8 +16,8 @@
 xmn1 o1  inp tn  vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58                      $ 2.5 uA each, low offset
 xmn2 out inn tn  vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58                      $ 2.5 uA each, low offset
 xmn3 tn  vbt vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58                        $ tail 5 uA, twice the vbt diode, for slew
-xmp1 o1  o1  vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58                        $ mirror load, long for gain
-xmp2 out o1  vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58                        $ mirror load, long for gain
+xmp1 o1  o1  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58                    $ lvt, leaves the pair room at 1.3 V and ss_hot
+xmp2 out o1  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58                    $ lvt, same as xmp1
 
 * pmos pair
 xmp3 o2  inp tp  vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58                      $ 2x nmos pair for equal gm
