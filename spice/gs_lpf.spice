@@ -12,7 +12,7 @@
 * The preset servo in gs_cp holds a sixteenth of the R1-C1 branch, one plate
 * behind fifteen resistor units, so this branch is the other fifteen
 * sixteenths. Both branches have the same time constant and act as one
-* branch of 3.62 kohm and 137.6 pF.
+* branch of 3.62 kohm and 138 pF at tt.
 
 * zero resistor, 3.86 kohm here and 3.62 kohm with the servo's copy
 xr1  vctrl nzero vss sky130_fd_pr__res_high_po w=1.41 l=15.55  $ the unit of the servo's copy
