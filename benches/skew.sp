@@ -41,6 +41,7 @@ xk3 code3  vdd skew_pin level={k3}
 xk4 code4  vdd skew_pin level={k4}
 xk5 code5  vdd skew_pin level={k5}
 xen en     vdd skew_pin level=1
+xbe ben    vdd skew_pin level=1
 xps preset vdd skew_pin level=0
 xt0 trim0  vdd skew_pin level={t0}
 xt1 trim1  vdd skew_pin level={t1}
@@ -61,12 +62,15 @@ xf2  nfb  0 0 vdd vdd fb   sky130_fd_sc_hd__inv_2
 * ----------------------------------------------------------------------------
 * Blocks
 * ----------------------------------------------------------------------------
-* gs_bias is replaced by a 10 uA sink. vhold keeps vctrl at vc and measures
-* the pump current, cring stands for the ring's control gate and csign for
-* the logic flop that takes sign.
+* gs_bias feeds the pump as in gs_core, with the DTC's input diodes on its
+* other pins. vhold keeps vctrl at vc and measures the pump current, cring
+* stands for the ring's control gate and csign for the logic flop that takes
+* sign.
 
+xbias vdd 0 ben ib_dtc ib_thr ib_cp gs_bias
+xdd   ib_dtc ib_dtc vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xdt   ib_thr ib_thr vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.45 nf=1 ad=1.02 as=1.02 pd=7.58 ps=7.58
 xpfd  vdd 0 refd fb up upb dn dnb gs_pfd
-ibias ib_cp 0 10u
 xcp   vdd 0 up upb dn dnb ib_cp code0 code1 code2 code3 code4 code5 en preset vctrl gs_cp
 xlpf  vctrl 0 gs_lpf
 cring vctrl 0 50f
@@ -93,14 +97,14 @@ foreach v 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2 1.3
   alterparam refon = 1
   alterparam fbon = 0
   reset
-  tran 10p 151n 0 200p
+  tran 1n 151n 0 1n
   meas tran iup avg i(vhold) from=141n to=151n
   set iup = "$&iup"
   destroy all
   alterparam refon = 0
   alterparam fbon = 1
   reset
-  tran 10p 151n 0 200p
+  tran 1n 151n 0 1n
   meas tran idn avg i(vhold) from=141n to=151n
   let mismatch = 200*abs($iup + idn)/abs($iup - idn)
   if mismatch > $worst
@@ -122,7 +126,7 @@ alterparam fbon = 0
 alterparam k3 = 0
 alterparam k4 = 0
 reset
-tran 10p 151n 0 200p
+tran 1n 151n 0 1n
 meas tran ilow avg i(vhold) from=141n to=151n
 let ratio = ilow/$iup_nom
 echo "icp_ratio_min = $&ratio"
@@ -134,7 +138,7 @@ alterparam k3 = 1
 alterparam k4 = 1
 alterparam k5 = 1
 reset
-tran 10p 151n 0 200p
+tran 1n 151n 0 1n
 meas tran ihigh avg i(vhold) from=141n to=151n
 let ratio = ihigh/$iup_nom
 echo "icp_ratio_max = $&ratio"
