@@ -2,17 +2,39 @@
 # Makefile          Build, test and sign-off targets of gazestrobe
 # ============================================================================
 
-PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/gazestrobe.toml
 VVP     := build/vvp
+VENV    := build/venv
+PYTHON  := $(VENV)/bin/python
+HOST    := $(shell command -v python3)
+
+# The benches' scripts run on the venv's python3, and matplotlib keeps its
+# cache in the build, so an empty or missing HOME is no hazard.
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
 RTL     := rtl/gs_accum.sv
 BEH     := tb/gs_accum_cosim.sv benches/behavioural/gs_beh_loop.sv
 
-.PHONY: all build lint test loop behavioural signoff plots pending clean
+.PHONY: all venv build lint test loop behavioural signoff plots pending clean
 
 all: build
+
+# ----------------------------------------------------------------------------
+# Python packages
+# ----------------------------------------------------------------------------
+# The pins are read from pyproject.toml, the one place that holds them. The
+# stamp is remade only when the pins change.
+
+venv: $(VENV)/pins.txt
+
+$(VENV)/pins.txt: pyproject.toml
+	$(HOST) -m venv $(VENV)
+	$(HOST) -c 'import tomllib; project = tomllib.load(open("pyproject.toml", "rb"))["project"]; \
+	    print("\n".join(project["dependencies"] + project["optional-dependencies"]["test"]))' > $@.new
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check --requirement $@.new
+	mv $@.new $@
 
 # ----------------------------------------------------------------------------
 # Logic and co-simulation images
@@ -35,19 +57,19 @@ $(VVP)/gs_accum_cosim.vvp: $(RTL) tb/gs_accum_cosim.sv
 # Tests and runs
 # ----------------------------------------------------------------------------
 
-test: build
+test: venv build
 	$(PYTHON) -m pytest -q
 
 # main job: the transistor loop at the typical corner, with its lock plot
-loop: build
+loop: venv build
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt
 	mkdir -p doc/plots
 	cp build/signoff/gazestrobe.sim.loop/spec/loop/tt/lock_transient.png doc/plots/lock_transient.png
 
-behavioural: build
+behavioural: venv build
 	$(SIGNOFF) sim $(CONFIG) loop_beh --corner tt
 
-signoff: build
+signoff: venv build
 	$(SIGNOFF) run $(CONFIG)
 
 # plots written by benches/loop.py and benches/ring_post.py in the last sign-off run

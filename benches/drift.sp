@@ -87,12 +87,14 @@ cw_ph7 ph7 0 12f
 * ----------------------------------------------------------------------------
 * Search and hold
 * ----------------------------------------------------------------------------
-* At each extreme every band is measured at vctrl = 0.85 V. For each target
-* the band nearest to it is taken at one extreme, and its range over vctrl
-* 0.4 to 1.3 V is measured at the other. The margin of a case is the distance
-* from the target to the nearer end of that range, in percent of the target.
-* Runs are sized as in the ring bench, with the speed of each extreme learnt
-* from its first point.
+* At each extreme every band is measured at the pump's preset, vctrl at half
+* the supply, where the band search runs. For each target the band nearest
+* to it is taken at one extreme, and its range over vctrl 0.4 to 1.3 V is
+* measured at the other. The margin of a case is the distance from the
+* target to the nearer end of that range, in percent of the target. Direction
+* 1 is a band chosen cold at 1.89 V and held hot at 1.71 V, and -1 the
+* reverse. Runs are sized as in the ring bench, with the speed of each
+* extreme learnt from its first point.
 
 .control
 set num_threads=1
@@ -101,10 +103,10 @@ let freq_hot = vector(16) * 0
 let speed_cold = 0
 let speed_hot = 0
 let worst = 1e3
+let worst_direction = 0
 let failed = 0
 
-* ---- band frequencies at 0.85 V -------------------------------------------
-alter vctl dc = 0.85
+* ---- band frequencies at the preset ---------------------------------------
 * extreme 1 is cold and high, 2 is hot and low
 foreach extreme 1 2
   if $extreme = 1
@@ -117,6 +119,10 @@ foreach extreme 1 2
     let supply = hot_vdd
   end
   alter vdd dc = $&supply
+  let preset = supply / 2
+  alter vctl dc = $&preset
+  let x = preset - 0.4
+  let curve = 244e6 * (1 + 0.656 * x + 0.815 * x * x)
 
   foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     let level0 = supply * ($band % 2)
@@ -129,7 +135,7 @@ foreach extreme 1 2
     alter vband3 dc = $&level3
     let half = supply / 2
 
-    let typical = 356e6 * 1.068 ^ $band
+    let typical = curve * 1.068 ^ $band
     let speed = speed_cold
     if $extreme = 2
       let speed = speed_hot
@@ -175,7 +181,7 @@ foreach extreme 1 2
         let speed_hot = $frequency / typical
       end
     end
-    echo $side band $band vctrl 0.85 frequency $frequency
+    echo $side band $band vctrl $&preset frequency $frequency
   end
 end
 
@@ -187,12 +193,14 @@ foreach start 1 2
     let supply = hot_vdd
     let table = freq_cold
     let speed = speed_hot
+    let direction = 1
   else
     set side = hot
     option temp = -40
     let supply = cold_vdd
     let table = freq_hot
     let speed = speed_cold
+    let direction = -1
   end
   alter vdd dc = $&supply
   let half = supply / 2
@@ -272,6 +280,7 @@ foreach start 1 2
       if high gt 0
         if margin lt worst
           let worst = margin
+          let worst_direction = direction
         end
       else
         let failed = 1
@@ -285,6 +294,7 @@ end
 
 if failed = 0
   echo drift_margin_pct = $&worst
+  echo drift_worst_direction = $&worst_direction
 else
   echo drift: a point at the other extreme did not oscillate, so there is no margin
 end

@@ -4,7 +4,7 @@ gazestrobe DTC full scale, slope trim and linearity
 * ============================================================================
 
 .param trim=0
-.option method=trap
+.option method=trap klu
 
 * ----------------------------------------------------------------------------
 * Supplies and bias
@@ -66,8 +66,9 @@ cw_refd refd 0 10f
 set num_threads=1
 set noaskquit
 
-* Results are kept in shell variables, since vectors do not outlive the plot
-* of the analysis that made them.
+* Results are kept in shell variables or in vectors of the const plot, since
+* other vectors do not outlive the plot of the analysis that made them.
+set tmax = 10p
 
 * ----------------------------------------------------------------------------
 * Trim 0: full scale, code-0 delay and linearity
@@ -77,7 +78,7 @@ set noaskquit
 * out-of-order edge sets a figure to -1, and it is then not printed.
 alterparam trim = 0
 reset
-tran 2p 112n 0 5p
+tran 2p 112n 0 $tmax
 let c0 = -1
 let c255 = -1
 meas tran c0   trig v(ref) val=0.9 rise=2 targ v(refd) val=0.9 rise=2
@@ -97,6 +98,7 @@ let first = c0*1e9
 set t0_range = "$&range"
 set t0_inl = "$&inl"
 set t0_first = "$&first"
+destroy all
 
 * ----------------------------------------------------------------------------
 * Trim for 400 MHz: the largest one whose range still spans 2.5 ns
@@ -121,7 +123,7 @@ set below = "$&below"
 set above = "$&above"
 alterparam trim = $guess
 reset
-tran 2p 112n 0 5p
+tran 2p 112n 0 $tmax
 let c0 = -1
 let c255 = -1
 meas tran c0   trig v(ref) val=0.9 rise=2 targ v(refd) val=0.9 rise=2
@@ -141,34 +143,39 @@ let first = c0*1e9
 set tg_range = "$&range"
 set tg_inl = "$&inl"
 set tg_first = "$&first"
-alterparam trim = $above
-reset
-tran 2p 52n 0 5p
-let c0 = -1
-let c255 = -1
-meas tran c0   trig v(ref) val=0.9 rise=2 targ v(refd) val=0.9 rise=2
-meas tran c255 trig v(ref) val=0.9 rise=3 targ v(refd) val=0.9 rise=3
-let ok = (c0 gt 0) and (c255 gt c0)
-let inl = -1
-let range = ok*(c255 - c0)*1e9 + (1 - ok)*(-1)
-let first = c0*1e9
-set ta_range = "$&range"
-set ta_inl = "$&inl"
-set ta_first = "$&first"
-alterparam trim = $below
-reset
-tran 2p 52n 0 5p
-let c0 = -1
-let c255 = -1
-meas tran c0   trig v(ref) val=0.9 rise=2 targ v(refd) val=0.9 rise=2
-meas tran c255 trig v(ref) val=0.9 rise=3 targ v(refd) val=0.9 rise=3
-let ok = (c0 gt 0) and (c255 gt c0)
-let inl = -1
-let range = ok*(c255 - c0)*1e9 + (1 - ok)*(-1)
-let first = c0*1e9
-set tb_range = "$&range"
-set tb_inl = "$&inl"
-set tb_first = "$&first"
+destroy all
+
+* ----------------------------------------------------------------------------
+* Range only: the neighbours of the guess and trims 4 to 7
+* ----------------------------------------------------------------------------
+* Trims 4 to 7 are the ones in use from 600 to 800 MHz. Each run holds codes
+* 0 and 255 only, so it ends 6 ns after the third reference edge. A trim
+* already run is not run again.
+let ranges = vector(8)*0 - 1
+let firsts = vector(8)*0 - 1
+let ranges[0] = $t0_range
+let firsts[0] = $t0_first
+let ranges[$guess] = $tg_range
+let firsts[$guess] = $tg_first
+foreach t $below $above 4 5 6 7
+  if ranges[$t] < 0
+    alterparam trim = $t
+    reset
+    tran 2p 48n 0 $tmax
+    let c0 = -1
+    let c255 = -1
+    meas tran c0   trig v(ref) val=0.9 rise=2 targ v(refd) val=0.9 rise=2
+    meas tran c255 trig v(ref) val=0.9 rise=3 targ v(refd) val=0.9 rise=3
+    let ok = (c0 gt 0) and (c255 gt c0)
+    let range = ok*(c255 - c0)*1e9 + (1 - ok)*(-1)
+    let first = c0*1e9
+    set t_range = "$&range"
+    set t_first = "$&first"
+    destroy all
+    let ranges[$t] = $t_range
+    let firsts[$t] = $t_first
+  end
+end
 
 * ----------------------------------------------------------------------------
 * Figures
@@ -176,37 +183,24 @@ set tb_first = "$&first"
 let fs0 = $t0_range
 let inl0 = $t0_inl
 let del0 = $t0_first
-let rg = $tg_range
-let ra = $ta_range
-let rb = $tb_range
 let guess = $guess
 let chosen = -1
 let crange = -1
 let cfirst = -1
 let cinl = -1
-if fs0 >= 2.5
-  let chosen = 0
-  let crange = fs0
-  let cfirst = del0
+foreach t 0 $below $guess $above
+  if ranges[$t] >= 2.5
+    let chosen = $t
+    let crange = ranges[$t]
+    let cfirst = firsts[$t]
+    let cinl = -1
+  end
+end
+if chosen = 0
   let cinl = inl0
 end
-if rb >= 2.5
-  let chosen = guess - 1
-  let crange = rb
-  let cfirst = $tb_first
-  let cinl = -1
-end
-if rg >= 2.5
-  let chosen = guess
-  let crange = rg
-  let cfirst = $tg_first
+if chosen = guess
   let cinl = $tg_inl
-end
-if ra >= 2.5
-  let chosen = guess + 1
-  let crange = ra
-  let cfirst = $ta_first
-  let cinl = -1
 end
 if fs0 > 0
   echo "full_scale_ns = $&fs0"
@@ -222,6 +216,14 @@ if chosen >= 0
 end
 if cinl >= 0
   echo "inl_ps = $&cinl"
+end
+foreach t 4 5 6 7
+  let range = ranges[$t]
+  if range > 0
+    echo range_trim{$t}_ns = $&range
+  else
+    echo "dtc: trim $t gave no clean pair of edges, so no range"
+  end
 end
 .endc
 

@@ -17,18 +17,23 @@ REF_PERIOD = 20e-9
 N_INT = 12
 FRAC = 16384                 # F = 0.25
 TARGET_ERROR = 1e-9          # refd later than fb at the first comparison
-RUN_TIME = 1.1e-6
+ERROR_TOLERANCE = 0.25e-9
+RUN_CYCLES = 36
 LOCK_CYCLES = 20
+VCO_HZ = (N_INT + FRAC / 65536) / REF_PERIOD
+STEPS_PER_CYCLE = 50
 
 # ----------------------------------------------------------------------------
 # Presets by corner
 # ----------------------------------------------------------------------------
 # The calibrations are not in the loop yet, so the bench sets what they would
 # find: band and vctrl for 612.5 MHz, DTC slope trim and gain (codes per VCO
-# period), sampling-flop trim and charge-pump code.
+# period), sampling-flop trim and charge-pump code. ref_delay places the
+# first refd edge about TARGET_ERROR after its fb edge. The run measures the
+# error it starts from and fails if that is more than ERROR_TOLERANCE away.
 
 PRESETS = {
-    "tt": dict(band=8, vctrl=0.868, trim=4, gain=213.0, bbtrim=6, cpcode=8),
+    "tt": dict(band=8, vctrl=0.868, trim=4, gain=213.0, bbtrim=6, cpcode=8, ref_delay=1.0e-9),
 }
 
 
@@ -70,6 +75,7 @@ def core_ports():
 
 
 def deck(folder, vdd, preset, ref_delay, stop, record):
+    step = 1 / (STEPS_PER_CYCLE * VCO_HZ)
     statics = {"en": 1, "preset": 0, "bypass": 0}
     statics |= bits(preset["trim"], 3, "trim") | bits(preset["bbtrim"], 4, "bbtrim")
     statics |= bits(preset["cpcode"], 6, "cpcode") | bits(preset["band"], 4, "band")
@@ -122,7 +128,7 @@ def deck(folder, vdd, preset, ref_delay, stop, record):
         ".control",
         "set num_threads=1",
         "save v(ref) v(refd) v(fb) v(vctrl)",
-        f"tran 20p {stop:.6e} 0 20p",
+        f"tran {step:.4e} {stop:.6e} 0 {step:.4e}",
         "rusage totiter traniter trantime",
         f"wrdata {record} v(ref) v(refd) v(fb) v(vctrl)",
         ".endc",
@@ -168,16 +174,6 @@ def simulate(folder, text, name):
 # Run
 # ----------------------------------------------------------------------------
 
-def first_error(record, vdd, start):
-    """refd minus fb at the first refd edge of a record after start."""
-    time, (ref, refd, fb, vctrl) = read_columns(record, 4)
-    refd_edges = started(time, refd, vdd, start)
-    fb_edges = crossings(time, fb, vdd / 2)
-    if refd_edges.size == 0 or fb_edges.size == 0:
-        raise BenchError(f"no refd or fb edge in {record}")
-    return refd_edges[0] - fb_edges[np.argmin(np.abs(fb_edges - refd_edges[0]))]
-
-
 def started(time, refd, vdd, start):
     """refd edges after start, the reference source's first falling edge.
 
@@ -187,22 +183,27 @@ def started(time, refd, vdd, start):
     return refd_edges[refd_edges > start]
 
 
-def align(run, vdd, ref_delay, tries=2):
-    """The reference delay that puts the first refd edge TARGET_ERROR after fb.
+def first_error(refd_edges, fb_edges):
+    """refd minus fb at the first refd edge, paired with the nearest fb edge."""
+    if refd_edges.size == 0 or fb_edges.size == 0:
+        raise BenchError("no refd or fb edge after the reference started")
+    nearest = fb_edges[np.argmin(np.abs(fb_edges - refd_edges[0]))]
+    error = refd_edges[0] - nearest
+    if abs(error) >= REF_PERIOD / 2:
+        raise BenchError(f"the first refd edge has no fb edge within half a period (nearest {error * 1e9:.2f} ns)")
+    return error
 
-    run(ref_delay) simulates the first few cycles and returns their record.
-    Moving the reference also moves the first ratio launch, so this repeats.
-    """
-    for _ in range(tries):
-        error = first_error(run(ref_delay), vdd, ref_delay)
-        if abs(error - TARGET_ERROR) < 50e-12:
-            return ref_delay
-        ref_delay += TARGET_ERROR - error
-        while ref_delay < 0.5e-9:
-            ref_delay += REF_PERIOD
-        while ref_delay > 0.5e-9 + REF_PERIOD:
-            ref_delay -= REF_PERIOD
-    return ref_delay
+
+def check_edges(ref_edges, refd_edges):
+    """Fail unless every reference cycle after the start gave one refd edge."""
+    if refd_edges.size != ref_edges.size:
+        raise BenchError(f"{refd_edges.size} refd edges for {ref_edges.size} reference cycles")
+
+
+def check_initial_error(error):
+    if abs(error - TARGET_ERROR) > ERROR_TOLERANCE:
+        raise BenchError(f"the run starts from {error * 1e9:.3f} ns of phase error, "
+                         f"not {TARGET_ERROR * 1e9:.1f} ns; its ref_delay preset no longer fits")
 
 
 def main():
@@ -210,19 +211,13 @@ def main():
     corner = os.environ["SIGNOFF_CORNER"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     if corner not in PRESETS:
-        raise BenchError(f"no loop presets for corner {corner}")
+        raise BenchError(f"no loop presets for corner {corner}; they come from the model's cold start")
     preset = PRESETS[corner]
+    ref_delay = preset["ref_delay"]
     build_accumulator(folder, preset["gain"])
 
-    # alignment run: place the first refd edge 1 ns after an fb edge
-
-    def run_align(ref_delay):
-        simulate(folder, deck(folder, vdd, preset, ref_delay, 35e-9, "align.txt"), "align")
-        return folder / "align.txt"
-
-    ref_delay = align(run_align, vdd, 1e-9)
-
-    reversals = simulate(folder, deck(folder, vdd, preset, ref_delay, RUN_TIME, "loop.txt"), "loop")[1]
+    stop = ref_delay + RUN_CYCLES * REF_PERIOD
+    reversals = simulate(folder, deck(folder, vdd, preset, ref_delay, stop, "loop.txt"), "loop")[1]
     print_reversals(reversals)
     report(folder, folder / "loop.txt", vdd, "Closed loop on transistors, N = 12, F = 0.25", ref_delay)
 
@@ -236,13 +231,17 @@ def report(folder, record, vdd, title, start):
     """Print the lock figures of a run's record and plot its lock transient."""
     time, (ref, refd, fb, vctrl) = read_columns(record, 4)
     result = lock_decision(time, ref, refd, fb, vctrl, vdd / 2, REF_PERIOD, LOCK_CYCLES)
-    errors = phase_errors(started(time, refd, vdd, start), crossings(time, fb, vdd / 2), REF_PERIOD)
-    if errors.shape[0] == 0:
-        raise BenchError("no refd edge has an fb edge within half a period")
+    ref_edges = crossings(time, ref, vdd / 2)
+    refd_edges = started(time, refd, vdd, start)
+    fb_edges = crossings(time, fb, vdd / 2)
+    check_edges(ref_edges[ref_edges > start], refd_edges)
+    initial = first_error(refd_edges, fb_edges)
+    print(f"initial_error_ps = {initial * 1e12:.1f}")
+    check_initial_error(initial)
+    errors = phase_errors(refd_edges, fb_edges, REF_PERIOD)
     np.savetxt(folder / "phase_error.txt", errors, header="refd_edge_s fb_minus_refd_s")
 
     print(f"locked = {result['locked']}")
-    print(f"initial_error_ps = {-errors[0, 1] * 1e12:.1f}")
     print(f"phase_pp_ps = {result['phase_pp'] * 1e12:.2f}")
     print(f"phase_mean_ps = {result['phase_mean'] * 1e12:.2f}")
     print(f"vctrl_move_mv = {result['vctrl_move'] * 1e3:.3f}")

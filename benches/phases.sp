@@ -80,7 +80,7 @@ cw_ph7 ph7 0 12f
 * ----------------------------------------------------------------------------
 * Runs
 * ----------------------------------------------------------------------------
-* Each run lasts 24 typical periods, keeps the last 18 and steps at 1/200 of
+* Each run lasts 16 typical periods, keeps the last 12 and steps at 1/200 of
 * a period 1.5 times shorter than typical, which holds 200 steps a cycle at
 * the fast corner. The check below averages the period over 4 cycles near
 * the end, which still fit at the slow corner.
@@ -109,8 +109,8 @@ foreach run 800 400
   alter vband3 dc = $&level3
   alter vctl dc = $vc
 
-  let tstop = 24 / typical
-  let tstart = 6 / typical
+  let tstop = 16 / typical
+  let tstart = 4 / typical
   let tmax = 1 / (200 * 1.5 * typical)
   tran $&tmax $&tstop $&tstart $&tmax
   if $run = 800

@@ -53,21 +53,30 @@ cout5 clk5 0 100f
 cout6 clk6 0 100f
 cout7 clk7 0 100f
 
-* filter preset near 800 MHz on band 13, and the ring's start-up kick
-.ic v(vctrl)=0.83 v(xcore.xlpf.nzero)=0.83
+* Filter preset for 800 MHz on band 13, and the ring's start-up kick. 0.83 V
+* gave 793 MHz, and the ring bench's slope there, 0.78 GHz/V, moves it to
+* 800 MHz at 0.84 V.
+.ic v(vctrl)=0.84 v(xcore.xlpf.nzero)=0.84
 .ic v(xcore.xring.a1p)={vdd} v(xcore.xring.a1n)=0
 
 .option method=trap klu chgtol=1e-13
 
 .control
 set num_threads=1
-tran 20p 140n 0 20p
+tran 25p 140n 0 25p
 meas tran idd avg i(vdd) from=60n to=140n
 meas tran vsupply avg v(vdd) from=60n to=140n
 meas tran tclk trig v(clk0) val=0.9 rise=50 targ v(clk0) val=0.9 rise=80
 let total_mw = -idd * vsupply * 1e3
 let clk_mhz = 30 / tclk / 1e6
-echo "total_mw = $&total_mw"
 echo "clk_mhz = $&clk_mhz"
+
+* The row holds power at 800 MHz, so a run further than 0.5 % from it
+* prints no power and fails the row.
+if abs(clk_mhz - 800) le 4
+  echo "total_mw = $&total_mw"
+else
+  echo "power: the ring ran at $&clk_mhz MHz, more than 0.5 % from 800 MHz"
+end
 .endc
 .end

@@ -6,7 +6,9 @@ import numpy as np
 import pytest
 
 from benches import loop
+from benches.behavioural.loop import reference_delay
 from benches.loop import BenchError
+from benches.measure import MeasureError, crossings, read_columns
 
 
 def record(path, fb_edge, refd_edge, stop=40e-9, step=5e-12):
@@ -23,37 +25,137 @@ def record(path, fb_edge, refd_edge, stop=40e-9, step=5e-12):
     return path
 
 
+def edges(path, start=2e-9):
+    time, (ref, refd, fb, vctrl) = read_columns(path, 4)
+    return loop.started(time, refd, 1.8, start), crossings(time, fb, 0.9)
+
+
 def test_first_error_sign(tmp_path):
     late = record(tmp_path / "late.txt", fb_edge=15e-9, refd_edge=16e-9)
     early = record(tmp_path / "early.txt", fb_edge=16e-9, refd_edge=15.25e-9)
-    assert loop.first_error(late, 1.8, 2e-9) == pytest.approx(1e-9, abs=6e-12)
-    assert loop.first_error(early, 1.8, 2e-9) == pytest.approx(-0.75e-9, abs=6e-12)
+    assert loop.first_error(*edges(late)) == pytest.approx(1e-9, abs=6e-12)
+    assert loop.first_error(*edges(early)) == pytest.approx(-0.75e-9, abs=6e-12)
 
 
 def test_first_error_ignores_edges_before_start(tmp_path):
     # a refd edge at 1 ns, before the reference starts at 2 ns, is no edge
     early_only = record(tmp_path / "early.txt", fb_edge=15e-9, refd_edge=1e-9)
     with pytest.raises(BenchError):
-        loop.first_error(early_only, 1.8, 2e-9)
+        loop.first_error(*edges(early_only))
 
 
 def test_first_error_needs_fb(tmp_path):
     path = record(tmp_path / "r.txt", fb_edge=1.0, refd_edge=16e-9)
     with pytest.raises(BenchError):
-        loop.first_error(path, 1.8, 2e-9)
+        loop.first_error(*edges(path))
 
 
-def test_align_moves_reference_by_the_error(monkeypatch):
-    errors = iter([0.4e-9, 1.0e-9])
-    seen = []
+def test_first_error_needs_fb_within_half_period():
+    with pytest.raises(BenchError):
+        loop.first_error(np.array([30e-9]), np.array([15e-9]))
+    assert loop.first_error(np.array([30e-9]), np.array([21e-9, 50e-9])) == pytest.approx(9e-9)
 
-    def run(ref_delay):
-        seen.append(ref_delay)
-        return ref_delay
 
-    monkeypatch.setattr(loop, "first_error", lambda record, vdd, start: next(errors))
-    assert loop.align(run, 1.8, 3e-9) == pytest.approx(3.6e-9)
-    assert seen == pytest.approx([3e-9, 3.6e-9])
+def test_initial_error_window():
+    loop.check_initial_error(1.2e-9)
+    loop.check_initial_error(0.8e-9)
+    for error in (0.7e-9, 1.3e-9, -1e-9, 0.5e-9, 2e-9):
+        with pytest.raises(BenchError):
+            loop.check_initial_error(error)
+
+
+def test_missing_refd_edge_fails():
+    ref = np.arange(36) * 20e-9 + 11e-9
+    loop.check_edges(ref, ref + 2e-9)
+    with pytest.raises(BenchError):
+        loop.check_edges(ref, np.delete(ref, 17) + 2e-9)
+    with pytest.raises(BenchError):
+        loop.check_edges(np.delete(ref, 17), ref + 2e-9)
+
+
+# ----------------------------------------------------------------------------
+# Whole report on a synthetic run
+# ----------------------------------------------------------------------------
+
+STEP = 20e-12
+START = 1e-9
+
+
+def loop_record(path, errors, skip=None):
+    """A run whose fb edge k leads refd edge k by errors[k], in wrdata form."""
+    cycles = len(errors)
+    time = np.arange(0, START + cycles * 20e-9, STEP)
+    ref_rise = START + 10e-9 + 20e-9 * np.arange(cycles)
+    ref = np.where((time > START) & ((time - START) % 20e-9 < 10e-9), 0.0, 1.8)
+    refd = np.zeros_like(time)
+    fb = np.zeros_like(time)
+    for k, rise in enumerate(ref_rise):
+        if k != skip:
+            refd[(time >= rise + 2e-9) & (time < rise + 7e-9)] = 1.8
+        fb[(time >= rise + 2e-9 - errors[k]) & (time < rise + 7e-9 - errors[k])] = 1.8
+    vctrl = np.full_like(time, 0.866)
+    np.savetxt(path, np.column_stack([column for trace in (ref, refd, fb, vctrl) for column in (time, trace)]),
+               fmt="%.6e")
+    return path
+
+
+def settling(cycles=36, initial=1e-9, final=40e-12, tau=3.0):
+    return final + (initial - final) * np.exp(-np.arange(cycles) / tau)
+
+
+def figures(output):
+    return dict(line.split(" = ") for line in output.strip().splitlines())
+
+
+def test_report_of_a_settling_run(tmp_path, capsys):
+    path = loop_record(tmp_path / "loop.txt", settling())
+    loop.report(tmp_path, path, 1.8, "test", START)
+    printed = figures(capsys.readouterr().out)
+    assert float(printed["initial_error_ps"]) == pytest.approx(1000, abs=25)
+    assert printed["locked"] == "1"
+    assert float(printed["phase_mean_ps"]) == pytest.approx(-40, abs=25)
+    assert printed["count_ref"] == printed["count_fb"] == "20"
+
+
+def test_report_of_a_run_still_settling(tmp_path, capsys):
+    path = loop_record(tmp_path / "loop.txt", settling(tau=12.0))
+    loop.report(tmp_path, path, 1.8, "test", START)
+    printed = figures(capsys.readouterr().out)
+    assert printed["locked"] == "0"
+    assert float(printed["phase_pp_ps"]) > 100
+
+
+def test_report_with_a_lost_refd_edge_fails(tmp_path):
+    path = loop_record(tmp_path / "loop.txt", settling(), skip=25)
+    with pytest.raises(BenchError):
+        loop.report(tmp_path, path, 1.8, "test", START)
+
+
+def test_report_from_the_wrong_initial_error_fails(tmp_path):
+    path = loop_record(tmp_path / "loop.txt", settling(initial=-1e-9))
+    with pytest.raises(BenchError):
+        loop.report(tmp_path, path, 1.8, "test", START)
+
+
+def test_report_of_a_garbled_record_fails(tmp_path):
+    path = loop_record(tmp_path / "loop.txt", settling())
+    lines = path.read_text().splitlines()
+    lines[500] = lines[500].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError):
+        loop.report(tmp_path, path, 1.8, "test", START)
+    with pytest.raises(MeasureError):
+        loop.report(tmp_path, tmp_path / "absent.txt", 1.8, "test", START)
+
+
+# ----------------------------------------------------------------------------
+# Behavioural run and ngspice log
+# ----------------------------------------------------------------------------
+
+def test_behavioural_reference_delay():
+    assert reference_delay("* title\n.param ref_delay = 1.0003n\n") == pytest.approx(1.0003e-9)
+    with pytest.raises(BenchError):
+        reference_delay("* title\n.param ref_delay = 1.0003\n")
 
 
 def test_log_reversals_and_errors():

@@ -79,7 +79,10 @@ The tests (the build of the logic images and the pytest suite) run with:
     make test
 
 `make signoff` runs the whole sign-off, and `make behavioural` the
-behavioural bring-up loop.
+behavioural bring-up loop. Each of these targets first makes `build/venv`
+with the Python packages pinned in `pyproject.toml` (NumPy 2.4.6, SciPy
+1.17.1, Matplotlib 3.11.2, pytest 9.2.0 and cocotb 2.1.0), and does so again
+only when the pins change.
 
 ## Tools
 
