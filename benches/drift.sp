@@ -6,8 +6,8 @@ gazestrobe ring band hold over supply and temperature drift
 * of the corner on purpose. Only the corner's process and passives are used.
 
 .option method=trap
-* See the ring bench for the charge tolerance.
-.option chgtol=1e-13
+* See the ring bench for the charge tolerance and KLU.
+.option chgtol=1e-13 klu
 .param cold_vdd = 1.89
 .param hot_vdd  = 1.71
 .csparam cold_vdd = {cold_vdd}
@@ -149,7 +149,7 @@ foreach extreme 1 2
         if speed gt 0
           let estimate = typical * speed
           let slow = 0.85
-          let fast = 1.15
+          let fast = 1
         end
         let tstop = 4.3 / (slow * estimate)
         let tmax = 1 / (50 * fast * estimate)

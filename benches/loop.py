@@ -33,7 +33,7 @@ STEPS_PER_CYCLE = 50
 # error it starts from and fails if that is more than ERROR_TOLERANCE away.
 
 PRESETS = {
-    "tt": dict(band=8, vctrl=0.868, trim=4, gain=213.0, bbtrim=6, cpcode=8, ref_delay=1.0e-9),
+    "tt": dict(band=8, vctrl=0.868, trim=4, gain=213.0, bbtrim=6, cpcode=8, ref_delay=3.458e-9),
 }
 
 
@@ -174,13 +174,19 @@ def simulate(folder, text, name):
 # Run
 # ----------------------------------------------------------------------------
 
-def started(time, refd, vdd, start):
-    """refd edges after start, the reference source's first falling edge.
+def started(time, ref, refd, vdd, start):
+    """ref and refd rising edges from the first reference edge after start.
 
-    The start-up state can give edges on ref and refd before it.
+    start is the reference source's first falling edge. The start-up state
+    can give edges on ref and refd before it, and a refd edge just after it
+    that belongs to none of the run's reference cycles.
     """
+    ref_edges = crossings(time, ref, vdd / 2)
+    ref_edges = ref_edges[ref_edges > start]
+    if ref_edges.size == 0:
+        raise BenchError("no reference edge after the source started")
     refd_edges = crossings(time, refd, vdd / 2)
-    return refd_edges[refd_edges > start]
+    return ref_edges, refd_edges[refd_edges > ref_edges[0]]
 
 
 def first_error(refd_edges, fb_edges):
@@ -231,10 +237,9 @@ def report(folder, record, vdd, title, start):
     """Print the lock figures of a run's record and plot its lock transient."""
     time, (ref, refd, fb, vctrl) = read_columns(record, 4)
     result = lock_decision(time, ref, refd, fb, vctrl, vdd / 2, REF_PERIOD, LOCK_CYCLES)
-    ref_edges = crossings(time, ref, vdd / 2)
-    refd_edges = started(time, refd, vdd, start)
+    ref_edges, refd_edges = started(time, ref, refd, vdd, start)
     fb_edges = crossings(time, fb, vdd / 2)
-    check_edges(ref_edges[ref_edges > start], refd_edges)
+    check_edges(ref_edges, refd_edges)
     initial = first_error(refd_edges, fb_edges)
     print(f"initial_error_ps = {initial * 1e12:.1f}")
     check_initial_error(initial)

@@ -9,8 +9,8 @@ gazestrobe ring oscillator band sweep
 * The pad loads of the buffers hold the default charge tolerance to steps far
 * below tmax, which makes a corner run about twice as long. With chgtol raised
 * the step stays at tmax, and the frequencies differ from a default run by
-* less than 0.3 % at tt.
-.option chgtol=1e-13
+* less than 0.3 % at tt. KLU gives the same frequencies 11 % sooner.
+.option chgtol=1e-13 klu
 
 * ----------------------------------------------------------------------------
 * Supply and control
@@ -87,10 +87,11 @@ cw_ph7 ph7 0 12f
 * Sweep
 * ----------------------------------------------------------------------------
 * Each run is sized from a frequency estimate: the typical curve times the
-* speed of this corner, learnt at the same vctrl in the band before. Band 0
-* and any retry use wide margins (0.6 to 1.6 of the estimate). Rising edges 2
-* to 4 of ph0 are measured, which agrees with a fully settled ring to 0.05 %.
-* State that must outlive destroy is kept in the const plot or in variables.
+* speed of this corner, learnt at the same vctrl in the band before, and
+* steps at 1/50 of the estimated period. Band 0 and any retry use wide
+* margins (0.6 to 1.6 of the estimate). Rising edges 2 to 4 of ph0 are
+* measured, which agrees with a fully settled ring to 0.05 %. State that
+* must outlive destroy is kept in the const plot or in variables.
 
 .control
 set num_threads=1
@@ -126,7 +127,7 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
         if speed gt 0
           let estimate = typical * speed
           let slow = 0.85
-          let fast = 1.15
+          let fast = 1
         end
         let tstop = 4.3 / (slow * estimate)
         let tmax = 1 / (50 * fast * estimate)

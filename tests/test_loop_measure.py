@@ -12,9 +12,9 @@ from benches.measure import MeasureError, crossings, read_columns
 
 
 def record(path, fb_edge, refd_edge, stop=40e-9, step=5e-12):
-    """A wrdata file of ref, refd, fb and vctrl with one rising edge each."""
+    """A wrdata file of ref, refd, fb and vctrl; ref falls at 2 ns and rises at 12 ns."""
     time = np.arange(0, stop, step)
-    ref = np.where(time < 2e-9, 1.8, 0.0)
+    ref = np.where((time < 2e-9) | (time >= 12e-9), 1.8, 0.0)
     refd = np.where(time >= refd_edge, 1.8, 0.0)
     fb = np.where(time >= fb_edge, 1.8, 0.0)
     vctrl = np.full_like(time, 0.9)
@@ -27,7 +27,7 @@ def record(path, fb_edge, refd_edge, stop=40e-9, step=5e-12):
 
 def edges(path, start=2e-9):
     time, (ref, refd, fb, vctrl) = read_columns(path, 4)
-    return loop.started(time, refd, 1.8, start), crossings(time, fb, 0.9)
+    return loop.started(time, ref, refd, 1.8, start)[1], crossings(time, fb, 0.9)
 
 
 def test_first_error_sign(tmp_path):
@@ -81,7 +81,7 @@ STEP = 20e-12
 START = 1e-9
 
 
-def loop_record(path, errors, skip=None):
+def loop_record(path, errors, skip=None, startup=False):
     """A run whose fb edge k leads refd edge k by errors[k], in wrdata form."""
     cycles = len(errors)
     time = np.arange(0, START + cycles * 20e-9, STEP)
@@ -93,6 +93,9 @@ def loop_record(path, errors, skip=None):
         if k != skip:
             refd[(time >= rise + 2e-9) & (time < rise + 7e-9)] = 1.8
         fb[(time >= rise + 2e-9 - errors[k]) & (time < rise + 7e-9 - errors[k])] = 1.8
+    if startup:
+        # a refd edge from the start-up state, after the source's first fall
+        refd[(time >= START + 0.04e-9) & (time < START + 2e-9)] = 1.8
     vctrl = np.full_like(time, 0.866)
     np.savetxt(path, np.column_stack([column for trace in (ref, refd, fb, vctrl) for column in (time, trace)]),
                fmt="%.6e")
@@ -115,6 +118,14 @@ def test_report_of_a_settling_run(tmp_path, capsys):
     assert printed["locked"] == "1"
     assert float(printed["phase_mean_ps"]) == pytest.approx(-40, abs=25)
     assert printed["count_ref"] == printed["count_fb"] == "20"
+
+
+def test_report_skips_a_startup_refd_edge(tmp_path, capsys):
+    path = loop_record(tmp_path / "loop.txt", settling(), startup=True)
+    loop.report(tmp_path, path, 1.8, "test", START)
+    printed = figures(capsys.readouterr().out)
+    assert float(printed["initial_error_ps"]) == pytest.approx(1000, abs=25)
+    assert printed["locked"] == "1"
 
 
 def test_report_of_a_run_still_settling(tmp_path, capsys):

@@ -13,7 +13,9 @@
 * so the accumulator launches its first ratio and code at the first falling
 * edge. The 0.3 ps offset keeps the source's breakpoints off the digital
 * events, which line up with them exactly in lock and stall the time step.
-.param ref_delay = 1.0003n
+* This delay puts the first refd edge 1 ns after its fb edge, which the
+* bench measures and checks.
+.param ref_delay = 6.6513n
 vref refsrc 0 pulse({vdd} 0 {ref_delay} 100p 100p 9.9n 20n)
 rref refsrc refpad 50
 xrefbuf refpad vss vss vdd vdd refbuf sky130_fd_sc_hd__buf_2
