@@ -68,7 +68,7 @@ set noaskquit
 
 * Results are kept in shell variables or in vectors of the const plot, since
 * other vectors do not outlive the plot of the analysis that made them.
-set tmax = 10p
+set tmax = 20p
 
 * ----------------------------------------------------------------------------
 * Trim 0: full scale, code-0 delay and linearity
@@ -103,8 +103,9 @@ destroy all
 * ----------------------------------------------------------------------------
 * Trim for 400 MHz: the largest one whose range still spans 2.5 ns
 * ----------------------------------------------------------------------------
-* The trim that 1.22 a step predicts is run in full and its neighbours for
-* range only.
+* The trim that 1.22 a step predicts is run in full. Of its neighbours only
+* the one that can change the choice is run, for range only: the one above
+* if the guess spans 2.5 ns, or else the one below.
 let fs0 = $t0_range
 let guess = 0
 if fs0 > 2.5
@@ -144,9 +145,14 @@ set tg_range = "$&range"
 set tg_inl = "$&inl"
 set tg_first = "$&first"
 destroy all
+let neighbour = guess + 1
+if $tg_range < 2.5
+  let neighbour = guess - 1
+end
+set neighbour = "$&neighbour"
 
 * ----------------------------------------------------------------------------
-* Range only: the neighbours of the guess and trims 4 to 7
+* Range only: the neighbour of the guess and trims 4 to 7
 * ----------------------------------------------------------------------------
 * Trims 4 to 7 are the ones in use from 600 to 800 MHz. Each run holds codes
 * 0 and 255 only, so it ends 6 ns after the third reference edge. A trim
@@ -157,7 +163,7 @@ let ranges[0] = $t0_range
 let firsts[0] = $t0_first
 let ranges[$guess] = $tg_range
 let firsts[$guess] = $tg_first
-foreach t $below $above 4 5 6 7
+foreach t $neighbour 4 5 6 7
   if ranges[$t] < 0
     alterparam trim = $t
     reset
