@@ -68,7 +68,10 @@ set noaskquit
 
 * Results are kept in shell variables or in vectors of the const plot, since
 * other vectors do not outlive the plot of the analysis that made them.
-set tmax = 20p
+
+* 10 ps steps at most hold every delay within 1 ps of a 5 ps run. At 20 ps
+* the 112 ns run stops on a time step too small at its end.
+set tmax = 10p
 
 * ----------------------------------------------------------------------------
 * Trim 0: full scale, code-0 delay and linearity

@@ -18,7 +18,7 @@ N_INT = 12
 FRAC = 16384                 # F = 0.25
 TARGET_ERROR = 1e-9          # refd later than fb at the first comparison
 ERROR_TOLERANCE = 0.25e-9
-RUN_CYCLES = 36
+RUN_CYCLES = 34
 LOCK_CYCLES = 20
 VCO_HZ = (N_INT + FRAC / 65536) / REF_PERIOD
 STEPS_PER_CYCLE = 50
