@@ -15,7 +15,7 @@ gs_mmd divider testbench, cycle lengths, delay and maximum clock
 .param mode    = 0
 .param tlaunch = 2.5n
 
-.option method=trap klu
+.option method=trap
 
 * ----------------------------------------------------------------------------
 * Supply and clock
@@ -111,19 +111,18 @@ set num_threads=1
 let run = 0
 while run < 1.5
 
-  * run 1 at 850 MHz for 595 clock cycles, run 2 at 1.2 GHz for 198, both
-  * at 50 steps a cycle
+  * run 1 at 850 MHz, run 2 at 1.2 GHz
   if run < 0.5
     let fnow = 850e6
     let tstop_now = 700n
-    tran 10p 700n 0 23.5p
+    tran 10p 700n 0 20p
   else
     alterparam fck = 1.2e9
     alterparam mode = 1
     reset
     let fnow = 1.2e9
     let tstop_now = 165n
-    tran 10p 165n 0 16.7p
+    tran 10p 165n 0 15p
   end
 
   * cycles from fb edge 4 to the last edge that the sequencer counted
