@@ -12,16 +12,16 @@ import numpy as np
 
 from benches.measure import MeasureError, crossings, lock_decision, phase_errors, read_columns
 
-ROOT = Path(__file__).resolve().parent.parent
-REF_PERIOD = 20e-9
-N_INT = 12
-FRAC = 16384                 # F = 0.25
-TARGET_ERROR = 1e-9          # refd later than fb at the first comparison
+ROOT            = Path(__file__).resolve().parent.parent
+REF_PERIOD      = 20e-9
+N_INT           = 12
+FRAC            = 16384                  # F = 0.25
+TARGET_ERROR    = 1e-9                   # refd later than fb at the first comparison
 ERROR_TOLERANCE = 0.25e-9
-RUN_CYCLES = 34
-LOCK_CYCLES = 20
-VCO_HZ = (N_INT + FRAC / 65536) / REF_PERIOD
-STEPS_PER_CYCLE = 50
+RUN_CYCLES      = 34                     # about 14 to settle, then the lock window
+LOCK_CYCLES     = 20
+VCO_HZ          = (N_INT + FRAC / 65536) / REF_PERIOD
+STEPS_PER_CYCLE = 50                     # steps per VCO period at most
 
 # ----------------------------------------------------------------------------
 # Presets by corner
