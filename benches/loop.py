@@ -21,7 +21,7 @@ ERROR_TOLERANCE = 0.25e-9
 RUN_CYCLES      = 34                     # about 14 to settle, then the lock window
 LOCK_CYCLES     = 20
 VCO_HZ          = (N_INT + FRAC / 65536) / REF_PERIOD
-STEPS_PER_CYCLE = 50                     # steps per VCO period at most
+STEPS_PER_CYCLE = 50                     # time steps per VCO period, at least
 
 # ----------------------------------------------------------------------------
 # Presets by corner
