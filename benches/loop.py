@@ -33,7 +33,7 @@ STEPS_PER_CYCLE = 50                     # time steps per VCO period, at least
 # error it starts from and fails if that is more than ERROR_TOLERANCE away.
 
 PRESETS = {
-    "tt": dict(band=8, vctrl=0.868, trim=4, gain=213.0, bbtrim=6, cpcode=8, ref_delay=3.458e-9),
+    "tt": dict(band=8, vctrl=0.868, trim=4, gain=213.0, bbtrim=6, cpcode=14, ref_delay=3.458e-9),
 }
 
 
