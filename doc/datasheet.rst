@@ -55,7 +55,7 @@ inputs. Its ports are given in the following table.
      - Enables the bias, the DTC ramp and the pump
    * - preset
      - in
-     - Holds vctrl at mid-supply and turns the pump off
+     - Drives vctrl and C1 to mid-supply and turns the pump off
    * - bypass
      - in
      - refd follows ref with the ramp off (integer mode)
@@ -70,7 +70,7 @@ inputs. Its ports are given in the following table.
      - Sampling-flop clock delay, 0 to 75 ps
    * - cpcode[5:0]
      - in
-     - Pump current, 0.5 to 1.8 of 50 uA (code 24 nominal)
+     - Pump current, 20.4 to 74.8 uA at tt, 41.6 uA at code 24
    * - band[3:0]
      - in
      - Oscillator band, 15 the fastest
@@ -100,10 +100,12 @@ the following table.
    * - Block
      - Design
    * - gs_bias
-     - Weak-inversion pair and res_high_po ratio for Vptat, square-law
-       nfet_01v8 output, start-up device. Sinks ib_cp (10 uA at tt), ib_dtc and
-       ib_thr. The output pins must stay above 0.45 V at 27 C and 0.6 V at
-       125 C.
+     - Weak-inversion pair and res_high_po ratio for Vptat, 4 um threshold
+       replica, square-law nfet_01v8 outputs on a buffered gate line that is
+       filtered at 30 kHz after start-up, and a start-up kick with a boosted
+       copy of the core current. Sinks ib_cp (10 uA at tt), ib_dtc and
+       ib_thr, within 1 % 0.90 us or less after en. The output pins must
+       stay above 0.45 V at 27 C and 0.6 V at 125 C.
    * - gs_dtc
      - Ramp on a MIM capacitor, 8-bit capacitor DAC whose plates swing rail to
        rail, comparator tripping at a matched pfet_01v8 Vgs, 3-bit slope trim,
@@ -117,12 +119,16 @@ the following table.
    * - gs_cp
      - Current-steering pump with a 6-bit DAC of equal 0.5/2 um fingers, a
        replica amplifier that matches up and down currents at vctrl, a dump
-       node held at vctrl, and the preset pass gate to a 5 kohm divider.
+       node held at vctrl, and the preset servo. The servo drives vctrl until a
+       sixteenth copy of the R1-C1 branch, kept inside gs_cp, reaches
+       mid-supply, so both filter nodes settle together. The replica
+       amplifier has lvt loads.
    * - gs_lpf
-     - R1 = 3.56 kohm (res_high_po), C1 = 137.6 pF and C2 = 9.2 pF
-       (cap_mim_m3_1), for a 1.3 MHz crossover at Icp x Kvco = 30 uA x GHz/V
-       and N = 12.25, 62 degrees of phase margin (hand calculation of the
-       linear loop).
+     - R1 and C1 in series with C2 across, res_high_po and cap_mim_m3_1.
+       The block holds 15/16 of the R1-C1 branch (3.86 kohm, fifteen
+       8.6 pF plates) and gs_cp the other sixteenth, so the loop sees
+       3.62 kohm, 138 pF and 9.3 pF at tt (AC fit of the model bench). The
+       crossover is 1.3 MHz for a 2 MHz closed-loop bandwidth.
    * - gs_ring
      - Four cells of nfet_01v8_lvt (0.3 um) and pfet_01v8 (0.15 um) with
        cross-coupled pairs, tail starved by vctrl beside a floor device,
@@ -142,35 +148,225 @@ the following table.
 4. Logic
 ========
 
-The logic is synthesisable SystemVerilog clocked by the reference. Only the
-accumulator is built. gs_accum adds F at every falling edge of ref, sets the
-ratio N + carry for the divider's next reload, and launches the DTC code
-g x (1 - r) from the residue before the addition, truncated to 8 bits with
-first-order noise shaping and saturated at 255. Its reset clears the
-accumulator and sets ratio 8 and code 0.
+The logic is synthesisable SystemVerilog in ``rtl/``, clocked by the 50 MHz
+reference. gs_ctrl holds the modules in the following table and drives the
+digital pins of gs_core.
 
-The other modules are planned with the rules below, which come from the
-design reviews (design review, sections 2 and 3).
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Module
+     - Function
+   * - gs_regs
+     - APB register block
+   * - gs_seq
+     - Start-up sequencer, restarts, ready flag
+   * - gs_band_search
+     - Binary band search and the nearer-of-two step
+   * - gs_lock_det
+     - Lock and loss of lock from a Gray-coded fb count
+   * - gs_accum
+     - Accumulator, divider ratio and noise-shaped DTC code
+   * - gs_lms
+     - Sampling-flop offset servo, sign-sign LMS of the DTC gain, slope trim
+   * - gs_bwcal
+     - Loop-gain calibration of the pump code
+
+4.1 Registers
+-------------
+
+The registers are 16 bits wide on APB (paddr[4:0]). A write to a read-only
+or unmapped address, a write of N outside 8 to 16, of N = 16 while F is not
+0, or of a reserved mode is refused with pslverr and changes nothing. F is
+held in a shadow register and takes effect with the next write of N, which
+restarts the sequence, so N and F always change together. The registers are
+given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 18 52 10 10
+
+   * - Addr
+     - Name
+     - Bits
+     - Reset
+     - Access
+   * - 0x00
+     - CTRL
+     - [0] enable, [2:1] mode (0 fractional, 1 integer with the DTC
+       bypassed, 2 and 3 refused)
+     - 0
+     - rw
+   * - 0x01
+     - N
+     - [4:0] integer part, 8 to 16; commits F and restarts
+     - 8
+     - rw
+   * - 0x02
+     - F
+     - [15:0] fraction in 1/65536 (shadow)
+     - 0
+     - rw
+   * - 0x03
+     - HOLD
+     - Manual overrides: [0] band, [1] DTC trim, [2] DTC gain, [3] pump
+       code, [4] sampling-flop trim
+     - 0
+     - rw
+   * - 0x04 to 0x08
+     - Override values
+     - band [3:0], DTC trim [2:0], DTC gain [15:0] (8 fraction bits), pump
+       code [5:0], sampling-flop trim [3:0]
+     - 0
+     - rw
+   * - 0x09
+     - TARGET
+     - [7:0] first-cycle correction of the loop-gain calibration, codes
+     - 9
+     - rw
+   * - 0x10
+     - STATUS
+     - [0] ready, [1] locked, [2] band_fail, [3] cal_fail, [5] LMS geared
+       down, [6] near-integer, [7] DTC bypassed, [8] lock_fail, [15:12]
+       sequencer state
+     - 0
+     - ro
+   * - 0x11 to 0x17
+     - Calibrated values
+     - band, DTC trim, DTC gain, pump code, sampling-flop trim, fraction in
+       use, carried count difference (signed)
+     - 0
+     - ro
+
+4.2 Start-up sequence
+---------------------
+
+The sequence starts when enable is written, and again on a write of N, on a
+mode change and on loss of lock. Its steps and their length in reference
+cycles are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 65 25
+
+   * - Step
+     - Action
+     - Cycles
+   * - 1
+     - en high and preset high, bias and filter preset settle
+     - 100 (2 us)
+   * - 2, 3
+     - Binary band search, 4 steps of 8 settling and 32 counting cycles,
+       then the nearer of the last two bands on 64-cycle counts
+     - 306
+   * - 4
+     - Loop closed at the nominal pump code, acquisition
+     - 200
+   * - 5
+     - fb count equal to the reference count in two 64-cycle windows, lock
+       flag
+     - 129
+   * - 6
+     - Offset servo in 128-cycle windows, DTC gain LMS (1/4 code steps,
+       then 1/64 code after 8 sign reversals, at most 4096 coarse cycles),
+       1024 fine cycles per trim step, offset servo again
+     - varies
+   * - 7
+     - Loop-gain calibration, 6 bits of 8 steps 64 cycles apart, gain
+       scaling when near an integer, settling
+     - 3079, then 40, then 128
+
+The lock flag rises about 735 cycles (14.7 us) after enable. ready rises when
+step 7 is done, 119 to 200 us after enable in the logic bench, and falls on a
+restart, a write of N or the mode, and a failure flag. The PHY waits for
+ready. band_fail rises when band 0 or band 15 fails twice, and lock_fail
+after four restarts in a row. Neither restarts the sequence again.
+
+4.3 Calibration rules
+---------------------
+
+The rules below come from the design reviews and bind the logic.
 
 - Near-integer settings (F within 1/16 of an integer M) calibrate the DTC
   gain at M - 1/8, or M + 1/8 where that leaves the range, and scale it by
   the ratio of VCO periods with a sequential divider.
-- A ready flag rises 128 reference cycles after the programmed mode has
-  settled, and falls on a restart, a write of N or F, or a failure flag. The
-  PHY waits for ready.
-- While locked, the fb count difference is carried from window to window and
-  sampled on the falling edge of ref. Loss of lock is a carried difference
-  of two.
-- Loop-gain calibration uses single 128-code DTC steps at least 64 cycles
-  apart, with a sign that keeps the code inside 0 to 255, and a binary search
-  on the pump code.
-- The DTC gain LMS keeps running, with the running mean of the sign removed
-  before each update. The slope trim is chosen to put the gain between 169
-  and 241 codes and frozen after ready.
-- The band step is re-run, with ready dropped, when vctrl nears either end
-  of its window.
+- While locked, the fb count difference is carried from window to window
+  and sampled on the falling edge of ref. Loss of lock is a carried
+  difference of two.
+- Loop-gain calibration uses single 128-code DTC steps (the top code bit
+  flipped, so the code stays inside 0 to 255) at least 64 cycles apart, and
+  a binary search on the pump code.
+- The DTC gain LMS keeps running in fractional mode, with the running mean
+  of the sign removed before each update, and idles in integer mode. Near
+  an integer it updates only in the cycle after a residue jump. The slope
+  trim puts the gain between 169 and 241 codes and is frozen after ready.
+  cal_fail rises outside 160 to 254.
+- The ratio and the DTC code are launched on the falling edge of ref, and
+  the code saturates at 255.
 
-5. Results
+The band step re-run when vctrl nears either end of its window needs a
+comparator that gs_core does not have yet, and is not built.
+
+4.4 Reset state
+---------------
+
+gs_ctrl takes its reset state from parameters whose defaults are the
+ordinary reset. A transistor run sets RESET_TRACKING and the calibrated
+band, trims, gain and pump code, so that gs_ctrl starts tracking in
+fractional mode with en high and preset low.
+
+5. Phase-domain model
+=====================
+
+The model is the Python package ``model/`` (NumPy and SciPy). It is fitted at
+each corner to short transistor runs of the leaf blocks, made by the model
+bench through the sign-off tool's corner netlists, and it is what the PHY
+team receives for system work. Its parts are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Part
+     - Content
+   * - fits
+     - Ring frequency at the preset level in every band and against vctrl
+       at nine points or more in the bands in use, DTC delay per code with
+       INL and DNL at the trims in use, pump current per code and up/down
+       mismatch, sampling-flop offset per trim, R1, C1 and C2 from an AC
+       fit, divider and PFD delays, bias start-up and filter preset, and
+       noise from .noise and the ring's impulse sensitivity function
+   * - timedomain
+     - Plant solved once per reference cycle: VCO phase, divider with its
+       reload point, DTC with its INL, PFD and pump with mismatch, the
+       filter solved exactly over each pulse, sampling-flop sign with its
+       offset, bias start-up and filter preset
+   * - accumulator
+     - The accumulator arithmetic of gs_accum in NumPy, bit-exact against
+       the RTL in Icarus, for long spur runs
+   * - linear
+     - Open- and closed-loop phase transfer, bandwidth, peaking and step
+       response
+   * - spur
+     - Fractional spur after calibration from a long run through the DTC
+       and the closed loop
+   * - noise
+     - Phase noise by source through the loop and its integral from
+       10 kHz to 25 MHz, an estimate from simulated sensitivities and
+       device noise
+   * - step
+     - Response to the transistor loop's phase step from that run's own
+       state, and the comparison figure
+
+The logic is never written a second time in Python. The cold start runs the
+RTL of gs_ctrl in Icarus under cocotb with the plant closing every loop, and
+the calibrated state that it reaches is the one the model's figures use.
+step_error_pct is the rms difference of the model's and the transistor
+loop's phase-error trajectories over the settling run, relative to the rms of
+the transistor trajectory.
+
+6. Results
 ==========
 
 The results are listed in the README table, with the run and source of
@@ -203,7 +399,7 @@ table, which stand in for the calibrations until the logic is built.
      - 8 (33 uA)
      - loop filter design at 890 MHz/V (scratch slope run)
 
-6. Known departures
+7. Known departures
 ===================
 
 The DTC's DAC plates swing between the rails, so the full scale goes as

@@ -111,6 +111,35 @@ otherwise, the runs were schematic benches at the typical corner.
    threshold before the plates settled. A wider start-level diode and a
    comparator sink that follows the trim fixed it.
 
+3.7 Bias start-up of 22 us
+   From en, ib_cp reached 99 % after 22 us at tt. The 14,400 um2 threshold
+   replica had a 2.4 us gate time constant at 1 uA, and R2 charged 2.5 pF of
+   output gates with a 1.5 us time constant. The replica is now 4 um long
+   (0.13 us), a unity-gain buffer drives the gate line, and a boosted copy of
+   the core current charges the replica during the start-up kick. The
+   outputs settle in 0.53 to 0.90 us (startup bench, three corners, -40, 27
+   and 125 C).
+
+3.8 Start boost sensed by a long replica ran away
+   A boost that ran until a copy of the 20 um replica matched a core-current
+   copy left node a 100 to 400 mV high. As node a slewed, the copy's drain
+   took microamps of gate charge, which read as a missing current. The
+   shorter replica replaced it.
+
+3.9 Gate-line noise of the faster bias
+   The fast nodes passed 1.07 mV rms from 10 kHz to 25 MHz, against 0.30 mV
+   before (.noise at tt). A 2 Mohm filter at 30 kHz, bypassed during a
+   self-timed start window, brings it to 0.24 mV.
+
+3.10 Bypass too weak at mid-rail
+   A single pfet with its body at vdd barely conducted near 1 V at ss and
+   -40 C, so the currents crept through the filter. A pfet_01v8_lvt and
+   nfet_01v8_lvt pair passes it.
+
+3.11 Trap ringing in the start-up bench
+   The sense-source currents alternated by 2.6 uA from point to point under
+   trap, so the start-up bench integrates with Gear.
+
 4. Detectors and charge pump
 ============================
 
@@ -135,6 +164,29 @@ otherwise, the runs were schematic benches at the typical corner.
    0.5 um PMOS devices carry up to 2.8 times the current per width of wide
    ones. Every PMOS mirror is now built from the same 0.5/2 finger.
 
+4.6 Filter preset slower than the band search
+   The pass gate to a 5 kohm divider charged C1 through R1 too, a time
+   constant near 1.4 us, so C1 was within 1 % only after 6.5 us. A source on
+   vctrl alone is still held to R1 C1, 0.5 us. A servo in the pump now drives
+   vctrl until a sixteenth copy of the R1-C1 branch, kept inside gs_cp,
+   reaches mid-supply. Both nodes settle within 1 % in 0.43 to 0.76 us
+   (preset bench, from 0 V and from both rails).
+
+4.7 Pump DAC floor above the loop's need
+   The loop needs about 28 uA at ss_hot, under the old DAC floor there. A
+   7.75 um ndac diode centres code 24 on 41.6 uA at tt and leaves 27 % and
+   24 % margin by hand calculation of the linear loop.
+
+4.8 Replica amplifier lost vctrl at 1.3 V and ss_hot
+   Fed from gs_bias, up and down differed by 2.0 %, because the regular pfet
+   loads sat under the nmos pair's source. lvt loads bring the mismatch to
+   0.08 % (skew bench).
+
+4.9 Skew bench steps
+   20 ps steps moved the pump zero by about 10 ps and 10 ps steps by about
+   2 ps, while 5 ps steps agreed with 2 ps within 0.4 ps. The edge runs keep
+   5 ps, and the current runs step at 1 ns.
+
 5. Divider
 ==========
 
@@ -146,3 +198,51 @@ otherwise, the runs were schematic benches at the typical corner.
 5.2 fb load underestimated
    The core puts 30 fF of wiring on fb, which the first 10 fF estimate left
    out. The bench now loads fb with 40 fF and fb is retimed by a dfxtp_4.
+
+6. Logic
+========
+
+6.1 Running LMS drifted near an integer fraction
+   At F = 1/100 the gain LMS, run every cycle against the residue, drifted
+   2.1 % off after a cold start and 4.3 % after a 5.5 % gain step. The
+   residue's 500 kHz fundamental lies inside the loop, where the error
+   transfer turns the sign correlation round. While tracking near an
+   integer, the gain now updates only in the cycle after a residue jump
+   (logic bench).
+
+6.2 Loop-gain target too large
+   A 32-code target drove the pump code to 63 and the bandwidth to 5.4 MHz.
+   C2 delays the proportional kick, so a 2 MHz loop corrects only about 9
+   codes of a 128-code step in the first cycle. The target is now 9 codes,
+   from the model's first-cycle correction.
+
+7. Phase-domain model and fits
+==============================
+
+7.1 Divider reload in the plant
+   The plant reloaded the ratio at the VCO edge, but gs_mmd registers it
+   three VCO periods before fb, so an edge just after the reference edge
+   took the old ratio and the step run jumped by 1.5 ns. The plant now
+   takes the ratio as the divider does.
+
+7.2 Flop switch point read too early
+   Runs of 0.9 ns ended before sign rose at ss_hot and trim 15, so the
+   bisection ran to its edge. The runs now allow 2 ns over +-250 ps.
+
+7.3 Ring periods scattered by 1.5 % at ss_hot
+   The edges of ph0 are faster than one step at 50 steps a cycle, so
+   straight-line crossings moved by a step. The ring is timed on a1p minus
+   a1n with cubic crossings.
+
+7.4 False DTC DNL at ff_cold
+   20 ps steps put 0.7 LSB on the carries. 10 ps steps give 0.08 LSB.
+
+7.5 Slow operating point at ff_cold
+   The detector latches on refd took about 2000 gmin iterations per run.
+   refd now drives copies of their input gates, and the delays agree with
+   the full load within 0.05 ps.
+
+7.6 DTC INL from single-bit levels
+   Adding the bits' start levels gave +10.7 ps at code 128 where direct runs
+   give -4.1 ps, so the DTC is fitted by direct runs per code.
+
