@@ -153,6 +153,54 @@ def inl_dnl(codes, delays):
 
 
 # ----------------------------------------------------------------------------
+# Noise spectra
+# ----------------------------------------------------------------------------
+
+def white_and_corner(frequency, density, band):
+    """White level of a one-sided PSD, the median inside band, and its 1/f corner from the lowest point."""
+    frequency, density = _finite(frequency, "frequency"), _finite(density, "density")
+    if frequency.shape != density.shape or np.any(np.diff(frequency) <= 0) or np.any(density < 0):
+        raise MeasureError("a spectrum needs increasing frequencies and one non-negative density each")
+    inside = (frequency >= band[0]) & (frequency <= band[1])
+    if not inside.any():
+        raise MeasureError(f"the spectrum has no point between {band[0]:.3g} and {band[1]:.3g} Hz")
+    white = float(np.median(density[inside]))
+    if white <= 0:
+        raise MeasureError("the white level is zero")
+    low = float(density[0])
+    corner = float(frequency[0] * (low / white - 1)) if low > white else 0.0
+    return {"white": white, "flicker_corner_hz": corner}
+
+
+def corner_frequency(frequency, gain):
+    """First frequency at which the gain falls to 1/sqrt(2) of its value at the lowest frequency."""
+    frequency, gain = _finite(frequency, "frequency"), _finite(gain, "gain")
+    if frequency.shape != gain.shape or frequency.size < 2 or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("a gain curve needs increasing frequencies and one gain each")
+    level = gain[0] / np.sqrt(2)
+    below = np.nonzero(gain < level)[0]
+    if gain[0] <= 0 or below.size == 0:
+        raise MeasureError("the gain does not fall by 3 dB inside the sweep")
+    k = below[0]
+    x = np.log(frequency[k - 1:k + 1])
+    y = np.log(gain[k - 1:k + 1])
+    return float(np.exp(x[0] + (np.log(level) - y[0]) * (x[1] - x[0]) / (y[1] - y[0])))
+
+
+def integrated_rms(frequency, density, stop):
+    """rms of a one-sided PSD from its lowest frequency to stop, trapezoids in frequency."""
+    frequency, density = _finite(frequency, "frequency"), _finite(density, "density")
+    if frequency.shape != density.shape or np.any(np.diff(frequency) <= 0) or np.any(density < 0):
+        raise MeasureError("a spectrum needs increasing frequencies and one non-negative density each")
+    if not frequency[0] < stop <= frequency[-1]:
+        raise MeasureError(f"the stop frequency {stop:.3g} Hz lies outside the spectrum")
+    inside = frequency < stop
+    grid = np.append(frequency[inside], stop)
+    values = np.append(density[inside], np.interp(stop, frequency, density))
+    return float(np.sqrt(np.trapezoid(values, grid)))
+
+
+# ----------------------------------------------------------------------------
 # Impulse sensitivity
 # ----------------------------------------------------------------------------
 

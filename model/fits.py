@@ -31,11 +31,12 @@ VCTRL_WINDOW   = (0.4, 1.3)
 CURVE_LEVELS   = [round(0.4 + 0.1125 * k, 4) for k in range(9)]
 STEPS_PER_CYCLE = 50
 
-# Case frequencies of the model bench (integer, fractional and across bands)
+# Case frequencies: the integer settings, fractional ones near them, N = 12 with
+# F = 0.25 and N = 15 with F near 1
 TARGETS_HZ = {
-    "400": [400e6, 400.0008e6, 403.125e6, 412.5e6, 425e6],
-    "600": [600e6, 600.0008e6, 612.5e6, 625e6, 650e6],
-    "800": [750.78e6, 775e6, 799.99e6, 800e6],
+    "400": [400e6, 400.0008e6, 400.78e6],
+    "600": [600e6, 600.5e6, 612.5e6],
+    "800": [799.9992e6, 800e6],
 }
 
 # One VCO period should fill most of the DTC range, 160 to 250 codes
@@ -116,7 +117,13 @@ def simulate(folder, name, text, outputs):
 
 
 def pin(name, level, cell="sky130_fd_sc_hd__buf_1"):
-    """A static logic pin from a kit cell, its source altered by name."""
+    """A static logic pin from a kit cell, its source altered by name.
+
+    With cell None the level comes through 1 kohm, which holds a pin that
+    never switches at a quarter of the cost of a kit buffer.
+    """
+    if cell is None:
+        return [f"v{name} {name}_src 0 {level}", f"r{name} {name}_src {name} 1k"]
     return [f"v{name} {name}_src 0 {level}",
             f"x{name} {name}_src vss vss vdd vdd {name} {cell}"]
 
@@ -283,7 +290,7 @@ def ring_body(corner, preset_vctrl):
                  f"cw_ph{phase} ph{phase} vss 12f"]
     body += ["", "* start kick, the same state every run",
              f".ic v(xring.a1p)={vdd} v(xring.a1n)=0",
-             ".option chgtol=1e-13"]
+             ".option chgtol=1e-13 klu"]
     return body
 
 
@@ -342,13 +349,13 @@ def staircase_frequencies(folder, corner, name, steps, settles):
 def fit_ring_preset(folder, corner, preset_vctrl):
     """Frequency of every band at the preset level, four bands a run.
 
-    Each band is held for 3.5 periods of its estimate and its last full period
-    is taken if it starts one estimated period or more after the band change,
+    Each band is held for 3.2 periods of its estimate and the full periods
+    that start one estimated period or more after the band change are taken,
     since the first period after a change is off by about 2 %.
     """
     known = corner.name in RING_SPEED
     speed = RING_SPEED.get(corner.name, 1.0)
-    cycles, fast = (3.5, 1.2) if known else (5.0, 1.7)
+    cycles, fast = (3.2, 1.2) if known else (5.0, 1.7)
     runs, plans = [], []
     for first in range(0, 16, 4):
         steps, settles = [], []
@@ -371,16 +378,16 @@ def fit_ring_curves(folder, corner, bands, preset_vctrl, guess, isf_band=None):
     """Frequency against vctrl in the given bands, two staircase runs a band.
 
     The lower and upper levels run apart, each with the time step of its
-    fastest level. Each level is held for three periods of its estimate, the
-    first of a run for two more, and the last full period that starts 0.6
-    estimated periods or more after the step is taken.
+    fastest level. Each level is held for 2.8 periods of its estimate, the
+    first of a run for two more, and the full periods that start 0.6
+    estimated periods or more after the step are taken.
     """
     runs, plans = [], []
     split = len(CURVE_LEVELS) // 2
     for band in bands:
         for levels in (CURVE_LEVELS[:split], CURVE_LEVELS[split:]):
             frequencies = guess[band] * ring_shape(levels) / ring_shape(preset_vctrl)
-            holds = [3.0 / f for f in frequencies]
+            holds = [2.8 / f for f in frequencies]
             holds[0] += 2.0 / frequencies[0]
             settles = [0.6 / f for f in frequencies]
             settles[0] += 2.0 / frequencies[0]
@@ -406,7 +413,7 @@ def bands_near(f_preset, target):
 
 
 def used_bands(f_preset):
-    """For each case frequency, the band nearest it at the preset level and the one beyond."""
+    """The band nearest each case frequency at the preset level, each band once."""
     bands = set()
     frequencies = np.array([f_preset[band] for band in range(16)])
     for targets in TARGETS_HZ.values():
@@ -444,7 +451,10 @@ def fit_ring(folder, corner, preset_vctrl):
 # DTC
 # ----------------------------------------------------------------------------
 # Each run starts from the operating point with ref low, the DAC's preset
-# state, and stops when refd rises, so no code pays for a 20 ns cycle. Steps
+# state, and stops when refd rises, so no code pays for a 20 ns cycle. The
+# table covers every trim in use, every 8 codes and the carries of the two
+# upper bits. The static pins come through 1 kohm rather than kit buffers,
+# which runs 25 % faster and moved every delay by the same 0.4 ps at tt. Steps
 # of 10 ps are needed at ff_cold, where 20 ps steps put 0.7 LSB of false DNL
 # on the carries; at tt 20 ps came within 0.3 ps of 10 ps and 50 ps moved the
 # INL by 9 ps. refd drives copies of the gates that take it
@@ -456,15 +466,14 @@ DTC_STEP       = 10e-12
 REF_EDGE       = 0.2e-9
 FULL_SCALE_GUESS = 4.2e-9
 TRIM_RATIO     = 1.22
-TABLE_CODES    = sorted(set(range(0, 256, 8)) | {31, 63, 95, 127, 159, 191, 223, 255})
-CHECK_CODES    = [0, 127, 128, 255]
+TABLE_CODES    = sorted(set(range(0, 256, 8)) | {63, 127, 191, 255})
 
 
-def dtc_body(corner):
+def dtc_body(corner, klu=True):
     vdd = corner.vdd
-    body = [*pin("en", vdd), *pin("bypass", 0),
-            *bus("code", 8, 0, vdd, "sky130_fd_sc_hd__buf_2"),
-            *bus("trim", 3, 0, vdd),
+    body = [*pin("en", vdd, None), *pin("bypass", 0, None),
+            *bus("code", 8, 0, vdd, None),
+            *bus("trim", 3, 0, vdd, None),
             *bias_lines(("cp",)),
             "",
             "* reference, 100 ps edges through 50 ohm and a kit clock buffer",
@@ -480,9 +489,8 @@ def dtc_body(corner):
             "xlpn vss refd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58",
             "xlbp vdd refd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
             "xlbn vss refd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58",
-            "cw_refd refd vss 30f",
-            ".option klu"]
-    return body
+            "cw_refd refd vss 30f"]
+    return body + ([".option klu"] if klu else [])
 
 
 def trims_in_use(full_scale0=FULL_SCALE_GUESS):
@@ -496,12 +504,11 @@ def trims_in_use(full_scale0=FULL_SCALE_GUESS):
     return chosen
 
 
-def dtc_plan(trims, table_trim):
-    """(name, code, trim, bypass) of every run, the whole table at table_trim."""
+def dtc_plan(trims):
+    """(name, code, trim, bypass) of every run, the whole table at every trim."""
     plan = []
     for trim in trims:
-        codes = TABLE_CODES if trim == table_trim else CHECK_CODES
-        plan += [(f"dtc_t{trim}_c{code}", code, trim, 0) for code in codes]
+        plan += [(f"dtc_t{trim}_c{code}", code, trim, 0) for code in TABLE_CODES]
     return plan
 
 
@@ -509,24 +516,23 @@ def fit_dtc(folder, corner, with_bypass=True):
     vdd = corner.vdd
     groups = trims_in_use()
     trims = sorted(set(groups.values()))
-    table_trim = groups["600"]
-    plan = dtc_plan(trims, table_trim)
+    plan = dtc_plan(trims)
     if with_bypass:
-        plan.append(("dtc_bypass", 0, table_trim, 1))
+        plan.append(("dtc_bypass", 0, groups["600"], 1))
     control, outputs = [], []
     for name, code, trim, bypass in plan:
         control += set_bus("code", 8, code, vdd) + set_bus("trim", 3, trim, vdd)
         control += [f"alter vbypass dc = {vdd * bypass}",
                     f"stop when v(refd) > {0.95 * vdd}",
                     f"tran 5e-12 30e-9 0 {DTC_STEP:.3e}",
-                    f"wrdata {name}.txt v(ref) v(refd)",
+                    f"wrdata {name}.txt v(ref) v(refd) v(xdtc.r)",
                     "destroy all", "delete all"]
         outputs.append(f"{name}.txt")
     simulate(folder, "dtc", deck(corner, "DTC delay per code", dtc_body(corner), control), outputs)
 
     delays = {}
     for name, code, trim, bypass in plan:
-        time, (ref, refd) = table(folder, f"{name}.txt", 2)
+        time, (ref, refd, _) = table(folder, f"{name}.txt", 3)
         try:
             delays[name] = fm.edge_delay(time, ref, refd, vdd / 2)
         except MeasureError as error:
@@ -534,7 +540,7 @@ def fit_dtc(folder, corner, with_bypass=True):
 
     result = {}
     for trim in trims:
-        codes = TABLE_CODES if trim == table_trim else CHECK_CODES
+        codes = TABLE_CODES
         values = np.array([delays[f"dtc_t{trim}_c{code}"] for code in codes])
         lsb, inl, dnl = fm.inl_dnl(codes, values)
         carries = {f"{code}/{code + 1}": float(dnl[codes.index(code)]) for code in codes[:-1]
@@ -548,11 +554,24 @@ def fit_dtc(folder, corner, with_bypass=True):
             "inl_ps_max": float(np.max(np.abs(inl)) * lsb * 1e12),
             "dnl_lsb_carries": carries,
         }
-    output = {"trims": result, "trim_for_group": groups, "table_trim": table_trim,
+    slope, ramp_volts = ramp_slope(folder, corner, trims, groups["600"])
+    output = {"trims": result, "trim_for_group": groups, "ramp_slope_v_per_s": slope,
+              "ramp_trip_v": ramp_volts,
               "method": "one run a code from the preset state to the refd edge, 10 ps steps (schematic)"}
     if with_bypass:
         output["bypass_delay"] = delays["dtc_bypass"]
     return output
+
+
+def ramp_slope(folder, corner, trims, trim):
+    """Slope of the ramp node r and its level 0.3 ns before refd, at code 128 and the 600 MHz trim."""
+    time, (ref, refd, ramp) = table(folder, f"dtc_t{trim}_c128.txt", 3)
+    edge = fm.edge_after(time, refd, corner.vdd / 2, fm.edge_after(time, ref, corner.vdd / 2, 0.0))
+    moment = edge - 0.3e-9
+    slope = float(np.interp(moment + 0.05e-9, time, ramp) - np.interp(moment - 0.05e-9, time, ramp)) / 0.1e-9
+    if slope >= 0:
+        raise FitError("the DTC ramp does not fall before refd")
+    return -slope, float(np.interp(moment, time, ramp))
 
 
 # ----------------------------------------------------------------------------
@@ -722,7 +741,7 @@ def fit_divider(folder, corner):
             "xbbpd vdd vss refd fb vss vss vss vss sign gs_bbpd",
             "cw_fb fb vss 30f",
             ".option klu"]
-    stop = 0.5e-9 + (3 * DIVIDER_RATIO + 2) * period
+    stop = 0.5e-9 + (2 * DIVIDER_RATIO + 3) * period
     control = [f"tran 5e-12 {stop:.5e} 0 {period / STEPS_PER_CYCLE:.4e}",
                "wrdata divider.txt v(ck) v(fb)", "destroy all"]
     simulate(folder, "divider", deck(corner, "divider delay", body, control), ["divider.txt"])
@@ -749,7 +768,7 @@ def fit_divider(folder, corner):
 # ----------------------------------------------------------------------------
 
 EN_AT        = 10e-9
-STARTUP_STOP = 20e-6
+STARTUP_STOP = 3e-6                       # both settle within 1 us at every corner
 IB_CP_PLAN   = 10e-6
 
 
@@ -870,7 +889,7 @@ def fit_all(folder):
     if params["startup"] and params["startup"]["bias_settle"] is None:
         fitter.failures["startup"] = params["startup"]["bias_failure"]
     if ring:
-        params["noise"] = fitter.run("noise", fit_noise, params["ring"], params["ring"]["isf_band"])
+        params["noise"] = fitter.run("noise", fit_noise, params["ring"], params["ring"]["isf_band"], params["dtc"])
     return fitter.finish()
 
 
@@ -1055,25 +1074,28 @@ def phase_noise(isf, spectra, frequency, f0):
 
 
 def cp_noise(folder, corner):
-    """Output current noise of the up leg at the nominal code and mid vctrl, white level and 1/f corner."""
+    """Output current noise of the pump with both legs on, into vctrl held at mid window.
+
+    Both legs conduct together for the reset pulse of every locked cycle,
+    so this is the noise while the pump conducts. The current into the
+    holding source is read through a current-controlled source of 1 V/A,
+    which adds no noise. A 1 ohm sense resistor had read its own 4kT/R,
+    1.7e-20 A^2/Hz, about a hundred times the pump's noise.
+    """
     vdd = corner.vdd
     body = [*pin("en", vdd), *pin("preset", 0),
-            *pin("up", vdd), *pin("upb", 0), *pin("dn", 0), *pin("dnb", vdd),
+            *pin("up", vdd), *pin("upb", 0), *pin("dn", vdd), *pin("dnb", 0),
             *bus("cpcode", 6, NOMINAL_CPCODE, vdd),
             *bias_lines(("dtc", "thr")),
             "xcp vdd vss up upb dn dnb ib_cp cpcode0 cpcode1 cpcode2 cpcode3 cpcode4 cpcode5 en preset vctrl gs_cp",
-            "xlpf vctrl vss gs_lpf",
-            "rsense vctrl hold 1",
-            "vhold hold vss dc 0.85 ac 1"]
-    control = ["noise v(vctrl,hold) vhold dec 5 1k 1g", "setplot noise1",
+            "cw_vctrl vctrl vss 40f",
+            f"vhold vctrl vss dc {sum(VCTRL_WINDOW) / 2} ac 1",
+            "hsense sense vss vhold 1"]
+    control = ["noise v(sense) vhold dec 5 1k 1g", "setplot noise1",
                "wrdata cp_noise.txt onoise_spectrum", "destroy all"]
     simulate(folder, "cp_noise", deck(corner, "pump current noise", body, control), ["cp_noise.txt"])
     frequency, (voltage,) = table(folder, "cp_noise.txt", 1)
-    density = voltage ** 2
-    white = float(np.median(density[(frequency > 1e7) & (frequency < 1e8)]))
-    low = float(density[0])
-    corner_hz = float(frequency[0] * (low / white - 1)) if low > white else 0.0
-    return {"white": white, "flicker_corner_hz": corner_hz}
+    return fm.white_and_corner(frequency, voltage ** 2, (1e7, 1e8))
 
 
 def buffer_jitter(folder, corner):
@@ -1114,11 +1136,65 @@ def buffer_jitter(folder, corner):
     return float(np.sqrt(np.median(density[flat] ** 2) / (2 * rise)) / slope)
 
 
-def fit_noise(folder, corner, ring, isf_band):
+def dtc_jitter(folder, corner, dtc):
+    """rms delay jitter of one DTC edge at code 128 and the 600 MHz trim.
+
+    r is held at its trip level by a source, with ref high, so the DC point
+    is the instant the comparator decides. The comparator's part is its
+    input-referred noise at r up to the -3 dB frequency of its gain from r
+    to cmp, over the ramp slope. The ramp's part is the current noise into
+    r, white over the ramp, integrated as charge for the ramp time and
+    divided by the ramp current.
+    """
+    vdd = corner.vdd
+    trim = dtc["trim_for_group"]["600"]
+    ramp_time = float(np.interp(128, dtc["trims"][str(trim)]["codes"], dtc["trims"][str(trim)]["delay"]))
+    body = [line for line in dtc_body(corner, klu=False) if not line.startswith("vref ")]
+    body += [f"vref refsrc 0 {vdd}",
+             "vforce xdtc.r 0 dc 0.7 ac 1",
+             "hsense sense 0 vforce 1"]
+    control = [*set_bus("code", 8, 128, vdd), *set_bus("trim", 3, trim, vdd),
+               f"dc vforce 0.2 {vdd - 0.2} 0.005", "wrdata dtc_trip.txt v(xdtc.cmp)", "destroy all"]
+    simulate(folder, "dtc_trip", deck(corner, "DTC comparator trip level", body, control), ["dtc_trip.txt"])
+    volts, (compare,) = table(folder, "dtc_trip.txt", 1)
+    trip = fm.zero_crossing(volts, compare - vdd / 2)
+    control = [*set_bus("code", 8, 128, vdd), *set_bus("trim", 3, trim, vdd),
+               f"alter vforce dc = {trip}",
+               "op", "wrdata dtc_ramp_current.txt i(vforce)", "destroy all",
+               "ac dec 10 1k 10g", "wrdata dtc_gain.txt v(xdtc.cmp)", "destroy all",
+               "noise v(xdtc.cmp) vforce dec 10 1k 10g", "setplot noise1",
+               "wrdata dtc_comparator_noise.txt inoise_spectrum", "destroy all",
+               "noise v(sense) vforce dec 10 1k 10g", "setplot noise2",
+               "wrdata dtc_ramp_noise.txt onoise_spectrum", "destroy all"]
+    outputs = ["dtc_ramp_current.txt", "dtc_gain.txt", "dtc_comparator_noise.txt", "dtc_ramp_noise.txt"]
+    simulate(folder, "dtc_noise", deck(corner, "DTC noise at the trip level", body, control), outputs)
+    current = abs(float(table(folder, "dtc_ramp_current.txt", 1)[1][0][0]))
+    try:
+        raw = np.loadtxt(folder / "dtc_gain.txt", ndmin=2)
+    except (OSError, ValueError) as error:
+        raise FitError(f"dtc_gain.txt: {error}") from None
+    if raw.shape[1] != 3:
+        raise FitError("dtc_gain.txt is not frequency with a complex gain")
+    bandwidth = fm.corner_frequency(raw[:, 0], np.hypot(raw[:, 1], raw[:, 2]))
+    frequency, (density,) = table(folder, "dtc_comparator_noise.txt", 1)
+    comparator = fm.integrated_rms(frequency, density ** 2, bandwidth) / dtc["ramp_slope_v_per_s"]
+    frequency, (density,) = table(folder, "dtc_ramp_noise.txt", 1)
+    ramp_band = 1 / (2 * ramp_time)
+    white = fm.white_and_corner(frequency, density ** 2, (ramp_band / 3, ramp_band * 3))["white"]
+    ramp = float(np.sqrt(white * ramp_time / 2) / current)
+    return {"total_s": float(np.hypot(comparator, ramp)), "comparator_s": float(comparator), "ramp_s": ramp,
+            "trip_v": float(trip), "comparator_bandwidth_hz": bandwidth, "ramp_current_a": current,
+            "ramp_noise_a2_hz": white, "trim": trim, "code": 128}
+
+
+def fit_noise(folder, corner, ring, isf_band, dtc):
     frequency = ring["f_preset"][isf_band]
     isf, period, phases, shifts, bias = read_isf(folder, corner, frequency)
     spectrum_hz, spectra = cell_noise(folder, corner, ring["preset_vctrl"], bias)
     base = phase_noise(isf, spectra, spectrum_hz, frequency)
+    if dtc is None:
+        raise FitError("the DTC's jitter needs the DTC fit")
+    jitter = dtc_jitter(folder, corner, dtc)
     ring_noise = {}
     for key, f0 in (("400", 400e6), ("600", 600e6), ("800", 800e6)):
         shift = 20 * np.log10(f0 / frequency)
@@ -1129,12 +1205,15 @@ def fit_noise(folder, corner, ring, isf_band):
                 "phases": phases.tolist(), "shifts_s": shifts.tolist()},
         "cp_current_a2_hz": cp_noise(folder, corner),
         "ref_buffer_jitter_s": buffer_jitter(folder, corner),
-        "dtc_jitter_s": None,
+        "dtc_jitter_s": jitter["total_s"],
+        "dtc_jitter_parts": jitter,
         "method": "estimates from simulated sensitivities and device noise: ISF from 20 charge kicks of "
                   "10 fC in one transient, .noise of gs_ring_cell at 8 bias points of the cycle, "
                   "L(f) of 8 equal nodes at the ISF band and scaled by (f / f0)^2 to 400, 600 and "
-                  "800 MHz; pump noise from .noise with the up leg on; buffer jitter as its output noise "
-                  "at the trip point over one edge's bandwidth and slope; the DTC's jitter is not estimated yet (schematic)",
+                  "800 MHz; pump noise from .noise with both legs on into a held vctrl, the current read through a noiseless 1 V/A source, to be scaled by the pump's duty; buffer jitter as its output noise "
+                  "at the trip point over one edge's bandwidth and slope; DTC jitter from the comparator's input-referred "
+                  "noise over its bandwidth and the ramp current's noise over the ramp time, each over the ramp "
+                  "slope, at code 128 (schematic)",
     }
 
 

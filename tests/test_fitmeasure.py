@@ -294,3 +294,57 @@ def test_used_bands_pick_the_nearest_band_to_each_case():
     assert 1 in bands and 7 in bands and 11 in bands
     shifted = {band: hertz * 1.068 for band, hertz in preset.items()}
     assert used_bands(shifted) == [band - 1 for band in bands]
+
+
+# ----------------------------------------------------------------------------
+# Noise spectra
+# ----------------------------------------------------------------------------
+
+SPECTRUM_HZ = np.logspace(3, 9, 31)
+
+
+def test_white_and_corner_read_a_flicker_spectrum():
+    density = 1e-22 * (1 + 1e5 / SPECTRUM_HZ)
+    found = fm.white_and_corner(SPECTRUM_HZ, density, (1e7, 1e8))
+    assert found["white"] == pytest.approx(1e-22, rel=0.02)
+    assert found["flicker_corner_hz"] == pytest.approx(1e5, rel=0.02)
+    flat = fm.white_and_corner(SPECTRUM_HZ, np.full(SPECTRUM_HZ.size, 3e-22), (1e7, 1e8))
+    assert flat == {"white": pytest.approx(3e-22), "flicker_corner_hz": 0.0}
+
+
+def test_white_and_corner_fail_on_a_garbled_spectrum():
+    density = np.full(SPECTRUM_HZ.size, 1e-22)
+    with pytest.raises(MeasureError):
+        fm.white_and_corner(SPECTRUM_HZ[::-1], density, (1e7, 1e8))
+    with pytest.raises(MeasureError):
+        fm.white_and_corner(SPECTRUM_HZ, np.where(SPECTRUM_HZ > 1e6, np.nan, density), (1e7, 1e8))
+    with pytest.raises(MeasureError):
+        fm.white_and_corner(SPECTRUM_HZ, density, (2e9, 3e9))
+
+
+def test_corner_frequency_of_one_pole():
+    gain = 10 / np.sqrt(1 + (SPECTRUM_HZ / 3e8) ** 2)
+    assert fm.corner_frequency(SPECTRUM_HZ, gain) == pytest.approx(3e8, rel=0.03)
+    slower = 10 / np.sqrt(1 + (SPECTRUM_HZ / 1.5e8) ** 2)
+    assert fm.corner_frequency(SPECTRUM_HZ, slower) == pytest.approx(1.5e8, rel=0.03)
+
+
+def test_corner_frequency_fails_without_a_fall():
+    with pytest.raises(MeasureError):
+        fm.corner_frequency(SPECTRUM_HZ, np.full(SPECTRUM_HZ.size, 10.0))
+    with pytest.raises(MeasureError):
+        fm.corner_frequency(SPECTRUM_HZ[:1], np.array([10.0]))
+
+
+def test_integrated_rms_of_a_flat_spectrum():
+    density = np.full(SPECTRUM_HZ.size, 4e-18)
+    assert fm.integrated_rms(SPECTRUM_HZ, density, 2.5e8) == pytest.approx(np.sqrt(4e-18 * (2.5e8 - 1e3)), rel=1e-6)
+    assert fm.integrated_rms(SPECTRUM_HZ, 4 * density, 2.5e8) == pytest.approx(2 * np.sqrt(4e-18 * 2.5e8), rel=1e-4)
+
+
+def test_integrated_rms_fails_outside_the_spectrum():
+    density = np.full(SPECTRUM_HZ.size, 4e-18)
+    with pytest.raises(MeasureError):
+        fm.integrated_rms(SPECTRUM_HZ, density, 5e9)
+    with pytest.raises(MeasureError):
+        fm.integrated_rms(SPECTRUM_HZ, -density, 1e8)
