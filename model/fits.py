@@ -564,10 +564,14 @@ def fit_dtc(folder, corner, with_bypass=True):
 
 
 def ramp_slope(folder, corner, trims, trim):
-    """Slope of the ramp node r and its level 0.3 ns before refd, at code 128 and the 600 MHz trim."""
+    """Slope of the ramp node r and its level 0.8 ns before refd, at code 128 and the 600 MHz trim.
+
+    The comparator takes about 0.5 ns from its static trip level to refd at
+    tt, and r stops falling when it fires, so the slope is read earlier.
+    """
     time, (ref, refd, ramp) = table(folder, f"dtc_t{trim}_c128.txt", 3)
     edge = fm.edge_after(time, refd, corner.vdd / 2, fm.edge_after(time, ref, corner.vdd / 2, 0.0))
-    moment = edge - 0.3e-9
+    moment = edge - 0.8e-9
     slope = float(np.interp(moment + 0.05e-9, time, ramp) - np.interp(moment - 0.05e-9, time, ramp)) / 0.1e-9
     if slope >= 0:
         raise FitError("the DTC ramp does not fall before refd")
@@ -1137,38 +1141,33 @@ def buffer_jitter(folder, corner):
 
 
 def dtc_jitter(folder, corner, dtc):
-    """rms delay jitter of one DTC edge at code 128 and the 600 MHz trim.
+    """rms delay jitter of one DTC edge from its comparator, at code 128 and the 600 MHz trim.
 
-    r is held at its trip level by a source, with ref high, so the DC point
-    is the instant the comparator decides. The comparator's part is its
-    input-referred noise at r up to the -3 dB frequency of its gain from r
-    to cmp, over the ramp slope. The ramp's part is the current noise into
-    r, white over the ramp, integrated as charge for the ramp time and
-    divided by the ramp current.
+    r is held at its static trip level by a source, with ref high, so the
+    DC point is the comparator at its decision. Its input-referred noise at
+    r, integrated up to the -3 dB frequency of its gain from r to cmp, is
+    divided by the ramp slope. The ramp current's own noise is not in this
+    figure, since at that DC point the comparator has half fired and steers
+    the ramp current into its dump.
     """
     vdd = corner.vdd
     trim = dtc["trim_for_group"]["600"]
-    ramp_time = float(np.interp(128, dtc["trims"][str(trim)]["codes"], dtc["trims"][str(trim)]["delay"]))
     body = [line for line in dtc_body(corner, klu=False) if not line.startswith("vref ")]
     body += [f"vref refsrc 0 {vdd}",
-             "vforce xdtc.r 0 dc 0.7 ac 1",
-             "hsense sense 0 vforce 1"]
+             "vforce xdtc.r 0 dc 0.7 ac 1"]
     control = [*set_bus("code", 8, 128, vdd), *set_bus("trim", 3, trim, vdd),
-               f"dc vforce 0.2 {vdd - 0.2} 0.005", "wrdata dtc_trip.txt v(xdtc.cmp)", "destroy all"]
+               f"dc vforce {dtc['ramp_trip_v'] - 0.2:.4f} {dtc['ramp_trip_v'] + 0.3:.4f} 0.005",
+               "wrdata dtc_trip.txt v(xdtc.cmp)", "destroy all"]
     simulate(folder, "dtc_trip", deck(corner, "DTC comparator trip level", body, control), ["dtc_trip.txt"])
     volts, (compare,) = table(folder, "dtc_trip.txt", 1)
     trip = fm.zero_crossing(volts, compare - vdd / 2)
     control = [*set_bus("code", 8, 128, vdd), *set_bus("trim", 3, trim, vdd),
                f"alter vforce dc = {trip}",
-               "op", "wrdata dtc_ramp_current.txt i(vforce)", "destroy all",
                "ac dec 10 1k 10g", "wrdata dtc_gain.txt v(xdtc.cmp)", "destroy all",
                "noise v(xdtc.cmp) vforce dec 10 1k 10g", "setplot noise1",
-               "wrdata dtc_comparator_noise.txt inoise_spectrum", "destroy all",
-               "noise v(sense) vforce dec 10 1k 10g", "setplot noise2",
-               "wrdata dtc_ramp_noise.txt onoise_spectrum", "destroy all"]
-    outputs = ["dtc_ramp_current.txt", "dtc_gain.txt", "dtc_comparator_noise.txt", "dtc_ramp_noise.txt"]
-    simulate(folder, "dtc_noise", deck(corner, "DTC noise at the trip level", body, control), outputs)
-    current = abs(float(table(folder, "dtc_ramp_current.txt", 1)[1][0][0]))
+               "wrdata dtc_comparator_noise.txt inoise_spectrum", "destroy all"]
+    outputs = ["dtc_gain.txt", "dtc_comparator_noise.txt"]
+    simulate(folder, "dtc_noise", deck(corner, "DTC comparator noise at the trip level", body, control), outputs)
     try:
         raw = np.loadtxt(folder / "dtc_gain.txt", ndmin=2)
     except (OSError, ValueError) as error:
@@ -1178,13 +1177,9 @@ def dtc_jitter(folder, corner, dtc):
     bandwidth = fm.corner_frequency(raw[:, 0], np.hypot(raw[:, 1], raw[:, 2]))
     frequency, (density,) = table(folder, "dtc_comparator_noise.txt", 1)
     comparator = fm.integrated_rms(frequency, density ** 2, bandwidth) / dtc["ramp_slope_v_per_s"]
-    frequency, (density,) = table(folder, "dtc_ramp_noise.txt", 1)
-    ramp_band = 1 / (2 * ramp_time)
-    white = fm.white_and_corner(frequency, density ** 2, (ramp_band / 3, ramp_band * 3))["white"]
-    ramp = float(np.sqrt(white * ramp_time / 2) / current)
-    return {"total_s": float(np.hypot(comparator, ramp)), "comparator_s": float(comparator), "ramp_s": ramp,
-            "trip_v": float(trip), "comparator_bandwidth_hz": bandwidth, "ramp_current_a": current,
-            "ramp_noise_a2_hz": white, "trim": trim, "code": 128}
+    return {"total_s": float(comparator), "comparator_s": float(comparator), "ramp_s": None,
+            "trip_v": float(trip), "comparator_bandwidth_hz": bandwidth,
+            "ramp_slope_v_per_s": dtc["ramp_slope_v_per_s"], "trim": trim, "code": 128}
 
 
 def fit_noise(folder, corner, ring, isf_band, dtc):
@@ -1212,8 +1207,7 @@ def fit_noise(folder, corner, ring, isf_band, dtc):
                   "L(f) of 8 equal nodes at the ISF band and scaled by (f / f0)^2 to 400, 600 and "
                   "800 MHz; pump noise from .noise with both legs on into a held vctrl, the current read through a noiseless 1 V/A source, to be scaled by the pump's duty; buffer jitter as its output noise "
                   "at the trip point over one edge's bandwidth and slope; DTC jitter from the comparator's input-referred "
-                  "noise over its bandwidth and the ramp current's noise over the ramp time, each over the ramp "
-                  "slope, at code 128 (schematic)",
+                  "noise over its bandwidth over the ramp slope, at code 128, without the ramp current's noise (schematic)",
     }
 
 
