@@ -454,7 +454,8 @@ def fit_ring(folder, corner, preset_vctrl):
 # state, and stops when refd rises, so no code pays for a 20 ns cycle. The
 # table covers every trim in use, every 8 codes and the carries of the two
 # upper bits. The static pins come through 1 kohm rather than kit buffers,
-# which runs 25 % faster and moved every delay by the same 0.4 ps at tt. Steps
+# which runs 25 % faster and moved the delays by 0.4 ps or less at tt, alike
+# for every code within 0.04 ps. Steps
 # of 10 ps are needed at ff_cold, where 20 ps steps put 0.7 LSB of false DNL
 # on the carries; at tt 20 ps came within 0.3 ps of 10 ps and 50 ps moved the
 # INL by 9 ps. refd drives copies of the gates that take it
@@ -1084,7 +1085,7 @@ def cp_noise(folder, corner):
     so this is the noise while the pump conducts. The current into the
     holding source is read through a current-controlled source of 1 V/A,
     which adds no noise. A 1 ohm sense resistor had read its own 4kT/R,
-    1.7e-20 A^2/Hz, about a hundred times the pump's noise.
+    1.7e-20 A^2/Hz, about 40 times the pump's noise.
     """
     vdd = corner.vdd
     body = [*pin("en", vdd), *pin("preset", 0),
