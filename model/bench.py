@@ -135,9 +135,12 @@ def check_state(state, setting):
         value = state.get(key)
         if value is None or isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
             raise BenchError(f"cold start at {label(setting)} gave no usable {key}: {value!r}")
+    # a case that ends uncalibrated counts as never locked, at the run length
     for flag, wanted in (("ready", 1), ("band_fail", 0), ("cal_fail", 0)):
         if flag in state and state[flag] != wanted:
-            raise BenchError(f"cold start at {label(setting)} ended with {flag} = {state[flag]}")
+            state["lock_reached"] = 0
+            state["lock_note"] = f"ended with {flag} = {state[flag]}"
+            state["lock_time_us"] = max(float(state["lock_time_us"]), float(state.get("cycles", 0)) * REF_PERIOD * 1e6)
     return state
 
 
@@ -232,17 +235,17 @@ def case_jitter(plant, params, setting, state):
     loop = loop_of(plant, setting, state)
     f_out = frequency(setting)
     active = frac != 0
-    residue = 0.0
-    duty = plant.pfd_reset / REF_PERIOD
+    residue, spread = 0.0, 0.0
     if active:
         error = spur.time_error(dtc_table(plant, int(state["trim"])), n, frac, int(state["gain"]), cycles=1 << 17)
         residue = noise.residue_jitter(error, loop, f_out)
-        duty += float(np.sqrt(np.mean(error ** 2))) / REF_PERIOD
+        spread = float(np.mean(np.abs(error - error.mean())))
+    duty = noise.conducting_fraction(plant.pfd_reset, plant.pump_zero(float(state["vctrl"])), spread)
     levels = noise.by_source(loop, params, f_out, OFFSETS, loop.icp, loop.kvco, active, duty)
     parts = {name: noise.integrate_jitter(OFFSETS, level, f_out) for name, level in levels.items()}
     parts["residue"] = residue
     total = math.sqrt(sum(value ** 2 for value in parts.values()))
-    return total, parts, levels
+    return total, parts, levels, duty
 
 
 def plot_noise(path, levels, setting, corner):
@@ -328,10 +331,22 @@ def main(argv=None):
     print(f"spur_offset_hz = {spurs[worst][1]:.0f}")
     print(f"spur_n = {worst[0]}")
     print(f"spur_frac = {worst[1]}")
+    if worst[1]:
+        trim = int(states[worst]["trim"])
+        print(f"spur_trim = {trim}")
+        print(f"spur_trim_fitted = {int(str(trim) in params['dtc']['trims'])}")
+        print(f"spur_gain_codes = {states[worst]['gain'] / 256:.2f}")
     lap("spur")
 
     # lock and LMS
-    lock = max(lock_cases, key=lambda setting: states[setting]["lock_time_us"])
+    # a case that never locked or settled carries its run length and fails the row
+    unlocked = [setting for setting in settings if not states[setting].get("lock_reached", 1)]
+    unsettled = [setting for setting in settings if setting[1] and not states[setting].get("lms_settled", 1)]
+    print(f"lock_missed = {len(unlocked)}")
+    print(f"lms_unsettled = {len(unsettled)}")
+    for setting in unlocked + unsettled:
+        print(f"note: {label(setting)}: {states[setting].get('lock_note') or states[setting].get('lms_note')}")
+    lock = max(lock_cases + unlocked, key=lambda setting: states[setting]["lock_time_us"])
     print(f"lock_time_us = {states[lock]['lock_time_us']:.3f}")
     print(f"lock_n = {lock[0]}")
     print(f"lock_frac = {lock[1]}")
@@ -363,13 +378,14 @@ def main(argv=None):
     # jitter
     jitters = {setting: case_jitter(plant, params, setting, states[setting]) for setting in JITTER_CASES}
     rough = max(jitters, key=lambda setting: jitters[setting][0])
-    total, parts, levels = jitters[rough]
+    total, parts, levels, duty = jitters[rough]
     print("jitter below is a model estimate from the fitted device noise, the ring's L(f) and the loop")
     print(f"jitter_ps = {total * 1e12:.3f}")
     print(f"jitter_n = {rough[0]}")
     print(f"jitter_frac = {rough[1]}")
     for name, value in parts.items():
         print(f"jitter_{name}_ps = {value * 1e12:.3f}")
+    print(f"pump_duty_pct = {duty * 100:.3f}")
     if corner == PLOT_CORNER:
         plot_noise(folder / "phase_noise.png", levels, rough, corner)
     lap("jitter")

@@ -81,11 +81,26 @@ def ring_free_running(ring_noise, f_out, offsets):
     return log_level + shift
 
 
+def conducting_fraction(reset_delay, static_offset, residual_error=0.0, period=1 / REF_FREQUENCY):
+    """Share of a reference period for which the pump's noise reaches vctrl.
+
+    Both halves conduct for the PFD's reset delay each cycle, and the leading
+    half for the static phase offset and the fractional residue beyond it.
+    residual_error is the mean magnitude of the detector's time error.
+    """
+    on_time = float(reset_delay) + abs(float(static_offset)) + abs(float(residual_error))
+    if not reset_delay > 0 or not math.isfinite(on_time) or not period > 0:
+        raise ValueError(f"no conducting time from reset {reset_delay!r} and offset {static_offset!r}")
+    if on_time >= period:
+        raise ValueError(f"the pump conducts {on_time * 1e9:.2f} ns of a {period * 1e9:.1f} ns period")
+    return on_time / period
+
+
 def by_source(loop, params, f_out, offsets, icp, kvco, dtc_active, duty, temperature=None):
     """L(f) in dBc/Hz of each source at the output, shaped by the loop.
 
-    loop is a model.linear.Loop. duty is the share of a reference period
-    for which the pump conducts in lock.
+    loop is a model.linear.Loop. duty is the pump's conducting fraction
+    from conducting_fraction().
     """
     noise = params["noise"]
     s = 2j * math.pi * np.asarray(offsets, float)

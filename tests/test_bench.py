@@ -130,14 +130,29 @@ def test_cold_start_missing_a_key_fails(folder, harness):
         bench.main(["--params", str(NOMINAL_PATH)])
 
 
-def test_cold_start_ending_unready_fails(folder, harness):
+def test_cold_start_ending_unready_prints_run_length(folder, harness, capsys):
     def unready(params_path, n=None, frac=None, work=None, cases=None):
         states = stand_in_cases(params_path, cases=cases)
-        states[-1]["ready"] = 0
+        states[-1].update(ready=0, cycles=15_000)
         return states
     harness.cold_start = unready
-    with pytest.raises(bench.BenchError, match="ready = 0"):
-        bench.main(["--params", str(NOMINAL_PATH)])
+    bench.main(["--params", str(NOMINAL_PATH)])
+    printed = figures(capsys.readouterr().out)
+    assert printed["lock_missed"] == 1
+    assert printed["lock_time_us"] == pytest.approx(300.0)
+
+
+def test_unsettled_case_prints_run_length_not_dropped(folder, harness, capsys):
+    def unsettled(params_path, n=None, frac=None, work=None, cases=None):
+        states = stand_in_cases(params_path, cases=cases)
+        index = next(i for i, case in enumerate(cases) if case["frac"])
+        states[index].update(lms_settle_us=284.5, lms_settled=0, lms_note="never inside the band")
+        return states
+    harness.cold_start = unsettled
+    bench.main(["--params", str(NOMINAL_PATH)])
+    printed = figures(capsys.readouterr().out)
+    assert printed["lms_unsettled"] == 1
+    assert printed["lms_settle_us"] == pytest.approx(284.5)
 
 
 def test_cold_start_with_too_few_results_fails(folder, harness):

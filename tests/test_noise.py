@@ -123,3 +123,22 @@ def test_residue_jitter_of_a_tone():
     # a tone below the band is left out
     error = 2e-12 * np.sin(2 * math.pi * 2 * k / (1 << 14))
     assert noise.residue_jitter(error, Flat(), 600e6) < 1e-15
+
+
+# ----------------------------------------------------------------------------
+# Pump conducting fraction
+# ----------------------------------------------------------------------------
+
+def test_conducting_fraction_of_reset_alone():
+    assert noise.conducting_fraction(330e-12, 0.0) == pytest.approx(330e-12 / 20e-9, rel=1e-9)
+
+
+@pytest.mark.parametrize("offset", [40e-12, -40e-12])
+def test_conducting_fraction_takes_either_sign_of_offset(offset):
+    assert noise.conducting_fraction(300e-12, offset, 20e-12) == pytest.approx(360e-12 / 20e-9, rel=1e-9)
+
+
+@pytest.mark.parametrize("reset, offset", [(0.0, 0.0), (float("nan"), 0.0), (300e-12, float("inf")), (15e-9, 6e-9)])
+def test_conducting_fraction_refuses_bad_input(reset, offset):
+    with pytest.raises(ValueError):
+        noise.conducting_fraction(reset, offset)
