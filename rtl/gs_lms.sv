@@ -38,6 +38,7 @@ module gs_lms #(
 );
 
     localparam int          OFFSET_WINDOW = 128;
+    localparam int          ONE_SIDED     = 4;
     localparam int          BLOCK         = 32;
     localparam int          REVERSALS     = 8;
     localparam int          COARSE_LIMIT  = 4096;
@@ -104,15 +105,22 @@ module gs_lms #(
     // ------------------------------------------------------------------------
     // A later flop clock makes ones more likely, so a majority of ones steps
     // the trim down. The servo stops at the first reversal or at a limit.
+    // While the gain LMS runs, a window of almost one sign value means the
+    // switch point has left the error's span, where the mean-removed LMS
+    // stands still; the trim then steps once towards balance. The servo's
+    // first run sees the error of the reset gain, and its skew can leave
+    // the switch point outside the span of the calibrated error.
 
     logic [7:0] offset_timer;
     logic [7:0] ones;
     logic [1:0] last_move;             // 01 up, 10 down
     logic       move_up;
     logic       move_down;
+    logic       gain_servo;
 
-    assign move_down = (ones > 8'(OFFSET_WINDOW / 2));
-    assign move_up   = (ones < 8'(OFFSET_WINDOW / 2));
+    assign move_down  = (ones > 8'(OFFSET_WINDOW / 2));
+    assign move_up    = (ones < 8'(OFFSET_WINDOW / 2));
+    assign gain_servo = gain_run && !gain_done && !hold_bbtrim;
 
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -126,6 +134,18 @@ module gs_lms #(
             ones         <= '0;
             last_move    <= '0;
             offset_done  <= 1'b0;
+        end else if (gain_servo) begin
+            offset_timer <= offset_timer + 8'd1;
+            ones         <= ones + {7'd0, sign};
+            offset_done  <= 1'b0;
+            if (offset_timer == 8'(OFFSET_WINDOW - 1)) begin
+                offset_timer <= '0;
+                ones         <= '0;
+                if (ones > 8'(OFFSET_WINDOW - ONE_SIDED) && bbtrim != 4'd0)
+                    bbtrim <= bbtrim - 4'd1;
+                else if (ones < 8'(ONE_SIDED) && bbtrim != 4'd15)
+                    bbtrim <= bbtrim + 4'd1;
+            end
         end else if (!offset_run || hold_bbtrim) begin
             offset_timer <= '0;
             ones         <= '0;
