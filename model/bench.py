@@ -15,7 +15,7 @@ import numpy as np
 
 from model import noise, params as params_module, spur, step
 from model.linear import Loop
-from model.timedomain import REF_PERIOD, Plant
+from model.timedomain import INL_CODES, REF_PERIOD, Plant
 
 ROOT = Path(__file__).resolve().parent.parent
 ONE = 65536
@@ -334,7 +334,9 @@ def main(argv=None):
     if worst[1]:
         trim = int(states[worst]["trim"])
         print(f"spur_trim = {trim}")
-        print(f"spur_trim_fitted = {int(str(trim) in params['dtc']['trims'])}")
+        table = params["dtc"]["trims"].get(str(trim))
+        print("spur_trim_inl_own is 0 where the trim in use borrows the bow of a densely fitted trim")
+        print(f"spur_trim_inl_own = {int(bool(table) and len(table['codes']) >= INL_CODES)}")
         print(f"spur_gain_codes = {states[worst]['gain'] / 256:.2f}")
     lap("spur")
 

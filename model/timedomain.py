@@ -17,6 +17,7 @@ QUIET      = 2e-3            # node difference (V) below which vctrl barely move
 GRID_STEP  = 1e-3            # ring table step in vctrl (V)
 FB_HIGH    = 2               # fb stays high for two VCO periods
 TRIM_STEP  = 1.22            # ramp current ratio of one slope-trim step, by design
+INL_CODES  = 17             # codes a fitted trim needs for an INL of its own
 RATIO_LEAD = 3               # gs_mmd registers the ratio three VCO periods before fb
 
 
@@ -104,16 +105,33 @@ class Ring:
 # DTC
 # ----------------------------------------------------------------------------
 
+def bow(table):
+    """Delay against code scaled to run from 0 at code 0 to 1 at code 255."""
+    table = np.asarray(table, float)
+    return (table - table[0]) / (table[255] - table[0])
+
+
 def dtc_tables(trims):
     """Delay of every code at every trim, from the trims that were fitted.
 
     A trim without a fit takes the shape of the nearest fitted trim, scaled
     to a full scale interpolated in log between the fitted ones; beyond them
     each step keeps the ramp ratio of the nearest pair, or the design ratio
-    TRIM_STEP when only one trim was fitted.
+    TRIM_STEP when only one trim was fitted. A trim fitted at fewer than
+    INL_CODES codes keeps its own ends and takes the bow of the nearest
+    trim fitted densely, since straight lines between a few codes would
+    hide the INL that sets the spur.
     """
     fitted = {int(trim): np.interp(np.arange(256), table["codes"], table["delay"]) for trim, table in trims.items()}
     known = sorted(fitted)
+
+    # a trim measured at a few codes borrows the bow of the nearest dense one
+    dense = [trim for trim in known if len(trims[str(trim)]["codes"]) >= INL_CODES]
+    for trim in known:
+        if dense and trim not in dense:
+            nearest = min(dense, key=lambda k: (abs(k - trim), k))
+            fitted[trim] = fitted[trim][0] + (fitted[trim][255] - fitted[trim][0]) * bow(fitted[nearest])
+
     scale = {trim: math.log(fitted[trim][255] - fitted[trim][0]) for trim in known}
     if len(known) > 1:
         low_step = (scale[known[1]] - scale[known[0]]) / (known[1] - known[0])

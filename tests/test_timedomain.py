@@ -7,10 +7,11 @@ import json
 import math
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from model.params import ParamsError
-from model.timedomain import REF_PERIOD, Controls, Plant
+from model.timedomain import REF_PERIOD, Controls, Plant, dtc_tables
 
 CASES = Path(__file__).resolve().parent / "cases"
 NOMINAL = json.loads((CASES / "params_nominal.json").read_text())
@@ -177,3 +178,28 @@ def test_single_fitted_trim_steps_by_design_ratio():
     span = lambda trim: model.dtc_delay(255, trim) - model.dtc_delay(0, trim)
     assert span(3) / span(4) == pytest.approx(1.22, rel=1e-9)
     assert span(4) / span(6) == pytest.approx(1.22 ** 2, rel=1e-9)
+
+
+# ----------------------------------------------------------------------------
+# DTC tables of sparsely fitted trims
+# ----------------------------------------------------------------------------
+
+def test_sparse_trim_borrows_the_dense_bow_at_its_own_ends():
+    codes = list(range(0, 256, 8)) + [255]
+    bowed = [100e-12 + 10e-12 * c + 5e-12 * math.sin(math.pi * c / 255) for c in codes]
+    trims = {"4": {"codes": codes, "delay": bowed},
+             "2": {"codes": [0, 127, 128, 255], "delay": [90e-12, 90e-12 + 1905e-12, 90e-12 + 1920e-12, 90e-12 + 3825e-12]}}
+    tables = dtc_tables(trims)
+    sparse = np.array(tables[2])
+    assert sparse[0] == pytest.approx(90e-12) and sparse[255] == pytest.approx(3915e-12)
+    line = 90e-12 + 15e-12 * np.arange(256)
+    middle = sparse[128] - line[128]
+    assert middle == pytest.approx(5e-12 * 1.5 * math.sin(math.pi * 128 / 255), rel=0.05)
+
+
+def test_dense_trims_keep_their_own_table():
+    codes = list(range(0, 256, 8)) + [255]
+    trims = {"4": {"codes": codes, "delay": [1e-12 * c for c in codes]},
+             "5": {"codes": codes, "delay": [2e-12 * c + 3e-12 * (c > 128) for c in codes]}}
+    tables = dtc_tables(trims)
+    assert tables[5][136] == pytest.approx(2e-12 * 136 + 3e-12)
