@@ -248,14 +248,16 @@ def case_jitter(plant, params, setting, state):
     return total, parts, levels, duty
 
 
-def plot_noise(path, levels, setting, corner):
+def plot_noise(path, levels, parts, setting, corner):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     figure, axes = plt.subplots(figsize=(6, 4))
     for name, level in levels.items():
-        axes.semilogx(OFFSETS, level, linewidth=0.9, label=name)
-    axes.semilogx(OFFSETS, noise.total_db(levels), "k", linewidth=1.4, label="total")
+        axes.semilogx(OFFSETS, level, linewidth=0.9, label=f"{name}, {parts[name] * 1e12:.2f} ps")
+    total = math.sqrt(sum(value ** 2 for value in parts.values()))
+    axes.semilogx(OFFSETS, noise.total_db(levels), "k", linewidth=1.4, label=f"total, {total * 1e12:.2f} ps")
+    axes.plot([], [], " ", label=f"fractional residue, {parts['residue'] * 1e12:.2f} ps (tones)")
     axes.set_xlabel("offset (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
     axes.set_ylim(-170, -60)
@@ -389,7 +391,7 @@ def main(argv=None):
         print(f"jitter_{name}_ps = {value * 1e12:.3f}")
     print(f"pump_duty_pct = {duty * 100:.3f}")
     if corner == PLOT_CORNER:
-        plot_noise(folder / "phase_noise.png", levels, rough, corner)
+        plot_noise(folder / "phase_noise.png", levels, parts, rough, corner)
     lap("jitter")
     clock.pop("last")
     lap("total")
