@@ -295,7 +295,9 @@ def main(argv=None):
     if options.params:
         params = params_module.load(options.params, groups)
     else:
-        params = params_module.load(fitted_params(folder, sample), groups)
+        fitted = fitted_params(folder, sample)
+        (folder / "params_fitted.json").write_text(json.dumps(fitted, indent=1))
+        params = params_module.load(fitted, groups)
     params_path = folder / "params.json"
     params_path.write_text(json.dumps(params, indent=1))
     lap("fits")
