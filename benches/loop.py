@@ -71,9 +71,11 @@ RTL = ["gs_accum", "gs_regs", "gs_seq", "gs_band_search", "gs_lock_det", "gs_lms
 
 
 def wrapper_parameters(state):
+    levels = reset_levels(state)
+    flip = sum(1 << index for index, pin in enumerate(reversed(DRIVEN)) if levels[pin])
     return {"N_INT": N_INT, "FRAC": FRAC, "FRAC_MODE": 1, "TRACKING": 1, "BAND": int(state["band"]),
             "TRIM": int(state["trim"]), "GAIN": int(state["gain"]), "CPCODE": int(state["cpcode"]),
-            "BBTRIM": int(state["bbtrim"])}
+            "BBTRIM": int(state["bbtrim"]), "FLIP": flip}
 
 
 def build_ctrl(folder, state):
@@ -144,14 +146,14 @@ def deck(folder, vdd, state, ref_delay, stop, record):
         f"rise_delay={BRIDGE_DELAY:.0e} fall_delay={BRIDGE_DELAY:.0e}",
         "actrl [sign_d fb_d rst_d ref_d] [" + " ".join(logic_outputs) + "] ctrl",
         f'.model ctrl d_cosim simulation="ivlng" sim_args=["{folder / "ctrl.vvp"}"] delay={BRIDGE_DELAY:.0e}',
-        "adac [" + " ".join(f"{pin}_d" for pin in DRIVEN) + "] [" + " ".join(DRIVEN) + "] bridge_out",
+        "adac [" + " ".join(f"{pin}_d" for pin in DRIVEN) + "] ["
+        + " ".join(f"{pin}_n" if levels[pin] else pin for pin in DRIVEN) + "] bridge_out",
         f".model bridge_out dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p",
         "",
-        "xcore " + " ".join(pins) + " gs_core",
+        "* inverters that turn back the bits the wrapper flips",
+        *(f"xflip_{pin} {pin}_n vss vss vdd vdd {pin} sky130_fd_sc_hd__inv_1" for pin in DRIVEN if levels[pin]),
         "",
-        "* d_cosim's outputs read 0 at the operating point, so the pins it drives",
-        "* are held there at gs_ctrl's reset levels, which it drives from time zero",
-        ".ic " + " ".join(f"v({pin})={vdd * levels[pin]}" for pin in DRIVEN),
+        "xcore " + " ".join(pins) + " gs_core",
         "",
         "* filter preset, and a kick that starts the ring from one state every run",
         f".ic v(vctrl)={vctrl} v(xcore.xlpf.nzero)={vctrl}",
