@@ -71,6 +71,16 @@ def test_wrapper_parameters_keep_the_gain_fraction():
     assert parameters["TRACKING"] == 1 and parameters["FRAC"] == 16384 and parameters["N_INT"] == 12
 
 
+def test_flipped_bits_are_the_reset_ones():
+    # q[32] is en and q[3] is ratio3, both 1 at reset; preset (q[31]) and ratio0 are 0
+    flip = loop.wrapper_parameters(STATE)["FLIP"]
+    assert flip >> 32 & 1 and flip >> 3 & 1
+    assert not flip >> 31 & 1 and not flip & 1
+    assert not flip >> 33
+    levels = loop.reset_levels(STATE)
+    assert bin(flip).count("1") == sum(levels.values())
+
+
 # ----------------------------------------------------------------------------
 # Control record
 # ----------------------------------------------------------------------------
