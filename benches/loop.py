@@ -93,11 +93,11 @@ def build_ctrl(folder, state):
 # Deck
 # ----------------------------------------------------------------------------
 
-# gs_ctrl_cosim's output vector, most significant bit first
+# gs_ctrl_cosim's two output vectors in order, most significant bit first
 STATUS  = ["ready", "locked", "band_fail", "cal_fail"]
-DRIVEN  = (["en", "preset", "bypass"] + [f"code{bit}" for bit in range(7, -1, -1)]
-           + [f"trim{bit}" for bit in range(2, -1, -1)] + [f"bbtrim{bit}" for bit in range(3, -1, -1)]
-           + [f"cpcode{bit}" for bit in range(5, -1, -1)] + [f"band{bit}" for bit in range(3, -1, -1)]
+DRIVEN  = (["en", "preset", "bypass"] + [f"trim{bit}" for bit in range(2, -1, -1)]
+           + [f"bbtrim{bit}" for bit in range(3, -1, -1)] + [f"cpcode{bit}" for bit in range(5, -1, -1)]
+           + [f"band{bit}" for bit in range(3, -1, -1)] + [f"code{bit}" for bit in range(7, -1, -1)]
            + [f"ratio{bit}" for bit in range(4, -1, -1)])
 
 

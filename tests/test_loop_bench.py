@@ -60,9 +60,10 @@ def test_reset_levels_of_the_state():
 
 def test_output_vector_matches_the_wrapper():
     text = (ROOT / "tb/gs_ctrl_cosim.sv").read_text()
-    width = int(text.split("output logic [")[1].split(":")[0]) + 1
-    assert len(loop.STATUS) + len(loop.DRIVEN) == width
-    assert loop.DRIVEN[3] == "code7" and loop.DRIVEN[-1] == "ratio0"
+    widths = [int(part.split(":")[0]) + 1 for part in text.split("output logic [")[1:]]
+    assert len(loop.STATUS) + len(loop.DRIVEN) == sum(widths)
+    assert max(widths) <= 32
+    assert loop.DRIVEN[3] == "trim2" and loop.DRIVEN[-13] == "code7" and loop.DRIVEN[-1] == "ratio0"
 
 
 def test_wrapper_parameters_keep_the_gain_fraction():
@@ -72,7 +73,7 @@ def test_wrapper_parameters_keep_the_gain_fraction():
 
 
 def test_flipped_bits_are_the_reset_ones():
-    # q[32] is en and q[3] is ratio3, both 1 at reset; preset (q[31]) and ratio0 are 0
+    # bit 32 is en and bit 3 is ratio3, both 1 at reset; preset (bit 31) and ratio0 are 0
     flip = loop.wrapper_parameters(STATE)["FLIP"]
     assert flip >> 32 & 1 and flip >> 3 & 1
     assert not flip >> 31 & 1 and not flip & 1
