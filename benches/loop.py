@@ -28,14 +28,17 @@ RESET_RELEASE   = 0.6e-9
 # First reference edge
 # ----------------------------------------------------------------------------
 # The ring starts from its kick at time zero and the divider from its
-# operating point, which puts the divider's second fb edge FB_START_PERIODS
-# VCO periods plus the divider delay after the kick (9.69 in the typical run
-# of the fixed presets, whose divider left its operating point in the same
-# state as at the other corners). The source's first rising edge crosses
-# mid-rail 10.05 ns after its first falling edge, and the kit buffer adds
-# about 0.1 ns.
+# operating point with the reset ratio 8 on its pins, which puts its second fb
+# edge 5.71 VCO periods plus the divider delay after the kick (typical run,
+# 20 ns). The cycle after it still counts the reset ratio, so the third fb
+# edge, the one the first refd edge is placed against, comes FB_START_PERIODS
+# after the kick. The source's first falling edge must launch the first code
+# after the divider has loaded that 8 and before it loads the next ratio.
+# The source's first rising edge crosses mid-rail 10.05 ns after its first
+# falling edge, and the kit buffer adds about 0.1 ns.
 
-FB_START_PERIODS = 9.69
+FB_START_PERIODS = 13.71
+FIRST_FALL       = (6e-9, 15e-9)
 REF_RISE_AFTER   = 10.05e-9
 REF_BUFFER_DELAY = 0.1e-9
 
@@ -55,9 +58,9 @@ def reference_delay(vco_hz, divider_delay, first_refd_delay):
     """
     fb_edge = FB_START_PERIODS / vco_hz + divider_delay
     delay = fb_edge + TARGET_ERROR - REF_RISE_AFTER - REF_BUFFER_DELAY - first_refd_delay
-    if not RESET_RELEASE + 0.1e-9 < delay < REF_PERIOD / 2:
+    if not FIRST_FALL[0] < delay < FIRST_FALL[1]:
         raise BenchError(f"the first reference edge would fall at {delay * 1e9:.3f} ns, "
-                         f"outside {(RESET_RELEASE + 0.1e-9) * 1e9:.1f} to {REF_PERIOD / 2e-9:.0f} ns")
+                         f"outside {FIRST_FALL[0] * 1e9:.0f} to {FIRST_FALL[1] * 1e9:.0f} ns")
     return delay
 
 
