@@ -29,15 +29,17 @@ RESET_RELEASE   = 0.6e-9
 # ----------------------------------------------------------------------------
 # The ring starts from its kick at time zero and the divider from its
 # operating point with the reset ratio 8 on its pins, which puts its second fb
-# edge 5.71 VCO periods plus the divider delay after the kick (typical run,
-# 20 ns). The cycle after it still counts the reset ratio, so the third fb
-# edge, the one the first refd edge is placed against, comes FB_START_PERIODS
-# after the kick. The source's first falling edge must launch the first code
-# after the divider has loaded that 8 and before it loads the next ratio.
-# The source's first rising edge crosses mid-rail 10.05 ns after its first
-# falling edge, and the kit buffer adds about 0.1 ns.
+# edge 5.71 VCO periods plus the divider delay after the kick. The cycle after
+# it still counts the reset ratio, so the third fb edge, the one the first
+# refd edge is placed against, comes FB_START_PERIODS after the kick. That is
+# 0.23 periods more than 5.71 + 8, because the pump runs down from the second
+# fb edge until the first refd edge and slows the ring (typical run with pump
+# code 14, 26 ns). The source's first falling edge must launch the first code
+# after the divider has loaded that 8 and before it loads the next ratio. Its
+# first rising edge crosses mid-rail 10.05 ns after its first falling edge,
+# and the kit buffer adds about 0.1 ns.
 
-FB_START_PERIODS = 13.71
+FB_START_PERIODS = 13.94
 FIRST_FALL       = (6e-9, 15e-9)
 REF_RISE_AFTER   = 10.05e-9
 REF_BUFFER_DELAY = 0.1e-9

@@ -23,8 +23,8 @@ STATE = dict(band=9, vctrl=0.87, trim=5, gain=200 * 256 + 17, cpcode=33, bbtrim=
 # ----------------------------------------------------------------------------
 
 def test_reference_delay_known_answer():
-    # third fb edge at 13.71 periods of 1.6 ns plus 0.3 ns, refd 1 ns later
-    expected = 13.71 * 1.6e-9 + 0.3e-9 + 1e-9 - 10.05e-9 - 0.1e-9 - 3.5e-9
+    # third fb edge at 13.94 periods of 1.6 ns plus 0.3 ns, refd 1 ns later
+    expected = 13.94 * 1.6e-9 + 0.3e-9 + 1e-9 - 10.05e-9 - 0.1e-9 - 3.5e-9
     assert loop.reference_delay(625e6, 0.3e-9, 3.5e-9) == pytest.approx(expected, abs=1e-15)
 
 
