@@ -370,8 +370,9 @@ the transistor trajectory.
 ==========
 
 The results are listed in the README table, with the run and source of
-each. The loop at the typical corner starts from the presets in the following
-table, which stand in for the calibrations until the logic is built.
+each. The transistor loop at the typical corner starts from the presets in
+the following table. The loop bench that takes them from the model's cold
+start at each corner is not in the sign-off configuration yet.
 
 .. list-table::
    :header-rows: 1
@@ -396,21 +397,27 @@ table, which stand in for the calibrations until the logic is built.
      - 6
      - skew bench, best trim at tt
    * - pump code
-     - 8 (33 uA)
-     - loop filter design at 890 MHz/V (scratch slope run)
+     - 14 (33.1 uA)
+     - the pump current of the first loop, on the re-centred DAC
 
 7. Known departures
 ===================
 
 The DTC's DAC plates swing between the rails, so the full scale goes as
-C x vdd / I and follows the supply, with a temperature exponent of -0.37 to
--0.60 (bias bench) instead of the planned 0.1. It meets the full-scale row
-at the three CI corners (dtc bench), but reads 5.69 ns at the slow process,
-1.71 V and -40 C (bias bench), above the 5.4 ns limit. The DTC's INL is 1.7
-to 4.5 ps at trim 0 and 3.9 to 8.6 ps at the 400 MHz trim (dtc bench), above
-the 1 ps budget. The ring tunes 2.2 to 2.4 times per band for supply and
-temperature drift (ring bench), so its gain near 600 MHz is about 0.9 GHz/V.
-That slope comes from a scratch run on the schematic that steps vctrl by
-20 mV, outside the sign-off benches. The pump therefore runs near the bottom
-of its DAC. Each of these is on the pending list. All figures in this
-section are from the schematic.
+C x vdd / I and follows the supply, with a temperature exponent of -0.33 to
+-0.54 (bias bench) instead of the planned 0.1. It meets the full-scale row at
+the three CI corners (dtc bench), but reads 5.61 ns at the slow process,
+1.71 V and -40 C (bias bench), above the 5.4 ns limit. The DTC's INL is a
+smooth bow of 4.6 to 14.4 ps over the trims in use and the corners (model
+fits), above the 1 ps budget, while its carries are within 0.06 LSB.
+
+The ring tunes 2.2 to 2.4 times per band for supply and temperature drift,
+so Kvco/f is about 1.35 /V at the preset level. The model estimates 28.2 ps
+of ring jitter at ss_hot, and the loop-gain calibration there ends at pump
+code 2, so the ring's gain is to be lowered with the band re-run that design
+review F7 plans. With the band chosen at the preset level, the drift margin
+is negative at tt and ff_cold (drift bench), and the band re-run is not built.
+
+The model's block fits take about 18 minutes a corner, and the transistor
+loop 35 to 40 minutes at tt, so the CI run is over its time budget. Each of
+these is on the pending list.

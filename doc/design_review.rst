@@ -12,7 +12,8 @@ gazestrobe design review
 The plan was reviewed before design by reading and hand calculation. The
 findings, the fixes taken into the plan and the test or run that covers each
 are listed in the following table. "Not covered yet" means that no test or run
-of this project checks the finding today.
+of this project checks the finding today, and "pending" that the covering
+run exists but the finding's row is not met.
 
 .. list-table::
    :header-rows: 1
@@ -32,7 +33,8 @@ of this project checks the finding today.
      - 4-bit clock delay trim in gs_bbpd set by an offset servo. Lock from
        counts alone.
      - skew bench at every corner (cp_zero_ps, bbpd_zero_ps, zero_diff_ps);
-       the noiseless transistor loop. The logic-bench case is not covered yet.
+       logic bench case offset_30ps, 4.9 ps left after the servo; model fits of
+       the flop offset per trim at every corner.
    * - R2
      - A 320 to 1000 MHz ring at tt tops out near 690 to 770 MHz at ss_hot and
        starts near 456 to 490 MHz at ff_cold.
@@ -50,14 +52,18 @@ of this project checks the finding today.
        band b a third of the time and the sequence restarts forever.
      - Risks lock_time
      - Nearer-of-two step on 64-cycle counts, failure flag at band 0 or 15.
-     - Not covered yet (model and band search not built).
+     - logic bench cases band_preset_plus_2pct and beyond_band_15; model bench
+       cold starts at N = 8 and 16 with F = 0 (400.0 and 800.0 MHz) at every
+       corner.
    * - R5
      - Icp x R spreads 1.79 to 1 over corners with a code table, wider than
        the 1.67 to 1 bandwidth window.
      - Blocks bandwidth, peaking
      - Square-law nfet_01v8 current source and a charge-pump code calibrated
        at every start-up.
-     - bias bench (.op at -40, 27 and 125 C). The model rows are not built yet.
+     - model bench bandwidth and peaking after calibration at N = 8, 12 and 16
+       with Kvco at the lock vctrl, at every corner, with cp_code and
+       cp_margin_pct. Pending: 2.78 MHz at ss_hot and 2.56 dB at ff_cold.
    * - R6
      - With nfet_01v8 for both ramp devices the ramp time goes as T^0.81,
        5.95 ns at ss_hot.
@@ -71,33 +77,37 @@ of this project checks the finding today.
      - 0.3 LSB of nonlinearity at 5.4 ns full scale is 6.3 ps, -34 dBc alone.
      - Risks spur
      - 3-bit slope trim up to 4 times and a budget in ps.
-     - Not covered yet (model not built).
+     - model bench spur sweep at N = 8, 12 and 15, with N = 15, F = 1/64, from
+       the fitted INL at each trim in use, and the spur_mismatch samples.
    * - R8
      - One code is 1.7 % of the gain at 800 MHz, so the gain hunts 5 to 13 %,
        and code 256 wraps to 0.
      - Risks lms_settling, spur
      - 16-bit gain with geared steps, code saturated at 255.
-     - Saturation is in the accumulator RTL; its logic test is not built yet.
+     - tests/test_accumulator.py (the NumPy accumulator bit-exact against the
+       RTL, top gain with r = 0); logic bench case top_gain_saturation.
    * - R9
      - At F = 1/65536 the residue wraps every 1.31 ms, so the LMS learns
        nothing in 200 us.
      - Blocks lms_settling
      - Gain learnt at another fraction and scaled (changed again in section 3).
-     - Not covered yet (model not built).
+     - model bench cold starts at F = 65535/65536 and 655/65536 at every
+       corner; logic bench cases cold_near_integer and cold_n15_top.
    * - R10
      - The block fits run about 24 times in one CI run.
      - Risks the CI time
      - A 5-minute budget per corner for the model bench.
-     - Bench times in the sign-off report.
+     - the model bench prints the time of each fit. The fits take about 18 min
+       a corner, over the budget (pending).
 
 2. Second review of the plan
 ============================
 
 A second reading of the plan and the specification gave six cases. Cases S4
-and S6 concern circuits and were simulated on the schematic at every corner.
-Cases S1, S2, S3 and S5 concern logic that is not built yet, so their rules
-are written into the logic's description (datasheet, section 4) and they
-stay on the pending list. The results are in the following table.
+and S6 concern circuits and are simulated on the schematic at every corner.
+Cases S1, S2, S3 and S5 concern the logic, whose rules are in the
+datasheet's section 4, and the logic bench checks them. The results are in
+the following table.
 
 .. list-table::
    :header-rows: 1
@@ -115,32 +125,39 @@ stay on the pending list. The results are in the following table.
      - Blocks range at 800 MHz
      - Calibrate near-integer settings at a fraction inside the programmed
        range, and a ready flag for the PHY (section 3, C1).
-     - Not built yet (gs_seq, gs_lms); listed as pending.
+     - logic bench cold starts, which check that the output never runs above
+       the programmed frequency beyond the near-integer rule while ready is
+       low.
    * - S2
      - At 792 MHz against 800 MHz the window count error never reaches two,
        so loss of lock is never seen although a cycle slips every 2 us.
      - Risks lock rows
      - Carry the count difference from window to window (section 3, C2).
-     - Not built yet (gs_lock_det); listed as pending.
+     - logic bench case loss_of_lock (1 % error, the lock flag falls 199 cycles
+       later).
    * - S3
      - A 128-code square wave clips at gain 220 and F = 1/4, and the delayed
        correction cannot null.
      - Blocks bandwidth
      - Single-cycle 128-code steps with a sign that stays inside 0 to 255
        (section 3, C3).
-     - Not built yet (gs_bwcal); listed as pending.
+     - gs_bwcal steps the top code bit, so the code stays inside 0 to 255; the
+       calibrated pump codes of every cold start, and the model bench's
+       bandwidth rows.
    * - S4
      - A band chosen at -40 C and 1.89 V loses about 5 % of reach at 125 C
        and 1.71 V, so vctrl rails.
      - Risks lock in service
      - Band tuning sized for drift, and a drift bench (section 3, C4).
-     - drift bench (drift_margin_pct).
+     - drift bench (drift_margin_pct, drift_worst_direction), band chosen at
+       the preset level. Pending: -2.33 % at tt and -3.10 % at ff_cold.
    * - S5
      - Gain fixed after start-up at F = 1/100 drifts 5.5 % from -40 to
        125 C, a -25 dBc spur.
      - Blocks spur
      - LMS kept running (section 3, C5).
-     - Not built yet (gs_lms); listed as pending.
+     - logic bench cases gain_drift_quarter and gain_drift_near_integer (5.5 %
+       step, recovered to 0.05 %).
    * - S6
      - No bench checks the eight phases, and only ph0 carries the divider
        load.
@@ -167,9 +184,9 @@ changed plan at hand. The changes are the following.
 - C6: gs_mmdload on ph1 to ph7 and a phases bench.
 - C7: gs_bias has no ring output.
 
-The review found the faults in the following table. The fixes are taken into
-the plan as rules of the logic modules that are not built yet (datasheet
-section 4), and each case stays on the pending list until its bench exists.
+The review found the faults in the following table. Their fixes are rules
+of the logic modules (datasheet, section 4), and the logic bench and the
+model bench check them.
 
 .. list-table::
    :header-rows: 1
@@ -188,26 +205,27 @@ section 4), and each case stays on the pending list until its bench exists.
      - Blocks lms_settling, spur
      - Near-integer threshold at 1/16, calibration at M - 1/8 (or M + 1/8
        where that leaves the range), with a strict boundary.
-     - Not built yet; pending.
+     - logic bench case cold_near_integer; model bench lms_settling over the
+       cold starts, with N = 8, F = 4097/65536 at the boundary.
    * - F2
      - With wrap-only updates at F = 1/64, 200 us holds 156 updates, so a
        start 42 codes off (ff_cold) needs 196 us.
      - Risks lms_settling
      - As F1.
-     - Not built yet; pending.
+     - as F1.
    * - F3
      - The wrap-only update settles where the post-wrap error equals the
        sampling-flop offset, and 10 ps of offset uses the spur budget.
      - Risks spur
      - Subtract the running mean of the sign before each update.
-     - Not built yet; pending.
+     - logic bench case offset_30ps; model bench lms_settling.
    * - F4
      - A gain of 250 calibrated hot grows to 264 cold and clips, and a trim
        step while running rescales every code by 1.22.
      - Minor
      - Trim chosen so the gain lies in 169 to 241 and frozen after ready, a
        flag outside 160 to 254, and the LMS idle in integer mode.
-     - Not built yet; pending.
+     - logic bench case gain_outside_trim.
    * - F5
      - If the reference clock tree is slower than the DTC's minimum delay,
        the window-end count depends on that cycle's code. At N = 11,
@@ -215,14 +233,16 @@ section 4), and each case stays on the pending list until its bench exists.
        and lock is never declared.
      - Risks lock_time
      - Sample the Gray-coded fb count on the falling edge of ref_clk.
-     - Not built yet; pending.
+     - logic bench case falling_edge_count (N = 11, F = 65/128, DTC delay
+       longer than the clock tree) and the planted fault lock_sample_rising.
    * - F6
      - With steps 8 cycles apart the tails of earlier steps bias the reading
        and the loop gain ends 28 % off.
      - Risks bandwidth
      - At least 64 cycles between steps and a binary search on the
        charge-pump code.
-     - Not built yet; pending.
+     - the pump codes found by every cold start; model bench bandwidth and
+       peaking.
    * - F7
      - Sizing bands for a drift ratio of 1.15 to 1.3 needs 1.51 to 1.92 to 1
        per band, which raises Kvco/f 2.3 to 3.6 times and the charge-pump
@@ -230,20 +250,150 @@ section 4), and each case stays on the pending list until its bench exists.
      - Risks jitter, bandwidth
      - Keep bands at 20 to 30 % tuning and re-run the band step, with ready
        dropped, when vctrl nears a rail. Bench both drift directions.
-     - drift bench prints the margin; the band re-run is not built yet.
+     - drift bench, both directions. The band re-run is not built (pending).
    * - F8
      - ready has no falling condition, and the DTC bypass in integer mode
        moves refd by about 2.9 ns, still 17 ps off after 64 cycles.
      - Minor
      - Clear ready on a restart, a write of N or F and a failure flag, and
        count 128 cycles after the bypass.
-     - Not built yet; pending.
+     - logic bench cases rewrite_restart and cold_n12_integer_mode.
    * - F9
      - Scaling the gain by a ratio of VCO periods needs a 21-bit divide, too
        slow for one 20 ns cycle at the slow corner.
      - Minor
      - A sequential divider, or g x (1 + delta/M) from a ten-entry table.
-     - Not built yet; pending.
+     - logic bench cold starts near an integer, through the sequential divider
+       of gs_lms.
 
 C6 and C7 were found sound. C2 is sound for loss of lock once the count is
 sampled as in F5.
+
+4. Review of the first loop
+===========================
+
+The first closed loop was reviewed by reading its netlists and benches and
+by a clean CI run. The findings and their coverage are listed in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - ib_cp reached 99 % 22 us after en at tt, against the 2 us of
+       start-up step 1.
+     - Blocks lock_time
+     - 4 um threshold replica, buffered gate line filtered at 30 kHz after
+       a self-timed start window, boosted core-current copy during the kick.
+     - startup bench at every corner at -40, 27 and 125 C: 0.53 to 0.90 us
+       from en and from every node at 0 V (bias_startup, bias_zero_start,
+       bias_ramp_start). The model's plant takes the start-up fitted at
+       each corner.
+   * - L2
+     - The preset charged C1 through about 5 kohm and R1, so C1 was within
+       1 % only after 6.5 us while the band count started near 2.2 us.
+     - Risks lock_time
+     - A servo in gs_cp drives vctrl until a sixteenth copy of the R1-C1
+       branch reaches mid-supply.
+     - preset bench at every corner from 0 V and from both rails: 0.43 to
+       0.76 us to 1 % (preset_settle, preset_kick, preset_leakage).
+   * - L3
+     - The DAC was centred on 50 uA while the loop used 33 uA at tt, and
+       ss_hot needed 0.49 of nominal, below the DAC floor.
+     - Blocks bandwidth
+     - DAC re-centred on 41.6 uA at code 24.
+     - model bench cp_code and cp_margin_pct at every corner and N. Pending:
+       the calibration ends at code 2 at ss_hot, 7.5 % above the floor.
+   * - L4
+     - 2.2 to 2.4 times tuning per band, against 20 to 30 %, and curves of
+       three points.
+     - Risks jitter, bandwidth
+     - Nine points or more per band in use, and the model decides.
+     - model bench fits nine vctrl points in the bands in use; its jitter
+       and bandwidth rows miss at ss_hot, so the ring's gain is to be
+       lowered (pending ring_gain).
+   * - L5
+     - The drift bench chose the band at 0.85 V, not at the preset.
+     - Risks drift_reach
+     - Band chosen at the preset level of each extreme, worst direction
+       printed.
+     - drift bench at every corner (drift_margin_pct,
+       drift_worst_direction). Pending: the margin is negative at tt and
+       ff_cold.
+   * - L6
+     - The behavioural loop can't be the fallback run, and the transistor
+       loop took 31 min at tt.
+     - Risks lock_corners
+     - No fallback. The loop ends after 34 cycles, and the corners take
+       their presets from the model's cold start.
+     - loop bench at tt (34 cycles, 35 to 40 min standalone). The corner
+       runs from the cold start are not in the configuration yet (pending).
+   * - L7
+     - DTC full scale 5.69 ns at slow and cold, and INL 4 to 9 ps.
+     - Blocks dtc_full_scale
+     - Carried by the DTC layout work.
+     - bias bench (5.61 ns at ss and -40 C); model fits of INL and DNL every
+       8 codes and at every carry at trims 2, 4 and 5. Pending.
+   * - L8
+     - skew.sp fed the pump from an ideal sink, align() returned an
+       unchecked delay, the dtc bench never ran trims 4 to 7, the power
+       bench ran at 793 MHz, and the packages were not pinned.
+     - Minor
+     - Each mended.
+     - skew bench fed from gs_bias; loop bench checks its initial error;
+       dtc bench prints range_trim4_ns to range_trim7_ns; power bench at
+       799.6 MHz; pins in pyproject.toml.
+
+5. Review of the revised plan
+============================
+
+The plan as revised after the first loop was reviewed by reading only. The
+findings and their coverage are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - Nine ring points per band and INL every 8 codes cost 75 min a
+       corner at the old rates.
+     - Blocks the CI budget
+     - Fits only in the bands and trims in use, timed first.
+     - the model bench's fit times. The fits take about 18 min a corner,
+       over the budget (pending model_time).
+   * - P2
+     - CI could not fit in 45 min.
+     - Blocks the stage
+     - Deck benches trimmed, configurations side by side.
+     - the CI log. The whole run is over 60 min (pending ci_time).
+   * - P3
+     - gs_ctrl from reset can't close the loop in a 33-cycle transistor
+       run.
+     - Blocks lock_corners
+     - Reset state from parameters, set to the calibrated fractional state.
+     - logic bench case calibrated_reset. The transistor run through it is
+       not finished (pending).
+   * - P4
+     - The 400, 600 and 800 MHz cases were all integer.
+     - Risks spur, jitter
+     - Spur at N = 8, 12 and 15 with N = 15, F = 1/64, jitter at fractional
+       settings near each frequency, N = 16 with F other than 0 refused.
+     - model bench case lists; logic bench register case for the refused
+       write.
+   * - P5
+     - The preset's frequency error eats the step-agreement margin.
+     - Risks step_agreement
+     - The model starts from the transistor run's own state.
+     - tests/test_step.py (a 1.5 times error in Icp x Kvco fails with a
+       0.3 % preset error present).

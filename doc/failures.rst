@@ -54,6 +54,35 @@ otherwise, the runs were schematic benches at the typical corner.
    holds the first stage apart during the operating point, as the ring bench
    does.
 
+1.8 Transistor loop over its CI time
+   Two 35 ns alignment runs and a 1.1 us run outran the 40-minute time-out
+   of a whole CI run. The run now starts from a fixed reference delay whose
+   1 ns initial error it measures and checks, and ends after 34 reference
+   cycles at 1/50 of the VCO period. It still takes 35 to 40 minutes at tt
+   (27,400 steps), with a quarter of the time points rejected. Looser
+   abstol, vntol, trtol and itl4 left those counts almost unchanged, and
+   the cause is not found.
+
+1.9 Alignment returned an unchecked delay
+   align() returned its last delay after its last try without checking it.
+   It was removed, and a missing edge, an unequal refd count or an initial
+   error more than 0.25 ns from 1 ns now fails the run.
+
+1.10 Start-up refd edge counted in the behavioural loop
+   The uic start gives refd an edge after the source's first fall, so the
+   edges are now counted from the first reference rise.
+
+1.11 Transistor loop hung in the co-simulation
+   With gs_ctrl's 37 outputs in one vector, ngspice spun in the Icarus shim
+   and the run never advanced. A 37-bit counter did the same, while 32 bits
+   ran. The gs_ctrl wrapper sends two vectors of 24 and 13 bits.
+
+1.12 Core pins at 0 V at the operating point
+   d_cosim's outputs read 0 during the operating point, so en, band and the
+   trims were low at time zero and the bias would have started during the
+   run. The gs_ctrl wrapper inverts the bits that are 1 at reset, and the
+   deck turns them back with kit inverters.
+
 2. Oscillator and buffers
 =========================
 
@@ -79,6 +108,12 @@ otherwise, the runs were schematic benches at the typical corner.
    14 minutes. The bench raises the charge tolerance (checked against a
    default run within 0.3 %), measures two periods and sizes each run from
    the band before.
+
+2.6 Drift margin overstated
+   The drift bench chose bands at 0.85 V instead of the preset level, about
+   vdd/2, where the search runs. At the preset the margin is -2.33 % at tt
+   and -3.10 % at ff_cold, not +2.73 % and +4.84 %. The band re-run near a
+   rail is not built, so the row is pending.
 
 3. DTC and bias
 ===============
@@ -140,6 +175,10 @@ otherwise, the runs were schematic benches at the typical corner.
    The sense-source currents alternated by 2.6 uA from point to point under
    trap, so the start-up bench integrates with Gear.
 
+3.12 DTC bench stopped at 20 ps steps
+   The 112 ns run ended with "Timestep too small" at 20 ps steps. 10 ps
+   steps match a 5 ps run within 0.1 ps.
+
 4. Detectors and charge pump
 ============================
 
@@ -199,6 +238,11 @@ otherwise, the runs were schematic benches at the typical corner.
    The core puts 30 fF of wiring on fb, which the first 10 fF estimate left
    out. The bench now loads fb with 40 fF and fb is retimed by a dfxtp_4.
 
+5.3 Divider bench miscounted with looser steps
+   With KLU and 50 steps a cycle the divider bench read 15 and 16 periods
+   for ratios 8 and 17 at one change of ratio. Its own step control reads no
+   error and was kept.
+
 6. Logic
 ========
 
@@ -210,7 +254,15 @@ otherwise, the runs were schematic benches at the typical corner.
    integer, the gain now updates only in the cycle after a residue jump
    (logic bench).
 
-6.2 Loop-gain target too large
+6.2 LMS stalled below the true gain
+   The offset servo ran on the skewed error of the reset gain and left the
+   flop's switch point outside the calibrated error's span, so the
+   mean-removed LMS stopped 2.6 % low until tracking pulled it in, 205.8 us
+   at N = 8, F = 4097/65536. While the gain LMS runs, a 128-cycle window of
+   almost one sign value now steps the flop trim once towards balance
+   (36.8 us, model bench on the tt fits).
+
+6.3 Loop-gain target too large
    A 32-code target drove the pump code to 63 and the bandwidth to 5.4 MHz.
    C2 delays the proportional kick, so a 2 MHz loop corrects only about 9
    codes of a 128-code step in the first cycle. The target is now 9 codes,
@@ -245,4 +297,26 @@ otherwise, the runs were schematic benches at the typical corner.
 7.6 DTC INL from single-bit levels
    Adding the bits' start levels gave +10.7 ps at code 128 where direct runs
    give -4.1 ps, so the DTC is fitted by direct runs per code.
+
+7.7 Pump noise read from the sense resistor
+   The pump noise fit read 1.75e-20 A^2/Hz, the thermal noise of its own
+   1 ohm sense resistor. Read through a noiseless current-controlled source
+   with both legs on, it is 4.6e-22 A^2/Hz at tt, and the model scales it by
+   the pump's conducting time (about 1.7 % of the period).
+
+7.8 DTC codes read off one ramp
+   Reading every DTC code's delay off the ramp of code 255 missed full runs
+   by 0.7 to 1.2 LSB at tt, so each code still runs to its refd edge.
+
+8. Benches and build
+====================
+
+8.1 Power bench off frequency
+   The power bench ran at 793 MHz. vctrl 0.84 V gives 799.6 MHz, and a run
+   more than 0.5 % from 800 MHz prints no power.
+
+8.2 make test failed in a fresh clone
+   Only the CI script installed the Python packages, so make test stopped on
+   a missing pytest. make now builds build/venv from the pins in
+   pyproject.toml before any target that needs it.
 

@@ -20,9 +20,12 @@ offset, DTC gain and loop-gain calibrations. Every circuit runs from one
 
 The analog blocks are hand-written SPICE subcircuits in `spice/`, one block a
 file, with the reasons for their sizes beside the devices. `gs_core` wires
-them together with the kit-cell drivers of their digital inputs. The
-accumulator is synthesisable SystemVerilog in `rtl/`, and runs inside the
-ngspice loop through d_cosim and Icarus Verilog.
+them together with the kit-cell drivers of their digital inputs. The control
+logic (gs_ctrl, with the register block, start-up sequencer, band search,
+lock detector, accumulator, gain LMS and loop-gain calibration) is
+synthesisable SystemVerilog in `rtl/`. The accumulator runs inside the
+transistor loop through d_cosim and Icarus Verilog, and the whole logic is
+tested in `tb/` around the phase-domain model of `model/`.
 
 ## Results
 
@@ -53,19 +56,25 @@ The figures are given in the following table, worst value per corner.
 | Lock time, bandwidth, peaking, LMS, spur, jitter | specification | not built | not built | not built | model | model |
 
 The loop figures are from the closed loop of every analog block on
-transistors with the accumulator RTL in Icarus, at the typical corner. The
-loop settles from its 1 ns initial error in about 0.3 us, with fb trailing
-refd by 41 ps in lock (`doc/plots/lock_transient.png`). It starts from preset
-band, vctrl, DTC trim and gain, sampling-flop trim and pump code, since the
-calibration logic is not built yet; the other two corners have no presets
-yet and their loop runs stop with that reason. The ring's tuning curves at
-tt are in `doc/plots/ring_bands.png`. Both plots are written by the benches
-(`benches/loop.py` and `benches/ring_post.py`) in the sign-off run and copied
-by `make plots`.
+transistors with the accumulator RTL in Icarus, at the typical corner, run
+for 34 reference cycles from a measured 1 ns initial error
+(`doc/plots/lock_transient.png`). It starts from hand presets of band,
+vctrl, DTC trim and gain, sampling-flop trim and pump code. The bench that
+takes its presets from the model's cold start at each corner, with gs_ctrl
+in the deck, is not in the configuration yet, so the other two corners stop
+with that reason. The ring's tuning curves at tt are in
+`doc/plots/ring_bands.png`, and the model's phase noise by source at tt in
+`doc/plots/phase_noise.png`.
+
+The model figures come from the phase-domain model in `model/`, fitted at
+each corner by the model bench to short transistor runs of the leaf blocks,
+with the control logic's RTL running its cold start in Icarus under cocotb
+around the model's plant. Jitter is an estimate from simulated sensitivities
+and device noise. The logic figures come from the logic bench, the RTL in
+Icarus around the model with a hand-made typical parameter set.
 
 Rows that are not met or not built yet are listed in `signoff/pending`, which
-CI prints. The phase-domain model, the calibration and start-up logic, the
-DTC layout and the logic flow are not built yet, so every model row is open.
+CI prints. The DTC layout and the logic flow are not built yet.
 
 ## Commands
 
@@ -87,16 +96,16 @@ only when the pins change.
 ## Tools
 
 The project needs ngspice 45 with d_cosim, Icarus Verilog, Verilator, the
-sky130A kit under `$PDK_ROOT`, Python 3.11 with NumPy, SciPy, Matplotlib and
-pytest, and `signoff`, the project's sign-off tool. Its last line is the
-verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
+sky130A kit under `$PDK_ROOT`, Python 3.11 with NumPy, SciPy, Matplotlib,
+pytest and cocotb, and `signoff`, the project's sign-off tool. Its last line
+is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing item is on the pending list.
 
-`.ci/run` installs the Python packages into `build/venv`, runs `make test`,
-runs `signoff run` on each configuration in `signoff/`, and prints the
-pending list. On 8 cores the whole run took 32 minutes. The transistor loop
-at tt takes 31 minutes of it (57,000 time steps over 1.1 us, 2050 MOSFETs)
-and the other benches 2 to 8 minutes a corner, all in parallel.
+`.ci/run` installs what it uses, runs `make test`, runs `signoff run` on
+every configuration in `signoff/` side by side, each with its log in
+`build/ci/`, and prints the pending list. Run alone at tt, the transistor
+loop takes 35 to 40 minutes and the model bench about 25, so the whole run
+is over its 60-minute budget (pending rows ci_time and model_time).
 
 ## Documents
 
