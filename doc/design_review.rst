@@ -397,3 +397,91 @@ findings and their coverage are listed in the following table.
      - The model starts from the transistor run's own state.
      - tests/test_step.py (a 1.5 times error in Icp x Kvco fails with a
        0.3 % preset error present).
+
+6. Review of the repairs
+========================
+
+The changes made while repairing the first loop (the filter preset servo on
+a copy of the R1-C1 branch, the bias start-up, the re-centred pump DAC, the
+loop-gain calibration by a top-bit flip against a 9-code target, the LMS and
+offset-servo rules, the register and sequence rules, and the transistor loop
+of 34 cycles) were reviewed by one fresh reviewer with the specification,
+the plan and a summary of the changes, by reading and hand calculation
+only. The reviewer's per-cycle model fitted C2 from the tt figures rather
+than from the netlist. The findings are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P6
+     - With the zero at 318 kHz and C1/C2 near 9 to 15, peaking stays at or
+       below 2 dB at ff_cold only above 2.2 to 2.4 MHz of bandwidth, and
+       reads 2.2 dB at 2.0 MHz.
+     - Blocks peaking
+     - Lower the zero (C1 near 207 to 276 pF), and budget the slower
+       settling in steps 4 and 5.
+     - model bench peaking_db at every corner (2.56 dB at ff_cold,
+       pending). Not mended yet.
+   * - P7
+     - At ss_hot and N = 16 even pump code 0 (22.2 uA) gives about
+       2.59 MHz, and 2.5 MHz needs 21.2 uA.
+     - Blocks bandwidth
+     - Move the DAC to about 12 to 60 uA at tt, and judge the calibration
+       several cycles after each step against a matching target.
+     - model bench bandwidth_mhz, cp_code and cp_margin_pct at every
+       corner (2.78 MHz at ss_hot, pending). Not mended yet.
+   * - P8
+     - With the residue running, flipping the top code bit adds +128 or
+       -128 codes depending on the code, so at F = 1/4 or 1/2 the mean step
+       is zero and the search ends at an arbitrary pump code.
+     - Blocks bandwidth if step 7 runs fractional
+     - Hold the residue during step 7 and step the code between 64 and
+       192.
+     - Not covered yet: no logic-bench case runs step 7 at several
+       fractions and compares the pump codes.
+   * - P9
+     - The ring term of 28.2 ps at ss_hot implies about -77 dBc/Hz at
+       1 MHz, far above what the ring's own devices give at its power, and
+       the bias's ring output is not filtered.
+     - Blocks jitter
+     - Break the ring term down by source (devices, bias, vctrl) and check
+       the estimator against a ring of known L(f).
+     - model bench jitter_ps at every corner (pending). The breakdown and
+       the known-answer check are not built yet.
+   * - P10
+     - In the reviewer's model a 1 ns step settles to 10 ps only after
+       about 73 cycles, so 34 cycles can't show settling and a 20-cycle
+       hold.
+     - Risks lock rows
+     - A longer run, or the specification's two-run form.
+     - loop bench at tt: locked, 54.6 ps peak to peak over the last 20 of
+       34 cycles on transistors. The error's decay over a longer run is
+       not checked.
+   * - P11
+     - At F = 65535/65536 a carry comes in almost every cycle, so an update
+       rule keyed to carries runs every cycle, and a 4.3 % gain drift gives
+       a -27 dBc spur.
+     - Risks spur
+     - Define the residue jump as a change of more than one half.
+     - Not covered yet: no logic-bench case counts the updates per residue
+       period at F = 65535/65536 and 1/65536.
+   * - P12
+     - If writes of N count as restarts, four quick writes set lock_fail,
+       and if the count clears only at reset, four losses of lock over days
+       do.
+     - Minor
+     - Count only restarts from loss of lock, clear the count at ready and
+       on a write of N.
+     - Not covered yet.
+
+The reviewer found sound the filter split (both branches have a time
+constant of 498 ns, and a mismatch weighs 1/16), the bias start-up within
+step 1 together with the preset, the pump's up/down match, the slope trim's
+gain range at every corner, the offset-servo rules, the shadow F register,
+and the d_cosim workaround.
