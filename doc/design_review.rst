@@ -443,8 +443,10 @@ than from the netlist. The findings are listed in the following table.
      - Blocks bandwidth if step 7 runs fractional
      - Hold the residue during step 7 and step the code between 64 and
        192.
-     - Not covered yet: no logic-bench case runs step 7 at several
-       fractions and compares the pump codes.
+     - gs_bwcal takes the direction of each step from the code that it
+       flips (read in the RTL), which is the reviewer's last fix. No
+       logic-bench case yet runs step 7 at several fractions and compares
+       the pump codes.
    * - P9
      - The ring term of 28.2 ps at ss_hot implies about -77 dBc/Hz at
        1 MHz, far above what the ring's own devices give at its power, and
@@ -469,8 +471,10 @@ than from the netlist. The findings are listed in the following table.
        a -27 dBc spur.
      - Risks spur
      - Define the residue jump as a change of more than one half.
-     - Not covered yet: no logic-bench case counts the updates per residue
-       period at F = 65535/65536 and 1/65536.
+     - gs_lms already takes a jump as a change of the residue of more than
+       one half (read in the RTL), which is the fix. No logic-bench case yet
+       counts the updates per residue period at F = 65535/65536 and
+       1/65536.
    * - P12
      - If writes of N count as restarts, four quick writes set lock_fail,
        and if the count clears only at reset, four losses of lock over days
