@@ -53,10 +53,11 @@ cout5 clk5 0 100f
 cout6 clk6 0 100f
 cout7 clk7 0 100f
 
-* Filter preset for 800 MHz on band 13, and the ring's start-up kick. 0.83 V
-* gave 793 MHz, and the ring bench's slope there, 0.78 GHz/V, moves it to
-* 800 MHz at 0.84 V.
-.ic v(vctrl)=0.84 v(xcore.xlpf.nzero)=0.84
+* Filter preset for 800 MHz on band 13, and the ring's start-up kick. The
+* loop pulls vctrl during the run, so the preset is set by the measured
+* frequency: 0.84 V read 780 MHz after the pump and bias repairs, and
+* 0.867 V reads 802 MHz.
+.ic v(vctrl)=0.867 v(xcore.xlpf.nzero)=0.867
 .ic v(xcore.xring.a1p)={vdd} v(xcore.xring.a1n)=0
 
 .option method=trap klu chgtol=1e-13
