@@ -29,36 +29,57 @@ tested in `tb/` around the phase-domain model of `model/`.
 
 ## Results
 
-The figures below are from the schematic (no block is drawn yet) and come
-from the sign-off run `signoff run signoff/gazestrobe.toml`, bench and corner
-as named. The corners are tt (1.8 V, 27 C), ss_hot (ss, 1.71 V, 125 C, high R
-and C) and ff_cold (ff, 1.89 V, -40 C, low R and C).
+The figures below are from the schematic (no block is drawn yet). They come
+from one `signoff run signoff/gazestrobe.toml` in a clean clone (the CI run
+of this version), bench and corner as named, except the power figure, which
+comes from `signoff sim signoff/gazestrobe.toml power --corner tt` after its
+preset was set for 800 MHz. The corners are tt (1.8 V, 27 C), ss_hot (ss,
+1.71 V, 125 C, high R and C) and ff_cold (ff, 1.89 V, -40 C, low R and C).
+Rows with a temperature sweep give the worst of -40, 27 and 125 C.
 
 The figures are given in the following table, worst value per corner.
 
 | Figure | Limit | tt | ss_hot | ff_cold | Bench | Source |
 |---|---|---|---|---|---|---|
 | Lowest ring frequency (MHz) | at most 400 | 243.4 | 154.7 | 372.2 | ring | schematic |
-| Highest ring frequency (MHz) | at least 800 | 1458.2 | 1062.2 | 1950.1 | ring | schematic |
-| Worst overlap of adjacent bands (%) | at least 8 | 113.6 | 121.8 | 104.9 | ring | schematic |
-| DTC full scale, trim 0 (ns) | 2.6 to 5.4 | 4.19 | 4.13 | 3.95 | dtc | schematic |
-| DTC range at the 400 MHz trim (ns) | at least 2.5 | 2.85 | 2.83 | 2.68 | dtc | schematic |
-| DTC full scale at -40 C (ns) | 2.6 to 5.4 | 4.78 | 5.68 (missed) | 3.95 | bias | schematic |
-| DTC full scale at 125 C (ns) | 2.6 to 5.4 | 3.61 | 4.13 | 3.24 | bias | schematic |
-| Power at 793 MHz, N = 15, F = 65535/65536 (mW) | at most 22 | 9.99 | | | power | schematic |
-| Closed loop locked, N = 12, F = 0.25, 1 ns initial error | 1 | 1 | not built | not built | loop | schematic (transistors) |
-| Loop phase error over the last 20 cycles, peak to peak (ps) | under 100 | 19.7 | | | loop | schematic (transistors) |
-| Phase spacing error of the eight outputs (deg) | at most 5 | 0.60 | 0.59 | 0.66 | phases | schematic |
-| Drift margin, band chosen at one extreme (%) | at least 0 | 2.73 | 2.50 | 4.84 | drift | schematic |
+| Highest ring frequency (MHz) | at least 800 | 1457.0 | 1061.6 | 1948.5 | ring | schematic |
+| Worst overlap of adjacent bands (%) | at least 8 | 113.4 | 121.6 | 104.6 | ring | schematic |
+| DTC full scale, trim 0 (ns) | 2.6 to 5.4 | 4.19 | 4.20 | 3.87 | dtc | schematic |
+| DTC range at the 400 MHz trim (ns) | at least 2.5 | 2.85 | 2.87 | 2.63 | dtc | schematic |
+| DTC full scale at -40 C (ns) | 2.6 to 5.4 | 4.70 | 5.61 (missed) | 3.88 | bias | schematic |
+| DTC full scale at 125 C (ns) | 2.6 to 5.4 | 3.66 | 4.20 | 3.25 | bias | schematic |
+| Bias settling from en, 1 % (us) | at most 1 | 0.72 | 0.90 | 0.58 | startup | schematic |
+| Bias settling from every node at 0 V (us) | at most 1 | 0.72 | 0.90 | 0.58 | startup | schematic |
+| Bias settling on a 1 us supply ramp (us) | at most 2 | 1.55 | 1.74 | 1.40 | startup | schematic |
+| Filter preset to 1 %, from 0 V and both rails (us) | at most 1 | 0.57 | 0.76 | 0.43 | preset | schematic |
+| Power at 800 MHz (802.2 measured), N = 15, F = 65535/65536 (mW) | at most 22 | 10.05 | | | power | schematic |
+| Closed loop locked, N = 12, F = 0.25, 1 ns initial error | 1 | see below | not built | not built | loop | schematic |
+| Phase spacing error of the eight outputs (deg) | at most 5 | 0.59 | 0.58 | 0.67 | phases | schematic |
+| Drift margin, band chosen at the preset of one extreme (%) | at least 0 | -2.33 (missed) | 0.23 | -3.10 (missed) | drift | schematic |
 | Divider cycles of the wrong length | 0 | 0 | 0 | 0 | mmd | schematic |
-| Sampling flop against pump zero, best trim (ps) | within 5 (stretch) | -0.11 | 0.88 | 1.67 | skew | schematic |
-| Pump up/down mismatch, vctrl 0.4 to 1.3 V (%) | at most 1 (stretch) | 0.07 | 0.43 | 0.07 | skew | schematic |
-| Lock time, bandwidth, peaking, LMS, spur, jitter | specification | not built | not built | not built | model | model |
+| Sampling flop against pump zero, best trim (ps) | within 5 (stretch) | 2.31 | 2.26 | -0.68 | skew | schematic |
+| Pump up/down mismatch, vctrl 0.4 to 1.3 V (%) | at most 1 (stretch) | 0.13 | 0.08 | 0.12 | skew | schematic |
+| Lock flag after reset release (us) | at most 20 | 14.82 | 14.83 | 14.82 | model | model |
+| Closed-loop bandwidth, worst of N = 8, 12, 16 (MHz) | 1.5 to 2.5 | 2.13 | 2.78 (missed) | 1.55 | model | model |
+| Closed-loop peaking (dB) | at most 2 | 1.84 | 1.50 | 2.59 (missed) | model | model |
+| Calibrated pump code, margin to the DAC ends (%) | at least 20 | 8, 24.6 | 2, 7.5 (missed) | 10, 29.1 | model | model |
+| LMS settling of the DTC gain to 2 % (us) | at most 200 | 29.6 | 27.0 | 41.9 | model | model |
+| Worst fractional spur (dBc) | at most -35 | -43.4 | -37.5 | -39.1 | model | model |
+| Worst spur, five mismatch samples at tt (dBc) | at most -35 | -41.4 to -43.1, sample 4 stopped | | | model | model |
+| Integrated jitter, 10 kHz to 25 MHz, estimate (ps) | at most 15 | 14.29 | 28.89 (missed) | 9.85 | model | model |
+| Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic | RTL |
+
+The transistor loop at tt locked in the last run made here before this
+version's CI run (`signoff sim signoff/gazestrobe.toml loop --corner tt` on
+the same netlists), with 54.6 ps of phase error peak to peak over the last
+20 of its 34 cycles, 980 ps of measured initial error, and 39.5 minutes of
+run time.
 
 The loop figures are from the closed loop of every analog block on
 transistors with the accumulator RTL in Icarus, at the typical corner, run
-for 34 reference cycles from a measured 1 ns initial error
-(`doc/plots/lock_transient.png`). It starts from hand presets of band,
+for 34 reference cycles from a measured 1 ns initial error. The lock
+transient plot (`doc/plots/lock_transient.png`) is still the one of the
+first 1.1 us run. It starts from hand presets of band,
 vctrl, DTC trim and gain, sampling-flop trim and pump code. The bench that
 takes its presets from the model's cold start at each corner, with gs_ctrl
 in the deck, is not in the configuration yet, so the other two corners stop
