@@ -53,7 +53,8 @@ The figures are given in the following table, worst value per corner.
 | Bias settling on a 1 us supply ramp (us) | at most 2 | 1.55 | 1.74 | 1.40 | startup | schematic |
 | Filter preset to 1 %, from 0 V and both rails (us) | at most 1 | 0.57 | 0.76 | 0.43 | preset | schematic |
 | Power at 800 MHz (802.2 measured), N = 15, F = 65535/65536 (mW) | at most 22 | 10.05 | | | power | schematic |
-| Closed loop locked, N = 12, F = 0.25, 1 ns initial error | 1 | see below | not built | not built | loop | schematic |
+| Closed loop locked, N = 12, F = 0.25, 1 ns initial error | 1 | 1 | not built | not built | loop | schematic |
+| Loop phase error over the last 20 cycles, peak to peak (ps) | under 100 | 54.6 | | | loop | schematic |
 | Phase spacing error of the eight outputs (deg) | at most 5 | 0.59 | 0.58 | 0.67 | phases | schematic |
 | Drift margin, band chosen at the preset of one extreme (%) | at least 0 | -2.33 (missed) | 0.23 | -3.10 (missed) | drift | schematic |
 | Divider cycles of the wrong length | 0 | 0 | 0 | 0 | mmd | schematic |
@@ -69,11 +70,9 @@ The figures are given in the following table, worst value per corner.
 | Integrated jitter, 10 kHz to 25 MHz, estimate (ps) | at most 15 | 14.29 | 28.89 (missed) | 9.85 | model | model |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic | RTL |
 
-The transistor loop at tt locked in the last run made here before this
-version's CI run (`signoff sim signoff/gazestrobe.toml loop --corner tt` on
-the same netlists), with 54.6 ps of phase error peak to peak over the last
-20 of its 34 cycles, 980 ps of measured initial error, and 39.5 minutes of
-run time.
+The transistor loop at tt locked in the same sign-off run, with 54.6 ps of
+phase error peak to peak over the last 20 of its 34 cycles, from a measured
+initial error of 980 ps, in 41 minutes.
 
 The loop figures are from the closed loop of every analog block on
 transistors with the accumulator RTL in Icarus, at the typical corner, run
