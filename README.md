@@ -123,9 +123,11 @@ failing item is on the pending list.
 
 `.ci/run` installs what it uses, runs `make test`, runs `signoff run` on
 every configuration in `signoff/` side by side, each with its log in
-`build/ci/`, and prints the pending list. Run alone at tt, the transistor
-loop takes 35 to 40 minutes and the model bench about 25, so the whole run
-is over its 60-minute budget (pending rows ci_time and model_time).
+`build/ci/`, and prints the pending list. On 8 cores the whole run of this
+version took 83 minutes, over its 60-minute budget (pending row ci_time).
+The benches took 65 minutes, led by the transistor loop at tt (41 minutes)
+and the model bench (24 to 27 minutes a corner, 12 to 14 for a mismatch
+sample), and the planted faults 18 minutes more.
 
 ## Documents
 
