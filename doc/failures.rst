@@ -312,8 +312,11 @@ otherwise, the runs were schematic benches at the typical corner.
 ====================
 
 8.1 Power bench off frequency
-   The power bench ran at 793 MHz. vctrl 0.84 V gives 799.6 MHz, and a run
-   more than 0.5 % from 800 MHz prints no power.
+   The power bench ran at 793 MHz. A vctrl preset of 0.84 V gave 799.6 MHz,
+   and a run more than 0.5 % from 800 MHz now prints no power. After the
+   pump and bias repairs the same preset read 780 MHz in the clean-clone CI
+   run, since the loop pulls vctrl during the run, and 0.867 V reads
+   802.2 MHz (power bench at tt).
 
 8.2 make test failed in a fresh clone
    Only the CI script installed the Python packages, so make test stopped on
