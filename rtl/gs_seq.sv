@@ -70,6 +70,9 @@ module gs_seq #(
     logic [10:0] timer;
     logic [1:0]  edge_failures;
     logic [2:0]  failures;
+    logic [13:0] held;                       // 2^14 cycles, 328 us
+    logic        held_long;
+    logic [2:0]  counted;
     logic        scaling;
     logic        failure;
     logic        closed;
@@ -86,6 +89,21 @@ module gs_seq #(
     assign gain_run    = (state == GAIN);
     assign track_run   = (state == TRACK) && !integer_run;
     assign ready       = (state == TRACK);
+
+    // A loss of lock counts towards lock_fail only until the loop has held
+    // lock for 2^14 cycles, so that rare losses spread over a long run never
+    // add up. A write that restarts the sequence clears the count.
+    assign held_long = (held == '1);
+    assign counted   = held_long ? 3'd0 : failures;
+
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n)
+            held <= '0;
+        else if (closed && locked && !restart)
+            held <= held + 1'b1;
+        else
+            held <= '0;
+    end
 
     // a lock that never comes or a loss of lock after it
     assign failure = ((state == LOCK) && timer == 11'(LOCK_TIMEOUT - 1)) ||
@@ -110,6 +128,8 @@ module gs_seq #(
             band_start  <= 1'b0;
             bwcal_start <= 1'b0;
             scale_start <= 1'b0;
+            if (held_long)
+                failures <= '0;
 
             if (!enable) begin
                 state     <= IDLE;
@@ -127,13 +147,13 @@ module gs_seq #(
             end else if (failure) begin
                 // band 0 or 15 may fail twice, any band four times in a row
                 timer    <= '0;
-                failures <= failures + 3'd1;
+                failures <= counted + 3'd1;
                 if (band_edge)
                     edge_failures <= edge_failures + 2'd1;
                 if (band_edge && edge_failures == 2'(EDGE_TRIES - 1)) begin
                     state     <= FAIL;
                     band_fail <= 1'b1;
-                end else if (failures == 3'(RESTARTS - 1)) begin
+                end else if (counted == 3'(RESTARTS - 1)) begin
                     state     <= FAIL;
                     lock_fail <= 1'b1;
                 end else begin
@@ -199,7 +219,6 @@ module gs_seq #(
                     SETTLING: if (timer == 11'(SETTLE - 1)) begin
                         state         <= TRACK;
                         edge_failures <= '0;
-                        failures      <= '0;
                     end
 
                     default: ;

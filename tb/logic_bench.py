@@ -10,7 +10,7 @@ import cocotb
 import numpy as np
 
 from model.timedomain import Plant
-from tb.logic_measure import MeasureError, gain_error, lock_time, rises
+from tb.logic_measure import MeasureError, gain_error, lock_time, residue_jumps, rises
 from tb.loop_driver import PERIOD_PS, REF_HZ, LoopDriver
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -54,7 +54,8 @@ class Outcome:
     """Collects the checks of one case and writes them for the runner."""
 
     def __init__(self, name):
-        self.name = name
+        # a run on another corner's fits files its results under its own names
+        self.name = name + os.environ.get("GS_SUFFIX", "")
         self.misses = []
         self.data = {}
 
@@ -300,6 +301,201 @@ async def loss_of_lock(dut):
         outcome.check(not ready[cycles + 2:].any(), "ready stayed high after loss of lock")
         outcome.check(column(loop, "preset")[switch + cycles:].any(), "no restart after loss of lock")
     outcome.finish()
+
+
+# ----------------------------------------------------------------------------
+# Restart count behind lock_fail
+# ----------------------------------------------------------------------------
+
+HELD_CYCLES = 1 << 14        # held lock that clears the restart count
+LOCK_WAIT   = 2_000
+LOSS_WAIT   = 400
+FAIL_STATE  = 12
+
+
+class Watch:
+    """Runs the loop one cycle at a time, keeping the cycles at which
+    lock_fail was high and at which a planned loss of lock came."""
+
+    def __init__(self, loop):
+        self.loop = loop
+        self.lock_fail = []
+        self.losses = []
+
+    async def run(self, cycles, until=None):
+        dut = self.loop.dut
+        for count in range(1, cycles + 1):
+            await self.loop.run(1)
+            if int(dut.seq.lock_fail.value):
+                self.lock_fail.append(self.loop.cycle)
+            if until is not None and until(dut):
+                return count
+        return None
+
+    async def lock(self):
+        return await self.run(LOCK_WAIT, lambda dut: int(dut.locked.value) == 1)
+
+    async def lose_lock(self, slow=0.03):
+        """fb from a clock slow by the given fraction until the lock flag falls,
+        then the plant's fb again."""
+        period = 1 / ((1 - slow) * REF_HZ)
+        state = {"next": None}
+
+        def slow_fb(start_ps):
+            start = start_ps * 1e-12
+            if state["next"] is None:
+                state["next"] = start + 3e-9
+            edges = []
+            while state["next"] < start + PERIOD_PS * 1e-12:
+                edges.append(state["next"] - start)
+                state["next"] += period
+            return edges
+
+        self.loop.fb_source = slow_fb
+        taken = await self.run(LOSS_WAIT, lambda dut: int(dut.locked.value) == 0)
+        self.loop.fb_source = None
+        if taken is not None:
+            self.losses.append(self.loop.cycle)
+        return taken
+
+
+async def restart_start(dut, n=12, frac=16384):
+    plant = Plant(params(), seed=1, noise=False)
+    loop = LoopDriver(dut, plant)
+    loop.keep = False
+    await loop.start()
+    errors = await program(loop, n, frac)
+    if any(errors):
+        raise AssertionError(f"valid writes refused: {errors}")
+    return loop, Watch(loop)
+
+
+async def losses(outcome, watch, count, held):
+    """count losses of lock, each after the lock has been held for held cycles
+    (the first right after the first lock)."""
+    for index in range(count):
+        if not outcome.check(await watch.lock() is not None, f"no lock before loss {index + 1}"):
+            return False
+        if index > 0:
+            await watch.run(held)
+        if not outcome.check(await watch.lose_lock() is not None, f"loss {index + 1} did not come"):
+            return False
+    return True
+
+
+@cocotb.test()
+async def restart_writes(dut):
+    outcome = Outcome("restart_writes")
+    loop, watch = await restart_start(dut)
+    outcome.check(await watch.lock() is not None, "no first lock")
+
+    # four quick writes of N restart the sequence and are no failures
+    for _ in range(4):
+        await loop.write(N_REG, 12)
+        await watch.run(16)
+    outcome.check(await watch.lock() is not None, "no lock after four quick writes of N")
+    outcome.check(not watch.lock_fail, "lock_fail rose after four writes of N")
+
+    # a write clears three losses of lock, so a fourth sets nothing
+    if await losses(outcome, watch, 3, 0):
+        outcome.check(await watch.lock() is not None, "no lock after three losses")
+        await loop.write(N_REG, 12)
+        outcome.check(await watch.lock() is not None, "no lock after the write")
+        outcome.check(await watch.lose_lock() is not None, "loss after the write did not come")
+        outcome.check(await watch.lock() is not None, "no lock after the loss after the write")
+    outcome.data["losses"] = len(watch.losses)
+    outcome.check(not watch.lock_fail, f"lock_fail rose at cycle {watch.lock_fail[:1]}")
+    outcome.finish()
+
+
+@cocotb.test()
+async def spaced_losses(dut):
+    outcome = Outcome("spaced_losses")
+    _, watch = await restart_start(dut)
+    held = HELD_CYCLES + 512
+    if await losses(outcome, watch, 4, held):
+        outcome.check(await watch.lock() is not None, "no lock after the fourth loss")
+    outcome.data.update(losses=len(watch.losses), held_cycles=held)
+    outcome.check(len(watch.losses) == 4, f"{len(watch.losses)} losses of lock, 4 planned")
+    outcome.check(not watch.lock_fail, f"lock_fail rose at cycle {watch.lock_fail[:1]}")
+    outcome.finish()
+
+
+@cocotb.test()
+async def close_losses(dut):
+    outcome = Outcome("close_losses")
+    _, watch = await restart_start(dut)
+    held = HELD_CYCLES // 2
+    complete = await losses(outcome, watch, 4, held)
+    fourth = watch.losses[-1] if watch.losses else None
+    await watch.run(300)
+    outcome.data.update(losses=len(watch.losses), held_cycles=held)
+    outcome.check(len(watch.losses) == 4, f"{len(watch.losses)} losses of lock, 4 planned")
+    if complete and outcome.check(bool(watch.lock_fail), "lock_fail never rose after four close losses"):
+        outcome.check(watch.lock_fail[0] > fourth, "lock_fail rose before the fourth loss")
+        outcome.check(int(dut.seq.state.value) == FAIL_STATE, "the sequencer left the failed state")
+        outcome.check(int(dut.locked.value) == 0 and watch.lock_fail[-1] == watch.loop.cycle,
+                      "the loop locked again or lock_fail fell")
+    outcome.finish()
+
+
+# ----------------------------------------------------------------------------
+# LMS updates per residue period near an integer
+# ----------------------------------------------------------------------------
+
+RESIDUE_PERIOD = 65536
+TRACK_STATE    = 11
+
+
+async def jump_case(dut, name, n, frac):
+    """Counts the cycles in which the LMS updates over one whole residue
+    period in tracking, against the residue jumps of more than one half that
+    the datasheet's rule allows them after."""
+    outcome = Outcome(name)
+    plant = Plant(params(), seed=1, noise=False)
+    loop = LoopDriver(dut, plant)
+    await loop.start()
+    await program(loop, n, frac)
+    for _ in range(COLD_CYCLES):
+        await loop.run(1)
+        if int(dut.seq.state.value) == TRACK_STATE:
+            break
+    if not outcome.check(int(dut.ready.value) == 1, f"not ready {COLD_CYCLES} cycles after the start"):
+        outcome.finish()
+    outcome.data["ready_us"] = loop.cycle * PERIOD_PS * 1e-6 - loop.released_us
+
+    # one read a cycle, just before the rising edge that takes the update
+    loop.keep = False
+    residue, updates, carries, ready = [], [], [], []
+    gain_start = int(dut.dtc_gain.value)
+    for _ in range(RESIDUE_PERIOD + 2):
+        await loop.run(1)
+        residue.append(int(dut.lms.residue.value))
+        updates.append(int(dut.lms.updating.value))
+        carries.append(int(dut.ratio.value) == n + 1)
+        ready.append(int(dut.ready.value))
+    residue = np.array(residue)
+    updates = np.array(updates[1:], dtype=bool)
+    jumps = residue_jumps(residue)
+    window = updates[:RESIDUE_PERIOD]
+    outcome.data.update(updates_per_period=int(window.sum()), jumps_per_period=int(jumps[:RESIDUE_PERIOD].sum()),
+                        carries_per_period=int(np.sum(carries[1:RESIDUE_PERIOD + 1])),
+                        gain_codes=[gain_start / 256, int(dut.dtc_gain.value) / 256])
+    outcome.check(all(ready), "ready fell while tracking")
+    outcome.check(int(window.sum()) == 1, f"{int(window.sum())} LMS updates in one residue period, 1 allowed")
+    outcome.check(np.array_equal(updates, jumps),
+                  f"updates away from the residue jumps at cycles {np.flatnonzero(updates != jumps)[:4].tolist()}")
+    outcome.finish()
+
+
+@cocotb.test()
+async def jump_updates_top(dut):
+    await jump_case(dut, "jump_updates_top", 12, 65535)
+
+
+@cocotb.test()
+async def jump_updates_bottom(dut):
+    await jump_case(dut, "jump_updates_bottom", 12, 1)
 
 
 async def drift_case(dut, name, frac):

@@ -74,3 +74,17 @@ def gain_error(residue, phase_error, period):
         raise MeasureError("gain_error: period must be positive")
     slope = np.polyfit(residue, error, 1)[0]
     return float(abs(slope) / period)
+
+
+def residue_jumps(residue, width=16):
+    """Flags, one per step between samples, where the accumulator residue
+    moves by more than half its range: the wraps of a residue that creeps
+    near an integer, in either direction."""
+    residue = np.asarray(residue)
+    if residue.ndim != 1 or len(residue) < 2:
+        raise MeasureError("residue_jumps: the residue must be a 1-D series of two or more")
+    if not np.issubdtype(residue.dtype, np.integer):
+        raise MeasureError("residue_jumps: the residue must hold integer words")
+    if residue.min() < 0 or residue.max() >= 1 << width:
+        raise MeasureError(f"residue_jumps: a word outside 0 to {(1 << width) - 1}")
+    return np.abs(np.diff(residue.astype(np.int64))) > (1 << (width - 1))

@@ -60,6 +60,12 @@ class LoopDriver:
         self.keep = True
         self.released_us = None
 
+        # handles looked up once, since a lookup costs as much as a read
+        self.outputs = [(name, getattr(dut, name)) for name in OUTPUTS]
+        self.gain_handle = dut.dtc_gain
+        self.residue_handle = dut.residue
+        self.state_handle = dut.seq.state
+
     # ------------------------------------------------------------------------
     # Event queue
     # ------------------------------------------------------------------------
@@ -128,7 +134,7 @@ class LoopDriver:
     # ------------------------------------------------------------------------
 
     def read_outputs(self):
-        return {name: int(getattr(self.dut, name).value) for name in OUTPUTS}
+        return {name: int(handle.value) for name, handle in self.outputs}
 
     def plant_cycle(self):
         values = self.read_outputs()
@@ -150,9 +156,9 @@ class LoopDriver:
         if self.keep:
             self.record.samples.append(Sample(
                 cycle=self.cycle, time_us=self.now * 1e-6, values=values,
-                gain=int(self.dut.dtc_gain.value), residue=int(self.dut.residue.value),
+                gain=int(self.gain_handle.value), residue=int(self.residue_handle.value),
                 f_vco=float(self.plant.f_vco), phase_error=float(self.plant.phase_error),
-                state=int(self.dut.seq.state.value)))
+                state=int(self.state_handle.value)))
 
     # ------------------------------------------------------------------------
     # APB

@@ -15,8 +15,16 @@ CASES = ["cold_n8_integer", "cold_n12_quarter", "cold_n16_integer", "cold_n15_to
          "gain_drift_quarter", "gain_drift_near_integer", "band_preset_plus_2pct",
          "beyond_band_15", "gain_outside_trim", "register_writes", "rewrite_restart",
          "falling_edge_count", "top_gain_saturation"]
+REVIEW_CASES = ["restart_writes", "spaced_losses", "close_losses", "jump_updates_top", "jump_updates_bottom"]
 CALIBRATED = "calibrated_reset"
 STATE_CASE = "cold_n12_quarter"
+
+# The whole list runs on the typical fits and the cold starts on the others,
+# which keeps the bench inside its time-out.
+FULL_CORNER   = "tt"
+START_CORNERS = ["ss_hot", "ff_cold"]
+START_CASES   = ["cold_n8_integer", "cold_n12_quarter", "cold_n16_integer", "cold_n15_top",
+                 "cold_n12_integer_mode", "cold_near_integer"]
 
 
 def listed_misses(path):
@@ -72,12 +80,15 @@ def main():
     for old in results.glob("*.json"):
         old.unlink()
     misses = listed_misses(ROOT / "tb" / "misses.txt")
-    unknown = set(misses) - set(CASES) - {CALIBRATED}
+    corner_cases = [f"{case}_{corner}" for corner in START_CORNERS for case in START_CASES]
+    cases = CASES + REVIEW_CASES + [CALIBRATED] + corner_cases
+    unknown = set(misses) - set(cases)
     if unknown:
         raise SimulationError(f"tb/misses.txt lists cases the bench does not have: {sorted(unknown)}")
-    environment = {"GS_PARAMS": os.environ.get("GS_PARAMS", str(ROOT / "tests/cases/params_nominal.json"))}
+    full = os.environ.get("GS_PARAMS", str(ROOT / f"tests/cases/params_{FULL_CORNER}.json"))
+    environment = {"GS_PARAMS": full}
 
-    # reset test, then the cases on the ordinary reset
+    # reset test, then the whole list on the ordinary reset
     runner = build(folder / "image")
     run(runner, folder / "image", "tb.reset_test", results, environment=environment)
     reset = read_result(results, "reset_unknowns")
@@ -93,7 +104,14 @@ def main():
         run(calibrated, folder / "calibrated", "tb.calibrated_test", results,
             environment=dict(environment, GS_STATE=json.dumps(state)))
 
-    failures, lines = count(CASES + [CALIBRATED], results, misses)
+    # cold starts on the other corners' fits
+    for corner in START_CORNERS:
+        corner_environment = {"GS_PARAMS": str(ROOT / f"tests/cases/params_{corner}.json"),
+                              "GS_SUFFIX": f"_{corner}"}
+        run(runner, folder / "image", "tb.logic_bench", results, testcase=START_CASES,
+            environment=corner_environment, label=f"logic_bench_{corner}")
+
+    failures, lines = count(cases, results, misses)
     print("\n".join(lines))
     print(f"bench wall time {time.time() - start:.0f} s")
     print(f"failures = {failures}")

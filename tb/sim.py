@@ -34,9 +34,9 @@ def build(folder, parameters=None):
     return runner
 
 
-def run(runner, folder, module, results, testcase=None, environment=None):
+def run(runner, folder, module, results, testcase=None, environment=None, label=None):
     """Runs one cocotb module; returns the number of tests and of failures
-    that cocotb recorded."""
+    that cocotb recorded. label names its log and results file."""
     from cocotb_tools.runner import get_results
 
     folder = Path(folder)
@@ -44,11 +44,12 @@ def run(runner, folder, module, results, testcase=None, environment=None):
     results.mkdir(parents=True, exist_ok=True)
     extra = {"GS_RESULTS": str(results), "PYTHONPATH": os.pathsep.join([str(ROOT)] + sys.path)}
     extra.update(environment or {})
-    xml = results / f"{module.split('.')[-1]}.xml"
+    label = label or module.split(".")[-1]
+    xml = results / f"{label}.xml"
     try:
         runner.test(test_module=module, hdl_toplevel="gs_ctrl", build_dir=folder, test_dir=folder,
                     testcase=testcase, extra_env=extra, results_xml=str(xml),
-                    log_file=results / f"{module.split('.')[-1]}.log")
+                    log_file=results / f"{label}.log")
     except SystemExit as error:
         if not xml.is_file():
             raise SimulationError(f"{module} ended with {error.code} and no results") from error

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from tb.logic_measure import MeasureError, gain_error, lock_time, rises, settle_time
+from tb.logic_measure import MeasureError, gain_error, lock_time, residue_jumps, rises, settle_time
 
 
 def cycles(count, start=0.0):
@@ -126,3 +126,38 @@ def test_gain_error_garbled_input_fails():
         gain_error(np.linspace(0, 1, 100), np.zeros(99), 1.6e-9)
     with pytest.raises(MeasureError):
         gain_error(np.linspace(0, 1, 100), np.zeros(100), 0.0)
+
+
+# ----------------------------------------------------------------------------
+# Residue jumps
+# ----------------------------------------------------------------------------
+
+def accumulate(frac, count, start=0):
+    return (start + frac * np.arange(count)) % 65536
+
+
+def test_jumps_once_a_period_just_below_an_integer():
+    jumps = residue_jumps(accumulate(65535, 2 * 65536 + 1, start=5))
+    assert jumps.sum() == 2
+    assert np.flatnonzero(jumps).tolist() == [5, 5 + 65536]
+
+
+def test_jumps_once_a_period_just_above_an_integer():
+    jumps = residue_jumps(accumulate(1, 65536 + 1, start=65530))
+    assert np.flatnonzero(jumps).tolist() == [5]
+
+
+def test_no_jump_within_half():
+    assert not residue_jumps(np.array([0, 32768, 0, 32768])).any()
+    assert residue_jumps(np.array([0, 32769, 0])).tolist() == [True, True]
+
+
+def test_jumps_reject_garbled_residue():
+    with pytest.raises(MeasureError):
+        residue_jumps(np.array([0, 65536]))
+    with pytest.raises(MeasureError):
+        residue_jumps(np.array([0.5, 1.0]))
+    with pytest.raises(MeasureError):
+        residue_jumps(np.array([3]))
+    with pytest.raises(MeasureError):
+        residue_jumps(np.array([-1, 4]))
