@@ -653,11 +653,8 @@ async def rewrite_restart(dut):
 @cocotb.test()
 async def falling_edge_count(dut):
     outcome = Outcome("falling_edge_count")
-    table = params()["dtc"]["trims"]
-    trim = table.get("3", table.get(3))
-    codes = np.array(trim["codes"], dtype=float)
-    delays = np.array(trim["delay"], dtype=float)
-    tree_ps = int(round(float(np.interp(128, codes, delays)) * 1e12))
+    # trim 3, which N = 11 starts at, may lie between fitted trims
+    tree_ps = int(round(Plant(params(), seed=1, noise=False).dtc_delay(128, 3) * 1e12))
     outcome.data["tree_ps"] = tree_ps
     n, frac = 11, 65 * 512
     loop = await cold_start(dut, n, frac, cycles=6_000, tree_ps=tree_ps)
