@@ -11,7 +11,7 @@ import numpy as np
 
 from model.timedomain import Plant
 from tb.logic_measure import MeasureError, gain_error, lock_time, residue_jumps, rises
-from tb.loop_driver import PERIOD_PS, REF_HZ, LoopDriver
+from tb.loop_driver import PERIOD_PS, REF_HZ, LoopDriver, read
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -323,17 +323,18 @@ class Watch:
         self.losses = []
 
     async def run(self, cycles, until=None):
-        dut = self.loop.dut
+        lock_fail = self.loop.dut.seq.lock_fail
         for count in range(1, cycles + 1):
             await self.loop.run(1)
-            if int(dut.seq.lock_fail.value):
+            if read(lock_fail):
                 self.lock_fail.append(self.loop.cycle)
-            if until is not None and until(dut):
+            if until is not None and until():
                 return count
         return None
 
     async def lock(self):
-        return await self.run(LOCK_WAIT, lambda dut: int(dut.locked.value) == 1)
+        locked = self.loop.dut.locked
+        return await self.run(LOCK_WAIT, lambda: read(locked) == 1)
 
     async def lose_lock(self, slow=0.03):
         """fb from a clock slow by the given fraction until the lock flag falls,
@@ -352,7 +353,8 @@ class Watch:
             return edges
 
         self.loop.fb_source = slow_fb
-        taken = await self.run(LOSS_WAIT, lambda dut: int(dut.locked.value) == 0)
+        locked = self.loop.dut.locked
+        taken = await self.run(LOSS_WAIT, lambda: read(locked) == 0)
         self.loop.fb_source = None
         if taken is not None:
             self.losses.append(self.loop.cycle)
@@ -458,7 +460,7 @@ async def jump_case(dut, name, n, frac):
     await program(loop, n, frac)
     for _ in range(COLD_CYCLES):
         await loop.run(1)
-        if int(dut.seq.state.value) == TRACK_STATE:
+        if read(loop.state_handle) == TRACK_STATE:
             break
     if not outcome.check(int(dut.ready.value) == 1, f"not ready {COLD_CYCLES} cycles after the start"):
         outcome.finish()
@@ -468,12 +470,14 @@ async def jump_case(dut, name, n, frac):
     loop.keep = False
     residue, updates, carries, ready = [], [], [], []
     gain_start = int(dut.dtc_gain.value)
+    handles = (dut.lms.residue, dut.lms.updating, dut.ratio, dut.ready)
     for _ in range(RESIDUE_PERIOD + 2):
         await loop.run(1)
-        residue.append(int(dut.lms.residue.value))
-        updates.append(int(dut.lms.updating.value))
-        carries.append(int(dut.ratio.value) == n + 1)
-        ready.append(int(dut.ready.value))
+        values = [read(handle) for handle in handles]
+        residue.append(values[0])
+        updates.append(values[1])
+        carries.append(values[2] == n + 1)
+        ready.append(values[3])
     residue = np.array(residue)
     updates = np.array(updates[1:], dtype=bool)
     jumps = residue_jumps(residue)

@@ -19,6 +19,13 @@ OUTPUTS = ("ready", "locked", "band_fail", "cal_fail", "en", "preset", "bypass",
            "code", "trim", "bbtrim", "cpcode", "band", "ratio")
 
 
+def read(handle):
+    """Integer value of a signal. The simulator's bit string is read
+    directly, since a LogicArray for every read costs a tenth of a cycle's
+    run time; an x or z bit raises ValueError as int() of the array does."""
+    return int(handle._handle.get_signal_val_binstr(), 2)
+
+
 @dataclass
 class Sample:
     cycle: int
@@ -134,7 +141,7 @@ class LoopDriver:
     # ------------------------------------------------------------------------
 
     def read_outputs(self):
-        return {name: int(handle.value) for name, handle in self.outputs}
+        return {name: read(handle) for name, handle in self.outputs}
 
     def plant_cycle(self):
         values = self.read_outputs()
@@ -156,9 +163,9 @@ class LoopDriver:
         if self.keep:
             self.record.samples.append(Sample(
                 cycle=self.cycle, time_us=self.now * 1e-6, values=values,
-                gain=int(self.gain_handle.value), residue=int(self.residue_handle.value),
+                gain=read(self.gain_handle), residue=read(self.residue_handle),
                 f_vco=float(self.plant.f_vco), phase_error=float(self.plant.phase_error),
-                state=int(self.state_handle.value)))
+                state=read(self.state_handle)))
 
     # ------------------------------------------------------------------------
     # APB
