@@ -5,6 +5,7 @@
 import heapq
 from dataclasses import dataclass, field
 
+from cocotb.handle import Immediate
 from cocotb.triggers import Timer
 
 from model.timedomain import Controls
@@ -72,6 +73,9 @@ class LoopDriver:
         self.gain_handle = dut.dtc_gain
         self.residue_handle = dut.residue
         self.state_handle = dut.seq.state
+        self.clock_handle = dut.ref_clk
+        self.fb_handle = dut.fb
+        self.sign_handle = dut.sign
 
     # ------------------------------------------------------------------------
     # Event queue
@@ -127,14 +131,16 @@ class LoopDriver:
     async def settle(self):
         await self.advance(self.now + 1)
 
+    # The driver alone writes these, so they go in at once: a deposit would
+    # cost a ReadWrite callback at every event.
     def set_clock(self, value):
-        self.dut.ref_clk.value = value
+        self.clock_handle.set(Immediate(value))
 
     def set_fb(self, value):
-        self.dut.fb.value = value
+        self.fb_handle.set(Immediate(value))
 
     def set_sign(self, value):
-        self.dut.sign.value = value
+        self.sign_handle.set(Immediate(value))
 
     # ------------------------------------------------------------------------
     # Plant cycle

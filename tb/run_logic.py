@@ -19,12 +19,14 @@ REVIEW_CASES = ["restart_writes", "spaced_losses", "close_losses", "jump_updates
 CALIBRATED = "calibrated_reset"
 STATE_CASE = "cold_n12_quarter"
 
-# The whole list runs on the typical fits and the cold starts on the others,
-# which keeps the bench inside its time-out.
+# The whole list runs on the typical fits, and the cold starts at both ends
+# of the range, at F = 1/4 and near an integer run on the others. The cold
+# starts at N = 15, F = 65535/65536 and in integer mode repeat a band and a
+# calibration of these, and are left out there to keep the bench inside its
+# time-out.
 FULL_CORNER   = "tt"
 START_CORNERS = ["ss_hot", "ff_cold"]
-START_CASES   = ["cold_n8_integer", "cold_n12_quarter", "cold_n16_integer", "cold_n15_top",
-                 "cold_n12_integer_mode", "cold_near_integer"]
+START_CASES   = ["cold_n8_integer", "cold_n12_quarter", "cold_n16_integer", "cold_near_integer"]
 
 
 def listed_misses(path):
