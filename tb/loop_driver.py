@@ -5,7 +5,6 @@
 import heapq
 from dataclasses import dataclass, field
 
-from cocotb.handle import Immediate
 from cocotb.triggers import Timer
 
 from model.timedomain import Controls
@@ -131,16 +130,14 @@ class LoopDriver:
     async def settle(self):
         await self.advance(self.now + 1)
 
-    # The driver alone writes these, so they go in at once: a deposit would
-    # cost a ReadWrite callback at every event.
     def set_clock(self, value):
-        self.clock_handle.set(Immediate(value))
+        self.clock_handle.value = value
 
     def set_fb(self, value):
-        self.fb_handle.set(Immediate(value))
+        self.fb_handle.value = value
 
     def set_sign(self, value):
-        self.sign_handle.set(Immediate(value))
+        self.sign_handle.value = value
 
     # ------------------------------------------------------------------------
     # Plant cycle
