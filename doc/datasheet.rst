@@ -277,11 +277,15 @@ cycles are given in the following table.
        scaling when near an integer, settling
      - 3079, then 40, then 128
 
-The lock flag rises about 735 cycles (14.7 us) after enable. ready rises when
-step 7 is done, 119 to 200 us after enable in the logic bench, and falls on a
-restart, a write of N or the mode, and a failure flag. The PHY waits for
-ready. band_fail rises when band 0 or band 15 fails twice, and lock_fail
-after four restarts in a row. Neither restarts the sequence again.
+The lock flag rises about 740 cycles (14.8 us) after enable. ready rises
+when step 7 is done, 119 to 207 us after enable in the logic bench on the
+fits of the three corners, and falls on a restart, a write of N or the mode,
+and a failure flag. The PHY waits for ready. band_fail rises when band 0 or
+band 15 fails twice. lock_fail rises at the fourth loss of lock or lock
+time-out that comes before the loop has held lock for 2^14 reference cycles
+(328 us), since a hold that long clears the count. A write that restarts the
+sequence clears the count and is not counted itself. Neither flag restarts
+the sequence again.
 
 4.3 Calibration rules
 ---------------------
@@ -299,7 +303,9 @@ The rules below come from the design reviews and bind the logic.
   a binary search on the pump code.
 - The DTC gain LMS keeps running in fractional mode, with the running mean
   of the sign removed before each update, and idles in integer mode. Near
-  an integer it updates only in the cycle after a residue jump. The slope
+  an integer it updates only in the cycle after a residue jump, a change of
+  the residue by more than one half, which comes once per residue period on
+  either side of the integer. The slope
   trim puts the gain between 169 and 241 codes and is frozen after ready.
   cal_fail rises outside 160 to 254.
 - The ratio and the DTC code are launched on the falling edge of ref, and

@@ -33,7 +33,7 @@ run exists but the finding's row is not met.
      - 4-bit clock delay trim in gs_bbpd set by an offset servo. Lock from
        counts alone.
      - skew bench at every corner (cp_zero_ps, bbpd_zero_ps, zero_diff_ps);
-       logic bench case offset_30ps, 4.9 ps left after the servo; model fits of
+       logic bench case offset_30ps, 1.9 ps left after the servo on the tt fits; model fits of
        the flop offset per trim at every corner.
    * - R2
      - A 320 to 1000 MHz ring at tt tops out near 690 to 770 MHz at ss_hot and
@@ -471,10 +471,11 @@ than from the netlist. The findings are listed in the following table.
        a -27 dBc spur.
      - Risks spur
      - Define the residue jump as a change of more than one half.
-     - gs_lms already takes a jump as a change of the residue of more than
-       one half (read in the RTL), which is the fix. No logic-bench case yet
-       counts the updates per residue period at F = 65535/65536 and
-       1/65536.
+     - Logic-bench cases jump_updates_top and jump_updates_bottom count one
+       LMS update in a whole residue period of tracking at N = 12 with
+       F = 65535/65536 and 1/65536 on the tt fits, at the residue jump,
+       against 65535 and 1 carries. A gs_lms that takes every carry as a
+       jump fails the first with 65535 updates.
    * - P12
      - If writes of N count as restarts, four quick writes set lock_fail,
        and if the count clears only at reset, four losses of lock over days
@@ -482,7 +483,12 @@ than from the netlist. The findings are listed in the following table.
      - Minor
      - Count only restarts from loss of lock, clear the count at ready and
        on a write of N.
-     - Not covered yet.
+     - gs_seq clears the count after 2^14 cycles (328 us) of held lock and
+       on a write that restarts the sequence, not at ready, since a loop
+       that lost lock soon after each ready would otherwise never set
+       lock_fail. Logic-bench cases restart_writes, spaced_losses (losses
+       16896 cycles after each lock) and close_losses (8192 cycles). The
+       former rule fails close_losses.
 
 The reviewer found sound the filter split (both branches have a time
 constant of 498 ns, and a mismatch weighs 1/16), the bias start-up within

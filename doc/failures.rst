@@ -268,6 +268,18 @@ otherwise, the runs were schematic benches at the typical corner.
    codes of a 128-code step in the first cycle. The target is now 9 codes,
    from the model's first-cycle correction.
 
+6.4 Clock-tree case stopped on the fitted parameters
+   falling_edge_count read trim 3's DTC delay straight from the parameter
+   file and left no result on the tt fits, which hold trims 2, 4 and 5 only.
+   It now reads the plant's table, which fills in trim 3 between the fitted
+   trims (logic bench).
+
+6.5 Restart count cleared at ready
+   The count behind lock_fail cleared when ready rose, so four losses of lock
+   8192 cycles after each lock never set lock_fail. The count now clears
+   after 2^14 cycles of held lock and on a write that restarts the sequence
+   (logic bench).
+
 7. Phase-domain model and fits
 ==============================
 

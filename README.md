@@ -68,7 +68,7 @@ The figures are given in the following table, worst value per corner.
 | Worst fractional spur (dBc) | at most -35 | -43.4 | -37.5 | -39.1 | model | model |
 | Worst spur, five mismatch samples at tt (dBc) | at most -35 | -41.4 to -43.1, sample 4 stopped | | | model | model |
 | Integrated jitter, 10 kHz to 25 MHz, estimate (ps) | at most 15 | 14.29 | 28.89 (missed) | 9.85 | model | model |
-| Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic | RTL |
+| Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | 0 (four cold starts) | 0 (four cold starts) | logic | RTL |
 
 The transistor loop at tt locked in the same sign-off run, with 54.6 ps of
 phase error peak to peak over the last 20 of its 34 cycles, from a measured
@@ -91,7 +91,9 @@ each corner by the model bench to short transistor runs of the leaf blocks,
 with the control logic's RTL running its cold start in Icarus under cocotb
 around the model's plant. Jitter is an estimate from simulated sensitivities
 and device noise. The logic figures come from the logic bench, the RTL in
-Icarus around the model with a hand-made typical parameter set.
+Icarus around the model on the fitted parameters of the last clean-clone CI
+run, the whole case list on the tt fits and four cold starts on the ss_hot and
+ff_cold fits.
 
 Rows that are not met or not built yet are listed in `signoff/pending`, which
 CI prints. The DTC layout and the logic flow are not built yet.
