@@ -33,12 +33,12 @@ vlo lo_src 0 0
 rhi hi_src hi 1k
 rlo lo_src lo 1k
 
-* en preset bypass, code 128, trim 5, bbtrim 6, cpcode 8, band 13, ratio 16
+* en preset bypass, code 128, trim 5, bbtrim 6, cpcode 22, band 13, ratio 16
 xcore vdd vss ref hi lo lo
 + lo lo lo lo lo lo lo hi
 + hi lo hi
 + lo hi hi lo
-+ lo lo lo hi lo lo
++ lo hi hi lo hi lo
 + hi lo hi hi
 + lo lo lo lo hi
 + clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 fb refd sign vctrl gs_core

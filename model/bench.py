@@ -98,15 +98,19 @@ def boundary_case(params):
 STATE_KEYS = ("lock_time_us", "band", "vctrl", "trim", "gain", "cpcode", "bbtrim")
 
 
+# gs_regs' reset TARGET, chosen from the three corners' fits
+BWCAL_TARGET = 16
+
+
 def bwcal_target(params):
-    """First-cycle correction (codes of a 128-code step) of a 2 MHz loop near 600 MHz."""
+    """This corner's own target: codes of a 128-code step four cycles after it, in a 2 MHz loop near 600 MHz."""
     presets = params["ring"]["f_preset"]
     band = min(range(16), key=lambda b: abs(presets[b] - 600e6))
     try:
         correction, _ = step.bwcal_target(params, 12, band, 4, bandwidth=2e6)
     except ValueError as error:
         raise BenchError(f"no loop-gain calibration target: {error}") from None
-    return int(round(correction))
+    return float(correction)
 
 
 def cold_starts(params_path, settings, folder, target):
@@ -322,9 +326,9 @@ def main(argv=None):
     lock_cases = LOCK_CASES + [boundary_case(params)]
     settings = list(dict.fromkeys(lock_cases + BANDWIDTH_CASES + spur_cases + JITTER_CASES))
     print(f"cold_start_cases = {len(settings)}")
-    target = bwcal_target(params)
-    print(f"bwcal_target_codes = {target}")
-    states = cold_starts(params_path, settings, folder, target)
+    print(f"bwcal_target_codes = {bwcal_target(params):.2f}")
+    print(f"bwcal_target_design = {BWCAL_TARGET}")
+    states = cold_starts(params_path, settings, folder, BWCAL_TARGET)
     lap("cold_starts")
 
     # spur; integer mode has no fractional spur

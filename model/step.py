@@ -122,12 +122,12 @@ def step_error_pct(model, transistor):
 # Loop-gain calibration target
 # ----------------------------------------------------------------------------
 
-def first_cycle_correction(params, n_int, band, trim, step_codes=128, code=64, settle=400):
-    """Codes by which fb follows a DTC step of step_codes in the cycle after it.
+def step_correction(params, n_int, band, trim, cycles=1, step_codes=128, code=64, settle=400):
+    """Codes by which fb has followed a single-cycle DTC step of step_codes, cycles after it.
 
     The loop runs in lock at integer N with the DTC active at a constant
-    code, then the code steps; the change of fb minus refd between the
-    step's edge and the next one is the first cycle's correction.
+    code, the code steps for one cycle, and the change of fb minus refd from
+    the cycle before the step to the given cycle after it is the correction.
     """
     plant = Plant(params)
     target = n_int / REF_PERIOD
@@ -141,9 +141,16 @@ def first_cycle_correction(params, n_int, band, trim, step_codes=128, code=64, s
         raise ValueError("the DTC delay at the resting code is shorter than the divider delay")
     for _ in range(settle):
         plant.cycle(controls)
-    before = plant.cycle(Controls(**{**controls.__dict__, "code": code + step_codes})).phase_error
-    after = plant.cycle(Controls(**{**controls.__dict__, "code": code + step_codes})).phase_error
+    before = plant.cycle(controls).phase_error
+    plant.cycle(Controls(**{**controls.__dict__, "code": code + step_codes}))
+    for _ in range(cycles):
+        after = plant.cycle(controls).phase_error
     return (after - before) / plant.dtc_lsb(trim)
+
+
+def first_cycle_correction(params, n_int, band, trim, step_codes=128, code=64, settle=400):
+    """Codes by which fb follows a DTC step of step_codes in the cycle after it."""
+    return step_correction(params, n_int, band, trim, 1, step_codes, code, settle)
 
 
 def pump_for_bandwidth(params, n, band, vctrl, bandwidth=2e6):
@@ -161,8 +168,12 @@ def pump_for_bandwidth(params, n, band, vctrl, bandwidth=2e6):
     return brentq(miss, 1e-6, 1e-3, xtol=1e-9)
 
 
-def bwcal_target(params, n_int, band, trim, bandwidth=2e6, step_codes=128):
-    """First-cycle correction, in codes of a step_codes step, of a loop whose pump gives the wanted bandwidth."""
+def bwcal_target(params, n_int, band, trim, bandwidth=2e6, step_codes=128, cycles=4):
+    """Correction, in codes of a step_codes step and cycles after it, of a loop whose pump gives the wanted bandwidth.
+
+    gs_bwcal judges the sign four cycles after each step, once C2 has passed
+    the proportional charge on, so that one target serves every corner.
+    """
     plant = Plant(params)
     vctrl = lock_vctrl(plant, band, n_int / REF_PERIOD)
     current = pump_for_bandwidth(params, n_int, band, vctrl, bandwidth)
@@ -170,4 +181,4 @@ def bwcal_target(params, n_int, band, trim, bandwidth=2e6, step_codes=128):
     scaled["cp"] = dict(params["cp"])
     scale = current / plant.pump_current(24)
     scaled["cp"]["current"] = [value * scale for value in params["cp"]["current"]]
-    return first_cycle_correction(scaled, n_int, band, trim, step_codes=step_codes), current
+    return step_correction(scaled, n_int, band, trim, cycles, step_codes), current

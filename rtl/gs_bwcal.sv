@@ -12,23 +12,28 @@ module gs_bwcal #(
     input  logic       start,
     input  logic       sign,             // after the two-flop synchroniser
     input  logic [7:0] code,             // launched DTC code
-    input  logic [7:0] target,           // first-cycle correction, codes
+    input  logic [7:0] target,           // correction SETTLE cycles after a step, codes
     output logic       flip,
     output logic [8:0] offset,
     output logic [5:0] cpcode,
     output logic       done
 );
 
-    localparam int SPACING  = 64;
+    localparam int SPACING  = 65;
     localparam int READINGS = 8;
+    localparam int SETTLE   = 4;
 
     // The step enters the code at the falling edge after flip, the trailing
-    // correction one cycle later, and the sign of that cycle leaves the
-    // synchroniser two rising edges after its own, when the timer reads 4.
-    localparam int READ_AT = 4;
+    // correction SETTLE cycles later, and the sign of that cycle leaves the
+    // synchroniser two rising edges after its own, when the timer reads
+    // SETTLE + 3. Four cycles let the proportional charge pass from C2 to
+    // C1, so one target holds the bandwidth at every corner. The odd spacing
+    // moves the residue from step to step, so the readings average the DTC's
+    // periodic error instead of taking it at one residue.
+    localparam int READ_AT = SETTLE + 3;
 
     logic       running;
-    logic [5:0] timer;
+    logic [6:0] timer;
     logic [5:0] result;
     logic [5:0] bit_mask;
     logic [2:0] reading;
@@ -77,18 +82,20 @@ module gs_bwcal #(
             offset       <= '0;
             done         <= 1'b0;
         end else if (running) begin
-            timer  <= timer + 6'd1;
-            flip   <= (timer == 6'(SPACING - 1));
+            timer  <= (timer == 7'(SPACING - 1)) ? 7'd0 : timer + 7'd1;
+            flip   <= (timer == 7'(SPACING - 1));
             offset <= '0;
 
-            // trailing correction with the sign of the step
-            if (timer == 6'd0 && flip) begin
+            // direction of the step, from the code it flipped
+            if (timer == 7'd0 && flip)
                 step_up <= code[7];
-                offset  <= code[7] ? {1'b0, target} : 9'd0 - {1'b0, target};
-            end
+
+            // trailing correction with the sign of the step
+            if (timer == 7'(SETTLE - 1) && step_taken)
+                offset <= step_up ? {1'b0, target} : 9'd0 - {1'b0, target};
 
             // one reading per step, a binary decision per pump-code bit
-            if (timer == 6'(READ_AT) && bit_mask != 6'd0 && step_taken) begin
+            if (timer == 7'(READ_AT) && bit_mask != 6'd0 && step_taken) begin
                 strong_count <= strong_count + {3'd0, too_strong};
                 reading      <= reading + 3'd1;
                 if (reading == 3'(READINGS - 1)) begin

@@ -58,10 +58,10 @@ xmbt vbt pb  vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=2 nf=12 ad=1.74 as=1.74 pd=12
 xmnt vbt vbt vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58                        $ diode for the nmos tails
 xmot vbt onb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58                 $ pulls the tails off
 
-* current dac, (24 + code) fingers of 0.22 uA into the ndac diode
+* current dac, (16 + code) fingers of 0.22 uA into the ndac diode
 * Every pmos mirror is built from the same 0.5/2 finger, since narrow devices
 * carry up to 2.8 times their share of current in this PDK.
-xmd  ndac pb  vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 nf=24 ad=3.48 as=3.48 pd=24.58 ps=24.58                   $ 24 fingers, sets 0.5 of nominal at code 0
+xmd  ndac pb  vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=16 ad=2.32 as=2.32 pd=16.58 ps=16.58                     $ 16 fingers, code 63 gives 4.9 times code 0
 xmd0 d0   pb  vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58                   $ 1 finger
 xmd1 d1   pb  vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=2 ad=0.29 as=0.29 pd=2.58 ps=2.58                       $ 2 fingers
 xmd2 d2   pb  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=4 ad=0.58 as=0.58 pd=4.58 ps=4.58                       $ 4 fingers
@@ -74,14 +74,14 @@ xms2 ndac cb2 d2  vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.14
 xms3 ndac cb3 d3  vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58                $ switch, microamps only
 xms4 ndac cb4 d4  vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58                    $ switch, 3.3 uA
 xms5 ndac cb5 d5  vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58                    $ switch, 6.7 uA
-xmnd ndac ndac vss vss sky130_fd_pr__nfet_01v8 w=7.75 l=1 nf=1 ad=2.2475 as=2.2475 pd=16.08 ps=16.08             $ 1/3.9 of the down source, 42 uA at code 24 and tt
+xmnd ndac ndac vss vss sky130_fd_pr__nfet_01v8 w=8.4 l=1 nf=1 ad=2.436 as=2.436 pd=17.38 ps=17.38                 $ 1/3.6 of the down source, 12.9 to 62 uA at tt
 xmod ndac onb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58                $ pulls the down sources off
 
-* down source, 4 x 10.3 uA at code 24
-xmdn1 sn ndac vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=1 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58                 $ 3.9x ndac in all, vdsat near 0.13 V at code 63
-xmdn2 sn ndac vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=1 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58                 $ 3.9x ndac in all, vdsat near 0.13 V at code 63
-xmdn3 sn ndac vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=1 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58                 $ 3.9x ndac in all, vdsat near 0.13 V at code 63
-xmdn4 sn ndac vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=1 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58                 $ 3.9x ndac in all, vdsat near 0.13 V at code 63
+* down source, 4 x 7.2 uA at code 16
+xmdn1 sn ndac vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=1 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58                 $ 3.6x ndac in all, vdsat near 0.12 V at code 63
+xmdn2 sn ndac vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=1 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58                 $ 3.6x ndac in all, vdsat near 0.12 V at code 63
+xmdn3 sn ndac vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=1 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58                 $ 3.6x ndac in all, vdsat near 0.12 V at code 63
+xmdn4 sn ndac vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=1 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58                 $ 3.6x ndac in all, vdsat near 0.12 V at code 63
 xmsd  vctrl dn  sn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58               $ same gate area as msu, so dn and upb see equal loads
 xmsdd vdump dnb sn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58               $ same as msd
 xmsdx vctrl dnb vctrl vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58            $ half of msd, cancels its gate feedthrough
@@ -92,7 +92,7 @@ xmup1 sp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.5
 xmup2 sp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58                       $ 4 x replica, vdsat under 0.25 V at code 63
 xmup3 sp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58                       $ 4 x replica, vdsat under 0.25 V at code 63
 xmup4 sp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58                       $ 4 x replica, vdsat under 0.25 V at code 63
-xmsu  vctrl upb sp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58               $ 0.13 V at 90 uA and vctrl 1.3 V
+xmsu  vctrl upb sp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58               $ 0.13 V at 70 uA and vctrl 1.3 V
 xmsud vdump up  sp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58               $ same as msu
 xmsux vctrl up  vctrl vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58            $ half of msu, cancels its gate feedthrough
 xmsul vdd   upb vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58            $ gate load only, upb sees the same load as up
@@ -116,7 +116,7 @@ xcdm vdump vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20                             
 * Preset servo
 * ----------------------------------------------------------------------------
 * C1 sits behind R1, so a source on vctrl alone charges it with R1 C1, near
-* 0.5 us. The servo instead drives vctrl until a copy of the filter's R1-C1
+* 0.6 us. The servo instead drives vctrl until a copy of the filter's R1-C1
 * branch reaches mid-supply. The copy is a sixteenth of the branch, built of
 * the same resistor and plate units as gs_lpf, and stays on vctrl at all
 * times, so it tracks nzero in service as well and is part of the filter.
@@ -129,9 +129,10 @@ xmrpb rbot pon vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=1 ad=3.48 as=3.48 
 cw_vmid vmid vss 5f
 
 * sense branch, one C1 plate behind fifteen R1 units
-* The tap one unit above nsense adds a zero at R1 C2 that cancels the
-* filter's ripple pole, so the servo loop is a plain integrator.
-xcs    nsense vss sky130_fd_pr__cap_mim_m3_1 w=65.6 l=65.6                                                      $ one C1 plate, 8.6 pF
+* The tap one unit above nsense adds a zero at 15 / (R1 C1), under the
+* filter's ripple pole at R1 C2, so the servo loop stays an integrator with
+* some lead.
+xcs    nsense vss sky130_fd_pr__cap_mim_m3_1 w=71.9 l=71.9                                                      $ one C1 plate, 10.3 pF
 xrs1   nsense ntap  vss sky130_fd_pr__res_high_po w=1.41 l=15.55                                                $ R1 unit, 3.86 kohm
 xrs2   ntap   ns2   vss sky130_fd_pr__res_high_po w=1.41 l=15.55
 xrs3   ns2    ns3   vss sky130_fd_pr__res_high_po w=1.41 l=15.55

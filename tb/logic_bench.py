@@ -499,3 +499,40 @@ async def top_gain_saturation(dut):
     wrapped = [sample.values["code"] for sample in zero if sample.values["code"] != 255]
     outcome.check(not wrapped, f"codes at r = 0 other than 255: {sorted(set(wrapped))}")
     outcome.finish()
+
+
+# ----------------------------------------------------------------------------
+# Loop-gain calibration against the fraction
+# ----------------------------------------------------------------------------
+# Step 7 at F = 0, 1/4 and 1/2 of N = 12 must find the same loop gain, Icp x
+# Kvco / N at the calibrated state. A step whose sign followed the residue
+# would leave the search at an arbitrary code, a factor of up to 4.9 apart.
+
+BWCAL_FRACTIONS = (0, 16384, 32768)
+BWCAL_SPREAD    = 0.10
+
+
+def calibrated_loop_gain(loop, n, frac):
+    state = calibrated_state(loop)
+    kvco = loop.plant.ring_frequency(int(state["band"]), state["vctrl"])[1]
+    return loop.plant.pump_current(int(state["cpcode"])) * kvco / (n + frac / 65536), state
+
+
+@cocotb.test()
+async def bwcal_fractions(dut):
+    outcome = Outcome("bwcal_fractions")
+    gains = []
+    for frac in BWCAL_FRACTIONS:
+        loop = await cold_start(dut, 12, frac)
+        ready = column(loop, "ready")
+        if not outcome.check(ready.any() and ready[-1], f"not ready at F = {frac}/65536"):
+            continue
+        gain, state = calibrated_loop_gain(loop, 12, frac)
+        gains.append(gain)
+        outcome.data[f"f{frac}"] = {"cpcode": int(state["cpcode"]), "band": int(state["band"]),
+                                    "vctrl": state["vctrl"], "loop_gain_a_hz_v": gain}
+    if len(gains) == len(BWCAL_FRACTIONS):
+        spread = max(gains) / min(gains) - 1
+        outcome.data["spread"] = spread
+        outcome.check(spread <= BWCAL_SPREAD, f"calibrated loop gains {spread * 100:.1f} % apart")
+    outcome.finish()

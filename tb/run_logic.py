@@ -14,7 +14,7 @@ CASES = ["cold_n8_integer", "cold_n12_quarter", "cold_n16_integer", "cold_n15_to
          "cold_n12_integer_mode", "cold_near_integer", "offset_30ps", "loss_of_lock",
          "gain_drift_quarter", "gain_drift_near_integer", "band_preset_plus_2pct",
          "beyond_band_15", "gain_outside_trim", "register_writes", "rewrite_restart",
-         "falling_edge_count", "top_gain_saturation"]
+         "falling_edge_count", "top_gain_saturation", "bwcal_fractions"]
 CALIBRATED = "calibrated_reset"
 STATE_CASE = "cold_n12_quarter"
 

@@ -112,6 +112,18 @@ def test_first_cycle_correction_doubles_with_the_pump():
     assert double / single == pytest.approx(2.0, rel=0.05)
 
 
+def test_step_correction_one_cycle_is_the_first_cycle_correction():
+    params = copy.deepcopy(NOMINAL)
+    assert step.step_correction(params, 12, 7, 4, cycles=1) == pytest.approx(
+        step.first_cycle_correction(params, 12, 7, 4), rel=1e-9)
+
+
+def test_step_correction_grows_while_c2_passes_the_charge_on():
+    params = scaled_pump(1.0)
+    first, fourth = (step.step_correction(params, 12, 7, 4, cycles=cycles) for cycles in (1, 4))
+    assert 1.2 * first < fourth < 3.0 * first
+
+
 def test_bwcal_target_pump_gives_the_bandwidth():
     from model.linear import Loop
     target, current = step.bwcal_target(copy.deepcopy(NOMINAL), 12, 7, 4, bandwidth=2e6)
