@@ -510,6 +510,7 @@ async def top_gain_saturation(dut):
 
 BWCAL_FRACTIONS = (0, 16384, 32768)
 BWCAL_SPREAD    = 0.10
+BWCAL_CYCLES    = 12_500
 
 
 def calibrated_loop_gain(loop, n, frac):
@@ -523,14 +524,15 @@ async def bwcal_fractions(dut):
     outcome = Outcome("bwcal_fractions")
     gains = []
     for frac in BWCAL_FRACTIONS:
-        loop = await cold_start(dut, 12, frac)
+        loop = await cold_start(dut, 12, frac, cycles=BWCAL_CYCLES)
         ready = column(loop, "ready")
         if not outcome.check(ready.any() and ready[-1], f"not ready at F = {frac}/65536"):
             continue
         gain, state = calibrated_loop_gain(loop, 12, frac)
         gains.append(gain)
         outcome.data[f"f{frac}"] = {"cpcode": int(state["cpcode"]), "band": int(state["band"]),
-                                    "vctrl": state["vctrl"], "loop_gain_a_hz_v": gain}
+                                    "vctrl": state["vctrl"], "loop_gain_a_hz_v": gain,
+                                    "ready_us": float(np.argmax(ready > 0)) * 0.02}
     if len(gains) == len(BWCAL_FRACTIONS):
         spread = max(gains) / min(gains) - 1
         outcome.data["spread"] = spread
