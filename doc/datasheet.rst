@@ -70,7 +70,7 @@ inputs. Its ports are given in the following table.
      - Sampling-flop clock delay, 0 to 75 ps
    * - cpcode[5:0]
      - in
-     - Pump current, 20.4 to 74.8 uA at tt, 41.6 uA at code 24
+     - Pump current, 13.3 to 62.7 uA at tt, 32.1 uA at code 24
    * - band[3:0]
      - in
      - Oscillator band, 15 the fastest
@@ -126,9 +126,10 @@ the following table.
    * - gs_lpf
      - R1 and C1 in series with C2 across, res_high_po and cap_mim_m3_1.
        The block holds 15/16 of the R1-C1 branch (3.86 kohm, fifteen
-       8.6 pF plates) and gs_cp the other sixteenth, so the loop sees
-       3.62 kohm, 138 pF and 9.3 pF at tt (AC fit of the model bench). The
-       crossover is 1.3 MHz for a 2 MHz closed-loop bandwidth.
+       10.3 pF plates) and gs_cp the other sixteenth, so the loop sees about
+       3.62 kohm and 165 pF with 6.5 pF of C2 at tt. The zero sits at
+       265 kHz and the C2 pole at 6.8 MHz for a 2 MHz closed-loop
+       bandwidth.
    * - gs_ring
      - Four cells of nfet_01v8_lvt (0.3 um) and pfet_01v8 (0.15 um) with
        cross-coupled pairs, tail starved by vctrl beside a floor device,
@@ -222,8 +223,9 @@ given in the following table.
      - rw
    * - 0x09
      - TARGET
-     - [7:0] first-cycle correction of the loop-gain calibration, codes
-     - 9
+     - [7:0] fb correction four cycles after a 128-code loop-gain step,
+       codes
+     - 16
      - rw
    * - 0x10
      - STATUS
@@ -273,9 +275,10 @@ cycles are given in the following table.
        1024 fine cycles per trim step, offset servo again
      - varies
    * - 7
-     - Loop-gain calibration, 6 bits of 8 steps 64 cycles apart, gain
+     - Loop-gain calibration, 6 bits of 8 steps 65 cycles apart, each
+       judged four cycles after its step, gain
        scaling when near an integer, settling
-     - 3079, then 40, then 128
+     - 3130, then 40, then 128
 
 The lock flag rises about 740 cycles (14.8 us) after enable. ready rises
 when step 7 is done, 119 to 207 us after enable in the logic bench on the
@@ -299,8 +302,9 @@ The rules below come from the design reviews and bind the logic.
   and sampled on the falling edge of ref. Loss of lock is a carried
   difference of two.
 - Loop-gain calibration uses single 128-code DTC steps (the top code bit
-  flipped, so the code stays inside 0 to 255) at least 64 cycles apart, and
-  a binary search on the pump code.
+  flipped, so the code stays inside 0 to 255) 65 cycles apart, and a binary
+  search on the pump code. The sign of each step is judged four cycles after
+  it against TARGET, where the corners' targets agree within 2 %.
 - The DTC gain LMS keeps running in fractional mode, with the running mean
   of the sign removed before each update, and idles in integer mode. Near
   an integer it updates only in the cycle after a residue jump, a change of
@@ -419,9 +423,8 @@ fits), above the 1 ps budget, while its carries are within 0.06 LSB.
 
 The ring tunes 2.2 to 2.4 times per band for supply and temperature drift,
 so Kvco/f is about 1.35 /V at the preset level. The model estimates 28.2 ps
-of ring jitter at ss_hot, and the loop-gain calibration there ends at pump
-code 2, so the ring's gain is to be lowered with the band re-run that design
-review F7 plans. With the band chosen at the preset level, the drift margin
+of ring jitter at ss_hot, so the ring's gain is to be lowered with the band
+re-run that design review F7 plans. With the band chosen at the preset level, the drift margin
 is negative at tt and ff_cold (drift bench), and the band re-run is not built.
 
 The model's block fits take about 18 minutes a corner, and the transistor

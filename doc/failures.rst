@@ -226,6 +226,20 @@ otherwise, the runs were schematic benches at the typical corner.
    2 ps, while 5 ps steps agreed with 2 ps within 0.4 ps. The edge runs keep
    5 ps, and the current runs step at 1 ns.
 
+4.10 Filter zero too high for ff_cold
+   With the zero at 318 kHz, peaking stayed under 2 dB at ff_cold only above
+   2.45 MHz of bandwidth (linear model on the CI fits). A 207 pF C1 met
+   peaking, but the preset then settled in 1.15 us at ss_hot, since the
+   servo drives vctrl only to a rail and C1 then charges through R1. A servo
+   tail of 80 uA still left 1.15 us and raised the release kick. C1 is now
+   165 pF and C2 6.5 pF, and the preset settles in 0.70, 0.93 and 0.53 us at
+   tt, ss_hot and ff_cold (preset bench).
+
+4.11 Pump DAC floor above the loop's need at ss_hot
+   The DAC spanned 21 to 75 uA at tt and the calibration ended at code 2 at
+   ss_hot. Sixteen base fingers and an 8.4 um diode give 13.3 to 62.7 uA at
+   tt (skew bench).
+
 5. Divider
 ==========
 
@@ -279,6 +293,13 @@ otherwise, the runs were schematic benches at the typical corner.
    8192 cycles after each lock never set lock_fail. The count now clears
    after 2^14 cycles of held lock and on a write that restarts the sequence
    (logic bench).
+
+6.6 Loop-gain target served one corner only
+   Read one cycle after a step, the correction depends on R1 C2 against the
+   20 ns period, and the corners' 2 MHz targets spread by a factor of 1.5.
+   Read four cycles after the step they agree within 2 %, so the target is
+   now 16 codes. At 64 cycles apart the F = 0 start read a single residue
+   and ended 28 % off at ff_cold, so steps are now 65 cycles apart.
 
 7. Phase-domain model and fits
 ==============================
