@@ -253,3 +253,32 @@ def isf_from_shifts(phases, shifts, charge, q_max, period, harmonics=4):
         "rms": float(np.sqrt(np.mean(gamma ** 2))),
         "residual_rms": float(np.sqrt(np.mean(residual ** 2))),
     }
+
+
+# ----------------------------------------------------------------------------
+# Ring cell devices
+# ----------------------------------------------------------------------------
+
+def cell_devices(netlist, cell, outputs):
+    """Transistors of a subcircuit as {instance: (model, drain)}, and those that drive no output.
+
+    A device whose drain is not one of the named outputs carries the cell's
+    bias current, which reaches both outputs.
+    """
+    devices, inside = {}, False
+    for line in netlist.splitlines():
+        words = line.split("$")[0].split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1 and words[1] == cell:
+            inside = True
+            continue
+        if inside and keyword.startswith(".ends"):
+            break
+        if inside and keyword.startswith("x") and len(words) >= 6 and "__" in words[5] and "fet" in words[5]:
+            devices[words[0].lower()] = (words[5].lower(), words[1])
+    if not devices:
+        raise MeasureError(f"no transistors found in subcircuit {cell}")
+    shared = sorted(name for name, (_, drain) in devices.items() if drain not in outputs)
+    return devices, shared

@@ -16,6 +16,7 @@ from scipy.optimize import least_squares
 
 from benches.measure import MeasureError, crossings, read_columns
 from model import fitmeasure as fm
+from model import noise as noise_model
 
 class FitError(RuntimeError):
     pass
@@ -1043,39 +1044,50 @@ def gamma_over_qmax(isf, x):
 
 
 def cell_noise(folder, corner, vctrl, bias):
-    """Short-circuit noise current PSD of the cell's outp at each bias point, A^2/Hz against frequency."""
+    """Short-circuit noise current PSD into the cell's outp at each bias point, by device.
+
+    Both outputs are held by sources and the current into the outp source is
+    read through a current-controlled source of 1 V/A, which adds no noise. A
+    1 ohm sense resistor had read its own 4kT/R, about 1.7e-20 A^2/Hz, some
+    180 times the cell's white noise. Returns the frequencies, {device: PSD
+    at each bias point against frequency} and the devices that carry the
+    cell's bias current into both outputs.
+    """
+    devices, shared = fm.cell_devices(Path(corner.netlist).read_text(errors="replace"), "gs_ring_cell",
+                                      ("outp", "outn"))
     body = [f"vctl vctrl vss {vctrl}"]
     for m, (inp, inn, outp, outn) in enumerate(bias):
         body += [f"vinp{m} inp{m} vss dc {inp} ac 1", f"vinn{m} inn{m} vss {inn}",
                  f"xcell{m} vdd vss vctrl inp{m} inn{m} outp{m} outn{m} gs_ring_cell",
-                 f"rsp{m} outp{m} setp{m} 1", f"vsp{m} setp{m} vss {outp}",
-                 f"rsn{m} outn{m} setn{m} 1", f"vsn{m} setn{m} vss {outn}"]
+                 f"vsp{m} outp{m} vss {outp}", f"hsp{m} sensep{m} vss vsp{m} 1",
+                 f"vsn{m} outn{m} vss {outn}"]
+    names = sorted(devices)
     control = []
     for m in range(len(bias)):
-        control += [f"noise v(outp{m},setp{m}) vinp{m} dec 5 1k 1g",
-                    "setplot noise1", f"wrdata ring_noise_{m}.txt onoise_spectrum", "destroy all"]
+        vectors = " ".join(f"onoise.m.xcell{m}.{name}.m{devices[name][0]}" for name in names)
+        control += [f"noise v(sensep{m}) vinp{m} dec 5 1k 1g 1",
+                    "setplot noise1", f"wrdata ring_noise_{m}.txt onoise_spectrum {vectors}", "destroy all"]
     outputs = [f"ring_noise_{m}.txt" for m in range(len(bias))]
     simulate(folder, "ring_noise", deck(corner, "ring cell noise at bias points", body, control), outputs)
-    spectra = []
+    spectra = {name: [] for name in names}
     for m in range(len(bias)):
-        frequency, (voltage,) = table(folder, f"ring_noise_{m}.txt", 1)
-        spectra.append(voltage ** 2)
-    return frequency, np.array(spectra)
+        frequency, (total, *parts) = table(folder, f"ring_noise_{m}.txt", 1 + len(names))
+        for name, part in zip(names, parts):
+            spectra[name].append(part ** 2)
+        if not np.allclose(sum(part ** 2 for part in parts), total ** 2, rtol=1e-3):
+            raise FitError(f"the device noise at bias point {m} does not add up to the cell's")
+    return frequency, {name: np.array(rows) for name, rows in spectra.items()}, shared
 
 
-def phase_noise(isf, spectra, frequency, f0):
-    """Free-running L(f) in dBc/Hz of RING_NODES equal nodes, white and flicker parts."""
+def phase_noise(isf, spectra, frequency, shared):
+    """Free-running L(f) in dBc/Hz of the four cells, for the devices that drive the
+    outputs and for those that carry the bias current."""
     x = np.arange(NOISE_POINTS) / NOISE_POINTS
     gamma = np.array([gamma_over_qmax(isf, value) for value in x])
-    white = spectra[:, -1]
-    result = []
-    for offset in NOISE_OFFSETS:
-        total = np.array([np.interp(np.log(offset), np.log(frequency), np.log(spectrum)) for spectrum in spectra])
-        flicker = np.clip(np.exp(total) - white, 0, None)
-        upconverted = np.mean(gamma * np.sqrt(flicker)) ** 2
-        level = RING_NODES * (np.mean(gamma ** 2 * white) + upconverted) / (2 * (2 * np.pi * offset) ** 2)
-        result.append(float(10 * np.log10(level)))
-    return result
+    levels = noise_model.ring_phase_noise(gamma, spectra, frequency, NOISE_OFFSETS, shared, RING_NODES // 2)
+    groups = {"devices": [level for name, level in levels.items() if name not in shared],
+              "bias": [level for name, level in levels.items() if name in shared]}
+    return {group: [float(value) for value in noise_model.sum_db(parts)] for group, parts in groups.items()}
 
 
 def cp_noise(folder, corner):
@@ -1186,17 +1198,21 @@ def dtc_jitter(folder, corner, dtc):
 def fit_noise(folder, corner, ring, isf_band, dtc):
     frequency = ring["f_preset"][isf_band]
     isf, period, phases, shifts, bias = read_isf(folder, corner, frequency)
-    spectrum_hz, spectra = cell_noise(folder, corner, ring["preset_vctrl"], bias)
-    base = phase_noise(isf, spectra, spectrum_hz, frequency)
+    spectrum_hz, spectra, shared = cell_noise(folder, corner, ring["preset_vctrl"], bias)
+    groups = phase_noise(isf, spectra, spectrum_hz, shared)
+    groups["total"] = [float(value) for value in noise_model.sum_db(groups.values())]
     if dtc is None:
         raise FitError("the DTC's jitter needs the DTC fit")
     jitter = dtc_jitter(folder, corner, dtc)
-    ring_noise = {}
+    tables = {group: {} for group in groups}
     for key, f0 in (("400", 400e6), ("600", 600e6), ("800", 800e6)):
         shift = 20 * np.log10(f0 / frequency)
-        ring_noise[key] = {"offset_hz": NOISE_OFFSETS, "dbc_hz": [level + shift for level in base]}
+        for group, base in groups.items():
+            tables[group][key] = {"offset_hz": NOISE_OFFSETS, "dbc_hz": [level + shift for level in base]}
     return {
-        "ring": ring_noise,
+        "ring": tables.pop("total"),
+        "ring_parts": tables,
+        "ring_shared_devices": shared,
         "isf": {"band": isf_band, "f0": frequency, "node": "a2p", "gamma_over_qmax_per_c": isf,
                 "phases": phases.tolist(), "shifts_s": shifts.tolist()},
         "cp_current_a2_hz": cp_noise(folder, corner),
@@ -1204,8 +1220,9 @@ def fit_noise(folder, corner, ring, isf_band, dtc):
         "dtc_jitter_s": jitter["total_s"],
         "dtc_jitter_parts": jitter,
         "method": "estimates from simulated sensitivities and device noise: ISF from 20 charge kicks of "
-                  "10 fC in one transient, .noise of gs_ring_cell at 8 bias points of the cycle, "
-                  "L(f) of 8 equal nodes at the ISF band and scaled by (f / f0)^2 to 400, 600 and "
+                  "10 fC in one transient, .noise of gs_ring_cell by device at 8 bias points of the cycle, "
+                  "read through a noiseless 1 V/A source, L(f) of 8 equal nodes with the tail devices "
+                  "coherent on both outputs of a cell, at the ISF band and scaled by (f / f0)^2 to 400, 600 and "
                   "800 MHz; pump noise from .noise with both legs on into a held vctrl, the current read through a noiseless 1 V/A source, to be scaled by the pump's duty; buffer jitter as its output noise "
                   "at the trip point over one edge's bandwidth and slope; DTC jitter from the comparator's input-referred "
                   "noise over its bandwidth over the ramp slope, at code 128, without the ramp current's noise (schematic)",

@@ -39,6 +39,106 @@ def isf_phase_noise(samples, charge_max, white_a2_hz, offsets, flicker_corner_hz
     return 10 * np.log10(white + flicker)
 
 
+def source_phase_noise(gamma, white, flicker, offsets, shared=False):
+    """L(f) as a power ratio per Hz from one device's noise current into a ring node.
+
+    gamma holds Gamma / q_max (1/C) at M equally spaced phases of the
+    period, white the device's white current PSD (A^2/Hz, one-sided) at the
+    same phases, and flicker its flicker part at each phase and offset. The
+    white part is cyclostationary and gives mean(Gamma^2 i^2) / (2 w^2).
+    The flicker part is slow against the period, so its phase steps add
+    with their signs over a cycle, mean(Gamma i)^2 / (2 w^2). A shared
+    source feeds both outputs of a differential cell, whose other output
+    sees the same ISF and bias half a period later, so the two paths add
+    coherently.
+    """
+    gamma = np.asarray(gamma, float)
+    white = np.asarray(white, float)
+    offsets = np.asarray(offsets, float)
+    flicker = np.asarray(flicker, float).reshape(gamma.size, offsets.size)
+    if gamma.ndim != 1 or gamma.size < 4 or gamma.size % 2 or white.shape != gamma.shape:
+        raise ValueError("the ISF and white noise need one value at each of an even number of phases")
+    if not (np.all(np.isfinite(gamma)) and np.all(np.isfinite(white)) and np.all(np.isfinite(flicker))):
+        raise ValueError("the ISF or a noise density holds a value that is not a number")
+    if np.any(white < 0) or np.any(flicker < 0) or np.any(offsets <= 0):
+        raise ValueError("noise densities can't be negative, nor offsets zero")
+
+    # white, cycle by cycle
+    weight = gamma * np.sqrt(white)
+    if shared:
+        weight = weight + np.roll(weight, -gamma.size // 2)
+    white_part = np.mean(weight ** 2)
+
+    # flicker, summed over the cycle with its sign
+    slow = gamma[:, None] * np.sqrt(flicker)
+    if shared:
+        slow = slow + np.roll(slow, -gamma.size // 2, axis=0)
+    flicker_part = np.mean(slow, axis=0) ** 2
+    return (white_part + flicker_part) / (2 * (2 * math.pi * offsets) ** 2)
+
+
+def ring_phase_noise(gamma, spectra, frequency, offsets, shared, cells):
+    """L(f) (dBc/Hz) of a differential ring by group of devices, from .noise of one cell.
+
+    spectra maps each device of the cell to its current PSD into the
+    cell's positive output at M bias points of the period (M x len(frequency)),
+    and shared names the devices that feed both outputs. Each other device
+    is counted once for each output, since the negative output sees its
+    mirror half a period later. The white level is the PSD at the highest
+    frequency, and the flicker part the excess over it at each offset.
+    Returns {device: dBc/Hz at each offset} for the whole ring of cells.
+    """
+    frequency = np.asarray(frequency, float)
+    offsets = np.asarray(offsets, float)
+    if frequency.ndim != 1 or frequency.size < 2 or np.any(np.diff(frequency) <= 0):
+        raise ValueError("the noise spectra need increasing frequencies")
+    if offsets[0] < frequency[0] or offsets[-1] > frequency[-1]:
+        raise ValueError("the offsets lie outside the simulated noise spectra")
+    if not set(shared) <= set(spectra):
+        raise ValueError(f"shared devices {sorted(set(shared) - set(spectra))} have no spectrum")
+    result = {}
+    for device, spectrum in spectra.items():
+        spectrum = np.asarray(spectrum, float)
+        if spectrum.shape != (len(gamma), frequency.size) or np.any(spectrum < 0):
+            raise ValueError(f"the spectrum of {device} is not one non-negative row per bias point")
+        white = spectrum[:, -1]
+        level = np.array([np.exp(np.interp(np.log(offsets), np.log(frequency), np.log(row + 1e-300)))
+                          for row in spectrum])
+        flicker = np.clip(level - white[:, None], 0, None)
+        paths = 1 if device in shared else 2
+        total = cells * paths * source_phase_noise(gamma, white, flicker, offsets, device in shared)
+        result[device] = 10 * np.log10(total + 1e-300)
+    return result
+
+
+def sum_db(levels):
+    """Power sum of dBc/Hz curves."""
+    return 10 * np.log10(sum(10 ** (np.asarray(level, float) / 10) for level in levels))
+
+
+def timing_diffusion(edges, max_lag=10):
+    """Growth of the edges' timing variance in s^2 per s, and the mean period.
+
+    The edges' deviations from a straight line are differenced over 1 to
+    max_lag periods, and a line through the variances against the lag time
+    gives the growth. Its offset takes up white timing noise such as the
+    crossing interpolation. A phase random walk of growth g has
+    L(f) = g (f0 / f)^2.
+    """
+    edges = np.asarray(edges, float)
+    if edges.ndim != 1 or edges.size < 20 * max_lag or not np.all(np.isfinite(edges)):
+        raise ValueError(f"timing diffusion needs {20 * max_lag} finite edges or more")
+    if np.any(np.diff(edges) <= 0):
+        raise ValueError("the edges do not increase")
+    count = np.arange(edges.size)
+    period, start = np.polyfit(count, edges, 1)
+    deviation = edges - (start + period * count)
+    lags = np.arange(1, max_lag + 1)
+    variances = np.array([np.var(deviation[lag:] - deviation[:-lag]) for lag in lags])
+    growth, offset = np.polyfit(lags * period, variances, 1)
+    return float(growth), float(period)
+
+
 # ----------------------------------------------------------------------------
 # Integration
 # ----------------------------------------------------------------------------
@@ -81,6 +181,18 @@ def ring_free_running(ring_noise, f_out, offsets):
     return log_level + shift
 
 
+def ring_groups(noise):
+    """The ring's free-running L(f) tables, one per group of its devices or one in all.
+
+    The groups sum to the ring's total, so the ring term is split and never
+    counted twice.
+    """
+    parts = noise.get("ring_parts")
+    if not parts:
+        return {"ring": noise["ring"]}
+    return {f"ring_{group}": table for group, table in parts.items()}
+
+
 def conducting_fraction(reset_delay, static_offset, residual_error=0.0, period=1 / REF_FREQUENCY):
     """Share of a reference period for which the pump's noise reaches vctrl.
 
@@ -109,8 +221,9 @@ def by_source(loop, params, f_out, offsets, icp, kvco, dtc_active, duty, tempera
     n = loop.n
     result = {}
 
-    # ring
-    result["ring"] = ring_free_running(noise["ring"], f_out, offsets) + 10 * np.log10(rejected + 1e-300)
+    # ring, by group of its devices where the fit gives them
+    for name, table in ring_groups(noise).items():
+        result[name] = ring_free_running(table, f_out, offsets) + 10 * np.log10(rejected + 1e-300)
 
     # pump current, on for duty of each period, referred to the detector input
     # The noise was measured at the nominal code; it is scaled with the current,
