@@ -975,7 +975,7 @@ def main():
 # noise, never a noise transient. The ring's ISF comes from small charge
 # kicks into node a2p, one every three periods at a new phase, in the band
 # nearest 600 MHz at the preset level, and the device noise of the cell that
-# drives a2p from .noise at eight bias points of the same cycle. Edges are
+# drives a2p from .noise at sixteen bias points of the same cycle. Edges are
 # read where a2p crosses a2n, with cubic interpolation, since straight-line
 # crossings of ph0 at 50 steps a cycle scatter by 1 to 2 ps.
 
@@ -983,7 +983,7 @@ KICKS        = 20
 KICK_CHARGE  = 10e-15
 KICK_WIDTH   = 10e-12
 KICK_SPACING = 3
-NOISE_POINTS = 8
+NOISE_POINTS = 16
 NOISE_OFFSETS = [1e4, 3e4, 1e5, 3e5, 1e6, 3e6, 1e7, 2.5e7]
 RING_NODES   = 8
 
@@ -1220,7 +1220,7 @@ def fit_noise(folder, corner, ring, isf_band, dtc):
         "dtc_jitter_s": jitter["total_s"],
         "dtc_jitter_parts": jitter,
         "method": "estimates from simulated sensitivities and device noise: ISF from 20 charge kicks of "
-                  "10 fC in one transient, .noise of gs_ring_cell by device at 8 bias points of the cycle, "
+                  "10 fC in one transient, .noise of gs_ring_cell by device at 16 bias points of the cycle, "
                   "read through a noiseless 1 V/A source, L(f) of 8 equal nodes with the tail devices "
                   "coherent on both outputs of a cell, at the ISF band and scaled by (f / f0)^2 to 400, 600 and "
                   "800 MHz; pump noise from .noise with both legs on into a held vctrl, the current read through a noiseless 1 V/A source, to be scaled by the pump's duty; buffer jitter as its output noise "
