@@ -190,6 +190,9 @@ def ring_groups(noise):
     parts = noise.get("ring_parts")
     if not parts:
         return {"ring": noise["ring"]}
+    for group, table in parts.items():
+        if set(table) != set(noise["ring"]):
+            raise ValueError(f"the ring's {group} noise has keys {sorted(table)}, not {sorted(noise['ring'])}")
     return {f"ring_{group}": table for group, table in parts.items()}
 
 

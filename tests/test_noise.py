@@ -352,3 +352,10 @@ def test_predicted_growth_of_a_sine_isf():
     period = 1 / 600e6
     expected = 0.5e24 * 1e-19 / (2 * (2 * math.pi) ** 2) * period ** 2
     assert ring_noise.predicted_growth(isf, 1e-19, period) == pytest.approx(expected, rel=1e-9)
+
+
+def test_ring_groups_refuse_a_part_without_every_frequency():
+    params = copy.deepcopy(NOMINAL)
+    params["noise"]["ring_parts"] = {"devices": {"600": params["noise"]["ring"]["600"]}}
+    with pytest.raises(ValueError):
+        noise.by_source(Flat(), params, 600e6, np.geomspace(1e3, 25e6, 20), 40e-6, 0.9e9, dtc_active=False, duty=0.01)
