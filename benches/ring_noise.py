@@ -74,6 +74,7 @@ def predicted_growth(isf, density, period):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="benches.ring_noise")
     parser.add_argument("--params", required=True, help="fitted parameters giving the ISF band and preset level")
+    parser.add_argument("--seed", type=int, default=SEED, help="seed of the injected noise")
     options = parser.parse_args(argv)
     corner = fits.corner_from_environment()
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/ring_noise"))
@@ -84,13 +85,13 @@ def main(argv=None):
 
     # ISF and the noiseless run
     lines, outputs = fits.isf_lines(corner, band, vctrl, 1 / guess)
-    control = lines + injection_lines(corner, band, vctrl, guess, "ring_quiet.txt")
+    control = lines + ["alter @ikick[pwl] = [ 0 0 1 0 ]"] + injection_lines(corner, band, vctrl, guess, "ring_quiet.txt")
     fits.simulate(folder, "ring_quiet", fits.deck(corner, "ring ISF and noiseless run", fits.ring_body(corner, vctrl),
                                                   control), outputs + ["ring_quiet.txt"])
     isf, period, _, _, _ = fits.read_isf(folder, corner, 1 / guess)
 
     # injected run
-    times, values = injected(period)
+    times, values = injected(period, seed=options.seed)
     body = fits.ring_body(corner, vctrl) + source_lines("inoise", "xring.a2p", times, values)
     control = injection_lines(corner, band, vctrl, period, "ring_noisy.txt")
     fits.simulate(folder, "ring_noisy", fits.deck(corner, "ring with injected noise at a2p", body, control),

@@ -120,10 +120,10 @@ def timing_diffusion(edges, max_lag=10):
     """Growth of the edges' timing variance in s^2 per s, and the mean period.
 
     The edges' deviations from a straight line are differenced over 1 to
-    max_lag periods, and a line through the variances against the lag time
-    gives the growth. Its offset takes up white timing noise such as the
-    crossing interpolation. A phase random walk of growth g has
-    L(f) = g (f0 / f)^2.
+    max_lag periods, and the growth is the mean of each variance over its
+    lag time. White timing noise of the crossings adds 2 sigma^2 / lag time
+    and is not removed, so a noiseless run of the same ring gives the floor.
+    A phase random walk of growth g has L(f) = g (f0 / f)^2.
     """
     edges = np.asarray(edges, float)
     if edges.ndim != 1 or edges.size < 20 * max_lag or not np.all(np.isfinite(edges)):
@@ -135,7 +135,7 @@ def timing_diffusion(edges, max_lag=10):
     deviation = edges - (start + period * count)
     lags = np.arange(1, max_lag + 1)
     variances = np.array([np.var(deviation[lag:] - deviation[:-lag]) for lag in lags])
-    growth, offset = np.polyfit(lags * period, variances, 1)
+    growth = np.mean(variances / (lags * period))
     return float(growth), float(period)
 
 

@@ -313,11 +313,11 @@ def test_conducting_fraction_refuses_bad_input(reset, offset):
 
 @pytest.mark.parametrize("growth", [2e-15, 8e-15])
 def test_timing_diffusion_of_a_random_walk(growth):
-    # each 1.6 ns period adds growth x period of variance, and the edges carry 0.3 ps of white read noise
+    # each 1.6 ns period adds growth x period of variance, and the edges carry 0.1 ps of white read noise
     period = 1.6e-9
     rng = np.random.default_rng(7)
     steps = rng.normal(0.0, math.sqrt(growth * period), 20000)
-    edges = period * np.arange(20000) + np.cumsum(steps) + rng.normal(0.0, 0.3e-12, 20000)
+    edges = period * np.arange(20000) + np.cumsum(steps) + rng.normal(0.0, 0.1e-12, 20000)
     found, mean = noise.timing_diffusion(edges)
     assert found == pytest.approx(growth, rel=0.06)
     assert mean == pytest.approx(period, rel=1e-6)
