@@ -119,9 +119,12 @@ def sum_db(levels):
 def timing_diffusion(edges, max_lag=10):
     """Growth of the edges' timing variance in s^2 per s, and the mean period.
 
-    The edges' deviations from a straight line are differenced over 1 to
+    The edges' deviations from a parabola are differenced over 1 to
     max_lag periods, and the growth is the mean of each variance over its
-    lag time. White timing noise of the crossings adds 2 sigma^2 / lag time
+    lag time. The parabola takes out a slow settling of the period, which a
+    noiseless ring run at ss_hot showed as 0.2 % over 400 periods and which
+    a straight line would leave in as a variance growing with the lag
+    squared. White timing noise of the crossings adds 2 sigma^2 / lag time
     and is not removed, so a noiseless run of the same ring gives the floor.
     A phase random walk of growth g has L(f) = g (f0 / f)^2.
     """
@@ -131,8 +134,8 @@ def timing_diffusion(edges, max_lag=10):
     if np.any(np.diff(edges) <= 0):
         raise ValueError("the edges do not increase")
     count = np.arange(edges.size)
-    period, start = np.polyfit(count, edges, 1)
-    deviation = edges - (start + period * count)
+    deviation = edges - np.polyval(np.polyfit(count, edges, 2), count)
+    period = (edges[-1] - edges[0]) / (edges.size - 1)
     lags = np.arange(1, max_lag + 1)
     variances = np.array([np.var(deviation[lag:] - deviation[:-lag]) for lag in lags])
     growth = np.mean(variances / (lags * period))

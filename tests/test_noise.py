@@ -320,7 +320,12 @@ def test_timing_diffusion_of_a_random_walk(growth):
     edges = period * np.arange(20000) + np.cumsum(steps) + rng.normal(0.0, 0.1e-12, 20000)
     found, mean = noise.timing_diffusion(edges)
     assert found == pytest.approx(growth, rel=0.06)
-    assert mean == pytest.approx(period, rel=1e-6)
+    assert mean == pytest.approx(period, rel=1e-5)
+
+    # a period settling by 0.2 % over the run is taken out
+    settling = 0.002 * period * np.arange(20000) ** 2 / (2 * 20000)
+    found, _ = noise.timing_diffusion(edges + settling)
+    assert found == pytest.approx(growth, rel=0.06)
 
 
 def test_timing_diffusion_refuses_short_or_garbled_edges():
