@@ -422,9 +422,10 @@ smooth bow of 4.6 to 14.4 ps over the trims in use and the corners (model
 fits), above the 1 ps budget, while its carries are within 0.06 LSB.
 
 The ring tunes 2.2 to 2.4 times per band for supply and temperature drift,
-so Kvco/f is about 1.35 /V at the preset level. The model estimates 28.2 ps
-of ring jitter at ss_hot, so the ring's gain is to be lowered with the band
-re-run that design review F7 plans. With the band chosen at the preset level, the drift margin
+so Kvco/f is about 1.35 /V at the preset level. The model estimates 2.9 ps
+of ring jitter at ss_hot, mostly flicker of the ring's tail devices. The
+ring's gain is still to be lowered with the band re-run that design review
+F7 plans. With the band chosen at the preset level, the drift margin
 is negative at tt and ff_cold (drift bench), and the band re-run is not built.
 
 The model's block fits take about 18 minutes a corner, and the transistor

@@ -459,8 +459,15 @@ than from the netlist. The findings are listed in the following table.
      - Blocks jitter
      - Break the ring term down by source (devices, bias, vctrl) and check
        the estimator against a ring of known L(f).
-     - model bench jitter_ps at every corner (pending). The breakdown and
-       the known-answer check are not built yet.
+     - Model bench jitter_ring_devices_ps and jitter_ring_bias_ps at every
+       corner (0.85 and 2.07 ps at tt, 1.54 and 2.48 ps at ss_hot, 0.80 and
+       2.35 ps at ff_cold), with jitter_filter_ps and jitter_pump_ps for the
+       noise on vctrl, and the known-answer tests of the noise model. A
+       schematic ring run at tt with a known white current at a2p gave
+       -93.2 dBc/Hz at 1 MHz against the estimator's -92.6 dBc/Hz, and at
+       ss_hot -89.3 against -87.6 with a settling drift of 0.2 %. Mended:
+       the estimator read its own sense resistors (failure note 7.9).
+       gs_bias has no ring output (C7), so the ring's bias is its tail.
    * - P10
      - In the reviewer's model a 1 ns step settles to 10 ps only after
        about 73 cycles, so 34 cycles can't show settling and a 20-cycle

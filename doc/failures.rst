@@ -341,6 +341,18 @@ otherwise, the runs were schematic benches at the typical corner.
    Reading every DTC code's delay off the ramp of code 255 missed full runs
    by 0.7 to 1.2 LSB at tt, so each code still runs to its refd edge.
 
+7.9 Ring noise read from the sense resistors
+   The model gave 28.2 ps of ring jitter at ss_hot and 13.8 ps at tt, from
+   a free-running L(f) of -85.1 dBc/Hz at 1 MHz and 600 MHz at ss_hot. The
+   ring cell's noise was read through 1 ohm sense resistors, whose 4kT/R of
+   1.7e-20 A^2/Hz was about 180 times the cell's white noise, as in note
+   7.7. The cell is now read through a noiseless 1 V/A source, device by
+   device at 16 points of the cycle, and the fit stops if the devices do not
+   add up to the cell's total. The tail devices feed both outputs and add
+   coherently. L(1 MHz) now reads -104.8 dBc/Hz at ss_hot and -107.1 dBc/Hz
+   at tt, and the ring term 2.92 ps at ss_hot and 2.24 ps at tt (model
+   bench), mostly flicker of the tail's always-on floor device.
+
 8. Benches and build
 ====================
 
