@@ -62,14 +62,15 @@ def frequency(setting):
 def fitted_params(folder, sample=False):
     """Parameters fitted to this corner's block runs; any fit failure fails the bench.
 
-    A mismatch sample fits the DTC and the pump alone.
+    A mismatch sample fits the DTC and the pump alone, at every trim that
+    the slope trim walks of its spur settings need.
     """
     try:
         fits = importlib.import_module("model.fits")
     except ImportError as error:
         raise BenchError(f"the block fits are not available ({error})") from None
     try:
-        values = fits.fit_dtc_only(folder) if sample else fits.fit_all(folder)
+        values = fits.fit_dtc_only(folder, SAMPLE_SPUR) if sample else fits.fit_all(folder)
     except Exception as error:
         partial = getattr(error, "params", None)
         if isinstance(partial, dict):

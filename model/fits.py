@@ -505,44 +505,127 @@ def trims_in_use(full_scale0=FULL_SCALE_GUESS):
     return chosen
 
 
-def dtc_plan(trims):
-    """(name, code, trim, bypass) of every run, the whole table at every trim."""
-    plan = []
-    for trim in trims:
-        plan += [(f"dtc_t{trim}_c{code}", code, trim, 0) for code in TABLE_CODES]
-    return plan
+# ----------------------------------------------------------------------------
+# Slope trim walk
+# ----------------------------------------------------------------------------
+# gs_lms starts each setting at a trim chosen by N and steps it while the
+# gain, codes per VCO period, lies outside 169 to 241. The fits follow the
+# same walk on the fitted full scales, so that every trim a calibration
+# rests on is fitted, at nominal and in a mismatch sample alike.
+
+TRIM_WINDOW = (169, 241)
+REF_HZ      = 50e6
 
 
-def fit_dtc(folder, corner, with_bypass=True):
+def first_trim(n):
+    return 2 if n < 10 else 3 if n < 12 else 4 if n < 14 else 5
+
+
+def calibration_frequency(n, frac):
+    """Frequency at which gs_lms calibrates the gain, M -+ 1/8 near an integer M."""
+    one = 65536
+    near = 4096
+    if frac > one - near:
+        return (n + 7 / 8) * REF_HZ
+    if frac < near and n > 8:
+        return (n - 1 + 7 / 8) * REF_HZ
+    if frac < near:
+        return (n + 1 / 8) * REF_HZ
+    return (n + frac / one) * REF_HZ
+
+
+def trim_walk(n, frequency, full_scales):
+    """Trim at which the walk from N's first trim rests, and whether every trim on the way was fitted."""
+    trim = first_trim(n)
+    for _ in range(8):
+        if trim not in full_scales:
+            return trim, False
+        if not full_scales[trim] > 0:
+            raise FitError(f"trim {trim} has no full scale: {full_scales[trim]!r}")
+        gain = 255 / (frequency * full_scales[trim])
+        if gain < TRIM_WINDOW[0] and trim < 7:
+            trim += 1
+        elif gain > TRIM_WINDOW[1] and trim > 0:
+            trim -= 1
+        else:
+            return trim, True
+    raise FitError(f"the slope trim walk at N = {n}, {frequency / 1e6:.3f} MHz does not settle")
+
+
+def trims_needed(settings, full_scales):
+    """Trims still to fit for the walks of the fractional settings, and the trim each rests on.
+
+    Integer settings bypass the DTC and run no walk.
+    """
+    missing, resting = set(), {}
+    for n, frac in settings:
+        if frac == 0:
+            continue
+        trim, done = trim_walk(n, calibration_frequency(n, frac), full_scales)
+        if done:
+            resting[(n, frac)] = trim
+        else:
+            missing.add(trim)
+    return sorted(missing), resting
+
+
+GROUP_SETTINGS = [(8, 1), (12, 655), (15, 65535)]          # the first fractional case of each group
+FIRST_TRIMS    = {group: first_trim(n) for group, (n, _) in zip(TARGETS_HZ, GROUP_SETTINGS)}
+
+
+def nominal_settings():
+    return [(int(target / REF_HZ), int(round((target / REF_HZ % 1) * 65536)) % 65536)
+            for targets in TARGETS_HZ.values() for target in targets]
+
+
+def dtc_runs(folder, corner, name, trims, bypass_trim=None):
+    """Delay of every table code at each trim, and in bypass, one run each from the preset state."""
     vdd = corner.vdd
-    groups = trims_in_use()
-    trims = sorted(set(groups.values()))
-    plan = dtc_plan(trims)
-    if with_bypass:
-        plan.append(("dtc_bypass", 0, groups["600"], 1))
+    plan = [(f"dtc_t{trim}_c{code}", code, trim, 0) for trim in trims for code in TABLE_CODES]
+    if bypass_trim is not None:
+        plan.append(("dtc_bypass", 0, bypass_trim, 1))
     control, outputs = [], []
-    for name, code, trim, bypass in plan:
+    for run, code, trim, bypass in plan:
         control += set_bus("code", 8, code, vdd) + set_bus("trim", 3, trim, vdd)
         control += [f"alter vbypass dc = {vdd * bypass}",
                     f"stop when v(refd) > {0.95 * vdd}",
                     f"tran 5e-12 30e-9 0 {DTC_STEP:.3e}",
-                    f"wrdata {name}.txt v(ref) v(refd) v(xdtc.r)",
+                    f"wrdata {run}.txt v(ref) v(refd) v(xdtc.r)",
                     "destroy all", "delete all"]
-        outputs.append(f"{name}.txt")
-    simulate(folder, "dtc", deck(corner, "DTC delay per code", dtc_body(corner), control), outputs)
+        outputs.append(f"{run}.txt")
+    simulate(folder, name, deck(corner, "DTC delay per code", dtc_body(corner), control), outputs)
 
     delays = {}
-    for name, code, trim, bypass in plan:
-        time, (ref, refd, _) = table(folder, f"{name}.txt", 3)
+    for run, code, trim, bypass in plan:
+        time, (ref, refd, _) = table(folder, f"{run}.txt", 3)
         try:
-            delays[name] = fm.edge_delay(time, ref, refd, vdd / 2)
+            delays[run] = fm.edge_delay(time, ref, refd, vdd / 2)
         except MeasureError as error:
-            raise FitError(f"{name}: {error}") from None
+            raise FitError(f"{run}: {error}") from None
+    tables = {trim: np.array([delays[f"dtc_t{trim}_c{code}"] for code in TABLE_CODES]) for trim in trims}
+    return tables, delays.get("dtc_bypass")
+
+
+def fit_dtc(folder, corner, settings=None, with_bypass=True):
+    """DTC table at every trim that the slope trim walks of the settings pass or rest on."""
+    settings = settings or nominal_settings()
+    tables, bypass = {}, None
+    missing = sorted({first_trim(n) for n, _ in settings})
+    for round_ in range(8):
+        found, delay = dtc_runs(folder, corner, f"dtc_{round_}", missing,
+                                FIRST_TRIMS["600"] if with_bypass and round_ == 0 else None)
+        tables |= found
+        bypass = delay if delay is not None else bypass
+        full_scales = {trim: float(values[-1] - values[0]) for trim, values in tables.items()}
+        missing, resting = trims_needed(list(settings) + GROUP_SETTINGS, full_scales)
+        if not missing:
+            break
+    else:
+        raise FitError("the slope trim walks still ask for new trims after eight rounds")
 
     result = {}
-    for trim in trims:
-        codes = TABLE_CODES
-        values = np.array([delays[f"dtc_t{trim}_c{code}"] for code in codes])
+    for trim in sorted(tables):
+        codes, values = TABLE_CODES, tables[trim]
         lsb, inl, dnl = fm.inl_dnl(codes, values)
         carries = {f"{code}/{code + 1}": float(dnl[codes.index(code)]) for code in codes[:-1]
                    if code + 1 in codes}
@@ -555,16 +638,19 @@ def fit_dtc(folder, corner, with_bypass=True):
             "inl_ps_max": float(np.max(np.abs(inl)) * lsb * 1e12),
             "dnl_lsb_carries": carries,
         }
-    slope, ramp_volts = ramp_slope(folder, corner, trims, groups["600"])
+    groups = {group: resting[setting] for group, setting in zip(TARGETS_HZ, GROUP_SETTINGS)}
+    slope, ramp_volts = ramp_slope(folder, corner, groups["600"])
     output = {"trims": result, "trim_for_group": groups, "ramp_slope_v_per_s": slope,
               "ramp_trip_v": ramp_volts,
-              "method": "one run a code from the preset state to the refd edge, 10 ps steps (schematic)"}
+              "resting_trims": {f"{n}/{frac}": trim for (n, frac), trim in resting.items()},
+              "method": f"one run a code from the preset state to the refd edge, {DTC_STEP * 1e12:.0f} ps "
+                        "steps, at every trim that the gs_lms slope trim walks pass or rest on (schematic)"}
     if with_bypass:
-        output["bypass_delay"] = delays["dtc_bypass"]
+        output["bypass_delay"] = bypass
     return output
 
 
-def ramp_slope(folder, corner, trims, trim):
+def ramp_slope(folder, corner, trim):
     """Slope of the ramp node r and its level 0.8 ns before refd, at code 128 and the 600 MHz trim.
 
     The comparator takes about 0.5 ns from its static trip level to refd at
@@ -898,13 +984,13 @@ def fit_all(folder):
     return fitter.finish()
 
 
-def fit_dtc_only(folder):
-    """The fits a mismatch sample needs for the DTC and the spur."""
+def fit_dtc_only(folder, settings=None):
+    """The fits a mismatch sample needs for the DTC and the spur, at the trims its own walks need."""
     fitter = Fitter(folder)
     found = fitter.run("cp", fit_cp)
     if found:
         fitter.params["cp"] = found[0]
-    fitter.params["dtc"] = fitter.run("dtc", fit_dtc)
+    fitter.params["dtc"] = fitter.run("dtc", fit_dtc, settings)
     return fitter.finish()
 
 

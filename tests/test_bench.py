@@ -255,7 +255,7 @@ def test_sample_without_a_usable_trim_fails():
 def test_sample_fits_the_dtc_alone(folder, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_SEED", "2")
     module = types.ModuleType("model.fits")
-    module.fit_dtc_only = lambda work: dtc_only(2e-12)
+    module.fit_dtc_only = lambda work, settings: dtc_only(2e-12)
     module.fit_all = lambda work: pytest.fail("a sample must not run every fit")
     monkeypatch.setitem(sys.modules, "model.fits", module)
     bench.main([])

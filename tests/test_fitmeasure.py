@@ -7,7 +7,8 @@ import pytest
 
 from benches.measure import MeasureError, crossings
 from model import fitmeasure as fm
-from model.fits import FitError, admittance_fit, trims_in_use
+from model.fits import (FitError, admittance_fit, calibration_frequency, trim_walk, trims_in_use,
+                        trims_needed)
 
 TIME = np.arange(0, 40e-9, 1e-12)
 
@@ -235,6 +236,49 @@ def test_trims_grow_with_frequency():
     chosen = trims_in_use(4.2e-9)
     assert chosen["400"] < chosen["600"] < chosen["800"]
     assert trims_in_use(5.2e-9)["400"] > chosen["400"]
+
+
+def test_trim_walk_steps_towards_the_window():
+    # full scales 1.22 apart from 4.2 ns at trim 0
+    scales = {trim: 4.2e-9 / 1.22 ** trim for trim in range(8)}
+    assert trim_walk(8, 400e6, scales) == (2, True)
+    # a DTC twice as slow needs a steeper ramp, a trim up from 2
+    slow = {trim: 2 * value for trim, value in scales.items()}
+    assert trim_walk(8, 400e6, slow)[0] > 2
+    # half as slow needs a shallower one
+    fast = {trim: 0.6 * value for trim, value in scales.items()}
+    assert trim_walk(8, 400e6, fast)[0] < 2
+
+
+def test_trim_walk_asks_for_an_unfitted_trim():
+    scales = {2: 2.0e-9}                  # gain 319 at 400 MHz, above the window
+    assert trim_walk(8, 400e6, scales) == (1, False)
+    missing, resting = trims_needed([(8, 1024)], scales)
+    assert missing == [1] and not resting
+    assert trims_needed([(8, 0)], scales) == ([], {})
+
+
+def test_trims_needed_follow_the_near_integer_rule():
+    assert calibration_frequency(12, 1) == 11.875 * 50e6
+    assert calibration_frequency(8, 1) == 8.125 * 50e6
+    assert calibration_frequency(15, 65535) == 15.875 * 50e6
+    assert calibration_frequency(12, 16384) == 612.5e6
+    # a full scale that puts 400 MHz just above the window but 406.25 MHz inside
+    scales = {trim: 2.63e-9 / 1.22 ** (trim - 2) for trim in range(8)}
+    missing, resting = trims_needed([(8, 0), (8, 1), (12, 16384), (15, 65535)], scales)
+    assert missing == []
+    assert resting == {(8, 1): 2, (12, 16384): 4, (15, 65535): 5}
+    # F = 1024/65536 at N = 12 calibrates at 11 7/8, 243 codes at trim 4, so it rests on trim 3
+    assert trims_needed([(12, 1024)], scales) == ([], {(12, 1024): 3})
+    # a setting inside 1/16 of 9 calibrates at 8 7/8 and keeps trim 2
+    assert trims_needed([(9, 1)], scales)[1] == {(9, 1): 2}
+
+
+def test_trim_walk_fails_on_a_garbled_scale():
+    with pytest.raises(FitError):
+        trim_walk(8, 400e6, {2: 0.0})
+    with pytest.raises(FitError):
+        trim_walk(8, 400e6, {2: float("nan")})
 
 
 # ----------------------------------------------------------------------------
