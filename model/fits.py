@@ -578,14 +578,14 @@ def nominal_settings():
             for targets in TARGETS_HZ.values() for target in targets]
 
 
-def dtc_runs(folder, corner, name, trims, bypass_trim=None):
-    """Delay of every table code at each trim, and in bypass, one run each from the preset state."""
+def dtc_runs(folder, corner, name, plan, bypass_trim=None):
+    """Delay of each code of plan, {trim: codes}, and in bypass, one run each from the preset state."""
     vdd = corner.vdd
-    plan = [(f"dtc_t{trim}_c{code}", code, trim, 0) for trim in trims for code in TABLE_CODES]
+    runs = [(f"dtc_t{trim}_c{code}", code, trim, 0) for trim, codes in plan.items() for code in codes]
     if bypass_trim is not None:
-        plan.append(("dtc_bypass", 0, bypass_trim, 1))
+        runs.append(("dtc_bypass", 0, bypass_trim, 1))
     control, outputs = [], []
-    for run, code, trim, bypass in plan:
+    for run, code, trim, bypass in runs:
         control += set_bus("code", 8, code, vdd) + set_bus("trim", 3, trim, vdd)
         control += [f"alter vbypass dc = {vdd * bypass}",
                     f"stop when v(refd) > {0.95 * vdd}",
@@ -596,36 +596,49 @@ def dtc_runs(folder, corner, name, trims, bypass_trim=None):
     simulate(folder, name, deck(corner, "DTC delay per code", dtc_body(corner), control), outputs)
 
     delays = {}
-    for run, code, trim, bypass in plan:
+    for run, code, trim, bypass in runs:
         time, (ref, refd, _) = table(folder, f"{run}.txt", 3)
         try:
-            delays[run] = fm.edge_delay(time, ref, refd, vdd / 2)
+            delays[(trim, code) if not bypass else "bypass"] = fm.edge_delay(time, ref, refd, vdd / 2)
         except MeasureError as error:
             raise FitError(f"{run}: {error}") from None
-    tables = {trim: np.array([delays[f"dtc_t{trim}_c{code}"] for code in TABLE_CODES]) for trim in trims}
-    return tables, delays.get("dtc_bypass")
+    return delays
 
 
-def fit_dtc(folder, corner, settings=None, with_bypass=True):
-    """DTC table at every trim that the slope trim walks of the settings pass or rest on."""
-    settings = settings or nominal_settings()
-    tables, bypass = {}, None
-    missing = sorted({first_trim(n) for n, _ in settings})
-    for round_ in range(8):
-        found, delay = dtc_runs(folder, corner, f"dtc_{round_}", missing,
-                                FIRST_TRIMS["600"] if with_bypass and round_ == 0 else None)
-        tables |= found
-        bypass = delay if delay is not None else bypass
-        full_scales = {trim: float(values[-1] - values[0]) for trim, values in tables.items()}
-        missing, resting = trims_needed(list(settings) + GROUP_SETTINGS, full_scales)
-        if not missing:
+def fit_dtc(folder, corner, settings=None, with_bypass=True, probe=False):
+    """DTC table at every trim that the slope trim walks of the settings rest on.
+
+    The walks start at N's first trim. Without probe the first round runs the
+    whole table there, which is where nominal runs rest. With probe, as in a
+    mismatch sample, every round runs only the end codes of the trims a walk
+    passes and the table of the trims it rests on, so no table is run at a
+    trim that no calibration uses.
+    """
+    settings = list(settings or nominal_settings()) + GROUP_SETTINGS
+    delays, bypass = {}, None
+    ends = [TABLE_CODES[0], TABLE_CODES[-1]]
+    first = sorted({first_trim(n) for n, frac in settings if frac})
+    plan = {trim: ends if probe else TABLE_CODES for trim in first}
+    for round_ in range(10):
+        found = dtc_runs(folder, corner, f"dtc_{round_}", plan,
+                         FIRST_TRIMS["600"] if with_bypass and round_ == 0 else None)
+        bypass = found.pop("bypass", bypass)
+        delays |= found
+        full_scales = {trim: delays[(trim, ends[1])] - delays[(trim, ends[0])]
+                       for trim in range(8) if (trim, ends[0]) in delays}
+        missing, resting = trims_needed(settings, full_scales)
+        plan = {trim: ends for trim in missing}
+        plan |= {trim: [code for code in TABLE_CODES if (trim, code) not in delays] for trim in set(resting.values())}
+        plan = {trim: codes for trim, codes in plan.items() if codes}
+        if not plan:
             break
     else:
-        raise FitError("the slope trim walks still ask for new trims after eight rounds")
+        raise FitError("the slope trim walks still ask for new DTC runs after ten rounds")
 
     result = {}
-    for trim in sorted(tables):
-        codes, values = TABLE_CODES, tables[trim]
+    for trim in [trim for trim in range(8) if all((trim, code) in delays for code in TABLE_CODES)]:
+        codes = TABLE_CODES
+        values = np.array([delays[(trim, code)] for code in codes])
         lsb, inl, dnl = fm.inl_dnl(codes, values)
         carries = {f"{code}/{code + 1}": float(dnl[codes.index(code)]) for code in codes[:-1]
                    if code + 1 in codes}
@@ -642,9 +655,10 @@ def fit_dtc(folder, corner, settings=None, with_bypass=True):
     slope, ramp_volts = ramp_slope(folder, corner, groups["600"])
     output = {"trims": result, "trim_for_group": groups, "ramp_slope_v_per_s": slope,
               "ramp_trip_v": ramp_volts,
+              "full_scale_passed": {str(trim): value for trim, value in full_scales.items() if str(trim) not in result},
               "resting_trims": {f"{n}/{frac}": trim for (n, frac), trim in resting.items()},
               "method": f"one run a code from the preset state to the refd edge, {DTC_STEP * 1e12:.0f} ps "
-                        "steps, at every trim that the gs_lms slope trim walks pass or rest on (schematic)"}
+                        "steps, at every trim that the gs_lms slope trim walks rest on (schematic)"}
     if with_bypass:
         output["bypass_delay"] = bypass
     return output
@@ -990,7 +1004,7 @@ def fit_dtc_only(folder, settings=None):
     found = fitter.run("cp", fit_cp)
     if found:
         fitter.params["cp"] = found[0]
-    fitter.params["dtc"] = fitter.run("dtc", fit_dtc, settings)
+    fitter.params["dtc"] = fitter.run("dtc", fit_dtc, settings, True, True)
     return fitter.finish()
 
 

@@ -392,3 +392,56 @@ def test_integrated_rms_fails_outside_the_spectrum():
         fm.integrated_rms(SPECTRUM_HZ, density, 5e9)
     with pytest.raises(MeasureError):
         fm.integrated_rms(SPECTRUM_HZ, -density, 1e8)
+
+
+# ----------------------------------------------------------------------------
+# DTC rounds
+# ----------------------------------------------------------------------------
+
+def synthetic_dtc(scale, calls):
+    """dtc_runs on a straight DTC whose trim t spans scale / 1.22^t, logging each round's plan."""
+    def runs(folder, corner, name, plan, bypass_trim=None):
+        calls.append({trim: list(codes) for trim, codes in plan.items()})
+        found = {(trim, code): 2e-9 + code / 255 * scale / 1.22 ** trim
+                 for trim, codes in plan.items() for code in codes}
+        if bypass_trim is not None:
+            found["bypass"] = 0.4e-9
+        return found
+    return runs
+
+
+@pytest.fixture
+def rounds(monkeypatch):
+    from model import fits
+    calls = []
+    monkeypatch.setattr(fits, "ramp_slope", lambda folder, corner, trim: (1.6e8, 0.6))
+
+    def run(scale, probe):
+        calls.clear()
+        monkeypatch.setattr(fits, "dtc_runs", synthetic_dtc(scale, calls))
+        return fits.fit_dtc(None, None, [(8, 1024), (12, 1024), (15, 1024)], True, probe), calls
+    return run
+
+
+def test_nominal_rounds_run_the_first_trims_whole(rounds):
+    found, calls = rounds(4.2e-9, probe=False)
+    assert len(calls) == 1 and sorted(calls[0]) == [2, 4, 5]
+    assert sorted(found["trims"]) == ["2", "4", "5"]
+    assert found["trims"]["4"]["full_scale"] == pytest.approx(4.2e-9 / 1.22 ** 4)
+
+
+def test_probe_rounds_table_only_the_resting_trims(rounds):
+    # a ramp 25 % steeper: every walk steps down one trim, and trims 2 and 5 are only passed
+    found, calls = rounds(0.8 * 4.2e-9, probe=True)
+    assert calls[0] == {2: [0, 255], 4: [0, 255], 5: [0, 255]}
+    assert sorted(found["trims"]) == ["1", "3", "4"]
+    assert sorted(found["full_scale_passed"]) == ["2", "5"]
+    assert all(len(table["codes"]) == 36 for table in found["trims"].values())
+    # every run happens once
+    runs = [(trim, code) for plan in calls for trim, codes in plan.items() for code in codes]
+    assert len(runs) == len(set(runs))
+
+
+def test_rounds_fail_on_a_dtc_without_range(rounds):
+    with pytest.raises(FitError):
+        rounds(0.0, probe=True)
