@@ -62,8 +62,8 @@ def frequency(setting):
 def fitted_params(folder, sample=False):
     """Parameters fitted to this corner's block runs; any fit failure fails the bench.
 
-    A mismatch sample fits the DTC and the pump alone, at every trim that
-    the slope trim walks of its spur settings need.
+    A mismatch sample fits the DTC alone, at every trim that the slope trim
+    walks of its spur settings need.
     """
     try:
         fits = importlib.import_module("model.fits")
@@ -196,8 +196,7 @@ def case_spur(plant, setting, state):
 def sample_spur(params, settings):
     """Worst spur of a mismatch sample, from its own DTC alone.
 
-    A sample fits only the DTC and the pump, so it has no plant for the cold
-    start. The gain is taken as the best-fit slope of the sample's DTC over
+    A sample fits only the DTC, so it has no plant for the cold start. The gain is taken as the best-fit slope of the sample's DTC over
     the codes in use (where a converged calibration would sit, without its
     dither). The sample's fits hold the trims its slope trim walks rest on,
     and each of them that puts the gain inside GAIN_RANGE is tried.
@@ -293,7 +292,7 @@ def main(argv=None):
         clock["last"] = now
 
     # parameters
-    groups = ("dtc", "cp") if sample else None
+    groups = ("dtc",) if sample else None
     if options.params:
         params = params_module.load(options.params, groups)
     else:

@@ -999,11 +999,13 @@ def fit_all(folder):
 
 
 def fit_dtc_only(folder, settings=None):
-    """The fits a mismatch sample needs for the DTC and the spur, at the trims its own walks need."""
+    """The DTC fit that a mismatch sample's spur needs, at the trims its own walks need.
+
+    The pump is not fitted here. The sample's spur does not use it, and the
+    mismatch draws of seeds 1, 4 and 5 all stop ngspice's model check of
+    gs_cp at xmd3.
+    """
     fitter = Fitter(folder)
-    found = fitter.run("cp", fit_cp)
-    if found:
-        fitter.params["cp"] = found[0]
     fitter.params["dtc"] = fitter.run("dtc", fit_dtc, settings, True, True)
     return fitter.finish()
 
