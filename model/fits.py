@@ -1001,9 +1001,7 @@ def fit_all(folder):
 def fit_dtc_only(folder, settings=None):
     """The DTC fit that a mismatch sample's spur needs, at the trims its own walks need.
 
-    The pump is not fitted here. The sample's spur does not use it, and the
-    mismatch draws of seeds 1, 4 and 5 all stop ngspice's model check of
-    gs_cp at xmd3.
+    The pump is not fitted here, since the sample's spur does not use it.
     """
     fitter = Fitter(folder)
     fitter.params["dtc"] = fitter.run("dtc", fit_dtc, settings, True, True)
