@@ -196,9 +196,9 @@ def case_spur(plant, setting, state):
 def sample_spur(params, settings):
     """Worst spur of a mismatch sample, from its own DTC alone.
 
-    A sample fits only the DTC, so it has no plant for the cold start. The gain is taken as the best-fit slope of the sample's DTC over
-    the codes in use (where a converged calibration would sit, without its
-    dither). The sample's fits hold the trims its slope trim walks rest on,
+    A sample fits only the DTC, so it has no plant for the cold start. The
+    gain is taken as the best-fit slope of the sample's DTC over the codes in
+    use (where a converged calibration would sit, without its dither). The sample's fits hold the trims its slope trim walks rest on,
     and each of them that puts the gain inside GAIN_RANGE is tried.
     The closed loop is bounded by the 2 dB peaking limit up to the 2.5 MHz
     bandwidth limit and by a 20 dB a decade fall above it, which no loop that

@@ -39,9 +39,6 @@ TARGETS_HZ = {
     "800": [799.9992e6, 800e6],
 }
 
-# One VCO period should fill most of the DTC range, 160 to 250 codes
-GAIN_AIM = 215.0
-
 # Ring estimates that size each run: band 8 at tt against vctrl, normalised
 # at 0.9 V, the band ratio, and the speed of each corner against tt
 RING_SHAPE_VOLTS = [0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.3]
@@ -465,8 +462,6 @@ def fit_ring(folder, corner, preset_vctrl):
 
 DTC_STEP       = 10e-12
 REF_EDGE       = 0.2e-9
-FULL_SCALE_GUESS = 4.2e-9
-TRIM_RATIO     = 1.22
 TABLE_CODES    = sorted(set(range(0, 256, 8)) | {63, 127, 191, 255})
 
 
@@ -492,17 +487,6 @@ def dtc_body(corner, klu=True):
             "xlbn vss refd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58",
             "cw_refd refd vss 30f"]
     return body + ([".option klu"] if klu else [])
-
-
-def trims_in_use(full_scale0=FULL_SCALE_GUESS):
-    """The slope trim that puts one VCO period nearest GAIN_AIM codes, for each case group."""
-    chosen = {}
-    for group, targets in TARGETS_HZ.items():
-        period = 1.0 / np.mean(targets)
-        lsb = period / GAIN_AIM
-        trim = int(np.clip(np.round(np.log(full_scale0 / (255 * lsb)) / np.log(TRIM_RATIO)), 0, 7))
-        chosen[group] = trim
-    return chosen
 
 
 # ----------------------------------------------------------------------------
@@ -628,7 +612,8 @@ def fit_dtc(folder, corner, settings=None, with_bypass=True, probe=False):
                        for trim in range(8) if (trim, ends[0]) in delays}
         missing, resting = trims_needed(settings, full_scales)
         plan = {trim: ends for trim in missing}
-        plan |= {trim: [code for code in TABLE_CODES if (trim, code) not in delays] for trim in set(resting.values())}
+        plan |= {trim: [code for code in TABLE_CODES if (trim, code) not in delays]
+                 for trim in set(resting.values())}
         plan = {trim: codes for trim, codes in plan.items() if codes}
         if not plan:
             break
@@ -655,7 +640,8 @@ def fit_dtc(folder, corner, settings=None, with_bypass=True, probe=False):
     slope, ramp_volts = ramp_slope(folder, corner, groups["600"])
     output = {"trims": result, "trim_for_group": groups, "ramp_slope_v_per_s": slope,
               "ramp_trip_v": ramp_volts,
-              "full_scale_passed": {str(trim): value for trim, value in full_scales.items() if str(trim) not in result},
+              "full_scale_passed": {str(trim): value for trim, value in full_scales.items()
+                                    if str(trim) not in result},
               "resting_trims": {f"{n}/{frac}": trim for (n, frac), trim in resting.items()},
               "method": f"one run a code from the preset state to the refd edge, {DTC_STEP * 1e12:.0f} ps "
                         "steps, at every trim that the gs_lms slope trim walks rest on (schematic)"}

@@ -7,8 +7,7 @@ import pytest
 
 from benches.measure import MeasureError, crossings
 from model import fitmeasure as fm
-from model.fits import (FitError, admittance_fit, calibration_frequency, trim_walk, trims_in_use,
-                        trims_needed)
+from model.fits import FitError, admittance_fit, calibration_frequency, trim_walk, trims_needed
 
 TIME = np.arange(0, 40e-9, 1e-12)
 
@@ -230,12 +229,6 @@ def test_admittance_fit_rejects_a_plain_capacitor():
     frequency = np.logspace(3, 10, 71)
     with pytest.raises(FitError):
         admittance_fit(frequency, 2j * np.pi * frequency * 10e-12 + 1e-9)
-
-
-def test_trims_grow_with_frequency():
-    chosen = trims_in_use(4.2e-9)
-    assert chosen["400"] < chosen["600"] < chosen["800"]
-    assert trims_in_use(5.2e-9)["400"] > chosen["400"]
 
 
 def test_trim_walk_steps_towards_the_window():
