@@ -62,14 +62,15 @@ def frequency(setting):
 def fitted_params(folder, sample=False):
     """Parameters fitted to this corner's block runs; any fit failure fails the bench.
 
-    A mismatch sample fits the DTC and the pump alone.
+    A mismatch sample fits the DTC alone, at every trim that the slope trim
+    walks of its spur settings need.
     """
     try:
         fits = importlib.import_module("model.fits")
     except ImportError as error:
         raise BenchError(f"the block fits are not available ({error})") from None
     try:
-        values = fits.fit_dtc_only(folder) if sample else fits.fit_all(folder)
+        values = fits.fit_dtc_only(folder, SAMPLE_SPUR) if sample else fits.fit_all(folder)
     except Exception as error:
         partial = getattr(error, "params", None)
         if isinstance(partial, dict):
@@ -199,10 +200,10 @@ def case_spur(plant, setting, state):
 def sample_spur(params, settings):
     """Worst spur of a mismatch sample, from its own DTC alone.
 
-    A sample fits only the DTC and the pump, so it has no plant for the cold
-    start. The gain is taken as the best-fit slope of the sample's DTC over
-    the codes in use (where a converged calibration would sit, without its
-    dither), and every trim that puts the gain inside GAIN_RANGE is tried.
+    A sample fits only the DTC, so it has no plant for the cold start. The
+    gain is taken as the best-fit slope of the sample's DTC over the codes in
+    use (where a converged calibration would sit, without its dither). The sample's fits hold the trims its slope trim walks rest on,
+    and each of them that puts the gain inside GAIN_RANGE is tried.
     The closed loop is bounded by the 2 dB peaking limit up to the 2.5 MHz
     bandwidth limit and by a 20 dB a decade fall above it, which no loop that
     meets the bandwidth and peaking rows exceeds.
@@ -295,7 +296,7 @@ def main(argv=None):
         clock["last"] = now
 
     # parameters
-    groups = ("dtc", "cp") if sample else None
+    groups = ("dtc",) if sample else None
     if options.params:
         params = params_module.load(options.params, groups)
     else:

@@ -40,9 +40,6 @@ TARGETS_HZ = {
     "800": [799.9992e6, 800e6],
 }
 
-# One VCO period should fill most of the DTC range, 160 to 250 codes
-GAIN_AIM = 215.0
-
 # Ring estimates that size each run: band 8 at tt against vctrl, normalised
 # at 0.9 V, the band ratio, and the speed of each corner against tt
 RING_SHAPE_VOLTS = [0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.3]
@@ -466,8 +463,6 @@ def fit_ring(folder, corner, preset_vctrl):
 
 DTC_STEP       = 10e-12
 REF_EDGE       = 0.2e-9
-FULL_SCALE_GUESS = 4.2e-9
-TRIM_RATIO     = 1.22
 TABLE_CODES    = sorted(set(range(0, 256, 8)) | {63, 127, 191, 255})
 
 
@@ -495,55 +490,141 @@ def dtc_body(corner, klu=True):
     return body + ([".option klu"] if klu else [])
 
 
-def trims_in_use(full_scale0=FULL_SCALE_GUESS):
-    """The slope trim that puts one VCO period nearest GAIN_AIM codes, for each case group."""
-    chosen = {}
-    for group, targets in TARGETS_HZ.items():
-        period = 1.0 / np.mean(targets)
-        lsb = period / GAIN_AIM
-        trim = int(np.clip(np.round(np.log(full_scale0 / (255 * lsb)) / np.log(TRIM_RATIO)), 0, 7))
-        chosen[group] = trim
-    return chosen
+# ----------------------------------------------------------------------------
+# Slope trim walk
+# ----------------------------------------------------------------------------
+# gs_lms starts each setting at a trim chosen by N and steps it while the
+# gain, codes per VCO period, lies outside 169 to 241. The fits follow the
+# same walk on the fitted full scales, so that every trim a calibration
+# rests on is fitted, at nominal and in a mismatch sample alike.
+
+TRIM_WINDOW = (169, 241)
+REF_HZ      = 50e6
 
 
-def dtc_plan(trims):
-    """(name, code, trim, bypass) of every run, the whole table at every trim."""
-    plan = []
-    for trim in trims:
-        plan += [(f"dtc_t{trim}_c{code}", code, trim, 0) for code in TABLE_CODES]
-    return plan
+def first_trim(n):
+    return 2 if n < 10 else 3 if n < 12 else 4 if n < 14 else 5
 
 
-def fit_dtc(folder, corner, with_bypass=True):
+def calibration_frequency(n, frac):
+    """Frequency at which gs_lms calibrates the gain, M -+ 1/8 near an integer M."""
+    one = 65536
+    near = 4096
+    if frac > one - near:
+        return (n + 7 / 8) * REF_HZ
+    if frac < near and n > 8:
+        return (n - 1 + 7 / 8) * REF_HZ
+    if frac < near:
+        return (n + 1 / 8) * REF_HZ
+    return (n + frac / one) * REF_HZ
+
+
+def trim_walk(n, frequency, full_scales):
+    """Trim at which the walk from N's first trim rests, and whether every trim on the way was fitted."""
+    trim = first_trim(n)
+    for _ in range(8):
+        if trim not in full_scales:
+            return trim, False
+        if not full_scales[trim] > 0:
+            raise FitError(f"trim {trim} has no full scale: {full_scales[trim]!r}")
+        gain = 255 / (frequency * full_scales[trim])
+        if gain < TRIM_WINDOW[0] and trim < 7:
+            trim += 1
+        elif gain > TRIM_WINDOW[1] and trim > 0:
+            trim -= 1
+        else:
+            return trim, True
+    raise FitError(f"the slope trim walk at N = {n}, {frequency / 1e6:.3f} MHz does not settle")
+
+
+def trims_needed(settings, full_scales):
+    """Trims still to fit for the walks of the fractional settings, and the trim each rests on.
+
+    Integer settings bypass the DTC and run no walk.
+    """
+    missing, resting = set(), {}
+    for n, frac in settings:
+        if frac == 0:
+            continue
+        trim, done = trim_walk(n, calibration_frequency(n, frac), full_scales)
+        if done:
+            resting[(n, frac)] = trim
+        else:
+            missing.add(trim)
+    return sorted(missing), resting
+
+
+GROUP_SETTINGS = [(8, 1), (12, 655), (15, 65535)]          # the first fractional case of each group
+FIRST_TRIMS    = {group: first_trim(n) for group, (n, _) in zip(TARGETS_HZ, GROUP_SETTINGS)}
+
+
+def nominal_settings():
+    return [(int(target / REF_HZ), int(round((target / REF_HZ % 1) * 65536)) % 65536)
+            for targets in TARGETS_HZ.values() for target in targets]
+
+
+def dtc_runs(folder, corner, name, plan, bypass_trim=None):
+    """Delay of each code of plan, {trim: codes}, and in bypass, one run each from the preset state."""
     vdd = corner.vdd
-    groups = trims_in_use()
-    trims = sorted(set(groups.values()))
-    plan = dtc_plan(trims)
-    if with_bypass:
-        plan.append(("dtc_bypass", 0, groups["600"], 1))
+    runs = [(f"dtc_t{trim}_c{code}", code, trim, 0) for trim, codes in plan.items() for code in codes]
+    if bypass_trim is not None:
+        runs.append(("dtc_bypass", 0, bypass_trim, 1))
     control, outputs = [], []
-    for name, code, trim, bypass in plan:
+    for run, code, trim, bypass in runs:
         control += set_bus("code", 8, code, vdd) + set_bus("trim", 3, trim, vdd)
         control += [f"alter vbypass dc = {vdd * bypass}",
                     f"stop when v(refd) > {0.95 * vdd}",
                     f"tran 5e-12 30e-9 0 {DTC_STEP:.3e}",
-                    f"wrdata {name}.txt v(ref) v(refd) v(xdtc.r)",
+                    f"wrdata {run}.txt v(ref) v(refd) v(xdtc.r)",
                     "destroy all", "delete all"]
-        outputs.append(f"{name}.txt")
-    simulate(folder, "dtc", deck(corner, "DTC delay per code", dtc_body(corner), control), outputs)
+        outputs.append(f"{run}.txt")
+    simulate(folder, name, deck(corner, "DTC delay per code", dtc_body(corner), control), outputs)
 
     delays = {}
-    for name, code, trim, bypass in plan:
-        time, (ref, refd, _) = table(folder, f"{name}.txt", 3)
+    for run, code, trim, bypass in runs:
+        time, (ref, refd, _) = table(folder, f"{run}.txt", 3)
         try:
-            delays[name] = fm.edge_delay(time, ref, refd, vdd / 2)
+            delays[(trim, code) if not bypass else "bypass"] = fm.edge_delay(time, ref, refd, vdd / 2)
         except MeasureError as error:
-            raise FitError(f"{name}: {error}") from None
+            raise FitError(f"{run}: {error}") from None
+    return delays
+
+
+def fit_dtc(folder, corner, settings=None, with_bypass=True, probe=False):
+    """DTC table at every trim that the slope trim walks of the settings rest on.
+
+    The walks start at N's first trim. Without probe the first round runs the
+    whole table there, which is where nominal runs rest. With probe, as in a
+    mismatch sample, every round runs only the end codes of the trims a walk
+    passes and the table of the trims it rests on, so no table is run at a
+    trim that no calibration uses.
+    """
+    settings = list(settings or nominal_settings()) + GROUP_SETTINGS
+    delays, bypass = {}, None
+    ends = [TABLE_CODES[0], TABLE_CODES[-1]]
+    first = sorted({first_trim(n) for n, frac in settings if frac})
+    plan = {trim: ends if probe else TABLE_CODES for trim in first}
+    for round_ in range(10):
+        found = dtc_runs(folder, corner, f"dtc_{round_}", plan,
+                         FIRST_TRIMS["600"] if with_bypass and round_ == 0 else None)
+        bypass = found.pop("bypass", bypass)
+        delays |= found
+        full_scales = {trim: delays[(trim, ends[1])] - delays[(trim, ends[0])]
+                       for trim in range(8) if (trim, ends[0]) in delays}
+        missing, resting = trims_needed(settings, full_scales)
+        plan = {trim: ends for trim in missing}
+        plan |= {trim: [code for code in TABLE_CODES if (trim, code) not in delays]
+                 for trim in set(resting.values())}
+        plan = {trim: codes for trim, codes in plan.items() if codes}
+        if not plan:
+            break
+    else:
+        raise FitError("the slope trim walks still ask for new DTC runs after ten rounds")
 
     result = {}
-    for trim in trims:
+    for trim in [trim for trim in range(8) if all((trim, code) in delays for code in TABLE_CODES)]:
         codes = TABLE_CODES
-        values = np.array([delays[f"dtc_t{trim}_c{code}"] for code in codes])
+        values = np.array([delays[(trim, code)] for code in codes])
         lsb, inl, dnl = fm.inl_dnl(codes, values)
         carries = {f"{code}/{code + 1}": float(dnl[codes.index(code)]) for code in codes[:-1]
                    if code + 1 in codes}
@@ -556,16 +637,21 @@ def fit_dtc(folder, corner, with_bypass=True):
             "inl_ps_max": float(np.max(np.abs(inl)) * lsb * 1e12),
             "dnl_lsb_carries": carries,
         }
-    slope, ramp_volts = ramp_slope(folder, corner, trims, groups["600"])
+    groups = {group: resting[setting] for group, setting in zip(TARGETS_HZ, GROUP_SETTINGS)}
+    slope, ramp_volts = ramp_slope(folder, corner, groups["600"])
     output = {"trims": result, "trim_for_group": groups, "ramp_slope_v_per_s": slope,
               "ramp_trip_v": ramp_volts,
-              "method": "one run a code from the preset state to the refd edge, 10 ps steps (schematic)"}
+              "full_scale_passed": {str(trim): value for trim, value in full_scales.items()
+                                    if str(trim) not in result},
+              "resting_trims": {f"{n}/{frac}": trim for (n, frac), trim in resting.items()},
+              "method": f"one run a code from the preset state to the refd edge, {DTC_STEP * 1e12:.0f} ps "
+                        "steps, at every trim that the gs_lms slope trim walks rest on (schematic)"}
     if with_bypass:
-        output["bypass_delay"] = delays["dtc_bypass"]
+        output["bypass_delay"] = bypass
     return output
 
 
-def ramp_slope(folder, corner, trims, trim):
+def ramp_slope(folder, corner, trim):
     """Slope of the ramp node r and its level 0.8 ns before refd, at code 128 and the 600 MHz trim.
 
     The comparator takes about 0.5 ns from its static trip level to refd at
@@ -899,13 +985,13 @@ def fit_all(folder):
     return fitter.finish()
 
 
-def fit_dtc_only(folder):
-    """The fits a mismatch sample needs for the DTC and the spur."""
+def fit_dtc_only(folder, settings=None):
+    """The DTC fit that a mismatch sample's spur needs, at the trims its own walks need.
+
+    The pump is not fitted here, since the sample's spur does not use it.
+    """
     fitter = Fitter(folder)
-    found = fitter.run("cp", fit_cp)
-    if found:
-        fitter.params["cp"] = found[0]
-    fitter.params["dtc"] = fitter.run("dtc", fit_dtc)
+    fitter.params["dtc"] = fitter.run("dtc", fit_dtc, settings, True, True)
     return fitter.finish()
 
 

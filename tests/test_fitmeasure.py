@@ -7,7 +7,7 @@ import pytest
 
 from benches.measure import MeasureError, crossings
 from model import fitmeasure as fm
-from model.fits import FitError, admittance_fit, trims_in_use
+from model.fits import FitError, admittance_fit, calibration_frequency, trim_walk, trims_needed
 
 TIME = np.arange(0, 40e-9, 1e-12)
 
@@ -231,10 +231,47 @@ def test_admittance_fit_rejects_a_plain_capacitor():
         admittance_fit(frequency, 2j * np.pi * frequency * 10e-12 + 1e-9)
 
 
-def test_trims_grow_with_frequency():
-    chosen = trims_in_use(4.2e-9)
-    assert chosen["400"] < chosen["600"] < chosen["800"]
-    assert trims_in_use(5.2e-9)["400"] > chosen["400"]
+def test_trim_walk_steps_towards_the_window():
+    # full scales 1.22 apart from 4.2 ns at trim 0
+    scales = {trim: 4.2e-9 / 1.22 ** trim for trim in range(8)}
+    assert trim_walk(8, 400e6, scales) == (2, True)
+    # a DTC twice as slow needs a steeper ramp, a trim up from 2
+    slow = {trim: 2 * value for trim, value in scales.items()}
+    assert trim_walk(8, 400e6, slow)[0] > 2
+    # half as slow needs a shallower one
+    fast = {trim: 0.6 * value for trim, value in scales.items()}
+    assert trim_walk(8, 400e6, fast)[0] < 2
+
+
+def test_trim_walk_asks_for_an_unfitted_trim():
+    scales = {2: 2.0e-9}                  # gain 319 at 400 MHz, above the window
+    assert trim_walk(8, 400e6, scales) == (1, False)
+    missing, resting = trims_needed([(8, 1024)], scales)
+    assert missing == [1] and not resting
+    assert trims_needed([(8, 0)], scales) == ([], {})
+
+
+def test_trims_needed_follow_the_near_integer_rule():
+    assert calibration_frequency(12, 1) == 11.875 * 50e6
+    assert calibration_frequency(8, 1) == 8.125 * 50e6
+    assert calibration_frequency(15, 65535) == 15.875 * 50e6
+    assert calibration_frequency(12, 16384) == 612.5e6
+    # a full scale that puts 400 MHz just above the window but 406.25 MHz inside
+    scales = {trim: 2.63e-9 / 1.22 ** (trim - 2) for trim in range(8)}
+    missing, resting = trims_needed([(8, 0), (8, 1), (12, 16384), (15, 65535)], scales)
+    assert missing == []
+    assert resting == {(8, 1): 2, (12, 16384): 4, (15, 65535): 5}
+    # F = 1024/65536 at N = 12 calibrates at 11 7/8, 243 codes at trim 4, so it rests on trim 3
+    assert trims_needed([(12, 1024)], scales) == ([], {(12, 1024): 3})
+    # a setting inside 1/16 of 9 calibrates at 8 7/8 and keeps trim 2
+    assert trims_needed([(9, 1)], scales)[1] == {(9, 1): 2}
+
+
+def test_trim_walk_fails_on_a_garbled_scale():
+    with pytest.raises(FitError):
+        trim_walk(8, 400e6, {2: 0.0})
+    with pytest.raises(FitError):
+        trim_walk(8, 400e6, {2: float("nan")})
 
 
 # ----------------------------------------------------------------------------
@@ -348,3 +385,56 @@ def test_integrated_rms_fails_outside_the_spectrum():
         fm.integrated_rms(SPECTRUM_HZ, density, 5e9)
     with pytest.raises(MeasureError):
         fm.integrated_rms(SPECTRUM_HZ, -density, 1e8)
+
+
+# ----------------------------------------------------------------------------
+# DTC rounds
+# ----------------------------------------------------------------------------
+
+def synthetic_dtc(scale, calls):
+    """dtc_runs on a straight DTC whose trim t spans scale / 1.22^t, logging each round's plan."""
+    def runs(folder, corner, name, plan, bypass_trim=None):
+        calls.append({trim: list(codes) for trim, codes in plan.items()})
+        found = {(trim, code): 2e-9 + code / 255 * scale / 1.22 ** trim
+                 for trim, codes in plan.items() for code in codes}
+        if bypass_trim is not None:
+            found["bypass"] = 0.4e-9
+        return found
+    return runs
+
+
+@pytest.fixture
+def rounds(monkeypatch):
+    from model import fits
+    calls = []
+    monkeypatch.setattr(fits, "ramp_slope", lambda folder, corner, trim: (1.6e8, 0.6))
+
+    def run(scale, probe):
+        calls.clear()
+        monkeypatch.setattr(fits, "dtc_runs", synthetic_dtc(scale, calls))
+        return fits.fit_dtc(None, None, [(8, 1024), (12, 1024), (15, 1024)], True, probe), calls
+    return run
+
+
+def test_nominal_rounds_run_the_first_trims_whole(rounds):
+    found, calls = rounds(4.2e-9, probe=False)
+    assert len(calls) == 1 and sorted(calls[0]) == [2, 4, 5]
+    assert sorted(found["trims"]) == ["2", "4", "5"]
+    assert found["trims"]["4"]["full_scale"] == pytest.approx(4.2e-9 / 1.22 ** 4)
+
+
+def test_probe_rounds_table_only_the_resting_trims(rounds):
+    # a ramp 25 % steeper: every walk steps down one trim, and trims 2 and 5 are only passed
+    found, calls = rounds(0.8 * 4.2e-9, probe=True)
+    assert calls[0] == {2: [0, 255], 4: [0, 255], 5: [0, 255]}
+    assert sorted(found["trims"]) == ["1", "3", "4"]
+    assert sorted(found["full_scale_passed"]) == ["2", "5"]
+    assert all(len(table["codes"]) == 36 for table in found["trims"].values())
+    # every run happens once
+    runs = [(trim, code) for plan in calls for trim, codes in plan.items() for code in codes]
+    assert len(runs) == len(set(runs))
+
+
+def test_rounds_fail_on_a_dtc_without_range(rounds):
+    with pytest.raises(FitError):
+        rounds(0.0, probe=True)
