@@ -353,6 +353,27 @@ otherwise, the runs were schematic benches at the typical corner.
    at tt, and the ring term 2.92 ps at ss_hot and 2.24 ps at tt (model
    bench), mostly flicker of the tail's always-on floor device.
 
+7.10 Mismatch sample without its DTC trim
+   A sample's run fitted only the trims chosen at nominal, so sample 4 had
+   no trim for its 400 MHz gain. The fits now follow gs_lms's slope-trim
+   walk on the fitted full scales and fit every trim a calibration rests
+   on, which is trims 2 to 6 for sample 4.
+
+7.11 DTC codes chained in one transient
+   With 3 ns of reset between codes, later codes read 47 to 98 ps short. At
+   the loop's 10 ns high and 10 ns low they read 1.4 to 2.3 ps short of runs
+   from the operating point, the same whatever code came before. Each code
+   still runs from the operating point.
+
+7.12 DTC step control
+   Steps of 20 ps spread single codes by 1.6 ps, and step control with
+   trtol 0.5 by 1.7 ps, where 10 ps gives 0.04 ps. The error arises at the
+   start edge and the comparator, not on the ramp.
+
+7.13 Shorter ring holds
+   Holds of 2.6 periods at the preset level and 2.0 on the curves left fewer
+   than two settled edges at tt, so the holds stay at 3.2 and 2.8.
+
 8. Benches and build
 ====================
 
