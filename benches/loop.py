@@ -5,7 +5,6 @@
 import os
 import re
 import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -22,19 +21,28 @@ RUN_CYCLES      = 34                     # about 14 to settle, then the lock win
 LOCK_CYCLES     = 20
 VCO_HZ          = (N_INT + FRAC / 65536) / REF_PERIOD
 STEPS_PER_CYCLE = 50                     # time steps per VCO period, at least
+BRIDGE_DELAY    = 1e-12                  # XSPICE would take 1 ns
+RESET_RELEASE   = 0.6e-9
 
 # ----------------------------------------------------------------------------
-# Presets by corner
+# First reference edge
 # ----------------------------------------------------------------------------
-# The calibrations are not in the loop yet, so the bench sets what they would
-# find: band and vctrl for 612.5 MHz, DTC slope trim and gain (codes per VCO
-# period), sampling-flop trim and charge-pump code. ref_delay places the
-# first refd edge about TARGET_ERROR after its fb edge. The run measures the
-# error it starts from and fails if that is more than ERROR_TOLERANCE away.
+# The ring starts from its kick at time zero and the divider from its
+# operating point with the reset ratio 8 on its pins, which puts its second fb
+# edge 5.71 VCO periods plus the divider delay after the kick. The cycle after
+# it still counts the reset ratio, so the third fb edge, the one the first
+# refd edge is placed against, comes FB_START_PERIODS after the kick. That is
+# 0.23 periods more than 5.71 + 8, because the pump runs down from the second
+# fb edge until the first refd edge and slows the ring (typical run with pump
+# code 14, 26 ns). The source's first falling edge must launch the first code
+# after the divider has loaded that 8 and before it loads the next ratio. Its
+# first rising edge crosses mid-rail 10.05 ns after its first falling edge,
+# and the kit buffer adds about 0.1 ns.
 
-PRESETS = {
-    "tt": dict(band=8, vctrl=0.868, trim=4, gain=213.0, bbtrim=6, cpcode=14, ref_delay=3.458e-9),
-}
+FB_START_PERIODS = 13.94
+FIRST_FALL       = (6e-9, 15e-9)
+REF_RISE_AFTER   = 10.05e-9
+REF_BUFFER_DELAY = 0.1e-9
 
 
 class BenchError(RuntimeError):
@@ -45,16 +53,41 @@ def bits(value, width, prefix):
     return {f"{prefix}{bit}": (value >> bit) & 1 for bit in range(width)}
 
 
-# ----------------------------------------------------------------------------
-# Accumulator build
-# ----------------------------------------------------------------------------
+def reference_delay(vco_hz, divider_delay, first_refd_delay):
+    """The source's first falling edge that puts the first refd edge TARGET_ERROR after fb.
 
-def build_accumulator(folder, gain):
-    target = folder / "accum.vvp"
-    command = ["iverilog", "-g2012", "-o", str(target),
-               f"-Pgs_accum_cosim.N_INT={N_INT}", f"-Pgs_accum_cosim.FRAC={FRAC}",
-               f"-Pgs_accum_cosim.GAIN={int(round(gain * 256))}",
-               str(ROOT / "rtl/gs_accum.sv"), str(ROOT / "tb/gs_accum_cosim.sv")]
+    first_refd_delay is the DTC's delay from ref to refd at the first code.
+    """
+    fb_edge = FB_START_PERIODS / vco_hz + divider_delay
+    delay = fb_edge + TARGET_ERROR - REF_RISE_AFTER - REF_BUFFER_DELAY - first_refd_delay
+    if not FIRST_FALL[0] < delay < FIRST_FALL[1]:
+        raise BenchError(f"the first reference edge would fall at {delay * 1e9:.3f} ns, "
+                         f"outside {FIRST_FALL[0] * 1e9:.0f} to {FIRST_FALL[1] * 1e9:.0f} ns")
+    return delay
+
+
+# ----------------------------------------------------------------------------
+# Control logic build
+# ----------------------------------------------------------------------------
+# gs_ctrl starts in tracking with the calibrated state as its reset values,
+# since a run of 34 cycles has no room for the start-up sequence.
+
+RTL = ["gs_accum", "gs_regs", "gs_seq", "gs_band_search", "gs_lock_det", "gs_lms", "gs_bwcal", "gs_ctrl"]
+
+
+def wrapper_parameters(state):
+    levels = reset_levels(state)
+    flip = sum(1 << index for index, pin in enumerate(reversed(DRIVEN)) if levels[pin])
+    return {"N_INT": N_INT, "FRAC": FRAC, "FRAC_MODE": 1, "TRACKING": 1, "BAND": int(state["band"]),
+            "TRIM": int(state["trim"]), "GAIN": int(state["gain"]), "CPCODE": int(state["cpcode"]),
+            "BBTRIM": int(state["bbtrim"]), "FLIP": flip}
+
+
+def build_ctrl(folder, state):
+    target = folder / "ctrl.vvp"
+    command = ["iverilog", "-g2012", "-o", str(target)]
+    command += [f"-Pgs_ctrl_cosim.{name}={value}" for name, value in wrapper_parameters(state).items()]
+    command += [str(ROOT / f"rtl/{name}.sv") for name in RTL] + [str(ROOT / "tb/gs_ctrl_cosim.sv")]
     done = subprocess.run(command, capture_output=True, text=True)
     if done.returncode != 0:
         raise BenchError(f"iverilog failed: {done.stderr.strip()}")
@@ -65,6 +98,14 @@ def build_accumulator(folder, gain):
 # Deck
 # ----------------------------------------------------------------------------
 
+# gs_ctrl_cosim's two output vectors in order, most significant bit first
+STATUS  = ["ready", "locked", "band_fail", "cal_fail"]
+DRIVEN  = (["en", "preset", "bypass"] + [f"trim{bit}" for bit in range(2, -1, -1)]
+           + [f"bbtrim{bit}" for bit in range(3, -1, -1)] + [f"cpcode{bit}" for bit in range(5, -1, -1)]
+           + [f"band{bit}" for bit in range(3, -1, -1)] + [f"code{bit}" for bit in range(7, -1, -1)]
+           + [f"ratio{bit}" for bit in range(4, -1, -1)])
+
+
 def core_ports():
     """gs_core's ports in order, from its .subckt line."""
     text = (ROOT / "spice/gs_core.spice").read_text().replace("\n+", " ")
@@ -74,17 +115,21 @@ def core_ports():
     return match[1].split()
 
 
-def deck(folder, vdd, preset, ref_delay, stop, record):
+def reset_levels(state):
+    """gs_ctrl's output at reset in the calibrated state, by core pin."""
+    levels = {"en": 1, "preset": 0, "bypass": 0} | bits(0, 8, "code") | bits(8, 5, "ratio")
+    levels |= bits(int(state["trim"]), 3, "trim") | bits(int(state["bbtrim"]), 4, "bbtrim")
+    return levels | bits(int(state["cpcode"]), 6, "cpcode") | bits(int(state["band"]), 4, "band")
+
+
+def deck(folder, vdd, state, ref_delay, stop, record):
     step = 1 / (STEPS_PER_CYCLE * VCO_HZ)
-    statics = {"en": 1, "preset": 0, "bypass": 0}
-    statics |= bits(preset["trim"], 3, "trim") | bits(preset["bbtrim"], 4, "bbtrim")
-    statics |= bits(preset["cpcode"], 6, "cpcode") | bits(preset["band"], 4, "band")
-    dynamic = [f"code{bit}" for bit in range(7, -1, -1)] + [f"ratio{bit}" for bit in range(4, -1, -1)]
+    vctrl = state["vctrl"]
+    levels = reset_levels(state)
     pins = core_ports()
-    if missing := [pin for pin in [*statics, *dynamic] if pin not in pins]:
+    if missing := [pin for pin in DRIVEN + ["fb", "sign"] if pin not in pins]:
         raise BenchError(f"gs_core has no port {missing[0]}")
-    nodes = {pin: pin for pin in pins}
-    nodes |= {pin: f"{pin}_pin" for pin in statics}
+    logic_outputs = [f"{name}_d" for name in STATUS + DRIVEN]
     lines = [
         "* gazestrobe closed loop on transistors",
         f".include {os.environ['SIGNOFF_HEADER']}",
@@ -99,38 +144,41 @@ def deck(folder, vdd, preset, ref_delay, stop, record):
         "rref refsrc refpad 50",
         "xrefbuf refpad vss vss vdd vdd ref sky130_fd_sc_hd__buf_4",
         "",
-        "* static presets through 1 kohm, as from register flops",
-    ]
-    for pin, value in statics.items():
-        lines.append(f"v{pin} {pin}_src 0 {vdd if value else 0}")
-        lines.append(f"r{pin} {pin}_src {pin}_pin 1k")
-    lines += [
-        "",
-        "* accumulator RTL through d_cosim, launched on the falling reference edge",
-        f"vrst rst_a 0 pwl(0 0 0.5n 0 0.6n {vdd})",
-        "aadc [rst_a ref] [rst_d ref_d] bridge_in",
-        f".model bridge_in adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1e-12 fall_delay=1e-12",
-        "aacc [rst_d ref_d] [" + " ".join(f"{pin}_d" for pin in dynamic) + "] accum",
-        f'.model accum d_cosim simulation="ivlng" sim_args=["{folder / "accum.vvp"}"] delay=1e-12',
-        "adac [" + " ".join(f"{pin}_d" for pin in dynamic) + "] [" + " ".join(dynamic) + "] bridge_out",
+        "* gs_ctrl through d_cosim: reference, reset, fb and sign in, every core pin out",
+        f"vrst rst_a 0 pwl(0 0 {RESET_RELEASE - 0.1e-9:.3e} 0 {RESET_RELEASE:.3e} {vdd})",
+        "aadc [sign rst_a fb ref] [sign_d rst_d fb_d ref_d] bridge_in",
+        f".model bridge_in adc_bridge in_low={vdd / 2} in_high={vdd / 2} "
+        f"rise_delay={BRIDGE_DELAY:.0e} fall_delay={BRIDGE_DELAY:.0e}",
+        "actrl [sign_d fb_d rst_d ref_d] [" + " ".join(logic_outputs) + "] ctrl",
+        f'.model ctrl d_cosim simulation="ivlng" sim_args=["{folder / "ctrl.vvp"}"] delay={BRIDGE_DELAY:.0e}',
+        "adac [" + " ".join(f"{pin}_d" for pin in DRIVEN) + "] ["
+        + " ".join(f"{pin}_n" if levels[pin] else pin for pin in DRIVEN) + "] bridge_out",
         f".model bridge_out dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p",
         "",
-        "xcore " + " ".join(nodes[pin] for pin in pins) + " gs_core",
+        "* inverters that turn back the bits the wrapper flips",
+        *(f"xflip_{pin} {pin}_n vss vss vdd vdd {pin} sky130_fd_sc_hd__inv_1" for pin in DRIVEN if levels[pin]),
+        "",
+        "xcore " + " ".join(pins) + " gs_core",
         "",
         "* filter preset, and a kick that starts the ring from one state every run",
-        f".ic v(vctrl)={preset['vctrl']} v(xcore.xlpf.nzero)={preset['vctrl']}",
+        f".ic v(vctrl)={vctrl} v(xcore.xlpf.nzero)={vctrl}",
         f".ic v(xcore.xring.a1p)={vdd} v(xcore.xring.a1n)=0",
         "",
         "* KLU and a charge tolerance of 0.1 fC each halve the run time; the",
-        "* ring bench found the looser tolerance within 0.3 % in frequency",
-        ".option klu chgtol=1e-13",
+        "* ring bench found the looser tolerance within 0.3 % in frequency.",
+        "* Device bypass skips the static decoders between their edges.",
+        ".option klu chgtol=1e-13 bypass=1",
         "",
         ".control",
         "set num_threads=1",
-        "save v(ref) v(refd) v(fb) v(vctrl)",
+        "* any XSPICE device makes ngspice drop trtol from 7 to 1, which",
+        "* rejects a quarter of the steps; xtrtol keeps the analog default",
+        "set xtrtol=7",
+        "save v(ref) v(refd) v(fb) v(vctrl) v(en) v(preset)",
         f"tran {step:.4e} {stop:.6e} 0 {step:.4e}",
         "rusage totiter traniter trantime",
         f"wrdata {record} v(ref) v(refd) v(fb) v(vctrl)",
+        "wrdata controls.txt v(en) v(preset)",
         ".endc",
         ".end",
     ]
@@ -212,20 +260,24 @@ def check_initial_error(error):
                          f"not {TARGET_ERROR * 1e9:.1f} ns; its ref_delay preset no longer fits")
 
 
-def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    corner = os.environ["SIGNOFF_CORNER"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    if corner not in PRESETS:
-        raise BenchError(f"no loop presets for corner {corner}; they come from the model's cold start")
-    preset = PRESETS[corner]
-    ref_delay = preset["ref_delay"]
-    build_accumulator(folder, preset["gain"])
-
+def run(folder, vdd, state, ref_delay):
+    """The transistor run from the calibrated state; its lock figures, printed and returned."""
+    build_ctrl(folder, state)
     stop = ref_delay + RUN_CYCLES * REF_PERIOD
-    reversals = simulate(folder, deck(folder, vdd, preset, ref_delay, stop, "loop.txt"), "loop")[1]
+    reversals = simulate(folder, deck(folder, vdd, state, ref_delay, stop, "loop.txt"), "loop")[1]
     print_reversals(reversals)
-    report(folder, folder / "loop.txt", vdd, "Closed loop on transistors, N = 12, F = 0.25", ref_delay)
+    check_controls(folder / "controls.txt", vdd)
+    return report(folder, folder / "loop.txt", vdd, "Closed loop on transistors, N = 12, F = 0.25", ref_delay)
+
+
+def check_controls(record, vdd):
+    """Fail unless en stayed high and preset low from the reset release on."""
+    time, (en, preset) = read_columns(record, 2)
+    after = time >= RESET_RELEASE + 0.5e-9
+    if not np.any(after):
+        raise BenchError("the run ended before the reset released")
+    if np.min(en[after]) < 0.9 * vdd or np.max(preset[after]) > 0.1 * vdd:
+        raise BenchError("gs_ctrl left tracking: en fell or preset rose during the run")
 
 
 def print_reversals(reversals):
@@ -242,7 +294,6 @@ def report(folder, record, vdd, title, start):
     check_edges(ref_edges, refd_edges)
     initial = first_error(refd_edges, fb_edges)
     print(f"initial_error_ps = {initial * 1e12:.1f}")
-    check_initial_error(initial)
     errors = phase_errors(refd_edges, fb_edges, REF_PERIOD)
     np.savetxt(folder / "phase_error.txt", errors, header="refd_edge_s fb_minus_refd_s")
 
@@ -255,6 +306,10 @@ def report(folder, record, vdd, title, start):
     print(f"sim_us = {time[-1] * 1e6:.3f}")
     print(f"steps = {time.size}")
     plot(folder / "lock_transient.png", time, vctrl, errors, title)
+    window = time >= time[-1] - LOCK_CYCLES * REF_PERIOD
+    lock_vctrl = float(np.trapezoid(vctrl[window], time[window]) / (time[window][-1] - time[window][0]))
+    check_initial_error(initial)
+    return dict(result, initial_error=initial, errors=errors, lock_vctrl=lock_vctrl)
 
 
 def plot(path, time, vctrl, errors, title):
@@ -270,10 +325,3 @@ def plot(path, time, vctrl, errors, title):
     upper.set_title(title)
     figure.tight_layout()
     figure.savefig(path, dpi=90)
-
-
-if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, MeasureError, KeyError) as error:
-        sys.exit(f"loop: {error}")

@@ -4,9 +4,13 @@
 
 `timescale 1ns / 1ps
 
-// One input vector and one output vector, because some d_cosim back ends
-// reorder separate ports. The programmed word and the reset state come in as
-// parameters, and the APB port is idle.
+// One input vector, because some d_cosim back ends reorder separate ports.
+// The outputs take two vectors in declaration order, because Icarus through
+// d_cosim hangs on a vector wider than 32 bits. The programmed word and the reset state come in as
+// parameters, and the APB port is idle. d_cosim's outputs read 0 at the
+// operating point, so the bits set in FLIP leave inverted and the deck turns
+// them back with a kit inverter; that puts the reset levels on the core's
+// pins from the operating point on.
 module gs_ctrl_cosim #(
     parameter int N_INT     = 12,
     parameter int FRAC      = 16384,
@@ -16,11 +20,13 @@ module gs_ctrl_cosim #(
     parameter int TRIM      = 4,
     parameter int GAIN      = 213 * 256,
     parameter int CPCODE    = 8,
-    parameter int BBTRIM    = 6
+    parameter int BBTRIM    = 6,
+    parameter longint FLIP  = 0
 ) (
     input  logic [3:0]  ctl,       // {sign, fb, rst_n, ref_clk}
-    output logic [36:0] q          // {ready, locked, band_fail, cal_fail, en, preset, bypass,
-                                   //  code, trim, bbtrim, cpcode, band, ratio}
+    output logic [23:0] slow,      // {ready, locked, band_fail, cal_fail, en, preset, bypass,
+                                   //  trim, bbtrim, cpcode, band}
+    output logic [12:0] fast       // {code, ratio}
 );
 
     logic [15:0] prdata;
@@ -78,7 +84,7 @@ module gs_ctrl_cosim #(
         .cal_fail  (cal_fail)
     );
 
-    assign q = {ready, locked, band_fail, cal_fail, en, preset, bypass,
-                code, trim, bbtrim, cpcode, band, ratio};
+    assign {slow, fast} = {ready, locked, band_fail, cal_fail, en, preset, bypass,
+                           trim, bbtrim, cpcode, band, code, ratio} ^ 37'(FLIP);
 
 endmodule
