@@ -19,6 +19,10 @@ from model.timedomain import Plant
 SETTING   = (deck.N_INT, deck.FRAC)
 LOOP_HZ   = (deck.N_INT + deck.FRAC / 65536) / deck.REF_PERIOD
 
+# The model carries the transistor run's step on to show where it settles
+# to 10 ps, which the 34 transistor cycles can't.
+SETTLE_CYCLES = 300
+
 # The plant runs without noise here, so the noise fits are left out. Their
 # group holds inert values only because the parameter check asks for it.
 NOISELESS = {
@@ -110,9 +114,11 @@ def compare(folder, params, state, run):
     """step_error_pct and the preset's relative frequency error, model started like the run."""
     start = step_start(state, run)
     transistor = run["errors"][:, 1]
-    model = step.run(params, start, transistor.size)
-    np.savetxt(folder / "step_model.txt", np.column_stack([transistor, model]), header="transistor_s model_s")
-    return step.step_error_pct(model, transistor), step.frequency_error(Plant(params), start)
+    model = step.run(params, start, SETTLE_CYCLES)
+    np.savetxt(folder / "step_model.txt", np.column_stack([transistor, model[:transistor.size]]),
+               header="transistor_s model_s")
+    return (step.step_error_pct(model[:transistor.size], transistor), step.frequency_error(Plant(params), start),
+            step.settle_cycles(model))
 
 
 # ----------------------------------------------------------------------------
@@ -153,9 +159,10 @@ def main():
     lap("transistors")
 
     # model step from the run's own start
-    error_pct, frequency_error = compare(folder, params, state, run)
+    error_pct, frequency_error, settle = compare(folder, params, state, run)
     print(f"preset_freq_error_pct = {100 * frequency_error:.4f}")
     print(f"step_error_pct = {error_pct:.2f}")
+    print(f"model_settle_cycles = {settle}")
     lap("step")
     clock.pop("last")
     lap("total")

@@ -120,3 +120,33 @@ def test_bwcal_target_pump_gives_the_bandwidth():
     loop = Loop(icp=current, kvco=plant.ring_frequency(7, vctrl)[1], n=12, r1=plant.r1, c1=plant.c1, c2=plant.c2)
     assert loop.bandwidth_hz() == pytest.approx(2e6, rel=1e-4)
     assert 1 < target < 64
+
+
+# ----------------------------------------------------------------------------
+# Settling count
+# ----------------------------------------------------------------------------
+
+def test_settle_cycles_of_a_known_decay():
+    cycles = np.arange(300)
+    errors = 1e-9 * 0.8 ** cycles + 5e-12
+    # 1 ns x 0.8^k falls below 10 ps after k = log(0.01) / log(0.8) = 20.6
+    assert step.settle_cycles(errors) == 21
+    assert step.settle_cycles(-errors + 10e-12) == 21
+
+
+def test_settle_cycles_rejects_a_run_still_moving():
+    cycles = np.arange(300)
+    with pytest.raises(ValueError):
+        step.settle_cycles(1e-9 * 0.99 ** cycles)
+    with pytest.raises(ValueError):
+        step.settle_cycles(np.full(40, 1e-12))
+    with pytest.raises(ValueError):
+        step.settle_cycles(np.r_[np.full(200, 1e-12), np.nan])
+
+
+def test_settle_cycles_around_a_residue_pattern():
+    cycles = np.arange(300)
+    pattern = 8e-12 * np.where(cycles % 4 < 2, 1.0, -1.0)
+    errors = 1e-9 * 0.8 ** cycles + pattern
+    # the band widens to 18 ps around the pattern's centre: 0.8^k < 0.01 again
+    assert step.settle_cycles(errors) == 21
