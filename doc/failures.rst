@@ -60,8 +60,23 @@ otherwise, the runs were schematic benches at the typical corner.
    1 ns initial error it measures and checks, and ends after 34 reference
    cycles at 1/50 of the VCO period. It still takes 35 to 40 minutes at tt
    (27,400 steps), with a quarter of the time points rejected. Looser
-   abstol, vntol, trtol and itl4 left those counts almost unchanged, and
-   the cause is not found.
+   abstol, vntol, trtol and itl4 left those counts almost unchanged.
+   The cause was the XSPICE bridges: with any XSPICE device in the circuit
+   ngspice lowers trtol from 7 to 1 for the whole circuit and says so in the
+   log, so the trtol option had no effect. The deck now sets the control
+   variable xtrtol to 7. On the first 60 ns of the typical deck this removed
+   every rejected step and cut the transient time from 208 to 128 s (runs of
+   60 ns under the same load). Newton still takes 5.4 iterations a step, the
+   same with abstol 1 nA or reltol 2e-3, which points to the limiting of
+   large voltage steps on the rail-to-rail edges.
+
+1.13 DTC frozen by device bypass
+   The option bypass=1 cut the device load time by 15 %, but in the loop
+   deck the DTC then gave refd a fixed 0.46 ns after ref whatever its code,
+   and from the seventh cycle no refd at all. The same 140 ns deck without
+   bypass gives refd 3.5 ns after ref as before. Device bypass skips a
+   device whose terminal voltages move less than the tolerance, and the
+   slow ramp into the comparator is such a case. It is left off.
 
 1.9 Alignment returned an unchecked delay
    align() returned its last delay after its last try without checking it.
