@@ -10,8 +10,8 @@ import cocotb
 import numpy as np
 
 from model.timedomain import Plant
-from tb.logic_measure import MeasureError, gain_error, lock_time, rises
-from tb.loop_driver import PERIOD_PS, REF_HZ, LoopDriver
+from tb.logic_measure import MeasureError, gain_error, lock_time, residue_jumps, rises
+from tb.loop_driver import PERIOD_PS, REF_HZ, LoopDriver, read
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -54,7 +54,8 @@ class Outcome:
     """Collects the checks of one case and writes them for the runner."""
 
     def __init__(self, name):
-        self.name = name
+        # a run on another corner's fits files its results under its own names
+        self.name = name + os.environ.get("GS_SUFFIX", "")
         self.misses = []
         self.data = {}
 
@@ -302,6 +303,205 @@ async def loss_of_lock(dut):
     outcome.finish()
 
 
+# ----------------------------------------------------------------------------
+# Restart count behind lock_fail
+# ----------------------------------------------------------------------------
+
+HELD_CYCLES = 1 << 14        # held lock that clears the restart count
+LOCK_WAIT   = 2_000
+LOSS_WAIT   = 400
+FAIL_STATE  = 12
+
+
+class Watch:
+    """Runs the loop one cycle at a time, keeping the cycles at which
+    lock_fail was high and at which a planned loss of lock came."""
+
+    def __init__(self, loop):
+        self.loop = loop
+        self.lock_fail = []
+        self.losses = []
+
+    async def run(self, cycles, until=None):
+        lock_fail = self.loop.dut.seq.lock_fail
+        for count in range(1, cycles + 1):
+            await self.loop.run(1)
+            if read(lock_fail):
+                self.lock_fail.append(self.loop.cycle)
+            if until is not None and until():
+                return count
+        return None
+
+    async def lock(self):
+        locked = self.loop.dut.locked
+        return await self.run(LOCK_WAIT, lambda: read(locked) == 1)
+
+    async def lose_lock(self, slow=0.03):
+        """fb from a clock slow by the given fraction until the lock flag falls,
+        then the plant's fb again."""
+        period = 1 / ((1 - slow) * REF_HZ)
+        state = {"next": None}
+
+        def slow_fb(start_ps):
+            start = start_ps * 1e-12
+            if state["next"] is None:
+                state["next"] = start + 3e-9
+            edges = []
+            while state["next"] < start + PERIOD_PS * 1e-12:
+                edges.append(state["next"] - start)
+                state["next"] += period
+            return edges
+
+        self.loop.fb_source = slow_fb
+        locked = self.loop.dut.locked
+        taken = await self.run(LOSS_WAIT, lambda: read(locked) == 0)
+        self.loop.fb_source = None
+        if taken is not None:
+            self.losses.append(self.loop.cycle)
+        return taken
+
+
+async def restart_start(dut, n=12, frac=16384):
+    plant = Plant(params(), seed=1, noise=False)
+    loop = LoopDriver(dut, plant)
+    loop.keep = False
+    await loop.start()
+    errors = await program(loop, n, frac)
+    if any(errors):
+        raise AssertionError(f"valid writes refused: {errors}")
+    return loop, Watch(loop)
+
+
+async def losses(outcome, watch, count, held):
+    """count losses of lock, each after the lock has been held for held cycles
+    (the first right after the first lock)."""
+    for index in range(count):
+        if not outcome.check(await watch.lock() is not None, f"no lock before loss {index + 1}"):
+            return False
+        if index > 0:
+            await watch.run(held)
+        if not outcome.check(await watch.lose_lock() is not None, f"loss {index + 1} did not come"):
+            return False
+    return True
+
+
+@cocotb.test()
+async def restart_writes(dut):
+    outcome = Outcome("restart_writes")
+    loop, watch = await restart_start(dut)
+    outcome.check(await watch.lock() is not None, "no first lock")
+
+    # four quick writes of N restart the sequence and are no failures
+    for _ in range(4):
+        await loop.write(N_REG, 12)
+        await watch.run(16)
+    outcome.check(await watch.lock() is not None, "no lock after four quick writes of N")
+    outcome.check(not watch.lock_fail, "lock_fail rose after four writes of N")
+
+    # a write clears three losses of lock, so a fourth sets nothing
+    if await losses(outcome, watch, 3, 0):
+        outcome.check(await watch.lock() is not None, "no lock after three losses")
+        await loop.write(N_REG, 12)
+        outcome.check(await watch.lock() is not None, "no lock after the write")
+        outcome.check(await watch.lose_lock() is not None, "loss after the write did not come")
+        outcome.check(await watch.lock() is not None, "no lock after the loss after the write")
+    outcome.data["losses"] = len(watch.losses)
+    outcome.check(not watch.lock_fail, f"lock_fail rose at cycle {watch.lock_fail[:1]}")
+    outcome.finish()
+
+
+@cocotb.test()
+async def spaced_losses(dut):
+    outcome = Outcome("spaced_losses")
+    _, watch = await restart_start(dut)
+    held = HELD_CYCLES + 512
+    if await losses(outcome, watch, 4, held):
+        outcome.check(await watch.lock() is not None, "no lock after the fourth loss")
+    outcome.data.update(losses=len(watch.losses), held_cycles=held)
+    outcome.check(len(watch.losses) == 4, f"{len(watch.losses)} losses of lock, 4 planned")
+    outcome.check(not watch.lock_fail, f"lock_fail rose at cycle {watch.lock_fail[:1]}")
+    outcome.finish()
+
+
+@cocotb.test()
+async def close_losses(dut):
+    outcome = Outcome("close_losses")
+    _, watch = await restart_start(dut)
+    held = HELD_CYCLES // 2
+    complete = await losses(outcome, watch, 4, held)
+    fourth = watch.losses[-1] if watch.losses else None
+    await watch.run(300)
+    outcome.data.update(losses=len(watch.losses), held_cycles=held)
+    outcome.check(len(watch.losses) == 4, f"{len(watch.losses)} losses of lock, 4 planned")
+    if complete and outcome.check(bool(watch.lock_fail), "lock_fail never rose after four close losses"):
+        outcome.check(watch.lock_fail[0] > fourth, "lock_fail rose before the fourth loss")
+        outcome.check(int(dut.seq.state.value) == FAIL_STATE, "the sequencer left the failed state")
+        outcome.check(int(dut.locked.value) == 0 and watch.lock_fail[-1] == watch.loop.cycle,
+                      "the loop locked again or lock_fail fell")
+    outcome.finish()
+
+
+# ----------------------------------------------------------------------------
+# LMS updates per residue period near an integer
+# ----------------------------------------------------------------------------
+
+RESIDUE_PERIOD = 65536
+TRACK_STATE    = 11
+
+
+async def jump_case(dut, name, n, frac):
+    """Counts the cycles in which the LMS updates over one whole residue
+    period in tracking, against the residue jumps of more than one half that
+    the datasheet's rule allows them after."""
+    outcome = Outcome(name)
+    plant = Plant(params(), seed=1, noise=False)
+    loop = LoopDriver(dut, plant)
+    await loop.start()
+    await program(loop, n, frac)
+    for _ in range(COLD_CYCLES):
+        await loop.run(1)
+        if read(loop.state_handle) == TRACK_STATE:
+            break
+    if not outcome.check(int(dut.ready.value) == 1, f"not ready {COLD_CYCLES} cycles after the start"):
+        outcome.finish()
+    outcome.data["ready_us"] = loop.cycle * PERIOD_PS * 1e-6 - loop.released_us
+
+    # one read a cycle, just before the rising edge that takes the update
+    loop.keep = False
+    residue, updates, carries, ready = [], [], [], []
+    gain_start = int(dut.dtc_gain.value)
+    handles = (dut.lms.residue, dut.lms.updating, dut.ratio, dut.ready)
+    for _ in range(RESIDUE_PERIOD + 2):
+        await loop.run(1)
+        values = [read(handle) for handle in handles]
+        residue.append(values[0])
+        updates.append(values[1])
+        carries.append(values[2] == n + 1)
+        ready.append(values[3])
+    residue = np.array(residue)
+    updates = np.array(updates[1:], dtype=bool)
+    jumps = residue_jumps(residue)
+    window = updates[:RESIDUE_PERIOD]
+    outcome.data.update(updates_per_period=int(window.sum()), jumps_per_period=int(jumps[:RESIDUE_PERIOD].sum()),
+                        carries_per_period=int(np.sum(carries[1:RESIDUE_PERIOD + 1])),
+                        gain_codes=[gain_start / 256, int(dut.dtc_gain.value) / 256])
+    outcome.check(all(ready), "ready fell while tracking")
+    outcome.check(int(window.sum()) == 1, f"{int(window.sum())} LMS updates in one residue period, 1 allowed")
+    outcome.check(np.array_equal(updates, jumps),
+                  f"updates away from the residue jumps at cycles {np.flatnonzero(updates != jumps)[:4].tolist()}")
+    outcome.finish()
+
+
+@cocotb.test()
+async def jump_updates_top(dut):
+    await jump_case(dut, "jump_updates_top", 12, 65535)
+
+
+@cocotb.test()
+async def jump_updates_bottom(dut):
+    await jump_case(dut, "jump_updates_bottom", 12, 1)
+
+
 async def drift_case(dut, name, frac):
     outcome = Outcome(name)
     loop = await cold_start(dut, 12, frac, cycles=15_000)
@@ -457,11 +657,8 @@ async def rewrite_restart(dut):
 @cocotb.test()
 async def falling_edge_count(dut):
     outcome = Outcome("falling_edge_count")
-    table = params()["dtc"]["trims"]
-    trim = table.get("3", table.get(3))
-    codes = np.array(trim["codes"], dtype=float)
-    delays = np.array(trim["delay"], dtype=float)
-    tree_ps = int(round(float(np.interp(128, codes, delays)) * 1e12))
+    # trim 3, which N = 11 starts at, may lie between fitted trims
+    tree_ps = int(round(Plant(params(), seed=1, noise=False).dtc_delay(128, 3) * 1e12))
     outcome.data["tree_ps"] = tree_ps
     n, frac = 11, 65 * 512
     loop = await cold_start(dut, n, frac, cycles=6_000, tree_ps=tree_ps)
@@ -498,4 +695,43 @@ async def top_gain_saturation(dut):
     outcome.check(len(zero) >= 50, f"only {len(zero)} cycles with r = 0")
     wrapped = [sample.values["code"] for sample in zero if sample.values["code"] != 255]
     outcome.check(not wrapped, f"codes at r = 0 other than 255: {sorted(set(wrapped))}")
+    outcome.finish()
+
+
+# ----------------------------------------------------------------------------
+# Loop-gain calibration against the fraction
+# ----------------------------------------------------------------------------
+# Step 7 at F = 0, 1/4 and 1/2 of N = 12 must find the same loop gain, Icp x
+# Kvco / N at the calibrated state. A step whose sign followed the residue
+# would leave the search at an arbitrary code, a factor of up to 4.9 apart.
+
+BWCAL_FRACTIONS = (0, 16384, 32768)
+BWCAL_SPREAD    = 0.10
+BWCAL_CYCLES    = 12_500
+
+
+def calibrated_loop_gain(loop, n, frac):
+    state = calibrated_state(loop)
+    kvco = loop.plant.ring_frequency(int(state["band"]), state["vctrl"])[1]
+    return loop.plant.pump_current(int(state["cpcode"])) * kvco / (n + frac / 65536), state
+
+
+@cocotb.test()
+async def bwcal_fractions(dut):
+    outcome = Outcome("bwcal_fractions")
+    gains = []
+    for frac in BWCAL_FRACTIONS:
+        loop = await cold_start(dut, 12, frac, cycles=BWCAL_CYCLES)
+        ready = column(loop, "ready")
+        if not outcome.check(ready.any() and ready[-1], f"not ready at F = {frac}/65536"):
+            continue
+        gain, state = calibrated_loop_gain(loop, 12, frac)
+        gains.append(gain)
+        outcome.data[f"f{frac}"] = {"cpcode": int(state["cpcode"]), "band": int(state["band"]),
+                                    "vctrl": state["vctrl"], "loop_gain_a_hz_v": gain,
+                                    "ready_us": float(np.argmax(ready > 0)) * 0.02}
+    if len(gains) == len(BWCAL_FRACTIONS):
+        spread = max(gains) / min(gains) - 1
+        outcome.data["spread"] = spread
+        outcome.check(spread <= BWCAL_SPREAD, f"calibrated loop gains {spread * 100:.1f} % apart")
     outcome.finish()

@@ -19,6 +19,13 @@ OUTPUTS = ("ready", "locked", "band_fail", "cal_fail", "en", "preset", "bypass",
            "code", "trim", "bbtrim", "cpcode", "band", "ratio")
 
 
+def read(handle):
+    """Integer value of a signal. The simulator's bit string is read
+    directly, since a LogicArray for every read costs a tenth of a cycle's
+    run time; an x or z bit raises ValueError as int() of the array does."""
+    return int(handle._handle.get_signal_val_binstr(), 2)
+
+
 @dataclass
 class Sample:
     cycle: int
@@ -59,6 +66,15 @@ class LoopDriver:
         self.record = Record()
         self.keep = True
         self.released_us = None
+
+        # handles looked up once, since a lookup costs as much as a read
+        self.outputs = [(name, getattr(dut, name)) for name in OUTPUTS]
+        self.gain_handle = dut.dtc_gain
+        self.residue_handle = dut.residue
+        self.state_handle = dut.seq.state
+        self.clock_handle = dut.ref_clk
+        self.fb_handle = dut.fb
+        self.sign_handle = dut.sign
 
     # ------------------------------------------------------------------------
     # Event queue
@@ -115,20 +131,20 @@ class LoopDriver:
         await self.advance(self.now + 1)
 
     def set_clock(self, value):
-        self.dut.ref_clk.value = value
+        self.clock_handle.value = value
 
     def set_fb(self, value):
-        self.dut.fb.value = value
+        self.fb_handle.value = value
 
     def set_sign(self, value):
-        self.dut.sign.value = value
+        self.sign_handle.value = value
 
     # ------------------------------------------------------------------------
     # Plant cycle
     # ------------------------------------------------------------------------
 
     def read_outputs(self):
-        return {name: int(getattr(self.dut, name).value) for name in OUTPUTS}
+        return {name: read(handle) for name, handle in self.outputs}
 
     def plant_cycle(self):
         values = self.read_outputs()
@@ -150,9 +166,9 @@ class LoopDriver:
         if self.keep:
             self.record.samples.append(Sample(
                 cycle=self.cycle, time_us=self.now * 1e-6, values=values,
-                gain=int(self.dut.dtc_gain.value), residue=int(self.dut.residue.value),
+                gain=read(self.gain_handle), residue=read(self.residue_handle),
                 f_vco=float(self.plant.f_vco), phase_error=float(self.plant.phase_error),
-                state=int(self.dut.seq.state.value)))
+                state=read(self.state_handle)))
 
     # ------------------------------------------------------------------------
     # APB
