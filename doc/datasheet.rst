@@ -380,35 +380,46 @@ the transistor trajectory.
 ==========
 
 The results are listed in the README table, with the run and source of
-each. The transistor loop at the typical corner starts from the presets in
-the following table. The loop bench that takes them from the model's cold
-start at each corner is not in the sign-off configuration yet.
+each. The loop bench takes the transistor loop's presets from the model's
+cold start at its own corner, N = 12 and F = 1/4, and starts gs_ctrl in the
+calibrated tracking state with them. The presets of the last clean-clone
+sign-off run are given in the following table.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 20 50
+   :widths: 30 20 20 20
 
    * - Preset
-     - Value
-     - Source
+     - tt
+     - ss_hot
+     - ff_cold
    * - band
-     - 8
-     - ring bench table, and a scratch run giving 612 MHz at 0.868 V
-   * - vctrl
-     - 0.868 V
-     - the same scratch run
+     - 7
+     - 13
+     - 1
+   * - vctrl (V)
+     - 0.913
+     - 0.866
+     - 0.921
    * - DTC slope trim
      - 4
-     - scratch DTC run, range 1.96 ns at trim 4
-   * - DTC gain
-     - 213 codes
-     - one 1.633 ns period over 1.96 ns / 255
-   * - sampling-flop trim
-     - 6
-     - skew bench, best trim at tt
+     - 4
+     - 4
+   * - DTC gain (codes)
+     - 211.9
+     - 208.9
+     - 230.3
    * - pump code
-     - 14 (33.1 uA)
-     - the pump current of the first loop, on the re-centred DAC
+     - 24
+     - 13
+     - 34
+   * - sampling-flop trim
+     - 4
+     - 4
+     - 8
+
+The transistor run did not lock at tt and stopped at ss_hot in that run,
+because of the deck's start (failure notes 1.14 and 1.15).
 
 7. Known departures
 ===================
@@ -428,6 +439,6 @@ ring's gain is still to be lowered with the band re-run that design review
 F7 plans. With the band chosen at the preset level, the drift margin
 is negative at tt and ff_cold (drift bench), and the band re-run is not built.
 
-The model's block fits take about 18 minutes a corner, and the transistor
-loop 35 to 40 minutes at tt, so the CI run is over its time budget. Each of
-these is on the pending list.
+The model's block fits take 12 to 24 minutes a corner inside a whole CI
+run, and the loop bench about 47 minutes (fits 17, transistor deck 30), so
+the CI run is over its time budget. Each of these is on the pending list.

@@ -474,9 +474,12 @@ than from the netlist. The findings are listed in the following table.
        hold.
      - Risks lock rows
      - A longer run, or the specification's two-run form.
-     - loop bench at tt: locked, 54.6 ps peak to peak over the last 20 of
-       34 cycles on transistors. The error's decay over a longer run is
-       not checked.
+     - The loop bench carries the transistor run's step on in the model
+       for 300 cycles and prints model_settle_cycles, 91 at tt on the
+       repaired filter (last clean-clone sign-off run). The transistor run
+       holds 34 cycles, so the decay beyond them rests on the model and its
+       step comparison with the transistors (step_agreement), which is not
+       met yet (failure note 1.14).
    * - P11
      - At F = 65535/65536 a carry comes in almost every cycle, so an update
        rule keyed to carries runs every cycle, and a 4.3 % gain drift gives

@@ -70,14 +70,6 @@ otherwise, the runs were schematic benches at the typical corner.
    same with abstol 1 nA or reltol 2e-3, which points to the limiting of
    large voltage steps on the rail-to-rail edges.
 
-1.13 DTC frozen by device bypass
-   The option bypass=1 cut the device load time by 15 %, but in the loop
-   deck the DTC then gave refd a fixed 0.46 ns after ref whatever its code,
-   and from the seventh cycle no refd at all. The same 140 ns deck without
-   bypass gives refd 3.5 ns after ref as before. Device bypass skips a
-   device whose terminal voltages move less than the tolerance, and the
-   slow ramp into the comparator is such a case. It is left off.
-
 1.9 Alignment returned an unchecked delay
    align() returned its last delay after its last try without checking it.
    It was removed, and a missing edge, an unequal refd count or an initial
@@ -97,6 +89,41 @@ otherwise, the runs were schematic benches at the typical corner.
    trims were low at time zero and the bias would have started during the
    run. The gs_ctrl wrapper inverts the bits that are 1 at reset, and the
    deck turns them back with kit inverters.
+
+1.13 DTC frozen by device bypass
+   The option bypass=1 cut the device load time by 15 %, but in the loop
+   deck the DTC then gave refd a fixed 0.46 ns after ref whatever its code,
+   and from the seventh cycle no refd at all. The same 140 ns deck without
+   bypass gives refd 3.5 ns after ref as before. Device bypass skips a
+   device whose terminal voltages move less than the tolerance, and the
+   slow ramp into the comparator is such a case. It is left off.
+
+1.14 Start kick in the loop from the model's cold start
+   At tt the run from the cold-start presets (pump code 24 on the repaired
+   DAC, C1 165 pF) was not locked after 34 cycles: 341 ps peak to peak over
+   the last 20, against 0.89 ns measured at the first refd edge. The
+   divider starts with the reset ratio 8 on its pins, so its second fb edge
+   reaches the PFD at 9.6 ns while the first refd edge comes at 24.1 ns.
+   The pump runs down for about 14 ns, vctrl falls by 50 mV, the ring runs
+   5.6 % slow in the first cycle, and the error jumps by 1.1 ns in one
+   cycle, which the model, started from the measured 0.89 ns, does not see
+   (step error 119.6 %). Probe runs of 40 to 80 ns showed two more causes:
+   with the reference low, the operating point can leave the PFD's fb half
+   set, or armed with fb high, so the pump runs down from time zero; and the
+   first fb edge moves with the corner (22.7 ns after the kick at tt with
+   the PFD idle, and 16.8 ns at ff_cold and 23.9 ns at ss_hot in probes with
+   the reference rising at 14 ns). A start from the step before the
+   accumulator's first (ratio 13 and code g x F on the pins), both PFD halves
+   idle at the operating point, and the first reference edge placed from a
+   45 ns probe run of the same deck with the reference held low, locked at
+   tt: 50.8 ps peak to peak from a measured 1.01 ns, step error 8.4 %, in a
+   hand run on the loop bench's typical fits. It is not in the bench yet.
+
+1.15 First reference edge placed by a count fitted at tt
+   The first reference edge is placed 13.94 VCO periods after the ring's
+   kick, a count read from one typical run. At ss_hot the first refd edge
+   then came 7.7 ns from its fb edge, and the run stopped on its
+   initial-error check. The probe run of note 1.14 replaces the count.
 
 2. Oscillator and buffers
 =========================

@@ -61,28 +61,30 @@ The figures are given in the following table, worst value per corner.
 | Sampling flop against pump zero, best trim (ps) | within 5 (stretch) | 2.31 | 2.26 | -0.68 | skew | schematic |
 | Pump up/down mismatch, vctrl 0.4 to 1.3 V (%) | at most 1 (stretch) | 0.13 | 0.08 | 0.12 | skew | schematic |
 | Lock flag after reset release (us) | at most 20 | 14.82 | 14.83 | 14.82 | model | model |
-| Closed-loop bandwidth, worst of N = 8, 12, 16 (MHz) | 1.5 to 2.5 | 2.13 | 2.78 (missed) | 1.55 | model | model |
-| Closed-loop peaking (dB) | at most 2 | 1.84 | 1.50 | 2.59 (missed) | model | model |
-| Calibrated pump code, margin to the DAC ends (%) | at least 20 | 8, 24.6 | 2, 7.5 (missed) | 10, 29.1 | model | model |
-| LMS settling of the DTC gain to 2 % (us) | at most 200 | 29.6 | 27.0 | 41.9 | model | model |
-| Worst fractional spur (dBc) | at most -35 | -43.4 | -37.5 | -39.1 | model | model |
-| Worst spur, five mismatch samples at tt (dBc) | at most -35 | -41.4 to -43.1, sample 4 stopped | | | model | model |
-| Integrated jitter, 10 kHz to 25 MHz, estimate (ps) | at most 15 | 14.29 | 28.89 (missed) | 9.85 | model | model |
+| Closed-loop bandwidth, worst of N = 8, 12, 16 (MHz) | 1.5 to 2.5 | 2.11 | 2.31 | 1.83 | model | model |
+| Closed-loop peaking (dB) | at most 2 | 1.37 | 1.08 | 1.80 | model | model |
+| Calibrated pump code, margin to the DAC ends (%) | at least 20 | 21, 56.2 | 11, 40.1 | 38, 46.0 | model | model |
+| LMS settling of the DTC gain to 2 % (us) | at most 200 | 23.8 | 31.4 | 151.2 | model | model |
+| Worst fractional spur (dBc) | at most -35 | -42.9 | -37.8 | -33.6 (missed) | model | model |
+| Worst spur, five mismatch samples at tt (dBc) | at most -35 | -41.4 to -43.1 | | | model | model |
+| Integrated jitter, 10 kHz to 25 MHz, estimate (ps) | at most 15 | 4.71 | 7.06 | 3.74 | model | model |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | 0 (four cold starts) | 0 (four cold starts) | logic | RTL |
 
-The transistor loop at tt locked in the same sign-off run, with 54.6 ps of
-phase error peak to peak over the last 20 of its 34 cycles, from a measured
-initial error of 980 ps, in 41 minutes.
-
-The loop figures are from the closed loop of every analog block on
-transistors with the accumulator RTL in Icarus, at the typical corner, run
-for 34 reference cycles from a measured 1 ns initial error. The lock
-transient plot (`doc/plots/lock_transient.png`) is still the one of the
-first 1.1 us run. It starts from hand presets of band,
-vctrl, DTC trim and gain, sampling-flop trim and pump code. The bench that
-takes its presets from the model's cold start at each corner, with gs_ctrl
-in the deck, is not in the configuration yet, so the other two corners stop
-with that reason. The ring's tuning curves at tt are in
+The loop bench now takes its presets (band, vctrl, DTC trim and gain, pump
+code and sampling-flop trim) from the model's cold start at its own corner,
+and runs gs_ctrl through d_cosim in the transistor deck from the calibrated
+tracking state, for 34 reference cycles. In this sign-off run it did not lock
+at tt (341 ps peak to peak over the last 20 cycles from a measured 0.89 ns
+initial error, step error against the model 119.6 %), and it stopped at
+ss_hot, where the first refd edge came 7.7 ns from its fb edge. The cause is
+the deck's start (failure notes 1.14 and 1.15): the divider's reset ratio
+and the PFD's state at the operating point let the pump run for about 14 ns
+before the first comparison. A start from the step before the accumulator's
+first, with the PFD idle and the first reference edge placed from a short
+probe run, locked at tt in a hand run on the same fits (50.8 ps peak to peak,
+step error 8.4 %) and is not in the bench yet. The lock transient plot
+(`doc/plots/lock_transient.png`) is still the one of the first 1.1 us run
+from hand presets. The ring's tuning curves at tt are in
 `doc/plots/ring_bands.png`, and the model's phase noise by source at tt in
 `doc/plots/phase_noise.png`.
 
@@ -100,8 +102,10 @@ CI prints. The DTC layout and the logic flow are not built yet.
 
 ## Commands
 
-The main job runs the closed loop on transistors at the typical corner and
-writes the lock transient to `doc/plots/lock_transient.png`:
+The main job fits the blocks at the typical corner, runs the control logic's
+cold start around the model, then the closed loop on transistors from the
+calibrated state it reaches, compares the loop's phase step with the model's,
+and writes the lock transient to `doc/plots/lock_transient.png`:
 
     make loop
 
