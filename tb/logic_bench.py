@@ -264,16 +264,9 @@ async def offset_30ps(dut):
     outcome.finish()
 
 
-@cocotb.test()
-async def loss_of_lock(dut):
-    outcome = Outcome("loss_of_lock")
-    loop = await cold_start(dut, 12, 16384, cycles=15_000)
-    ready = column(loop, "ready")
-    if not outcome.check(ready.any() and ready[-1], "not ready before the frequency error"):
-        outcome.finish()
-
-    # fb from a clock 1 % slow, continuing from the last edge of the loop
-    period = 1 / (0.99 * REF_HZ)
+def slow_fb_source(slow):
+    """fb edges from a clock slow by the given fraction, starting 3 ns into the first cycle asked for."""
+    period = 1 / ((1 - slow) * REF_HZ)
     state = {"next": None}
 
     def slow_fb(start_ps):
@@ -286,8 +279,20 @@ async def loss_of_lock(dut):
             state["next"] += period
         return edges
 
+    return slow_fb
+
+
+@cocotb.test()
+async def loss_of_lock(dut):
+    outcome = Outcome("loss_of_lock")
+    loop = await cold_start(dut, 12, 16384, cycles=15_000)
+    ready = column(loop, "ready")
+    if not outcome.check(ready.any() and ready[-1], "not ready before the frequency error"):
+        outcome.finish()
+
+    # fb from a clock 1 % slow, continuing from the last edge of the loop
     switch = len(loop.record.samples)
-    loop.fb_source = slow_fb
+    loop.fb_source = slow_fb_source(0.01)
     await loop.run(600)
     locked = column(loop, "locked")[switch:]
     ready = column(loop, "ready")[switch:]
@@ -339,20 +344,7 @@ class Watch:
     async def lose_lock(self, slow=0.03):
         """fb from a clock slow by the given fraction until the lock flag falls,
         then the plant's fb again."""
-        period = 1 / ((1 - slow) * REF_HZ)
-        state = {"next": None}
-
-        def slow_fb(start_ps):
-            start = start_ps * 1e-12
-            if state["next"] is None:
-                state["next"] = start + 3e-9
-            edges = []
-            while state["next"] < start + PERIOD_PS * 1e-12:
-                edges.append(state["next"] - start)
-                state["next"] += period
-            return edges
-
-        self.loop.fb_source = slow_fb
+        self.loop.fb_source = slow_fb_source(slow)
         locked = self.loop.dut.locked
         taken = await self.run(LOSS_WAIT, lambda: read(locked) == 0)
         self.loop.fb_source = None
