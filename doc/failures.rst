@@ -125,6 +125,12 @@ otherwise, the runs were schematic benches at the typical corner.
    then came 7.7 ns from its fb edge, and the run stopped on its
    initial-error check. The probe run of note 1.14 replaces the count.
 
+1.16 Transistor deck slow at ff_cold
+   In the clean-clone sign-off run the loop deck took 30 minutes at tt and
+   ss_hot but was still running at ff_cold after 54 minutes, and was stopped
+   there so that the run could end. A 45 ns probe of the same deck took
+   9.4 minutes at ff_cold against 2.2 at tt. The cause is not found.
+
 2. Oscillator and buffers
 =========================
 
