@@ -31,9 +31,7 @@ tested in `tb/` around the phase-domain model of `model/`.
 
 The figures below are from the schematic (no block is drawn yet). They come
 from one `signoff run signoff/gazestrobe.toml` in a clean clone (the CI run
-of this version), bench and corner as named, except the power figure, which
-comes from `signoff sim signoff/gazestrobe.toml power --corner tt` after its
-preset was set for 800 MHz. The corners are tt (1.8 V, 27 C), ss_hot (ss,
+of this version), bench and corner as named. The corners are tt (1.8 V, 27 C), ss_hot (ss,
 1.71 V, 125 C, high R and C) and ff_cold (ff, 1.89 V, -40 C, low R and C).
 Rows with a temperature sweep give the worst of -40, 27 and 125 C.
 
@@ -51,15 +49,16 @@ The figures are given in the following table, worst value per corner.
 | Bias settling from en, 1 % (us) | at most 1 | 0.72 | 0.90 | 0.58 | startup | schematic |
 | Bias settling from every node at 0 V (us) | at most 1 | 0.72 | 0.90 | 0.58 | startup | schematic |
 | Bias settling on a 1 us supply ramp (us) | at most 2 | 1.55 | 1.74 | 1.40 | startup | schematic |
-| Filter preset to 1 %, from 0 V and both rails (us) | at most 1 | 0.57 | 0.76 | 0.43 | preset | schematic |
-| Power at 800 MHz (802.2 measured), N = 15, F = 65535/65536 (mW) | at most 22 | 10.05 | | | power | schematic |
-| Closed loop locked, N = 12, F = 0.25, 1 ns initial error | 1 | 1 | not built | not built | loop | schematic |
-| Loop phase error over the last 20 cycles, peak to peak (ps) | under 100 | 54.6 | | | loop | schematic |
+| Filter preset to 1 %, from 0 V and both rails (us) | at most 1 | 0.70 | 0.93 | 0.53 | preset | schematic |
+| Power at 800 MHz, N = 15, F = 65535/65536 (mW) | at most 22 | 10.03 | | | power | schematic |
+| Closed loop locked, N = 12, F = 0.25, from the cold-start presets | 1 | 0 (missed) | stopped, 7.7 ns initial error | stopped after 54 min | loop | schematic |
+| Loop phase error over the last 20 cycles, peak to peak (ps) | under 100 | 341.1 | | | loop | schematic |
+| Phase step, model against transistors (%) | at most 20 | 119.6 (missed) | | | loop | model and schematic |
 | Phase spacing error of the eight outputs (deg) | at most 5 | 0.59 | 0.58 | 0.67 | phases | schematic |
 | Drift margin, band chosen at the preset of one extreme (%) | at least 0 | -2.33 (missed) | 0.23 | -3.10 (missed) | drift | schematic |
 | Divider cycles of the wrong length | 0 | 0 | 0 | 0 | mmd | schematic |
-| Sampling flop against pump zero, best trim (ps) | within 5 (stretch) | 2.31 | 2.26 | -0.68 | skew | schematic |
-| Pump up/down mismatch, vctrl 0.4 to 1.3 V (%) | at most 1 (stretch) | 0.13 | 0.08 | 0.12 | skew | schematic |
+| Sampling flop against pump zero, best trim (ps) | within 5 (stretch) | -2.04 | 1.16 | 1.10 | skew | schematic |
+| Pump up/down mismatch, vctrl 0.4 to 1.3 V (%) | at most 1 (stretch) | 0.19 | 0.26 | 0.15 | skew | schematic |
 | Lock flag after reset release (us) | at most 20 | 14.82 | 14.83 | 14.82 | model | model |
 | Closed-loop bandwidth, worst of N = 8, 12, 16 (MHz) | 1.5 to 2.5 | 2.11 | 2.31 | 1.83 | model | model |
 | Closed-loop peaking (dB) | at most 2 | 1.37 | 1.08 | 1.80 | model | model |
@@ -122,7 +121,7 @@ only when the pins change.
 ## Tools
 
 The project needs ngspice 45 with d_cosim, Icarus Verilog, Verilator, the
-sky130A kit under `$PDK_ROOT`, Python 3.11 with NumPy, SciPy, Matplotlib,
+sky130A kit under `$PDK_ROOT`, Python 3.11 or newer with NumPy, SciPy, Matplotlib,
 pytest and cocotb, and `signoff`, the project's sign-off tool. Its last line
 is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing item is on the pending list.
@@ -130,10 +129,29 @@ failing item is on the pending list.
 `.ci/run` installs what it uses, runs `make test`, runs `signoff run` on
 every configuration in `signoff/` side by side, each with its log in
 `build/ci/`, and prints the pending list. On 8 cores the whole run of this
-version took 83 minutes, over its 60-minute budget (pending row ci_time).
-The benches took 65 minutes, led by the transistor loop at tt (41 minutes)
-and the model bench (24 to 27 minutes a corner, 12 to 14 for a mismatch
-sample), and the planted faults 18 minutes more.
+version ended SIGNOFF OPEN after 128 minutes, over its 60-minute budget
+(pending rows ci_time, model_time and loop_time). Its loop deck at ff_cold
+was stopped by hand after 54 minutes so that the run could end, and its rows
+fail there (failure note 1.16). The benches' times in that run, from their
+run folders, are given in the following table.
+
+| Bench | Runs | Core-minutes | Longest run (min) | Time-out (min) |
+|---|---|---|---|---|
+| loop | 3 | 169 (ff_cold stopped at 75) | 75 | 140 |
+| model, with five mismatch samples | 8 | 149 | 27 | 80 |
+| dtc | 3 | 47 | 16 | 50 |
+| mmd | 3 | 38 | 13 | 40 |
+| ring | 3 | 38 | 16 | 45 |
+| skew | 3 | 36 | 13 | 45 |
+| drift | 3 | 32 | 12 | 50 |
+| phases | 3 | 13 | 5 | 30 |
+| startup | 9 | 11 | 2 | 5 |
+| bias | 3 | 10 | 4 | 30 |
+| power | 1 | 8 | 8 | 40 |
+| logic | 1 | 7 | 7 | 30 |
+| preset, loop_beh | 4 | 2 | 1 | 5 |
+| fault lpf_c2_plates (model at three corners) | 3 | 75 | 25 | 80 |
+| fault lock_sample_rising (logic) | 1 | 8 | 8 | 30 |
 
 ## Documents
 
