@@ -111,7 +111,7 @@ def step_start(state, run):
 
 
 def compare(folder, params, state, run):
-    """step_error_pct and the preset's relative frequency error, model started like the run."""
+    """step_error_pct, the preset's relative frequency error and the model's settling cycles, model started like the run."""
     start = step_start(state, run)
     transistor = run["errors"][:, 1]
     model = step.run(params, start, SETTLE_CYCLES)
