@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from benches.measure import MeasureError, crossings, lock_decision, phase_errors, read_columns
+from tb.sim import RTL
 
 ROOT            = Path(__file__).resolve().parent.parent
 REF_PERIOD      = 20e-9
@@ -72,9 +73,6 @@ def reference_delay(vco_hz, divider_delay, first_refd_delay):
 # gs_ctrl starts in tracking with the calibrated state as its reset values,
 # since a run of 34 cycles has no room for the start-up sequence.
 
-RTL = ["gs_accum", "gs_regs", "gs_seq", "gs_band_search", "gs_lock_det", "gs_lms", "gs_bwcal", "gs_ctrl"]
-
-
 def wrapper_parameters(state):
     levels = reset_levels(state)
     flip = sum(1 << index for index, pin in enumerate(reversed(DRIVEN)) if levels[pin])
@@ -87,7 +85,7 @@ def build_ctrl(folder, state):
     target = folder / "ctrl.vvp"
     command = ["iverilog", "-g2012", "-o", str(target)]
     command += [f"-Pgs_ctrl_cosim.{name}={value}" for name, value in wrapper_parameters(state).items()]
-    command += [str(ROOT / f"rtl/{name}.sv") for name in RTL] + [str(ROOT / "tb/gs_ctrl_cosim.sv")]
+    command += [str(path) for path in RTL] + [str(ROOT / "tb/gs_ctrl_cosim.sv")]
     done = subprocess.run(command, capture_output=True, text=True)
     if done.returncode != 0:
         raise BenchError(f"iverilog failed: {done.stderr.strip()}")
