@@ -305,6 +305,7 @@ def main(argv=None):
         params = params_module.load(fitted, groups)
     params_path = folder / "params.json"
     params_path.write_text(json.dumps(params, indent=1))
+    print(f"fit_cached_runs = {params.get('cached_runs', 0)}")
     lap("fits")
 
     # a mismatch sample prints its spur alone

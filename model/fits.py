@@ -15,7 +15,7 @@ import numpy as np
 from scipy.optimize import least_squares
 
 from benches.measure import MeasureError, crossings, read_columns
-from model import fitmeasure as fm
+from model import fitcache, fitmeasure as fm
 from model import noise as noise_model
 
 class FitError(RuntimeError):
@@ -95,12 +95,24 @@ def deck(corner, title, body, control):
 
 
 def simulate(folder, name, text, outputs):
-    """Run a deck and return its log, failing on any error line or missing output."""
+    """Run a deck and return its log, failing on any error line or missing output.
+
+    A run whose inputs are the same as a kept one's is taken from the fit
+    cache instead, with every file it wrote.
+    """
     path = folder / f"{name}.sp"
     path.write_text(text)
     log = folder / f"{name}.log"
     for output in outputs:
         (folder / output).unlink(missing_ok=True)
+    try:
+        code = fitcache.key(text, folder, os.environ.get("SIGNOFF_NETLIST"))
+    except (OSError, fitcache.CacheError) as error:
+        raise FitError(f"{name}: no cache key: {error}") from None
+    kept = fitcache.fetch(code, folder, name, outputs)
+    if kept is not None:
+        return kept
+    before = fitcache.snapshot(folder)
     with open(log, "w") as stream:
         done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=stream,
                               stderr=subprocess.STDOUT)
@@ -111,6 +123,7 @@ def simulate(folder, name, text, outputs):
     missing = [output for output in outputs if not (folder / output).is_file()]
     if missing:
         raise FitError(f"{name} wrote no {missing[0]}; see {log}")
+    fitcache.store(code, folder, name, before)
     return result
 
 
@@ -590,20 +603,25 @@ def dtc_runs(folder, corner, name, plan, bypass_trim=None):
     return delays
 
 
-def fit_dtc(folder, corner, settings=None, with_bypass=True, probe=False):
+def fit_dtc(folder, corner, settings=None, with_bypass=True, probe=False, codes=TABLE_CODES, groups=True):
     """DTC table at every trim that the slope trim walks of the settings rest on.
 
     The walks start at N's first trim. Without probe the first round runs the
     whole table there, which is where nominal runs rest. With probe, as in a
     mismatch sample, every round runs only the end codes of the trims a walk
     passes and the table of the trims it rests on, so no table is run at a
-    trim that no calibration uses.
+    trim that no calibration uses. codes is the table; groups adds the first
+    fractional setting of each frequency group, whose trims the ramp slope
+    and the summary read.
     """
-    settings = list(settings or nominal_settings()) + GROUP_SETTINGS
+    codes = sorted(codes)
+    settings = list(settings or nominal_settings()) + (GROUP_SETTINGS if groups else [])
     delays, bypass = {}, None
-    ends = [TABLE_CODES[0], TABLE_CODES[-1]]
+    ends = [codes[0], codes[-1]]
+    if ends != [0, 255]:
+        raise FitError(f"a DTC table must run from code 0 to 255, not {ends}")
     first = sorted({first_trim(n) for n, frac in settings if frac})
-    plan = {trim: ends if probe else TABLE_CODES for trim in first}
+    plan = {trim: ends if probe else codes for trim in first}
     for round_ in range(10):
         found = dtc_runs(folder, corner, f"dtc_{round_}", plan,
                          FIRST_TRIMS["600"] if with_bypass and round_ == 0 else None)
@@ -613,7 +631,7 @@ def fit_dtc(folder, corner, settings=None, with_bypass=True, probe=False):
                        for trim in range(8) if (trim, ends[0]) in delays}
         missing, resting = trims_needed(settings, full_scales)
         plan = {trim: ends for trim in missing}
-        plan |= {trim: [code for code in TABLE_CODES if (trim, code) not in delays]
+        plan |= {trim: [code for code in codes if (trim, code) not in delays]
                  for trim in set(resting.values())}
         plan = {trim: codes for trim, codes in plan.items() if codes}
         if not plan:
@@ -622,8 +640,7 @@ def fit_dtc(folder, corner, settings=None, with_bypass=True, probe=False):
         raise FitError("the slope trim walks still ask for new DTC runs after ten rounds")
 
     result = {}
-    for trim in [trim for trim in range(8) if all((trim, code) in delays for code in TABLE_CODES)]:
-        codes = TABLE_CODES
+    for trim in [trim for trim in range(8) if all((trim, code) in delays for code in codes)]:
         values = np.array([delays[(trim, code)] for code in codes])
         lsb, inl, dnl = fm.inl_dnl(codes, values)
         carries = {f"{code}/{code + 1}": float(dnl[codes.index(code)]) for code in codes[:-1]
@@ -637,15 +654,17 @@ def fit_dtc(folder, corner, settings=None, with_bypass=True, probe=False):
             "inl_ps_max": float(np.max(np.abs(inl)) * lsb * 1e12),
             "dnl_lsb_carries": carries,
         }
-    groups = {group: resting[setting] for group, setting in zip(TARGETS_HZ, GROUP_SETTINGS)}
-    slope, ramp_volts = ramp_slope(folder, corner, groups["600"])
-    output = {"trims": result, "trim_for_group": groups, "ramp_slope_v_per_s": slope,
-              "ramp_trip_v": ramp_volts,
+    output = {"trims": result,
               "full_scale_passed": {str(trim): value for trim, value in full_scales.items()
                                     if str(trim) not in result},
               "resting_trims": {f"{n}/{frac}": trim for (n, frac), trim in resting.items()},
               "method": f"one run a code from the preset state to the refd edge, {DTC_STEP * 1e12:.0f} ps "
-                        "steps, at every trim that the gs_lms slope trim walks rest on (schematic)"}
+                        f"steps, {len(codes)} codes, at every trim that the gs_lms slope trim walks "
+                        "rest on (schematic)"}
+    if groups:
+        output["trim_for_group"] = {group: resting[setting] for group, setting in zip(TARGETS_HZ, GROUP_SETTINGS)}
+        output["ramp_slope_v_per_s"], output["ramp_trip_v"] = ramp_slope(folder, corner,
+                                                                         output["trim_for_group"]["600"])
     if with_bypass:
         output["bypass_delay"] = bypass
     return output
@@ -951,6 +970,7 @@ class Fitter:
             self.params["times"][name] = round(clock.time() - started, 2)
 
     def finish(self):
+        self.params["cached_runs"] = fitcache.hits
         if self.failures:
             error = FitError("; ".join(f"{name}: {text}" for name, text in self.failures.items()))
             error.params = self.params
