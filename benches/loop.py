@@ -1,6 +1,9 @@
 # ============================================================================
-# loop.py          Closed loop on transistors, fractional mode
+# loop.py          Closed-loop decks: settling run and ten transistor cycles
 # ============================================================================
+# N = 12 and F = 1/4 from gs_ctrl's calibrated tracking state. The settling
+# run has the oscillator and divider behavioural; the ten cycles are on
+# transistors alone. model/loop.py runs them as the loop and loop_tran benches.
 
 import os
 import re
@@ -18,32 +21,32 @@ N_INT           = 12
 FRAC            = 16384                  # F = 0.25
 TARGET_ERROR    = 1e-9                   # refd later than fb at the first comparison
 ERROR_TOLERANCE = 0.25e-9
-RUN_CYCLES      = 34                     # about 14 to settle, then the lock window
 LOCK_CYCLES     = 20
 VCO_HZ          = (N_INT + FRAC / 65536) / REF_PERIOD
-STEPS_PER_CYCLE = 50                     # time steps per VCO period, at least
 BRIDGE_DELAY    = 1e-12                  # XSPICE would take 1 ns
 RESET_RELEASE   = 0.6e-9
 
 # ----------------------------------------------------------------------------
-# First reference edge
+# Transistor run: ten cycles started in lock
 # ----------------------------------------------------------------------------
-# The ring starts from its kick at time zero and the divider from its
-# operating point with the reset ratio 8 on its pins, which puts its second fb
-# edge 5.71 VCO periods plus the divider delay after the kick. The cycle after
-# it still counts the reset ratio, so the third fb edge, the one the first
-# refd edge is placed against, comes FB_START_PERIODS after the kick. That is
-# 0.23 periods more than 5.71 + 8, because the pump runs down from the second
-# fb edge until the first refd edge and slows the ring (typical run with pump
-# code 14, 26 ns). The source's first falling edge must launch the first code
-# after the divider has loaded that 8 and before it loads the next ratio. Its
-# first rising edge crosses mid-rail 10.05 ns after its first falling edge,
-# and the kit buffer adds about 0.1 ns.
+# The run starts at the model's lock vctrl with the ring kicked from one
+# state. The reference source starts high and falls at FIRST_FALL, which
+# launches gs_ctrl's first ratio and code before the divider's first reload;
+# its first rise is placed from a probe of the same deck, held there, that
+# finds the divider's first fb edge. The first refd edge then comes
+# TRANSISTOR_ERROR after it, and every later cycle runs at the reference
+# period. The figures are the divider's count against the accumulator's
+# ratios, and the sign of the correction.
 
-FB_START_PERIODS = 13.94
-FIRST_FALL       = (6e-9, 15e-9)
-REF_RISE_AFTER   = 10.05e-9
-REF_BUFFER_DELAY = 0.1e-9
+TRANSISTOR_CYCLES = 10
+TRANSISTOR_ERROR  = 0.5e-9               # refd later than fb at the first comparison
+FIRST_FALL        = 1.2e-9               # after the reset release at RESET_RELEASE
+PROBE_STOP        = 30e-9                # the first fb rise comes up to 17 VCO periods in
+SOURCE_EDGE       = 100e-12
+REF_BUFFER_DELAY  = 0.1e-9
+CODE_SETTLE       = 2e-9                 # code and ratio through the core's drivers
+CLOCK_LOAD        = 100e-15              # each clock output's load, as gs_buf is sized for
+STEPS_PER_CYCLE   = 50                   # time steps per VCO period, at least
 
 
 class BenchError(RuntimeError):
@@ -54,17 +57,31 @@ def bits(value, width, prefix):
     return {f"{prefix}{bit}": (value >> bit) & 1 for bit in range(width)}
 
 
-def reference_delay(vco_hz, divider_delay, first_refd_delay):
-    """The source's first falling edge that puts the first refd edge TARGET_ERROR after fb.
+def reference_source(vdd, first_rise, cycles):
+    """PWL reference: high, a fall at FIRST_FALL, the first rise, then cycles periods of 20 ns.
+
+    first_rise None holds the source low after its fall, for the probe.
+    Each edge takes SOURCE_EDGE, centred on its time.
+    """
+    half = SOURCE_EDGE / 2
+    points = [(0.0, vdd), (FIRST_FALL - half, vdd), (FIRST_FALL + half, 0.0)]
+    if first_rise is not None:
+        if first_rise - FIRST_FALL < CODE_SETTLE:
+            raise BenchError(f"the first reference rise at {first_rise * 1e9:.3f} ns leaves the first code "
+                             f"less than {CODE_SETTLE * 1e9:.0f} ns to settle")
+        for cycle in range(cycles + 1):
+            rise = first_rise + cycle * REF_PERIOD
+            points += [(rise - half, 0.0), (rise + half, vdd),
+                       (rise + REF_PERIOD / 2 - half, vdd), (rise + REF_PERIOD / 2 + half, 0.0)]
+    return "vref refsrc 0 pwl(" + " ".join(f"{time:.6e} {value:g}" for time, value in points) + ")"
+
+
+def first_rise(fb_edge, first_refd_delay):
+    """The source's first rise that puts the first refd edge TRANSISTOR_ERROR after fb_edge.
 
     first_refd_delay is the DTC's delay from ref to refd at the first code.
     """
-    fb_edge = FB_START_PERIODS / vco_hz + divider_delay
-    delay = fb_edge + TARGET_ERROR - REF_RISE_AFTER - REF_BUFFER_DELAY - first_refd_delay
-    if not FIRST_FALL[0] < delay < FIRST_FALL[1]:
-        raise BenchError(f"the first reference edge would fall at {delay * 1e9:.3f} ns, "
-                         f"outside {FIRST_FALL[0] * 1e9:.0f} to {FIRST_FALL[1] * 1e9:.0f} ns")
-    return delay
+    return fb_edge + TRANSISTOR_ERROR - REF_BUFFER_DELAY - first_refd_delay
 
 
 # ----------------------------------------------------------------------------
@@ -120,7 +137,7 @@ def reset_levels(state):
     return levels | bits(int(state["cpcode"]), 6, "cpcode") | bits(int(state["band"]), 4, "band")
 
 
-def deck(folder, vdd, state, ref_delay, stop, record):
+def deck(folder, vdd, state, reference, stop, record, controls=True):
     step = 1 / (STEPS_PER_CYCLE * VCO_HZ)
     vctrl = state["vctrl"]
     levels = reset_levels(state)
@@ -138,7 +155,7 @@ def deck(folder, vdd, state, ref_delay, stop, record):
         "vss vss 0 0",
         "",
         "* reference: 100 ps edges, 50 ohm source, kit clock buffer",
-        f"vref refsrc 0 pulse({vdd} 0 {ref_delay:.6e} 100p 100p 9.9n 20n)",
+        reference,
         "rref refsrc refpad 50",
         "xrefbuf refpad vss vss vdd vdd ref sky130_fd_sc_hd__buf_4",
         "",
@@ -158,8 +175,14 @@ def deck(folder, vdd, state, ref_delay, stop, record):
         "",
         "xcore " + " ".join(pins) + " gs_core",
         "",
-        "* filter preset, and a kick that starts the ring from one state every run",
+        "* the PHY's clock inputs and wire on each phase output, as in the phases",
+        "* bench; an unloaded gs_buf slowed the run threefold at ff_cold (failure note 1.16)",
+        *(f"cout{phase} clk{phase} vss {CLOCK_LOAD:.0e}" for phase in range(8)),
+        "",
+        "* filter at the lock level, both detector halves idle, and a kick that",
+        "* starts the ring from one state every run",
         f".ic v(vctrl)={vctrl} v(xcore.xlpf.nzero)={vctrl}",
+        *pfd_idle(vdd),
         f".ic v(xcore.xring.a1p)={vdd} v(xcore.xring.a1n)=0",
         "",
         "* KLU and a charge tolerance of 0.1 fC each halve the run time; the",
@@ -172,8 +195,200 @@ def deck(folder, vdd, state, ref_delay, stop, record):
         "* any XSPICE device makes ngspice drop trtol from 7 to 1, which",
         "* rejects a quarter of the steps; xtrtol keeps the analog default",
         "set xtrtol=7",
-        "save v(ref) v(refd) v(fb) v(vctrl) v(en) v(preset)",
+        "save v(ref) v(refd) v(fb) v(vctrl) v(en) v(preset) v(xcore.ph0)",
         f"tran {step:.4e} {stop:.6e} 0 {step:.4e}",
+        "rusage totiter traniter trantime",
+        f"wrdata {record} v(ref) v(refd) v(fb) v(vctrl) v(xcore.ph0)",
+        *(["wrdata controls.txt v(en) v(preset)"] if controls else []),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+# ----------------------------------------------------------------------------
+# Settling run: behavioural oscillator and divider
+# ----------------------------------------------------------------------------
+# A settling run on transistors alone takes over 30 minutes a corner, so it
+# runs with the oscillator as a d_osc on the ring's fitted tuning curve and
+# the divider as an XSPICE state machine with the divider bench's delay,
+# both at the run's corner. Bias, DTC, detectors, pump and filter stay
+# transistors, and gs_ctrl acts through d_cosim as in the transistor run.
+# The divider is native XSPICE because ngspice takes back a rejected time
+# step in its own event queue but not in Icarus: a divider in d_cosim took
+# VCO edges up to 83 ps late at 100 ps steps (failure note 1.17). The
+# divider's first fb edge comes at its FIRST_COUNT-th VCO edge, so the
+# reference is placed from the fitted frequency without a probe run.
+
+REF_RISE_AFTER   = 10.05e-9             # the source's first rise after its first fall, mid-rail
+SETTLE_CYCLES    = 60                   # the lock window is the last 20
+# Steps of 66 ps keep the run within 40 ps of one at 33 ps mid-settling and
+# within 6 ps in lock, at two thirds of its time. At 200 ps the trapezoidal
+# rule rang on the PFD's dynamic nodes and set UP with no edge (failure
+# note 1.18).
+SETTLE_STEP      = 66e-12
+FIRST_COUNT      = N_INT
+RATIO_LEAD       = 3                    # gs_mmd takes the ratio three VCO edges before fb
+FB_HIGH          = 2                    # fb stays high for two VCO periods
+FB_RISE          = 50e-12               # fb bridge edge, as gs_mmd's output stage
+CURVE_STEP       = 0.05                 # d_osc tuning points, volts apart
+OSC_ONLY_BLOCKS  = ("xring ", "xmmd ", "xload", "xbuf", "cw_ph")
+LOGIC_REVERSAL_LIMIT = 1e-9             # d_cosim inputs that only the logic samples
+
+# the ring's vctrl input: four tail gates of 10.5 x 0.3 um at about 8.5 fF/um2
+# plus overlap, and its 12 fF of wire; the estimate of the load d_osc lacks
+RING_VCTRL_LOAD  = 120e-15
+
+
+def divider_states(first_count, first_length, flip=0):
+    """d_state table of the divider: one state per (count, length), five ratio bits in.
+
+    The count falls by one at each VCO edge; at count 1 the next edge
+    reloads it with the length, and fb is high in the first FB_HIGH states
+    after a reload. The length takes the ratio at count RATIO_LEAD + 1.
+    flip holds the ratio bits that gs_ctrl's wrapper sends inverted.
+    Returns the table's text and the reset state's number.
+    """
+    lengths = range(FB_HIGH + RATIO_LEAD + 1, 32)
+    states = [(count, length) for length in lengths for count in range(1, length + 1)]
+    if (first_count, first_length) not in states:
+        raise BenchError(f"the divider has no state with count {first_count} and length {first_length}")
+    number = {state: index for index, state in enumerate(states)}
+    lines = ["* generated by benches/loop.py: the settling run's divider, count and length",
+             "* [state] [fb] [ratio4 .. ratio0] -> [next state]"]
+    for count, length in states:
+        fb = "1s" if count > length - FB_HIGH else "0s"
+        for ratio in range(32):
+            if count == 1:
+                following = (length, length)
+            elif count == RATIO_LEAD + 1:
+                following = (count - 1, ratio if ratio in lengths else length)
+            else:
+                following = (count - 1, length)
+            if following[0] > following[1]:
+                following = (following[1], following[1])
+            bits = " ".join(str((ratio ^ flip) >> bit & 1) for bit in range(4, -1, -1))
+            lines.append(f"{number[(count, length)]} {fb} {bits} -> {number[following]}")
+    return "\n".join(lines) + "\n", number[(first_count, first_length)]
+
+
+def settle_core(folder):
+    """gs_core without the ring, the divider and the phase loads, as gs_core_settle."""
+    lines = (ROOT / "spice/gs_core.spice").read_text().splitlines()
+    kept, dropped = [], {prefix: 0 for prefix in OSC_ONLY_BLOCKS}
+    for line in lines:
+        prefix = next((prefix for prefix in OSC_ONLY_BLOCKS if line.startswith(prefix)), None)
+        if prefix:
+            dropped[prefix] += 1
+            continue
+        kept.append(line.replace(".subckt gs_core ", ".subckt gs_core_settle ")
+                    .replace(".ends gs_core", ".ends gs_core_settle"))
+    if missing := [prefix.strip() for prefix, count in dropped.items() if count == 0]:
+        raise BenchError(f"spice/gs_core.spice has no {missing[0]} line to leave out of the settling run")
+    if not any(line.startswith(".subckt gs_core_settle ") for line in kept):
+        raise BenchError("spice/gs_core.spice has no .subckt gs_core line")
+    path = folder / "gs_core_settle.spice"
+    path.write_text("* generated by benches/loop.py from spice/gs_core.spice: the ring, divider,\n"
+                    "* phase loads and buffers left out for the behavioural oscillator and divider\n"
+                    + "\n".join(kept) + "\n")
+    return path
+
+
+def tuning_points(frequency_of, low, high):
+    """d_osc's control and frequency arrays from a frequency(vctrl) function, low to high volts.
+
+    d_osc carries the end slopes on beyond them.
+    """
+    volts = np.round(np.arange(low, high + CURVE_STEP / 2, CURVE_STEP), 4)
+    hertz = np.array([frequency_of(volt) for volt in volts])
+    if np.any(np.diff(hertz) <= 0):
+        raise BenchError("the fitted tuning curve does not rise with vctrl")
+    return volts, hertz
+
+
+def settle_reference_delay(vco_hz, divider_delay, first_refd_delay):
+    """The source's first falling edge that puts the first refd edge TARGET_ERROR after fb.
+
+    The behavioural divider's first fb edge comes at its FIRST_COUNT-th VCO
+    edge plus the divider delay; d_osc gives its first rising edge half a
+    period after time zero.
+    """
+    fb_edge = (FIRST_COUNT - 0.5) / vco_hz + divider_delay
+    delay = fb_edge + TARGET_ERROR - REF_RISE_AFTER - REF_BUFFER_DELAY - first_refd_delay
+    if not 0.5e-9 < delay < REF_PERIOD / 2:
+        raise BenchError(f"the first reference edge would fall at {delay * 1e9:.3f} ns, "
+                         f"outside 0.5 to {REF_PERIOD / 2 * 1e9:.0f} ns")
+    return delay
+
+
+def settle_deck(folder, vdd, state, ref_delay, stop, curve, divider_delay, record):
+    vctrl = state["vctrl"]
+    levels = reset_levels(state)
+    pins = core_ports()
+    if missing := [pin for pin in DRIVEN + ["fb", "sign"] if pin not in pins]:
+        raise BenchError(f"gs_core has no port {missing[0]}")
+    logic_outputs = [f"{name}_d" for name in STATUS + DRIVEN]
+    volts, hertz = curve
+    table, first = divider_states(FIRST_COUNT, N_INT, wrapper_parameters(state)["FLIP"] & 0x1f)
+    (folder / "divider.states").write_text(table)
+    lines = [
+        "* gazestrobe settling run: behavioural oscillator and divider, transistors elsewhere",
+        f".include {os.environ['SIGNOFF_HEADER']}",
+        f".include {os.environ['SIGNOFF_NETLIST']}",
+        f".include {settle_core(folder)}",
+        "",
+        f"vdd vdd 0 {vdd}",
+        "vss vss 0 0",
+        "",
+        "* reference: 100 ps edges, 50 ohm source, kit clock buffer",
+        f"vref refsrc 0 pulse({vdd} 0 {ref_delay:.6e} 100p 100p 9.9n 20n)",
+        "rref refsrc refpad 50",
+        "xrefbuf refpad vss vss vdd vdd ref sky130_fd_sc_hd__buf_4",
+        "",
+        "* oscillator: the ring's fitted tuning curve in its band at this corner",
+        "avco vctrl vco_d vco",
+        ".model vco d_osc cntl_array=[" + " ".join(f"{volt:.4f}" for volt in volts) + "]",
+        "+ freq_array=[" + " ".join(f"{value:.6e}" for value in hertz) + "]",
+        f"+ duty_cycle=0.5 init_phase=0 rise_delay={BRIDGE_DELAY:.0e} fall_delay={BRIDGE_DELAY:.0e}",
+        f"cring_vctrl vctrl vss {RING_VCTRL_LOAD:.3e}",
+        "",
+        "* divider: counts VCO edges, takes gs_ctrl's ratio three edges before fb,",
+        "* and drives fb through a bridge with gs_mmd's delay and edge",
+        "adiv [" + " ".join(f"ratio{bit}_d" for bit in range(4, -1, -1)) + "] vco_d one_d [fb_d] divider",
+        f'.model divider d_state(state_file="{folder / "divider.states"}" reset_state={first} '
+        f"clk_delay={divider_delay - FB_RISE / 2:.4e} reset_delay=1e-12)",
+        "aone one_d zero",
+        ".model zero d_pulldown(load=1e-15)",
+        "afb [fb_d] [fb] bridge_fb",
+        f".model bridge_fb dac_bridge out_low=0 out_high={vdd} t_rise={FB_RISE:.0e} t_fall={FB_RISE:.0e}",
+        "",
+        "* gs_ctrl through d_cosim: reference, reset, fb and sign in, every core pin out",
+        f"vrst rst_a 0 pwl(0 0 {RESET_RELEASE - 0.1e-9:.3e} 0 {RESET_RELEASE:.3e} {vdd})",
+        "aadc [sign rst_a ref] [sign_d rst_d ref_d] bridge_in",
+        f".model bridge_in adc_bridge in_low={vdd / 2} in_high={vdd / 2} "
+        f"rise_delay={BRIDGE_DELAY:.0e} fall_delay={BRIDGE_DELAY:.0e}",
+        "actrl [sign_d fb_d rst_d ref_d] [" + " ".join(logic_outputs) + "] ctrl",
+        f'.model ctrl d_cosim simulation="ivlng" sim_args=["{folder / "ctrl.vvp"}"] delay={BRIDGE_DELAY:.0e}',
+        "adac [" + " ".join(f"{pin}_d" for pin in DRIVEN) + "] ["
+        + " ".join(f"{pin}_n" if levels[pin] else pin for pin in DRIVEN) + "] bridge_out",
+        f".model bridge_out dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p",
+        "",
+        "* inverters that turn back the bits the wrapper flips",
+        *(f"xflip_{pin} {pin}_n vss vss vdd vdd {pin} sky130_fd_sc_hd__inv_1" for pin in DRIVEN if levels[pin]),
+        "",
+        "xcore " + " ".join(pins) + " gs_core_settle",
+        "",
+        "* filter preset, and both detector halves idle",
+        f".ic v(vctrl)={vctrl} v(xcore.xlpf.nzero)={vctrl}",
+        *pfd_idle(vdd),
+        "",
+        ".option klu chgtol=1e-13",
+        "",
+        ".control",
+        "set num_threads=1",
+        "set xtrtol=7",
+        "save v(ref) v(refd) v(fb) v(vctrl) v(en) v(preset)",
+        f"tran {SETTLE_STEP:.4e} {stop:.6e} 0 {SETTLE_STEP:.4e}",
         "rusage totiter traniter trantime",
         f"wrdata {record} v(ref) v(refd) v(fb) v(vctrl)",
         "wrdata controls.txt v(en) v(preset)",
@@ -181,6 +396,22 @@ def deck(folder, vdd, state, ref_delay, stop, record):
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def pfd_idle(vdd):
+    return [f".ic v(xcore.xpfd.{half}.a)=0 v(xcore.xpfd.{half}.b)={vdd}" for half in ("xup", "xdn")]
+
+
+def settle_run(folder, vdd, state, ref_delay, curve, divider_delay):
+    """The settling run from the calibrated state; its lock figures, printed and returned."""
+    build_ctrl(folder, state)
+    stop = ref_delay + SETTLE_CYCLES * REF_PERIOD
+    text = settle_deck(folder, vdd, state, ref_delay, stop, curve, divider_delay, "settle.txt")
+    reversals = simulate(folder, text, "settle", LOGIC_REVERSAL_LIMIT)[1]
+    print_reversals(reversals)
+    check_controls(folder / "controls.txt", vdd)
+    return report(folder, folder / "settle.txt", vdd,
+                  "Settling run, behavioural oscillator and divider, N = 12, F = 1/4", ref_delay)
 
 
 REVERSAL = re.compile(r"Error: time reversal \(([-+0-9.eE]+)->([-+0-9.eE]+)\) in Icarus Shim VPI!")
@@ -194,7 +425,7 @@ def read_log(output):
     return reversals, re.findall(r"(?m)^.*(?:Error|error:|Timestep too small|aborted|Unable to open).*$", rest)
 
 
-def simulate(folder, text, name):
+def simulate(folder, text, name, reversal_limit=REVERSAL_LIMIT):
     """Run a deck in the folder and return its log.
 
     ngspice can reject a time step after Icarus has moved on, and d_cosim then
@@ -211,7 +442,7 @@ def simulate(folder, text, name):
     reversals, trouble = read_log(output)
     if done.returncode != 0 or trouble:
         raise BenchError(f"ngspice failed in {name}: {trouble[:2] or done.returncode}; see {log}")
-    if reversals and max(reversals) > REVERSAL_LIMIT:
+    if reversals and max(reversals) > reversal_limit:
         raise BenchError(f"d_cosim fell {max(reversals) * 1e12:.1f} ps behind in {name}; see {log}")
     return output, reversals
 
@@ -252,20 +483,86 @@ def check_edges(ref_edges, refd_edges):
         raise BenchError(f"{refd_edges.size} refd edges for {ref_edges.size} reference cycles")
 
 
-def check_initial_error(error):
-    if abs(error - TARGET_ERROR) > ERROR_TOLERANCE:
+def check_initial_error(error, target=TARGET_ERROR):
+    if abs(error - target) > ERROR_TOLERANCE:
         raise BenchError(f"the run starts from {error * 1e9:.3f} ns of phase error, "
-                         f"not {TARGET_ERROR * 1e9:.1f} ns; its ref_delay preset no longer fits")
+                         f"not {target * 1e9:.1f} ns; its first reference edge no longer fits")
 
 
-def run(folder, vdd, state, ref_delay):
-    """The transistor run from the calibrated state; its lock figures, printed and returned."""
+def first_fb_edge(record, vdd):
+    """The divider's first rising fb edge in the probe's record."""
+    time, (_, _, fb, _, _) = read_columns(record, 5)
+    edges = crossings(time, fb, vdd / 2)
+    if edges.size == 0:
+        raise BenchError(f"the probe saw no fb edge in {PROBE_STOP * 1e9:.0f} ns")
+    return float(edges[0])
+
+
+def ratio_counts(time, ph0, fb_edges, vdd):
+    """VCO rising edges between successive fb rising edges: the divider's count of each cycle."""
+    vco = crossings(time, ph0, vdd / 2)
+    return [int(np.count_nonzero((vco > low) & (vco <= high))) for low, high in zip(fb_edges[:-1], fb_edges[1:])]
+
+
+def correction(time, vctrl, errors, fb_edge):
+    """vctrl's step over the first comparison, and the last three errors' mean over the first.
+
+    errors are refd minus fb at successive refd edges. A correction of the
+    right sign pulls vctrl down for a positive first error (fb early) and up
+    for a negative one, and leaves a smaller error of the same sign. How
+    fast it shrinks is the settling run's and the model's to show: the
+    start vctrl comes from the fitted curve, which can leave the ring a
+    fraction of a percent off in frequency.
+    """
+    before = float(np.interp(fb_edge - 0.2e-9, time, vctrl))
+    after = float(np.interp(errors[0, 0] + 1e-9, time, vctrl))
+    shrink = float(np.mean(errors[-3:, 1]) / errors[0, 1])
+    return after - before, shrink
+
+
+def correction_right(step, initial, left):
+    """vctrl stepped against the first error, and the error kept its sign and shrank."""
+    return step * initial < 0 and 0 <= left < 1
+
+
+def transistor_run(folder, vdd, state, lock_vctrl, first_refd_delay, expected_ratios):
+    """Ten cycles on transistors from the lock vctrl; the count and correction figures, printed."""
     build_ctrl(folder, state)
-    stop = ref_delay + RUN_CYCLES * REF_PERIOD
-    reversals = simulate(folder, deck(folder, vdd, state, ref_delay, stop, "loop.txt"), "loop")[1]
+    started_state = dict(state, vctrl=lock_vctrl)
+    probe = deck(folder, vdd, started_state, reference_source(vdd, None, 0), PROBE_STOP, "probe.txt", False)
+    simulate(folder, probe, "probe")
+    fb_edge = first_fb_edge(folder / "probe.txt", vdd)
+    rise = first_rise(fb_edge, first_refd_delay)
+    print(f"tran_first_fb_ns = {fb_edge * 1e9:.4f}")
+    stop = rise + (TRANSISTOR_CYCLES - 0.5) * REF_PERIOD
+    text = deck(folder, vdd, started_state, reference_source(vdd, rise, TRANSISTOR_CYCLES), stop, "transistor.txt")
+    reversals = simulate(folder, text, "transistor")[1]
     print_reversals(reversals)
     check_controls(folder / "controls.txt", vdd)
-    return report(folder, folder / "loop.txt", vdd, "Closed loop on transistors, N = 12, F = 0.25", ref_delay)
+
+    time, (ref, refd, fb, vctrl, ph0) = read_columns(folder / "transistor.txt", 5)
+    ref_edges, refd_edges = started(time, ref, refd, vdd, FIRST_FALL)
+    check_edges(ref_edges, refd_edges)
+    fb_edges = crossings(time, fb, vdd / 2)
+    fb_edges = fb_edges[fb_edges > fb_edge - 0.1e-9]
+    initial = first_error(refd_edges, fb_edges)
+    pairs = phase_errors(refd_edges, fb_edges, REF_PERIOD)
+    errors = np.column_stack([pairs[:, 0], -pairs[:, 1]])
+    np.savetxt(folder / "transistor_error.txt", errors, header="refd_edge_s refd_minus_fb_s")
+    counts = ratio_counts(time, ph0, fb_edges, vdd)
+    step, shrink = correction(time, vctrl, errors, fb_edge)
+    count_ok = (len(counts) >= TRANSISTOR_CYCLES - 1 and pairs.shape[0] == refd_edges.size
+                and counts == list(expected_ratios[:len(counts)]))
+    sign_ok = correction_right(step, initial, shrink)
+    print(f"tran_initial_error_ps = {initial * 1e12:.1f}")
+    print(f"tran_cycles = {refd_edges.size}")
+    print(f"tran_counts = {' '.join(str(count) for count in counts)}")
+    print(f"tran_count_ok = {int(count_ok)}")
+    print(f"tran_first_step_mv = {step * 1e3:.3f}")
+    print(f"tran_error_left = {shrink:.3f}")
+    print(f"tran_correction_ok = {int(sign_ok)}")
+    check_initial_error(initial, TRANSISTOR_ERROR)
+    return {"count_ok": count_ok, "correction_ok": sign_ok, "counts": counts}
 
 
 def check_controls(record, vdd):
@@ -283,26 +580,26 @@ def print_reversals(reversals):
     print(f"cosim_reversal_max_ps = {max(reversals, default=0.0) * 1e12:.2f}")
 
 
-def report(folder, record, vdd, title, start):
-    """Print the lock figures of a run's record and plot its lock transient."""
+def report(folder, record, vdd, title, start, prefix=""):
+    """Print the lock figures of a run's record, each name after prefix, and plot its lock transient."""
     time, (ref, refd, fb, vctrl) = read_columns(record, 4)
     result = lock_decision(time, ref, refd, fb, vctrl, vdd / 2, REF_PERIOD, LOCK_CYCLES)
     ref_edges, refd_edges = started(time, ref, refd, vdd, start)
     fb_edges = crossings(time, fb, vdd / 2)
     check_edges(ref_edges, refd_edges)
     initial = first_error(refd_edges, fb_edges)
-    print(f"initial_error_ps = {initial * 1e12:.1f}")
+    print(f"{prefix}initial_error_ps = {initial * 1e12:.1f}")
     errors = phase_errors(refd_edges, fb_edges, REF_PERIOD)
     np.savetxt(folder / "phase_error.txt", errors, header="refd_edge_s fb_minus_refd_s")
 
-    print(f"locked = {result['locked']}")
-    print(f"phase_pp_ps = {result['phase_pp'] * 1e12:.2f}")
-    print(f"phase_mean_ps = {result['phase_mean'] * 1e12:.2f}")
-    print(f"vctrl_move_mv = {result['vctrl_move'] * 1e3:.3f}")
-    print(f"count_ref = {result['count_ref']}")
-    print(f"count_fb = {result['count_fb']}")
-    print(f"sim_us = {time[-1] * 1e6:.3f}")
-    print(f"steps = {time.size}")
+    print(f"{prefix}locked = {result['locked']}")
+    print(f"{prefix}phase_pp_ps = {result['phase_pp'] * 1e12:.2f}")
+    print(f"{prefix}phase_mean_ps = {result['phase_mean'] * 1e12:.2f}")
+    print(f"{prefix}vctrl_move_mv = {result['vctrl_move'] * 1e3:.3f}")
+    print(f"{prefix}count_ref = {result['count_ref']}")
+    print(f"{prefix}count_fb = {result['count_fb']}")
+    print(f"{prefix}sim_us = {time[-1] * 1e6:.3f}")
+    print(f"{prefix}steps = {time.size}")
     plot(folder / "lock_transient.png", time, vctrl, errors, title)
     window = time >= time[-1] - LOCK_CYCLES * REF_PERIOD
     lock_vctrl = float(np.trapezoid(vctrl[window], time[window]) / (time[window][-1] - time[window][0]))
@@ -320,6 +617,6 @@ def plot(path, time, vctrl, errors, title):
     lower.plot(errors[:, 0] * 1e6, errors[:, 1] * 1e12, ".", markersize=2)
     lower.set_ylabel("fb - refd (ps)")
     lower.set_xlabel("time (us)")
-    upper.set_title(title)
+    upper.set_title(title, fontsize=9)
     figure.tight_layout()
     figure.savefig(path, dpi=90)

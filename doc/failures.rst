@@ -117,7 +117,12 @@ otherwise, the runs were schematic benches at the typical corner.
    idle at the operating point, and the first reference edge placed from a
    45 ns probe run of the same deck with the reference held low, locked at
    tt: 50.8 ps peak to peak from a measured 1.01 ns, step error 8.4 %, in a
-   hand run on the loop bench's typical fits. It is not in the bench yet.
+   hand run on the loop bench's typical fits. That branch did not land. The
+   loop bench now takes the specification's two runs (note 1.19); the ten
+   transistor cycles start both PFD halves idle, launch gs_ctrl's first
+   ratio and code with an early reference fall at 1.2 ns, before the
+   divider's first reload, and place the first rise from a 30 ns probe of
+   the same deck, so no RTL change is needed for the start.
 
 1.15 First reference edge placed by a count fitted at tt
    The first reference edge is placed 13.94 VCO periods after the ring's
@@ -129,7 +134,42 @@ otherwise, the runs were schematic benches at the typical corner.
    In the clean-clone sign-off run the loop deck took 30 minutes at tt and
    ss_hot but was still running at ff_cold after 54 minutes, and was stopped
    there so that the run could end. A 45 ns probe of the same deck took
-   9.4 minutes at ff_cold against 2.2 at tt. The cause is not found.
+   9.4 minutes at ff_cold against 2.2 at tt. Cause: the eight gs_buf outputs
+   had no load in the loop deck, where the phases and power benches give
+   each 100 fF. Unloaded, their edges drew 13 Newton iterations a time point
+   at ff_cold against 5 at tt (4 ns runs with blocks taken out in turn; only
+   taking out the buffers removed the excess). With the 100 fF loads the
+   same 4 ns took 1173 iterations against 2703, and ten cycles ran in
+   15 minutes at ff_cold and 10 at tt, where the unloaded run was still
+   going after 40 minutes.
+
+1.17 Divider in Icarus took VCO edges late
+   The settling run's first divider was a Verilog counter in the d_cosim
+   image with gs_ctrl. ngspice takes back a rejected time step in its own
+   event queue but not in Icarus, so at 100 ps steps a VCO edge reached the
+   counter up to 83 ps late and fb moved with it. The divider is now an
+   XSPICE d_state table, which ngspice takes back with the step; d_cosim
+   then carries only inputs that the logic samples with nanoseconds of
+   margin.
+
+1.18 Trapezoidal ringing set the PFD
+   At 200 ps steps the settling run's PFD outputs rang by 50 to 80 mV from
+   step to step under the trapezoidal rule, and UP latched at 320.7 and
+   326.1 ns with no refd or fb edge; the 18 ns pulse pulled vctrl down by
+   60 mV and the loop slipped cycles. Gear integration at 200 ps damped it
+   but left a 4-cycle pattern of about 100 ps peak to peak. Steps of 66 ps
+   with the trapezoidal rule stay within 40 ps of 33 ps steps mid-settling
+   and 6 ps in lock, and take 10.6 s a reference cycle at tt.
+
+1.19 Transistor settling run over 30 minutes a corner
+   34 transistor cycles took 30 minutes at tt, and settling to 10 ps takes
+   about 90 cycles in the model. Two runs now serve in its place, as the
+   specification allows: loop, 60 cycles with the oscillator as a d_osc on
+   the ring's fitted curve and the divider as a d_state table with the
+   divider bench's delay, every other block on transistors and gs_ctrl in
+   d_cosim; and loop_tran, ten cycles on transistors alone started at the
+   model's lock vctrl, which must count the accumulator's ratios and pull a
+   0.5 ns start error the right way.
 
 2. Oscillator and buffers
 =========================
@@ -348,6 +388,14 @@ otherwise, the runs were schematic benches at the typical corner.
    Read four cycles after the step they agree within 2 %, so the target is
    now 16 codes. At 64 cycles apart the F = 0 start read a single residue
    and ended 28 % off at ff_cold, so steps are now 65 cycles apart.
+
+6.7 Logic bench on fits from before the loop-gain repair
+   The logic bench's corner fits in tests/cases were copied from a sign-off
+   run before the pump DAC and filter were repaired (C1 fitted at 130 pF
+   and C2 at 9.3 pF, the DAC from 21 uA), and the pump codes and loop-gain
+   cases ran on that plant. They were copied again from model bench runs
+   on the repaired circuits (C1 fitted at 156 pF at tt, the DAC from
+   13 uA).
 
 7. Phase-domain model and fits
 ==============================

@@ -1,8 +1,11 @@
 # ============================================================================
-# loop.py          Loop bench: cold start, transistor loop, step comparison
+# loop.py          Loop benches: settling run, ten transistor cycles, model step
 # ============================================================================
+"""Loop benches: the settling run with the model's step, or ten cycles on transistors."""
 
+import argparse
 import json
+import math
 import os
 import sys
 import time
@@ -19,9 +22,13 @@ from model.timedomain import Plant
 SETTING   = (deck.N_INT, deck.FRAC)
 LOOP_HZ   = (deck.N_INT + deck.FRAC / 65536) / deck.REF_PERIOD
 
-# The model carries the transistor run's step on to show where it settles
-# to 10 ps, which the 34 transistor cycles can't.
+# The model carries the settling run's step on to show where it settles to
+# 10 ps, past the run's own end.
 SETTLE_CYCLES = 300
+
+# The loop needs the DTC's delay and gain at its one setting, not its INL,
+# so the table runs every 32 codes at the trim that setting's walk rests on.
+DTC_CODES = list(range(0, 256, 32)) + [255]
 
 # The plant runs without noise here, so the noise fits are left out. Their
 # group holds inert values only because the parameter check asks for it.
@@ -43,24 +50,33 @@ class BenchError(RuntimeError):
 # Fits
 # ----------------------------------------------------------------------------
 
-def loop_bands(f_preset):
-    """The band nearest the loop's frequency at the preset level and both neighbours."""
-    nearest = fits.bands_near(f_preset, LOOP_HZ)
-    return [band for band in (nearest - 1, nearest, nearest + 1) if 0 <= band <= 15]
+def loop_band(f_preset):
+    """The band nearest the loop's frequency at the preset level."""
+    return fits.bands_near(f_preset, LOOP_HZ)
 
 
 def fit_ring(folder, corner, preset_vctrl):
+    """Preset frequency of every band and the tuning curve of the band nearest the loop's frequency."""
     started = time.monotonic()
     f_preset = fits.fit_ring_preset(folder, corner, preset_vctrl)
     if any(np.diff([f_preset[band] for band in range(16)]) <= 0):
         raise fits.FitError("the preset frequency does not rise with the band")
     middle = time.monotonic()
-    curves = fits.fit_ring_curves(folder, corner, loop_bands(f_preset), preset_vctrl, f_preset)
+    curves = fits.fit_ring_curves(folder, corner, [loop_band(f_preset)], preset_vctrl, f_preset)
     return {
         "preset_vctrl": preset_vctrl,
         "f_preset": [f_preset[band] for band in range(16)],
         "curves": {str(band): curve for band, curve in curves.items()},
     }, {"ring_preset": middle - started, "ring_curves": time.monotonic() - middle}
+
+
+def add_curve(folder, params, band):
+    """Fit the tuning curve of a band that the cold start chose and the ring fit left out."""
+    corner = fits.corner_from_environment()
+    ring = params["ring"]
+    guess = dict(enumerate(ring["f_preset"]))
+    curves = fits.fit_ring_curves(folder, corner, [band], ring["preset_vctrl"], guess)
+    ring["curves"][str(band)] = curves[band]
 
 
 def fit_loop(folder):
@@ -76,7 +92,7 @@ def fit_loop(folder):
     if ring:
         params["ring"], parts = ring
         params["times"] |= {name: round(value, 2) for name, value in parts.items()}
-    params["dtc"] = fitter.run("dtc", fits.fit_dtc)
+    params["dtc"] = fitter.run("dtc", fits.fit_dtc, [SETTING], True, False, DTC_CODES, False)
     bbpd = fitter.run("bbpd", fits.fit_bbpd)
     delays = {}
     if bbpd:
@@ -103,6 +119,20 @@ def first_refd_delay(plant, state):
     return plant.dtc_delay(code, int(state["trim"]))
 
 
+def ratios(state, cycles):
+    """The divider ratios that gs_ctrl launches from its calibrated reset, in order."""
+    accumulator = Accumulator(deck.N_INT, deck.FRAC, int(state["gain"]))
+    return [accumulator.step()[0] for _ in range(cycles)]
+
+
+def tuning_curve(params, plant, band):
+    """The oscillator's d_osc points: the model's curve over the band's fitted span, 50 mV apart."""
+    span = params["ring"]["curves"][str(band)]["vctrl"]
+    low, high = math.ceil(min(span) / deck.CURVE_STEP - 1e-6), math.floor(max(span) / deck.CURVE_STEP + 1e-6)
+    return deck.tuning_points(lambda vctrl: plant.ring_frequency(band, vctrl)[0],
+                              low * deck.CURVE_STEP, high * deck.CURVE_STEP)
+
+
 def step_start(state, run):
     return step.StepStart(n_int=deck.N_INT, frac=deck.FRAC, band=int(state["band"]), trim=int(state["trim"]),
                           gain=int(state["gain"]), cpcode=int(state["cpcode"]), bbtrim=int(state["bbtrim"]),
@@ -116,56 +146,103 @@ def compare(folder, params, state, run):
     transistor = run["errors"][:, 1]
     model = step.run(params, start, SETTLE_CYCLES)
     np.savetxt(folder / "step_model.txt", np.column_stack([transistor, model[:transistor.size]]),
-               header="transistor_s model_s")
+               header="settling_run_s model_s")
     return (step.step_error_pct(model[:transistor.size], transistor), step.frequency_error(Plant(params), start),
             step.settle_cycles(model))
 
 
 # ----------------------------------------------------------------------------
-# Bench
+# Benches
 # ----------------------------------------------------------------------------
+# A settling run on transistors alone would take over 30 minutes a corner,
+# so two runs serve in its place, each a bench of its own on the same fits
+# and cold start: loop, the settling run with the oscillator and divider
+# behavioural and fitted at the corner, whose lock the lock rows judge and
+# against which the model's step is compared; and loop_tran, ten cycles on
+# transistors alone started in lock at the model's lock vctrl, which must
+# show the divider's right count and a correction of the right sign.
 
-def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    clock = {"start": time.monotonic()}
+class Clock:
+    def __init__(self):
+        self.start = self.last = time.monotonic()
 
-    def lap(name):
+    def lap(self, name):
         now = time.monotonic()
-        print(f"time_{name}_s = {now - clock.get('last', clock['start']):.1f}")
-        clock["last"] = now
+        print(f"time_{name}_s = {now - self.last:.1f}")
+        self.last = now
 
-    # fits
+    def total(self):
+        print(f"time_total_s = {time.monotonic() - self.start:.1f}")
+
+
+def prepare(folder, clock):
+    """Fits and the RTL cold start: the parameters and the calibrated state."""
     params = params_module.load(fit_loop(folder))
     params_path = folder / "params.json"
     params_path.write_text(json.dumps(params, indent=1))
-    lap("fits")
+    print(f"fit_cached_runs = {params['cached_runs']}")
+    clock.lap("fits")
 
-    # cold start through the RTL
-    plant = Plant(params)
+    # a band without a fitted curve gets one, and the start is run again
     state = bench.cold_starts(params_path, [SETTING], folder, bench.bwcal_target(params))[SETTING]
-    if str(int(state["band"])) not in params["ring"]["curves"]:
-        raise BenchError(f"the cold start ended in band {state['band']}, which has no fitted curve")
+    band = int(state["band"])
+    if str(band) not in params["ring"]["curves"]:
+        try:
+            add_curve(folder, params, band)
+        except fits.FitError as error:
+            raise BenchError(f"the tuning curve of band {band}, where the cold start ended: {error}") from None
+        params = params_module.load(params)
+        params_path.write_text(json.dumps(params, indent=1))
+        print(f"curve_added_band = {band}")
+        state = bench.cold_starts(params_path, [SETTING], folder, bench.bwcal_target(params))[SETTING]
+        band = int(state["band"])
+        if str(band) not in params["ring"]["curves"]:
+            raise BenchError(f"the cold start ended in band {band} again without a fitted curve")
     for key in ("band", "vctrl", "trim", "gain", "cpcode", "bbtrim"):
         print(f"preset_{key} = {state[key]}")
-    lap("cold_start")
+    clock.lap("cold_start")
+    return params, state
 
-    # transistor run
-    ref_delay = deck.reference_delay(plant.ring_frequency(int(state["band"]), float(state["vctrl"]))[0],
-                                     plant.divider_delay, first_refd_delay(plant, state))
+
+def settling_bench(folder, vdd):
+    clock = Clock()
+    params, state = prepare(folder, clock)
+    plant = Plant(params)
+    band = int(state["band"])
+    ref_delay = deck.settle_reference_delay(plant.ring_frequency(band, float(state["vctrl"]))[0],
+                                            plant.divider_delay, first_refd_delay(plant, state))
     print(f"ref_delay_ns = {ref_delay * 1e9:.4f}")
-    run = deck.run(folder, vdd, state, ref_delay)
-    print(f"lock_vctrl = {run['lock_vctrl']:.4f}")
-    lap("transistors")
+    settle = deck.settle_run(folder, vdd, state, ref_delay, tuning_curve(params, plant, band), plant.divider_delay)
+    print(f"lock_vctrl = {settle['lock_vctrl']:.4f}")
+    clock.lap("settling_run")
 
-    # model step from the run's own start
-    error_pct, frequency_error, settle = compare(folder, params, state, run)
+    error_pct, frequency_error, settle_cycles = compare(folder, params, state, settle)
     print(f"preset_freq_error_pct = {100 * frequency_error:.4f}")
     print(f"step_error_pct = {error_pct:.2f}")
-    print(f"model_settle_cycles = {settle}")
-    lap("step")
-    clock.pop("last")
-    lap("total")
+    print(f"model_settle_cycles = {settle_cycles}")
+    clock.lap("step")
+    clock.total()
+
+
+def transistor_bench(folder, vdd):
+    clock = Clock()
+    params, state = prepare(folder, clock)
+    plant = Plant(params)
+    lock = step.lock_vctrl(plant, int(state["band"]), LOOP_HZ)
+    print(f"model_lock_vctrl = {lock:.4f}")
+    deck.transistor_run(folder, vdd, state, lock, first_refd_delay(plant, state),
+                        ratios(state, deck.TRANSISTOR_CYCLES + 2))
+    clock.lap("transistor_run")
+    clock.total()
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("run", choices=("settling", "transistors"))
+    options = parser.parse_args(argv)
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    (settling_bench if options.run == "settling" else transistor_bench)(folder, vdd)
 
 
 if __name__ == "__main__":

@@ -19,27 +19,142 @@ STATE = dict(band=9, vctrl=0.87, trim=5, gain=200 * 256 + 17, cpcode=33, bbtrim=
 
 
 # ----------------------------------------------------------------------------
-# First reference edge
+# First reference edges
 # ----------------------------------------------------------------------------
 
-def test_reference_delay_known_answer():
-    # third fb edge at 13.94 periods of 1.6 ns plus 0.3 ns, refd 1 ns later
-    expected = 13.94 * 1.6e-9 + 0.3e-9 + 1e-9 - 10.05e-9 - 0.1e-9 - 3.5e-9
-    assert loop.reference_delay(625e6, 0.3e-9, 3.5e-9) == pytest.approx(expected, abs=1e-15)
+def test_settle_reference_delay_known_answer():
+    # first fb edge at 11.5 periods of 1.6 ns plus 0.3 ns, refd 1 ns later
+    expected = 11.5 * 1.6e-9 + 0.3e-9 + 1e-9 - 10.05e-9 - 0.1e-9 - 3.5e-9
+    assert loop.settle_reference_delay(625e6, 0.3e-9, 3.5e-9) == pytest.approx(expected, abs=1e-15)
 
 
-def test_reference_delay_moves_the_right_way():
-    base = loop.reference_delay(625e6, 0.3e-9, 3.5e-9)
-    assert loop.reference_delay(625e6, 0.5e-9, 3.5e-9) == pytest.approx(base + 0.2e-9)
-    assert loop.reference_delay(625e6, 0.3e-9, 3.7e-9) == pytest.approx(base - 0.2e-9)
-    assert loop.reference_delay(600e6, 0.3e-9, 3.5e-9) > base
+def test_settle_reference_delay_moves_the_right_way():
+    base = loop.settle_reference_delay(625e6, 0.3e-9, 3.5e-9)
+    assert loop.settle_reference_delay(625e6, 0.5e-9, 3.5e-9) == pytest.approx(base + 0.2e-9)
+    assert loop.settle_reference_delay(625e6, 0.3e-9, 3.7e-9) == pytest.approx(base - 0.2e-9)
+    assert loop.settle_reference_delay(600e6, 0.3e-9, 3.5e-9) > base
 
 
-def test_reference_delay_outside_the_launch_window_fails():
+def test_settle_reference_delay_outside_its_window_fails():
     with pytest.raises(BenchError):
-        loop.reference_delay(625e6, 0.3e-9, 7.5e-9)
+        loop.settle_reference_delay(625e6, 0.3e-9, 10e-9)
     with pytest.raises(BenchError):
-        loop.reference_delay(500e6, 0.3e-9, 0.5e-9)
+        loop.settle_reference_delay(400e6, 0.3e-9, 0.5e-9)
+
+
+def test_first_rise_known_answer():
+    # refd 0.5 ns after an fb edge at 9 ns, through 0.1 ns of buffer and 3 ns of DTC
+    assert loop.first_rise(9e-9, 3e-9) == pytest.approx(9e-9 + 0.5e-9 - 0.1e-9 - 3e-9, abs=1e-15)
+    assert loop.first_rise(9e-9, 3.2e-9) < loop.first_rise(9e-9, 3e-9)
+
+
+def pwl_points(line):
+    values = [float(word) for word in line.split("pwl(")[1].rstrip(")").split()]
+    return np.array(values[0::2]), np.array(values[1::2])
+
+
+def test_reference_source_edges():
+    time, value = pwl_points(loop.reference_source(1.8, 7e-9, 3))
+    assert value[0] == 1.8 and np.all(np.diff(time) > 0)
+    edges = [((time[i] + time[i + 1]) / 2, value[i + 1] > value[i]) for i in range(len(time) - 1)
+             if value[i] != value[i + 1]]
+    assert edges[0] == (pytest.approx(loop.FIRST_FALL), False)
+    rises = [when for when, up in edges if up]
+    falls = [when for when, up in edges if not up]
+    assert rises == pytest.approx([7e-9 + k * 20e-9 for k in range(4)])
+    assert falls[1:] == pytest.approx([17e-9 + k * 20e-9 for k in range(4)])
+
+
+def test_probe_source_stays_low():
+    time, value = pwl_points(loop.reference_source(1.8, None, 0))
+    assert list(value) == [1.8, 1.8, 0.0]
+
+
+def test_first_rise_too_soon_after_the_launch_fails():
+    with pytest.raises(BenchError):
+        loop.reference_source(1.8, loop.FIRST_FALL + 1e-9, 3)
+
+
+# ----------------------------------------------------------------------------
+# Settling run parts
+# ----------------------------------------------------------------------------
+
+def test_settle_core_leaves_out_the_oscillator(tmp_path):
+    text = loop.settle_core(tmp_path).read_text()
+    assert ".subckt gs_core_settle " in text and ".ends gs_core_settle" in text
+    for prefix in ("xring ", "xmmd ", "xload1 ", "xbuf0 ", "cw_ph0 "):
+        assert f"\n{prefix}" not in text
+    for kept in ("xdtc ", "xpfd ", "xbbpd ", "xcp ", "xlpf ", "xbias ", "cw_fb "):
+        assert f"\n{kept}" in text
+
+
+def test_settle_core_without_a_ring_line_fails(tmp_path, monkeypatch):
+    (tmp_path / "spice").mkdir()
+    text = (ROOT / "spice/gs_core.spice").read_text().replace("\nxring ", "\n* xring ")
+    (tmp_path / "spice/gs_core.spice").write_text(text)
+    monkeypatch.setattr(loop, "ROOT", tmp_path)
+    with pytest.raises(BenchError):
+        loop.settle_core(tmp_path)
+
+
+def test_tuning_points_known_line():
+    volts, hertz = loop.tuning_points(lambda v: 400e6 + 1e9 * v, 0.4, 1.3)
+    assert volts[0] == pytest.approx(0.4) and volts[-1] == pytest.approx(1.3) and len(volts) == 19
+    assert hertz == pytest.approx(400e6 + 1e9 * volts)
+
+
+def test_tuning_points_that_fall_fail():
+    with pytest.raises(BenchError):
+        loop.tuning_points(lambda v: 900e6 - 1e8 * v, 0.4, 1.3)
+
+
+# ----------------------------------------------------------------------------
+# Transistor run measurements
+# ----------------------------------------------------------------------------
+
+def square(time, period, start=0.0):
+    return np.where(((time - start) % period) < period / 2, 1.8, 0.0)
+
+
+def test_ratio_counts_known_answer():
+    time = np.arange(0, 80e-9, 5e-12)
+    ph0 = square(time, 1e-9, 0.25e-9)
+    edges = 0.25e-9 + 1e-9 * np.cumsum([3, 12, 13, 12]) + 0.3e-9
+    assert loop.ratio_counts(time, ph0, edges, 1.8) == [12, 13, 12]
+    assert loop.ratio_counts(time, ph0, edges[::-1], 1.8) == [0, 0, 0]
+
+
+def test_correction_right_and_wrong_signs():
+    time = np.arange(0, 100e-9, 10e-12)
+    down = np.where(time < 9.5e-9, 0.9, 0.897)
+    errors = np.array([[10e-9, 500e-12], [30e-9, 300e-12], [50e-9, 120e-12], [70e-9, 60e-12], [90e-9, 30e-12]])
+    step, left = loop.correction(time, down, errors, 9.4e-9)
+    assert step == pytest.approx(-3e-3) and left == pytest.approx(70 / 500)
+    up = np.where(time < 9.5e-9, 0.9, 0.903)
+    assert loop.correction(time, up, errors, 9.4e-9)[0] == pytest.approx(3e-3)
+
+
+def test_correction_right_in_both_signs():
+    assert loop.correction_right(-2e-3, 0.5e-9, 0.6)
+    assert loop.correction_right(2e-3, -0.5e-9, 0.3)
+    assert not loop.correction_right(2e-3, 0.5e-9, 0.6)
+    assert not loop.correction_right(-2e-3, -0.5e-9, 0.6)
+    assert not loop.correction_right(-2e-3, 0.5e-9, 1.2)
+    assert not loop.correction_right(-2e-3, 0.5e-9, -0.2)
+
+
+def test_first_fb_edge(tmp_path):
+    time = np.arange(0, 30e-9, 10e-12)
+    fb = np.where((time > 9e-9) & (time < 12e-9), 1.8, 0.0)
+    fb[0] = 1.8
+    columns = [time, fb * 0, time, fb * 0, time, fb, time, fb * 0 + 0.9, time, fb * 0]
+    np.savetxt(tmp_path / "probe.txt", np.column_stack(columns))
+    assert loop.first_fb_edge(tmp_path / "probe.txt", 1.8) == pytest.approx(9e-9, abs=10e-12)
+    np.savetxt(tmp_path / "flat.txt", np.column_stack([time, fb * 0] * 5))
+    with pytest.raises(BenchError):
+        loop.first_fb_edge(tmp_path / "flat.txt", 1.8)
+    with pytest.raises(MeasureError):
+        loop.first_fb_edge(tmp_path / "absent.txt", 1.8)
 
 
 # ----------------------------------------------------------------------------
@@ -117,11 +232,11 @@ def test_controls_that_leave_tracking_fail(tmp_path):
 # Fitted bands and the noiseless plant
 # ----------------------------------------------------------------------------
 
-def test_loop_bands_around_612_mhz():
+def test_loop_band_nearest_612_mhz():
     f_preset = [400e6 * 1.068 ** band for band in range(16)]
     nearest = int(np.argmin(np.abs(np.log(np.array(f_preset) / 612.5e6))))
-    assert loop_bench.loop_bands(f_preset) == [nearest - 1, nearest, nearest + 1]
-    assert loop_bench.loop_bands([700e6 * 1.068 ** band for band in range(16)]) == [0, 1]
+    assert loop_bench.loop_band(f_preset) == nearest == 6
+    assert loop_bench.loop_band([700e6 * 1.068 ** band for band in range(16)]) == 0
 
 
 def test_plant_builds_without_noise_fits():
@@ -131,3 +246,55 @@ def test_plant_builds_without_noise_fits():
     quiet = Plant(params)
     assert quiet.ring_frequency(8, 0.9) == noisy.ring_frequency(8, 0.9)
     assert quiet.dtc_delay(120, 4) == noisy.dtc_delay(120, 4)
+
+
+# ----------------------------------------------------------------------------
+# Settling run's divider
+# ----------------------------------------------------------------------------
+
+def walk(table, first, ratios, flip=0):
+    """fb at each VCO edge from a d_state table, the ratio input given edge by edge."""
+    rows = {}
+    for line in table.splitlines():
+        if line.startswith("*"):
+            continue
+        state, fb, *bits, arrow, following = line.split()
+        rows[(int(state), tuple(int(bit) for bit in bits))] = (fb, int(following))
+    outputs = {int(line.split()[0]): line.split()[1] for line in table.splitlines() if not line.startswith("*")}
+    state, seen = first, []
+    for ratio in ratios:
+        bits = tuple((ratio ^ flip) >> bit & 1 for bit in range(4, -1, -1))
+        state = rows[(state, bits)][1]
+        seen.append(outputs[state] == "1s")
+    return seen
+
+
+def rises(levels):
+    return [index for index in range(1, len(levels)) if levels[index] and not levels[index - 1]]
+
+
+def test_divider_counts_its_first_count_then_the_ratio():
+    table, first = loop.divider_states(12, 12)
+    edges = rises(walk(table, first, [12] * 60))
+    assert edges[0] == 11 and list(np.diff(edges)) == [12] * (len(edges) - 1)
+
+
+def test_divider_takes_the_ratio_three_edges_before_its_reload():
+    table, first = loop.divider_states(12, 12)
+    ratios = [12] * 8 + [13] * 6 + [12] * 40
+    edges = rises(walk(table, first, ratios))
+    # the ratio at edge 8 (count 4 of the first cycle) sets the second cycle's length
+    assert np.diff(edges)[:3].tolist() == [13, 12, 12]
+
+
+def test_divider_undoes_the_wrapper_flip():
+    plain, first = loop.divider_states(12, 12, 0)
+    flipped, _ = loop.divider_states(12, 12, 0b01000)
+    ratios = [13] * 60
+    assert rises(walk(flipped, first, ratios, 0b01000)) == rises(walk(plain, first, ratios))
+    assert np.diff(rises(walk(plain, first, ratios))).tolist() == [13] * 3
+
+
+def test_divider_without_its_first_state_fails():
+    with pytest.raises(BenchError):
+        loop.divider_states(40, 12)
