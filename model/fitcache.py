@@ -101,10 +101,16 @@ def ngspice_version():
 
 
 def spiceinit(folder):
-    """The .spiceinit that ngspice reads in folder, or an empty text."""
+    """The .spiceinit that ngspice reads in folder, or an empty text.
+
+    Its sourcepath line names the project's folder, which a copy of the
+    project moves; the fit decks include by full path, so that line is left
+    out.
+    """
     for place in (os.environ.get("SPICE_USERINIT_DIR"), folder, os.environ.get("HOME")):
         if place and (Path(place) / ".spiceinit").is_file():
-            return (Path(place) / ".spiceinit").read_text()
+            lines = (Path(place) / ".spiceinit").read_text().splitlines()
+            return "\n".join(line for line in lines if not line.strip().lower().startswith("setcs sourcepath"))
     return ""
 
 

@@ -128,3 +128,16 @@ def test_simulate_reuses_a_same_run(tmp_path, monkeypatch):
     fits.simulate(second, "divide", changed, ["out.txt"])
     assert fitcache.hits == hits + 1
     assert (second / "out.txt").read_text() != (first / "out.txt").read_text()
+
+
+def test_spiceinit_without_its_sourcepath(tmp_path, monkeypatch):
+    one, two = tmp_path / "one", tmp_path / "two"
+    for place, root in ((one, "/a"), (two, "/b")):
+        place.mkdir()
+        (place / ".spiceinit").write_text(f"set ngbehavior=hsa\nsetcs sourcepath = ( $sourcepath '{root}' )\n")
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(one))
+    first = fitcache.spiceinit(tmp_path)
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(two))
+    assert fitcache.spiceinit(tmp_path) == first == "set ngbehavior=hsa"
+    (two / ".spiceinit").write_text("set ngbehavior=ps\n")
+    assert fitcache.spiceinit(tmp_path) != first
