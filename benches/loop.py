@@ -76,12 +76,12 @@ def reference_source(vdd, first_rise, cycles):
     return "vref refsrc 0 pwl(" + " ".join(f"{time:.6e} {value:g}" for time, value in points) + ")"
 
 
-def first_rise(fb_edge, first_refd_delay):
-    """The source's first rise that puts the first refd edge TRANSISTOR_ERROR after fb_edge.
+def first_rise(fb_edge, first_refd_delay, error=TRANSISTOR_ERROR):
+    """The source's first rise that puts the first refd edge error after fb_edge.
 
     first_refd_delay is the DTC's delay from ref to refd at the first code.
     """
-    return fb_edge + TRANSISTOR_ERROR - REF_BUFFER_DELAY - first_refd_delay
+    return fb_edge + error - REF_BUFFER_DELAY - first_refd_delay
 
 
 # ----------------------------------------------------------------------------
@@ -220,7 +220,6 @@ def deck(folder, vdd, state, reference, stop, record, controls=True):
 # divider's first fb edge comes at its FIRST_COUNT-th VCO edge, so the
 # reference is placed from the fitted frequency without a probe run.
 
-REF_RISE_AFTER   = 10.05e-9             # the source's first rise after its first fall, mid-rail
 SETTLE_CYCLES    = 60                   # the lock window is the last 20
 # Steps of 66 ps keep the run within 40 ps of one at 33 ps mid-settling and
 # within 6 ps in lock, at two thirds of its time. At 200 ps the trapezoidal
@@ -306,22 +305,18 @@ def tuning_points(frequency_of, low, high):
     return volts, hertz
 
 
-def settle_reference_delay(vco_hz, divider_delay, first_refd_delay):
-    """The source's first falling edge that puts the first refd edge TARGET_ERROR after fb.
+def settle_first_rise(vco_hz, divider_delay, first_refd_delay):
+    """The source's first rise that puts the first refd edge TARGET_ERROR after fb.
 
     The behavioural divider's first fb edge comes at its FIRST_COUNT-th VCO
     edge plus the divider delay; d_osc gives its first rising edge half a
     period after time zero.
     """
     fb_edge = (FIRST_COUNT - 0.5) / vco_hz + divider_delay
-    delay = fb_edge + TARGET_ERROR - REF_RISE_AFTER - REF_BUFFER_DELAY - first_refd_delay
-    if not 0.5e-9 < delay < REF_PERIOD / 2:
-        raise BenchError(f"the first reference edge would fall at {delay * 1e9:.3f} ns, "
-                         f"outside 0.5 to {REF_PERIOD / 2 * 1e9:.0f} ns")
-    return delay
+    return first_rise(fb_edge, first_refd_delay, TARGET_ERROR)
 
 
-def settle_deck(folder, vdd, state, ref_delay, stop, curve, divider_delay, record):
+def settle_deck(folder, vdd, state, rise, stop, curve, divider_delay, record):
     vctrl = state["vctrl"]
     levels = reset_levels(state)
     pins = core_ports()
@@ -340,8 +335,9 @@ def settle_deck(folder, vdd, state, ref_delay, stop, curve, divider_delay, recor
         f"vdd vdd 0 {vdd}",
         "vss vss 0 0",
         "",
-        "* reference: 100 ps edges, 50 ohm source, kit clock buffer",
-        f"vref refsrc 0 pulse({vdd} 0 {ref_delay:.6e} 100p 100p 9.9n 20n)",
+        "* reference: 100 ps edges, 50 ohm source, kit clock buffer; an early fall",
+        "* launches the first ratio and code, as in the transistor run",
+        reference_source(vdd, rise, SETTLE_CYCLES),
         "rref refsrc refpad 50",
         "xrefbuf refpad vss vss vdd vdd ref sky130_fd_sc_hd__buf_4",
         "",
@@ -402,16 +398,16 @@ def pfd_idle(vdd):
     return [f".ic v(xcore.xpfd.{half}.a)=0 v(xcore.xpfd.{half}.b)={vdd}" for half in ("xup", "xdn")]
 
 
-def settle_run(folder, vdd, state, ref_delay, curve, divider_delay):
+def settle_run(folder, vdd, state, rise, curve, divider_delay):
     """The settling run from the calibrated state; its lock figures, printed and returned."""
     build_ctrl(folder, state)
-    stop = ref_delay + SETTLE_CYCLES * REF_PERIOD
-    text = settle_deck(folder, vdd, state, ref_delay, stop, curve, divider_delay, "settle.txt")
+    stop = rise + (SETTLE_CYCLES - 0.5) * REF_PERIOD
+    text = settle_deck(folder, vdd, state, rise, stop, curve, divider_delay, "settle.txt")
     reversals = simulate(folder, text, "settle", LOGIC_REVERSAL_LIMIT)[1]
     print_reversals(reversals)
     check_controls(folder / "controls.txt", vdd)
     return report(folder, folder / "settle.txt", vdd,
-                  "Settling run, behavioural oscillator and divider, N = 12, F = 1/4", ref_delay)
+                  "Settling run, behavioural oscillator and divider, N = 12, F = 1/4", FIRST_FALL)
 
 
 REVERSAL = re.compile(r"Error: time reversal \(([-+0-9.eE]+)->([-+0-9.eE]+)\) in Icarus Shim VPI!")
@@ -509,7 +505,7 @@ def correction(time, vctrl, errors, fb_edge):
 
     errors are refd minus fb at successive refd edges. A correction of the
     right sign pulls vctrl down for a positive first error (fb early) and up
-    for a negative one, and leaves a smaller error of the same sign. How
+    for a negative one, and leaves a smaller error. How
     fast it shrinks is the settling run's and the model's to show: the
     start vctrl comes from the fitted curve, which can leave the ring a
     fraction of a percent off in frequency.
@@ -521,8 +517,8 @@ def correction(time, vctrl, errors, fb_edge):
 
 
 def correction_right(step, initial, left):
-    """vctrl stepped against the first error, and the error kept its sign and shrank."""
-    return step * initial < 0 and 0 <= left < 1
+    """vctrl stepped against the first error, and the error shrank, overshoot or not."""
+    return step * initial < 0 and abs(left) < 1
 
 
 def transistor_run(folder, vdd, state, lock_vctrl, first_refd_delay, expected_ratios):

@@ -322,9 +322,11 @@ comparator that gs_core does not have yet, and is not built.
 ---------------
 
 gs_ctrl takes its reset state from parameters whose defaults are the
-ordinary reset. A transistor run sets RESET_TRACKING and the calibrated
+ordinary reset. A closed-loop run sets RESET_TRACKING and the calibrated
 band, trims, gain and pump code, so that gs_ctrl starts tracking in
-fractional mode with en high and preset low.
+fractional mode with en high and preset low. Its ratio output holds the
+ordinary reset value 8 until the first falling edge of ref, so the loop
+benches let the reference fall before the divider's first reload.
 
 5. Phase-domain model
 =====================
@@ -366,15 +368,23 @@ team receives for system work. Its parts are given in the following table.
        10 kHz to 25 MHz, an estimate from simulated sensitivities and
        device noise
    * - step
-     - Response to the transistor loop's phase step from that run's own
+     - Response to the settling run's phase step from that run's own
        state, and the comparison figure
 
 The logic is never written a second time in Python. The cold start runs the
 RTL of gs_ctrl in Icarus under cocotb with the plant closing every loop, and
 the calibrated state that it reaches is the one the model's figures use.
-step_error_pct is the rms difference of the model's and the transistor
-loop's phase-error trajectories over the settling run, relative to the rms of
-the transistor trajectory.
+step_error_pct is the rms difference of the model's and the settling run's
+phase-error trajectories over that run, relative to the rms of the run's
+trajectory.
+
+The fits go through a cache: a fit deck whose text, models header, reached
+subcircuits, .spiceinit and ngspice version are the same as a kept run's
+takes that run's files instead of running again. The planted filter fault
+therefore refits only the decks that hold gs_lpf, and the loop benches
+reuse the model bench's runs of the same corner. A mismatch sample has a
+header of its own and runs every deck. The benches print the number of
+reused runs as fit_cached_runs.
 
 6. Results
 ==========

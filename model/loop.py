@@ -209,10 +209,10 @@ def settling_bench(folder, vdd):
     params, state = prepare(folder, clock)
     plant = Plant(params)
     band = int(state["band"])
-    ref_delay = deck.settle_reference_delay(plant.ring_frequency(band, float(state["vctrl"]))[0],
-                                            plant.divider_delay, first_refd_delay(plant, state))
-    print(f"ref_delay_ns = {ref_delay * 1e9:.4f}")
-    settle = deck.settle_run(folder, vdd, state, ref_delay, tuning_curve(params, plant, band), plant.divider_delay)
+    rise = deck.settle_first_rise(plant.ring_frequency(band, float(state["vctrl"]))[0],
+                                  plant.divider_delay, first_refd_delay(plant, state))
+    print(f"first_rise_ns = {rise * 1e9:.4f}")
+    settle = deck.settle_run(folder, vdd, state, rise, tuning_curve(params, plant, band), plant.divider_delay)
     print(f"lock_vctrl = {settle['lock_vctrl']:.4f}")
     clock.lap("settling_run")
 

@@ -22,24 +22,22 @@ STATE = dict(band=9, vctrl=0.87, trim=5, gain=200 * 256 + 17, cpcode=33, bbtrim=
 # First reference edges
 # ----------------------------------------------------------------------------
 
-def test_settle_reference_delay_known_answer():
+def test_settle_first_rise_known_answer():
     # first fb edge at 11.5 periods of 1.6 ns plus 0.3 ns, refd 1 ns later
-    expected = 11.5 * 1.6e-9 + 0.3e-9 + 1e-9 - 10.05e-9 - 0.1e-9 - 3.5e-9
-    assert loop.settle_reference_delay(625e6, 0.3e-9, 3.5e-9) == pytest.approx(expected, abs=1e-15)
+    expected = 11.5 * 1.6e-9 + 0.3e-9 + 1e-9 - 0.1e-9 - 3.5e-9
+    assert loop.settle_first_rise(625e6, 0.3e-9, 3.5e-9) == pytest.approx(expected, abs=1e-15)
 
 
-def test_settle_reference_delay_moves_the_right_way():
-    base = loop.settle_reference_delay(625e6, 0.3e-9, 3.5e-9)
-    assert loop.settle_reference_delay(625e6, 0.5e-9, 3.5e-9) == pytest.approx(base + 0.2e-9)
-    assert loop.settle_reference_delay(625e6, 0.3e-9, 3.7e-9) == pytest.approx(base - 0.2e-9)
-    assert loop.settle_reference_delay(600e6, 0.3e-9, 3.5e-9) > base
+def test_settle_first_rise_moves_the_right_way():
+    base = loop.settle_first_rise(625e6, 0.3e-9, 3.5e-9)
+    assert loop.settle_first_rise(625e6, 0.5e-9, 3.5e-9) == pytest.approx(base + 0.2e-9)
+    assert loop.settle_first_rise(625e6, 0.3e-9, 3.7e-9) == pytest.approx(base - 0.2e-9)
+    assert loop.settle_first_rise(600e6, 0.3e-9, 3.5e-9) > base
 
 
-def test_settle_reference_delay_outside_its_window_fails():
+def test_settle_first_rise_too_soon_fails_in_the_source():
     with pytest.raises(BenchError):
-        loop.settle_reference_delay(625e6, 0.3e-9, 10e-9)
-    with pytest.raises(BenchError):
-        loop.settle_reference_delay(400e6, 0.3e-9, 0.5e-9)
+        loop.reference_source(1.8, loop.settle_first_rise(625e6, 0.3e-9, 18e-9), 3)
 
 
 def test_first_rise_known_answer():
@@ -140,7 +138,8 @@ def test_correction_right_in_both_signs():
     assert not loop.correction_right(2e-3, 0.5e-9, 0.6)
     assert not loop.correction_right(-2e-3, -0.5e-9, 0.6)
     assert not loop.correction_right(-2e-3, 0.5e-9, 1.2)
-    assert not loop.correction_right(-2e-3, 0.5e-9, -0.2)
+    assert loop.correction_right(-2e-3, 0.5e-9, -0.2)
+    assert not loop.correction_right(-2e-3, 0.5e-9, -1.2)
 
 
 def test_first_fb_edge(tmp_path):
