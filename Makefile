@@ -18,7 +18,7 @@ RTL     := rtl/gs_accum.sv rtl/gs_regs.sv rtl/gs_seq.sv rtl/gs_band_search.sv rt
            rtl/gs_lms.sv rtl/gs_bwcal.sv rtl/gs_ctrl.sv
 BEH     := tb/gs_accum_cosim.sv benches/behavioural/gs_beh_loop.sv
 
-.PHONY: all venv build lint test loop behavioural logic signoff plots pending clean
+.PHONY: all venv build lint test loop transistors behavioural logic signoff plots pending clean
 
 all: build
 
@@ -70,6 +70,10 @@ loop: venv build
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt
 	mkdir -p doc/plots
 	cp build/signoff/gazestrobe.sim.loop/spec/loop/tt/lock_transient.png doc/plots/lock_transient.png
+
+# ten cycles on transistors alone, started in lock, at the typical corner
+transistors: venv build
+	$(SIGNOFF) sim $(CONFIG) loop_tran --corner tt
 
 behavioural: venv build
 	$(SIGNOFF) sim $(CONFIG) loop_beh --corner tt

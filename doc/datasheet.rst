@@ -390,10 +390,22 @@ reused runs as fit_cached_runs.
 ==========
 
 The results are listed in the README table, with the run and source of
-each. The loop bench takes the transistor loop's presets from the model's
-cold start at its own corner, N = 12 and F = 1/4, and starts gs_ctrl in the
-calibrated tracking state with them. The presets of the last clean-clone
-sign-off run are given in the following table.
+each. A settling run on transistors alone would take over 30 minutes a
+corner, so two runs serve in its place, as the specification allows. The
+loop bench's settling run has the oscillator as a d_osc on the ring's
+fitted tuning curve and the divider as an XSPICE state table with the
+divider bench's delay, both at its corner, and every other block on
+transistors with gs_ctrl in d_cosim; it starts 1 ns off and runs 60
+reference cycles, and the lock rows and the model's step comparison read
+it. The loop_tran bench runs ten cycles on transistors alone, started at
+the model's lock vctrl with a 0.5 ns error, and shows each divider cycle
+counting the ratio gs_ctrl set for it and the pump pulling the error the
+right way. Both take their presets from the model's cold start at their own
+corner, N = 12 and F = 1/4, on a DTC table of every 32 codes at the trim in
+use, and start gs_ctrl in the calibrated tracking state with them. The
+presets of the loop benches at each corner are given in the following table
+(standalone runs of both benches on 2026-12-21 and the clean-clone
+sign-off run).
 
 .. list-table::
    :header-rows: 1
@@ -417,19 +429,21 @@ sign-off run are given in the following table.
      - 4
    * - DTC gain (codes)
      - 211.9
-     - 208.9
-     - 230.3
+     - 209.0
+     - 230.4
    * - pump code
      - 24
      - 13
-     - 34
+     - 32
    * - sampling-flop trim
      - 4
      - 4
      - 8
 
-The transistor run did not lock at tt and stopped at ss_hot in that run,
-because of the deck's start (failure notes 1.14 and 1.15).
+The settling run locks at every corner. Its step response agrees with the
+model within 15.4 % at tt and 14.7 % at ff_cold, but 26.1 % at ss_hot, where
+it overshoots to 201 ps after the 1.03 ns step against the model's 113 ps;
+the cause is not found (pending row step_agreement).
 
 7. Known departures
 ===================
@@ -449,6 +463,6 @@ ring's gain is still to be lowered with the band re-run that design review
 F7 plans. With the band chosen at the preset level, the drift margin
 is negative at tt and ff_cold (drift bench), and the band re-run is not built.
 
-The model's block fits take 12 to 24 minutes a corner inside a whole CI
-run, and the loop bench about 47 minutes (fits 17, transistor deck 30), so
-the CI run is over its time budget. Each of these is on the pending list.
+The model's block fits take about 18 minutes a corner, most of it the DTC
+table, and the whole CI run is over its time budget (pending rows
+model_time and ci_time).

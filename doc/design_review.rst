@@ -330,10 +330,13 @@ following table.
      - The behavioural loop can't be the fallback run, and the transistor
        loop took 31 min at tt.
      - Risks lock_corners
-     - No fallback. The loop ends after 34 cycles, and the corners take
-       their presets from the model's cold start.
-     - loop bench at tt (34 cycles, 35 to 40 min standalone). The corner
-       runs from the cold start are not in the configuration yet (pending).
+     - The specification's two runs: a settling run with the oscillator
+       and divider behavioural and fitted at the corner, and ten cycles on
+       transistors alone started in lock; the corners take their presets
+       from the model's cold start.
+     - loop bench (settling run, 60 cycles, 16 to 21 min a corner
+       standalone) and loop_tran bench (ten transistor cycles, 15 to 19
+       min), at every corner in the configuration.
    * - L7
      - DTC full scale 5.69 ns at slow and cold, and INL 4 to 9 ps.
      - Blocks dtc_full_scale
@@ -474,12 +477,13 @@ than from the netlist. The findings are listed in the following table.
        hold.
      - Risks lock rows
      - A longer run, or the specification's two-run form.
-     - The loop bench carries the transistor run's step on in the model
-       for 300 cycles and prints model_settle_cycles, 91 at tt on the
-       repaired filter (last clean-clone sign-off run). The transistor run
-       holds 34 cycles, so the decay beyond them rests on the model and its
-       step comparison with the transistors (step_agreement), which is not
-       met yet (failure note 1.14).
+     - The two-run form. The loop bench's settling run holds 60 cycles and
+       carries its step on in the model for 300 cycles, printing
+       model_settle_cycles: 79, 94 and 69 at tt, ss_hot and ff_cold
+       (standalone loop bench runs). The decay beyond 60 cycles rests on the
+       model and its step comparison with the settling run
+       (step_agreement), met at tt and ff_cold and missed at ss_hot
+       (failure note 1.20); pending row review_p10_settling.
    * - P11
      - At F = 65535/65536 a carry comes in almost every cycle, so an update
        rule keyed to carries runs every cycle, and a 4.3 % gain drift gives

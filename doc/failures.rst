@@ -171,6 +171,18 @@ otherwise, the runs were schematic benches at the typical corner.
    model's lock vctrl, which must count the accumulator's ratios and pull a
    0.5 ns start error the right way.
 
+1.20 Step agreement at ss_hot
+   The model's step differs from the transistor loop's by 26 % at ss_hot
+   against 15 % at tt and ff_cold. Attempts so far: the full transistor run
+   from the step before the accumulator's first (hand run, 26.2 %); the
+   settling run with the reference's first fall at 6.4 ns (25.9 %); the
+   same with the fall at 1.2 ns (26.1 %, loop bench); and, on the first settling
+   run, the model's step with the filter fit including the servo's copy of
+   the R1-C1 branch (27.1 to 27.9 %). In every run the transistor loop
+   overshoots further, 201 ps against the model's 113 ps after a 1.03 ns
+   step, and the tail decays alike. The cause is not found; the pump's
+   charge per comparison at short pulses is the next suspect.
+
 2. Oscillator and buffers
 =========================
 

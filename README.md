@@ -51,9 +51,11 @@ The figures are given in the following table, worst value per corner.
 | Bias settling on a 1 us supply ramp (us) | at most 2 | 1.55 | 1.74 | 1.40 | startup | schematic |
 | Filter preset to 1 %, from 0 V and both rails (us) | at most 1 | 0.70 | 0.93 | 0.53 | preset | schematic |
 | Power at 800 MHz, N = 15, F = 65535/65536 (mW) | at most 22 | 10.03 | | | power | schematic |
-| Closed loop locked, N = 12, F = 0.25, from the cold-start presets | 1 | 0 (missed) | stopped, 7.7 ns initial error | stopped after 54 min | loop | schematic |
-| Loop phase error over the last 20 cycles, peak to peak (ps) | under 100 | 341.1 | | | loop | schematic |
-| Phase step, model against transistors (%) | at most 20 | 119.6 (missed) | | | loop | model and schematic |
+| Settling run locked, N = 12, F = 1/4, from the cold-start presets | 1 | 1 | 1 | 1 | loop | schematic, ring and divider behavioural |
+| Settling run phase error over its last 20 cycles, peak to peak (ps) | under 100 | 67.1 | 36.7 | 72.6 | loop | schematic, ring and divider behavioural |
+| Phase step, model against the settling run (%) | at most 20 | 15.4 | 26.1 (missed) | 14.7 | loop | model and schematic |
+| Ten cycles on transistors: each divider cycle counts its ratio | 1 | 1 | 1 | 1 | loop_tran | schematic |
+| Ten cycles on transistors: first vctrl step (mV), error left of 0.5 ns | against the error, under 1 | -2.58, 0.05 | -2.09, 0.59 | -3.23, -0.04 | loop_tran | schematic |
 | Phase spacing error of the eight outputs (deg) | at most 5 | 0.59 | 0.58 | 0.67 | phases | schematic |
 | Drift margin, band chosen at the preset of one extreme (%) | at least 0 | -2.33 (missed) | 0.23 | -3.10 (missed) | drift | schematic |
 | Divider cycles of the wrong length | 0 | 0 | 0 | 0 | mmd | schematic |
@@ -69,21 +71,21 @@ The figures are given in the following table, worst value per corner.
 | Integrated jitter, 10 kHz to 25 MHz, estimate (ps) | at most 15 | 4.71 | 7.06 | 3.74 | model | model |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | 0 (four cold starts) | 0 (four cold starts) | logic | RTL |
 
-The loop bench now takes its presets (band, vctrl, DTC trim and gain, pump
-code and sampling-flop trim) from the model's cold start at its own corner,
-and runs gs_ctrl through d_cosim in the transistor deck from the calibrated
-tracking state, for 34 reference cycles. In this sign-off run it did not lock
-at tt (341 ps peak to peak over the last 20 cycles from a measured 0.89 ns
-initial error, step error against the model 119.6 %), and it stopped at
-ss_hot, where the first refd edge came 7.7 ns from its fb edge. The cause is
-the deck's start (failure notes 1.14 and 1.15): the divider's reset ratio
-and the PFD's state at the operating point let the pump run for about 14 ns
-before the first comparison. A start from the step before the accumulator's
-first, with the PFD idle and the first reference edge placed from a short
-probe run, locked at tt in a hand run on the same fits (50.8 ps peak to peak,
-step error 8.4 %) and is not in the bench yet. The lock transient plot
-(`doc/plots/lock_transient.png`) is still the one of the first 1.1 us run
-from hand presets. The ring's tuning curves at tt are in
+A settling run on transistors alone would take over 30 minutes a corner
+(34 cycles took 30 minutes at tt, and the model settles to 10 ps in 70 to
+95 cycles), so the specification's two runs serve in its place (failure
+note 1.19). Both take their presets (band, vctrl, DTC trim and gain, pump
+code and sampling-flop trim) from the model's cold start at their own
+corner, and run gs_ctrl through d_cosim from the calibrated tracking state.
+The loop bench's settling run has every block on transistors except the
+oscillator, a d_osc on the ring's fitted tuning curve, and the divider, an
+XSPICE state table with the divider bench's delay. It starts 1 ns off and
+runs 60 reference cycles; the lock rows and the model's step comparison
+read it. The loop_tran bench runs ten cycles on transistors alone, started
+at the model's lock vctrl with a 0.5 ns error, and checks that each divider
+cycle counts the ratio that gs_ctrl set for it and that the pump pulls the
+error the right way. The lock transient plot (`doc/plots/lock_transient.png`)
+is the settling run at tt. The ring's tuning curves at tt are in
 `doc/plots/ring_bands.png`, and the model's phase noise by source at tt in
 `doc/plots/phase_noise.png`.
 
@@ -91,10 +93,13 @@ The model figures come from the phase-domain model in `model/`, fitted at
 each corner by the model bench to short transistor runs of the leaf blocks,
 with the control logic's RTL running its cold start in Icarus under cocotb
 around the model's plant. Jitter is an estimate from simulated sensitivities
-and device noise. The logic figures come from the logic bench, the RTL in
-Icarus around the model on the fitted parameters of the last clean-clone CI
-run, the whole case list on the tt fits and four cold starts on the ss_hot and
-ff_cold fits.
+and device noise. A fit deck whose inputs (deck, models, the subcircuits it
+reaches, .spiceinit and ngspice) match a kept run takes that run's files, so
+the loop benches and the planted filter fault reuse the model bench's runs
+of the same corner. The logic figures come from the logic bench, the RTL in
+Icarus around the model on fitted parameters copied from model bench runs
+on these circuits (`tests/cases`), the whole case list on the tt fits and
+four cold starts on the ss_hot and ff_cold fits.
 
 Rows that are not met or not built yet are listed in `signoff/pending`, which
 CI prints. The DTC layout and the logic flow are not built yet.
@@ -102,9 +107,9 @@ CI prints. The DTC layout and the logic flow are not built yet.
 ## Commands
 
 The main job fits the blocks at the typical corner, runs the control logic's
-cold start around the model, then the closed loop on transistors from the
-calibrated state it reaches, compares the loop's phase step with the model's,
-and writes the lock transient to `doc/plots/lock_transient.png`:
+cold start around the model, then the settling run from the calibrated state
+it reaches, compares the loop's phase step with the model's, and writes the
+lock transient to `doc/plots/lock_transient.png`:
 
     make loop
 
@@ -112,8 +117,8 @@ The tests (the build of the logic images and the pytest suite) run with:
 
     make test
 
-`make signoff` runs the whole sign-off, and `make behavioural` the
-behavioural bring-up loop. Each of these targets first makes `build/venv`
+`make transistors` runs the ten transistor cycles at tt, `make signoff` the
+whole sign-off, and `make behavioural` the behavioural bring-up loop. Each of these targets first makes `build/venv`
 with the Python packages pinned in `pyproject.toml` (NumPy 2.4.6, SciPy
 1.17.1, Matplotlib 3.11.2, pytest 9.2.0 and cocotb 2.1.0), and does so again
 only when the pins change.
