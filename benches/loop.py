@@ -137,6 +137,33 @@ def reset_levels(state):
     return levels | bits(int(state["cpcode"]), 6, "cpcode") | bits(int(state["band"]), 4, "band")
 
 
+def ctrl_lines(folder, vdd, levels, bridged):
+    """gs_ctrl through d_cosim, its analog inputs bridged in and every core pin out.
+
+    bridged names the analog nets that come in through adc bridges, in the
+    wrapper's input order; fb_d comes from the deck's divider where fb is
+    not among them. The bits that the wrapper flips are turned back by kit
+    inverters.
+    """
+    logic_outputs = [f"{name}_d" for name in STATUS + DRIVEN]
+    digital = ["rst_d" if net == "rst_a" else f"{net}_d" for net in bridged]
+    return [
+        "* gs_ctrl through d_cosim: reference, reset, fb and sign in, every core pin out",
+        f"vrst rst_a 0 pwl(0 0 {RESET_RELEASE - 0.1e-9:.3e} 0 {RESET_RELEASE:.3e} {vdd})",
+        f"aadc [{' '.join(bridged)}] [{' '.join(digital)}] bridge_in",
+        f".model bridge_in adc_bridge in_low={vdd / 2} in_high={vdd / 2} "
+        f"rise_delay={BRIDGE_DELAY:.0e} fall_delay={BRIDGE_DELAY:.0e}",
+        "actrl [sign_d fb_d rst_d ref_d] [" + " ".join(logic_outputs) + "] ctrl",
+        f'.model ctrl d_cosim simulation="ivlng" sim_args=["{folder / "ctrl.vvp"}"] delay={BRIDGE_DELAY:.0e}',
+        "adac [" + " ".join(f"{pin}_d" for pin in DRIVEN) + "] ["
+        + " ".join(f"{pin}_n" if levels[pin] else pin for pin in DRIVEN) + "] bridge_out",
+        f".model bridge_out dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p",
+        "",
+        "* inverters that turn back the bits the wrapper flips",
+        *(f"xflip_{pin} {pin}_n vss vss vdd vdd {pin} sky130_fd_sc_hd__inv_1" for pin in DRIVEN if levels[pin]),
+    ]
+
+
 def deck(folder, vdd, state, reference, stop, record, controls=True):
     step = 1 / (STEPS_PER_CYCLE * VCO_HZ)
     vctrl = state["vctrl"]
@@ -144,7 +171,6 @@ def deck(folder, vdd, state, reference, stop, record, controls=True):
     pins = core_ports()
     if missing := [pin for pin in DRIVEN + ["fb", "sign"] if pin not in pins]:
         raise BenchError(f"gs_core has no port {missing[0]}")
-    logic_outputs = [f"{name}_d" for name in STATUS + DRIVEN]
     lines = [
         "* gazestrobe closed loop on transistors",
         f".include {os.environ['SIGNOFF_HEADER']}",
@@ -159,19 +185,7 @@ def deck(folder, vdd, state, reference, stop, record, controls=True):
         "rref refsrc refpad 50",
         "xrefbuf refpad vss vss vdd vdd ref sky130_fd_sc_hd__buf_4",
         "",
-        "* gs_ctrl through d_cosim: reference, reset, fb and sign in, every core pin out",
-        f"vrst rst_a 0 pwl(0 0 {RESET_RELEASE - 0.1e-9:.3e} 0 {RESET_RELEASE:.3e} {vdd})",
-        "aadc [sign rst_a fb ref] [sign_d rst_d fb_d ref_d] bridge_in",
-        f".model bridge_in adc_bridge in_low={vdd / 2} in_high={vdd / 2} "
-        f"rise_delay={BRIDGE_DELAY:.0e} fall_delay={BRIDGE_DELAY:.0e}",
-        "actrl [sign_d fb_d rst_d ref_d] [" + " ".join(logic_outputs) + "] ctrl",
-        f'.model ctrl d_cosim simulation="ivlng" sim_args=["{folder / "ctrl.vvp"}"] delay={BRIDGE_DELAY:.0e}',
-        "adac [" + " ".join(f"{pin}_d" for pin in DRIVEN) + "] ["
-        + " ".join(f"{pin}_n" if levels[pin] else pin for pin in DRIVEN) + "] bridge_out",
-        f".model bridge_out dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p",
-        "",
-        "* inverters that turn back the bits the wrapper flips",
-        *(f"xflip_{pin} {pin}_n vss vss vdd vdd {pin} sky130_fd_sc_hd__inv_1" for pin in DRIVEN if levels[pin]),
+        *ctrl_lines(folder, vdd, levels, ["sign", "rst_a", "fb", "ref"]),
         "",
         "xcore " + " ".join(pins) + " gs_core",
         "",
@@ -322,7 +336,6 @@ def settle_deck(folder, vdd, state, rise, stop, curve, divider_delay, record):
     pins = core_ports()
     if missing := [pin for pin in DRIVEN + ["fb", "sign"] if pin not in pins]:
         raise BenchError(f"gs_core has no port {missing[0]}")
-    logic_outputs = [f"{name}_d" for name in STATUS + DRIVEN]
     volts, hertz = curve
     table, first = divider_states(FIRST_COUNT, N_INT, wrapper_parameters(state)["FLIP"] & 0x1f)
     (folder / "divider.states").write_text(table)
@@ -358,19 +371,7 @@ def settle_deck(folder, vdd, state, rise, stop, curve, divider_delay, record):
         "afb [fb_d] [fb] bridge_fb",
         f".model bridge_fb dac_bridge out_low=0 out_high={vdd} t_rise={FB_RISE:.0e} t_fall={FB_RISE:.0e}",
         "",
-        "* gs_ctrl through d_cosim: reference, reset, fb and sign in, every core pin out",
-        f"vrst rst_a 0 pwl(0 0 {RESET_RELEASE - 0.1e-9:.3e} 0 {RESET_RELEASE:.3e} {vdd})",
-        "aadc [sign rst_a ref] [sign_d rst_d ref_d] bridge_in",
-        f".model bridge_in adc_bridge in_low={vdd / 2} in_high={vdd / 2} "
-        f"rise_delay={BRIDGE_DELAY:.0e} fall_delay={BRIDGE_DELAY:.0e}",
-        "actrl [sign_d fb_d rst_d ref_d] [" + " ".join(logic_outputs) + "] ctrl",
-        f'.model ctrl d_cosim simulation="ivlng" sim_args=["{folder / "ctrl.vvp"}"] delay={BRIDGE_DELAY:.0e}',
-        "adac [" + " ".join(f"{pin}_d" for pin in DRIVEN) + "] ["
-        + " ".join(f"{pin}_n" if levels[pin] else pin for pin in DRIVEN) + "] bridge_out",
-        f".model bridge_out dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p",
-        "",
-        "* inverters that turn back the bits the wrapper flips",
-        *(f"xflip_{pin} {pin}_n vss vss vdd vdd {pin} sky130_fd_sc_hd__inv_1" for pin in DRIVEN if levels[pin]),
+        *ctrl_lines(folder, vdd, levels, ["sign", "rst_a", "ref"]),
         "",
         "xcore " + " ".join(pins) + " gs_core_settle",
         "",
