@@ -978,7 +978,13 @@ class Fitter:
         return self.params
 
 
-def fit_all(folder):
+def fit_all(folder, ring_fit=None, dtc_options=(), noise=True):
+    """Every block fit at the environment's corner.
+
+    ring_fit replaces fit_ring and dtc_options are fit_dtc's arguments after
+    the corner, for a bench that needs less; without noise the noise fits
+    are left out and the caller supplies that group.
+    """
     fitter = Fitter(folder)
     params = fitter.params
     found = fitter.run("cp", fit_cp)
@@ -986,11 +992,11 @@ def fit_all(folder):
     if found:
         params["cp"], preset_vctrl = found
     params["lpf"] = fitter.run("lpf", fit_lpf)
-    ring = fitter.run("ring", fit_ring, preset_vctrl)
+    ring = fitter.run("ring", ring_fit or fit_ring, preset_vctrl)
     if ring:
         params["ring"], parts = ring
         params["times"] |= {name: round(value, 2) for name, value in parts.items()}
-    params["dtc"] = fitter.run("dtc", fit_dtc)
+    params["dtc"] = fitter.run("dtc", fit_dtc, *dtc_options)
     bbpd = fitter.run("bbpd", fit_bbpd)
     delays = {}
     if bbpd:
@@ -1000,7 +1006,7 @@ def fit_all(folder):
     params["startup"] = fitter.run("startup", fit_startup)
     if params["startup"] and params["startup"]["bias_settle"] is None:
         fitter.failures["startup"] = params["startup"]["bias_failure"]
-    if ring:
+    if ring and noise:
         params["noise"] = fitter.run("noise", fit_noise, params["ring"], params["ring"]["isf_band"], params["dtc"])
     return fitter.finish()
 

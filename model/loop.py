@@ -81,32 +81,11 @@ def add_curve(folder, params, band):
 
 def fit_loop(folder):
     """The block fits that the cold start and the step model read, without noise."""
-    fitter = fits.Fitter(folder)
-    params = fitter.params
-    found = fitter.run("cp", fits.fit_cp)
-    preset_vctrl = fitter.corner.vdd / 2
-    if found:
-        params["cp"], preset_vctrl = found
-    params["lpf"] = fitter.run("lpf", fits.fit_lpf)
-    ring = fitter.run("ring", fit_ring, preset_vctrl)
-    if ring:
-        params["ring"], parts = ring
-        params["times"] |= {name: round(value, 2) for name, value in parts.items()}
-    params["dtc"] = fitter.run("dtc", fits.fit_dtc, [SETTING], True, False, DTC_CODES, False)
-    bbpd = fitter.run("bbpd", fits.fit_bbpd)
-    delays = {}
-    if bbpd:
-        params["bbpd"], delays["pfd_reset"] = bbpd
-    delays["divider"] = fitter.run("divider", fits.fit_divider)
-    params["delays"] = delays
-    params["startup"] = fitter.run("startup", fits.fit_startup)
-    if params["startup"] and params["startup"]["bias_settle"] is None:
-        fitter.failures["startup"] = params["startup"]["bias_failure"]
-    params["noise"] = NOISELESS
     try:
-        return fitter.finish()
+        params = fits.fit_all(folder, fit_ring, ([SETTING], True, False, DTC_CODES, False), noise=False)
     except fits.FitError as error:
         raise BenchError(f"a block fit failed: {error}") from None
+    return params | {"noise": NOISELESS}
 
 
 # ----------------------------------------------------------------------------
