@@ -310,7 +310,8 @@ def settle_core(folder):
 def tuning_points(frequency_of, low, high):
     """d_osc's control and frequency arrays from a frequency(vctrl) function, low to high volts.
 
-    d_osc carries the end slopes on beyond them.
+    The span is the fitted curve's, 0.4 to 1.3 V, which the settling runs
+    stay well inside: vctrl moves by under 100 mV from its preset.
     """
     volts = np.round(np.arange(low, high + CURVE_STEP / 2, CURVE_STEP), 4)
     hertz = np.array([frequency_of(volt) for volt in volts])
