@@ -497,3 +497,12 @@ otherwise, the runs were schematic benches at the typical corner.
    a missing pytest. make now builds build/venv from the pins in
    pyproject.toml before any target that needs it.
 
+
+7.14 DTC table of every 16 codes
+   A table of every 16 codes with the carries would cut the DTC fit by
+   44 %. Read off the same runs, it moved the worst spur at tt by 0.1 dB
+   (-42.92 to -43.06 dBc) but at ff_cold by 3 dB (-39.06 to -36.12 dBc on
+   the older fits, N = 15, F = 1/65536), where the near-integer sweep
+   crosses every code. The table stays at every 8 codes. The loop benches
+   fit every 32 codes at their one trim, since they read the DTC's delay and
+   gain, not its INL.

@@ -134,29 +134,30 @@ failing item is on the pending list.
 `.ci/run` installs what it uses, runs `make test`, runs `signoff run` on
 every configuration in `signoff/` side by side, each with its log in
 `build/ci/`, and prints the pending list. On 8 cores the whole run of this
-version ended SIGNOFF OPEN after 128 minutes, over its 60-minute budget
-(pending rows ci_time, model_time and loop_time). Its loop deck at ff_cold
-was stopped by hand after 54 minutes so that the run could end, and its rows
-fail there (failure note 1.16). The benches' times in that run, from their
-run folders, are given in the following table.
+version, in a clean clone with an empty HOME, took 61 minutes and ended
+SIGNOFF OPEN: `signoff run` 59 minutes, of which the spec check 54 and the
+planted faults 5. That is over the 60-minute budget and the specification's
+aim of 30 (pending rows ci_time and model_time). The benches' times in that
+run, from their run folders, are given in the following table.
 
 | Bench | Runs | Core-minutes | Longest run (min) | Time-out (min) |
 |---|---|---|---|---|
-| loop | 3 | 169 (ff_cold stopped at 75) | 75 | 140 |
-| model, with five mismatch samples | 8 | 149 | 27 | 80 |
-| dtc | 3 | 47 | 16 | 50 |
-| mmd | 3 | 38 | 13 | 40 |
-| ring | 3 | 38 | 16 | 45 |
-| skew | 3 | 36 | 13 | 45 |
-| drift | 3 | 32 | 12 | 50 |
-| phases | 3 | 13 | 5 | 30 |
-| startup | 9 | 11 | 2 | 5 |
-| bias | 3 | 10 | 4 | 30 |
+| model, with five mismatch samples | 8 | 128 | 22 | 80 |
+| loop (settling run) | 3 | 46 | 20 | 60 |
+| loop_tran (ten transistor cycles) | 3 | 38 | 16 | 60 |
+| dtc | 3 | 35 | 12 | 50 |
+| mmd | 3 | 34 | 12 | 40 |
+| drift | 3 | 30 | 10 | 50 |
+| skew | 3 | 29 | 10 | 45 |
+| ring | 3 | 28 | 11 | 45 |
+| phases | 3 | 15 | 5 | 30 |
 | power | 1 | 8 | 8 | 40 |
-| logic | 1 | 7 | 7 | 30 |
+| bias | 3 | 8 | 3 | 30 |
+| startup | 9 | 7 | 1 | 5 |
+| logic | 1 | 5 | 5 | 30 |
 | preset, loop_beh | 4 | 2 | 1 | 5 |
-| fault lpf_c2_plates (model at three corners) | 3 | 75 | 25 | 80 |
-| fault lock_sample_rising (logic) | 1 | 8 | 8 | 30 |
+| fault lpf_c2_plates (model at three corners, 11 fit runs reused each) | 3 | 12 | 4 | 80 |
+| fault lock_sample_rising (logic) | 1 | 5 | 5 | 30 |
 
 ## Documents
 
