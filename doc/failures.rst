@@ -180,8 +180,13 @@ otherwise, the runs were schematic benches at the typical corner.
    run, the model's step with the filter fit including the servo's copy of
    the R1-C1 branch (27.1 to 27.9 %). In every run the transistor loop
    overshoots further, 201 ps against the model's 113 ps after a 1.03 ns
-   step, and the tail decays alike. The cause is not found; the pump's
-   charge per comparison at short pulses is the next suspect.
+   step, and the tail decays alike. Rerunning the model's step on the
+   clean-clone sign-off run's ss_hot fits with one loop parameter scaled at a
+   time (pump current 0.6 to 1.4, C1 0.5 to 1, C2 0.7, R1 1.2, Kvco 0.8 and
+   1.2) brings it no nearer than 21.7 % (C1 x 0.6), and the same scans move
+   tt and ff_cold away from their 15 %. So no one fitted loop parameter
+   explains it. The cause is not found; the pump's charge per comparison at
+   short pulses, with slower switches at ss_hot, is the next suspect.
 
 2. Oscillator and buffers
 =========================
