@@ -23,9 +23,9 @@ file, with the reasons for their sizes beside the devices. `gs_core` wires
 them together with the kit-cell drivers of their digital inputs. The control
 logic (gs_ctrl, with the register block, start-up sequencer, band search,
 lock detector, accumulator, gain LMS and loop-gain calibration) is
-synthesisable SystemVerilog in `rtl/`. The accumulator runs inside the
-transistor loop through d_cosim and Icarus Verilog, and the whole logic is
-tested in `tb/` around the phase-domain model of `model/`.
+synthesisable SystemVerilog in `rtl/`. gs_ctrl runs inside the closed-loop
+decks through d_cosim and Icarus Verilog, and the whole logic is tested in
+`tb/` around the phase-domain model of `model/`.
 
 ## Results
 
