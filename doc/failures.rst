@@ -185,8 +185,13 @@ otherwise, the runs were schematic benches at the typical corner.
    time (pump current 0.6 to 1.4, C1 0.5 to 1, C2 0.7, R1 1.2, Kvco 0.8 and
    1.2) brings it no nearer than 21.7 % (C1 x 0.6), and the same scans move
    tt and ff_cold away from their 15 %. So no one fitted loop parameter
-   explains it. The cause is not found; the pump's charge per comparison at
-   short pulses, with slower switches at ss_hot, is the next suspect.
+   explains it. The two trajectories agree within 7 ps for the first four
+   cycles; from the fifth the run closes faster and crosses zero two cycles
+   before the model, and the DTC's delay pattern stays the same to 6 ps on
+   average, so the gain LMS in gs_ctrl is not what moves it. The cause is
+   not found; the pump's charge per comparison at short pulses, with slower
+   switches at ss_hot, and the d_osc curve's 50 mV chords against the
+   model's smooth slope are the next suspects.
 
 2. Oscillator and buffers
 =========================
