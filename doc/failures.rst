@@ -188,10 +188,11 @@ otherwise, the runs were schematic benches at the typical corner.
    explains it. The two trajectories agree within 7 ps for the first four
    cycles; from the fifth the run closes faster and crosses zero two cycles
    before the model, and the DTC's delay pattern stays the same to 6 ps on
-   average, so the gain LMS in gs_ctrl is not what moves it. The cause is
-   not found; the pump's charge per comparison at short pulses, with slower
-   switches at ss_hot, and the d_osc curve's 50 mV chords against the
-   model's smooth slope are the next suspects.
+   average, so the gain LMS in gs_ctrl is not what moves it, and the d_osc
+   table's 50 mV chords hold the model's slope at the lock points within
+   1 % (0.992, 1.003 and 0.995 at tt, ss_hot and ff_cold). The cause is not
+   found; the pump's charge per comparison at short pulses, with slower
+   switches at ss_hot, is the next suspect.
 
 2. Oscillator and buffers
 =========================
