@@ -190,9 +190,14 @@ otherwise, the runs were schematic benches at the typical corner.
    before the model, and the DTC's delay pattern stays the same to 6 ps on
    average, so the gain LMS in gs_ctrl is not what moves it, and the d_osc
    table's 50 mV chords hold the model's slope at the lock points within
-   1 % (0.992, 1.003 and 0.995 at tt, ss_hot and ff_cold). The cause is not
-   found; the pump's charge per comparison at short pulses, with slower
-   switches at ss_hot, is the next suspect.
+   1 % (0.992, 1.003 and 0.995 at tt, ss_hot and ff_cold). A hand run of
+   gs_pfd, gs_cp and gs_lpf at the loop's pump code and lock vctrl, with fb
+   from 800 ps before to 800 ps after refd through kit buffers, gives 15 to
+   35 % more charge than the fitted current times the skew for fb 100 to
+   400 ps early, and 0.85 fC (ss_hot) and 0.91 fC (tt) of net down charge at
+   zero skew, at both corners alike, where the model's pump is the current
+   times the skew with its mismatch. That excess is real but not specific
+   to ss_hot. The cause is not found.
 
 2. Oscillator and buffers
 =========================
