@@ -122,12 +122,15 @@ DRIVEN  = (["en", "preset", "bypass"] + [f"trim{bit}" for bit in range(2, -1, -1
 
 
 def core_ports():
-    """gs_core's ports in order, from its .subckt line."""
+    """gs_core's ports in order, from its .subckt line; every pin the decks drive or read must be one."""
     text = (ROOT / "spice/gs_core.spice").read_text().replace("\n+", " ")
     match = re.search(r"(?m)^\.subckt gs_core (.*)$", text)
     if not match:
         raise BenchError("spice/gs_core.spice has no .subckt gs_core line")
-    return match[1].split()
+    pins = match[1].split()
+    if missing := [pin for pin in DRIVEN + ["fb", "sign"] if pin not in pins]:
+        raise BenchError(f"gs_core has no port {missing[0]}")
+    return pins
 
 
 def reset_levels(state):
@@ -169,8 +172,6 @@ def deck(folder, vdd, state, reference, stop, record, controls=True):
     vctrl = state["vctrl"]
     levels = reset_levels(state)
     pins = core_ports()
-    if missing := [pin for pin in DRIVEN + ["fb", "sign"] if pin not in pins]:
-        raise BenchError(f"gs_core has no port {missing[0]}")
     lines = [
         "* gazestrobe closed loop on transistors",
         f".include {os.environ['SIGNOFF_HEADER']}",
@@ -335,8 +336,6 @@ def settle_deck(folder, vdd, state, rise, stop, curve, divider_delay, record):
     vctrl = state["vctrl"]
     levels = reset_levels(state)
     pins = core_ports()
-    if missing := [pin for pin in DRIVEN + ["fb", "sign"] if pin not in pins]:
-        raise BenchError(f"gs_core has no port {missing[0]}")
     volts, hertz = curve
     table, first = divider_states(FIRST_COUNT, N_INT, wrapper_parameters(state)["FLIP"] & 0x1f)
     (folder / "divider.states").write_text(table)
@@ -578,26 +577,26 @@ def print_reversals(reversals):
     print(f"cosim_reversal_max_ps = {max(reversals, default=0.0) * 1e12:.2f}")
 
 
-def report(folder, record, vdd, title, start, prefix=""):
-    """Print the lock figures of a run's record, each name after prefix, and plot its lock transient."""
+def report(folder, record, vdd, title, start):
+    """Print the lock figures of a run's record and plot its lock transient."""
     time, (ref, refd, fb, vctrl) = read_columns(record, 4)
     result = lock_decision(time, ref, refd, fb, vctrl, vdd / 2, REF_PERIOD, LOCK_CYCLES)
     ref_edges, refd_edges = started(time, ref, refd, vdd, start)
     fb_edges = crossings(time, fb, vdd / 2)
     check_edges(ref_edges, refd_edges)
     initial = first_error(refd_edges, fb_edges)
-    print(f"{prefix}initial_error_ps = {initial * 1e12:.1f}")
+    print(f"initial_error_ps = {initial * 1e12:.1f}")
     errors = phase_errors(refd_edges, fb_edges, REF_PERIOD)
     np.savetxt(folder / "phase_error.txt", errors, header="refd_edge_s fb_minus_refd_s")
 
-    print(f"{prefix}locked = {result['locked']}")
-    print(f"{prefix}phase_pp_ps = {result['phase_pp'] * 1e12:.2f}")
-    print(f"{prefix}phase_mean_ps = {result['phase_mean'] * 1e12:.2f}")
-    print(f"{prefix}vctrl_move_mv = {result['vctrl_move'] * 1e3:.3f}")
-    print(f"{prefix}count_ref = {result['count_ref']}")
-    print(f"{prefix}count_fb = {result['count_fb']}")
-    print(f"{prefix}sim_us = {time[-1] * 1e6:.3f}")
-    print(f"{prefix}steps = {time.size}")
+    print(f"locked = {result['locked']}")
+    print(f"phase_pp_ps = {result['phase_pp'] * 1e12:.2f}")
+    print(f"phase_mean_ps = {result['phase_mean'] * 1e12:.2f}")
+    print(f"vctrl_move_mv = {result['vctrl_move'] * 1e3:.3f}")
+    print(f"count_ref = {result['count_ref']}")
+    print(f"count_fb = {result['count_fb']}")
+    print(f"sim_us = {time[-1] * 1e6:.3f}")
+    print(f"steps = {time.size}")
     plot(folder / "lock_transient.png", time, vctrl, errors, title)
     window = time >= time[-1] - LOCK_CYCLES * REF_PERIOD
     lock_vctrl = float(np.trapezoid(vctrl[window], time[window]) / (time[window][-1] - time[window][0]))
