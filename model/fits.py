@@ -633,7 +633,7 @@ def fit_dtc(folder, corner, settings=None, with_bypass=True, probe=False, codes=
         plan = {trim: ends for trim in missing}
         plan |= {trim: [code for code in codes if (trim, code) not in delays]
                  for trim in set(resting.values())}
-        plan = {trim: codes for trim, codes in plan.items() if codes}
+        plan = {trim: wanted for trim, wanted in plan.items() if wanted}
         if not plan:
             break
     else:
