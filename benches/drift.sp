@@ -87,19 +87,19 @@ cw_ph7 ph7 0 12f
 * ----------------------------------------------------------------------------
 * Search and hold
 * ----------------------------------------------------------------------------
-* At each extreme every band is measured at the pump's preset, vctrl at half
-* the supply, where the band search runs. For each target the band nearest
-* to it is taken at one extreme, and its range over vctrl 0.4 to 1.3 V is
-* measured at the other. The margin of a case is the distance from the
-* target to the nearer end of that range, in percent of the target. Direction
-* 1 is a band chosen cold at 1.89 V and held hot at 1.71 V, and -1 the
-* reverse. Runs are sized as in the ring bench, with the speed of each
-* extreme learnt from its first point.
+* At each extreme the bands around each target are measured at the pump's
+* preset, vctrl at half the supply, where the band search runs. For each
+* target the band nearest to it is taken at one extreme, and its range over
+* vctrl 0.4 to 1.3 V is measured at the other. The margin of a case is the
+* distance from the target to the nearer end of that range, in percent of
+* the target. Direction 1 is a band chosen cold at 1.89 V and held hot at
+* 1.71 V, and -1 the reverse. Runs are sized as in the ring bench, with the
+* speed of each extreme learnt from its first point.
 
 .control
 set num_threads=1
-let freq_cold = vector(16) * 0
-let freq_hot = vector(16) * 0
+let freq_cold = vector(16) * 0 - 1
+let freq_hot = vector(16) * 0 - 1
 let speed_cold = 0
 let speed_hot = 0
 let worst = 1e3
@@ -108,6 +108,11 @@ let failed = 0
 
 * ---- band frequencies at the preset ---------------------------------------
 * extreme 1 is cold and high, 2 is hot and low
+* For each target the walk starts at the band that the typical curve and the
+* speed learnt so far predict, and steps towards the target until two
+* measured bands bracket it. The frequency rises with the band, which the
+* band search also takes as given, so the nearest band is one of these two
+* and the bands far from every target are not run. Unmeasured bands read -1.
 foreach extreme 1 2
   if $extreme = 1
     set side = cold
@@ -123,65 +128,109 @@ foreach extreme 1 2
   alter vctl dc = $&preset
   let x = preset - 0.4
   let curve = 244e6 * (1 + 0.656 * x + 0.815 * x * x)
+  let half = supply / 2
+  let table = vector(16) * 0 - 1
+  let learnt = 0
 
-  foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    let level0 = supply * ($band % 2)
-    let level1 = supply * (floor($band / 2) % 2)
-    let level2 = supply * (floor($band / 4) % 2)
-    let level3 = supply * floor($band / 8)
-    alter vband0 dc = $&level0
-    alter vband1 dc = $&level1
-    alter vband2 dc = $&level2
-    alter vband3 dc = $&level3
-    let half = supply / 2
-
-    let typical = curve * 1.068 ^ $band
-    let speed = speed_cold
-    if $extreme = 2
-      let speed = speed_hot
+  * The last walk only makes sure of band 15, whose speed the hold runs take.
+  foreach target 400e6 600e6 800e6 1e12
+    let scale = 1
+    if learnt gt 0
+      let scale = learnt
     end
-    set frequency = 0
-    foreach attempt 1 2
-      if $frequency = 0
-        let estimate = typical
-        let slow = 0.5
-        let fast = 1.8
-        if speed gt 0
-          let estimate = typical * speed
-          let slow = 0.85
-          let fast = 1
-        end
-        let tstop = 4.3 / (slow * estimate)
-        let tmax = 1 / (50 * fast * estimate)
-        tran $&tmax $&tstop 0 $&tmax
-        let first = -1
-        let last = -1
-        meas tran first when v(ph0)=$&half rise=2 > /dev/null
-        meas tran last when v(ph0)=$&half rise=4 > /dev/null
-        let measured = 0
-        if first gt 0
-          if last gt first
-            let measured = 2 / (last - first)
+    let band = floor(ln($target / (curve * scale)) / ln(1.068) + 0.5)
+    if band lt 0
+      let band = 0
+    end
+    if band gt 15
+      let band = 15
+    end
+    let heading = 0
+    let walking = 1
+
+    while walking gt 0.5
+      set band = "$&band"
+      if table[$band] lt 0
+        let level0 = supply * ($band % 2)
+        let level1 = supply * (floor($band / 2) % 2)
+        let level2 = supply * (floor($band / 4) % 2)
+        let level3 = supply * floor($band / 8)
+        alter vband0 dc = $&level0
+        alter vband1 dc = $&level1
+        alter vband2 dc = $&level2
+        alter vband3 dc = $&level3
+
+        let typical = curve * 1.068 ^ $band
+        let speed = learnt
+        set frequency = 0
+        foreach attempt 1 2
+          if $frequency = 0
+            let estimate = typical
+            let slow = 0.5
+            let fast = 1.8
+            if speed gt 0
+              let estimate = typical * speed
+              * A speed learnt up to six bands away is within 6 %. Rise 4
+              * comes 3.7 periods in, so 4.3 estimated periods cover a ring
+              * 13 % slow, and steps of 1/55 keep 50 a cycle 10 % fast.
+              let slow = 1
+              let fast = 1.1
+            end
+            let tstop = 4.3 / (slow * estimate)
+            let tmax = 1 / (50 * fast * estimate)
+            tran $&tmax $&tstop 0 $&tmax
+            let first = -1
+            let last = -1
+            meas tran first when v(ph0)=$&half rise=2 > /dev/null
+            meas tran last when v(ph0)=$&half rise=4 > /dev/null
+            let measured = 0
+            if first gt 0
+              if last gt first
+                let measured = 2 / (last - first)
+              end
+            end
+            set frequency = $&measured
+            destroy all
+            let speed = 0
           end
         end
-        set frequency = $&measured
-        destroy all
-        let speed = 0
-      end
-    end
 
-    if $extreme = 1
-      let freq_cold[$band] = $frequency
-      if $frequency gt 0
-        let speed_cold = $frequency / typical
+        let table[$band] = $frequency
+        if $frequency gt 0
+          let learnt = $frequency / typical
+        end
+        echo $side band $band vctrl $&preset frequency $frequency
       end
-    else
-      let freq_hot[$band] = $frequency
-      if $frequency gt 0
-        let speed_hot = $frequency / typical
+
+      * walk up from a band below the target, down from one at or above it
+      let above = table[$band] ge $target
+      if heading = 0
+        let heading = 1 - 2 * above
+      end
+      if heading gt 0
+        if (above gt 0.5) or (band gt 14.5)
+          let walking = 0
+        end
+      else
+        if (above lt 0.5) or (band lt 0.5)
+          let walking = 0
+        end
+      end
+      if walking gt 0.5
+        let band = band + heading
       end
     end
-    echo $side band $band vctrl $&preset frequency $frequency
+  end
+
+  if table[15] gt 0
+    let learnt = table[15] / (curve * 1.068 ^ 15)
+  end
+  if $extreme = 1
+    let freq_cold = table
+    let speed_cold = learnt
+  else
+    let freq_hot = table
+    let speed_hot = learnt
   end
 end
 
@@ -204,6 +253,8 @@ foreach start 1 2
   end
   alter vdd dc = $&supply
   let half = supply / 2
+  let held_low = vector(16) * 0 - 1
+  let held_high = vector(16) * 0 - 1
 
   foreach target 400e6 600e6 800e6
     * nearest band at the start extreme, as the band search would take it
@@ -219,57 +270,67 @@ foreach start 1 2
       end
     end
     set band = $&nearest
-    let level0 = supply * ($band % 2)
-    let level1 = supply * (floor($band / 2) % 2)
-    let level2 = supply * (floor($band / 4) % 2)
-    let level3 = supply * floor($band / 8)
-    alter vband0 dc = $&level0
-    alter vband1 dc = $&level1
-    alter vband2 dc = $&level2
-    alter vband3 dc = $&level3
 
-    let low = 0
-    let high = 0
-    foreach vc 0.4 1.3
-      alter vctl dc = $vc
-      let x = $vc - 0.4
-      let typical = 244e6 * 1.068 ^ $band * (1 + 0.656 * x + 0.815 * x * x)
-      let guess = speed
-      set frequency = 0
-      foreach attempt 1 2
-        if $frequency = 0
-          let estimate = typical
-          let slow = 0.4
-          let fast = 1.8
-          if guess gt 0
-            let estimate = typical * guess
-            let slow = 0.7
-            let fast = 1.3
-          end
-          let tstop = 4.3 / (slow * estimate)
-          let tmax = 1 / (50 * fast * estimate)
-          tran $&tmax $&tstop 0 $&tmax
-          let first = -1
-          let last = -1
-          meas tran first when v(ph0)=$&half rise=2 > /dev/null
-          meas tran last when v(ph0)=$&half rise=4 > /dev/null
-          let measured = 0
-          if first gt 0
-            if last gt first
-              let measured = 2 / (last - first)
+    * A band that two targets share is held once.
+    if held_low[$band] lt 0
+      let level0 = supply * ($band % 2)
+      let level1 = supply * (floor($band / 2) % 2)
+      let level2 = supply * (floor($band / 4) % 2)
+      let level3 = supply * floor($band / 8)
+      alter vband0 dc = $&level0
+      alter vband1 dc = $&level1
+      alter vband2 dc = $&level2
+      alter vband3 dc = $&level3
+
+      let low = 0
+      let high = 0
+      foreach vc 0.4 1.3
+        alter vctl dc = $vc
+        let x = $vc - 0.4
+        let typical = 244e6 * 1.068 ^ $band * (1 + 0.656 * x + 0.815 * x * x)
+        let guess = speed
+        set frequency = 0
+        foreach attempt 1 2
+          if $frequency = 0
+            let estimate = typical
+            let slow = 0.4
+            let fast = 1.8
+            if guess gt 0
+              let estimate = typical * guess
+              * The speed learnt at the preset predicts these points within
+              * 5 %, so a run sized for a ring 26 % slow is enough.
+              let slow = 0.85
+              let fast = 1.3
             end
+            let tstop = 4.3 / (slow * estimate)
+            let tmax = 1 / (50 * fast * estimate)
+            tran $&tmax $&tstop 0 $&tmax
+            let first = -1
+            let last = -1
+            meas tran first when v(ph0)=$&half rise=2 > /dev/null
+            meas tran last when v(ph0)=$&half rise=4 > /dev/null
+            let measured = 0
+            if first gt 0
+              if last gt first
+                let measured = 2 / (last - first)
+              end
+            end
+            set frequency = $&measured
+            destroy all
+            let guess = 0
           end
-          set frequency = $&measured
-          destroy all
-          let guess = 0
+        end
+        if $vc = 0.4
+          let low = $frequency
+        else
+          let high = $frequency
         end
       end
-      if $vc = 0.4
-        let low = $frequency
-      else
-        let high = $frequency
-      end
+      let held_low[$band] = low
+      let held_high[$band] = high
     end
+    let low = held_low[$band]
+    let high = held_high[$band]
 
     let margin = 100 * (high - $target) / $target
     let margin_low = 100 * ($target - low) / $target
