@@ -126,7 +126,9 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
         let fast = 1.6
         if speed gt 0
           let estimate = typical * speed
-          let slow = 0.85
+          * The speed of the band before predicts this one within 2 %, and
+          * rise 4 comes 3.7 periods in, so 4.3 estimated periods are enough.
+          let slow = 1
           let fast = 1
         end
         let tstop = 4.3 / (slow * estimate)
