@@ -82,6 +82,9 @@ csign sign 0 2f
 set num_threads=1
 save i(vhold) v(sign) v(up) v(dn)
 
+* Runs that read only sign end just after it is read.
+set tsign = 7.9n
+
 * ----------------------------------------------------------------------------
 * Pump currents with one leg on
 * ----------------------------------------------------------------------------
@@ -150,7 +153,11 @@ destroy all
 * Net charge is integrated over the measured cycle. sign is read in the
 * same cycle, 3.5 ns after the edge.
 
+* The circuit rests at its operating point until the first edges, so they
+* come 0.3 ns in, as early as the largest negative skew allows. Every
+* window below moves with them.
 alterparam period = 4n
+alterparam tedge = 0.3n
 alterparam k0 = 0
 alterparam k1 = 0
 alterparam k2 = 0
@@ -167,9 +174,9 @@ set q_prev = 0
 foreach s -150 -100 -60 -30 -15 -8 -4 0 4 8 15 30 60 100 150
   alterparam skew = $s
   reset
-  tran 1p 8.9n 0 5p
-  meas tran qnet integ i(vhold) from=4.5n to=8.9n
-  meas tran vsign find v(sign) at=8.5n
+  tran 1p 8.2n 0 5p
+  meas tran qnet integ i(vhold) from=3.8n to=8.2n
+  meas tran vsign find v(sign) at=7.8n
   if $s = 0
     meas tran wup trig v(up) val=0.9 rise=2 targ v(up) val=0.9 fall=2
     meas tran wdn trig v(dn) val=0.9 rise=2 targ v(dn) val=0.9 fall=2
@@ -238,8 +245,8 @@ if $found_q = 1
     set guess = "$&guess"
     alterparam skew = $guess
     reset
-    tran 1p 8.9n 0 5p
-    meas tran qnet integ i(vhold) from=4.5n to=8.9n
+    tran 1p 8.2n 0 5p
+    meas tran qnet integ i(vhold) from=3.8n to=8.2n
     if qnet >= 0
       set qhi_s = $guess
       set qhi_q = "$&qnet"
@@ -264,8 +271,8 @@ if $found_z = 1
     set mid = "$&mid"
     alterparam skew = $mid
     reset
-    tran 1p 8.9n 0 5p
-    meas tran vsign find v(sign) at=8.5n
+    tran 1p $tsign 0 5p
+    meas tran vsign find v(sign) at=7.8n
     if vsign > 0.9
       set zlo = $mid
     else
@@ -309,8 +316,8 @@ if $trim_ok = 1
     set mid = "$&mid"
     alterparam skew = $mid
     reset
-    tran 1p 8.9n 0 5p
-    meas tran vsign find v(sign) at=8.5n
+    tran 1p $tsign 0 5p
+    meas tran vsign find v(sign) at=7.8n
     if vsign > 0.9
       set zlo = $mid
     else
@@ -368,8 +375,8 @@ if $trim_ok = 1
       set mid = "$&mid"
       alterparam skew = $mid
       reset
-      tran 1p 8.9n 0 5p
-      meas tran vsign find v(sign) at=8.5n
+      tran 1p $tsign 0 5p
+      meas tran vsign find v(sign) at=7.8n
       if vsign > 0.9
         set zlo = $mid
       else
