@@ -21,20 +21,27 @@ xpcp ib_cp ib_cp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 nf=48 ad=6.96 as=6.96 
 * ----------------------------------------------------------------------------
 * Reference, 50 MHz with 50 ps edges through a kit inverter
 * ----------------------------------------------------------------------------
-vref refn 0 pulse({vdd} 0 2n 50p 50p 9.95n 20n)
+* The first cycle only brings the DTC from its operating point to its
+* running state, so it starts 0.1 ns in and ref is high for 4 ns of it, which
+* holds the code-0 firing. The next code-0 delay is within 0.03 ps of the one
+* after a full first cycle. The cycles measured start at 14.1 ns.
+vref refn 0 pwl(0 {vdd} 0.1n {vdd} 0.15n 0 4.1n 0 4.15n {vdd}
++ 14.1n {vdd} 14.15n 0 24.1n 0 24.15n {vdd} 34.1n {vdd} 34.15n 0 44.1n 0 44.15n {vdd}
++ 54.1n {vdd} 54.15n 0 64.1n 0 64.15n {vdd} 74.1n {vdd} 74.15n 0 84.1n 0 84.15n {vdd}
++ 94.1n {vdd} 94.15n 0 104.1n 0 104.15n {vdd})
 xiref refn 0 0 vdd vdd ref sky130_fd_sc_hd__inv_2
 
 * ----------------------------------------------------------------------------
 * Code sequence 0, 0, 255, 64, 128, 192, launched 0.5 ns after each falling edge
 * ----------------------------------------------------------------------------
-vc0 cs0 0 pwl(0 0 32.5n 0 32.55n {vdd} 52.5n {vdd} 52.55n 0)
-vc1 cs1 0 pwl(0 0 32.5n 0 32.55n {vdd} 52.5n {vdd} 52.55n 0)
-vc2 cs2 0 pwl(0 0 32.5n 0 32.55n {vdd} 52.5n {vdd} 52.55n 0)
-vc3 cs3 0 pwl(0 0 32.5n 0 32.55n {vdd} 52.5n {vdd} 52.55n 0)
-vc4 cs4 0 pwl(0 0 32.5n 0 32.55n {vdd} 52.5n {vdd} 52.55n 0)
-vc5 cs5 0 pwl(0 0 32.5n 0 32.55n {vdd} 52.5n {vdd} 52.55n 0)
-vc6 cs6 0 pwl(0 0 32.5n 0 32.55n {vdd} 72.5n {vdd} 72.55n 0 92.5n 0 92.55n {vdd})
-vc7 cs7 0 pwl(0 0 32.5n 0 32.55n {vdd} 52.5n {vdd} 52.55n 0 72.5n 0 72.55n {vdd})
+vc0 cs0 0 pwl(0 0 24.6n 0 24.65n {vdd} 44.6n {vdd} 44.65n 0)
+vc1 cs1 0 pwl(0 0 24.6n 0 24.65n {vdd} 44.6n {vdd} 44.65n 0)
+vc2 cs2 0 pwl(0 0 24.6n 0 24.65n {vdd} 44.6n {vdd} 44.65n 0)
+vc3 cs3 0 pwl(0 0 24.6n 0 24.65n {vdd} 44.6n {vdd} 44.65n 0)
+vc4 cs4 0 pwl(0 0 24.6n 0 24.65n {vdd} 44.6n {vdd} 44.65n 0)
+vc5 cs5 0 pwl(0 0 24.6n 0 24.65n {vdd} 44.6n {vdd} 44.65n 0)
+vc6 cs6 0 pwl(0 0 24.6n 0 24.65n {vdd} 64.6n {vdd} 64.65n 0 84.6n 0 84.65n {vdd})
+vc7 cs7 0 pwl(0 0 24.6n 0 24.65n {vdd} 44.6n {vdd} 44.65n 0 64.6n 0 64.65n {vdd})
 xbc0 cs0 0 0 vdd vdd code0 sky130_fd_sc_hd__buf_2
 xbc1 cs1 0 0 vdd vdd code1 sky130_fd_sc_hd__buf_2
 xbc2 cs2 0 0 vdd vdd code2 sky130_fd_sc_hd__buf_2
@@ -81,7 +88,7 @@ set tmax = 10p
 * out-of-order edge sets a figure to -1, and it is then not printed.
 alterparam trim = 0
 reset
-tran 2p 112n 0 $tmax
+tran 2p 104.1n 0 $tmax
 let c0 = -1
 let c255 = -1
 meas tran c0   trig v(ref) val=0.9 rise=2 targ v(refd) val=0.9 rise=2
@@ -127,7 +134,7 @@ set below = "$&below"
 set above = "$&above"
 alterparam trim = $guess
 reset
-tran 2p 112n 0 $tmax
+tran 2p 104.1n 0 $tmax
 let c0 = -1
 let c255 = -1
 meas tran c0   trig v(ref) val=0.9 rise=2 targ v(refd) val=0.9 rise=2
@@ -170,7 +177,7 @@ foreach t $neighbour 4 5 6 7
   if ranges[$t] < 0
     alterparam trim = $t
     reset
-    tran 2p 48n 0 $tmax
+    tran 2p 40.1n 0 $tmax
     let c0 = -1
     let c255 = -1
     meas tran c0   trig v(ref) val=0.9 rise=2 targ v(refd) val=0.9 rise=2
