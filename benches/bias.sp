@@ -19,9 +19,13 @@ vicp ib_cp_m ib_cp 0
 xpcp ib_cp_m ib_cp_m vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 nf=48 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * DTC at trim 0, code 0 then 255
-vref refn 0 pulse({vdd} 0 2n 50p 50p 9.95n 20n)
+* The first cycle only brings the DTC from its operating point to its
+* running state, so it starts 0.1 ns in and ref is high for 4 ns of it, which
+* holds the code-0 firing. The cycles measured start at 14.1 ns.
+vref refn 0 pwl(0 {vdd} 0.1n {vdd} 0.15n 0 4.1n 0 4.15n {vdd}
++ 14.1n {vdd} 14.15n 0 24.1n 0 24.15n {vdd} 34.1n {vdd} 34.15n 0 44.1n 0 44.15n {vdd})
 xiref refn 0 0 vdd vdd ref sky130_fd_sc_hd__inv_2
-vc cs 0 pwl(0 0 32.5n 0 32.55n {vdd})
+vc cs 0 pwl(0 0 24.6n 0 24.65n {vdd})
 xbc cs 0 0 vdd vdd code sky130_fd_sc_hd__buf_2
 vidtc ib_dtc_m ib_dtc 0
 vithr ib_thr_m ib_thr 0
@@ -45,7 +49,7 @@ echo "ib_cp_m40c_ua = $&icp_m40c"
 echo "ib_dtc_m40c_ua = $&idtc_m40c"
 echo "ib_thr_m40c_ua = $&ithr_m40c"
 set icp_m40c = "$&icp_m40c"
-tran 10p 52n 0 20p
+tran 10p 44.1n 0 20p
 let d0 = -1
 let d255 = -1
 meas tran d0   trig v(ref) val=0.9 rise=2 targ v(refd) val=0.9 rise=2
@@ -69,7 +73,7 @@ let ithr_27c = i(vithr)*1e6
 echo "ib_cp_27c_ua = $&icp_27c"
 echo "ib_dtc_27c_ua = $&idtc_27c"
 echo "ib_thr_27c_ua = $&ithr_27c"
-tran 10p 52n 0 20p
+tran 10p 44.1n 0 20p
 let d0 = -1
 let d255 = -1
 meas tran d0   trig v(ref) val=0.9 rise=2 targ v(refd) val=0.9 rise=2
@@ -92,7 +96,7 @@ echo "ib_cp_125c_ua = $&icp_125c"
 echo "ib_dtc_125c_ua = $&idtc_125c"
 echo "ib_thr_125c_ua = $&ithr_125c"
 set icp_125c = "$&icp_125c"
-tran 10p 52n 0 20p
+tran 10p 44.1n 0 20p
 let d0 = -1
 let d255 = -1
 meas tran d0   trig v(ref) val=0.9 rise=2 targ v(refd) val=0.9 rise=2
