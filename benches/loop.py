@@ -332,11 +332,14 @@ def settle_first_rise(vco_hz, divider_delay, first_refd_delay):
     return first_rise(fb_edge, first_refd_delay, TARGET_ERROR)
 
 
-def settle_deck(folder, vdd, state, rise, stop, curve, divider_delay, record):
+def settle_deck(folder, vdd, state, rise, stop, curve, divider_delay, stage_delay, record):
     vctrl = state["vctrl"]
     levels = reset_levels(state)
     pins = core_ports()
     volts, hertz = curve
+    launch = divider_delay - FB_RISE / 2 - stage_delay
+    if launch <= 0:
+        raise BenchError(f"the fb stage's {stage_delay * 1e12:.0f} ps leave no launch delay within the divider's")
     table, first = divider_states(FIRST_COUNT, N_INT, wrapper_parameters(state)["FLIP"] & 0x1f)
     (folder / "divider.states").write_text(table)
     lines = [
@@ -362,14 +365,17 @@ def settle_deck(folder, vdd, state, rise, stop, curve, divider_delay, record):
         f"cring_vctrl vctrl vss {RING_VCTRL_LOAD:.3e}",
         "",
         "* divider: counts VCO edges, takes gs_ctrl's ratio three edges before fb,",
-        "* and drives fb through a bridge with gs_mmd's delay and edge",
+        "* and drives fb with gs_mmd's delay through a bridge and a drive-4 kit",
+        "* stage, whose output impedance moves the pump's zero as gs_mmd's flop does",
         "adiv [" + " ".join(f"ratio{bit}_d" for bit in range(4, -1, -1)) + "] vco_d one_d [fb_d] divider",
         f'.model divider d_state(state_file="{folder / "divider.states"}" reset_state={first} '
-        f"clk_delay={divider_delay - FB_RISE / 2:.4e} reset_delay=1e-12)",
+        f"clk_delay={launch:.4e} reset_delay=1e-12)",
         "aone one_d zero",
         ".model zero d_pulldown(load=1e-15)",
-        "afb [fb_d] [fb] bridge_fb",
+        "afb [fb_d] [fb_bridge] bridge_fb",
         f".model bridge_fb dac_bridge out_low=0 out_high={vdd} t_rise={FB_RISE:.0e} t_fall={FB_RISE:.0e}",
+        "xfbstage fb_bridge vss vss vdd vdd fb sky130_fd_sc_hd__buf_4",
+        "cw_fbpin fb vss 2f",
         "",
         *ctrl_lines(folder, vdd, levels, ["sign", "rst_a", "ref"]),
         "",
@@ -399,11 +405,11 @@ def pfd_idle(vdd):
     return [f".ic v(xcore.xpfd.{half}.a)=0 v(xcore.xpfd.{half}.b)={vdd}" for half in ("xup", "xdn")]
 
 
-def settle_run(folder, vdd, state, rise, curve, divider_delay):
+def settle_run(folder, vdd, state, rise, curve, divider_delay, stage_delay):
     """The settling run from the calibrated state; its lock figures, printed and returned."""
     build_ctrl(folder, state)
     stop = rise + (SETTLE_CYCLES - 0.5) * REF_PERIOD
-    text = settle_deck(folder, vdd, state, rise, stop, curve, divider_delay, "settle.txt")
+    text = settle_deck(folder, vdd, state, rise, stop, curve, divider_delay, stage_delay, "settle.txt")
     reversals = simulate(folder, text, "settle", LOGIC_REVERSAL_LIMIT)[1]
     print_reversals(reversals)
     check_controls(folder / "controls.txt", vdd)

@@ -225,7 +225,7 @@ given in the following table.
      - TARGET
      - [7:0] fb correction four cycles after a 128-code loop-gain step,
        codes
-     - 16
+     - 13
      - rw
    * - 0x10
      - STATUS
@@ -346,14 +346,17 @@ team receives for system work. Its parts are given in the following table.
      - Ring frequency at the preset level in every band and against vctrl
        at nine points or more in the bands in use, DTC delay per code with
        INL and DNL at the trims in use, pump current per code and up/down
-       mismatch, sampling-flop offset per trim, R1, C1 and C2 from an AC
+       mismatch, the pump's charge per pulse pair against the skew at the
+       detector inputs, with refd and fb through the core's own output
+       stages, sampling-flop offset per trim, R1, C1 and C2 from an AC
        fit, divider and PFD delays, bias start-up and filter preset, and
        noise from .noise and the ring's impulse sensitivity function
    * - timedomain
      - Plant solved once per reference cycle: VCO phase, divider with its
-       reload point, DTC with its INL, PFD and pump with mismatch, the
-       filter solved exactly over each pulse, sampling-flop sign with its
-       offset, bias start-up and filter preset
+       reload point, DTC with its INL, PFD and pump with mismatch and the
+       measured charge per pulse pair, the filter solved exactly over each
+       pulse, sampling-flop sign with its offset, bias start-up and filter
+       preset
    * - accumulator
      - The accumulator arithmetic of gs_accum in NumPy, bit-exact against
        the RTL in Icarus, for long spur runs
@@ -374,6 +377,12 @@ team receives for system work. Its parts are given in the following table.
 The logic is never written a second time in Python. The cold start runs the
 RTL of gs_ctrl in Icarus under cocotb with the plant closing every loop, and
 the calibrated state that it reaches is the one the model's figures use.
+The pump's charge per pulse pair is not the static current times the skew.
+Near its zero it grows about 1.3 times as fast, and the zero lies 37 ps
+(tt) to 48 ps (ss_hot) after refd, since the edges' shapes at the detector
+inputs move it. The plant adds the measured charge beyond its current law
+when the PFD resets, and the linear loop's detector gain is the static
+current times the charge's slope at its zero.
 step_error_pct is the rms difference of the model's and the settling run's
 phase-error trajectories over that run, relative to the rms of the run's
 trajectory.

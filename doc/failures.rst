@@ -172,32 +172,56 @@ otherwise, the runs were schematic benches at the typical corner.
    0.5 ns start error the right way.
 
 1.20 Step agreement at ss_hot
-   The model's step differs from the transistor loop's by 26 % at ss_hot
-   against 15 % at tt and ff_cold. Attempts so far: the full transistor run
-   from the step before the accumulator's first (hand run, 26.2 %); the
-   settling run with the reference's first fall at 6.4 ns (25.9 %); the
-   same with the fall at 1.2 ns (26.1 %, loop bench); and, on the first settling
-   run, the model's step with the filter fit including the servo's copy of
-   the R1-C1 branch (27.1 to 27.9 %). In every run the transistor loop
-   overshoots further, 201 ps against the model's 113 ps after a 1.03 ns
-   step, and the tail decays alike. Rerunning the model's step on the
-   clean-clone sign-off run's ss_hot fits with one loop parameter scaled at a
-   time (pump current 0.6 to 1.4, C1 0.5 to 1, C2 0.7, R1 1.2, Kvco 0.8 and
-   1.2) brings it no nearer than 21.7 % (C1 x 0.6), and the same scans move
-   tt and ff_cold away from their 15 %. So no one fitted loop parameter
-   explains it. The two trajectories agree within 7 ps for the first four
-   cycles; from the fifth the run closes faster and crosses zero two cycles
-   before the model, and the DTC's delay pattern stays the same to 6 ps on
-   average, so the gain LMS in gs_ctrl is not what moves it, and the d_osc
-   table's 50 mV chords hold the model's slope at the lock points within
-   1 % (0.992, 1.003 and 0.995 at tt, ss_hot and ff_cold). A hand run of
-   gs_pfd, gs_cp and gs_lpf at the loop's pump code and lock vctrl, with fb
-   from 800 ps before to 800 ps after refd through kit buffers, gives 15 to
-   35 % more charge than the fitted current times the skew for fb 100 to
-   400 ps early, and 0.85 fC (ss_hot) and 0.91 fC (tt) of net down charge at
-   zero skew, at both corners alike, where the model's pump is the current
-   times the skew with its mismatch. That excess is real but not specific
-   to ss_hot. The cause is not found.
+   The model's step differed from the settling run's by 26.1 % at ss_hot
+   against 15.4 % at tt and 14.7 % at ff_cold. Attempts that did not find
+   it: a full transistor run (26.2 %), the reference's first fall at 6.4 ns
+   (25.9 %) and at 1.2 ns (26.1 %), the filter fit with the servo's copy of
+   the R1-C1 branch (27.1 to 27.9 %), and model steps with one loop
+   parameter scaled at a time, no nearer than 21.7 %. The gain LMS and the
+   d_osc table's chords were ruled out.
+
+   Cause. The two runs settled to different static phases. With the tail's
+   offset taken out the comparison read 9.0, 10.1 and 6.7 %, and the
+   settling run's tail lay about 45 ps (tt, ff_cold) and 85 ps (ss_hot)
+   later than the model's. The model's pump was its static current times
+   the skew, with its zero at the mismatch's few picoseconds. Hand runs of
+   gs_pfd and gs_cp put the zero of the charge per pulse pair 20 to 22 ps
+   after refd with kit buf_2 drivers on both inputs, 56 and 77 ps with fb
+   from an ideal 50 ps edge as the settling run's bridge gave it, and 44
+   and 56 ps with refd through gs_dtc's and2_2 and fb through gs_mmd's
+   dfxtp_4 (tt and ss_hot). Near the zero the charge also grows 1.33 times
+   as fast as the static current, at pump codes 8 to 40 and both corners.
+
+   Fix. The fits now read the charge per pulse pair at 13 skews, with refd
+   through an and2_2 and fb through a buf_4, each with its pin and route
+   loads, and the skew taken at the detector inputs. The plant adds the
+   charge beyond its current law when the PFD resets, and the linear
+   loop's gain is the static current times the slope at the zero. The
+   settling run drives fb through the same buf_4 after its bridge. The
+   buf_4 puts the zero 6 ps (tt) and 9 ps (ss_hot) before the dfxtp_4's in
+   hand runs, which stays as the stand-in's own error.
+
+1.21 Loop bandwidth above its window with the measured pump
+   With the charge per pulse pair in the model, the calibrated loops read
+   3.0 to 3.2 MHz at tt and ss_hot (model bench) against 1.5 to 2.5 MHz.
+   gs_bwcal judges 128-code steps, most of whose charge is far from the
+   pump's zero, where the extra slope is absent, so the old target of 16
+   codes left the small-signal gain 1.33 times too high. The corners'
+   targets for a 2 MHz loop now read 12.50, 12.27 and 12.38 codes (tt,
+   ss_hot, ff_cold). A target of 12 gave 1.65 to 1.93 MHz, with the
+   settling run at ff_cold still 101 ps peak to peak over its last 20
+   cycles and the ss_hot pump code at 3, 15 % above the DAC's floor. At 13
+   the worst cases read 2.23 to 2.30 MHz and the least pump margin 23 %
+   (model bench), so TARGET's reset value is 13.
+
+1.22 Sampling-flop trim off centre
+   With refd and fb from the core's own stages, the flop's offset from the
+   pump's zero ran from -20.6 to 53.7 ps over its trim at tt (model fits),
+   and the logic bench left 9.4 ps of a 30 ps offset at trim 0. Four units
+   were always on in the clock path. One is now, and the offset runs from
+   -38.1 to 45.8 ps at tt and -49.4 to 77.5 ps at ss_hot. At ff_cold a step
+   is 3.5 ps, so the trim spans -27.5 to 25.3 ps and cannot take out 30 ps
+   either way (model fits).
 
 2. Oscillator and buffers
 =========================
@@ -491,8 +515,16 @@ otherwise, the runs were schematic benches at the typical corner.
 
 7.12 DTC step control
    Steps of 20 ps spread single codes by 1.6 ps, and step control with
-   trtol 0.5 by 1.7 ps, where 10 ps gives 0.04 ps. The error arises at the
-   start edge and the comparator, not on the ramp.
+   trtol 0.5 by 1.7 ps, where 10 ps spreads them by 0.04 ps. Against 5 ps
+   steps the 10 ps runs read 0.65 ps long at tt and 0.51 ps at ss_hot, the
+   same for every code within 0.04 and 0.013 ps, so the INL barely moves.
+   The error arises at the comparator, not on the ramp. A coarser step on
+   the ramp with breakpoint windows at the start edge and the comparator
+   was tried (25 and 40 ps steps): ngspice shortens the step after every
+   breakpoint, so the windows cost more points than the cap they replace,
+   and the delays moved by 0.3 to 13 ps. The runs now stop at 0.6 of the
+   supply on refd instead of 0.95, which gives the same delays with 7 %
+   fewer points.
 
 7.13 Shorter ring holds
    Holds of 2.6 periods at the preset level and 2.0 on the curves left fewer

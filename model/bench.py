@@ -100,7 +100,7 @@ STATE_KEYS = ("lock_time_us", "band", "vctrl", "trim", "gain", "cpcode", "bbtrim
 
 
 # gs_regs' reset TARGET, chosen from the three corners' fits
-BWCAL_TARGET = 16
+BWCAL_TARGET = 13
 
 
 def bwcal_target(params):
@@ -159,7 +159,7 @@ def loop_of(plant, setting, state):
     kvco = plant.ring_frequency(int(state["band"]), float(state["vctrl"]))[1]
     if kvco <= 0:
         raise BenchError(f"the ring has no gain at band {state['band']}, {state['vctrl']:.3f} V ({label(setting)})")
-    return Loop(icp=plant.pump_current(int(state["cpcode"])), kvco=kvco, n=n + frac / ONE,
+    return Loop(icp=plant.pump_current(int(state["cpcode"])) * plant.pump_gain, kvco=kvco, n=n + frac / ONE,
                 r1=plant.r1, c1=plant.c1, c2=plant.c2)
 
 
@@ -246,7 +246,8 @@ def case_jitter(plant, params, setting, state):
         residue = noise.residue_jitter(error, loop, f_out)
         spread = float(np.mean(np.abs(error - error.mean())))
     duty = noise.conducting_fraction(plant.pfd_reset, plant.pump_zero(float(state["vctrl"])), spread)
-    levels = noise.by_source(loop, params, f_out, OFFSETS, loop.icp, loop.kvco, active, duty)
+    levels = noise.by_source(loop, params, f_out, OFFSETS, plant.pump_current(int(state["cpcode"])), loop.kvco,
+                             active, duty, gain=loop.icp)
     parts = {name: noise.integrate_jitter(OFFSETS, level, f_out) for name, level in levels.items()}
     parts["residue"] = residue
     total = math.sqrt(sum(value ** 2 for value in parts.values()))
@@ -322,6 +323,8 @@ def main(argv=None):
         lap("total")
         return
     plant = Plant(params)
+    print(f"pump_zero_ps = {plant.zero_at_fit * 1e12:.2f}")
+    print(f"pump_gain = {plant.pump_gain:.4f}")
 
     # cold starts
     spur_cases = [(n, frac) for n in SPUR_N for frac in SPUR_FRACS]

@@ -586,7 +586,7 @@ def dtc_runs(folder, corner, name, plan, bypass_trim=None):
     for run, code, trim, bypass in runs:
         control += set_bus("code", 8, code, vdd) + set_bus("trim", 3, trim, vdd)
         control += [f"alter vbypass dc = {vdd * bypass}",
-                    f"stop when v(refd) > {0.95 * vdd}",
+                    f"stop when v(refd) > {0.6 * vdd}",
                     f"tran 5e-12 30e-9 0 {DTC_STEP:.3e}",
                     f"wrdata {run}.txt v(ref) v(refd) v(xdtc.r)",
                     "destroy all", "delete all"]
@@ -688,18 +688,23 @@ def ramp_slope(folder, corner, trim):
 # ----------------------------------------------------------------------------
 # Sampling flop and pump zero
 # ----------------------------------------------------------------------------
-# The pump's zero is where the net charge of the measured cycle changes sign,
-# less the standing current just before it. Those runs prime the PFD with a
-# coincident pair of edges 2 ns earlier, as a loop cycle would. The flop
-# needs no priming, so its switch point is bisected in short runs of gs_bbpd
-# alone at trim 0 and at the single-bit trims, and every trim follows from
-# the binary weights.
+# The pump's charge is read per pulse, against the skew of fb behind refd at
+# the detector inputs, in runs that prime the PFD with a coincident pair of
+# edges first, as a loop cycle would. Its zero and its slope there both move
+# with the edges' shapes, so refd comes through the DTC's output gate and fb
+# through a drive-4 stage in place of the divider's retiming flop, each with
+# its pin and route loads. The flop needs no priming, so its switch point is
+# bisected in short runs of gs_bbpd beside gs_pfd's inputs at trim 0 and at
+# the single-bit trims, and every trim follows from the binary weights.
 
 PRIME_AT   = 0.3e-9
-MEASURE_AT = 2.3e-9
+MEASURE_AT = 3.3e-9                       # the earliest measured edge clears the priming pulse
 PUMP_STEP  = 10e-12
-PUMP_SKEWS = [-30e-12, 0.0, 30e-12]
-FLOP_AT    = 0.3e-9
+PUMP_SKEWS = [-800e-12, -400e-12, -200e-12, -100e-12, -50e-12, -25e-12, 0.0,
+              25e-12, 50e-12, 100e-12, 200e-12, 400e-12, 800e-12]
+PUMP_VCTRL = 0.9
+PUMP_TAIL  = 2.5e-9                       # after the later edge, for the reset and the pump's recovery
+FLOP_AT    = 0.6e-9                       # leaves room to launch fb before refd by a stage's delay
 FLOP_SETTLE = 2e-9                        # sign rose 0.7 ns after refd at ss_hot, trim 15
 FLOP_STEP  = 5e-12
 FLOP_RANGE = 250e-12
@@ -716,78 +721,139 @@ def skew_pwl(vdd, delay):
     return " ".join(f"{t:.5e} {v}" for t, v in zip(times, levels))
 
 
-def edge_drivers(vdd):
-    return [f"vrefs refs_src 0 pwl({skew_pwl(vdd, 0.0)})",
-            f"vfbs fbs_src 0 pwl({skew_pwl(vdd, 0.0)})",
-            "xrefd refs_src vss vss vdd vdd refd sky130_fd_sc_hd__buf_2",
-            "xfb fbs_src vss vss vdd vdd fb sky130_fd_sc_hd__buf_2",
-            "cw_refd refd vss 30f",
-            "cw_fb fb vss 30f"]
+def detector_drivers(vdd, refs, fbs):
+    """refd and fb as gs_core drives them, from the two sources' waveforms.
+
+    refd leaves gs_dtc through its and2_2 with enable high. fb leaves gs_mmd
+    through a dfxtp_4, whose drive-4 output stage a buf_4 stands for, as it
+    does in the loop bench's settling run.
+    """
+    return [f"vrefs refs_src 0 {refs}",
+            f"vfbs fbs_src 0 {fbs}",
+            "xrefd refs_src vdd vss vss vdd vdd refd sky130_fd_sc_hd__and2_2",
+            "xfb fbs_src vss vss vdd vdd fb sky130_fd_sc_hd__buf_4",
+            "cw_refd refd vss 35f",
+            "cw_fb fb vss 32f"]
 
 
-def fit_pump_zero(folder, corner):
-    """Skew of fb behind refd at which the pump's net charge is zero, and the PFD's reset pulse."""
+def pulse_charge(time, current, refd, fb, level, first):
+    """Skew of fb behind refd and the net charge of the pulse pair from first, less the standing current.
+
+    first is the earlier source edge. The standing current is taken over
+    0.4 ns ending 0.2 ns before it, and the charge from there to the end.
+    """
+    before = (time >= first - 0.6e-9) & (time <= first - 0.2e-9)
+    if before.sum() < 3:
+        raise FitError("too few points before the measured edges to take the pump's standing current")
+    inside = time >= first - 0.2e-9
+    standing = float(np.mean(current[before]))
+    charge = float(np.trapezoid(current[inside] - standing, time[inside]))
+    skew = fm.edge_after(time, fb, level, first - 0.3e-9) - fm.edge_after(time, refd, level, first - 0.3e-9)
+    return skew, charge
+
+
+def detector_stages(folder, corner):
+    """Delays of the refd and fb stages into the detectors' inputs, from one primed edge pair."""
+    vdd = corner.vdd
+    body = [*detector_drivers(vdd, f"pwl({skew_pwl(vdd, 0.0)})", f"pwl({skew_pwl(vdd, 0.0)})"),
+            "xpfd vdd vss refd fb up upb dn dnb gs_pfd",
+            "xbbpd vdd vss refd fb vss vss vss vss sign gs_bbpd",
+            "csign sign vss 2f",
+            ".option klu"]
+    control = [f"tran {PUMP_STEP:.2e} {MEASURE_AT + 1e-9:.4e} 0 {PUMP_STEP:.2e}",
+               "wrdata detector_stages.txt v(refs_src) v(fbs_src) v(refd) v(fb)"]
+    simulate(folder, "detector_stages", deck(corner, "detector input stages", body, control),
+             ["detector_stages.txt"])
+    time, (refs, fbs, refd, fb) = table(folder, "detector_stages.txt", 4)
+    start = MEASURE_AT - 0.3e-9
+    try:
+        return (fm.edge_after(time, refd, vdd / 2, start) - fm.edge_after(time, refs, vdd / 2, start),
+                fm.edge_after(time, fb, vdd / 2, start) - fm.edge_after(time, fbs, vdd / 2, start))
+    except MeasureError as error:
+        raise FitError(f"detector_stages: {error}") from None
+
+
+def fit_pump_pulse(folder, corner, shift):
+    """Net charge of one pulse pair at every skew, and the reset pulse.
+
+    shift is the fb stage's delay less the refd stage's, taken off the
+    sources' skews so that the skews at the inputs fall near PUMP_SKEWS.
+    """
     vdd = corner.vdd
     body = [*pin("en", vdd), *pin("preset", 0),
             *bus("cpcode", 6, NOMINAL_CPCODE, vdd),
             *bias_lines(("dtc", "thr")),
-            *edge_drivers(vdd),
+            *detector_drivers(vdd, f"pwl({skew_pwl(vdd, 0.0)})", f"pwl({skew_pwl(vdd, 0.0)})"),
             "xpfd vdd vss refd fb up upb dn dnb gs_pfd",
             "xcp vdd vss up upb dn dnb ib_cp cpcode0 cpcode1 cpcode2 cpcode3 cpcode4 cpcode5 en preset vctrl gs_cp",
             "xlpf vctrl_f vss gs_lpf",
             "vhold vctrl vctrl_f 0",
             "rset vctrl_f vset 1",
-            "vset vset vss 0.9",
+            f"vset vset vss {PUMP_VCTRL}",
             "xbbpd vdd vss refd fb vss vss vss vss sign gs_bbpd",
             "csign sign vss 2f",
             ".option klu"]
+    sources = [round((skew - shift) * 1e15) * 1e-15 for skew in PUMP_SKEWS]
     control = []
-    for index, skew in enumerate(PUMP_SKEWS):
+    for index, skew in enumerate(sources):
+        stop = MEASURE_AT + max(skew, 0.0) + PUMP_TAIL
         control += [f"alter @vfbs[pwl] = [ {skew_pwl(vdd, skew)} ]",
-                    f"tran {PUMP_STEP:.2e} {MEASURE_AT + 3e-9:.4e} 0 {PUMP_STEP:.2e}",
-                    f"wrdata pump_zero_{index}.txt i(vhold) v(up) v(dn)",
+                    f"tran {PUMP_STEP:.2e} {stop:.4e} 0 {PUMP_STEP:.2e}",
+                    f"wrdata pump_pulse_{index}.txt i(vhold) v(refd) v(fb) v(up)",
                     "destroy all"]
-    outputs = [f"pump_zero_{index}.txt" for index in range(len(PUMP_SKEWS))]
-    simulate(folder, "pump_zero", deck(corner, "pump zero", body, control), outputs)
+    outputs = [f"pump_pulse_{index}.txt" for index in range(len(sources))]
+    simulate(folder, "pump_pulse", deck(corner, "pump charge per pulse", body, control), outputs)
 
-    charges, pulse = [], None
-    for index, skew in enumerate(PUMP_SKEWS):
-        time, (current, up, down) = table(folder, f"pump_zero_{index}.txt", 3)
-        inside = time >= MEASURE_AT - 0.2e-9
-        before = (time >= MEASURE_AT - 0.6e-9) & (time <= MEASURE_AT - 0.2e-9)
-        if before.sum() < 3:
-            raise FitError("too few points before the measured edges to take the pump's standing current")
-        standing = float(np.mean(current[before]))
-        charges.append(float(np.trapezoid(current[inside] - standing, time[inside])))
-        if skew == 0.0:
-            rise = fm.edge_after(time, up, vdd / 2, MEASURE_AT - 0.2e-9)
-            pulse = fm.edge_after(time, up, vdd / 2, rise, rising=False) - rise
-    slope, intercept, residual = fm.line_fit(PUMP_SKEWS, charges)
-    if slope <= 0:
-        raise FitError("the pump charge does not grow as fb lags")
-    return -intercept / slope, residual, pulse
+    skews, charges, reset = [], [], None
+    for index, skew in enumerate(sources):
+        time, (current, refd, fb, up) = table(folder, f"pump_pulse_{index}.txt", 4)
+        first = MEASURE_AT + min(skew, 0.0)
+        try:
+            found = pulse_charge(time, current, refd, fb, vdd / 2, first)
+            if PUMP_SKEWS[index] == 0.0:
+                rise = fm.edge_after(time, up, vdd / 2, first - 0.3e-9)
+                reset = fm.edge_after(time, up, vdd / 2, rise, rising=False) - rise
+        except MeasureError as error:
+            raise FitError(f"pump_pulse_{index}: {error}") from None
+        skews.append(found[0])
+        charges.append(found[1])
+    if np.any(np.diff(skews) <= 0) or np.any(np.diff(charges) <= 0):
+        raise FitError("the pump's charge does not grow with the skew of fb behind refd")
+    zero = fm.zero_crossing(skews, charges)
+    return {
+        "code": NOMINAL_CPCODE,
+        "vctrl": PUMP_VCTRL,
+        "skew": [float(value) for value in skews],
+        "charge": [float(value) for value in charges],
+        "zero": float(zero),
+        "method": "net charge of one primed pulse pair at 13 skews, refd and fb through the core's "
+                  "output stages, skew read at the detector inputs (schematic)",
+    }, reset
 
 
 def fit_bbpd(folder, corner):
     vdd = corner.vdd
-    pump_zero, residual, pulse = fit_pump_zero(folder, corner)
+    refd_stage, fb_stage = detector_stages(folder, corner)
+    shift = fb_stage - refd_stage
+    if abs(shift) > FLOP_AT - FLOP_RANGE - 50e-12:
+        raise FitError(f"the fb stage is {shift * 1e12:.0f} ps slower than the refd stage, beyond the flop run's room")
+    pulse, reset = fit_pump_pulse(folder, corner, shift)
+    step = f"pwl(0 0 {FLOP_AT:.5e} 0 {FLOP_AT + 50e-12:.5e} {vdd} 10e-9 {vdd})"
     body = [*bus("bbtrim", 4, 0, vdd),
-            f"vrefs refs_src 0 pwl(0 0 {FLOP_AT:.5e} 0 {FLOP_AT + 50e-12:.5e} {vdd} 10e-9 {vdd})",
-            f"vfbs fbs_src 0 pwl(0 0 {FLOP_AT:.5e} 0 {FLOP_AT + 50e-12:.5e} {vdd} 10e-9 {vdd})",
-            "xrefd refs_src vss vss vdd vdd refd sky130_fd_sc_hd__buf_2",
-            "xfb fbs_src vss vss vdd vdd fb sky130_fd_sc_hd__buf_2",
-            "cw_refd refd vss 30f",
-            "cw_fb fb vss 30f",
+            *detector_drivers(vdd, step, step),
+            "xpfd vdd vss refd fb up upb dn dnb gs_pfd",
             "xbbpd vdd vss refd fb bbtrim0 bbtrim1 bbtrim2 bbtrim3 sign gs_bbpd",
             "csign sign vss 2f",
             ".option klu"]
     stop = FLOP_AT + FLOP_SETTLE
+
+    # the two stages' delays differ, so the skew is bisected at the inputs
     control = [f"let vdd = {vdd}"]
     for trim in BBPD_TRIMS:
         control += set_bus("bbtrim", 4, trim, vdd)
         control += [f"let low = {-FLOP_RANGE}", f"let high = {FLOP_RANGE}", f"repeat {FLOP_HALVINGS}",
                     "let middle = (low + high) / 2",
-                    f"let late = {FLOP_AT:.5e} + middle",
+                    f"let late = {FLOP_AT - shift:.5e} + middle",
                     "let late2 = late + 50e-12",
                     f"alter @vfbs[pwl] = [ 0 0 $&late 0 $&late2 {vdd} 10e-9 {vdd} ]",
                     f"tran {FLOP_STEP:.2e} {stop:.4e} 0 {FLOP_STEP:.2e}",
@@ -811,6 +877,7 @@ def fit_bbpd(folder, corner):
         found[trim] = switch
     if sorted(found) != sorted(BBPD_TRIMS):
         raise FitError(f"switch points found for trims {sorted(found)}, not {BBPD_TRIMS}")
+    pump_zero = pulse["zero"]
     steps = [found[1 << bit] - found[0] for bit in range(4)]
     offsets = [found[0] + sum(steps[bit] for bit in range(4) if (trim >> bit) & 1) - pump_zero
                for trim in range(16)]
@@ -819,11 +886,10 @@ def fit_bbpd(folder, corner):
         "offset": [float(value) for value in offsets],
         "switch_points": {str(trim): value for trim, value in found.items()},
         "pump_zero": float(pump_zero),
-        "pump_charge_residual_c": residual,
         "superposition_error_trim15": float(offsets[15] - (found[15] - pump_zero)),
-        "method": "bisection of fb against refd on gs_bbpd alone at trims 0, 1, 2, 4, 8 and 15, and the "
-                  "pump's net charge at three skews through gs_pfd and gs_cp (schematic)",
-    }, pulse
+        "method": "bisection of fb against refd at the detector inputs, gs_bbpd beside gs_pfd, at trims "
+                  "0, 1, 2, 4, 8 and 15, less the pump's zero from its charge per pulse (schematic)",
+    }, pulse, reset, fb_stage
 
 
 # ----------------------------------------------------------------------------
@@ -1000,7 +1066,7 @@ def fit_all(folder, ring_fit=None, dtc_options=(), noise=True):
     bbpd = fitter.run("bbpd", fit_bbpd)
     delays = {}
     if bbpd:
-        params["bbpd"], delays["pfd_reset"] = bbpd
+        params["bbpd"], params["pump_pulse"], delays["pfd_reset"], delays["fb_stage"] = bbpd
     delays["divider"] = fitter.run("divider", fit_divider)
     params["delays"] = delays
     params["startup"] = fitter.run("startup", fit_startup)
@@ -1049,6 +1115,9 @@ def summary(params):
     if bbpd:
         lines += [f"bbpd_offset_trim0_ps = {bbpd['offset'][0] * 1e12:.2f}",
                   f"bbpd_offset_trim15_ps = {bbpd['offset'][15] * 1e12:.2f}"]
+    pulse = params.get("pump_pulse")
+    if pulse:
+        lines.append(f"pump_zero_ps = {pulse['zero'] * 1e12:.2f}")
     lpf = params.get("lpf")
     if lpf:
         lines += [f"lpf_r1_kohm = {lpf['r1'] / 1e3:.4f}", f"lpf_c1_pf = {lpf['c1'] * 1e12:.3f}",

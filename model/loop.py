@@ -191,7 +191,8 @@ def settling_bench(folder, vdd):
     rise = deck.settle_first_rise(plant.ring_frequency(band, float(state["vctrl"]))[0],
                                   plant.divider_delay, first_refd_delay(plant, state))
     print(f"first_rise_ns = {rise * 1e9:.4f}")
-    settle = deck.settle_run(folder, vdd, state, rise, tuning_curve(params, plant, band), plant.divider_delay)
+    settle = deck.settle_run(folder, vdd, state, rise, tuning_curve(params, plant, band), plant.divider_delay,
+                             float(params["delays"]["fb_stage"]))
     print(f"lock_vctrl = {settle['lock_vctrl']:.4f}")
     clock.lap("settling_run")
 

@@ -214,11 +214,13 @@ def conducting_fraction(reset_delay, static_offset, residual_error=0.0, period=1
     return on_time / period
 
 
-def by_source(loop, params, f_out, offsets, icp, kvco, dtc_active, duty, temperature=None):
+def by_source(loop, params, f_out, offsets, icp, kvco, dtc_active, duty, temperature=None, gain=None):
     """L(f) in dBc/Hz of each source at the output, shaped by the loop.
 
-    loop is a model.linear.Loop. duty is the pump's conducting fraction
-    from conducting_fraction().
+    loop is a model.linear.Loop. icp is the pump's static current, which
+    sets its noise, and gain the detector's gain in A per cycle of 2 pi,
+    icp itself when left out. duty is the pump's conducting fraction from
+    conducting_fraction().
     """
     noise = params["noise"]
     s = 2j * math.pi * np.asarray(offsets, float)
@@ -237,7 +239,7 @@ def by_source(loop, params, f_out, offsets, icp, kvco, dtc_active, duty, tempera
     pump = noise["cp_current_a2_hz"]
     nominal = float(np.interp(NOMINAL_CPCODE, params["cp"]["codes"], params["cp"]["current"]))
     current = pump["white"] * (1 + pump["flicker_corner_hz"] / np.asarray(offsets, float)) * duty * icp / nominal
-    s_phase = current / (icp / (2 * math.pi)) ** 2 * n ** 2 * through
+    s_phase = current / ((icp if gain is None else gain) / (2 * math.pi)) ** 2 * n ** 2 * through
     result["pump"] = 10 * np.log10(s_phase / 2)
 
     # R1 thermal noise reaches vctrl as C1/Ct over (1 + s tau), then the ring

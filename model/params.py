@@ -16,14 +16,15 @@ class ParamsError(ValueError):
 # ----------------------------------------------------------------------------
 
 REQUIRED = {
-    "ring":    ["preset_vctrl", "f_preset", "curves"],
-    "dtc":     ["trims", "bypass_delay"],
-    "cp":      ["codes", "current", "vctrl", "mismatch"],
-    "bbpd":    ["trims", "offset"],
-    "lpf":     ["r1", "c1", "c2"],
-    "delays":  ["pfd_reset", "divider"],
-    "startup": ["bias_settle", "preset_tau", "preset_settle", "preset_vctrl"],
-    "noise":   ["ring", "cp_current_a2_hz", "dtc_jitter_s", "ref_buffer_jitter_s", "isf"],
+    "ring":       ["preset_vctrl", "f_preset", "curves"],
+    "dtc":        ["trims", "bypass_delay"],
+    "cp":         ["codes", "current", "vctrl", "mismatch"],
+    "bbpd":       ["trims", "offset"],
+    "lpf":        ["r1", "c1", "c2"],
+    "pump_pulse": ["code", "vctrl", "skew", "charge", "zero"],
+    "delays":     ["pfd_reset", "divider"],
+    "startup":    ["bias_settle", "preset_tau", "preset_settle", "preset_vctrl"],
+    "noise":      ["ring", "cp_current_a2_hz", "dtc_jitter_s", "ref_buffer_jitter_s", "isf"],
 }
 
 
@@ -73,7 +74,7 @@ def check(params, groups=None):
             raise ParamsError(f"parameters have no {key}")
     _number(params["vdd"], "vdd", positive=True)
 
-    _check_groups(params, ("ring", "dtc", "cp", "bbpd"))
+    _check_groups(params, ("ring", "dtc", "cp", "bbpd", "pump_pulse"))
 
     for key in REQUIRED["lpf"]:
         _number(params["lpf"][key], f"lpf.{key}", positive=True)
@@ -113,6 +114,8 @@ def _check_groups(params, groups):
         _check_dtc(params["dtc"])
     if "cp" in groups:
         _check_pump(params["cp"])
+    if "pump_pulse" in groups:
+        _check_pulse(params["pump_pulse"])
     if "bbpd" in groups:
         trims = _numbers(params["bbpd"]["trims"], "bbpd.trims", length=16)
         _numbers(params["bbpd"]["offset"], "bbpd.offset", length=len(trims))
@@ -156,6 +159,15 @@ def _check_pump(pump):
     vctrl = _numbers(pump["vctrl"], "cp.vctrl")
     _numbers(pump["mismatch"], "cp.mismatch", length=len(vctrl))
     _increasing(vctrl, "cp.vctrl")
+
+
+def _check_pulse(pulse):
+    _number(pulse["code"], "pump_pulse.code")
+    _number(pulse["vctrl"], "pump_pulse.vctrl")
+    _number(pulse["zero"], "pump_pulse.zero")
+    skew = _numbers(pulse["skew"], "pump_pulse.skew")
+    _increasing(skew, "pump_pulse.skew")
+    _increasing(_numbers(pulse["charge"], "pump_pulse.charge", length=len(skew)), "pump_pulse.charge")
 
 
 def load(source, groups=None):

@@ -175,7 +175,10 @@ def first_cycle_correction(params, n_int, band, trim, step_codes=128, code=64, s
 
 
 def pump_for_bandwidth(params, n, band, vctrl, bandwidth=2e6):
-    """Pump current (A) that gives the linear loop the wanted bandwidth at this Kvco."""
+    """Detector gain (A per cycle of 2 pi) that gives the linear loop the wanted bandwidth at this Kvco.
+
+    It is the static current times the slope of the charge per pulse pair.
+    """
     from scipy.optimize import brentq
 
     from model.linear import Loop
@@ -200,6 +203,8 @@ def bwcal_target(params, n_int, band, trim, bandwidth=2e6, step_codes=128, cycle
     current = pump_for_bandwidth(params, n_int, band, vctrl, bandwidth)
     scaled = dict(params)
     scaled["cp"] = dict(params["cp"])
-    scale = current / plant.pump_current(24)
+    scaled["pump_pulse"] = dict(params["pump_pulse"])
+    scale = current / (plant.pump_current(24) * plant.pump_gain)
     scaled["cp"]["current"] = [value * scale for value in params["cp"]["current"]]
+    scaled["pump_pulse"]["charge"] = [value * scale for value in params["pump_pulse"]["charge"]]
     return step_correction(scaled, n_int, band, trim, cycles, step_codes), current

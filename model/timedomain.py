@@ -183,6 +183,16 @@ class Plant:
         self.mismatch_vctrl = np.asarray(p["cp"]["vctrl"], float)
         self.mismatch_value = np.asarray(p["cp"]["mismatch"], float)
 
+        # pump charge per pulse pair, beyond what the law of _current gives
+        self.pfd_reset = float(p["delays"]["pfd_reset"])
+        pulse = p["pump_pulse"]
+        self.pulse_vctrl = float(pulse["vctrl"])
+        self.pulse_skew = np.asarray(pulse["skew"], float)
+        width = np.asarray(pulse["charge"], float) / self.pump_table[int(pulse["code"])]
+        self.pulse_excess = width - self.law_width(self.pulse_skew, self.mismatch(self.pulse_vctrl))
+        self.zero_at_fit = self._measured_zero()
+        self.pump_gain = self._gain_at(self.zero_at_fit)
+
         # sampling flop
         self.bbpd_offset = [float(value) for value in p["bbpd"]["offset"]]
 
@@ -192,7 +202,6 @@ class Plant:
         self.tau = self.r1 * self.c1 * self.c2 / self.ct
 
         # delays and start-up
-        self.pfd_reset = float(p["delays"]["pfd_reset"])
         self.divider_delay = float(p["delays"]["divider"])
         self.bias_tau = float(p["startup"]["bias_settle"]) / math.log(100.0)
         self.preset_tau = float(p["startup"]["preset_tau"])
@@ -213,6 +222,8 @@ class Plant:
         self.fb_history = []
         self.pfd = 0
         self.reset_end = None
+        self.first_edge = 0.0
+        self.pair_skew = 0.0
         self.en = 0
         self.en_time = None
         self.sign = 0
@@ -240,10 +251,44 @@ class Plant:
         freq, slope = self.ring.at(band, vctrl)
         return freq * self.ring_scale, slope * self.ring_scale
 
+    def law_width(self, skew, m):
+        """Net charge of a pulse pair over the current, from the up and down legs and the reset overlap."""
+        skew = np.asarray(skew, float)
+        return np.where(skew > 0, 1 + m / 2, 1 - m / 2) * skew + m * self.pfd_reset
+
+    def excess_width(self, skew):
+        """Measured charge per pulse pair beyond the law, over the current; held at the table's ends."""
+        return float(np.interp(skew, self.pulse_skew, self.pulse_excess))
+
+    def _width(self, skew, m):
+        return float(self.law_width(skew, m)) + self.excess_width(skew)
+
+    def _measured_zero(self):
+        m = self.mismatch(self.pulse_vctrl)
+        low, high = float(self.pulse_skew[0]), float(self.pulse_skew[-1])
+        if not self._width(low, m) < 0 < self._width(high, m):
+            raise ValueError("the pump's charge per pulse does not change sign inside its table")
+        for _ in range(60):
+            middle = 0.5 * (low + high)
+            if self._width(middle, m) < 0:
+                low = middle
+            else:
+                high = middle
+        return 0.5 * (low + high)
+
+    def _gain_at(self, skew, half=25e-12):
+        """Slope of the charge per pulse pair over the current, at a skew."""
+        m = self.mismatch(self.pulse_vctrl)
+        return (self._width(skew + half, m) - self._width(skew - half, m)) / (2 * half)
+
     def pump_zero(self, vctrl):
-        """fb minus refd at which the pump's net charge is zero."""
-        m = self.mismatch(vctrl)
-        return -m * self.pfd_reset / (1.0 - abs(m) / 2)
+        """fb minus refd at which the pump's net charge is zero.
+
+        The measured zero moves with vctrl as the law's own zero does.
+        """
+        def law_zero(m):
+            return -m * self.pfd_reset / (1.0 - abs(m) / 2)
+        return self.zero_at_fit + law_zero(self.mismatch(vctrl)) - law_zero(self.mismatch(self.pulse_vctrl))
 
     def switch_point(self, bbtrim, vctrl):
         """fb minus refd below which the sampling flop reads 1 (fb early)."""
@@ -360,10 +405,19 @@ class Plant:
         if self.pfd == 2:
             return
         if (source == "refd" and self.pfd == -1) or (source == "fb" and self.pfd == 1):
+            self.pair_skew = self.pfd * (time - self.first_edge)
             self.pfd = 2
             self.reset_end = time + self.pfd_reset
         else:
             self.pfd = 1 if source == "refd" else -1
+            self.first_edge = time
+
+    def _pulse_excess(self, controls, bias):
+        """At the reset's end, the pair's charge beyond the law, put on C2 at once."""
+        if not controls.en or controls.preset:
+            return
+        charge = self.pump_table[controls.cpcode] * bias * self.excess_width(self.pair_skew)
+        self.v2 = min(max(self.v2 + charge / self.c2, 0.0), self.vdd)
 
     # ------------------------------------------------------------------------
     # One reference cycle
@@ -425,6 +479,7 @@ class Plant:
                 refd_pending = False
                 self._pfd_edge(time, "refd")
             elif kind == "reset":
+                self._pulse_excess(c, bias)
                 self.pfd = 0
                 self.reset_end = None
             else:

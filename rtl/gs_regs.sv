@@ -9,7 +9,7 @@ module gs_regs #(
     parameter bit          RESET_FRAC_MODE = 1'b1,
     parameter logic [4:0]  RESET_N         = 5'd8,
     parameter logic [15:0] RESET_F         = 16'd0,
-    parameter logic [7:0]  RESET_TARGET    = 8'd16
+    parameter logic [7:0]  RESET_TARGET    = 8'd13
 ) (
     input  logic        ref_clk,
     input  logic        rst_n,

@@ -28,8 +28,9 @@ xms c  on  vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.
 .subckt gs_bbpd vdd vss refd fb trim0 trim1 trim2 trim3 sign
 
 * clock path, binary-weighted load on the rising node
-* Four units are always on, so the pump zero falls near mid-trim at every
-* corner and the offset servo keeps range both ways.
+* One unit is always on, so the pump's zero (25 to 48 ps after refd with
+* the core's own edges) falls near mid-trim and the offset servo keeps range
+* both ways.
 xic1 refd n1  vdd vss gs_bbpd_inv
 xic2 n1   nck vdd vss gs_bbpd_drv
 xu0   nck trim0 vss gs_bbpd_unit
@@ -48,9 +49,6 @@ xu3f  nck trim3 vss gs_bbpd_unit
 xu3g  nck trim3 vss gs_bbpd_unit
 xu3h  nck trim3 vss gs_bbpd_unit
 xuf1  nck vdd   vss gs_bbpd_unit
-xuf2  nck vdd   vss gs_bbpd_unit
-xuf3  nck vdd   vss gs_bbpd_unit
-xuf4  nck vdd   vss gs_bbpd_unit
 xic3 nck  n3  vdd vss gs_bbpd_inv
 xic4 n3   ck  vdd vss gs_bbpd_inv
 
@@ -73,9 +71,6 @@ xv3f  nd  vss   vss gs_bbpd_unit
 xv3g  nd  vss   vss gs_bbpd_unit
 xv3h  nd  vss   vss gs_bbpd_unit
 xvf1  nd  vss   vss gs_bbpd_unit
-xvf2  nd  vss   vss gs_bbpd_unit
-xvf3  nd  vss   vss gs_bbpd_unit
-xvf4  nd  vss   vss gs_bbpd_unit
 xid3 nd   m3  vdd vss gs_bbpd_inv
 xid4 m3   d   vdd vss gs_bbpd_inv
 

@@ -44,9 +44,12 @@ async def calibrated_reset(dut):
     outcome.check(not column(loop, "preset").any(), "preset rose")
     outcome.check(all(code == TRACK_STATE for code in states), "the sequencer left tracking")
     outcome.check(not column(loop, "bypass").any(), "DTC bypassed in fractional mode")
+    # the loop settles where the pump's charge per pulse pair is zero
     errors = np.array([sample.phase_error for sample in loop.record.samples[-200:]])
+    zero = plant.pump_zero(plant.vctrl)
     outcome.data["final_phase_error_ps"] = float(np.mean(errors)) * 1e12
-    outcome.check(abs(np.mean(errors)) < SETTLED, "phase error not settled")
+    outcome.data["pump_zero_ps"] = zero * 1e12
+    outcome.check(abs(np.mean(errors) - zero) < SETTLED, "phase error not settled at the pump's zero")
     codes = np.unique(column(loop, "code")[-64:])
     outcome.check(len(codes) > 1, "the DTC code does not follow the residue")
     outcome.finish()

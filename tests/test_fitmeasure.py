@@ -7,7 +7,7 @@ import pytest
 
 from benches.measure import MeasureError, crossings
 from model import fitmeasure as fm
-from model.fits import FitError, admittance_fit, calibration_frequency, trim_walk, trims_needed
+from model.fits import FitError, admittance_fit, calibration_frequency, pulse_charge, trim_walk, trims_needed
 
 TIME = np.arange(0, 40e-9, 1e-12)
 
@@ -438,3 +438,36 @@ def test_probe_rounds_table_only_the_resting_trims(rounds):
 def test_rounds_fail_on_a_dtc_without_range(rounds):
     with pytest.raises(FitError):
         rounds(0.0, probe=True)
+
+
+# ----------------------------------------------------------------------------
+# Pump charge per pulse pair
+# ----------------------------------------------------------------------------
+
+def pulse_pair(refd_at, fb_at, up=40e-6, down=30e-6, standing=2e-9):
+    """Edges and a pump current that conducts up from refd and down from fb until the later one."""
+    time = np.arange(0, 6e-9, 1e-12)
+    refd = np.where(time >= refd_at, 1.8, 0.0)
+    fb = np.where(time >= fb_at, 1.8, 0.0)
+    later = max(refd_at, fb_at)
+    current = np.full(time.size, standing)
+    current += np.where((time >= refd_at) & (time < later), up, 0.0)
+    current -= np.where((time >= fb_at) & (time < later), down, 0.0)
+    return time, current, refd, fb
+
+
+@pytest.mark.parametrize("refd_at, fb_at, charge", [(3e-9, 3.2e-9, 40e-6 * 0.2e-9), (3.1e-9, 3e-9, -30e-6 * 0.1e-9)])
+def test_pulse_charge_reads_skew_and_charge_with_their_signs(refd_at, fb_at, charge):
+    time, current, refd, fb = pulse_pair(refd_at, fb_at)
+    skew, found = pulse_charge(time, current, refd, fb, 0.9, min(refd_at, fb_at))
+    assert skew == pytest.approx(fb_at - refd_at, abs=2e-12)
+    assert found == pytest.approx(charge, rel=0.02)
+
+
+def test_pulse_charge_fails_without_an_edge_or_a_baseline():
+    time, current, refd, fb = pulse_pair(3e-9, 3.2e-9)
+    with pytest.raises(MeasureError):
+        pulse_charge(time, current, refd, np.zeros(time.size), 0.9, 3e-9)
+    late = time >= 2.9e-9
+    with pytest.raises(FitError, match="standing"):
+        pulse_charge(time[late], current[late], refd[late], fb[late], 0.9, 3e-9)

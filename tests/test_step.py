@@ -32,6 +32,7 @@ def start(frequency_error):
 def scaled_pump(scale):
     params = copy.deepcopy(NOMINAL)
     params["cp"]["current"] = [scale * value for value in params["cp"]["current"]]
+    params["pump_pulse"]["charge"] = [scale * value for value in params["pump_pulse"]["charge"]]
     return params
 
 

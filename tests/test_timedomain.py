@@ -203,3 +203,63 @@ def test_dense_trims_keep_their_own_table():
              "5": {"codes": codes, "delay": [2e-12 * c + 3e-12 * (c > 128) for c in codes]}}
     tables = dtc_tables(trims)
     assert tables[5][136] == pytest.approx(2e-12 * 136 + 3e-12)
+
+
+# ----------------------------------------------------------------------------
+# Charge per pulse pair
+# ----------------------------------------------------------------------------
+
+def with_pulse(width_of_skew):
+    """Nominal parameters whose pump gives width_of_skew(skew) times its current per pulse pair."""
+    params = copy.deepcopy(NOMINAL)
+    pulse = params["pump_pulse"]
+    current = Plant(copy.deepcopy(NOMINAL)).pump_current(pulse["code"])
+    pulse["charge"] = [current * width_of_skew(skew) for skew in pulse["skew"]]
+    return params
+
+
+def locked_phase(params, cycles=600):
+    """Mean fb minus refd over the last 50 cycles of an integer lock at N = 12."""
+    model = Plant(params)
+    vctrl = 0.9
+    model.v1 = model.v2 = vctrl
+    model.en, model.en_time = 1, -1.0
+    frequency = model.ring_frequency(8, vctrl)[0]
+    controls = Controls(en=1, code=64, trim=4, bbtrim=6, cpcode=24, band=8, ratio=12)
+    model.to_edge = (model.dtc_delay(64, 4) - model.divider_delay) * frequency
+    errors = [model.cycle(controls).phase_error for _ in range(cycles)]
+    return float(np.mean(errors[-50:]))
+
+
+def test_law_table_adds_nothing():
+    model = plant()
+    assert np.max(np.abs(model.pulse_excess)) < 1e-15
+    assert model.pump_gain == pytest.approx(1.0, abs=1e-3)
+    m = model.mismatch(0.9)
+    assert model.pump_zero(0.9) == pytest.approx(-m * model.pfd_reset / (1 - abs(m) / 2), abs=1e-15)
+
+
+@pytest.mark.parametrize("offset", [30e-12, -30e-12])
+def test_extra_charge_moves_the_lock_against_it(offset):
+    reference = locked_phase(copy.deepcopy(NOMINAL))
+    shifted = locked_phase(with_pulse(lambda skew: skew + offset))
+    assert Plant(with_pulse(lambda skew: skew + offset)).pump_zero(0.9) == pytest.approx(-offset, abs=1e-12)
+    assert shifted - reference == pytest.approx(-offset, abs=3e-12)
+
+
+def test_steeper_pulse_law_raises_the_gain():
+    model = Plant(with_pulse(lambda skew: 1.5 * skew))
+    assert model.pump_gain == pytest.approx(1.5, rel=1e-3)
+    assert Plant(with_pulse(lambda skew: 0.75 * skew)).pump_gain == pytest.approx(0.75, rel=1e-3)
+
+
+def test_pulse_table_without_a_zero_fails():
+    with pytest.raises(ValueError, match="sign"):
+        Plant(with_pulse(lambda skew: skew + 1e-9))
+    params = copy.deepcopy(NOMINAL)
+    params["pump_pulse"]["charge"][4] = params["pump_pulse"]["charge"][3]
+    with pytest.raises(ParamsError, match="pump_pulse.charge"):
+        Plant(params)
+    del params["pump_pulse"]
+    with pytest.raises(ParamsError, match="pump_pulse"):
+        Plant(params)

@@ -94,6 +94,18 @@ def bbpd():
     return {"trims": trims, "offset": [round((trim - 6) * 5e-12 - 0.11e-12, 15) for trim in trims]}
 
 
+def pump_pulse():
+    """Charge per pulse pair as the plant's own law gives it, so that the table adds nothing."""
+    code, vctrl, reset = 24, 0.9, 150e-12
+    current = pump()["current"][code]
+    mismatch = 1e-3 * (0.85 - vctrl) / 0.45
+    skew = [value * 1e-12 for value in (-800, -400, -200, -100, -50, -25, 0, 25, 50, 100, 200, 400, 800)]
+    charge = [current * ((1 + (mismatch if value > 0 else -mismatch) / 2) * value + mismatch * reset)
+              for value in skew]
+    return {"code": code, "vctrl": vctrl, "skew": skew, "charge": charge,
+            "zero": -mismatch * reset / (1 - abs(mismatch) / 2)}
+
+
 # ----------------------------------------------------------------------------
 # Noise
 # ----------------------------------------------------------------------------
@@ -142,6 +154,7 @@ def params():
         "dtc": dtc(),
         "cp": pump(),
         "bbpd": bbpd(),
+        "pump_pulse": pump_pulse(),
         "lpf": {"r1": 3560.0, "c1": 137.6e-12, "c2": 9.2e-12},
         "delays": {"pfd_reset": 150e-12, "divider": 300e-12},
         "startup": {"bias_settle": 1.0e-6, "preset_tau": 0.2e-6, "preset_settle": 0.93e-6,
