@@ -33,8 +33,10 @@ run exists but the finding's row is not met.
      - 4-bit clock delay trim in gs_bbpd set by an offset servo. Lock from
        counts alone.
      - skew bench at every corner (cp_zero_ps, bbpd_zero_ps, zero_diff_ps);
-       logic bench case offset_30ps, 1.9 ps left after the servo on the tt fits; model fits of
-       the flop offset per trim at every corner.
+       logic bench case offset_30ps, 3.6 ps left after the servo on the tt fits; model fits of
+       the flop offset per trim at every corner, taken against the pump's
+       measured zero. Pending: at ff_cold the trim spans -27.5 to 25.3 ps
+       (bbpd_range_ff, failure note 1.22).
    * - R2
      - A 320 to 1000 MHz ring at tt tops out near 690 to 770 MHz at ss_hot and
        starts near 456 to 490 MHz at ff_cold.
@@ -308,16 +310,18 @@ following table.
        ss_hot needed 0.49 of nominal, below the DAC floor.
      - Blocks bandwidth
      - DAC re-centred on 41.6 uA at code 24.
-     - model bench cp_code and cp_margin_pct at every corner and N. Pending:
-       the calibration ends at code 2 at ss_hot, 7.5 % above the floor.
+     - model bench cp_code and cp_margin_pct at every corner and N: the
+       least margin is 23 % (ss_hot, code 5) with the pump's measured charge
+       per pulse pair and TARGET at 13 (failure note 1.21).
    * - L4
      - 2.2 to 2.4 times tuning per band, against 20 to 30 %, and curves of
        three points.
      - Risks jitter, bandwidth
      - Nine points or more per band in use, and the model decides.
      - model bench fits nine vctrl points in the bands in use; its jitter
-       and bandwidth rows miss at ss_hot, so the ring's gain is to be
-       lowered (pending ring_gain).
+       (3.5 to 6.2 ps, an estimate) and bandwidth (2.1 to 2.3 MHz) rows are
+       met at every corner, while the gain per band stays against F7
+       (pending ring_gain).
    * - L5
      - The drift bench chose the band at 0.85 V, not at the preset.
      - Risks drift_reach

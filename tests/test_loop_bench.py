@@ -297,3 +297,27 @@ def test_divider_undoes_the_wrapper_flip():
 def test_divider_without_its_first_state_fails():
     with pytest.raises(BenchError):
         loop.divider_states(40, 12)
+
+
+# ----------------------------------------------------------------------------
+# Settling run's divider stand-in
+# ----------------------------------------------------------------------------
+
+def settle_text(tmp_path, monkeypatch, divider_delay, stage_delay):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    curve = ([0.8, 0.85, 0.9], [580e6, 600e6, 620e6])
+    return loop.settle_deck(tmp_path, 1.8, STATE, 16e-9, 1.2e-6, curve, divider_delay, stage_delay, "settle.txt")
+
+
+def test_settle_fb_leaves_a_kit_stage_with_the_divider_delay(tmp_path, monkeypatch):
+    text = settle_text(tmp_path, monkeypatch, 310e-12, 140e-12)
+    assert "afb [fb_d] [fb_bridge] bridge_fb" in text
+    assert "xfbstage fb_bridge vss vss vdd vdd fb sky130_fd_sc_hd__buf_4" in text
+    launch = 310e-12 - loop.FB_RISE / 2 - 140e-12
+    assert f"clk_delay={launch:.4e}" in text
+
+
+def test_settle_fb_stage_slower_than_the_divider_fails(tmp_path, monkeypatch):
+    with pytest.raises(BenchError):
+        settle_text(tmp_path, monkeypatch, 150e-12, 140e-12)
