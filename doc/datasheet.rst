@@ -378,9 +378,9 @@ The logic is never written a second time in Python. The cold start runs the
 RTL of gs_ctrl in Icarus under cocotb with the plant closing every loop, and
 the calibrated state that it reaches is the one the model's figures use.
 The pump's charge per pulse pair is not the static current times the skew.
-Near its zero it grows about 1.3 times as fast, and the zero lies 37 ps
-(tt) to 48 ps (ss_hot) after refd, since the edges' shapes at the detector
-inputs move it. The plant adds the measured charge beyond its current law
+Near its zero it grows 1.33 times as fast, and the zero lies 37.2 ps (tt),
+48.5 ps (ss_hot) and 24.5 ps (ff_cold) after refd (model bench, clean-clone
+sign-off run), since the edges' shapes at the detector inputs move it. The plant adds the measured charge beyond its current law
 when the PFD resets, and the linear loop's detector gain is the static
 current times the charge's slope at its zero.
 step_error_pct is the rms difference of the model's and the settling run's
@@ -413,8 +413,7 @@ right way. Both take their presets from the model's cold start at their own
 corner, N = 12 and F = 1/4, on a DTC table of every 32 codes at the trim in
 use, and start gs_ctrl in the calibrated tracking state with them. The
 presets of the loop benches at each corner are given in the following table
-(standalone runs of both benches on 2026-12-21 and the clean-clone
-sign-off run).
+(clean-clone sign-off run).
 
 .. list-table::
    :header-rows: 1
@@ -437,22 +436,23 @@ sign-off run).
      - 4
      - 4
    * - DTC gain (codes)
-     - 211.9
-     - 209.0
-     - 230.4
+     - 212.0
+     - 208.9
+     - 230.1
    * - pump code
-     - 24
-     - 13
-     - 32
+     - 14
+     - 5
+     - 23
    * - sampling-flop trim
-     - 4
-     - 4
+     - 6
+     - 6
      - 8
 
-The settling run locks at every corner. Its step response agrees with the
-model within 15.4 % at tt and 14.7 % at ff_cold, but 26.1 % at ss_hot, where
-it overshoots to 201 ps after the 1.03 ns step against the model's 113 ps;
-the cause is not found (pending row step_agreement).
+The settling run locks at every corner, within 94.8, 56.4 and 90.0 ps peak
+to peak over its last 20 cycles at tt, ss_hot and ff_cold. Its step response
+agrees with the model within 14.8, 9.1 and 10.2 %. Both settle to the pump's
+zero, which the model takes from the charge per pulse pair with refd and fb
+through the core's own output stages (failure note 1.20).
 
 7. Known departures
 ===================

@@ -483,10 +483,10 @@ than from the netlist. The findings are listed in the following table.
      - A longer run, or the specification's two-run form.
      - The two-run form. The loop bench's settling run holds 60 cycles and
        carries its step on in the model for 300 cycles, printing
-       model_settle_cycles: 79, 94 and 69 at tt, ss_hot and ff_cold
-       (standalone loop bench runs). The decay beyond 60 cycles rests on the
-       model and its step comparison with the settling run
-       (step_agreement), met at tt and ff_cold and missed at ss_hot
+       model_settle_cycles: 102, 106 and 68 at tt, ss_hot and ff_cold
+       (loop bench, clean-clone sign-off run). The decay beyond 60 cycles
+       rests on the model and its step comparison with the settling run
+       (step_agreement), met at every corner with 14.8, 9.1 and 10.2 %
        (failure note 1.20); pending row review_p10_settling.
    * - P11
      - At F = 65535/65536 a carry comes in almost every cycle, so an update

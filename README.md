@@ -52,23 +52,23 @@ The figures are given in the following table, worst value per corner.
 | Filter preset to 1 %, from 0 V and both rails (us) | at most 1 | 0.70 | 0.93 | 0.53 | preset | schematic |
 | Power at 800 MHz, N = 15, F = 65535/65536 (mW) | at most 22 | 10.03 | | | power | schematic |
 | Settling run locked, N = 12, F = 1/4, from the cold-start presets | 1 | 1 | 1 | 1 | loop | schematic, ring and divider behavioural |
-| Settling run phase error over its last 20 cycles, peak to peak (ps) | under 100 | 67.1 | 36.7 | 72.6 | loop | schematic, ring and divider behavioural |
-| Phase step, model against the settling run (%) | at most 20 | 15.4 | 26.1 (missed) | 14.7 | loop | model and schematic |
+| Settling run phase error over its last 20 cycles, peak to peak (ps) | under 100 | 94.8 | 56.4 | 90.0 | loop | schematic, ring and divider behavioural |
+| Phase step, model against the settling run (%) | at most 20 | 14.8 | 9.1 | 10.2 | loop | model and schematic |
 | Ten cycles on transistors: each divider cycle counts its ratio | 1 | 1 | 1 | 1 | loop_tran | schematic |
-| Ten cycles on transistors: first vctrl step (mV), error left of 0.5 ns | against the error, under 1 | -2.58, 0.05 | -2.09, 0.59 | -3.23, -0.04 | loop_tran | schematic |
+| Ten cycles on transistors: first vctrl step (mV), error left of 0.5 ns | against the error, under 1 | -1.92, 0.20 | -1.54, 0.84 | -2.66, 0.06 | loop_tran | schematic |
 | Phase spacing error of the eight outputs (deg) | at most 5 | 0.59 | 0.58 | 0.67 | phases | schematic |
 | Drift margin, band chosen at the preset of one extreme (%) | at least 0 | -2.33 (missed) | 0.23 | -3.10 (missed) | drift | schematic |
 | Divider cycles of the wrong length | 0 | 0 | 0 | 0 | mmd | schematic |
-| Sampling flop against pump zero, best trim (ps) | within 5 (stretch) | -2.04 | 1.16 | 1.10 | skew | schematic |
+| Sampling flop against pump zero, best trim (ps) | within 5 (stretch) | -1.52 | 1.85 | 1.60 | skew | schematic |
 | Pump up/down mismatch, vctrl 0.4 to 1.3 V (%) | at most 1 (stretch) | 0.19 | 0.26 | 0.15 | skew | schematic |
 | Lock flag after reset release (us) | at most 20 | 14.82 | 14.83 | 14.82 | model | model |
-| Closed-loop bandwidth, worst of N = 8, 12, 16 (MHz) | 1.5 to 2.5 | 2.11 | 2.31 | 1.83 | model | model |
-| Closed-loop peaking (dB) | at most 2 | 1.37 | 1.08 | 1.80 | model | model |
-| Calibrated pump code, margin to the DAC ends (%) | at least 20 | 21, 56.2 | 11, 40.1 | 38, 46.0 | model | model |
-| LMS settling of the DTC gain to 2 % (us) | at most 200 | 23.8 | 31.4 | 151.2 | model | model |
-| Worst fractional spur (dBc) | at most -35 | -42.9 | -37.8 | -33.6 (missed) | model | model |
+| Closed-loop bandwidth, worst of N = 8, 12, 16 (MHz) | 1.5 to 2.5 | 2.23 | 2.30 | 2.24 | model | model |
+| Closed-loop peaking (dB) | at most 2 | 1.33 | 1.10 | 1.77 | model | model |
+| Calibrated pump code, margin to the DAC ends (%) | at least 20 | 13, 44.3 | 5, 23.3 | 23, 58.4 | model | model |
+| LMS settling of the DTC gain to 2 % (us) | at most 200 | 35.0 | 28.5 | 140.4 | model | model |
+| Worst fractional spur (dBc) | at most -35 | -41.3 | -37.9 | -33.8 (missed) | model | model |
 | Worst spur, five mismatch samples at tt (dBc) | at most -35 | -41.4 to -43.1 | | | model | model |
-| Integrated jitter, 10 kHz to 25 MHz, estimate (ps) | at most 15 | 4.71 | 7.06 | 3.74 | model | model |
+| Integrated jitter, 10 kHz to 25 MHz, estimate (ps) | at most 15 | 4.64 | 6.22 | 3.55 | model | model |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | 0 (four cold starts) | 0 (four cold starts) | logic | RTL |
 
 A settling run on transistors alone would take over 30 minutes a corner
@@ -79,7 +79,8 @@ code and sampling-flop trim) from the model's cold start at their own
 corner, and run gs_ctrl through d_cosim from the calibrated tracking state.
 The loop bench's settling run has every block on transistors except the
 oscillator, a d_osc on the ring's fitted tuning curve, and the divider, an
-XSPICE state table with the divider bench's delay. It starts 1 ns off and
+XSPICE state table with the divider bench's delay that drives fb through a
+kit buf_4, as gs_mmd's retiming flop drives it. It starts 1 ns off and
 runs 60 reference cycles; the lock rows and the model's step comparison
 read it. The loop_tran bench runs ten cycles on transistors alone, started
 at the model's lock vctrl with a 0.5 ns error, and checks that each divider
@@ -134,29 +135,29 @@ failing item is on the pending list.
 `.ci/run` installs what it uses, runs `make test`, runs `signoff run` on
 every configuration in `signoff/` side by side, each with its log in
 `build/ci/`, and prints the pending list. On 8 cores the whole run of this
-version, in a clean clone with an empty HOME, took 61 minutes and ended
-SIGNOFF OPEN: `signoff run` 59 minutes, of which the spec check 54 and the
-planted faults 5. That is over the 60-minute budget and the specification's
+version, in a clean clone with an empty HOME, took 64 minutes and ended
+SIGNOFF OPEN: `signoff run` 62 minutes, of which the spec check 56 and the
+planted faults 6. That is over the 60-minute budget and the specification's
 aim of 30 (pending rows ci_time and model_time). The benches' times in that
 run, from their run folders, are given in the following table.
 
 | Bench | Runs | Core-minutes | Longest run (min) | Time-out (min) |
 |---|---|---|---|---|
-| model, with five mismatch samples | 8 | 128 | 22 | 80 |
-| loop (settling run) | 3 | 46 | 20 | 60 |
+| model, with five mismatch samples | 8 | 155 | 29 | 80 |
+| loop (settling run) | 3 | 44 | 18 | 60 |
+| dtc | 3 | 38 | 14 | 50 |
 | loop_tran (ten transistor cycles) | 3 | 38 | 16 | 60 |
-| dtc | 3 | 35 | 12 | 50 |
-| mmd | 3 | 34 | 12 | 40 |
-| drift | 3 | 30 | 10 | 50 |
-| skew | 3 | 29 | 10 | 45 |
-| ring | 3 | 28 | 11 | 45 |
-| phases | 3 | 15 | 5 | 30 |
+| mmd | 3 | 37 | 13 | 40 |
+| skew | 3 | 34 | 12 | 45 |
+| ring | 3 | 28 | 12 | 45 |
+| drift | 3 | 18 | 6 | 50 |
+| phases | 3 | 14 | 6 | 30 |
 | power | 1 | 8 | 8 | 40 |
 | bias | 3 | 8 | 3 | 30 |
-| startup | 9 | 7 | 1 | 5 |
-| logic | 1 | 5 | 5 | 30 |
+| startup | 9 | 8 | 1 | 5 |
+| logic | 1 | 7 | 7 | 30 |
 | preset, loop_beh | 4 | 2 | 1 | 5 |
-| fault lpf_c2_plates (model at three corners, 11 fit runs reused each) | 3 | 12 | 4 | 80 |
+| fault lpf_c2_plates (model at three corners, 12 fit runs reused each) | 3 | 15 | 6 | 80 |
 | fault lock_sample_rising (logic) | 1 | 5 | 5 | 30 |
 
 ## Documents
