@@ -836,7 +836,8 @@ def fit_bbpd(folder, corner):
     refd_stage, fb_stage = detector_stages(folder, corner)
     shift = fb_stage - refd_stage
     if abs(shift) > FLOP_AT - FLOP_RANGE - 50e-12:
-        raise FitError(f"the fb stage is {shift * 1e12:.0f} ps slower than the refd stage, beyond the flop run's room")
+        raise FitError(f"the fb stage's delay differs from the refd stage's by {shift * 1e12:.0f} ps, "
+                       "beyond the flop run's room")
     pulse, reset = fit_pump_pulse(folder, corner, shift)
     step = f"pwl(0 0 {FLOP_AT:.5e} 0 {FLOP_AT + 50e-12:.5e} {vdd} 10e-9 {vdd})"
     body = [*bus("bbtrim", 4, 0, vdd),
