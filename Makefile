@@ -84,7 +84,7 @@ logic: venv build
 signoff: venv build
 	$(SIGNOFF) run $(CONFIG)
 
-# plots written by benches/loop.py, benches/ring_post.py and model/bench.py in the last sign-off run
+# plots written by benches/loop.py, benches/ring_post.py and benches/model_bench.py in the last sign-off run
 plots:
 	mkdir -p doc/plots
 	cp build/signoff/gazestrobe/spec/loop/tt/lock_transient.png doc/plots/lock_transient.png

@@ -3,7 +3,7 @@
 # ============================================================================
 # N = 12 and F = 1/4 from gs_ctrl's calibrated tracking state. The settling
 # run has the oscillator and divider behavioural; the ten cycles are on
-# transistors alone. model/loop.py runs them as the loop and loop_tran benches.
+# transistors alone. benches/loop_bench.py runs them as the loop and loop_tran benches.
 
 import os
 import re

@@ -11,8 +11,8 @@ from pathlib import Path
 
 import numpy as np
 
-from model import fits, noise
-from model import fitmeasure as fm
+from benches import fitmeasure as fm, fits
+from model import noise
 
 DENSITY            = 1e-19       # A^2/Hz one-sided, about 1000 times the cell's own
 SAMPLES_PER_PERIOD = 40

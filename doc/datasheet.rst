@@ -387,13 +387,7 @@ step_error_pct is the rms difference of the model's and the settling run's
 phase-error trajectories over that run, relative to the rms of the run's
 trajectory.
 
-The fits go through a cache: a fit deck whose text, models header, reached
-subcircuits, .spiceinit and ngspice version are the same as a kept run's
-takes that run's files instead of running again. The planted filter fault
-therefore refits only the decks that hold gs_lpf, and the loop benches
-reuse the model bench's runs of the same corner. A mismatch sample has a
-header of its own and runs every deck. The benches print the number of
-reused runs as fit_cached_runs.
+Every bench runs its own fit decks, so no two benches share a run.
 
 6. Results
 ==========

@@ -12,7 +12,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import bench, step
+from benches import model_bench as bench
+from model import step
 from model.params import ParamsError
 from model.timedomain import REF_PERIOD, Plant
 
@@ -61,9 +62,9 @@ def folder(tmp_path, monkeypatch):
 
 
 def fits_returning(monkeypatch, fit_all):
-    module = types.ModuleType("model.fits")
+    module = types.ModuleType("benches.fits")
     module.fit_all = fit_all
-    monkeypatch.setitem(sys.modules, "model.fits", module)
+    monkeypatch.setitem(sys.modules, "benches.fits", module)
 
 
 def figures(text):
@@ -109,7 +110,7 @@ def test_failing_fit_fails(folder, harness, monkeypatch):
 
 
 def test_missing_fits_fail(folder, harness, monkeypatch):
-    monkeypatch.setitem(sys.modules, "model.fits", None)
+    monkeypatch.setitem(sys.modules, "benches.fits", None)
     with pytest.raises(bench.BenchError, match="fits"):
         bench.main([])
 
@@ -254,10 +255,10 @@ def test_sample_without_a_usable_trim_fails():
 
 def test_sample_fits_the_dtc_alone(folder, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_SEED", "2")
-    module = types.ModuleType("model.fits")
+    module = types.ModuleType("benches.fits")
     module.fit_dtc_only = lambda work, settings: dtc_only(2e-12)
     module.fit_all = lambda work: pytest.fail("a sample must not run every fit")
-    monkeypatch.setitem(sys.modules, "model.fits", module)
+    monkeypatch.setitem(sys.modules, "benches.fits", module)
     bench.main([])
     printed = figures(capsys.readouterr().out)
     assert printed["spur_dbc"] < -30

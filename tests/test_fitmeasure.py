@@ -6,8 +6,8 @@ import numpy as np
 import pytest
 
 from benches.measure import MeasureError, crossings
-from model import fitmeasure as fm
-from model.fits import FitError, admittance_fit, calibration_frequency, pulse_charge, trim_walk, trims_needed
+from benches import fitmeasure as fm
+from benches.fits import FitError, admittance_fit, calibration_frequency, pulse_charge, trim_walk, trims_needed
 
 TIME = np.arange(0, 40e-9, 1e-12)
 
@@ -296,7 +296,7 @@ def staircase_file(path, plan, step=5e-12, vdd=1.8):
 
 
 def test_staircase_frequencies_read_each_step(tmp_path):
-    from model.fits import Corner, staircase_frequencies
+    from benches.fits import Corner, staircase_frequencies
     plan = [(500e6, 0.6, 6e-9), (700e6, 0.9, 3.2e-9), (650e6, 1.1, 3.2e-9)]
     staircase_file(tmp_path / "steps.txt", plan)
     corner = Corner("tt", 1.8, 27, "", "")
@@ -307,7 +307,7 @@ def test_staircase_frequencies_read_each_step(tmp_path):
 
 
 def test_staircase_frequencies_fail_on_a_short_step(tmp_path):
-    from model.fits import Corner, staircase_frequencies
+    from benches.fits import Corner, staircase_frequencies
     plan = [(500e6, 0.6, 6e-9), (700e6, 0.9, 1.5e-9)]
     staircase_file(tmp_path / "steps.txt", plan)
     corner = Corner("tt", 1.8, 27, "", "")
@@ -316,7 +316,7 @@ def test_staircase_frequencies_fail_on_a_short_step(tmp_path):
 
 
 def test_staircase_frequencies_fail_on_a_garbled_file(tmp_path):
-    from model.fits import Corner, staircase_frequencies
+    from benches.fits import Corner, staircase_frequencies
     (tmp_path / "steps.txt").write_text("0 1 0\n1e-9 x 1e-9\n")
     with pytest.raises(FitError):
         staircase_frequencies(tmp_path, Corner("tt", 1.8, 27, "", ""), "steps.txt", [(8, 0.6, 1e-9)], [0.2e-9])
@@ -325,7 +325,7 @@ def test_staircase_frequencies_fail_on_a_garbled_file(tmp_path):
 
 
 def test_used_bands_pick_the_nearest_band_to_each_case():
-    from model.fits import used_bands
+    from benches.fits import used_bands
     preset = {band: 380e6 * 1.068 ** band for band in range(16)}
     bands = used_bands(preset)
     assert 1 in bands and 7 in bands and 11 in bands
@@ -405,7 +405,7 @@ def synthetic_dtc(scale, calls):
 
 @pytest.fixture
 def rounds(monkeypatch):
-    from model import fits
+    from benches import fits
     calls = []
     monkeypatch.setattr(fits, "ramp_slope", lambda folder, corner, trim: (1.6e8, 0.6))
 

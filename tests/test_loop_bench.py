@@ -11,7 +11,7 @@ import pytest
 from benches import loop
 from benches.loop import BenchError
 from benches.measure import MeasureError
-from model import loop as loop_bench
+from benches import loop_bench
 from model.timedomain import Plant
 
 ROOT  = Path(__file__).resolve().parent.parent

@@ -11,9 +11,9 @@ import numpy as np
 import pytest
 
 from benches.measure import MeasureError
-from model import fitmeasure as fm
+from benches import fitmeasure as fm
 from model import noise
-from model.fits import gamma_over_qmax, kick_times
+from benches.fits import gamma_over_qmax, kick_times
 from model.linear import Loop
 
 CASES = Path(__file__).resolve().parent / "cases"

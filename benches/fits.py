@@ -15,7 +15,7 @@ import numpy as np
 from scipy.optimize import least_squares
 
 from benches.measure import MeasureError, crossings, read_columns
-from model import fitcache, fitmeasure as fm
+from benches import fitmeasure as fm
 from model import noise as noise_model
 
 class FitError(RuntimeError):
@@ -95,24 +95,12 @@ def deck(corner, title, body, control):
 
 
 def simulate(folder, name, text, outputs):
-    """Run a deck and return its log, failing on any error line or missing output.
-
-    A run whose inputs are the same as a kept one's is taken from the fit
-    cache instead, with every file it wrote.
-    """
+    """Run a deck and return its log, failing on any error line or missing output."""
     path = folder / f"{name}.sp"
     path.write_text(text)
     log = folder / f"{name}.log"
     for output in outputs:
         (folder / output).unlink(missing_ok=True)
-    try:
-        code = fitcache.key(text, folder, os.environ.get("SIGNOFF_NETLIST"))
-    except (OSError, fitcache.CacheError) as error:
-        raise FitError(f"{name}: no cache key: {error}") from None
-    kept = fitcache.fetch(code, folder, name, outputs)
-    if kept is not None:
-        return kept
-    before = fitcache.snapshot(folder)
     with open(log, "w") as stream:
         done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=stream,
                               stderr=subprocess.STDOUT)
@@ -123,7 +111,6 @@ def simulate(folder, name, text, outputs):
     missing = [output for output in outputs if not (folder / output).is_file()]
     if missing:
         raise FitError(f"{name} wrote no {missing[0]}; see {log}")
-    fitcache.store(code, folder, name, before)
     return result
 
 
@@ -1037,7 +1024,6 @@ class Fitter:
             self.params["times"][name] = round(clock.time() - started, 2)
 
     def finish(self):
-        self.params["cached_runs"] = fitcache.hits
         if self.failures:
             error = FitError("; ".join(f"{name}: {text}" for name, text in self.failures.items()))
             error.params = self.params

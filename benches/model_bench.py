@@ -1,5 +1,5 @@
 # ============================================================================
-# bench.py          Model bench: lock, bandwidth, LMS, spur and jitter
+# model_bench.py          Model bench: lock, bandwidth, LMS, spur and jitter
 # ============================================================================
 
 import argparse
@@ -66,7 +66,7 @@ def fitted_params(folder, sample=False):
     walks of its spur settings need.
     """
     try:
-        fits = importlib.import_module("model.fits")
+        fits = importlib.import_module("benches.fits")
     except ImportError as error:
         raise BenchError(f"the block fits are not available ({error})") from None
     try:
@@ -281,7 +281,7 @@ def plot_noise(path, levels, parts, setting, corner):
 # ----------------------------------------------------------------------------
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="model.bench")
+    parser = argparse.ArgumentParser(prog="benches.model_bench")
     parser.add_argument("--params", help="a parameter file in place of the block fits (hand runs only)")
     options = parser.parse_args(argv)
 
@@ -306,7 +306,6 @@ def main(argv=None):
         params = params_module.load(fitted, groups)
     params_path = folder / "params.json"
     params_path.write_text(json.dumps(params, indent=1))
-    print(f"fit_cached_runs = {params.get('cached_runs', 0)}")
     lap("fits")
 
     # a mismatch sample prints its spur alone

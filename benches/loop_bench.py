@@ -1,5 +1,5 @@
 # ============================================================================
-# loop.py          Loop benches: settling run, ten transistor cycles, model step
+# loop_bench.py          Loop benches: settling run, ten transistor cycles, model step
 # ============================================================================
 """Loop benches: the settling run with the model's step, or ten cycles on transistors."""
 
@@ -13,9 +13,9 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import loop as deck
+from benches import fits, loop as deck, model_bench as bench
 from benches.measure import MeasureError
-from model import bench, fits, params as params_module, step
+from model import params as params_module, step
 from model.accumulator import Accumulator
 from model.timedomain import Plant
 
@@ -159,7 +159,6 @@ def prepare(folder, clock):
     params = params_module.load(fit_loop(folder))
     params_path = folder / "params.json"
     params_path.write_text(json.dumps(params, indent=1))
-    print(f"fit_cached_runs = {params['cached_runs']}")
     clock.lap("fits")
 
     # a band without a fitted curve gets one, and the start is run again
