@@ -44,11 +44,12 @@ module gs_seq #(
     output logic       lock_fail
 );
 
-    localparam int ACQUIRE      = 200;       // 4 us
-    localparam int LOCK_TIMEOUT = 1024;
-    localparam int SETTLE       = 128;
-    localparam int EDGE_TRIES   = 2;
-    localparam int RESTARTS     = 4;
+    localparam int ACQUIRE       = 200;      // 4 us
+    localparam int LOCK_TIMEOUT  = 1024;
+    localparam int SCALE_TIMEOUT = 64;       // divide and handshake take 39
+    localparam int SETTLE        = 128;
+    localparam int EDGE_TRIES    = 2;
+    localparam int RESTARTS      = 4;
 
     typedef enum logic [3:0] {
         IDLE      = 4'd0,
@@ -74,6 +75,8 @@ module gs_seq #(
     logic        held_long;
     logic [2:0]  counted;
     logic        scaling;
+    logic        lock_failure;
+    logic        scale_failure;
     logic        failure;
     logic        closed;
 
@@ -105,9 +108,11 @@ module gs_seq #(
             held <= '0;
     end
 
-    // a lock that never comes or a loss of lock after it
-    assign failure = ((state == LOCK) && timer == 11'(LOCK_TIMEOUT - 1)) ||
-                     (closed && state != LOCK && lost);
+    // a lock that never comes, a loss of lock after it, a scaling that never ends
+    assign lock_failure  = ((state == LOCK) && timer == 11'(LOCK_TIMEOUT - 1)) ||
+                           (closed && state != LOCK && lost);
+    assign scale_failure = (state == SCALE) && scaling && timer == 11'(SCALE_TIMEOUT - 1);
+    assign failure       = lock_failure || scale_failure;
 
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -131,9 +136,12 @@ module gs_seq #(
             if (held_long)
                 failures <= '0;
 
+            // Every exit clears scaling. A restart clears gs_lms's
+            // scale_done, so a scaling left set would wait for it for ever.
             if (!enable) begin
                 state     <= IDLE;
                 timer     <= '0;
+                scaling   <= 1'b0;
                 band_fail <= 1'b0;
                 lock_fail <= 1'b0;
             end else if (restart || state == IDLE) begin
@@ -141,16 +149,18 @@ module gs_seq #(
                 timer         <= '0;
                 edge_failures <= '0;
                 failures      <= '0;
+                scaling       <= 1'b0;
                 band_fail     <= 1'b0;
                 lock_fail     <= 1'b0;
                 cal_init      <= 1'b1;
             end else if (failure) begin
-                // band 0 or 15 may fail twice, any band four times in a row
+                // band 0 or 15 may fail lock twice, any band four times in a row
                 timer    <= '0;
+                scaling  <= 1'b0;
                 failures <= counted + 3'd1;
-                if (band_edge)
+                if (band_edge && lock_failure)
                     edge_failures <= edge_failures + 2'd1;
-                if (band_edge && edge_failures == 2'(EDGE_TRIES - 1)) begin
+                if (band_edge && lock_failure && edge_failures == 2'(EDGE_TRIES - 1)) begin
                     state     <= FAIL;
                     band_fail <= 1'b1;
                 end else if (counted == 3'(RESTARTS - 1)) begin
@@ -209,6 +219,7 @@ module gs_seq #(
                         if (!scaling && near_integer && !integer_run) begin
                             scale_start <= 1'b1;
                             scaling     <= 1'b1;
+                            timer       <= '0;
                         end else if (!scaling || (scale_done && !scale_start)) begin
                             scaling <= 1'b0;
                             timer   <= '0;
