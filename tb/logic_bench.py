@@ -8,6 +8,7 @@ from pathlib import Path
 
 import cocotb
 import numpy as np
+from cocotb.handle import Force, Release
 
 from model.timedomain import Plant
 from tb.logic_measure import MeasureError, gain_error, lock_time, residue_jumps, rises
@@ -182,11 +183,12 @@ def cold_checks(outcome, loop, n, frac, integer=False):
         outcome.check(abs(scaled) < 2e-3, f"gain scaled {scaled * 100:.3f} % off the period ratio")
 
 
-def scaling_error(loop, n, frac):
+def scaling_error(loop, n, frac, start=0):
     """Gain entering the programmed mode against the calibrated gain times
-    the ratio of VCO periods."""
-    scale = [sample for sample in loop.record.samples if sample.state == SCALE_STATE]
-    settle = [sample for sample in loop.record.samples if sample.state == SETTLE_STATE]
+    the ratio of VCO periods, for the first scaling after sample start."""
+    samples = loop.record.samples[start:]
+    scale = [sample for sample in samples if sample.state == SCALE_STATE]
+    settle = [sample for sample in samples if sample.state == SETTLE_STATE]
     if not scale or not settle:
         raise MeasureError("no scaling step in the record")
     expected = scale[0].gain * calibration_ratio(n, frac) / (n + frac / 65536)
@@ -639,6 +641,173 @@ async def rewrite_restart(dut):
     error = float(np.mean(f_vco)) / (REF_HZ * 12.5) - 1
     outcome.data["final_frequency_error"] = error
     outcome.check(abs(error) < 1e-3, f"new frequency {error * 100:.3f} % off")
+    outcome.finish()
+
+
+# ----------------------------------------------------------------------------
+# Restarts during the near-integer scaling
+# ----------------------------------------------------------------------------
+# At N = 12, F = 1/65536 step 7 scales the gain with a 37-cycle divide. A
+# write of N, a loss of lock or an enable toggle ten cycles into it restarts
+# the sequence, which must reach ready again.
+
+DIVIDE_N       = 12
+DIVIDE_F       = 1
+INTO_DIVIDE    = 10
+RETURN_CYCLES  = COLD_CYCLES
+READY_HELD     = 500
+BIAS_STATE     = 1
+
+
+async def divide_start(dut, outcome):
+    """Cold start up to INTO_DIVIDE cycles into the first divide."""
+    plant = Plant(params(), seed=1, noise=False)
+    loop = LoopDriver(dut, plant)
+    await loop.start()
+    await program(loop, DIVIDE_N, DIVIDE_F)
+    dividing = dut.lms.dividing
+    for _ in range(COLD_CYCLES):
+        await loop.run(1)
+        if read(dividing):
+            break
+    if not outcome.check(read(dividing) == 1, f"no divide within {COLD_CYCLES} cycles"):
+        return None
+    await loop.run(INTO_DIVIDE - 1)
+    outcome.data["divide_bits_left"] = read(dut.lms.divide_bit)
+    outcome.check(read(dividing) == 1 and read(loop.state_handle) == SCALE_STATE,
+                  "the divide ended before the restart")
+    return loop
+
+
+async def ready_again(outcome, loop, mark):
+    """Runs until ready rises after sample mark, holds it, and checks the
+    flags, the scaling after the restart and the frequency."""
+    dut = loop.dut
+    for _ in range(RETURN_CYCLES):
+        await loop.run(1)
+        if read(dut.ready):
+            break
+    if not outcome.check(read(dut.ready) == 1, f"ready did not rise within {RETURN_CYCLES} cycles"):
+        outcome.data.update(stuck_state=read(loop.state_handle), scaling=read(dut.seq.scaling),
+                            scale_done=read(dut.lms.scale_done))
+        return
+    outcome.data["ready_again_us"] = (loop.cycle - loop.record.samples[mark].cycle) * PERIOD_PS * 1e-6
+    held = len(loop.record.samples)
+    await loop.run(READY_HELD)
+    outcome.check(column(loop, "ready")[held:].all(), "ready fell after rising again")
+    outcome.check(not column(loop, "band_fail")[mark:].any() and not column(loop, "cal_fail")[mark:].any()
+                  and read(dut.seq.lock_fail) == 0, "a failure flag rose")
+    left = next(index for index in range(mark, len(loop.record.samples))
+                if loop.record.samples[index].state != SCALE_STATE)
+    try:
+        scaled = scaling_error(loop, DIVIDE_N, DIVIDE_F, start=left)
+        outcome.data["scaling_error"] = scaled
+        outcome.check(abs(scaled) < 2e-3, f"gain scaled {scaled * 100:.3f} % off the period ratio")
+    except MeasureError as error:
+        outcome.check(False, f"after the restart: {error}")
+    f_vco = np.array([sample.f_vco for sample in loop.record.samples[-256:]])
+    error = float(np.mean(f_vco)) / (REF_HZ * (DIVIDE_N + DIVIDE_F / 65536)) - 1
+    outcome.data["final_frequency_error"] = error
+    outcome.check(abs(error) < 1e-3, f"final frequency {error * 100:.3f} % off")
+
+
+@cocotb.test()
+async def scale_rewrite(dut):
+    outcome = Outcome("scale_rewrite")
+    loop = await divide_start(dut, outcome)
+    if loop is not None:
+        mark = len(loop.record.samples)
+        outcome.check(await loop.write(N_REG, DIVIDE_N) == 0, "write of N refused")
+        await ready_again(outcome, loop, mark)
+    outcome.finish()
+
+
+@cocotb.test()
+async def scale_loss_of_lock(dut):
+    outcome = Outcome("scale_loss_of_lock")
+    loop = await divide_start(dut, outcome)
+    if loop is not None:
+        # In this run the lock detector's windows end one cycle before the
+        # divide and 26 cycles after it, so no loss that the fb count finds
+        # can come ten cycles into it. The bench sets the detector to the
+        # state it takes at such a loss instead, lost high for one cycle and
+        # the lock flag low.
+        mark = len(loop.record.samples)
+        outcome.data["window_count"] = read(dut.lock_det.window_count)
+        dut.lock_det.lost.value = 1
+        dut.lock_det.locked.value = 0
+        await loop.run(1)
+        outcome.data["state_after_loss"] = read(loop.state_handle)
+        outcome.check(read(loop.state_handle) == BIAS_STATE, "no restart after the loss of lock")
+        await ready_again(outcome, loop, mark)
+    outcome.finish()
+
+
+@cocotb.test()
+async def scale_enable_toggle(dut):
+    outcome = Outcome("scale_enable_toggle")
+    loop = await divide_start(dut, outcome)
+    if loop is not None:
+        mark = len(loop.record.samples)
+        outcome.check(await loop.write(CTRL, 0) == 0, "write of enable low refused")
+        outcome.check(await loop.write(CTRL, 1) == 0, "write of enable high refused")
+        outcome.check(not column(loop, "en")[mark:].all(), "en did not fall")
+        await ready_again(outcome, loop, mark)
+    outcome.finish()
+
+
+# ----------------------------------------------------------------------------
+# Scaling that never ends
+# ----------------------------------------------------------------------------
+# The bench holds the divider's done flag low, so every scaling times out.
+# Each time-out restarts the sequence as a failure, and the fourth before a
+# long hold of lock raises lock_fail.
+
+SCALE_TIMEOUT  = 64
+TIMEOUTS       = 4
+TIMEOUT_CYCLES = (TIMEOUTS + 1) * COLD_CYCLES
+STUCK_CYCLES   = 1_000
+
+
+@cocotb.test()
+async def scale_timeout(dut):
+    outcome = Outcome("scale_timeout")
+    plant = Plant(params(), seed=1, noise=False)
+    loop = LoopDriver(dut, plant)
+    loop.keep = False
+    await loop.start()
+    done = dut.lms.scale_done
+    done.value = Force(0)
+    try:
+        await program(loop, DIVIDE_N, DIVIDE_F)
+        handles = {name: getattr(dut, name) for name in ("ready", "band_fail", "cal_fail")}
+        lock_fail = dut.seq.lock_fail
+        raised = {name: False for name in handles}
+        lengths, length = [], 0
+        for _ in range(TIMEOUT_CYCLES):
+            await loop.run(1)
+            for name, handle in handles.items():
+                raised[name] = raised[name] or read(handle) == 1
+            if read(loop.state_handle) == SCALE_STATE:
+                length += 1
+            elif length:
+                lengths.append(length)
+                length = 0
+            if read(lock_fail) or length > STUCK_CYCLES:
+                break
+    finally:
+        done.value = Release()
+
+    outcome.data.update(scale_cycles=lengths, cycles=loop.cycle)
+    if read(lock_fail):
+        outcome.data["lock_fail_us"] = loop.cycle * PERIOD_PS * 1e-6 - loop.released_us
+    outcome.check(length <= STUCK_CYCLES, f"held in SCALE for {length} cycles")
+    outcome.check(read(lock_fail) == 1, f"lock_fail low after {loop.cycle} cycles")
+    outcome.check(len(lengths) == TIMEOUTS, f"{len(lengths)} time-outs before lock_fail, {TIMEOUTS} planned")
+    outcome.check(all(SCALE_TIMEOUT <= cycles <= SCALE_TIMEOUT + 2 for cycles in lengths),
+                  f"SCALE lasted {lengths} cycles, {SCALE_TIMEOUT} to {SCALE_TIMEOUT + 2} allowed")
+    outcome.check(int(dut.seq.state.value) == FAIL_STATE, "the sequencer is not in the failed state")
+    outcome.check(not any(raised.values()), f"other flags rose: {[name for name, up in raised.items() if up]}")
     outcome.finish()
 
 

@@ -15,7 +15,8 @@ CASES = ["cold_n8_integer", "cold_n12_quarter", "cold_n16_integer", "cold_n15_to
          "gain_drift_quarter", "gain_drift_near_integer", "band_preset_plus_2pct",
          "beyond_band_15", "gain_outside_trim", "register_writes", "rewrite_restart",
          "falling_edge_count", "top_gain_saturation", "bwcal_fractions"]
-REVIEW_CASES = ["restart_writes", "spaced_losses", "close_losses", "jump_updates_top", "jump_updates_bottom"]
+REVIEW_CASES = ["restart_writes", "spaced_losses", "close_losses", "jump_updates_top", "jump_updates_bottom",
+                "scale_rewrite", "scale_loss_of_lock", "scale_enable_toggle", "scale_timeout"]
 CALIBRATED = "calibrated_reset"
 STATE_CASE = "cold_n12_quarter"
 

@@ -1,5 +1,5 @@
 # ============================================================================
-# test_logic_bench.py          Tests of the logic bench's counting
+# test_logic_bench.py          Tests of the logic bench's counting and readings
 # ============================================================================
 
 import json
@@ -7,6 +7,8 @@ from types import SimpleNamespace
 
 import pytest
 
+from tb.logic_bench import scaling_error
+from tb.logic_measure import MeasureError
 from tb.reset_test import OUTPUTS, unknown_bits
 from tb.run_logic import count, listed_misses
 from tb.sim import SimulationError
@@ -88,3 +90,36 @@ def test_unknown_bits_none():
 def test_unknown_bits_counts_each_bit():
     found = unknown_bits(fake_dut({"code": "1x0z1010", "ready": "X"}))
     assert found == {("code", 1), ("code", 3), ("ready", 0)}
+
+
+# ----------------------------------------------------------------------------
+# Scaling error
+# ----------------------------------------------------------------------------
+
+def scaling_record(*runs):
+    """Samples of (state, gain) pairs, run after run."""
+    samples = [SimpleNamespace(state=state, gain=gain) for run in runs for state, gain in run]
+    return SimpleNamespace(record=SimpleNamespace(samples=samples))
+
+
+def test_scaling_error_known_answer():
+    # N = 12, F = 1/65536 calibrates at 11.875
+    scaled = 40000 * 11.875 / (12 + 1 / 65536)
+    loop = scaling_record([(8, 40000), (9, 40000), (9, 40000), (10, scaled * 1.001), (11, scaled)])
+    assert scaling_error(loop, 12, 1) == pytest.approx(0.001, abs=1e-6)
+
+
+def test_scaling_error_reads_the_scaling_after_start():
+    scaled = 40000 * 11.875 / (12 + 1 / 65536)
+    aborted = [(9, 50000), (9, 50000), (1, 50000)]
+    complete = [(9, 40000), (10, scaled * 0.998)]
+    loop = scaling_record(aborted, complete)
+    assert scaling_error(loop, 12, 1, start=3) == pytest.approx(-0.002, abs=1e-6)
+    assert scaling_error(loop, 12, 1) == pytest.approx(scaled * 0.998 / (50000 * 11.875 / (12 + 1 / 65536)) - 1)
+
+
+def test_scaling_error_without_scaling_fails():
+    with pytest.raises(MeasureError):
+        scaling_error(scaling_record([(8, 40000), (9, 40000)]), 12, 1)
+    with pytest.raises(MeasureError):
+        scaling_error(scaling_record([(9, 40000), (10, 38000)]), 12, 1, start=2)
