@@ -284,9 +284,14 @@ The lock flag rises about 740 cycles (14.8 us) after enable. ready rises
 when step 7 is done, 119 to 207 us after enable in the logic bench on the
 fits of the three corners, and falls on a restart, a write of N or the mode,
 and a failure flag. The PHY waits for ready. band_fail rises when band 0 or
-band 15 fails twice. lock_fail rises at the fourth loss of lock or lock
-time-out that comes before the loop has held lock for 2^14 reference cycles
-(328 us), since a hold that long clears the count. A write that restarts the
+band 15 fails lock twice. The gain scaling of step 7 times out 64 reference
+cycles after its divide starts, against the 39 that the divide and its
+handshake take, and a time-out restarts the sequence from step 1 as a lock
+time-out does. A restart, a loss of lock or a disable during the divide
+abandons it, and the next pass through step 7 divides again. lock_fail
+rises at the fourth loss of lock, lock time-out or scaling time-out that
+comes before the loop has held lock for 2^14 reference cycles (328 us),
+since a hold that long clears the count. A write that restarts the
 sequence clears the count and is not counted itself. Neither flag restarts
 the sequence again.
 

@@ -449,6 +449,20 @@ otherwise, the runs were schematic benches at the typical corner.
    on the repaired circuits (C1 fitted at 156 pF at tt, the DAC from
    13 uA).
 
+6.8 Sequencer hung in the near-integer scaling
+   At N = 12, F = 1/65536 a write of N, a loss of lock or an en toggle
+   during step 7's 37-cycle divide restarted the sequence, and the
+   sequencer then sat in SCALE with ready low and no flag. The restart
+   cleared gs_lms's scale_done, but gs_seq's scaling flag stayed set,
+   since only reset and the normal end of SCALE cleared it, so the next
+   SCALE neither started a divide nor saw one end. Every exit from the
+   sequence (disable, restart, failure) now clears scaling, and SCALE times
+   out 64 reference cycles after its divide starts, against the 39 that
+   the divide and its handshake take. A time-out restarts the sequence and
+   counts towards lock_fail (logic bench cases scale_rewrite,
+   scale_loss_of_lock, scale_enable_toggle and scale_timeout, which all
+   failed on the former RTL).
+
 7. Phase-domain model and fits
 ==============================
 
