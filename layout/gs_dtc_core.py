@@ -585,16 +585,22 @@ class Row:
         self.upward, self.cursor, self.items = upward, 0, []
 
 
-def free(xs):
-    return all(abs(x - other) >= SPACE for x in xs for other in RESERVED)
+def free(row, points):
+    """points: (x, net). Lines of one row never share an x; lines from the two
+    rows may, unless both run to the middle band of nets that both rows use."""
+    for x, net in points:
+        for other, other_row, other_net in RESERVED:
+            if abs(x - other) < SPACE and (other_row is row or (net in BOTH and other_net in BOTH)):
+                return False
+    return True
 
 
 def place(row, shape, nets, start=None):
     """Finds the first x from the row's cursor where every pin line is free."""
     x = (row.cursor if start is None else start) - shape.left
-    while not free([x + px for px, _ in shape.pins.values()]):
+    while not free(row, [(x + px, nets[pin]) for pin, (px, _) in shape.pins.items()]):
         x += 20
-    RESERVED.extend(x + px for px, _ in shape.pins.values())
+    RESERVED.extend((x + px, row, nets[pin]) for pin, (px, _) in shape.pins.items())
     row.cursor = x + shape.right
     row.items.append((x, shape, nets))
 
@@ -706,9 +712,10 @@ def track_via(x, y, upper="m3"):
 
 
 def pack(rows, specials):
-    """Track level of every net; vss lies under the ramp track, a second vss
-    line over it, both tied at the ends of the ramp span."""
-    spans = {}
+    """Track level of every net. Nets of the lower row alone take the bottom
+    band, nets of both rows the middle, the upper row's own the top; vss lies
+    under the ramp track and a second vss line over it, tied at its ends."""
+    spans, sides = {}, {}
     for row in rows:
         for x, shape, nets in row.items:
             for pin, (px, _) in shape.pins.items():
@@ -716,24 +723,28 @@ def pack(rows, specials):
     for net, points in specials.items():
         spans.setdefault(net, []).extend(x for x, _ in points)
     spans = {net: (min(xs), max(xs)) for net, xs in spans.items()}
-    levels, track = [], {}
-    for net in sorted(spans, key=lambda net: spans[net][0]):
-        if net in (RAMP, "vss"):
-            continue
-        left, right = spans[net]
-        for index, end in enumerate(levels):
-            if end + 1200 < left:
-                levels[index] = right
-                track[net] = index
-                break
-        else:
-            levels.append(right)
-            track[net] = len(levels) - 1
     ramp_left, ramp_right = spans[RAMP]
     spans["vss"] = (min(spans["vss"][0], ramp_left - 800), max(spans["vss"][1], ramp_right + 800))
-    track["vss"] = len(levels)
-    track[RAMP] = len(levels) + 1
-    return track, spans, len(levels) + 3
+
+    track, base = {}, 0
+    for band in ("lower", "both", "upper"):
+        levels = []
+        members = [net for net in spans if BAND[net] == band and net not in (RAMP, "vss")]
+        for net in sorted(members, key=lambda net: spans[net][0]):
+            left, right = spans[net]
+            for index, end in enumerate(levels):
+                if end + 1200 < left:
+                    levels[index] = right
+                    track[net] = base + index
+                    break
+            else:
+                levels.append(right)
+                track[net] = base + len(levels) - 1
+        base += len(levels)
+        if band == "both":
+            track["vss"], track[RAMP] = base, base + 1
+            base += 3
+    return track, spans, base
 
 
 def route_channel(low, track, spans, specials):
@@ -781,7 +792,7 @@ DAC_NETS.update({"p5" + letter: 8 for letter in "abcd"})
 DAC_NETS.update({"p6" + letter: 8 for letter in "abcdefgh"})
 DAC_NETS.update({"p7" + letter: 8 for letter in "abcdefghijklmnop"})
 CODE_TAPS, CODE_LINES, LIVE_LINES, SUPPLY_LINES = {}, {}, [], []
-RESERVED, PIN_AT, TRACK_Y = [], {}, {}
+RESERVED, PIN_AT, TRACK_Y, BAND, BOTH = [], {}, {}, {}, set()
 RAMP = "r"
 LEFT_X = 0
 ARRAY_X = LEFT_X + 8900
@@ -826,10 +837,25 @@ def main():
     for net, x, _, _ in SUPPLY_LINES:
         specials.setdefault(net, []).append((x, "m4"))
     specials.setdefault("x", []).append((SPINE_X, "m4"))
-    RESERVED.extend(x for points in specials.values() for x, kind in points if kind == "m2")
 
     lower, upper = Row(True), Row(False)
     lower.cursor = upper.cursor = LEFT_X - 6000
+
+    # which rows use each net; lines from below count with the lower row
+    used = {}
+    for names, side in ((LOWER, "lower"), (UPPER, "upper")):
+        for name in names:
+            for net in rest[name][0]:
+                used.setdefault(net, set()).add(side)
+    for net in specials:
+        used.setdefault(net, set()).add("lower")
+    for net, sides in used.items():
+        BAND[net] = "both" if len(sides) == 2 else sides.pop()
+        if BAND[net] == "both":
+            BOTH.add(net)
+    BAND[RAMP], BAND["vss"] = "both", "both"
+    BOTH.update((RAMP, "vss"))
+    RESERVED.extend((x, lower, net) for net, points in specials.items() for x, kind in points if kind == "m2")
     for name in LOWER:
         shape, nets = shape_of(name, rest[name])
         place(lower, shape, nets)
