@@ -18,7 +18,7 @@ RTL     := rtl/gs_accum.sv rtl/gs_regs.sv rtl/gs_seq.sv rtl/gs_band_search.sv rt
            rtl/gs_lms.sv rtl/gs_bwcal.sv rtl/gs_ctrl.sv
 BEH     := tb/gs_accum_cosim.sv benches/behavioural/gs_beh_loop.sv
 
-.PHONY: all venv build lint test loop transistors behavioural logic signoff plots pending clean
+.PHONY: all venv build lint layout test loop transistors behavioural logic signoff plots pending clean
 
 all: build
 
@@ -41,7 +41,7 @@ $(VENV)/pins.txt: pyproject.toml
 # Logic and co-simulation images
 # ----------------------------------------------------------------------------
 
-build: lint $(VVP)/gs_beh_loop.vvp $(VVP)/gs_accum_cosim.vvp $(VVP)/gs_ctrl_cosim.vvp
+build: lint $(VVP)/gs_beh_loop.vvp $(VVP)/gs_accum_cosim.vvp $(VVP)/gs_ctrl_cosim.vvp layout
 
 lint:
 	verilator --lint-only -Wall -Wno-DECLFILENAME -Wno-UNUSEDSIGNAL $(RTL)
@@ -57,6 +57,18 @@ $(VVP)/gs_accum_cosim.vvp: rtl/gs_accum.sv tb/gs_accum_cosim.sv
 $(VVP)/gs_ctrl_cosim.vvp: $(RTL) tb/gs_ctrl_cosim.sv
 	mkdir -p $(VVP)
 	iverilog -g2012 -o $@ $(RTL) tb/gs_ctrl_cosim.sv
+
+# ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+# The core's GDS is never committed; its script runs on the kit's KLayout
+# python, named by PYTHON_EXE, and also redraws doc/plots/gs_dtc_core.png.
+
+layout: build/layout/gs_dtc_core.gds
+
+build/layout/gs_dtc_core.gds: layout/gs_dtc_core.py spice/gs_dtc_core.spice
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE must name a python with the klayout module"; exit 1; }
+	$(PYTHON_EXE) layout/gs_dtc_core.py
 
 # ----------------------------------------------------------------------------
 # Tests and runs

@@ -892,6 +892,17 @@ def main():
 
     os.makedirs(os.path.dirname(GDS_OUT), exist_ok=True)
     layout.write(GDS_OUT)
+    picture()
+
+
+def picture():
+    from klayout import lay
+    view = lay.LayoutView()
+    view.load_layout(GDS_OUT, True)
+    view.max_hier()
+    view.zoom_fit()
+    os.makedirs(os.path.dirname(PNG_OUT), exist_ok=True)
+    view.save_image(PNG_OUT, 1000, 560)
 
 
 if __name__ == "__main__":
