@@ -5,6 +5,8 @@ gazestrobe bias reference over temperature
 * This deck sets its own temperatures on purpose: it sweeps -40, 27 and 125 C
 * inside one corner to fit the temperature exponent of the ramp time.
 
+.include ../spice/gs_dtc.spice
+
 .option method=trap
 
 vdd vdd 0 {vdd}

@@ -3,6 +3,8 @@ gazestrobe DTC full scale, slope trim and linearity
 * dtc.sp          DTC range per trim, INL and code-0 delay
 * ============================================================================
 
+.include ../spice/gs_dtc.spice
+
 .param trim=0
 .option method=trap klu
 

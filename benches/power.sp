@@ -4,6 +4,7 @@ gazestrobe core power at 800 MHz, fractional mode
 * ============================================================================
 
 .include ../spice/gs_core.spice
+.include ../spice/gs_dtc.spice
 
 * ----------------------------------------------------------------------------
 * Supplies

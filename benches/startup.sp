@@ -3,6 +3,8 @@ gazestrobe bias start-up from en
 * startup.sp          Bias settling from en, from zero and on a ramp
 * ============================================================================
 
+.include ../spice/gs_dtc.spice
+
 * Trap rings point to point on the currents of the sense sources, which
 * would read as a current outside its 1 % band long after it has settled.
 .option method=gear
