@@ -45,7 +45,6 @@ xbd1  ref_a vss vss vdd vdd ref_b sky130_fd_sc_hd__buf_1
 xbd2  ref_b vss vss vdd vdd ref_c sky130_fd_sc_hd__dlygate4sd3_1
 xicn  ref_c vss vss vdd vdd ref_cn sky130_fd_sc_hd__inv_1
 xpdg  ref_b ref_cn enr_b vss vss vdd vdd pd sky130_fd_sc_hd__nor3_1
-cw_live live vss 10f                                 $ fan-out to the plate drivers
 
 * ----------------------------------------------------------------------------
 * Bias inputs
@@ -101,13 +100,10 @@ xccs vcas vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14    $ holds vcas against the r
 xon  ramp_on vss vss vdd vdd ramp_onb sky130_fd_sc_hd__inv_1
 xstr r   vcas     s vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=4.64 as=4.64 pd=32.58 ps=32.58        $ small overlap to vcas, 160 uA at trim 7
 xstd vdd ramp_onb s vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=4.64 as=4.64 pd=32.58 ps=32.58        $ same as xstr
-cw_s s vss 3f                                        $ sink bus
 
 * ramp and coupling capacitors
 xcr r vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12       $ ramp capacitor, sets the slope with xcs
 xcs x r   sky130_fd_pr__cap_mim_m3_1 w=7 l=7         $ couples the array step into the ramp
-cw_r r vss 5f                                        $ ramp node wiring
-cw_x x vss 10f                                       $ array top plate wiring
 
 * start level, a 9x wider replica of the threshold device
 xpb  vb vb vdd vdd sky130_fd_pr__pfet_01v8 w=140 l=0.45 nf=40 ad=40.6 as=40.6 pd=280.6 ps=280.6        $ 3.5 um fingers, carries the ramp current during reset
