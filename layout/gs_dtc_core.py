@@ -443,8 +443,8 @@ def driver_column(side, cells):
 
         # supply stacks on the rails, one for each pair of rails
         top_net = "vss" if flip else "vdd"
-        rail_x = {"vss": x0 + (1500 if side == "L" else COLUMN - 1500),
-                  "vdd": x0 + (2500 if side == "L" else COLUMN - 2500)}
+        rail_x = {"vss": x0 + (2500 if side == "L" else COLUMN - 2500),
+                  "vdd": x0 + (1500 if side == "L" else COLUMN - 1500)}
         via(rail_x[top_net], y + 2720 + (PITCH - 2720) // 2 if row < rows[-1] else y + 2720, "m1", "m4")
         if row == rows[0]:
             via(rail_x["vdd" if flip else "vss"], y, "m1", "m4")
@@ -480,7 +480,7 @@ def driver_column(side, cells):
     for code, x in code_x.items():
         wire("m3", x, low, x, high, 300)
         CODE_LINES[(side, code)] = (x, low, high)
-    for offset, net in ((1500, "vss"), (2500, "vdd")):
+    for offset, net in ((2500, "vss"), (1500, "vdd")):
         x = x0 + (offset if side == "L" else COLUMN - offset)
         wire("m4", x, cell_y(rows[0]) - 300, x, cell_y(rows[-1]) + 3020, 600)
         SUPPLY_LINES.append((net, x, cell_y(rows[0]) - 300, cell_y(rows[-1]) + 3020))
@@ -501,6 +501,12 @@ def draw_drivers(drivers):
     right[-1] = (by_plate["p0"][0], "p0", by_plate["p0"][1])
     driver_column("L", left)
     driver_column("R", right)
+
+    # dummy ring to vss, through a dummy's met4 on each side
+    for net, x, _, _ in SUPPLY_LINES:
+        if net == "vss":
+            column = -1 if x < ARRAY_X else 16
+            wire("m4", x, cap_y(12) + 750, cap_x(column) + 750, cap_y(12) + 750, 600)
 
     # slice feeds
     for net, (row, half, gap) in FEEDS.items():
