@@ -105,7 +105,7 @@ cw_s s vss 3f                                        $ sink bus
 
 * ramp and coupling capacitors
 xcr r vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12       $ ramp capacitor, sets the slope with xcs
-xcs x r   sky130_fd_pr__cap_mim_m3_1 w=7 l=7         $ couples the array step into the ramp
+xcs x r   sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7     $ couples the array step into the ramp, sets 3.9 ns full scale
 cw_r r vss 5f                                        $ ramp node wiring
 cw_x x vss 10f                                       $ array top plate wiring
 
