@@ -103,7 +103,7 @@ xstd vdd ramp_onb s vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=4.64 as=4.64
 
 * ramp and coupling capacitors
 xcr r vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12       $ ramp capacitor, sets the slope with xcs
-xcs x r   sky130_fd_pr__cap_mim_m3_1 w=7 l=7         $ couples the array step into the ramp
+xcs x r   sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7     $ couples the array step into the ramp, sets 3.9 ns full scale
 
 * start level, a 9x wider replica of the threshold device
 xpb  vb vb vdd vdd sky130_fd_pr__pfet_01v8 w=140 l=0.45 nf=40 ad=40.6 as=40.6 pd=280.6 ps=280.6        $ 3.5 um fingers, carries the ramp current during reset
