@@ -467,7 +467,6 @@ def driver_column(side, cells):
         wire_y = by - 60 if not flip else by + 60
         wire("m2", bx, wire_y, code_x[code], wire_y, 140)
         via(code_x[code], wire_y, "m2", "m3")
-        CODE_TAPS.setdefault(code, []).append((code_x[code], wire_y))
 
         # output on met2 to its plate or track
         xx, xy = cell.pin("X")
@@ -587,8 +586,8 @@ TRACK_PITCH = 700
 
 
 class Row:
-    def __init__(self, upward):
-        self.upward, self.cursor, self.items = upward, 0, []
+    def __init__(self):
+        self.cursor, self.items = 0, []
 
 
 def free(row, points):
@@ -797,7 +796,7 @@ DAC_NETS.update({"p4" + letter: 8 for letter in "ab"})
 DAC_NETS.update({"p5" + letter: 8 for letter in "abcd"})
 DAC_NETS.update({"p6" + letter: 8 for letter in "abcdefgh"})
 DAC_NETS.update({"p7" + letter: 8 for letter in "abcdefghijklmnop"})
-CODE_TAPS, CODE_LINES, LIVE_LINES, SUPPLY_LINES = {}, {}, [], []
+CODE_LINES, LIVE_LINES, SUPPLY_LINES = {}, [], []
 RESERVED, PIN_AT, TRACK_Y, BAND, BOTH = [], {}, {}, {}, set()
 RAMP = "r"
 LEFT_X = 0
@@ -844,7 +843,7 @@ def main():
         specials.setdefault(net, []).append((x, "m4"))
     specials.setdefault("x", []).append((SPINE_X, "m4"))
 
-    lower, upper = Row(True), Row(False)
+    lower, upper = Row(), Row()
     lower.cursor = upper.cursor = LEFT_X - 6000
 
     # which rows use each net; lines from below count with the lower row
@@ -877,11 +876,13 @@ def main():
     low = draw_row(lower, row_base) + 1500
     high = low + (levels - 1) * TRACK_PITCH
     draw_row(upper, high + 1500)
+
+    # one nwell over the pfet run, whose own wells would stand closer than 1.27 um
     pfets = [(x, shape) for x, shape, _ in upper.items if isinstance(shape, Mos) and shape.kind == "p"]
     if pfets:
-        base = high + 1500
-        rect("nwell", pfets[0][0] - 380, base + 320 - 380 + 0, pfets[-1][0] + pfets[-1][1].width + 380,
-             base + max(shape.top - shape.bottom for _, shape in pfets) - 1110 + 380)
+        y0 = high + 1500 - pfets[0][1].bottom
+        finger = max(shape.finger for _, shape in pfets)
+        rect("nwell", pfets[0][0] - 380, y0 - 1480, pfets[-1][0] + pfets[-1][1].width + 380, y0 + finger + 380)
     route_channel(low, track, spans, specials)
 
     # lines from below up to the channel
