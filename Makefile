@@ -61,14 +61,13 @@ $(VVP)/gs_ctrl_cosim.vvp: $(RTL) tb/gs_ctrl_cosim.sv
 # ----------------------------------------------------------------------------
 # Layout
 # ----------------------------------------------------------------------------
-# The core's GDS is never committed; its script runs on the kit's KLayout
-# python, named by PYTHON_EXE, and also redraws doc/plots/gs_dtc_core.png.
+# The core's GDS is never committed. Its script runs on the venv's klayout
+# module and also redraws doc/plots/gs_dtc_core.png.
 
 layout: build/layout/gs_dtc_core.gds
 
-build/layout/gs_dtc_core.gds: layout/gs_dtc_core.py spice/gs_dtc_core.spice
-	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE must name a python with the klayout module"; exit 1; }
-	$(PYTHON_EXE) layout/gs_dtc_core.py
+build/layout/gs_dtc_core.gds: layout/gs_dtc_core.py spice/gs_dtc_core.spice $(VENV)/pins.txt
+	$(PYTHON) layout/gs_dtc_core.py
 
 # ----------------------------------------------------------------------------
 # Tests and runs
