@@ -18,7 +18,7 @@ RTL     := rtl/gs_accum.sv rtl/gs_regs.sv rtl/gs_seq.sv rtl/gs_band_search.sv rt
            rtl/gs_lms.sv rtl/gs_bwcal.sv rtl/gs_ctrl.sv
 BEH     := tb/gs_accum_cosim.sv benches/behavioural/gs_beh_loop.sv
 
-.PHONY: all venv build lint test loop transistors behavioural logic signoff plots pending clean
+.PHONY: all venv build lint test loop transistors behavioural logic signoff dtc-table plots pending clean
 
 all: build
 
@@ -83,6 +83,12 @@ logic: venv build
 
 signoff: venv build
 	$(SIGNOFF) run $(CONFIG)
+
+# The model bench at tt on a DTC table of every code, which prints each spur
+# case's difference against the sign-off table read off the same runs. It
+# takes about three times the model bench and is not part of the sign-off.
+dtc-table: venv build
+	GAZESTROBE_DTC_EVERY_CODE=1 $(SIGNOFF) sim $(CONFIG) model --corner tt --samples 0
 
 # plots written by benches/loop.py, benches/ring_post.py and benches/model_bench.py in the last sign-off run
 plots:

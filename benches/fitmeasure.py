@@ -87,6 +87,39 @@ def settled_period(edges, tolerance=5e-3):
 
 
 # ----------------------------------------------------------------------------
+# Supply current and figure of merit
+# ----------------------------------------------------------------------------
+
+def mean_current(time, current, edges, start, stop, settle):
+    """Mean of current over the whole periods between the first edge settle or more after start and the last before stop.
+
+    A supply source's branch current flows into its positive node, so a
+    block that draws from the supply reads negative; the sign is kept.
+    """
+    time, current = _finite(time, "time"), _finite(current, "current")
+    if time.shape != current.shape or time.size < 2:
+        raise MeasureError("a mean current needs equal time and current vectors")
+    first, last, count = window_periods(edges, start, stop, settle)
+    inside = (time >= first) & (time <= last)
+    if inside.sum() < 2 * count:
+        raise MeasureError(f"fewer than two points a period between {first:.4g} and {last:.4g} s")
+    grid = np.concatenate([[first], time[inside], [last]])
+    values = np.interp(grid, time, current)
+    return float(np.trapezoid(values, grid) / (last - first)), count
+
+
+def figure_of_merit(level_dbc_hz, offset, frequency, power):
+    """Oscillator figure of merit in dBc/Hz, L(offset) - 20 log10(f0 / offset) + 10 log10(P / 1 mW)."""
+    values = [level_dbc_hz, offset, frequency, power]
+    if not all(isinstance(value, (int, float, np.floating)) and np.isfinite(value) for value in values):
+        raise MeasureError(f"a figure of merit needs four finite numbers, not {values}")
+    if offset <= 0 or frequency <= offset or power <= 0:
+        raise MeasureError(f"a figure of merit needs 0 < offset < f0 and a power above 0, not "
+                           f"{offset:.4g} Hz, {frequency:.4g} Hz and {power:.4g} W")
+    return float(level_dbc_hz - 20 * np.log10(frequency / offset) + 10 * np.log10(power / 1e-3))
+
+
+# ----------------------------------------------------------------------------
 # Lines and zeros
 # ----------------------------------------------------------------------------
 

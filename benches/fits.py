@@ -450,8 +450,9 @@ def fit_ring(folder, corner, preset_vctrl):
 # ----------------------------------------------------------------------------
 # Each run starts from the operating point with ref low, the DAC's preset
 # state, and stops when refd rises, so no code pays for a 20 ns cycle. The
-# table covers every trim in use, every 8 codes and the carries of the two
-# upper bits. The static pins come through 1 kohm rather than kit buffers,
+# table covers every trim in use, every 4 codes and both sides of the carries
+# of the two upper bits; the every-code table is a hand run (make dtc-table).
+# The static pins come through 1 kohm rather than kit buffers,
 # which runs 25 % faster and moved the delays by 0.4 ps or less at tt, alike
 # for every code within 0.04 ps. Steps
 # of 10 ps are needed at ff_cold, where 20 ps steps put 0.7 LSB of false DNL
@@ -463,7 +464,8 @@ def fit_ring(folder, corner, preset_vctrl):
 
 DTC_STEP       = 10e-12
 REF_EDGE       = 0.2e-9
-TABLE_CODES    = sorted(set(range(0, 256, 8)) | {63, 127, 191, 255})
+TABLE_CODES    = sorted(set(range(0, 256, 4)) | {63, 64, 127, 128, 191, 192, 255})
+EVERY_CODE     = list(range(256))
 
 
 def dtc_body(corner, klu=True):
@@ -1395,6 +1397,64 @@ def fit_noise(folder, corner, ring, isf_band, dtc):
                   "at the trip point over one edge's bandwidth and slope; DTC jitter from the comparator's input-referred "
                   "noise over its bandwidth over the ramp slope, at code 128, without the ramp current's noise (schematic)",
     }
+
+
+
+# ----------------------------------------------------------------------------
+# Ring supply current
+# ----------------------------------------------------------------------------
+# gs_ring's own supply pin is fed through a 0 V source, so the loads and
+# buffers on its phases draw from vdd apart. Each case is held for the
+# settling periods and four more, and the current is averaged over the whole
+# periods that start after the settling.
+
+SUPPLY_SETTLE  = 3
+SUPPLY_PERIODS = 4
+
+
+def ring_supply(folder, corner, cases):
+    """Mean supply current and frequency of gs_ring at each case, (band, vctrl, estimated frequency), in one run."""
+    if not cases:
+        raise FitError("no ring supply case to run")
+    body = ring_body(corner, cases[0][1])
+    sensed = [line.replace("xring vdd ", "xring vdd_ring ", 1) if line.startswith("xring vdd ") else line
+              for line in body]
+    if sensed == body:
+        raise FitError("the ring deck has no gs_ring instance on vdd to sense")
+    sensed += ["vring_sense vdd vdd_ring 0"]
+
+    # staircase of the cases, the first held two periods longer for the start kick
+    levels, bits, windows, start = [], [[] for _ in range(4)], [], 0.0
+    for index, (band, vctrl, estimate) in enumerate(cases):
+        settle = (SUPPLY_SETTLE + (2 if index == 0 else 0)) / estimate
+        hold = settle + (SUPPLY_PERIODS + 0.5) / estimate
+        levels += [f"{start:.6e} {vctrl}", f"{start + hold - 20e-12:.6e} {vctrl}"]
+        for bit in range(4):
+            level = corner.vdd * ((band >> bit) & 1)
+            bits[bit] += [f"{start:.6e} {level}", f"{start + hold - 20e-12:.6e} {level}"]
+        windows.append((start, start + hold, settle))
+        start += hold
+    step = 1 / (STEPS_PER_CYCLE * 1.1 * max(case[2] for case in cases))
+    control = [f"alter @vband{bit}[pwl] = [ {' '.join(points)} ]" for bit, points in enumerate(bits)]
+    control += [f"alter @vctl[pwl] = [ {' '.join(levels)} ]",
+                f"tran {step:.4e} {start:.6e} 0 {step:.4e}",
+                "wrdata ring_supply.txt v(xring.a1p) v(xring.a1n) i(vring_sense)",
+                "destroy all"]
+    simulate(folder, "ring_supply", deck(corner, "ring supply current", sensed, control), ["ring_supply.txt"])
+
+    time, (positive, negative, current) = table(folder, "ring_supply.txt", 3)
+    edges = fm.smooth_crossings(time, positive - negative, 0.0)
+    found = []
+    for (band, vctrl, _), (begin, end, settle) in zip(cases, windows):
+        try:
+            mean, count = fm.mean_current(time, current, edges, begin, end, settle)
+            first, last, _ = fm.window_periods(edges, begin, end, settle)
+        except MeasureError as error:
+            raise FitError(f"ring supply at band {band}, {vctrl:.3f} V: {error}") from None
+        if mean <= 0:
+            raise FitError(f"gs_ring draws no current at band {band}, {vctrl:.3f} V: {mean:.4g} A")
+        found.append({"current_a": mean, "power_w": mean * corner.vdd, "frequency_hz": count / (last - first)})
+    return found
 
 
 if __name__ == "__main__":

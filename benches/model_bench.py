@@ -3,6 +3,7 @@
 # ============================================================================
 
 import argparse
+import copy
 import importlib
 import json
 import math
@@ -13,6 +14,8 @@ from pathlib import Path
 
 import numpy as np
 
+from benches import fitmeasure as fm
+from benches.measure import MeasureError
 from model import noise, params as params_module, spur, step
 from model.linear import Loop
 from model.timedomain import INL_CODES, REF_PERIOD, Plant
@@ -39,6 +42,9 @@ PEAKING_LIMIT_DB = 2.0
 GAIN_RANGE       = (160, 250)          # codes per VCO period that the slope trim keeps
 OFFSETS          = np.geomspace(1e3, 25e6, 400)
 PLOT_CORNER      = "tt"
+FOM_OFFSETS      = (1e6, 10e6)
+EVERY_CODE_VARIABLE = "GAZESTROBE_DTC_EVERY_CODE"   # set by make dtc-table, never in sign-off
+RING_FREQUENCY_TOLERANCE = 0.03   # supply run's frequency against the case's
 
 
 class BenchError(RuntimeError):
@@ -59,18 +65,23 @@ def frequency(setting):
 # Parameters
 # ----------------------------------------------------------------------------
 
-def fitted_params(folder, sample=False):
+def fitted_params(folder, sample=False, every_code=False):
     """Parameters fitted to this corner's block runs; any fit failure fails the bench.
 
     A mismatch sample fits the DTC alone, at every trim that the slope trim
-    walks of its spur settings need.
+    walks of its spur settings need. every_code fits the DTC at every code.
     """
     try:
         fits = importlib.import_module("benches.fits")
     except ImportError as error:
         raise BenchError(f"the block fits are not available ({error})") from None
     try:
-        values = fits.fit_dtc_only(folder, SAMPLE_SPUR) if sample else fits.fit_all(folder)
+        if sample:
+            values = fits.fit_dtc_only(folder, SAMPLE_SPUR)
+        elif every_code:
+            values = fits.fit_all(folder, dtc_options=(None, True, False, fits.EVERY_CODE))
+        else:
+            values = fits.fit_all(folder)
     except Exception as error:
         partial = getattr(error, "params", None)
         if isinstance(partial, dict):
@@ -197,6 +208,25 @@ def case_spur(plant, setting, state):
     return spur.worst_spur(error, loop.closed_loop, frequency(setting))
 
 
+def table_subset(params, codes):
+    """A copy of params whose DTC tables hold only the given codes, read off the same runs."""
+    reduced = copy.deepcopy(params)
+    for trim, table in reduced["dtc"]["trims"].items():
+        delays = dict(zip(table["codes"], table["delay"]))
+        missing = [code for code in codes if code not in delays]
+        if missing:
+            raise BenchError(f"DTC trim {trim} has no run at codes {missing[:4]}")
+        table["codes"] = list(codes)
+        table["delay"] = [delays[code] for code in codes]
+    return reduced
+
+
+def table_spur_difference(params, states, settings, spurs, codes):
+    """Spur of each setting on the table of the given codes less that on the full table, at the same states."""
+    plant = Plant(table_subset(params, codes))
+    return {setting: case_spur(plant, setting, states[setting])[0] - spurs[setting][0] for setting in settings}
+
+
 def sample_spur(params, settings):
     """Worst spur of a mismatch sample, from its own DTC alone.
 
@@ -254,6 +284,40 @@ def case_jitter(plant, params, setting, state):
     return total, parts, levels, duty
 
 
+def ring_supply(folder, plant, settings, states):
+    """gs_ring's supply current, power and frequency at each setting's calibrated band and vctrl, one transistor run."""
+    try:
+        fits = importlib.import_module("benches.fits")
+    except ImportError as error:
+        raise BenchError(f"the ring supply run is not available ({error})") from None
+    cases = []
+    for setting in settings:
+        band, vctrl = int(states[setting]["band"]), float(states[setting]["vctrl"])
+        cases.append((band, vctrl, plant.ring_frequency(band, vctrl)[0]))
+    try:
+        found = fits.ring_supply(folder, fits.corner_from_environment(), cases)
+    except Exception as error:
+        raise BenchError(f"the ring supply run failed: {type(error).__name__}: {error}") from None
+    if not isinstance(found, list) or len(found) != len(settings):
+        raise BenchError(f"the ring supply run gave {type(found).__name__} for {len(settings)} cases")
+    for setting, result in zip(settings, found):
+        miss = result["frequency_hz"] / frequency(setting) - 1
+        if abs(miss) > RING_FREQUENCY_TOLERANCE:
+            raise BenchError(f"the ring supply run at {label(setting)} ran at {result['frequency_hz'] / 1e6:.1f} MHz, "
+                             f"{100 * miss:+.1f} % from the setting")
+    return dict(zip(settings, found))
+
+
+def ring_merit(params, setting, power):
+    """The ring's figure of merit at each of FOM_OFFSETS, from the model's free-running L(f) at the setting."""
+    f_out = frequency(setting)
+    levels = noise.ring_free_running(params["noise"]["ring"], f_out, np.array(FOM_OFFSETS))
+    try:
+        return [fm.figure_of_merit(float(level), offset, f_out, power) for level, offset in zip(levels, FOM_OFFSETS)]
+    except MeasureError as error:
+        raise BenchError(f"no ring figure of merit at {label(setting)}: {error}") from None
+
+
 def plot_noise(path, levels, parts, setting, corner):
     import matplotlib
     matplotlib.use("Agg")
@@ -289,6 +353,7 @@ def main(argv=None):
     folder.mkdir(parents=True, exist_ok=True)
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     sample = bool(os.environ.get("SIGNOFF_SEED"))
+    every_code = bool(os.environ.get(EVERY_CODE_VARIABLE)) and not sample
     clock = {"start": time.monotonic()}
 
     def lap(name):
@@ -301,7 +366,7 @@ def main(argv=None):
     if options.params:
         params = params_module.load(options.params, groups)
     else:
-        fitted = fitted_params(folder, sample)
+        fitted = fitted_params(folder, sample, every_code)
         (folder / "params_fitted.json").write_text(json.dumps(fitted, indent=1))
         params = params_module.load(fitted, groups)
     params_path = folder / "params.json"
@@ -350,6 +415,25 @@ def main(argv=None):
         print("spur_trim_inl_own is 0 where the trim in use borrows the bow of a densely fitted trim")
         print(f"spur_trim_inl_own = {int(bool(table) and len(table['codes']) >= INL_CODES)}")
         print(f"spur_gain_codes = {states[worst]['gain'] / 256:.2f}")
+
+    # every-code table against the sign-off table read off the same runs
+    if every_code:
+        fits = importlib.import_module("benches.fits")
+        fractional = [setting for setting in spur_cases if setting[1]]
+        differences = table_spur_difference(params, states, fractional, spurs, fits.TABLE_CODES)
+        print(f"spur_every_code_dbc below is from the table of all 256 codes, spur_table_* from its "
+              f"{len(fits.TABLE_CODES)} sign-off codes at the same calibrated states")
+        for setting in fractional:
+            print(f"spur_table_diff_{label(setting)}_db = {differences[setting]:+.2f}")
+        table_worst = max(fractional, key=lambda setting: spurs[setting][0] + differences[setting])
+        widest = max(fractional, key=lambda setting: abs(differences[setting]))
+        print(f"spur_every_code_dbc = {spurs[worst][0]:.2f}")
+        print(f"spur_table_dbc = {spurs[table_worst][0] + differences[table_worst]:.2f}")
+        print(f"spur_table_worst_n = {table_worst[0]}")
+        print(f"spur_table_worst_frac = {table_worst[1]}")
+        print(f"spur_table_diff_max_db = {differences[widest]:+.2f}")
+        print(f"spur_table_diff_max_n = {widest[0]}")
+        print(f"spur_table_diff_max_frac = {widest[1]}")
     lap("spur")
 
     # lock and LMS
@@ -403,6 +487,28 @@ def main(argv=None):
     if corner == PLOT_CORNER:
         plot_noise(folder / "phase_noise.png", levels, parts, rough, corner)
     lap("jitter")
+
+    # ring power and figure of merit at each jitter case
+    supplies = ring_supply(folder, plant, JITTER_CASES, states)
+    print("ring figures below: supply current and power of gs_ring alone from a transistor run at each jitter "
+          "case's band and vctrl, figure of merit from the model's L(f) at the case")
+    merits = {}
+    for setting in JITTER_CASES:
+        supply = supplies[setting]
+        merits[setting] = ring_merit(params, setting, supply["power_w"])
+        print(f"ring_current_{label(setting)}_ma = {supply['current_a'] * 1e3:.4f}")
+        print(f"ring_power_{label(setting)}_mw = {supply['power_w'] * 1e3:.4f}")
+        print(f"ring_supply_freq_{label(setting)}_mhz = {supply['frequency_hz'] / 1e6:.2f}")
+        for offset, merit in zip(FOM_OFFSETS, merits[setting]):
+            print(f"ring_fom_{offset / 1e6:.0f}mhz_{label(setting)}_db = {merit:.2f}")
+    print("ring_fom_*mhz_db below is the lowest figure of merit of the jitter cases, the one an underestimated "
+          "ring noise would show first")
+    for index, offset in enumerate(FOM_OFFSETS):
+        best = min(merits, key=lambda setting: merits[setting][index])
+        print(f"ring_fom_{offset / 1e6:.0f}mhz_db = {merits[best][index]:.2f}")
+        print(f"ring_fom_{offset / 1e6:.0f}mhz_n = {best[0]}")
+        print(f"ring_fom_{offset / 1e6:.0f}mhz_frac = {best[1]}")
+    lap("ring_supply")
     clock.pop("last")
     lap("total")
 

@@ -53,11 +53,17 @@ def harness(monkeypatch):
     return module
 
 
+def stand_in_supply(folder, plant, settings, states, current=2e-3, off=0.0):
+    return {setting: {"current_a": current, "power_w": 1.8 * current,
+                      "frequency_hz": (1 + off) * bench.frequency(setting)} for setting in settings}
+
+
 @pytest.fixture
 def folder(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
     monkeypatch.delenv("SIGNOFF_SEED", raising=False)
+    monkeypatch.setattr(bench, "ring_supply", stand_in_supply)
     return tmp_path
 
 
@@ -210,6 +216,55 @@ def test_bench_prints_every_row_figure(folder, harness, capsys):
     assert (folder / "phase_noise.png").stat().st_size > 1000
 
 
+def test_bench_prints_the_ring_power_and_figure_of_merit(folder, harness, capsys, monkeypatch):
+    bench.main(["--params", str(NOMINAL_PATH)])
+    printed = figures(capsys.readouterr().out)
+    params = json.loads(NOMINAL_PATH.read_text())
+    for setting in bench.JITTER_CASES:
+        name = bench.label(setting)
+        assert printed[f"ring_current_{name}_ma"] == pytest.approx(2.0)
+        assert printed[f"ring_power_{name}_mw"] == pytest.approx(3.6)
+        level = bench.noise.ring_free_running(params["noise"]["ring"], bench.frequency(setting), np.array([1e6]))[0]
+        expected = level - 20 * np.log10(bench.frequency(setting) / 1e6) + 10 * np.log10(3.6)
+        assert printed[f"ring_fom_1mhz_{name}_db"] == pytest.approx(expected, abs=0.01)
+    lowest = min(printed[f"ring_fom_10mhz_{bench.label(setting)}_db"] for setting in bench.JITTER_CASES)
+    assert printed["ring_fom_10mhz_db"] == lowest
+
+    # twice the current is 3 dB on every figure of merit
+    monkeypatch.setattr(bench, "ring_supply", lambda *args: stand_in_supply(*args, current=4e-3))
+    bench.main(["--params", str(NOMINAL_PATH)])
+    doubled = figures(capsys.readouterr().out)
+    assert doubled["ring_fom_1mhz_db"] == pytest.approx(printed["ring_fom_1mhz_db"] + 3.0103, abs=0.01)
+
+
+def test_ring_supply_run_off_frequency_fails(folder, harness, monkeypatch):
+    def off(folder, plant, settings, states):
+        raise bench.BenchError("the ring supply run at n8_f0 ran at 412.0 MHz, +3.0 % from the setting")
+    monkeypatch.setattr(bench, "ring_supply", off)
+    with pytest.raises(bench.BenchError, match="ring supply"):
+        bench.main(["--params", str(NOMINAL_PATH)])
+
+
+def test_ring_supply_checks_the_run_frequency(monkeypatch):
+    module = types.ModuleType("benches.fits")
+    module.corner_from_environment = lambda: None
+    results = []
+    module.ring_supply = lambda folder, corner, cases: results
+    monkeypatch.setitem(sys.modules, "benches.fits", module)
+    plant = Plant(copy.deepcopy(NOMINAL))
+    settings = [(8, 0), (12, 1024)]
+    states = {setting: stand_in_state(NOMINAL_PATH, *setting) for setting in settings}
+    results[:] = [{"current_a": 1e-3, "power_w": 1.8e-3, "frequency_hz": bench.frequency(setting)}
+                  for setting in settings]
+    assert bench.ring_supply(None, plant, settings, states)[(12, 1024)]["current_a"] == 1e-3
+    results[1] = dict(results[1], frequency_hz=1.05 * bench.frequency(settings[1]))
+    with pytest.raises(bench.BenchError, match="n12_f1024"):
+        bench.ring_supply(None, plant, settings, states)
+    del results[1]
+    with pytest.raises(bench.BenchError, match="2 cases"):
+        bench.ring_supply(None, plant, settings, states)
+
+
 def test_sample_run_prints_spur_only(folder, harness, capsys, monkeypatch):
     monkeypatch.setenv("SIGNOFF_SEED", "3")
     bench.main(["--params", str(NOMINAL_PATH)])
@@ -262,3 +317,39 @@ def test_sample_fits_the_dtc_alone(folder, monkeypatch, capsys):
     bench.main([])
     printed = figures(capsys.readouterr().out)
     assert printed["spur_dbc"] < -30
+
+
+# ----------------------------------------------------------------------------
+# Every-code DTC table against the sign-off table
+# ----------------------------------------------------------------------------
+
+def test_table_subset_reads_the_same_runs():
+    codes = list(range(0, 256, 16)) + [255]
+    reduced = bench.table_subset(NOMINAL, codes)
+    for trim, table in reduced["dtc"]["trims"].items():
+        full = dict(zip(NOMINAL["dtc"]["trims"][trim]["codes"], NOMINAL["dtc"]["trims"][trim]["delay"]))
+        assert table["codes"] == codes
+        assert table["delay"] == [full[code] for code in codes]
+    assert NOMINAL["dtc"]["trims"][trim]["codes"] != codes
+    with pytest.raises(bench.BenchError, match="no run at codes"):
+        bench.table_subset(NOMINAL, [0, 4, 255])
+
+
+def test_every_code_run_prints_the_spur_difference(folder, harness, capsys, monkeypatch):
+    module = types.ModuleType("benches.fits")
+    module.TABLE_CODES = list(range(0, 256, 16)) + [255]
+    monkeypatch.setitem(sys.modules, "benches.fits", module)
+    monkeypatch.setenv(bench.EVERY_CODE_VARIABLE, "1")
+    bench.main(["--params", str(NOMINAL_PATH)])
+    printed = figures(capsys.readouterr().out)
+    differences = {name: value for name, value in printed.items() if name.startswith("spur_table_diff_n")}
+    assert len(differences) == len(bench.SPUR_N) * len(bench.SPUR_FRACS)
+    assert printed["spur_table_diff_max_db"] == max(differences.values(), key=abs)
+    assert printed["spur_every_code_dbc"] == printed["spur_dbc"]
+    assert any(value != 0 for value in differences.values())
+
+    # the same codes give no difference
+    module.TABLE_CODES = NOMINAL["dtc"]["trims"]["2"]["codes"]
+    bench.main(["--params", str(NOMINAL_PATH)])
+    same = figures(capsys.readouterr().out)
+    assert same["spur_table_diff_max_db"] == 0

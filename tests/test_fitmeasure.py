@@ -471,3 +471,65 @@ def test_pulse_charge_fails_without_an_edge_or_a_baseline():
     late = time >= 2.9e-9
     with pytest.raises(FitError, match="standing"):
         pulse_charge(time[late], current[late], refd[late], fb[late], 0.9, 3e-9)
+
+
+# ----------------------------------------------------------------------------
+# Supply current and figure of merit
+# ----------------------------------------------------------------------------
+
+def supply_wave(time, period, mean, swing):
+    return mean + swing * np.sin(2 * np.pi * time / period) + 0.5 * swing * np.cos(4 * np.pi * time / period)
+
+
+def test_mean_current_of_whole_periods():
+    time = np.arange(0, 20e-9, 2e-12)
+    period = 1.6e-9
+    edges = np.arange(0.3e-9, 20e-9, period)
+    current = supply_wave(time, period, 2.5e-3, 4e-3)
+    mean, count = fm.mean_current(time, current, edges, 0.0, 18e-9, 2e-9)
+    assert mean == pytest.approx(2.5e-3, rel=1e-3)
+    assert count == 9
+    doubled, _ = fm.mean_current(time, 2 * current, edges, 0.0, 18e-9, 2e-9)
+    assert doubled == pytest.approx(5e-3, rel=1e-3)
+
+
+def test_mean_current_keeps_the_sign_of_the_branch():
+    time = np.arange(0, 10e-9, 2e-12)
+    edges = np.arange(0.1e-9, 10e-9, 1e-9)
+    mean, _ = fm.mean_current(time, supply_wave(time, 1e-9, -1e-3, 2e-3), edges, 0.0, 9.5e-9, 1e-9)
+    assert mean == pytest.approx(-1e-3, rel=1e-3)
+
+
+def test_mean_current_fails_without_periods_or_points():
+    time = np.arange(0, 10e-9, 2e-12)
+    current = supply_wave(time, 1e-9, 1e-3, 2e-3)
+    with pytest.raises(MeasureError):
+        fm.mean_current(time, current, np.array([2e-9]), 0.0, 9e-9, 0.0)
+    with pytest.raises(MeasureError):
+        fm.mean_current(time, current[:-5], np.arange(0.1e-9, 10e-9, 1e-9), 0.0, 9e-9, 0.0)
+    with pytest.raises(MeasureError):
+        fm.mean_current(time, np.full(time.size, np.nan), np.arange(0.1e-9, 10e-9, 1e-9), 0.0, 9e-9, 0.0)
+    coarse = np.arange(0, 10e-9, 1.5e-9)
+    with pytest.raises(MeasureError):
+        fm.mean_current(coarse, np.ones(coarse.size), np.arange(0.1e-9, 10e-9, 1e-9), 0.0, 9e-9, 0.0)
+
+
+def test_figure_of_merit_known_answer():
+    # -100 dBc/Hz at 1 MHz from 600 MHz on 1 mW is -100 - 55.56
+    assert fm.figure_of_merit(-100.0, 1e6, 600e6, 1e-3) == pytest.approx(-155.563, abs=1e-3)
+    assert fm.figure_of_merit(-100.0, 1e6, 600e6, 2e-3) == pytest.approx(-155.563 + 3.0103, abs=1e-3)
+    assert fm.figure_of_merit(-100.0, 1e6, 1200e6, 1e-3) == pytest.approx(-155.563 - 6.0206, abs=1e-3)
+    assert fm.figure_of_merit(-120.0, 10e6, 600e6, 1e-3) == pytest.approx(-120 - 35.563, abs=1e-3)
+
+
+def test_figure_of_merit_rejects_swapped_or_missing_inputs():
+    with pytest.raises(MeasureError):
+        fm.figure_of_merit(-100.0, 600e6, 1e6, 1e-3)
+    with pytest.raises(MeasureError):
+        fm.figure_of_merit(-100.0, 1e6, 600e6, 0.0)
+    with pytest.raises(MeasureError):
+        fm.figure_of_merit(-100.0, 1e6, 600e6, -1e-3)
+    with pytest.raises(MeasureError):
+        fm.figure_of_merit(float("nan"), 1e6, 600e6, 1e-3)
+    with pytest.raises(MeasureError):
+        fm.figure_of_merit(None, 1e6, 600e6, 1e-3)
