@@ -533,3 +533,42 @@ def test_figure_of_merit_rejects_swapped_or_missing_inputs():
         fm.figure_of_merit(float("nan"), 1e6, 600e6, 1e-3)
     with pytest.raises(MeasureError):
         fm.figure_of_merit(None, 1e6, 600e6, 1e-3)
+
+
+def test_ring_supply_needs_cases_and_a_ring_to_sense(tmp_path, monkeypatch):
+    from benches import fits
+    corner = fits.Corner("tt", 1.8, 27.0, "header.spice", "cells.spice")
+    with pytest.raises(FitError, match="no ring supply case"):
+        fits.ring_supply(tmp_path, corner, [])
+    monkeypatch.setattr(fits, "ring_body", lambda corner, vctrl: ["rload vdd vss 1k"])
+    with pytest.raises(FitError, match="no gs_ring instance"):
+        fits.ring_supply(tmp_path, corner, [(8, 0.8, 600e6)])
+
+
+def test_ring_supply_reads_each_case_current_and_frequency(tmp_path, monkeypatch):
+    from benches import fits
+    corner = fits.Corner("tt", 1.8, 27.0, "header.spice", "cells.spice")
+    cases = [(3, 0.7, 450e6), (8, 0.9, 640e6), (12, 1.1, 780e6)]
+    drawn = [1.5e-3, 2.5e-3, 3.0e-3]
+
+    def stand_in(folder, name, text, outputs):
+        assert "xring vdd_ring vss " in text and "vring_sense vdd vdd_ring 0" in text
+        holds = [float(item.split()[0]) for item in text.split("@vctl[pwl] = [ ")[1].split(" ]")[0].split(" ")[::2]]
+        starts = holds[0::2] + [holds[-1] + 20e-12]
+        time = np.arange(0, starts[-1], 5e-12)
+        phase, current, cycles = np.zeros_like(time), np.zeros_like(time), 0.0
+        for (_, _, frequency), mean, start, stop in zip(cases, drawn, starts[:-1], starts[1:]):
+            inside = (time >= start) & (time < stop)
+            phase[inside] = cycles + (time[inside] - start) * 1.01 * frequency
+            current[inside] = mean * (1 + 0.8 * np.sin(4 * np.pi * phase[inside]))
+            cycles = phase[inside][-1]
+        wave = 0.8 * np.sin(2 * np.pi * phase)
+        np.savetxt(folder / "ring_supply.txt", np.column_stack([time, 0.9 + wave, time, 0.9 - wave, time, current]))
+        return ""
+
+    monkeypatch.setattr(fits, "simulate", stand_in)
+    found = fits.ring_supply(tmp_path, corner, cases)
+    for (_, _, frequency), mean, result in zip(cases, drawn, found):
+        assert result["current_a"] == pytest.approx(mean, rel=0.02)
+        assert result["power_w"] == pytest.approx(1.8 * mean, rel=0.02)
+        assert result["frequency_hz"] == pytest.approx(1.01 * frequency, rel=1e-3)
