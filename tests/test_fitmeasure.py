@@ -7,7 +7,8 @@ import pytest
 
 from benches.measure import MeasureError, crossings
 from benches import fitmeasure as fm
-from benches.fits import FitError, admittance_fit, calibration_frequency, pulse_charge, trim_walk, trims_needed
+from benches.fits import (FitError, TABLE_CODES, admittance_fit, calibration_frequency, pulse_charge, trim_walk,
+                          trims_needed)
 
 TIME = np.arange(0, 40e-9, 1e-12)
 
@@ -429,7 +430,7 @@ def test_probe_rounds_table_only_the_resting_trims(rounds):
     assert calls[0] == {2: [0, 255], 4: [0, 255], 5: [0, 255]}
     assert sorted(found["trims"]) == ["1", "3", "4"]
     assert sorted(found["full_scale_passed"]) == ["2", "5"]
-    assert all(len(table["codes"]) == 36 for table in found["trims"].values())
+    assert all(table["codes"] == TABLE_CODES for table in found["trims"].values())
     # every run happens once
     runs = [(trim, code) for plan in calls for trim, codes in plan.items() for code in codes]
     assert len(runs) == len(set(runs))
@@ -572,3 +573,10 @@ def test_ring_supply_reads_each_case_current_and_frequency(tmp_path, monkeypatch
         assert result["current_a"] == pytest.approx(mean, rel=0.02)
         assert result["power_w"] == pytest.approx(1.8 * mean, rel=0.02)
         assert result["frequency_hz"] == pytest.approx(1.01 * frequency, rel=1e-3)
+
+
+def test_table_codes_take_every_fourth_code_and_both_sides_of_the_upper_carries():
+    assert TABLE_CODES[0] == 0 and TABLE_CODES[-1] == 255
+    assert set(range(0, 256, 4)) <= set(TABLE_CODES)
+    assert {63, 64, 127, 128, 191, 192} <= set(TABLE_CODES)
+    assert len(TABLE_CODES) == 68
