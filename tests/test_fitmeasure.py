@@ -7,7 +7,8 @@ import pytest
 
 from benches.measure import MeasureError, crossings
 from benches import fitmeasure as fm
-from benches.fits import FitError, admittance_fit, calibration_frequency, pulse_charge, trim_walk, trims_needed
+from benches.fits import (FitError, TABLE_CODES, admittance_fit, calibration_frequency, pulse_charge, trim_walk,
+                          trims_needed)
 
 TIME = np.arange(0, 40e-9, 1e-12)
 
@@ -429,7 +430,7 @@ def test_probe_rounds_table_only_the_resting_trims(rounds):
     assert calls[0] == {2: [0, 255], 4: [0, 255], 5: [0, 255]}
     assert sorted(found["trims"]) == ["1", "3", "4"]
     assert sorted(found["full_scale_passed"]) == ["2", "5"]
-    assert all(len(table["codes"]) == 36 for table in found["trims"].values())
+    assert all(table["codes"] == TABLE_CODES for table in found["trims"].values())
     # every run happens once
     runs = [(trim, code) for plan in calls for trim, codes in plan.items() for code in codes]
     assert len(runs) == len(set(runs))
@@ -471,3 +472,111 @@ def test_pulse_charge_fails_without_an_edge_or_a_baseline():
     late = time >= 2.9e-9
     with pytest.raises(FitError, match="standing"):
         pulse_charge(time[late], current[late], refd[late], fb[late], 0.9, 3e-9)
+
+
+# ----------------------------------------------------------------------------
+# Supply current and figure of merit
+# ----------------------------------------------------------------------------
+
+def supply_wave(time, period, mean, swing):
+    return mean + swing * np.sin(2 * np.pi * time / period) + 0.5 * swing * np.cos(4 * np.pi * time / period)
+
+
+def test_mean_current_of_whole_periods():
+    time = np.arange(0, 20e-9, 2e-12)
+    period = 1.6e-9
+    edges = np.arange(0.3e-9, 20e-9, period)
+    current = supply_wave(time, period, 2.5e-3, 4e-3)
+    mean, count = fm.mean_current(time, current, edges, 0.0, 18e-9, 2e-9)
+    assert mean == pytest.approx(2.5e-3, rel=1e-3)
+    assert count == 9
+    doubled, _ = fm.mean_current(time, 2 * current, edges, 0.0, 18e-9, 2e-9)
+    assert doubled == pytest.approx(5e-3, rel=1e-3)
+
+
+def test_mean_current_keeps_the_sign_of_the_branch():
+    time = np.arange(0, 10e-9, 2e-12)
+    edges = np.arange(0.1e-9, 10e-9, 1e-9)
+    mean, _ = fm.mean_current(time, supply_wave(time, 1e-9, -1e-3, 2e-3), edges, 0.0, 9.5e-9, 1e-9)
+    assert mean == pytest.approx(-1e-3, rel=1e-3)
+
+
+def test_mean_current_fails_without_periods_or_points():
+    time = np.arange(0, 10e-9, 2e-12)
+    current = supply_wave(time, 1e-9, 1e-3, 2e-3)
+    with pytest.raises(MeasureError):
+        fm.mean_current(time, current, np.array([2e-9]), 0.0, 9e-9, 0.0)
+    with pytest.raises(MeasureError):
+        fm.mean_current(time, current[:-5], np.arange(0.1e-9, 10e-9, 1e-9), 0.0, 9e-9, 0.0)
+    with pytest.raises(MeasureError):
+        fm.mean_current(time, np.full(time.size, np.nan), np.arange(0.1e-9, 10e-9, 1e-9), 0.0, 9e-9, 0.0)
+    coarse = np.arange(0, 10e-9, 1.5e-9)
+    with pytest.raises(MeasureError):
+        fm.mean_current(coarse, np.ones(coarse.size), np.arange(0.1e-9, 10e-9, 1e-9), 0.0, 9e-9, 0.0)
+
+
+def test_figure_of_merit_known_answer():
+    # -100 dBc/Hz at 1 MHz from 600 MHz on 1 mW is -100 - 55.56
+    assert fm.figure_of_merit(-100.0, 1e6, 600e6, 1e-3) == pytest.approx(-155.563, abs=1e-3)
+    assert fm.figure_of_merit(-100.0, 1e6, 600e6, 2e-3) == pytest.approx(-155.563 + 3.0103, abs=1e-3)
+    assert fm.figure_of_merit(-100.0, 1e6, 1200e6, 1e-3) == pytest.approx(-155.563 - 6.0206, abs=1e-3)
+    assert fm.figure_of_merit(-120.0, 10e6, 600e6, 1e-3) == pytest.approx(-120 - 35.563, abs=1e-3)
+
+
+def test_figure_of_merit_rejects_swapped_or_missing_inputs():
+    with pytest.raises(MeasureError):
+        fm.figure_of_merit(-100.0, 600e6, 1e6, 1e-3)
+    with pytest.raises(MeasureError):
+        fm.figure_of_merit(-100.0, 1e6, 600e6, 0.0)
+    with pytest.raises(MeasureError):
+        fm.figure_of_merit(-100.0, 1e6, 600e6, -1e-3)
+    with pytest.raises(MeasureError):
+        fm.figure_of_merit(float("nan"), 1e6, 600e6, 1e-3)
+    with pytest.raises(MeasureError):
+        fm.figure_of_merit(None, 1e6, 600e6, 1e-3)
+
+
+def test_ring_supply_needs_cases_and_a_ring_to_sense(tmp_path, monkeypatch):
+    from benches import fits
+    corner = fits.Corner("tt", 1.8, 27.0, "header.spice", "cells.spice")
+    with pytest.raises(FitError, match="no ring supply case"):
+        fits.ring_supply(tmp_path, corner, [])
+    monkeypatch.setattr(fits, "ring_body", lambda corner, vctrl: ["rload vdd vss 1k"])
+    with pytest.raises(FitError, match="no gs_ring instance"):
+        fits.ring_supply(tmp_path, corner, [(8, 0.8, 600e6)])
+
+
+def test_ring_supply_reads_each_case_current_and_frequency(tmp_path, monkeypatch):
+    from benches import fits
+    corner = fits.Corner("tt", 1.8, 27.0, "header.spice", "cells.spice")
+    cases = [(3, 0.7, 450e6), (8, 0.9, 640e6), (12, 1.1, 780e6)]
+    drawn = [1.5e-3, 2.5e-3, 3.0e-3]
+
+    def stand_in(folder, name, text, outputs):
+        assert "xring vdd_ring vss " in text and "vring_sense vdd vdd_ring 0" in text
+        holds = [float(item.split()[0]) for item in text.split("@vctl[pwl] = [ ")[1].split(" ]")[0].split(" ")[::2]]
+        starts = holds[0::2] + [holds[-1] + 20e-12]
+        time = np.arange(0, starts[-1], 5e-12)
+        phase, current, cycles = np.zeros_like(time), np.zeros_like(time), 0.0
+        for (_, _, frequency), mean, start, stop in zip(cases, drawn, starts[:-1], starts[1:]):
+            inside = (time >= start) & (time < stop)
+            phase[inside] = cycles + (time[inside] - start) * 1.01 * frequency
+            current[inside] = mean * (1 + 0.8 * np.sin(4 * np.pi * phase[inside]))
+            cycles = phase[inside][-1]
+        wave = 0.8 * np.sin(2 * np.pi * phase)
+        np.savetxt(folder / "ring_supply.txt", np.column_stack([time, 0.9 + wave, time, 0.9 - wave, time, current]))
+        return ""
+
+    monkeypatch.setattr(fits, "simulate", stand_in)
+    found = fits.ring_supply(tmp_path, corner, cases)
+    for (_, _, frequency), mean, result in zip(cases, drawn, found):
+        assert result["current_a"] == pytest.approx(mean, rel=0.02)
+        assert result["power_w"] == pytest.approx(1.8 * mean, rel=0.02)
+        assert result["frequency_hz"] == pytest.approx(1.01 * frequency, rel=1e-3)
+
+
+def test_table_codes_take_every_fourth_code_and_both_sides_of_the_upper_carries():
+    assert TABLE_CODES[0] == 0 and TABLE_CODES[-1] == 255
+    assert set(range(0, 256, 4)) <= set(TABLE_CODES)
+    assert {63, 64, 127, 128, 191, 192} <= set(TABLE_CODES)
+    assert len(TABLE_CODES) == 68
