@@ -467,6 +467,7 @@ def fit_ring(folder, corner, preset_vctrl):
 DTC_STEP       = 10e-12
 REF_EDGE       = 0.2e-9
 TABLE_CODES    = sorted(set(range(0, 256, 4)) | {63, 64, 127, 128, 191, 192, 255})
+SAMPLE_CODES   = sorted(set(range(0, 256, 8)) | {63, 127, 191, 255})
 EVERY_CODE     = list(range(256))
 
 
@@ -1073,9 +1074,12 @@ def fit_dtc_only(folder, settings=None):
     """The DTC fit that a mismatch sample's spur needs, at the trims its own walks need.
 
     The pump is not fitted here, since the sample's spur does not use it.
+    A sample takes the table every 8 codes to hold CI's time. At tt the
+    nominal spur read 1.2 to 1.5 dB worse on that table than on every 4
+    codes or every code, so a sample's figure errs high.
     """
     fitter = Fitter(folder)
-    fitter.params["dtc"] = fitter.run("dtc", fit_dtc, settings, True, True)
+    fitter.params["dtc"] = fitter.run("dtc", fit_dtc, settings, True, True, SAMPLE_CODES)
     return fitter.finish()
 
 
