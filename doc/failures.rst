@@ -319,6 +319,45 @@ otherwise, the runs were schematic benches at the typical corner.
    The 112 ns run ended with "Timestep too small" at 20 ps steps. 10 ps
    steps match a 5 ps run within 0.1 ps.
 
+3.13 Full scale above 5.4 ns at slow and cold
+   Full scale read 5.61 ns at ss, 1.71 V, -40 C (bias bench). The DAC
+   plates swing rail to rail, so the span goes as C x vdd / I, with I
+   rising about as T^0.3 to T^0.5, and over the corners and -40 to 125 C
+   it spreads 1.74 to 1 inside the window's 2.08 to 1, but was centred at
+   4.19 ns. The coupling capacitor xcs is now 6.7 um square instead of
+   7 um, which centres it at 3.88 ns: 5.18 ns at ss, -40 C and 2.99 ns at
+   ff, 125 C (bias bench). The span still follows vdd. A span referred to
+   a matched Vgs was not built: plates driven from a Vgs-derived level must
+   deliver up to 1.4 pC in a few hundred ps and settle to about 0.05 %
+   before the trip, or a droop that follows the code becomes INL.
+
+3.14 INL from a comparator already conducting
+   The bow of 4 to 14 ps at trims 2 to 5 (-8.4 ps at tt and -14.3 ps at
+   ss_hot, trim 5, code 64) comes from the comparator, not the ramp. In
+   probe decks r crossed fixed levels linearly within 0.3 ps, and driving
+   the comparator's gate from r through an ideal follower, so that r no
+   longer carries the gate, left the INL unchanged. The preset lies only
+   about 0.2 V above the trip, so the comparator pfet conducts when the
+   array step arrives, and the step's kick on cmp and on the sink gate line
+   nt has not decayed by the trip of the low codes. A large start margin
+   takes the bow under 0.3 ps at tt. Not repaired yet (note 3.15).
+
+3.15 Start margin by a wide replica gave cycle memory
+   A start-level replica widened with the slope trim (up to 1400 um of
+   sections), an lvt half to the reset switch, a five-finger comparator
+   pfet and a cascode under the comparator sinks brought the bow to 0.4 to
+   1.1 ps from the operating point at every corner. Codes run back to back
+   in the DTC bench read up to 13 ps off, and the code-0 delay moved 64 ps
+   from the first cycle to the second. The sections' gates load the start
+   line with about 5 pF on a 140 um diode at trim 0, the likely slow node.
+   Since the loop runs codes back to back, the change was not kept. A
+   repair must be checked with chained codes as well as from the operating
+   point.
+
+3.16 Reset switch cut off the start level at ss
+   The nfet reset switch with its gate at 1.71 V left r 44 mV under vb at
+   ss_hot, and 140 mV under a raised vb of 0.99 V.
+
 4. Detectors and charge pump
 ============================
 
@@ -544,6 +583,37 @@ otherwise, the runs were schematic benches at the typical corner.
    Holds of 2.6 periods at the preset level and 2.0 on the curves left fewer
    than two settled edges at tt, so the holds stay at 3.2 and 2.8.
 
+7.14 DTC table of every 16 codes
+   A table of every 16 codes with the carries would cut the DTC fit by
+   44 %. Read off the same runs, it moved the worst spur at tt by 0.1 dB
+   (-42.92 to -43.06 dBc) but at ff_cold by 3 dB (-39.06 to -36.12 dBc on
+   the older fits, N = 15, F = 1/65536), where the near-integer sweep
+   crosses every code. The table stays at every 8 codes. The loop benches
+   fit every 32 codes at their one trim, since they read the DTC's delay and
+   gain, not its INL.
+
+7.15 No cheaper DTC run
+   The every-4-code table doubles the DTC fit (21.0 against 10.5 min at
+   tt, model bench), and no per-code run was found that is both cheaper
+   and within about 0.3 ps of the 10 ps runs. Each run costs about 275
+   Newton iterations for its operating point and first steps plus 2.9 a
+   point, and 390 of the deck's 648 transistors are the plate drivers'
+   kit cells. Against 5 ps steps, 20 ps steps read +1.7 to +3.0 ps and
+   40 ps +10.7 to +18.2 ps, Gear-2 read worse, trtol 0.3 at 20 ps read +0.5
+   to +1.2 ps for 1.3 times fewer iterations, and fine steps forced over
+   the preset and the last 0.6 ns before refd read +0.06 to +0.33 ps for
+   about 20 % fewer iterations. This ngspice cannot store an operating
+   point for the next run. The every-code table's worst spur at tt is
+   -42.51 dBc against -42.52 dBc on every 4 codes (all 18 cases within
+   0.1 dB), and every 8 codes read -41.32 dBc, so CI keeps every 4 codes
+   for the nominal fits. A mismatch sample keeps every 8 codes, whose
+   spur errs high, to hold CI's time.
+
+7.16 Pump charge per pulse at 20 ps steps
+   At 20 ps steps the pump's zero moved from 37.2 to 16.0 ps at tt, with
+   about 0.9 fC more net charge in every pulse, so the pump-pulse runs stay
+   at 10 ps.
+
 8. Benches and build
 ====================
 
@@ -559,12 +629,44 @@ otherwise, the runs were schematic benches at the typical corner.
    a missing pytest. make now builds build/venv from the pins in
    pyproject.toml before any target that needs it.
 
+8.3 Hand run of the model bench started six benches
+   signoff sim on the model bench at tt runs the five mismatch samples
+   beside the nominal run. Hand runs take --samples 0.
 
-7.14 DTC table of every 16 codes
-   A table of every 16 codes with the carries would cut the DTC fit by
-   44 %. Read off the same runs, it moved the worst spur at tt by 0.1 dB
-   (-42.92 to -43.06 dBc) but at ff_cold by 3 dB (-39.06 to -36.12 dBc on
-   the older fits, N = 15, F = 1/65536), where the near-integer sweep
-   crosses every code. The table stays at every 8 codes. The loop benches
-   fit every 32 codes at their one trim, since they read the DTC's delay and
-   gain, not its INL.
+9. Layout
+=========
+
+9.1 MIM spacing set the DAC pitch
+   KLayout's rule capm.2b wants 1.2 um between the bottom-plate regions of
+   any two units, even on one plate, and Magic's capm.11 wants 1.34 um from
+   a top plate to other met3, so a 3.0 um pitch failed both once row 8 put
+   its via2 beside each unit. The pitch is 3.32 um, and row 8's via2 sits
+   on a small tongue of each plate.
+
+9.2 Via2 under a top plate
+   Magic refuses via2 under a MIM top plate (capm.8), so the slice feeds
+   land in the gap between two units of one plate.
+
+9.3 Driver rows too close
+   Kit cells on a 3.0 um row pitch put their rail contacts 0.11 um apart.
+   The rows are bridged with met1, li1, nwell, hvtp and the implants, which
+   the kit cells leave 0.28 to 0.6 um short.
+
+9.4 Latch-up distance on long fingers
+   Fingers of 20 um with a tap on one side failed Magic's LU.2, so fingers
+   are split to 12 um at most.
+
+9.5 Notched channel tracks
+   Via pads taller than a 0.3 um track left notches between two vias of one
+   net (m3.2). Tracks are 0.33 um and the pads no taller.
+
+9.6 Floating dummy ring
+   LVS passed, since a dummy with both plates on one net is dropped, but the
+   extraction held a node tied only through capacitors, and every operating
+   point of the DTC bench went through failed gmin and source stepping (two
+   transients in 23 minutes at tt). The ring is tied to vss, and each
+   corner then took 13 to 16 minutes.
+
+9.7 Kit pins on one column
+   nor3_1's C and Y pins share an x, so one of them leaves on a short met1
+   jog.
