@@ -12,7 +12,8 @@ from pathlib import Path
 
 import numpy as np
 
-from benches.measure import MeasureError, crossings, lock_decision, phase_errors, read_columns
+from benches.measure import (SETTLE_WINDOW, MeasureError, crossings, cycle_errors, phase_errors, read_columns,
+                             settled_window, window_counts)
 from tb.sim import RTL
 
 ROOT            = Path(__file__).resolve().parent.parent
@@ -21,7 +22,6 @@ N_INT           = 12
 FRAC            = 16384                  # F = 0.25
 TARGET_ERROR    = 1e-9                   # refd later than fb at the first comparison
 ERROR_TOLERANCE = 0.25e-9
-LOCK_CYCLES     = 20
 VCO_HZ          = (N_INT + FRAC / 65536) / REF_PERIOD
 BRIDGE_DELAY    = 1e-12                  # XSPICE would take 1 ns
 RESET_RELEASE   = 0.6e-9
@@ -235,12 +235,19 @@ def deck(folder, vdd, state, reference, stop, record, controls=True):
 # divider's first fb edge comes at its FIRST_COUNT-th VCO edge, so the
 # reference is placed from the fitted frequency without a probe run.
 
-SETTLE_CYCLES    = 60                   # the lock window is the last 20
-# Steps of 66 ps keep the run within 40 ps of one at 33 ps mid-settling and
-# within 6 ps in lock, at two thirds of its time. At 200 ps the trapezoidal
-# rule rang on the PFD's dynamic nodes and set UP with no edge (failure
-# note 1.18).
-SETTLE_STEP      = 66e-12
+# The run goes on by SETTLE_CHECK cycles at a time until a window of
+# SETTLE_WINDOW cycles holds settled, or to SETTLE_CAP cycles. The model's
+# window holds from about cycle 80 at tt, so the run needs about 100
+# cycles, and the cap doubles that.
+SETTLE_CAP       = 200
+SETTLE_CHECK     = 5
+# Gear steps under the truncation error at the default charge tolerance,
+# at most 400 ps. Over the first 8 cycles at tt they stay within 18 ps of
+# a run at 20 ps steps and trtol 1, where trapezoidal steps of 66 ps at a
+# 0.1 fC tolerance were up to 50 ps off, and they take a sixth fewer Newton
+# iterations. The trapezoidal rule rang on the PFD's dynamic nodes at
+# longer steps (failure note 1.18).
+SETTLE_STEP      = 400e-12
 FIRST_COUNT      = N_INT
 RATIO_LEAD       = 3                    # gs_mmd takes the ratio three VCO edges before fb
 FB_HIGH          = 2                    # fb stays high for two VCO periods
@@ -332,7 +339,12 @@ def settle_first_rise(vco_hz, divider_delay, first_refd_delay):
     return first_rise(fb_edge, first_refd_delay, TARGET_ERROR)
 
 
-def settle_deck(folder, vdd, state, rise, stop, curve, divider_delay, stage_delay, record):
+def settle_record(record):
+    return f"wrdata {record} v(ref) v(refd) v(fb) v(vctrl)"
+
+
+def settle_deck(folder, vdd, state, rise, stop, curve, divider_delay, stage_delay, record, pause):
+    """The settling deck to stop, paused at pause with its record written; settle_run resumes it."""
     vctrl = state["vctrl"]
     levels = reset_levels(state)
     pins = core_ports()
@@ -353,7 +365,7 @@ def settle_deck(folder, vdd, state, rise, stop, curve, divider_delay, stage_dela
         "",
         "* reference: 100 ps edges, 50 ohm source, kit clock buffer; an early fall",
         "* launches the first ratio and code, as in the transistor run",
-        reference_source(vdd, rise, SETTLE_CYCLES),
+        reference_source(vdd, rise, SETTLE_CAP),
         "rref refsrc refpad 50",
         "xrefbuf refpad vss vss vdd vdd ref sky130_fd_sc_hd__buf_4",
         "",
@@ -385,16 +397,15 @@ def settle_deck(folder, vdd, state, rise, stop, curve, divider_delay, stage_dela
         f".ic v(vctrl)={vctrl} v(xcore.xlpf.nzero)={vctrl}",
         *pfd_idle(vdd),
         "",
-        ".option klu chgtol=1e-13",
+        ".option klu method=gear maxord=2",
         "",
         ".control",
         "set num_threads=1",
         "set xtrtol=7",
         "save v(ref) v(refd) v(fb) v(vctrl) v(en) v(preset)",
+        f"stop when time > {pause:.6e}",
         f"tran {SETTLE_STEP:.4e} {stop:.6e} 0 {SETTLE_STEP:.4e}",
-        "rusage totiter traniter trantime",
-        f"wrdata {record} v(ref) v(refd) v(fb) v(vctrl)",
-        "wrdata controls.txt v(en) v(preset)",
+        settle_record(record),
         ".endc",
         ".end",
     ]
@@ -405,16 +416,96 @@ def pfd_idle(vdd):
     return [f".ic v(xcore.xpfd.{half}.a)=0 v(xcore.xpfd.{half}.b)={vdd}" for half in ("xup", "xdn")]
 
 
-def settle_run(folder, vdd, state, rise, curve, divider_delay, stage_delay):
-    """The settling run from the calibrated state; its lock figures, printed and returned."""
+def settle_run(folder, vdd, state, rise, curve, divider_delay, stage_delay, static):
+    """The settling run from the calibrated state until it holds settled; its figures, printed and returned.
+
+    static is the model's static error for the same start, which the
+    settled window's mean must meet.
+    """
     build_ctrl(folder, state)
-    stop = rise + (SETTLE_CYCLES - 0.5) * REF_PERIOD
-    text = settle_deck(folder, vdd, state, rise, stop, curve, divider_delay, stage_delay, "settle.txt")
-    reversals = simulate(folder, text, "settle", LOGIC_REVERSAL_LIMIT)[1]
+    pauses = [rise + (cycles - 0.5) * REF_PERIOD
+              for cycles in range(SETTLE_WINDOW + SETTLE_CHECK, SETTLE_CAP, SETTLE_CHECK)]
+    stop = rise + (SETTLE_CAP - 0.5) * REF_PERIOD
+    record = folder / "settle.txt"
+    text = settle_deck(folder, vdd, state, rise, stop, curve, divider_delay, stage_delay, record.name, pauses[0])
+
+    def settled():
+        time, (ref, refd, fb, _) = read_columns(record, 4)
+        return settle_window(time, ref, refd, fb, vdd, static)[0] is not None
+
+    reversals = simulate_in_chunks(folder, text, "settle", pauses[1:], settle_record(record.name), settled,
+                                   LOGIC_REVERSAL_LIMIT)
     print_reversals(reversals)
     check_controls(folder / "controls.txt", vdd)
-    return report(folder, folder / "settle.txt", vdd,
-                  "Settling run, behavioural oscillator and divider, N = 12, F = 1/4", FIRST_FALL)
+    return report(folder, record, vdd, static, "Settling run, behavioural oscillator and divider, N = 12, F = 1/4")
+
+
+def settle_window(time, ref, refd, fb, vdd, static):
+    """The first settled window of a record, and its figures, from the run's first reference edge."""
+    ref_edges, refd_edges = started(time, ref, refd, vdd, FIRST_FALL)
+    fb_edges = crossings(time, fb, vdd / 2)
+    errors = cycle_errors(refd_edges, fb_edges, REF_PERIOD)
+    counts = window_counts(ref_edges, refd_edges, fb_edges, REF_PERIOD, SETTLE_WINDOW)
+    if errors.size < SETTLE_WINDOW:
+        return None, {}
+    return settled_window(errors, static, counts)
+
+
+def simulate_in_chunks(folder, text, name, pauses, record, settled, reversal_limit):
+    """Run a deck through ngspice's pipe mode, paused at each of pauses, until settled() holds.
+
+    The deck's control section runs to its own first pause and writes its
+    record; each later pause is set, the run resumed and the record line
+    sent again. Past the last pause the run goes to its stop. The log and
+    its checks are simulate()'s. Returns the time reversals.
+    """
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    log = folder / f"{name}.log"
+    transcript = []
+    process = subprocess.Popen(["ngspice", "-p", path.name], cwd=folder, stdin=subprocess.PIPE,
+                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace")
+
+    def send(*commands):
+        marker = f"chunk_{len(transcript)}_done"
+        process.stdin.write("\n".join([*commands, f"echo {marker}"]) + "\n")
+        process.stdin.flush()
+        lines = []
+        for line in process.stdout:
+            if line.strip() == marker:
+                break
+            lines.append(line)
+        else:
+            transcript.append("".join(lines))
+            raise BenchError(f"ngspice ended during {name}; see {log}")
+        transcript.append("".join(lines))
+        trouble = read_log(transcript[-1])[1]
+        if trouble:
+            raise BenchError(f"ngspice failed in {name}: {trouble[:2]}; see {log}")
+
+    try:
+        send()
+        remaining = [*pauses, None]
+        while remaining and not settled():
+            pause = remaining.pop(0)
+            more = [f"stop when time > {pause:.6e}"] if pause is not None else []
+            send("delete all", *more, "resume", record)
+        send("wrdata controls.txt v(en) v(preset)", "rusage totiter traniter trantime")
+        process.stdin.write("quit\n")
+        process.stdin.close()
+        transcript.append(process.stdout.read())
+        code = process.wait()
+    finally:
+        if process.poll() is None:
+            process.kill()
+            process.wait()
+        log.write_text("".join(transcript))
+    reversals, trouble = read_log("".join(transcript))
+    if code != 0 or trouble:
+        raise BenchError(f"ngspice failed in {name}: {trouble[:2] or code}; see {log}")
+    if reversals and max(reversals) > reversal_limit:
+        raise BenchError(f"d_cosim fell {max(reversals) * 1e12:.1f} ps behind in {name}; see {log}")
+    return reversals
 
 
 REVERSAL = re.compile(r"Error: time reversal \(([-+0-9.eE]+)->([-+0-9.eE]+)\) in Icarus Shim VPI!")
@@ -583,31 +674,38 @@ def print_reversals(reversals):
     print(f"cosim_reversal_max_ps = {max(reversals, default=0.0) * 1e12:.2f}")
 
 
-def report(folder, record, vdd, title, start):
-    """Print the lock figures of a run's record and plot its lock transient."""
+def report(folder, record, vdd, static, title):
+    """Print the settling figures of a run's record and plot its lock transient."""
     time, (ref, refd, fb, vctrl) = read_columns(record, 4)
-    result = lock_decision(time, ref, refd, fb, vctrl, vdd / 2, REF_PERIOD, LOCK_CYCLES)
-    ref_edges, refd_edges = started(time, ref, refd, vdd, start)
+    ref_edges, refd_edges = started(time, ref, refd, vdd, FIRST_FALL)
     fb_edges = crossings(time, fb, vdd / 2)
     check_edges(ref_edges, refd_edges)
     initial = first_error(refd_edges, fb_edges)
     print(f"initial_error_ps = {initial * 1e12:.1f}")
-    errors = phase_errors(refd_edges, fb_edges, REF_PERIOD)
+    errors = np.column_stack([refd_edges, cycle_errors(refd_edges, fb_edges, REF_PERIOD)])
     np.savetxt(folder / "phase_error.txt", errors, header="refd_edge_s fb_minus_refd_s")
+    cycle, figures = settle_window(time, ref, refd, fb, vdd, static)
+    if not figures:
+        raise BenchError(f"the run holds {refd_edges.size} refd edges, fewer than the {SETTLE_WINDOW}-cycle window")
 
-    print(f"locked = {result['locked']}")
-    print(f"phase_pp_ps = {result['phase_pp'] * 1e12:.2f}")
-    print(f"phase_mean_ps = {result['phase_mean'] * 1e12:.2f}")
-    print(f"vctrl_move_mv = {result['vctrl_move'] * 1e3:.3f}")
-    print(f"count_ref = {result['count_ref']}")
-    print(f"count_fb = {result['count_fb']}")
+    print(f"locked = {int(cycle is not None)}")
+    print(f"settled_cycle = {cycle if cycle is not None else 'none'}")
+    print(f"phase_pp_ps = {figures['phase_pp'] * 1e12:.2f}")
+    print(f"phase_mean_ps = {figures['phase_mean'] * 1e12:.2f}")
+    print(f"phase_trend_ps = {figures['trend'] * 1e12:.2f}")
+    print(f"model_static_ps = {static * 1e12:.2f}")
+    print(f"count_ref = {figures['count_ref']}")
+    print(f"count_fb = {figures['count_fb']}")
+    print(f"run_cycles = {refd_edges.size}")
     print(f"sim_us = {time[-1] * 1e6:.3f}")
     print(f"steps = {time.size}")
     plot(folder / "lock_transient.png", time, vctrl, errors, title)
-    window = time >= time[-1] - LOCK_CYCLES * REF_PERIOD
+    first = refd_edges[cycle if cycle is not None else -SETTLE_WINDOW] - REF_PERIOD / 2
+    window = time >= first
     lock_vctrl = float(np.trapezoid(vctrl[window], time[window]) / (time[window][-1] - time[window][0]))
     check_initial_error(initial)
-    return dict(result, initial_error=initial, errors=errors, lock_vctrl=lock_vctrl)
+    return dict(figures, locked=int(cycle is not None), settled_cycle=cycle, initial_error=initial,
+                errors=errors, lock_vctrl=lock_vctrl)
 
 
 def plot(path, time, vctrl, errors, title):

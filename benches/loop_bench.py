@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from benches import fits, loop as deck, model_bench as bench
-from benches.measure import MeasureError
+from benches.measure import MeasureError, settled_window
 from model import params as params_module, step
 from model.accumulator import Accumulator
 from model.timedomain import Plant
@@ -22,8 +22,8 @@ from model.timedomain import Plant
 SETTING   = (deck.N_INT, deck.FRAC)
 LOOP_HZ   = (deck.N_INT + deck.FRAC / 65536) / deck.REF_PERIOD
 
-# The model carries the settling run's step on to show where it settles to
-# 10 ps, past the run's own end.
+# The model carries the settling run's step on to show where it settles and
+# to what static error, past the run's own end.
 SETTLE_CYCLES = 300
 
 # The loop needs the DTC's delay and gain at its one setting, not its INL,
@@ -119,15 +119,22 @@ def step_start(state, run):
                           initial_error=-run["initial_error"])
 
 
+def model_static(params, state):
+    """The model's static error from the run's start, its lock vctrl taken as the preset's."""
+    start = step_start(state, {"lock_vctrl": float(state["vctrl"]), "initial_error": deck.TARGET_ERROR})
+    return step.static_error(step.run(params, start, SETTLE_CYCLES))
+
+
 def compare(folder, params, state, run):
-    """step_error_pct, the preset's relative frequency error and the model's settling cycles, model started like the run."""
+    """step_error_pct, the preset's relative frequency error and the model's settled cycle, model started like the run."""
     start = step_start(state, run)
     transistor = run["errors"][:, 1]
     model = step.run(params, start, SETTLE_CYCLES)
     np.savetxt(folder / "step_model.txt", np.column_stack([transistor, model[:transistor.size]]),
                header="settling_run_s model_s")
+    settled = settled_window(model, step.static_error(model))[0]
     return (step.step_error_pct(model[:transistor.size], transistor), step.frequency_error(Plant(params), start),
-            step.settle_cycles(model))
+            settled)
 
 
 # ----------------------------------------------------------------------------
@@ -162,7 +169,8 @@ def prepare(folder, clock):
     clock.lap("fits")
 
     # a band without a fitted curve gets one, and the start is run again
-    state = bench.cold_starts(params_path, [SETTING], folder, bench.bwcal_target(params))[SETTING]
+    print(f"bwcal_target = {bench.BWCAL_TARGET}")
+    state = bench.cold_starts(params_path, [SETTING], folder, bench.BWCAL_TARGET)[SETTING]
     band = int(state["band"])
     if str(band) not in params["ring"]["curves"]:
         try:
@@ -172,7 +180,7 @@ def prepare(folder, clock):
         params = params_module.load(params)
         params_path.write_text(json.dumps(params, indent=1))
         print(f"curve_added_band = {band}")
-        state = bench.cold_starts(params_path, [SETTING], folder, bench.bwcal_target(params))[SETTING]
+        state = bench.cold_starts(params_path, [SETTING], folder, bench.BWCAL_TARGET)[SETTING]
         band = int(state["band"])
         if str(band) not in params["ring"]["curves"]:
             raise BenchError(f"the cold start ended in band {band} again without a fitted curve")
@@ -190,15 +198,16 @@ def settling_bench(folder, vdd):
     rise = deck.settle_first_rise(plant.ring_frequency(band, float(state["vctrl"]))[0],
                                   plant.divider_delay, first_refd_delay(plant, state))
     print(f"first_rise_ns = {rise * 1e9:.4f}")
+    static = model_static(params, state)
     settle = deck.settle_run(folder, vdd, state, rise, tuning_curve(params, plant, band), plant.divider_delay,
-                             float(params["delays"]["fb_stage"]))
+                             float(params["delays"]["fb_stage"]), static)
     print(f"lock_vctrl = {settle['lock_vctrl']:.4f}")
     clock.lap("settling_run")
 
-    error_pct, frequency_error, settle_cycles = compare(folder, params, state, settle)
+    error_pct, frequency_error, settled = compare(folder, params, state, settle)
     print(f"preset_freq_error_pct = {100 * frequency_error:.4f}")
     print(f"step_error_pct = {error_pct:.2f}")
-    print(f"model_settle_cycles = {settle_cycles}")
+    print(f"model_settle_cycles = {settled if settled is not None else 'none'}")
     clock.lap("step")
     clock.total()
 

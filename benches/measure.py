@@ -165,47 +165,88 @@ def phase_errors(refd_edges, fb_edges, period):
     return np.array(pairs).reshape(-1, 2)
 
 
-def cycle_means(time, value, start, period, cycles):
-    """Time average of value over each of cycles periods from start."""
-    means = []
-    for index in range(cycles):
-        low, high = start + index * period, start + (index + 1) * period
-        inside = (time >= low) & (time <= high)
-        if np.count_nonzero(inside) < 2:
-            raise MeasureError("a reference period holds fewer than two points")
-        means.append(np.trapezoid(value[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
-    return np.array(means)
+def cycle_errors(refd_edges, fb_edges, period):
+    """fb minus refd at every refd edge, NaN where no fb edge lies within half a period."""
+    refd_edges, fb_edges = np.asarray(refd_edges, float), np.asarray(fb_edges, float)
+    if fb_edges.size == 0:
+        raise MeasureError("fb has no edge")
+    if refd_edges.size == 0:
+        return refd_edges
+    errors = fb_edges[np.abs(fb_edges[None, :] - refd_edges[:, None]).argmin(axis=1)] - refd_edges
+    return np.where(np.abs(errors) < period / 2, errors, np.nan)
 
 
-def lock_decision(time, ref, refd, fb, vctrl, level, period, cycles=20,
-                  phase_pp_max=100e-12, vctrl_move_max=5e-3):
-    """Lock over the last cycles reference periods of a run.
+def window_counts(ref_edges, refd_edges, fb_edges, period, cycles):
+    """Reference and fb edges in each window of cycles refd edges, from half a period before its first to half after its last."""
+    refd_edges = np.asarray(refd_edges, float)
+    if refd_edges.size < cycles:
+        return np.zeros(0, int), np.zeros(0, int)
+    low = refd_edges[:refd_edges.size - cycles + 1] - period / 2
+    high = refd_edges[cycles - 1:] + period / 2
+    ref_edges, fb_edges = np.sort(ref_edges), np.sort(fb_edges)
+    count = lambda edges: np.searchsorted(edges, high) - np.searchsorted(edges, low)
+    return count(ref_edges), count(fb_edges)
 
-    The loop is locked when the fb edges and the reference edges in the
-    window are equal in number, the fb to refd phase error moves by less
-    than phase_pp_max peak to peak, and vctrl moves by less than
-    vctrl_move_max. vctrl is averaged over each reference period first, so
-    the oscillator's own ripple on it does not count as movement.
+
+# Settled: the errors of SETTLE_WINDOW successive cycles hold within
+# SETTLE_PP peak to peak, their mean within SETTLE_OFFSET of the model's
+# static error, and the least-squares line through them moves less than
+# SETTLE_TREND over the window. The model's slowest mode decays with about
+# 17 cycles' time constant, so a tail that passes the trend figure is under
+# about 15 ps at the window's start and 5 ps at its end. A pattern of period
+# 4 (F = 1/4) moves the line by at most 0.3 of its peak to peak, 6 ps at the
+# SETTLE_PP limit.
+SETTLE_WINDOW = 20
+SETTLE_PP     = 20e-12
+SETTLE_OFFSET = 20e-12
+SETTLE_TREND  = 10e-12
+
+
+def window_figures(errors, static):
+    """Peak to peak, mean, offset of the mean from static and trend of one window of errors."""
+    errors = np.asarray(errors, float)
+    if errors.size < 3:
+        raise MeasureError("a settling window needs three errors or more")
+    if not np.all(np.isfinite(errors)):
+        return dict(phase_pp=float("inf"), phase_mean=float("nan"), offset=float("inf"), trend=float("inf"))
+    slope = np.polyfit(np.arange(errors.size), errors, 1)[0]
+    mean = float(np.mean(errors))
+    return dict(phase_pp=float(np.ptp(errors)), phase_mean=mean, offset=mean - static,
+                trend=float(slope * errors.size))
+
+
+def holds(figures):
+    return (figures["phase_pp"] <= SETTLE_PP and abs(figures["offset"]) <= SETTLE_OFFSET
+            and abs(figures["trend"]) <= SETTLE_TREND)
+
+
+def settled_window(errors, static, counts=None, cycles=SETTLE_WINDOW):
+    """The first window of cycles errors that holds settled, and its figures.
+
+    errors are fb minus refd at successive refd edges, static the model's
+    static error for the same start. counts, a pair of arrays of reference
+    and fb edges in each window, must be equal as well; the model's errors
+    come without. Without a settled window the cycle is None and the
+    figures are the last window's.
     """
-    time, vctrl = _trace(time, vctrl)
-    end = time[-1]
-    start = end - cycles * period
-    if start <= time[0]:
-        raise MeasureError("the run is shorter than the lock window")
-    ref_edges = crossings(time, ref, level)
-    refd_edges = crossings(time, refd, level)
-    fb_edges = crossings(time, fb, level)
-    count_ref = int(np.sum((ref_edges >= start) & (ref_edges < end)))
-    count_fb = int(np.sum((fb_edges >= start) & (fb_edges < end)))
-    errors = phase_errors(refd_edges[refd_edges >= start], fb_edges, period)
-    if count_ref < cycles - 1 or errors.shape[0] < cycles - 2:
-        return dict(locked=0, count_ref=count_ref, count_fb=count_fb, phase_pp=float("inf"),
-                    phase_mean=float("nan"), vctrl_move=float("inf"))
-    phase_pp = float(np.ptp(errors[:, 1]))
-    vctrl_move = float(np.ptp(cycle_means(time, vctrl, start, period, cycles)))
-    locked = count_ref == count_fb and phase_pp < phase_pp_max and vctrl_move < vctrl_move_max
-    return dict(locked=int(locked), count_ref=count_ref, count_fb=count_fb, phase_pp=phase_pp,
-                phase_mean=float(np.mean(errors[:, 1])), vctrl_move=vctrl_move)
+    if not np.isfinite(static):
+        raise MeasureError("the static error is not a number")
+    errors = np.asarray(errors, float)
+    if errors.ndim != 1 or errors.size < cycles:
+        raise MeasureError(f"settling needs {cycles} errors or more, not {errors.size}")
+    windows = errors.size - cycles + 1
+    if counts is not None and (len(counts[0]) != windows or len(counts[1]) != windows):
+        raise MeasureError("one reference and one fb count are needed for every window")
+    figures = None
+    for first in range(windows):
+        figures = window_figures(errors[first:first + cycles], static)
+        if counts is not None:
+            figures |= dict(count_ref=int(counts[0][first]), count_fb=int(counts[1][first]))
+            if counts[0][first] != counts[1][first]:
+                continue
+        if holds(figures):
+            return first, figures
+    return None, figures
 
 
 # ----------------------------------------------------------------------------

@@ -92,25 +92,19 @@ def run(params, start, cycles, **plant_options):
     return np.array(errors)
 
 
-def settle_cycles(errors, band=10e-12, tail=50):
-    """Reference cycles until the error stays within band of its final pattern.
+def static_error(errors, tail=50, drift=5e-12):
+    """The settled phase error at the end of a model run: the mean of its last tail cycles.
 
-    The final pattern is the last tail cycles: the band is taken around their
-    mean and widened by half their peak-to-peak, so that the fractional
-    residue's own pattern does not count as settling. A trajectory still
-    leaving the band inside that tail has not settled and raises.
+    The two halves of the tail must agree within drift, or the run has not
+    settled and raises.
     """
     errors = np.asarray(errors, float)
-    if errors.size < 2 * tail or not np.all(np.isfinite(errors)):
-        raise ValueError(f"settling needs at least {2 * tail} finite errors")
+    if errors.size < 2 * tail or not np.all(np.isfinite(errors[-tail:])):
+        raise ValueError(f"a static error needs at least {2 * tail} errors, the last {tail} finite")
     final = errors[-tail:]
-    if abs(np.mean(final[:tail // 2]) - np.mean(final[tail // 2:])) > band / 2:
+    if abs(np.mean(final[:tail // 2]) - np.mean(final[tail // 2:])) > drift:
         raise ValueError("the error still drifts at the end of the run")
-    edge = band + 0.5 * float(np.ptp(final))
-    outside = np.flatnonzero(np.abs(errors - 0.5 * (final.max() + final.min())) > edge)
-    if outside.size and outside[-1] >= errors.size - tail:
-        raise ValueError("the error has not settled within the run")
-    return int(outside[-1] + 1) if outside.size else 0
+    return float(np.mean(final))
 
 
 # ----------------------------------------------------------------------------

@@ -3,9 +3,19 @@
 # ============================================================================
 
 import json
+import re
 from pathlib import Path
 
-from tb.sim import SimulationError, build, run
+from tb.sim import ROOT, SimulationError, build, run
+
+
+def reset_target():
+    """gs_regs' reset TARGET, the loop-gain target of every cold start."""
+    text = (ROOT / "rtl" / "gs_regs.sv").read_text()
+    match = re.search(r"parameter\s+logic\s*\[7:0\]\s*RESET_TARGET\s*=\s*8'd(\d+)", text)
+    if not match:
+        raise SimulationError("rtl/gs_regs.sv has no RESET_TARGET parameter")
+    return int(match[1])
 
 
 def cold_start(params_path, n=None, frac=None, work="build/harness", cases=None):
@@ -17,10 +27,16 @@ def cold_start(params_path, n=None, frac=None, work="build/harness", cases=None)
     last 50 us of the run. It also gives the calibrated state (band, vctrl,
     trim, gain with 8 fraction bits, cpcode, bbtrim) and the flags at the end.
     With cases, a list of {"n", "frac"}, one simulation runs them all and a
-    list of results comes back in the same order; otherwise one result."""
+    list of results comes back in the same order; otherwise one result.
+
+    The cold start runs gs_regs' reset TARGET, so a case that names another
+    target fails rather than run the reset one in its place."""
     single = cases is None
     if single:
         cases = [{"n": n, "frac": frac}]
+    for case in cases:
+        if "target" in case and case["target"] != reset_target():
+            raise SimulationError(f"the cold start runs TARGET {reset_target()} from reset, not {case['target']}")
     cases = [{"n": int(case["n"]), "frac": int(case["frac"])} for case in cases]
     work = Path(work)
     results = work / "results"

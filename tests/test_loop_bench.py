@@ -307,7 +307,7 @@ def settle_text(tmp_path, monkeypatch, divider_delay, stage_delay):
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     curve = ([0.8, 0.85, 0.9], [580e6, 600e6, 620e6])
-    return loop.settle_deck(tmp_path, 1.8, STATE, 16e-9, 1.2e-6, curve, divider_delay, stage_delay, "settle.txt")
+    return loop.settle_deck(tmp_path, 1.8, STATE, 16e-9, 1.2e-6, curve, divider_delay, stage_delay, "settle.txt", 0.5e-6)
 
 
 def test_settle_fb_leaves_a_kit_stage_with_the_divider_delay(tmp_path, monkeypatch):

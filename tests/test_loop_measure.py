@@ -79,6 +79,7 @@ def test_missing_refd_edge_fails():
 
 STEP = 20e-12
 START = 1e-9
+STATIC = -40e-12
 
 
 def loop_record(path, errors, skip=None, startup=False):
@@ -89,10 +90,12 @@ def loop_record(path, errors, skip=None, startup=False):
     ref = np.where((time > START) & ((time - START) % 20e-9 < 10e-9), 0.0, 1.8)
     refd = np.zeros_like(time)
     fb = np.zeros_like(time)
+    # linear 100 ps edges, so that the crossings fall between the points
+    pulse = lambda start: 1.8 * np.clip(np.minimum(time - start, start + 5e-9 - time) / 100e-12 + 0.5, 0.0, 1.0)
     for k, rise in enumerate(ref_rise):
         if k != skip:
-            refd[(time >= rise + 2e-9) & (time < rise + 7e-9)] = 1.8
-        fb[(time >= rise + 2e-9 - errors[k]) & (time < rise + 7e-9 - errors[k])] = 1.8
+            refd = np.maximum(refd, pulse(rise + 2e-9))
+        fb = np.maximum(fb, pulse(rise + 2e-9 - errors[k]))
     if startup:
         # a refd edge from the start-up state, after the source's first fall
         refd[(time >= START + 0.04e-9) & (time < START + 2e-9)] = 1.8
@@ -112,17 +115,19 @@ def figures(output):
 
 def test_report_of_a_settling_run(tmp_path, capsys):
     path = loop_record(tmp_path / "loop.txt", settling())
-    loop.report(tmp_path, path, 1.8, "test", START)
+    loop.report(tmp_path, path, 1.8, STATIC, "test")
     printed = figures(capsys.readouterr().out)
     assert float(printed["initial_error_ps"]) == pytest.approx(1000, abs=25)
     assert printed["locked"] == "1"
-    assert float(printed["phase_mean_ps"]) == pytest.approx(-40, abs=25)
+    # 960 ps x exp(-k / 3) falls under the window's limits from cycle 13
+    assert printed["settled_cycle"] == "13"
+    assert float(printed["phase_mean_ps"]) == pytest.approx(-40, abs=5)
     assert printed["count_ref"] == printed["count_fb"] == "20"
 
 
 def test_report_skips_a_startup_refd_edge(tmp_path, capsys):
     path = loop_record(tmp_path / "loop.txt", settling(), startup=True)
-    loop.report(tmp_path, path, 1.8, "test", START)
+    loop.report(tmp_path, path, 1.8, STATIC, "test")
     printed = figures(capsys.readouterr().out)
     assert float(printed["initial_error_ps"]) == pytest.approx(1000, abs=25)
     assert printed["locked"] == "1"
@@ -130,22 +135,23 @@ def test_report_skips_a_startup_refd_edge(tmp_path, capsys):
 
 def test_report_of_a_run_still_settling(tmp_path, capsys):
     path = loop_record(tmp_path / "loop.txt", settling(tau=12.0))
-    loop.report(tmp_path, path, 1.8, "test", START)
+    loop.report(tmp_path, path, 1.8, STATIC, "test")
     printed = figures(capsys.readouterr().out)
     assert printed["locked"] == "0"
+    assert printed["settled_cycle"] == "none"
     assert float(printed["phase_pp_ps"]) > 100
 
 
 def test_report_with_a_lost_refd_edge_fails(tmp_path):
     path = loop_record(tmp_path / "loop.txt", settling(), skip=25)
     with pytest.raises(BenchError):
-        loop.report(tmp_path, path, 1.8, "test", START)
+        loop.report(tmp_path, path, 1.8, STATIC, "test")
 
 
 def test_report_from_the_wrong_initial_error_fails(tmp_path):
     path = loop_record(tmp_path / "loop.txt", settling(initial=-1e-9))
     with pytest.raises(BenchError):
-        loop.report(tmp_path, path, 1.8, "test", START)
+        loop.report(tmp_path, path, 1.8, STATIC, "test")
 
 
 def test_report_of_a_garbled_record_fails(tmp_path):
@@ -154,7 +160,7 @@ def test_report_of_a_garbled_record_fails(tmp_path):
     lines[500] = lines[500].replace("e", "x", 1)
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(MeasureError):
-        loop.report(tmp_path, path, 1.8, "test", START)
+        loop.report(tmp_path, path, 1.8, STATIC, "test")
     with pytest.raises(MeasureError):
         loop.report(tmp_path, tmp_path / "absent.txt", 1.8, "test", START)
 

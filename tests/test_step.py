@@ -136,30 +136,28 @@ def test_bwcal_target_pump_gives_the_bandwidth():
 
 
 # ----------------------------------------------------------------------------
-# Settling count
+# Static error
 # ----------------------------------------------------------------------------
 
-def test_settle_cycles_of_a_known_decay():
+def test_static_error_of_a_known_decay():
     cycles = np.arange(300)
-    errors = 1e-9 * 0.8 ** cycles + 5e-12
-    # 1 ns x 0.8^k falls below 10 ps after k = log(0.01) / log(0.8) = 20.6
-    assert step.settle_cycles(errors) == 21
-    assert step.settle_cycles(-errors + 10e-12) == 21
+    assert step.static_error(1e-9 * 0.8 ** cycles + 5e-12) == pytest.approx(5e-12, abs=1e-15)
+    assert step.static_error(-1e-9 * 0.8 ** cycles - 7e-12) == pytest.approx(-7e-12, abs=1e-15)
 
 
-def test_settle_cycles_rejects_a_run_still_moving():
+def test_static_error_rejects_a_run_still_moving():
     cycles = np.arange(300)
     with pytest.raises(ValueError):
-        step.settle_cycles(1e-9 * 0.99 ** cycles)
+        step.static_error(1e-9 * 0.99 ** cycles)
     with pytest.raises(ValueError):
-        step.settle_cycles(np.full(40, 1e-12))
+        step.static_error(np.full(40, 1e-12))
     with pytest.raises(ValueError):
-        step.settle_cycles(np.r_[np.full(200, 1e-12), np.nan])
+        step.static_error(np.r_[np.full(200, 1e-12), np.nan])
 
 
-def test_settle_cycles_around_a_residue_pattern():
+def test_static_error_around_a_residue_pattern():
     cycles = np.arange(300)
     pattern = 8e-12 * np.where(cycles % 4 < 2, 1.0, -1.0)
-    errors = 1e-9 * 0.8 ** cycles + pattern
-    # the band widens to 18 ps around the pattern's centre: 0.8^k < 0.01 again
-    assert step.settle_cycles(errors) == 21
+    # a tail of 48 cycles holds whole periods of the pattern, so its mean is the centre
+    errors = 3e-12 + 1e-9 * 0.8 ** cycles + pattern
+    assert step.static_error(errors, tail=48) == pytest.approx(3e-12, abs=1e-15)
