@@ -191,11 +191,11 @@ def window_counts(ref_edges, refd_edges, fb_edges, period, cycles):
 # Settled: the errors of SETTLE_WINDOW successive cycles hold within
 # SETTLE_PP peak to peak, their mean within SETTLE_OFFSET of the model's
 # static error, and the least-squares line through them moves less than
-# SETTLE_TREND over the window. The model's slowest mode decays with about
-# 17 cycles' time constant, so a tail that passes the trend figure is under
-# about 15 ps at the window's start and 5 ps at its end. A pattern of period
-# 4 (F = 1/4) moves the line by at most 0.3 of its peak to peak, 6 ps at the
-# SETTLE_PP limit.
+# SETTLE_TREND over the window. The model's slowest mode decays with a time
+# constant of 17 to 20 cycles, so a tail that passes the trend figure is
+# under about 15 ps at the window's start and 6 ps at its end. A pattern of
+# period 4 (F = 1/4) moves the line by at most 0.3 of its peak to peak, 6 ps
+# at the SETTLE_PP limit.
 SETTLE_WINDOW = 20
 SETTLE_PP     = 20e-12
 SETTLE_OFFSET = 20e-12
