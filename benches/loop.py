@@ -241,13 +241,11 @@ def deck(folder, vdd, state, reference, stop, record, controls=True):
 # cycles, and the cap doubles that.
 SETTLE_CAP       = 200
 SETTLE_CHECK     = 5
-# Gear steps under the truncation error at the default charge tolerance,
-# at most 400 ps. Over the first 8 cycles at tt they stay within 18 ps of
-# a run at 20 ps steps and trtol 1, where trapezoidal steps of 66 ps at a
-# 0.1 fC tolerance were up to 50 ps off, and they take a sixth fewer Newton
-# iterations. The trapezoidal rule rang on the PFD's dynamic nodes at
-# longer steps (failure note 1.18).
-SETTLE_STEP      = 400e-12
+# Steps of 66 ps keep the run within 40 ps of one at 33 ps mid-settling and
+# within 6 ps in lock, at two thirds of its time. At 200 ps the trapezoidal
+# rule rang on the PFD's dynamic nodes and set UP with no edge (failure
+# note 1.18).
+SETTLE_STEP      = 66e-12
 FIRST_COUNT      = N_INT
 RATIO_LEAD       = 3                    # gs_mmd takes the ratio three VCO edges before fb
 FB_HIGH          = 2                    # fb stays high for two VCO periods
@@ -397,7 +395,7 @@ def settle_deck(folder, vdd, state, rise, stop, curve, divider_delay, stage_dela
         f".ic v(vctrl)={vctrl} v(xcore.xlpf.nzero)={vctrl}",
         *pfd_idle(vdd),
         "",
-        ".option klu method=gear maxord=2",
+        ".option klu chgtol=1e-13",
         "",
         ".control",
         "set num_threads=1",
