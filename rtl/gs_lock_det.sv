@@ -79,11 +79,15 @@ module gs_lock_det #(
     assign difference   = $signed(fb_count - window_start - 8'(WINDOW));
     assign carried_next = carried + difference;
 
+    // A reset into tracking has no count at a window's start, so its first
+    // window takes one and judges nothing; judged from zero, the fb edges
+    // before the first reference edge and the synchroniser's lag read as a
+    // loss of lock at the 64th cycle.
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
             window_count  <= '0;
             window_start  <= '0;
-            primed        <= RESET_LOCKED;
+            primed        <= 1'b0;
             equal_windows <= '0;
             locked        <= RESET_LOCKED;
             lost          <= 1'b0;
