@@ -238,9 +238,10 @@ def deck(folder, vdd, state, reference, stop, record, controls=True):
 
 # The run goes on by SETTLE_CHECK cycles at a time until a window of
 # SETTLE_WINDOW cycles holds settled, or to SETTLE_CAP cycles. The model's
-# window holds from about cycle 80 at tt, so the run needs about 100
-# cycles, and the cap doubles that.
-SETTLE_CAP       = 200
+# window holds from cycle 66 (ff_cold) to 79 (tt), and the cap of about
+# twice that keeps a run that never settles inside the bench's time-out
+# under a loaded CI machine (about 15 s a cycle).
+SETTLE_CAP       = 150
 SETTLE_CHECK     = 5
 # Steps of 66 ps keep the run within 40 ps of one at 33 ps mid-settling and
 # within 6 ps in lock, at two thirds of its time. At 200 ps the trapezoidal
