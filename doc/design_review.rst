@@ -518,3 +518,115 @@ constant of 498 ns, and a mismatch weighs 1/16), the bias start-up within
 step 1 together with the preset, the pump's up/down match, the slope trim's
 gain range at every corner, the offset-servo rules, the shadow F register,
 and the d_cosim workaround.
+
+7. Review of the corners
+========================
+
+The control logic, model, loop benches and clean-clone CI run of the corners
+landing (64 min on 8 cores, SIGNOFF OPEN) were reviewed by reading the
+netlists, the RTL, the loop decks and their lock transient, and by one fresh
+reviewer with the specification, the plan and the project only. The
+findings and their coverage are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - At N = 12, F = 1/65536 a write of N, a loss of lock or an en toggle
+       during step 7's divide left gs_seq's scaling flag set, so the next
+       SCALE waited for ever with ready low and no flag.
+     - Serious, logic
+     - scaling cleared on disable, restart and failure; SCALE times out 64
+       cycles after its divide starts (39 needed) and counts as a failure.
+     - Logic-bench cases scale_rewrite, scale_loss_of_lock and
+       scale_enable_toggle (each reaches ready again, 121 to 138 us) and
+       scale_timeout (done held low, four 65-cycle time-outs, then
+       lock_fail), all four failing on the former RTL. Mended.
+   * - C2
+     - The settling run stopped at 60 cycles and passed 100 ps peak to peak
+       with no bound on the mean, so it read locked at tt with the error
+       near +100 ps and still falling.
+     - Serious, lock rows
+     - The run goes on in 5-cycle steps, capped at 150 cycles, until 20
+       cycles hold at most 20 ps peak to peak, a mean within 20 ps of the
+       model's static error, a trend under 10 ps and equal counts.
+       settled_cycle is printed beside model_settle_cycles.
+     - Loop bench at every corner; tests/test_settle.py (a decaying 100 ps
+       tail of either sign, the 98 ps pattern of an 8 % DTC gain error at
+       F = 1/4 and the same error in the model are refused). On this
+       criterion ff_cold settled at cycle 90 (model 66), and tt did not
+       settle in 200 cycles: a 15 ps four-cycle pattern and a 15 to 25 ps
+       step every 20 cycles leave at least 26.7 ps in every window (loop
+       bench runs on the settle branch). Pending lock_typical and
+       lock_corners.
+   * - C3
+     - A fit cache shared runs between the model bench, the loop benches
+       and a planted fault, keyed without the kit's model files.
+     - Serious, rule
+     - Cache removed; every bench runs its own fit decks.
+     - The clean-clone CI run, with no build/fitcache. Mended.
+   * - C4
+     - The settling run's oscillator is the model's own ring fit, so a
+       1.5 times Kvco error leaves step_error_pct unchanged.
+     - Serious, step_agreement
+     - The model, started from the ten transistor cycles' own state, is
+       compared with their error moves, vctrl steps and final error.
+     - Row step_agreement_transistors (loop_tran.step_error_pct) at every
+       corner; tests/test_step.py (a ring gain 1.5 times high or low fails
+       from three start errors, the unchanged model passes).
+   * - C5
+     - The loop benches ran their cold starts with each corner's computed
+       loop-gain target, not the register's reset value of 13.
+     - Minor
+     - One target, gs_regs' reset value, read from the RTL; a cold start
+       asked for another fails. The harness had dropped the target, so
+       every cold start had already run at 13.
+     - The loop benches print bwcal_target = 13; tests in
+       tests/test_settle.py. Mended.
+   * - C6
+     - 64 min on 8 cores at 438 core-minutes with the cache, and more to
+       come without it.
+     - Serious, landing
+     - DTC table every 4 codes and at both sides of every major carry in
+       the nominal fits, every 8 codes in a mismatch sample; the every-code
+       table as make dtc-table.
+     - The README's table of core-minutes from the clean-clone CI run.
+       Every-code and every-4-code tables agree within 0.1 dB on all 18
+       spur cases at tt (-42.51 and -42.52 dBc), every 8 codes read
+       -41.32 dBc. The budget is not met (pending ci_time, model_time,
+       loop_time).
+   * - C7
+     - No bench printed the ring's power, so the ring's figure of merit
+       behind the jitter estimate was unknown.
+     - Minor
+     - The model bench measures gs_ring's supply current at each jitter
+       case and prints its power and figure of merit at 1 and 10 MHz.
+     - Model bench (ring_fom_1mhz_db, ring_fom_10mhz_db); at tt -155.2 and
+       -160.5 dBc/Hz at 5.6 to 6.4 mW, above the thermal bound of about
+       -165 dBc/Hz. Datasheet section 5.
+   * - C8
+     - model/ imported benches/ and tb/, and held the 1,400-line fit
+       script.
+     - Minor, structure
+     - The fits and the model and loop bench scripts moved to benches/;
+       model/ imports neither benches/ nor tb/.
+     - Read at the next review.
+   * - C9
+     - At ss_hot the ten transistor cycles left 432 ps of a 529 ps error
+       where the model left 62 ps, because the ring drifted about +2 MHz
+       from its start kick.
+     - Serious, measured
+     - The open band steps' floating MIM plates are pumped by the ring's
+       swing through the off switches and settle over microseconds. The
+       ring fit holds band 15 for 200 periods from the kick, prints the
+       frequency against time, reads the bands from 15 down and keeps each
+       band's settled state, from which the curve runs and the ten cycles
+       start.
+     - Row step_agreement_transistors at every corner; the ring fit's
+       ring_start_mhz table at ss_hot.
