@@ -53,11 +53,17 @@ def frequency_error(plant, start):
 # ----------------------------------------------------------------------------
 
 def run(params, start, cycles, **plant_options):
-    """fb minus refd at each refd edge of the model started like the transistor run.
+    """fb minus refd at each refd edge of the model started like the transistor run."""
+    return trajectory(params, start, cycles, **plant_options)[0]
+
+
+def trajectory(params, start, cycles, **plant_options):
+    """fb minus refd at each refd edge, and vctrl at the start and after each cycle.
 
     The model's vctrl starts as far from its own lock point as the
     transistor's preset was from its lock point, so both rings start with
-    the same frequency error.
+    the same frequency error. vctrl is taken at each reference edge, just
+    before that cycle's refd edge.
     """
     plant = Plant(params, **plant_options)
     target = (start.n_int + start.frac / 65536) / REF_PERIOD
@@ -82,14 +88,15 @@ def run(params, start, cycles, **plant_options):
         plant.queue = [fb]
         plant.to_edge = ratio + vco_edge * frequency
 
-    errors = []
+    errors, levels = [], [plant.v2]
     for _ in range(cycles):
         result = plant.cycle(controls)
         errors.append(math.nan if result.phase_error is None else result.phase_error)
+        levels.append(plant.v2)
         ratio, code, _ = accumulator.step()
         controls = Controls(en=1, preset=0, bypass=0, code=code, trim=start.trim, bbtrim=start.bbtrim,
                             cpcode=start.cpcode, band=start.band, ratio=ratio)
-    return np.array(errors)
+    return np.array(errors), np.array(levels)
 
 
 def settle_cycles(errors, band=10e-12, tail=50):
@@ -137,6 +144,44 @@ def step_error_pct(model, transistor):
     if reference == 0:
         raise ValueError("the transistor trajectory never leaves zero")
     return 100.0 * math.sqrt(float(np.mean((model - transistor) ** 2))) / reference
+
+
+def cycles_error_pct(model_errors, model_vctrl, transistor_errors, transistor_vctrl):
+    """Model against a few transistor cycles after a phase step, in %, with its three parts.
+
+    errors are fb minus refd at successive refd edges, from the first one
+    after the step, and vctrl is the control voltage at the reference edge
+    before each of them; the shorter run sets the length. The parts are:
+    moves, the rms difference of the error's change from one refd edge to
+    the next over the rms of the transistor's changes (that change is the
+    ring's frequency error over the cycle, which follows Kvco while the
+    pump's charges do not); steps, the rms difference of the vctrl steps
+    from one reference edge to the next over the rms of the transistor's
+    steps; and final, the difference of the last errors over the
+    transistor's first error, the step. The figure is the worst part.
+    """
+    model_errors, transistor_errors = np.asarray(model_errors, float), np.asarray(transistor_errors, float)
+    model_vctrl, transistor_vctrl = np.asarray(model_vctrl, float), np.asarray(transistor_vctrl, float)
+    length = min(model_errors.size, transistor_errors.size, model_vctrl.size, transistor_vctrl.size)
+    if length < 4:
+        raise ValueError("fewer than four refd edges with vctrl to compare")
+    traces = [trace[:length] for trace in (model_errors, transistor_errors, model_vctrl, transistor_vctrl)]
+    if not all(np.all(np.isfinite(trace)) for trace in traces):
+        raise ValueError("a trajectory has a refd edge without an fb edge or vctrl")
+    model_errors, transistor_errors, model_vctrl, transistor_vctrl = traces
+
+    def rms(values):
+        return math.sqrt(float(np.mean(np.square(values))))
+
+    moves, steps = np.diff(transistor_errors), np.diff(transistor_vctrl)
+    if rms(moves) == 0 or rms(steps) == 0 or transistor_errors[0] == 0:
+        raise ValueError("the transistor run neither moves its error nor steps vctrl")
+    parts = {
+        "moves": 100.0 * rms(np.diff(model_errors) - moves) / rms(moves),
+        "steps": 100.0 * rms(np.diff(model_vctrl) - steps) / rms(steps),
+        "final": 100.0 * float(abs(model_errors[-1] - transistor_errors[-1]) / abs(transistor_errors[0])),
+    }
+    return max(parts.values()), parts
 
 
 # ----------------------------------------------------------------------------

@@ -83,6 +83,101 @@ def test_garbled_trajectories_fail():
 
 
 # ----------------------------------------------------------------------------
+# Ten transistor cycles
+# ----------------------------------------------------------------------------
+
+TEN = 10
+
+
+def kvco_scaled(params, scale):
+    """The ring's gain scaled about the loop's frequency, so the lock vctrl stays put."""
+    params = copy.deepcopy(params)
+    target = 12.25 / REF_PERIOD
+    for curve in params["ring"]["curves"].values():
+        curve["freq"] = [target + scale * (value - target) for value in curve["freq"]]
+    return params
+
+
+def ten_cycles(params, frequency_error):
+    """Errors and vctrl of ten cycles from a 0.5 ns step, the ring started frequency_error off."""
+    plant = Plant(copy.deepcopy(params))
+    target = 12.25 / REF_PERIOD
+    lock = step.lock_vctrl(plant, 8, target)
+    kvco = plant.ring_frequency(8, lock)[1]
+    gain = int(round(1 / target / plant.dtc_lsb(4) * 256))
+    begin = step.StepStart(n_int=12, frac=16384, band=8, trim=4, gain=gain, cpcode=24, bbtrim=6,
+                           preset_vctrl=lock, lock_vctrl=lock - frequency_error * target / kvco,
+                           initial_error=-0.5e-9)
+    errors, levels = step.trajectory(copy.deepcopy(params), begin, TEN)
+    return errors, levels[:TEN]
+
+
+@pytest.mark.parametrize("frequency_error", [0.0, 0.002, -0.002])
+def test_ten_cycles_of_the_same_model_agree(frequency_error):
+    model = ten_cycles(NOMINAL, frequency_error)
+    worst, parts = step.cycles_error_pct(*model, *model)
+    assert worst == 0.0 and set(parts) == {"moves", "steps", "final"}
+
+
+def test_ten_cycles_start_error_read_slightly_off_passes():
+    worst, _ = step.cycles_error_pct(*ten_cycles(NOMINAL, 0.0011), *ten_cycles(NOMINAL, 0.001))
+    assert worst < 10.0
+
+
+@pytest.mark.parametrize("frequency_error", [0.0, 0.002, -0.002])
+@pytest.mark.parametrize("scale", [1.5, 1 / 1.5])
+def test_ten_cycles_catch_kvco_off_by_half(scale, frequency_error):
+    transistor = ten_cycles(kvco_scaled(NOMINAL, scale), frequency_error)
+    worst, parts = step.cycles_error_pct(*ten_cycles(NOMINAL, frequency_error), *transistor)
+    assert worst > 20.0
+    assert parts["moves"] > 20.0
+
+
+def test_ten_cycles_kvco_scale_moves_the_gain_only():
+    scaled = Plant(kvco_scaled(NOMINAL, 1.5))
+    plant = Plant(copy.deepcopy(NOMINAL))
+    lock = step.lock_vctrl(plant, 8, 12.25 / REF_PERIOD)
+    assert step.lock_vctrl(scaled, 8, 12.25 / REF_PERIOD) == pytest.approx(lock, abs=1e-4)
+    assert scaled.ring_frequency(8, lock)[1] == pytest.approx(1.5 * plant.ring_frequency(8, lock)[1], rel=1e-3)
+
+
+def test_ten_cycles_known_parts_in_both_orders():
+    errors = np.array([-500.0, -400.0, -250.0, -150.0, -100.0]) * 1e-12
+    levels = np.array([0.900, 0.898, 0.897, 0.897, 0.898])
+    shifted = errors + np.array([0.0, 10.0, 20.0, 30.0, 40.0]) * 1e-12
+    moves = np.diff(errors)
+    expected = 100 * 10e-12 / np.sqrt(np.mean(moves ** 2))
+    worst, parts = step.cycles_error_pct(shifted, levels, errors, levels)
+    assert parts["moves"] == pytest.approx(expected, rel=1e-9)
+    assert parts["steps"] == 0.0
+    assert parts["final"] == pytest.approx(100 * 40 / 500, rel=1e-9)
+    assert worst == pytest.approx(max(expected, 8.0), rel=1e-9)
+    back, back_parts = step.cycles_error_pct(errors, levels, shifted, levels)
+    assert back_parts["moves"] == pytest.approx(100 * 10e-12 / np.sqrt(np.mean(np.diff(shifted) ** 2)), rel=1e-9)
+    assert back_parts["final"] == pytest.approx(100 * 40 / 500, rel=1e-9)
+
+    # a doubled vctrl step shows in steps alone
+    doubled = levels.copy()
+    doubled[1:] = levels[0] + 2 * (levels[1:] - levels[0])
+    _, step_parts = step.cycles_error_pct(errors, doubled, errors, levels)
+    assert step_parts["steps"] == pytest.approx(100.0, rel=1e-6)
+    assert step_parts["moves"] == 0.0
+
+
+def test_ten_cycles_garbled_input_fails():
+    errors = np.linspace(-500e-12, -100e-12, TEN)
+    levels = np.linspace(0.900, 0.898, TEN)
+    with pytest.raises(ValueError):
+        step.cycles_error_pct(errors[:3], levels[:3], errors[:3], levels[:3])
+    broken = errors.copy()
+    broken[4] = np.nan
+    with pytest.raises(ValueError):
+        step.cycles_error_pct(errors, levels, broken, levels)
+    with pytest.raises(ValueError):
+        step.cycles_error_pct(errors, levels, np.full(TEN, -500e-12), np.full(TEN, 0.9))
+
+
+# ----------------------------------------------------------------------------
 # Loop-gain calibration target
 # ----------------------------------------------------------------------------
 
