@@ -270,8 +270,73 @@ def admittance_fit(frequency, admittance):
 # ----------------------------------------------------------------------------
 # gs_mmdload stands in for gs_mmd on ph0 as well, since the divider's kit flops
 # double the deck's set-up time; the replica is 1.3 fF heavier than gs_mmd.
+#
+# The bank steps that a band leaves open float on their switches' junctions.
+# From the kick their plates start at 0 V and the ring's swing pumps them up
+# over hundreds of nanoseconds, and the ring speeds up with them, by 0.45 %
+# at ss_hot in band 13 from 2 ns to 1 us. Closing a step grounds its plate at
+# once, and a vctrl step leaves the plates as they were. So the preset run
+# holds band 15, where every step floats, for RING_SETTLE_PERIODS and then
+# reads the bands from 15 down; the curve runs and the ten transistor cycles
+# start from the ring's state at the end of their band in that run, kept in
+# RING_STATES.
 
-def ring_body(corner, preset_vctrl):
+RING_SETTLE_PERIODS = 200
+RING_STATES         = "ring_states.json"
+RING_STATE_NODES    = ["a1p", "a2p", "a3p", "a4p", "a1n", "a2n", "a3n", "a4n"]
+START_TABLE_NS      = [2, 5, 10, 20, 40, 80, 120, 200, 300, 400, 500]
+START_TABLE_PERIODS = 8
+
+
+def kick_lines(vdd):
+    return ["", "* start kick, the same state every run",
+            f".ic v(xring.a1p)={vdd} v(xring.a1n)=0"]
+
+
+def state_lines(state, band, prefix="xring"):
+    """.ic lines that start the ring from a state of the preset run in its band.
+
+    Every open step of a bank takes the plate voltage read on that bank's
+    step 1, since all open plates of a node float alike.
+    """
+    lines = [f".ic v({prefix}.{node})={state[node]:.6f}" for node in RING_STATE_NODES]
+    for node in RING_STATE_NODES:
+        plates = " ".join(f"v({prefix}.xba{node[1:]}.cap{step})={state['plate_' + node]:.6f}"
+                          for step in range(1, band + 1))
+        if plates:
+            lines.append(f".ic {plates}")
+    return lines
+
+
+def state_measures(name, moment):
+    """meas lines that read the ring's nodes and each bank's step-1 plate at a moment."""
+    lines = []
+    for node in RING_STATE_NODES:
+        lines.append(f"meas tran {name}_{node} find v(xring.{node}) at={moment:.6e}")
+        lines.append(f"meas tran {name}_plate_{node} find v(xring.xba{node[1:]}.cap1) at={moment:.6e}")
+    return lines
+
+
+def read_state(log, name):
+    state = {}
+    for key in RING_STATE_NODES + [f"plate_{node}" for node in RING_STATE_NODES]:
+        match = re.search(rf"(?m)^{name}_{key}\s*=\s*([-+0-9.eE]+)", log)
+        if not match:
+            raise FitError(f"the preset run printed no {name}_{key}")
+        state[key] = float(match[1])
+    return state
+
+
+def load_states(folder):
+    """The ring's state at the end of each band of this run's preset fit."""
+    path = Path(folder) / RING_STATES
+    if not path.is_file():
+        raise FitError(f"no {RING_STATES}: the preset fit, which reads the ring's states, has not run here")
+    return {int(band): state for band, state in json.loads(path.read_text()).items()}
+
+
+def ring_body(corner, preset_vctrl, start=None):
+    """The ring deck's body, started by the kick, or from start = (state, band)."""
     vdd = corner.vdd
     body = [f"vctl vctrl_src 0 pwl(0 {preset_vctrl} 1 {preset_vctrl})",
             "rctl vctrl_src vctrl 3k",
@@ -286,42 +351,47 @@ def ring_body(corner, preset_vctrl):
                  f"xbuf{phase} vdd vss ph{phase} clk{phase} gs_buf",
                  f"cpad{phase} clk{phase} vss 100f",
                  f"cw_ph{phase} ph{phase} vss 12f"]
-    body += ["", "* start kick, the same state every run",
-             f".ic v(xring.a1p)={vdd} v(xring.a1n)=0",
-             ".option chgtol=1e-13 klu"]
-    return body
+    if start is None:
+        body += kick_lines(vdd)
+    else:
+        body += ["", "* the ring's settled state at the end of its band in the preset run", *state_lines(*start)]
+    return body + [".option chgtol=1e-13 klu"]
 
 
 def ring_shape(vctrl):
     return np.interp(vctrl, RING_SHAPE_VOLTS, RING_SHAPE)
 
 
-def ring_runs(folder, corner, name, runs, extra=((), ())):
-    """Each run is a staircase of (band, vctrl, hold) steps with its tmax; returns the file of each.
+def ring_runs(folder, corner, name, runs, extra=((), ()), start=None, after=()):
+    """Each run is a staircase of (band, vctrl, hold) steps with its tmax; returns the file of each and the log.
 
-    extra holds further control lines and their outputs, run in the same deck.
+    extra holds further control lines and their outputs, run in the same
+    deck; after holds control lines for each run, read before the next.
+    start = (state, band) starts every run from that state, else the kick.
     """
     control = []
     outputs = []
     for index, (steps, tmax) in enumerate(runs):
-        levels, bands, start = [], [], 0.0
+        levels, bands, begin = [], [], 0.0
         for band, level, hold in steps:
-            levels += [f"{start:.6e} {level}", f"{start + hold - 20e-12:.6e} {level}"]
-            bits = [f"{start:.6e} {corner.vdd * ((band >> bit) & 1)}" for bit in range(4)]
-            bits2 = [f"{start + hold - 20e-12:.6e} {corner.vdd * ((band >> bit) & 1)}" for bit in range(4)]
+            levels += [f"{begin:.6e} {level}", f"{begin + hold - 20e-12:.6e} {level}"]
+            bits = [f"{begin:.6e} {corner.vdd * ((band >> bit) & 1)}" for bit in range(4)]
+            bits2 = [f"{begin + hold - 20e-12:.6e} {corner.vdd * ((band >> bit) & 1)}" for bit in range(4)]
             bands.append((bits, bits2))
-            start += hold
+            begin += hold
         for bit in range(4):
             points = " ".join(f"{first[bit]} {second[bit]}" for first, second in bands)
             control.append(f"alter @vband{bit}[pwl] = [ {points} ]")
         control += [f"alter @vctl[pwl] = [ {' '.join(levels)} ]",
-                    f"tran {tmax:.4e} {start:.6e} 0 {tmax:.4e}",
+                    f"tran {tmax:.4e} {begin:.6e} 0 {tmax:.4e}",
                     f"wrdata {name}_{index}.txt v(xring.a1p) v(xring.a1n) v(vctrl)",
+                    *(after[index] if index < len(after) else []),
                     "destroy all"]
         outputs.append(f"{name}_{index}.txt")
-    simulate(folder, name, deck(corner, "ring frequency", ring_body(corner, runs[0][0][0][1]), control + list(extra[0])),
-             outputs + list(extra[1]))
-    return outputs
+    body = ring_body(corner, runs[0][0][0][1], start)
+    log = simulate(folder, name, deck(corner, "ring frequency", body, control + list(extra[0])),
+                   outputs + list(extra[1]))
+    return outputs, log
 
 
 def staircase_frequencies(folder, corner, name, steps, settles):
@@ -344,45 +414,70 @@ def staircase_frequencies(folder, corner, name, steps, settles):
     return volts, hertz
 
 
-def fit_ring_preset(folder, corner, preset_vctrl):
-    """Frequency of every band at the preset level, four bands a run.
+def start_table(folder, name, stop):
+    """The ring's frequency against time from the kick, over START_TABLE_PERIODS from each time."""
+    time, (positive, negative, _) = table(folder, name, 3)
+    edges = fm.smooth_crossings(time, positive - negative, 0.0)
+    rows = []
+    for moment in START_TABLE_NS:
+        after = edges[edges >= moment * 1e-9]
+        if after.size <= START_TABLE_PERIODS or after[START_TABLE_PERIODS] > stop:
+            break
+        rows.append((moment, START_TABLE_PERIODS / (after[START_TABLE_PERIODS] - after[0])))
+    if len(rows) < 3:
+        raise FitError("the preset run's settling hold is too short for a start table")
+    return rows
 
-    Each band is held for 3.2 periods of its estimate and the full periods
-    that start one estimated period or more after the band change are taken,
-    since the first period after a change is off by about 2 %.
+
+def fit_ring_preset(folder, corner, preset_vctrl):
+    """Frequency of every band at the preset level, in one run from the start kick.
+
+    Band 15 is held RING_SETTLE_PERIODS of its estimate, then every band
+    from 15 down to 0 is held 3.2 periods of its estimate, and the full
+    periods that start one estimated period or more after the band change
+    are taken. The ring's state at the end of each band goes to
+    RING_STATES, and its frequency against time from the kick is printed.
     """
     known = corner.name in RING_SPEED
     speed = RING_SPEED.get(corner.name, 1.0)
     cycles, fast = (3.2, 1.2) if known else (5.0, 1.7)
-    runs, plans = [], []
-    for first in range(0, 16, 4):
-        steps, settles = [], []
-        for band in range(first, first + 4):
-            estimate = RING_BAND8_HZ * speed * RING_BAND_RATIO ** (band - 8) * ring_shape(preset_vctrl) / ring_shape(0.9)
-            hold = (cycles + (2.0 if band == first else 0.0)) / estimate
-            steps.append((band, preset_vctrl, hold))
-            settles.append((3.0 if band == first else 1.0) / estimate)
-        runs.append((steps, 1 / (STEPS_PER_CYCLE * fast * estimate)))
-        plans.append((steps, settles))
-    files = ring_runs(folder, corner, "ring_preset", runs)
-    result = {}
-    for (steps, settles), name in zip(plans, files):
-        _, hertz = staircase_frequencies(folder, corner, name, steps, settles)
-        result |= {band: value for (band, _, _), value in zip(steps, hertz)}
-    return result
+    estimates = {band: RING_BAND8_HZ * speed * RING_BAND_RATIO ** (band - 8) * ring_shape(preset_vctrl)
+                 / ring_shape(0.9) for band in range(16)}
+    settle = RING_SETTLE_PERIODS / estimates[15]
+    steps, settles, after, moment = [], [], [], 0.0
+    for band in range(15, -1, -1):
+        hold = cycles / estimates[band] + (settle if band == 15 else 0.0)
+        steps.append((band, preset_vctrl, hold))
+        settles.append(1.0 / estimates[band] + (settle if band == 15 else 0.0))
+        moment += hold
+        after += state_measures(f"b{band}", moment - 0.1e-9)
+    tmax = 1 / (STEPS_PER_CYCLE * fast * estimates[15])
+    files, log = ring_runs(folder, corner, "ring_preset", [(steps, tmax)], after=[after])
+    _, hertz = staircase_frequencies(folder, corner, files[0], steps, settles)
+
+    states = {band: read_state(log, f"b{band}") for band in range(16)}
+    (Path(folder) / RING_STATES).write_text(json.dumps(states, indent=1))
+    for moment, frequency in start_table(folder, files[0], settle):
+        print(f"ring_start_mhz_{moment}ns = {frequency / 1e6:.3f}")
+    return {band: value for (band, _, _), value in zip(steps, hertz)}
 
 
 def fit_ring_curves(folder, corner, bands, preset_vctrl, guess, isf_band=None):
-    """Frequency against vctrl in the given bands, two staircase runs a band.
+    """Frequency against vctrl in the given bands, a deck a band with two staircase runs.
 
-    The lower and upper levels run apart, each with the time step of its
-    fastest level. Each level is held for 2.8 periods of its estimate, the
-    first of a run for two more, and the full periods that start 0.6
-    estimated periods or more after the step are taken.
+    Each deck starts from the ring's state at the end of its band in the
+    preset run. The lower and upper levels run apart, each with the time
+    step of its fastest level. Each level is held for 2.8 periods of its
+    estimate, the first of a run for two more, and the full periods that
+    start 0.6 estimated periods or more after the step are taken.
     """
-    runs, plans = [], []
+    if isf_band is not None and isf_band not in bands:
+        raise FitError(f"the ISF band {isf_band} is not among the fitted bands {bands}")
+    states = load_states(folder)
     split = len(CURVE_LEVELS) // 2
+    curves = {band: {"vctrl": [], "freq": []} for band in bands}
     for band in bands:
+        runs, plans = [], []
         for levels in (CURVE_LEVELS[:split], CURVE_LEVELS[split:]):
             frequencies = guess[band] * ring_shape(levels) / ring_shape(preset_vctrl)
             holds = [2.8 / f for f in frequencies]
@@ -391,14 +486,13 @@ def fit_ring_curves(folder, corner, bands, preset_vctrl, guess, isf_band=None):
             settles[0] += 2.0 / frequencies[0]
             steps = [(band, level, hold) for level, hold in zip(levels, holds)]
             runs.append((steps, 1 / (STEPS_PER_CYCLE * 1.1 * max(frequencies))))
-            plans.append((band, steps, settles))
-    extra = isf_lines(corner, isf_band, preset_vctrl, guess[isf_band]) if isf_band is not None else ((), ())
-    files = ring_runs(folder, corner, "ring_curves", runs, extra)
-    curves = {band: {"vctrl": [], "freq": []} for band in bands}
-    for (band, steps, settles), name in zip(plans, files):
-        volts, hertz = staircase_frequencies(folder, corner, name, steps, settles)
-        curves[band]["vctrl"] += volts
-        curves[band]["freq"] += hertz
+            plans.append((steps, settles))
+        extra = isf_lines(corner, isf_band, preset_vctrl, guess[isf_band]) if band == isf_band else ((), ())
+        files, _ = ring_runs(folder, corner, f"ring_curves_{band}", runs, extra, start=(states[band], band))
+        for (steps, settles), name in zip(plans, files):
+            volts, hertz = staircase_frequencies(folder, corner, name, steps, settles)
+            curves[band]["vctrl"] += volts
+            curves[band]["freq"] += hertz
     for band, curve in curves.items():
         if np.any(np.diff(curve["freq"]) <= 0):
             raise FitError(f"band {band} does not rise with vctrl: {curve['freq']}")

@@ -324,6 +324,72 @@ def test_staircase_frequencies_fail_on_a_garbled_file(tmp_path):
         staircase_frequencies(tmp_path, Corner("tt", 1.8, 27, "", ""), "missing.txt", [(8, 0.6, 1e-9)], [0.2e-9])
 
 
+def ring_file(path, frequency_of, stop, step=5e-12):
+    """A wrdata file of a1p, a1n and vctrl whose frequency follows frequency_of(time)."""
+    time = np.arange(0, stop, step)
+    phase = np.cumsum(frequency_of(time)) * step
+    np.savetxt(path, np.column_stack([time, 0.9 + 0.8 * np.sin(2 * np.pi * phase),
+                                      time, 0.9 - 0.8 * np.sin(2 * np.pi * phase), time, 0.85 + 0 * time]))
+
+
+def test_start_table_follows_a_rising_frequency(tmp_path):
+    from benches.fits import START_TABLE_PERIODS, start_table
+
+    def frequency(time):
+        return 600e6 + 3e6 * (1 - np.exp(-time / 40e-9))
+
+    ring_file(tmp_path / "start.txt", frequency, 130e-9)
+    rows = start_table(tmp_path, "start.txt", 125e-9)
+    assert [moment for moment, _ in rows] == [2, 5, 10, 20, 40, 80]
+    for moment, value in rows:
+        middle = moment * 1e-9 + 0.5 * START_TABLE_PERIODS / 600e6
+        assert value == pytest.approx(frequency(middle), rel=2e-4)
+
+
+def test_start_table_of_a_short_hold_fails(tmp_path):
+    from benches.fits import start_table
+    ring_file(tmp_path / "start.txt", lambda time: 600e6 + 0 * time, 12e-9)
+    with pytest.raises(FitError):
+        start_table(tmp_path, "start.txt", 12e-9)
+    with pytest.raises(FitError):
+        start_table(tmp_path, "absent.txt", 12e-9)
+
+
+STATE = {node: 0.1 * index for index, node in enumerate(["a1p", "a2p", "a3p", "a4p", "a1n", "a2n", "a3n", "a4n"])}
+STATE |= {f"plate_{node}": 0.3 + 0.01 * index for index, node in enumerate(["a1p", "a2p", "a3p", "a4p",
+                                                                          "a1n", "a2n", "a3n", "a4n"])}
+
+
+def test_state_lines_set_every_open_plate_of_the_band():
+    from benches.fits import state_lines
+    text = "\n".join(state_lines(STATE, 2, "xcore.xring"))
+    assert "v(xcore.xring.a3p)=0.200000" in text
+    assert "v(xcore.xring.xba2n.cap1)=0.350000" in text and "v(xcore.xring.xba2n.cap2)=0.350000" in text
+    assert "cap3" not in text
+    assert text.count(".ic") == 16
+    closed = "\n".join(state_lines(STATE, 0))
+    assert "cap" not in closed and closed.count(".ic") == 8
+
+
+def test_read_state_from_a_log_and_a_missing_value_fails():
+    from benches.fits import read_state
+    log = "\n".join(f"b13_{key}             =  {value:.6e}" for key, value in STATE.items())
+    assert read_state("noise\n" + log, "b13") == pytest.approx(STATE)
+    with pytest.raises(FitError):
+        read_state(log.replace("b13_plate_a4n", "b13_plate_a4x"), "b13")
+    with pytest.raises(FitError):
+        read_state(log, "b12")
+
+
+def test_states_written_and_read_by_band(tmp_path):
+    import json
+    from benches.fits import RING_STATES, load_states
+    with pytest.raises(FitError):
+        load_states(tmp_path)
+    (tmp_path / RING_STATES).write_text(json.dumps({"13": STATE}))
+    assert load_states(tmp_path)[13] == STATE
+
+
 def test_used_bands_pick_the_nearest_band_to_each_case():
     from benches.fits import used_bands
     preset = {band: 380e6 * 1.068 ** band for band in range(16)}
