@@ -273,7 +273,7 @@ def admittance_fit(frequency, admittance):
 #
 # The bank steps that a band leaves open float on their switches' junctions.
 # From the kick their plates start at 0 V and the ring's swing pumps them up
-# over hundreds of nanoseconds, and the ring speeds up with them, by 0.45 %
+# over hundreds of nanoseconds, and the ring speeds up with them, by 0.6 %
 # at ss_hot in band 13 from 2 ns to 1 us. Closing a step grounds its plate at
 # once, and a vctrl step leaves the plates as they were. So the preset run
 # holds band 15, where every step floats, for RING_SETTLE_PERIODS and then

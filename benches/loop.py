@@ -14,6 +14,7 @@ import numpy as np
 
 from benches.measure import MeasureError, crossings, lock_decision, phase_errors, read_columns
 from tb.sim import RTL
+from benches import fits
 
 ROOT            = Path(__file__).resolve().parent.parent
 REF_PERIOD      = 20e-9
@@ -29,17 +30,24 @@ RESET_RELEASE   = 0.6e-9
 # ----------------------------------------------------------------------------
 # Transistor run: ten cycles started in lock
 # ----------------------------------------------------------------------------
-# The run starts at the model's lock vctrl with the ring kicked from one
-# state. The reference source starts high and falls at FIRST_FALL, which
-# launches gs_ctrl's first ratio and code before the divider's first reload;
-# its first rise is placed from a probe of the same deck, held there, that
+# The run starts at the model's lock vctrl with the ring in the state it
+# reached at the end of its band in the ring fit's preset run, since from a
+# kick its open bank plates take hundreds of nanoseconds to settle, and on
+# the chip the band is set microseconds before the loop closes. The
+# reference source starts high and falls at FIRST_FALL, which launches
+# gs_ctrl's first ratio and code before the divider's first reload; its
+# first rise is placed from a probe of the same deck, held there, that
 # finds the divider's first fb edge. The first refd edge then comes
 # TRANSISTOR_ERROR after it, and every later cycle runs at the reference
 # period. The figures are the divider's count against the accumulator's
-# ratios, and the sign of the correction.
+# ratios, the sign of the correction, and the ring's own frequency before
+# the first fb edge, from which the model starts.
 
 TRANSISTOR_CYCLES = 10
 TRANSISTOR_ERROR  = 0.5e-9               # refd later than fb at the first comparison
+START_SKIP        = 0.5e-9               # the ring runs steadily from its .ic state at once
+START_PERIODS     = 3                    # ring periods, at least, before the first fb edge
+VCTRL_WINDOW      = 4e-9                 # vctrl's mean before each reference edge
 FIRST_FALL        = 1.2e-9               # after the reset release at RESET_RELEASE
 PROBE_STOP        = 30e-9                # the first fb rise comes up to 17 VCO periods in
 SOURCE_EDGE       = 100e-12
@@ -167,7 +175,8 @@ def ctrl_lines(folder, vdd, levels, bridged):
     ]
 
 
-def deck(folder, vdd, state, reference, stop, record, controls=True):
+def deck(folder, vdd, state, reference, stop, record, ring_start, controls=True):
+    """The transistor deck, its ring started by ring_start's .ic lines."""
     step = 1 / (STEPS_PER_CYCLE * VCO_HZ)
     vctrl = state["vctrl"]
     levels = reset_levels(state)
@@ -194,11 +203,11 @@ def deck(folder, vdd, state, reference, stop, record, controls=True):
         "* bench; an unloaded gs_buf slowed the run threefold at ff_cold (failure note 1.16)",
         *(f"cout{phase} clk{phase} vss {CLOCK_LOAD:.0e}" for phase in range(8)),
         "",
-        "* filter at the lock level, both detector halves idle, and a kick that",
-        "* starts the ring from one state every run",
+        "* filter at the lock level, both detector halves idle, and the ring in",
+        "* its settled state from the ring fit's preset run",
         f".ic v(vctrl)={vctrl} v(xcore.xlpf.nzero)={vctrl}",
         *pfd_idle(vdd),
-        f".ic v(xcore.xring.a1p)={vdd} v(xcore.xring.a1n)=0",
+        *ring_start,
         "",
         "* KLU and a charge tolerance of 0.1 fC each halve the run time; the",
         "* ring bench found the looser tolerance within 0.3 % in frequency.",
@@ -210,10 +219,11 @@ def deck(folder, vdd, state, reference, stop, record, controls=True):
         "* any XSPICE device makes ngspice drop trtol from 7 to 1, which",
         "* rejects a quarter of the steps; xtrtol keeps the analog default",
         "set xtrtol=7",
-        "save v(ref) v(refd) v(fb) v(vctrl) v(en) v(preset) v(xcore.ph0)",
+        "save v(ref) v(refd) v(fb) v(vctrl) v(en) v(preset) v(xcore.ph0) v(xcore.xring.a1p) v(xcore.xring.a1n)",
         f"tran {step:.4e} {stop:.6e} 0 {step:.4e}",
         "rusage totiter traniter trantime",
         f"wrdata {record} v(ref) v(refd) v(fb) v(vctrl) v(xcore.ph0)",
+        f"wrdata ring_{record} v(xcore.xring.a1p) v(xcore.xring.a1n)",
         *(["wrdata controls.txt v(en) v(preset)"] if controls else []),
         ".endc",
         ".end",
@@ -528,17 +538,50 @@ def correction_right(step, initial, left):
     return step * initial < 0 and abs(left) < 1
 
 
+def start_frequency(record, fb_edge):
+    """The ring's mean frequency from START_SKIP to the first fb edge, before the pump has acted."""
+    time, (positive, negative) = read_columns(record, 2)
+    edges = fits.fm.smooth_crossings(time, positive - negative, 0.0)
+    edges = edges[(edges >= START_SKIP) & (edges <= fb_edge)]
+    if edges.size < START_PERIODS + 1:
+        raise BenchError(f"{edges.size} ring edges before the first fb edge, fewer than {START_PERIODS + 1}")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def vctrl_at(time, vctrl, edges):
+    """vctrl at each reference edge, before that cycle's refd edge: its mean over VCTRL_WINDOW up to the edge.
+
+    The mean takes out the ring's ripple on vctrl, about 0.1 mV peak to
+    peak, which is a fifth of a late vctrl step.
+    """
+    means = []
+    for edge in edges:
+        inside = (time >= edge - VCTRL_WINDOW) & (time <= edge)
+        if np.count_nonzero(inside) < 2:
+            raise BenchError(f"no vctrl samples in the {VCTRL_WINDOW * 1e9:.0f} ns before {edge * 1e9:.3f} ns")
+        means.append(np.trapezoid(vctrl[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+    return np.array(means)
+
+
 def transistor_run(folder, vdd, state, lock_vctrl, first_refd_delay, expected_ratios):
-    """Ten cycles on transistors from the lock vctrl; the count and correction figures, printed."""
+    """Ten cycles on transistors from the lock vctrl, the ring settled; figures printed, the run's trajectory returned."""
     build_ctrl(folder, state)
+    band = int(state["band"])
+    try:
+        ring_state = fits.load_states(folder)[band]
+    except (fits.FitError, KeyError):
+        raise BenchError(f"the ring fit left no settled state of band {band}") from None
+    ring_start = fits.state_lines(ring_state, band, "xcore.xring")
     started_state = dict(state, vctrl=lock_vctrl)
-    probe = deck(folder, vdd, started_state, reference_source(vdd, None, 0), PROBE_STOP, "probe.txt", False)
+    probe = deck(folder, vdd, started_state, reference_source(vdd, None, 0), PROBE_STOP, "probe.txt", ring_start,
+                 False)
     simulate(folder, probe, "probe")
     fb_edge = first_fb_edge(folder / "probe.txt", vdd)
     rise = first_rise(fb_edge, first_refd_delay)
     print(f"tran_first_fb_ns = {fb_edge * 1e9:.4f}")
     stop = rise + (TRANSISTOR_CYCLES - 0.5) * REF_PERIOD
-    text = deck(folder, vdd, started_state, reference_source(vdd, rise, TRANSISTOR_CYCLES), stop, "transistor.txt")
+    text = deck(folder, vdd, started_state, reference_source(vdd, rise, TRANSISTOR_CYCLES), stop, "transistor.txt",
+                ring_start)
     reversals = simulate(folder, text, "transistor")[1]
     print_reversals(reversals)
     check_controls(folder / "controls.txt", vdd)
@@ -557,6 +600,7 @@ def transistor_run(folder, vdd, state, lock_vctrl, first_refd_delay, expected_ra
     count_ok = (len(counts) >= TRANSISTOR_CYCLES - 1 and pairs.shape[0] == refd_edges.size
                 and counts == list(expected_ratios[:len(counts)]))
     sign_ok = correction_right(step, initial, shrink)
+    frequency = start_frequency(folder / "ring_transistor.txt", fb_edges[0])
     print(f"tran_initial_error_ps = {initial * 1e12:.1f}")
     print(f"tran_cycles = {refd_edges.size}")
     print(f"tran_counts = {' '.join(str(count) for count in counts)}")
@@ -564,8 +608,12 @@ def transistor_run(folder, vdd, state, lock_vctrl, first_refd_delay, expected_ra
     print(f"tran_first_step_mv = {step * 1e3:.3f}")
     print(f"tran_error_left = {shrink:.3f}")
     print(f"tran_correction_ok = {int(sign_ok)}")
+    print(f"tran_errors_ps = {' '.join(f'{value * 1e12:.1f}' for value in errors[:, 1])}")
+    print(f"tran_start_mhz = {frequency / 1e6:.4f}")
     check_initial_error(initial, TRANSISTOR_ERROR)
-    return {"count_ok": count_ok, "correction_ok": sign_ok, "counts": counts}
+    return {"count_ok": count_ok, "correction_ok": sign_ok, "counts": counts, "initial_error": initial,
+            "errors": errors[:, 1], "vctrl": vctrl_at(time, vctrl, ref_edges[:refd_edges.size]),
+            "start_frequency": frequency}
 
 
 def check_controls(record, vdd):

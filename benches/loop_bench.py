@@ -203,15 +203,53 @@ def settling_bench(folder, vdd):
     clock.total()
 
 
+def transistor_start(plant, state, lock, run):
+    """The model's start from the ten cycles' own state: presets, first error, and the ring's frequency error.
+
+    The transistor ring ran at its measured start frequency at the lock
+    vctrl, so the model starts as far from its own lock point as that
+    frequency error is at the model's Kvco there.
+    """
+    kvco = plant.ring_frequency(int(state["band"]), lock)[1]
+    offset = (run["start_frequency"] - LOOP_HZ) / kvco
+    return step.StepStart(n_int=deck.N_INT, frac=deck.FRAC, band=int(state["band"]), trim=int(state["trim"]),
+                          gain=int(state["gain"]), cpcode=int(state["cpcode"]), bbtrim=int(state["bbtrim"]),
+                          preset_vctrl=lock, lock_vctrl=lock - offset, initial_error=-run["initial_error"])
+
+
+def compare_cycles(folder, params, start, run):
+    """step_error_pct of the ten cycles and its parts, the model started from their own state."""
+    transistor = -np.asarray(run["errors"], float)
+    model, levels = step.trajectory(params, start, transistor.size)
+    levels = levels[:transistor.size]
+    np.savetxt(folder / "cycles_model.txt",
+               np.column_stack([transistor, model, run["vctrl"][:transistor.size], levels]),
+               header="transistor_fb_minus_refd_s model_fb_minus_refd_s transistor_vctrl_v model_vctrl_v")
+    worst, parts = step.cycles_error_pct(model, levels, transistor, run["vctrl"])
+    return worst, parts, model, levels
+
+
 def transistor_bench(folder, vdd):
+    """Ten cycles on transistors, and the model from their own start against them."""
     clock = Clock()
     params, state = prepare(folder, clock)
     plant = Plant(params)
     lock = step.lock_vctrl(plant, int(state["band"]), LOOP_HZ)
     print(f"model_lock_vctrl = {lock:.4f}")
-    deck.transistor_run(folder, vdd, state, lock, first_refd_delay(plant, state),
-                        ratios(state, deck.TRANSISTOR_CYCLES + 2))
+    run = deck.transistor_run(folder, vdd, state, lock, first_refd_delay(plant, state),
+                              ratios(state, deck.TRANSISTOR_CYCLES + 2))
     clock.lap("transistor_run")
+
+    start = transistor_start(plant, state, lock, run)
+    worst, parts, model, levels = compare_cycles(folder, params, start, run)
+    print(f"tran_freq_error_pct = {100 * (run['start_frequency'] / LOOP_HZ - 1):.4f}")
+    print(f"model_errors_ps = {' '.join(f'{-value * 1e12:.1f}' for value in model)}")
+    print(f"tran_vctrl_steps_mv = {' '.join(f'{value * 1e3:.3f}' for value in np.diff(run['vctrl']))}")
+    print(f"model_vctrl_steps_mv = {' '.join(f'{value * 1e3:.3f}' for value in np.diff(levels))}")
+    for name, value in parts.items():
+        print(f"step_{name}_pct = {value:.2f}")
+    print(f"step_error_pct = {worst:.2f}")
+    clock.lap("step")
     clock.total()
 
 

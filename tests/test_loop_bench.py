@@ -156,6 +156,30 @@ def test_first_fb_edge(tmp_path):
         loop.first_fb_edge(tmp_path / "absent.txt", 1.8)
 
 
+def test_start_frequency_before_the_first_fb_edge(tmp_path):
+    time = np.arange(0, 30e-9, 5e-12)
+    phase = 612.5e6 * time + np.where(time > 20e-9, 5e6 * (time - 20e-9), 0.0)
+    np.savetxt(tmp_path / "ring.txt", np.column_stack([time, 0.9 + 0.8 * np.sin(2 * np.pi * phase),
+                                                      time, 0.9 - 0.8 * np.sin(2 * np.pi * phase)]))
+    assert loop.start_frequency(tmp_path / "ring.txt", 19.5e-9) == pytest.approx(612.5e6, rel=1e-4)
+    assert loop.start_frequency(tmp_path / "ring.txt", 29.5e-9) > 612.6e6
+    with pytest.raises(BenchError):
+        loop.start_frequency(tmp_path / "ring.txt", 4e-9)
+    with pytest.raises(MeasureError):
+        loop.start_frequency(tmp_path / "absent.txt", 19.5e-9)
+
+
+def test_vctrl_at_the_reference_edges_takes_out_the_ripple():
+    time = np.arange(0, 100e-9, 5e-12)
+    vctrl = 0.9 - 1e4 * time + 50e-6 * np.sin(2 * np.pi * 612.5e6 * time)
+    edges = np.array([20e-9, 40e-9])
+    expected = 0.9 - 1e4 * (edges - loop.VCTRL_WINDOW / 2)
+    assert loop.vctrl_at(time, vctrl, edges) == pytest.approx(expected, abs=10e-6)
+    assert abs(loop.vctrl_at(time, vctrl, edges[::-1])[0] - expected[1]) < 10e-6
+    with pytest.raises(BenchError):
+        loop.vctrl_at(time, vctrl, np.array([-10e-9]))
+
+
 # ----------------------------------------------------------------------------
 # Reset levels and wrapper
 # ----------------------------------------------------------------------------
