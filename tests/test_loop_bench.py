@@ -345,3 +345,37 @@ def test_settle_fb_leaves_a_kit_stage_with_the_divider_delay(tmp_path, monkeypat
 def test_settle_fb_stage_slower_than_the_divider_fails(tmp_path, monkeypatch):
     with pytest.raises(BenchError):
         settle_text(tmp_path, monkeypatch, 150e-12, 140e-12)
+
+
+# ----------------------------------------------------------------------------
+# Model from the ten cycles' own start
+# ----------------------------------------------------------------------------
+
+def test_model_starts_with_the_measured_frequency_error():
+    from model import step
+    params = json.loads((ROOT / "tests/cases/params_nominal.json").read_text())
+    plant = Plant(params)
+    state = dict(STATE, band=8, gain=int(round(1 / loop_bench.LOOP_HZ / plant.dtc_lsb(5) * 256)))
+    lock = step.lock_vctrl(plant, 8, loop_bench.LOOP_HZ)
+    for error in (0.002, -0.001):
+        run = {"start_frequency": loop_bench.LOOP_HZ * (1 + error), "initial_error": 0.5e-9}
+        start = loop_bench.transistor_start(plant, state, lock, run)
+        assert step.frequency_error(plant, start) == pytest.approx(error, rel=0.02)
+        assert start.initial_error == -0.5e-9 and start.band == 8
+
+
+def test_compare_cycles_of_the_model_itself_agree(tmp_path):
+    from model import step
+    params = json.loads((ROOT / "tests/cases/params_nominal.json").read_text())
+    plant = Plant(params)
+    state = dict(STATE, band=8, gain=int(round(1 / loop_bench.LOOP_HZ / plant.dtc_lsb(5) * 256)))
+    lock = step.lock_vctrl(plant, 8, loop_bench.LOOP_HZ)
+    run = {"start_frequency": loop_bench.LOOP_HZ * 1.001, "initial_error": 0.5e-9}
+    start = loop_bench.transistor_start(plant, state, lock, run)
+    errors, levels = step.trajectory(params, start, 10)
+    run |= {"errors": -errors, "vctrl": levels[:10]}
+    worst, parts, _, _ = loop_bench.compare_cycles(tmp_path, params, start, run)
+    assert worst == pytest.approx(0.0, abs=1e-9)
+    run["errors"] = errors
+    assert loop_bench.compare_cycles(tmp_path, params, start, run)[0] > 100.0
+    assert (tmp_path / "cycles_model.txt").is_file()
