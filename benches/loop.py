@@ -610,10 +610,11 @@ def transistor_run(folder, vdd, state, lock_vctrl, first_refd_delay, expected_ra
     print(f"tran_correction_ok = {int(sign_ok)}")
     print(f"tran_errors_ps = {' '.join(f'{value * 1e12:.1f}' for value in errors[:, 1])}")
     print(f"tran_start_mhz = {frequency / 1e6:.4f}")
+    print(f"tran_first_refd_ns = {(refd_edges[0] - ref_edges[0]) * 1e9:.4f}")
     check_initial_error(initial, TRANSISTOR_ERROR)
     return {"count_ok": count_ok, "correction_ok": sign_ok, "counts": counts, "initial_error": initial,
             "errors": errors[:, 1], "vctrl": vctrl_at(time, vctrl, ref_edges[:refd_edges.size]),
-            "start_frequency": frequency}
+            "start_frequency": frequency, "first_refd": float(refd_edges[0] - ref_edges[0])}
 
 
 def check_controls(record, vdd):

@@ -204,17 +204,20 @@ def settling_bench(folder, vdd):
 
 
 def transistor_start(plant, state, lock, run):
-    """The model's start from the ten cycles' own state: presets, first error, and the ring's frequency error.
+    """The model's start from the ten cycles' own state: presets, first edges, and the ring's frequency error.
 
     The transistor ring ran at its measured start frequency at the lock
     vctrl, so the model starts as far from its own lock point as that
-    frequency error is at the model's Kvco there.
+    frequency error is at the model's Kvco there. The first refd edge is
+    placed at its measured delay from the reference edge: the DTC's first
+    delay from its start state differed from the fitted one by up to 47 ps.
     """
     kvco = plant.ring_frequency(int(state["band"]), lock)[1]
     offset = (run["start_frequency"] - LOOP_HZ) / kvco
     return step.StepStart(n_int=deck.N_INT, frac=deck.FRAC, band=int(state["band"]), trim=int(state["trim"]),
                           gain=int(state["gain"]), cpcode=int(state["cpcode"]), bbtrim=int(state["bbtrim"]),
-                          preset_vctrl=lock, lock_vctrl=lock - offset, initial_error=-run["initial_error"])
+                          preset_vctrl=lock, lock_vctrl=lock - offset, initial_error=-run["initial_error"],
+                          first_refd=run["first_refd"])
 
 
 def compare_cycles(folder, params, start, run):

@@ -24,6 +24,7 @@ class StepStart:
     preset_vctrl: float          # vctrl at the start of the transistor run (V)
     lock_vctrl: float            # vctrl where the transistor run settled (V)
     initial_error: float = -1e-9  # fb minus refd at the first refd edge (s)
+    first_refd: float = None     # the first refd edge's delay from its reference edge, if measured (s)
 
 
 def lock_vctrl(plant, band, target):
@@ -79,6 +80,12 @@ def trajectory(params, start, cycles, **plant_options):
                         cpcode=start.cpcode, band=start.band, ratio=ratio)
     frequency = plant.ring_frequency(start.band, vctrl)[0]
     fb = plant.dtc_delay(code, start.trim) + start.initial_error
+    if start.first_refd is not None:
+        # the first refd edge where the transistor run had it, through the
+        # bypass path, whose delay is the plant's to set
+        plant.bypass_delay = start.first_refd
+        controls.bypass = 1
+        fb = start.first_refd + start.initial_error
     vco_edge = fb - plant.divider_delay
     if fb < 0:
         raise ValueError("the first fb edge would fall before the first reference edge")

@@ -358,7 +358,7 @@ def test_model_starts_with_the_measured_frequency_error():
     state = dict(STATE, band=8, gain=int(round(1 / loop_bench.LOOP_HZ / plant.dtc_lsb(5) * 256)))
     lock = step.lock_vctrl(plant, 8, loop_bench.LOOP_HZ)
     for error in (0.002, -0.001):
-        run = {"start_frequency": loop_bench.LOOP_HZ * (1 + error), "initial_error": 0.5e-9}
+        run = {"start_frequency": loop_bench.LOOP_HZ * (1 + error), "initial_error": 0.5e-9, "first_refd": 3e-9}
         start = loop_bench.transistor_start(plant, state, lock, run)
         assert step.frequency_error(plant, start) == pytest.approx(error, rel=0.02)
         assert start.initial_error == -0.5e-9 and start.band == 8
@@ -370,7 +370,7 @@ def test_compare_cycles_of_the_model_itself_agree(tmp_path):
     plant = Plant(params)
     state = dict(STATE, band=8, gain=int(round(1 / loop_bench.LOOP_HZ / plant.dtc_lsb(5) * 256)))
     lock = step.lock_vctrl(plant, 8, loop_bench.LOOP_HZ)
-    run = {"start_frequency": loop_bench.LOOP_HZ * 1.001, "initial_error": 0.5e-9}
+    run = {"start_frequency": loop_bench.LOOP_HZ * 1.001, "initial_error": 0.5e-9, "first_refd": 3e-9}
     start = loop_bench.transistor_start(plant, state, lock, run)
     errors, levels = step.trajectory(params, start, 10)
     run |= {"errors": -errors, "vctrl": levels[:10]}
