@@ -156,6 +156,30 @@ def test_first_fb_edge(tmp_path):
         loop.first_fb_edge(tmp_path / "absent.txt", 1.8)
 
 
+def test_start_frequency_before_the_first_fb_edge(tmp_path):
+    time = np.arange(0, 30e-9, 5e-12)
+    phase = 612.5e6 * time + np.where(time > 20e-9, 5e6 * (time - 20e-9), 0.0)
+    np.savetxt(tmp_path / "ring.txt", np.column_stack([time, 0.9 + 0.8 * np.sin(2 * np.pi * phase),
+                                                      time, 0.9 - 0.8 * np.sin(2 * np.pi * phase)]))
+    assert loop.start_frequency(tmp_path / "ring.txt", 19.5e-9) == pytest.approx(612.5e6, rel=1e-4)
+    assert loop.start_frequency(tmp_path / "ring.txt", 29.5e-9) > 612.6e6
+    with pytest.raises(BenchError):
+        loop.start_frequency(tmp_path / "ring.txt", 4e-9)
+    with pytest.raises(MeasureError):
+        loop.start_frequency(tmp_path / "absent.txt", 19.5e-9)
+
+
+def test_vctrl_at_the_reference_edges_takes_out_the_ripple():
+    time = np.arange(0, 100e-9, 5e-12)
+    vctrl = 0.9 - 1e4 * time + 50e-6 * np.sin(2 * np.pi * 612.5e6 * time)
+    edges = np.array([20e-9, 40e-9])
+    expected = 0.9 - 1e4 * (edges - loop.VCTRL_WINDOW / 2)
+    assert loop.vctrl_at(time, vctrl, edges) == pytest.approx(expected, abs=10e-6)
+    assert abs(loop.vctrl_at(time, vctrl, edges[::-1])[0] - expected[1]) < 10e-6
+    with pytest.raises(BenchError):
+        loop.vctrl_at(time, vctrl, np.array([-10e-9]))
+
+
 # ----------------------------------------------------------------------------
 # Reset levels and wrapper
 # ----------------------------------------------------------------------------
@@ -321,3 +345,37 @@ def test_settle_fb_leaves_a_kit_stage_with_the_divider_delay(tmp_path, monkeypat
 def test_settle_fb_stage_slower_than_the_divider_fails(tmp_path, monkeypatch):
     with pytest.raises(BenchError):
         settle_text(tmp_path, monkeypatch, 150e-12, 140e-12)
+
+
+# ----------------------------------------------------------------------------
+# Model from the ten cycles' own start
+# ----------------------------------------------------------------------------
+
+def test_model_starts_with_the_measured_frequency_error():
+    from model import step
+    params = json.loads((ROOT / "tests/cases/params_nominal.json").read_text())
+    plant = Plant(params)
+    state = dict(STATE, band=8, gain=int(round(1 / loop_bench.LOOP_HZ / plant.dtc_lsb(5) * 256)))
+    lock = step.lock_vctrl(plant, 8, loop_bench.LOOP_HZ)
+    for error in (0.002, -0.001):
+        run = {"start_frequency": loop_bench.LOOP_HZ * (1 + error), "initial_error": 0.5e-9, "first_refd": 3e-9}
+        start = loop_bench.transistor_start(plant, state, lock, run)
+        assert step.frequency_error(plant, start) == pytest.approx(error, rel=0.02)
+        assert start.initial_error == -0.5e-9 and start.band == 8
+
+
+def test_compare_cycles_of_the_model_itself_agree(tmp_path):
+    from model import step
+    params = json.loads((ROOT / "tests/cases/params_nominal.json").read_text())
+    plant = Plant(params)
+    state = dict(STATE, band=8, gain=int(round(1 / loop_bench.LOOP_HZ / plant.dtc_lsb(5) * 256)))
+    lock = step.lock_vctrl(plant, 8, loop_bench.LOOP_HZ)
+    run = {"start_frequency": loop_bench.LOOP_HZ * 1.001, "initial_error": 0.5e-9, "first_refd": 3e-9}
+    start = loop_bench.transistor_start(plant, state, lock, run)
+    errors, levels = step.trajectory(params, start, 10)
+    run |= {"errors": -errors, "vctrl": levels[:10]}
+    worst, parts, _, _ = loop_bench.compare_cycles(tmp_path, params, start, run)
+    assert worst == pytest.approx(0.0, abs=1e-9)
+    run["errors"] = errors
+    assert loop_bench.compare_cycles(tmp_path, params, start, run)[0] > 100.0
+    assert (tmp_path / "cycles_model.txt").is_file()
