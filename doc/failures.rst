@@ -223,6 +223,55 @@ otherwise, the runs were schematic benches at the typical corner.
    is 3.5 ps, so the trim spans -27.5 to 25.3 ps and cannot take out 30 ps
    either way (model fits).
 
+1.23 Settling run judged on a falling tail
+   The fixed 60-cycle run with 100 ps and 5 mV over its last 20 cycles read
+   locked at tt at 94.8 ps peak to peak with a mean of 153 ps and the error
+   still falling, and it would pass the 98 ps pattern of an 8 % DTC gain
+   error at F = 1/4. The run now goes on in 5-cycle steps (ngspice in pipe
+   mode, stop and resume) until 20 cycles hold at most 20 ps peak to peak,
+   a mean within 20 ps of the model's static error, a trend under 10 ps and
+   equal counts, capped at 150 cycles.
+
+1.24 Loss of lock at cycle 64 of the settling run
+   Once longer than 64 cycles, the settling run lost lock at cycle 64 at tt
+   and ss_hot and the sequence restarted. gs_lock_det, reset into tracking
+   with a window start of 0, judged its first window on fb edges counted
+   from reset, including those before the first reference edge. A reset
+   into tracking now takes its first window's start count and judges from
+   the second window.
+
+1.25 Settling run not settled at tt
+   On the new criterion ff_cold settled at cycle 90 (model 66), but tt ran
+   to its cap unsettled. From cycle 93 every window meets the mean and
+   trend figures, and peak to peak reads 26.7 ps at best. The error holds a
+   four-cycle pattern of about 15 ps, and every 20 cycles one cycle steps by
+   15 to 25 ps, which the model with its fixed DTC gain does not show. The
+   gain LMS and the carry of the gain's fraction bits are suspects, not yet
+   tested (loop bench runs before the cap was lowered to 150).
+
+1.26 Settling deck speed
+   The deck takes 351 points a cycle, 2400 of 2807 at its 66 ps step limit,
+   3.75 Newton iterations a point, with device evaluation 76 % of the time
+   and gs_dtc 854 of the 1362 transistors (8-cycle tt probe). Trapezoidal
+   steps of 200 ps or 1 ns rang and the loop ran away. Gear at 200 ps
+   placed the first refd edge 180 ps early. Steps set by the truncation
+   error at the default charge tolerance were closer to a 20 ps reference
+   but no cheaper. Gear at 400 ps with trtol 7 took a sixth fewer
+   iterations and kept within 18 ps over 8 cycles, but left 50 to 80 ps
+   patterns at tt and about 110 ps at ss_hot once refd and fb were close,
+   and was withdrawn. The deck keeps 66 ps trapezoidal steps, at 10 to
+   15 s a cycle under load.
+
+1.27 Ten transistor cycles against the model
+   The comparison of the model with the ten transistor cycles read 44.7 %
+   at ss_hot while the first refd edge came 47 ps early from the DTC's
+   start state, and 16.8 % at tt with vctrl read at single instants on the
+   ring's 0.1 mV ripple. The model now places its first refd edge at the
+   run's measured delay, and vctrl is the mean over the 4 ns before each
+   reference edge. The settled start moved the first fb edge to 7 to
+   9.5 ns, so the ring's start frequency is read from 0.5 ns over at least
+   two periods.
+
 2. Oscillator and buffers
 =========================
 
@@ -254,6 +303,20 @@ otherwise, the runs were schematic benches at the typical corner.
    vdd/2, where the search runs. At the preset the margin is -2.33 % at tt
    and -3.10 % at ff_cold, not +2.73 % and +4.84 %. The band re-run near a
    rail is not built, so the row is pending.
+
+2.7 Ring drifting after its start kick
+   At ss_hot the ten transistor cycles left 432 ps of a 529 ps error where
+   the model left 62 ps. The open band steps' floating MIM plates start at
+   0 V and are pumped by the ring's swing through the off switches' drain
+   junctions and channels, so they settle over microseconds (plate minimum
+   -0.55 V at 2 ns, -0.31 V at 250 ns, -0.25 V at 1 us) and the ring speeds
+   up by 0.6 % over 1 us in band 13 (ring-only probe decks). About +2 MHz of
+   that drift fell inside the ten cycles, and the fits read their curves
+   0.5 % low. The ring fit now holds band 15 for 200 periods from the kick,
+   prints the frequency against time, reads the bands from 15 down
+   (closing a step settles at once) and keeps each band's state, from which
+   the curve runs and the ten cycles start. The ten cycles at ss_hot then
+   left 13 ps of 453 ps. A bias on the open plates is not built.
 
 3. DTC and bias
 ===============
