@@ -18,7 +18,7 @@ RTL     := rtl/gs_accum.sv rtl/gs_regs.sv rtl/gs_seq.sv rtl/gs_band_search.sv rt
            rtl/gs_lms.sv rtl/gs_bwcal.sv rtl/gs_ctrl.sv
 BEH     := tb/gs_accum_cosim.sv benches/behavioural/gs_beh_loop.sv
 
-.PHONY: all venv build lint layout test loop transistors behavioural logic signoff dtc-table plots pending clean
+.PHONY: all venv build lint layout test loop transistors behavioural logic signoff dtc-table plots area pending clean
 
 all: build
 
@@ -107,6 +107,10 @@ plots:
 	cp build/signoff/gazestrobe/spec/loop/tt/lock_transient.png doc/plots/lock_transient.png
 	cp build/signoff/gazestrobe/spec/ring/tt/ring_bands.png doc/plots/ring_bands.png
 	cp build/signoff/gazestrobe/spec/model/tt/phase_noise.png doc/plots/phase_noise.png
+
+# block area estimates from the netlists and the kit LEF, with the drawn DTC core
+area: venv
+	$(PYTHON) -m benches.area
 
 pending:
 	cat signoff/pending
