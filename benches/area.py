@@ -24,11 +24,13 @@ class AreaError(ValueError):
 # The rules are deliberately simple. A MOSFET counts its active area alone,
 # w (all fingers) by l plus a 0.29 um source and drain strip on each side,
 # whatever its finger count. Wells, taps, guard rings, dummies and wiring are
-# left to the utilisation.
+# left to the utilisation. MIM and resistor arrays pack plate to plate and
+# take a utilisation of their own.
 
 DIFFUSION_UM       = 2 * 0.29   # source and drain strips beside the gate
-ANALOG_UTILISATION = 0.25       # any block with a kit device of its own
-CELL_UTILISATION   = 0.70       # blocks built of kit cells alone, row fill
+ANALOG_UTILISATION  = 0.25      # any block with a kit device of its own
+CELL_UTILISATION    = 0.70      # blocks built of kit cells alone, row fill
+PASSIVE_UTILISATION = 0.80      # MIM and resistor arrays, plate to plate
 
 MOSFETS = {
     "sky130_fd_pr__nfet_01v8",
@@ -185,11 +187,13 @@ class Tally:
     devices: int   = 0
     area:    float = 0.0
     analog:  bool  = False
+    passive: float = 0.0
     cells:   dict  = field(default_factory=dict)
 
     def add(self, other, copies=1):
         self.devices += other.devices * copies
         self.area += other.area * copies
+        self.passive += other.passive * copies
         self.analog = self.analog or other.analog
 
     @property
@@ -198,7 +202,7 @@ class Tally:
 
     @property
     def estimate(self):
-        return self.area / self.utilisation
+        return (self.area - self.passive) / self.utilisation + self.passive / PASSIVE_UTILISATION
 
 
 def footprint(instance, cells):
@@ -239,8 +243,9 @@ def tally(netlist, name, cells, stops=(), _path=()):
                 raise AreaError(f"{instance.where}: parameters on subcircuit {instance.model}")
             total.add(tally(netlist, instance.model, cells, stops, _path + (name,)))
         else:
-            total.add(Tally(_multiplier(instance), footprint(instance, cells),
-                            not instance.model.startswith(CELL)))
+            area = footprint(instance, cells)
+            passive = area if instance.model in CAPACITORS or RESISTOR.match(instance.model) else 0.0
+            total.add(Tally(_multiplier(instance), area, not instance.model.startswith(CELL), passive))
     return total
 
 
@@ -297,6 +302,7 @@ def main():
     print(f"{'total':<77}{total:>11.0f}")
     print(f"\ndevice footprint: MOSFET w x (l + {DIFFUSION_UM:.2f}) um2, MIM and resistor w x l, "
           f"kit cell its LEF size")
+    print(f"utilisation as printed for MOSFETs and kit cells, {PASSIVE_UTILISATION:.2f} for MIM and resistor area")
     print("drawn DTC core: figure gs_dtc_core.area_um2 of its sign-off run, from the drawn layout")
 
 

@@ -29,7 +29,11 @@ square-law bias reference, from a start level preset by an 8-bit capacitor
 DAC, until a comparator trips at the Vgs of a diode-connected pfet_01v8
 biased by the same current (after the relaxation oscillator of 'Low-voltage
 nanopower clock generator for RFID applications', sections 2 and 3). A
-3-bit slope trim raises the ramp current in steps of about 1.22.
+3-bit slope trim raises the ramp current in steps of about 1.22. The DTC's
+ramp, comparator and capacitor DAC form the leaf gs_dtc_core, which is
+drawn by a klayout.db script (layout/gs_dtc_core.py) and simulated from its
+extraction in every bench and in both loop runs. Its mode and trim decoding
+form the schematic leaf gs_dtc_ctl, and gs_dtc joins the two.
 
 2. Core ports
 =============
@@ -106,10 +110,17 @@ the following table.
        copy of the core current. Sinks ib_cp (10 uA at tt), ib_dtc and
        ib_thr, within 1 % 0.90 us or less after en. The output pins must
        stay above 0.45 V at 27 C and 0.6 V at 125 C.
-   * - gs_dtc
-     - Ramp on a MIM capacitor, 8-bit capacitor DAC whose plates swing rail to
-       rail, comparator tripping at a matched pfet_01v8 Vgs, 3-bit slope trim,
-       bypass mux. A larger code gives a longer delay.
+   * - gs_dtc_core
+     - Ramp on a MIM capacitor, 8-bit capacitor DAC of 256 cap_mim_m3_1
+       units whose plates swing rail to rail, comparator tripping at a
+       matched pfet_01v8 Vgs, slope-trim current sinks. A larger code gives
+       a longer delay. Drawn: the DAC units in a 16 by 16 common-centroid
+       array inside a ring of dummies tied to vss, the plate drivers in a
+       column of kit cells on each side, and the ramp track between two vss
+       lines.
+   * - gs_dtc_ctl
+     - Mode and slope-trim decoding and the bypass mux with refd's output
+       gate.
    * - gs_pfd
      - TSPC halves with keepers, reset through a NAND and three inverters,
        complementary outputs pulled to a common crossing.

@@ -43,6 +43,8 @@ def test_capacitor_resistor_and_cell(tmp_path):
                              ".ends blk\n")
     assert result.devices == 4
     assert result.area == pytest.approx(12 + 50 + 3.5 + 3.7536)
+    assert result.passive == pytest.approx(12 + 50 + 3.5)
+    assert result.estimate == pytest.approx(3.7536 / 0.25 + (12 + 50 + 3.5) / 0.8)
 
 
 def test_continuation_lines(tmp_path):
