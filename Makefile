@@ -61,13 +61,17 @@ $(VVP)/gs_ctrl_cosim.vvp: $(RTL) tb/gs_ctrl_cosim.sv
 # ----------------------------------------------------------------------------
 # Layout
 # ----------------------------------------------------------------------------
-# The core's GDS is never committed. Its script runs on the venv's klayout
-# module and also redraws doc/plots/gs_dtc_core.png.
+# The core's GDS is never committed. Its script runs on the machine's KLayout
+# python where PYTHON_EXE names one, else on the venv's pinned klayout
+# module, and also redraws doc/plots/gs_dtc_core.png. The venv is an
+# order-only need, so a planted layout fault's copy does not remake it.
+
+KLAYOUT_PYTHON := $(or $(PYTHON_EXE),$(PYTHON))
 
 layout: build/layout/gs_dtc_core.gds
 
-build/layout/gs_dtc_core.gds: layout/gs_dtc_core.py spice/gs_dtc_core.spice $(VENV)/pins.txt
-	$(PYTHON) layout/gs_dtc_core.py
+build/layout/gs_dtc_core.gds: layout/gs_dtc_core.py spice/gs_dtc_core.spice | $(VENV)/pins.txt
+	$(KLAYOUT_PYTHON) layout/gs_dtc_core.py
 
 # ----------------------------------------------------------------------------
 # Tests and runs
