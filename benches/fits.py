@@ -546,8 +546,11 @@ def fit_ring(folder, corner, preset_vctrl):
 # ----------------------------------------------------------------------------
 # Each run starts from the operating point with ref low, the DAC's preset
 # state, and stops when refd rises, so no code pays for a 20 ns cycle. The
-# table covers every trim in use, every 4 codes and both sides of the carries
-# of the two upper bits; the every-code table is a hand run (make dtc-table).
+# table covers every trim in use, every 8 codes and both sides of the carries
+# of the two upper bits. Every 4 codes read the worst spur at tt within
+# 0.1 dB of every code, where every 8 codes read it 1.2 dB high, but on the
+# extracted core the finer table does not fit in CI's time; the every-code
+# table is a hand run (make dtc-table).
 # The static pins come through 1 kohm rather than kit buffers,
 # which runs 25 % faster and moved the delays by 0.4 ps or less at tt, alike
 # for every code within 0.04 ps. Steps
@@ -560,8 +563,7 @@ def fit_ring(folder, corner, preset_vctrl):
 
 DTC_STEP       = 10e-12
 REF_EDGE       = 0.2e-9
-TABLE_CODES    = sorted(set(range(0, 256, 4)) | {63, 64, 127, 128, 191, 192, 255})
-SAMPLE_CODES   = sorted(set(range(0, 256, 8)) | {63, 127, 191, 255})
+TABLE_CODES    = sorted(set(range(0, 256, 8)) | {63, 127, 191, 255})
 EVERY_CODE     = list(range(256))
 
 
@@ -1168,12 +1170,9 @@ def fit_dtc_only(folder, settings=None):
     """The DTC fit that a mismatch sample's spur needs, at the trims its own walks need.
 
     The pump is not fitted here, since the sample's spur does not use it.
-    A sample takes the table every 8 codes to hold CI's time. At tt the
-    nominal spur read 1.2 to 1.5 dB worse on that table than on every 4
-    codes or every code, so a sample's figure errs high.
     """
     fitter = Fitter(folder)
-    fitter.params["dtc"] = fitter.run("dtc", fit_dtc, settings, True, True, SAMPLE_CODES)
+    fitter.params["dtc"] = fitter.run("dtc", fit_dtc, settings, True, True)
     return fitter.finish()
 
 
