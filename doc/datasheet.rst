@@ -399,89 +399,169 @@ Near its zero it grows 1.33 times as fast, and the zero lies 37.2 ps (tt),
 sign-off run), since the edges' shapes at the detector inputs move it. The plant adds the measured charge beyond its current law
 when the PFD resets, and the linear loop's detector gain is the static
 current times the charge's slope at its zero.
-step_error_pct is the rms difference of the model's and the settling run's
-phase-error trajectories over that run, relative to the rms of the run's
-trajectory.
-
-Every bench runs its own fit decks, so no two benches share a run.
+The step part starts the model from a loop run's own state and compares
+the two. The comparison figures are defined in section 6.1. Every bench
+runs its own fit decks, so no two benches share a run.
 
 6. Results
 ==========
 
+6.1 Loop runs
+-------------
+
 The results are listed in the README table, with the run and source of
 each. A settling run on transistors alone would take over 30 minutes a
-corner, so two runs serve in its place, as the specification allows. The
-loop bench's settling run has the oscillator as a d_osc on the ring's
+corner, so two runs serve in its place, as the specification allows. Both
+take their presets from the model's cold start at their own corner,
+N = 12 and F = 1/4, with the loop-gain target at gs_regs' reset value of
+13, and start gs_ctrl in the calibrated tracking state with them.
+
+The loop bench's settling run has the oscillator as a d_osc on the ring's
 fitted tuning curve and the divider as an XSPICE state table with the
 divider bench's delay, both at its corner, and every other block on
-transistors with gs_ctrl in d_cosim; it starts 1 ns off and runs 60
-reference cycles, and the lock rows and the model's step comparison read
-it. The loop_tran bench runs ten cycles on transistors alone, started at
-the model's lock vctrl with a 0.5 ns error, and shows each divider cycle
+transistors, the DTC core from its extraction. It starts 1 ns off and goes
+on in steps of 5 reference cycles, up to 150, until 20 cycles hold the
+phase error within 20 ps peak to peak, with a mean within 20 ps of the
+model's static error, a trend of at most 10 ps over the window and as many
+fb edges as reference edges. The lock rows read that decision, and the
+bench prints the first cycle of the window that held (settled_cycle)
+beside the model's own on the same criterion (model_settle_cycles). Its
+step_error_pct is the rms difference of the model's and the run's
+phase-error trajectories over the run, relative to the rms of the run's.
+
+The loop_tran bench runs ten cycles on transistors alone. The ring starts
+from the state that the ring fit keeps after holding it 200 periods in
+band 15 and reading the bands from 15 down, since its open band plates
+settle over microseconds after a start kick (failure note 2.7). It starts
+at the model's lock vctrl with a 0.5 ns error, and shows each divider cycle
 counting the ratio gs_ctrl set for it and the pump pulling the error the
-right way. Both take their presets from the model's cold start at their own
-corner, N = 12 and F = 1/4, on a DTC table of every 32 codes at the trim in
-use, and start gs_ctrl in the calibrated tracking state with them. The
-presets of the loop benches at each corner are given in the following table
-(clean-clone sign-off run).
+right way. The model, started from the run's own presets, first refd
+delay, first error and measured ring frequency, is compared with it, and
+step_error_pct is the worst of three parts relative to the run's: the rms
+difference of the error's change from one refd edge to the next, which
+follows Kvco, the rms difference of the vctrl steps from one reference
+edge to the next, and the difference of the last errors relative to the
+first.
+
+6.2 Area
+--------
+
+The DTC core's area is that of its drawn layout, 245.6 by 114.7 um
+(gs_dtc_core.area_um2 of the DTC core's sign-off run, with 369 devices in
+its LVS). Every other block is an estimate by ``make area`` from the
+schematic netlists and the kit's LEF: a MOSFET counts w x (l + 0.58) um2, a
+MIM capacitor or resistor its body and a kit cell its LEF size, and the sum
+is divided by a utilisation of 0.25 for the devices of an analog block, 0.7
+for a block of kit cells alone and 0.8 for MIM and resistor area. The
+control logic is not included, since its area comes from the OpenROAD flow,
+which is not built yet. The areas are given in the following table, with
+devices and device area per copy and the area for all copies.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 20 20 20
+   :widths: 28 10 12 22 28
 
-   * - Preset
-     - tt
-     - ss_hot
-     - ff_cold
-   * - band
-     - 7
-     - 13
+   * - Block
+     - Copies
+     - Devices
+     - Device area (um2)
+     - Area (um2)
+   * - gs_lpf
      - 1
-   * - vctrl (V)
-     - 0.913
-     - 0.866
-     - 0.921
-   * - DTC slope trim
-     - 4
-     - 4
-     - 4
-   * - DTC gain (codes)
-     - 212.0
-     - 208.9
-     - 230.1
-   * - pump code
-     - 14
-     - 5
-     - 23
-   * - sampling-flop trim
-     - 6
-     - 6
+     - 18
+     - 80798
+     - 100998
+   * - gs_dtc_core (drawn)
+     - 1
+     - 369
+     - 
+     - 28162
+   * - gs_bias
+     - 1
+     - 38
+     - 6032
+     - 13841
+   * - gs_cp
+     - 1
+     - 116
+     - 7311
+     - 11759
+   * - gs_ring
+     - 1
+     - 329
+     - 1976
+     - 4647
+   * - gs_mmd
+     - 1
+     - 80
+     - 292
+     - 1168
+   * - gs_buf
      - 8
+     - 4
+     - 20
+     - 642
+   * - gs_bbpd
+     - 1
+     - 81
+     - 106
+     - 310
+   * - gs_pfd
+     - 1
+     - 54
+     - 59
+     - 238
+   * - gs_mmdload
+     - 7
+     - 10
+     - 8
+     - 226
+   * - gs_core drivers
+     - 1
+     - 33
+     - 140
+     - 200
+   * - gs_dtc_ctl
+     - 1
+     - 11
+     - 73
+     - 104
+   * - Total
+     -
+     -
+     -
+     - 162295
 
-The settling run locks at every corner, within 94.8, 56.4 and 90.0 ps peak
-to peak over its last 20 cycles at tt, ss_hot and ff_cold. Its step response
-agrees with the model within 14.8, 9.1 and 10.2 %. Both settle to the pump's
-zero, which the model takes from the charge per pulse pair with refd and fb
-through the core's own output stages (failure note 1.20).
+The loop filter's 165 pF of C1 takes 62 % of the total. Its MIM plates lie
+on metal 3 and 4 and could sit over other circuits, so the total is an upper
+bound.
 
 7. Known departures
 ===================
 
 The DTC's DAC plates swing between the rails, so the full scale goes as
 C x vdd / I and follows the supply, with a temperature exponent of -0.33 to
--0.54 (bias bench) instead of the planned 0.1. It meets the full-scale row at
-the three CI corners (dtc bench), but reads 5.61 ns at the slow process,
-1.71 V and -40 C (bias bench), above the 5.4 ns limit. The DTC's INL is a
-smooth bow of 4.6 to 14.4 ps over the trims in use and the corners (model
-fits), above the 1 ps budget, while its carries are within 0.06 LSB.
+-0.54 (bias bench) instead of the planned 0.1. Its coupling capacitor
+centres the full scale at 3.88 ns at tt, below the nominal 4 ns, so that it
+holds 2.6 to 5.4 ns over every corner and temperature (5.18 ns at ss,
+1.71 V, -40 C, bias bench on the schematic). The DTC's INL is a smooth bow
+of 8 ps at tt and 14 ps at ss_hot at trim 5, above the 1 ps budget, because
+the comparator already conducts when the DAC step arrives (failure notes
+3.14 and 3.15). The CI table takes every 8 codes, which reads the worst
+spur at tt 1.2 dB higher than every 4 codes or every code (failure note
+7.15).
 
 The ring tunes 2.2 to 2.4 times per band for supply and temperature drift,
-so Kvco/f is about 1.35 /V at the preset level. The model estimates 2.9 ps
-of ring jitter at ss_hot, mostly flicker of the ring's tail devices. The
-ring's gain is still to be lowered with the band re-run that design review
-F7 plans. With the band chosen at the preset level, the drift margin
-is negative at tt and ff_cold (drift bench), and the band re-run is not built.
+so Kvco/f is about 1.35 /V at the preset level. The ring's open band plates
+float on their off switches and settle over microseconds after a start, so
+the fits and the ten transistor cycles start from a settled ring (failure
+note 2.7). With the band chosen at the preset level, the drift margin is
+negative at tt and ff_cold (drift bench), and the band re-run is not built.
 
-The model's block fits take about 18 minutes a corner, most of it the DTC
-table, and the whole CI run is over its time budget (pending rows
-model_time and ci_time).
+At tt the settling run does not hold 20 ps peak to peak for 20 cycles
+within its 150-cycle cap: a one-cycle step of 15 to 25 ps recurs every 20
+cycles on a 15 ps four-cycle pattern, which the model with its fixed DTC
+gain does not show (failure note 1.25).
+
+The whole CI run is over its time budget (pending rows model_time,
+loop_time, loop_tran_time and ci_time).
