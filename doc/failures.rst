@@ -272,6 +272,17 @@ otherwise, the runs were schematic benches at the typical corner.
    9.5 ns, so the ring's start frequency is read from 0.5 ns over at least
    two periods.
 
+1.28 Ten transistor cycles without room for the first code at ss_hot
+   With the ring started from its settled state, the divider's first fb
+   edge at ss_hot comes at 7.25 ns, so a first refd edge 0.5 ns after it
+   needs the reference to rise at 3.06 ns, 1.86 ns after the first code's
+   launch at 1.2 ns. The bench refuses a first code with less than 2 ns to
+   settle. With the launch moved to 0.9 ns the DTC had 2.2 ns of preset and
+   gave an early refd edge 1.6 ns after the reference (11 refd edges for 10
+   cycles), so the launch stays at 1.2 ns, and the ten cycles at ss_hot are
+   not measured. A start that gives the DTC a full preset before the first
+   rise is not built.
+
 2. Oscillator and buffers
 =========================
 
