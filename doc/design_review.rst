@@ -72,9 +72,10 @@ run exists but the finding's row is not met.
      - Blocks dtc_full_scale
      - nfet_01v8 square-law device, pfet_01v8 threshold device, DAC span
        referred to a matched Vgs.
-     - dtc bench at every corner; bias bench at -40, 27 and 125 C, whose
-       slow cold point (5.69 ns) misses, since the DAC span is still referred
-       to vdd. Pending.
+     - dtc bench at every corner; bias bench at -40, 27 and 125 C. The DAC
+       span is still referred to vdd (pending dtc_vgs_reference); the full
+       scale holds 2.6 to 5.4 ns by centring at 3.88 ns (5.18 ns at ss,
+       1.71 V, -40 C, bias bench on the schematic, failure note 3.13).
    * - R7
      - 0.3 LSB of nonlinearity at 5.4 ns full scale is 6.3 ps, -34 dBc alone.
      - Risks spur
@@ -345,8 +346,11 @@ following table.
      - DTC full scale 5.69 ns at slow and cold, and INL 4 to 9 ps.
      - Blocks dtc_full_scale
      - Carried by the DTC layout work.
-     - bias bench (5.61 ns at ss and -40 C); model fits of INL and DNL every
-       8 codes and at every carry at trims 2, 4 and 5. Pending.
+     - bias bench (5.18 ns at ss and -40 C after the re-centring, met);
+       model fits of INL and DNL every 8 codes and at both sides of the upper
+       carries at every trim in use. The INL's cause is found, the
+       comparator conducting when the DAC step arrives, but not mended
+       before the drawing (pending dtc_inl, failure notes 3.14 and 3.15).
    * - L8
      - skew.sp fed the pump from an ideal sink, align() returned an
        unchecked delay, the dtc bench never ran trims 4 to 7, the power
@@ -560,11 +564,10 @@ findings and their coverage are listed in the following table.
      - Loop bench at every corner; tests/test_settle.py (a decaying 100 ps
        tail of either sign, the 98 ps pattern of an 8 % DTC gain error at
        F = 1/4 and the same error in the model are refused). On this
-       criterion ff_cold settled at cycle 90 (model 66), and tt did not
-       settle in 200 cycles: a 15 ps four-cycle pattern and a 15 to 25 ps
-       step every 20 cycles leave at least 26.7 ps in every window (loop
-       bench runs on the settle branch). Pending lock_typical and
-       lock_corners.
+       criterion ff_cold settles at cycle 93, while tt and ss_hot end the
+       150-cycle cap with 33.6 and 30.3 ps peak to peak, their means within
+       2 and 4 ps of the model's static error (loop bench check runs before
+       the CI run). Pending lock_typical and lock_corners.
    * - C3
      - A fit cache shared runs between the model bench, the loop benches
        and a planted fault, keyed without the kit's model files.
@@ -577,9 +580,11 @@ findings and their coverage are listed in the following table.
      - Serious, step_agreement
      - The model, started from the ten transistor cycles' own state, is
        compared with their error moves, vctrl steps and final error.
-     - Row step_agreement_transistors (loop_tran.step_error_pct) at every
-       corner; tests/test_step.py (a ring gain 1.5 times high or low fails
-       from three start errors, the unchanged model passes).
+     - Row step_agreement_transistors (loop_tran.step_error_pct), 16.1 %
+       at tt and 12.7 % at ff_cold with the core extracted; at ss_hot the
+       ten cycles cannot start (failure note 1.28, pending);
+       tests/test_step.py (a ring gain 1.5 times high or low fails from
+       three start errors, the unchanged model passes).
    * - C5
      - The loop benches ran their cold starts with each corner's computed
        loop-gain target, not the register's reset value of 13.
@@ -628,5 +633,9 @@ findings and their coverage are listed in the following table.
        frequency against time, reads the bands from 15 down and keeps each
        band's settled state, from which the curve runs and the ten cycles
        start.
-     - Row step_agreement_transistors at every corner; the ring fit's
-       ring_start_mhz table at ss_hot.
+     - The ring fit's ring_start_mhz table (689.7 MHz 200 ns after the
+       kick against 686.4 MHz at 2 ns, band 15 at ss_hot). On the schematic
+       core the ten cycles at ss_hot then left 13 ps of 453 ps, where the
+       model left -44 ps, and step_error_pct read 13.4 %. On the extracted
+       core the ten cycles at ss_hot do not start (failure note 1.28), so
+       step_agreement_transistors is pending.
