@@ -546,11 +546,13 @@ def fit_ring(folder, corner, preset_vctrl):
 # ----------------------------------------------------------------------------
 # Each run starts from the operating point with ref low, the DAC's preset
 # state, and stops when refd rises, so no code pays for a 20 ns cycle. The
-# table covers every trim in use, every 8 codes and both sides of the carries
-# of the two upper bits. Every 4 codes read the worst spur at tt within
-# 0.1 dB of every code, where every 8 codes read it 1.2 dB high, but on the
-# extracted core the finer table does not fit in CI's time; the every-code
-# table is a hand run (make dtc-table).
+# table covers every trim in use, every 16 codes and both sides of the
+# carries of the two upper bits. On the extracted core a run takes about
+# 10 s under CI's load, and finer tables put CI past its 120 minutes. At tt
+# every 4 codes read the worst spur within 0.1 dB of every code, every 8
+# codes 1.2 dB high and every 16 codes about as every 8, but the
+# near-integer spur at ff_cold read 3 dB high on every 16 codes; the
+# every-code table is a hand run (make dtc-table).
 # The static pins come through 1 kohm rather than kit buffers,
 # which runs 25 % faster and moved the delays by 0.4 ps or less at tt, alike
 # for every code within 0.04 ps. Steps
@@ -563,7 +565,7 @@ def fit_ring(folder, corner, preset_vctrl):
 
 DTC_STEP       = 10e-12
 REF_EDGE       = 0.2e-9
-TABLE_CODES    = sorted(set(range(0, 256, 8)) | {63, 127, 191, 255})
+TABLE_CODES    = sorted(set(range(0, 256, 16)) | {63, 127, 191, 255})
 EVERY_CODE     = list(range(256))
 
 

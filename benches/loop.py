@@ -248,10 +248,10 @@ def deck(folder, vdd, state, reference, stop, record, ring_start, controls=True)
 
 # The run goes on by SETTLE_CHECK cycles at a time until a window of
 # SETTLE_WINDOW cycles holds settled, or to SETTLE_CAP cycles. The model's
-# window holds from cycle 66 (ff_cold) to 79 (tt), and the cap of about
-# twice that keeps a run that never settles inside the bench's time-out
-# under a loaded CI machine (about 15 s a cycle).
-SETTLE_CAP       = 150
+# window holds from cycle 66 (ff_cold) to 79 (tt), and the run at ff_cold
+# settled at cycle 93 and ended at 115; the cap leaves room for that and
+# keeps a run that never settles inside CI's time.
+SETTLE_CAP       = 130
 SETTLE_CHECK     = 5
 # Steps of 66 ps keep the run within 40 ps of one at 33 ps mid-settling and
 # within 6 ps in lock, at two thirds of its time. At 200 ps the trapezoidal

@@ -420,7 +420,7 @@ The loop bench's settling run has the oscillator as a d_osc on the ring's
 fitted tuning curve and the divider as an XSPICE state table with the
 divider bench's delay, both at its corner, and every other block on
 transistors, the DTC core from its extraction. It starts 1 ns off and goes
-on in steps of 5 reference cycles, up to 150, until 20 cycles hold the
+on in steps of 5 reference cycles, up to 130, until 20 cycles hold the
 phase error within 20 ps peak to peak, with a mean within 20 ps of the
 model's static error, a trend of at most 10 ps over the window and as many
 fb edges as reference edges. The lock rows read that decision, and the
@@ -547,9 +547,11 @@ holds 2.6 to 5.4 ns over every corner and temperature (5.18 ns at ss,
 1.71 V, -40 C, bias bench on the schematic). The DTC's INL is a smooth bow
 of 8 ps at tt and 14 ps at ss_hot at trim 5, above the 1 ps budget, because
 the comparator already conducts when the DAC step arrives (failure notes
-3.14 and 3.15). The CI table takes every 8 codes, which reads the worst
-spur at tt 1.2 dB higher than every 4 codes or every code (failure note
-7.15).
+3.14 and 3.15). To hold CI's time the DTC table takes every 16 codes and
+both sides of the upper carries. At tt every 8 codes read the worst spur
+1.2 dB higher than every 4 codes or every code, and every 16 codes read the
+near-integer spur at ff_cold 3 dB higher than every 8 (failure notes 7.14,
+7.15 and 7.17), so the CI's spur figures err high.
 
 The ring tunes 2.2 to 2.4 times per band for supply and temperature drift,
 so Kvco/f is about 1.35 /V at the preset level. The ring's open band plates
@@ -559,7 +561,7 @@ note 2.7). With the band chosen at the preset level, the drift margin is
 negative at tt and ff_cold (drift bench), and the band re-run is not built.
 
 At tt the settling run does not hold 20 ps peak to peak for 20 cycles
-within its 150-cycle cap: a one-cycle step of 15 to 25 ps recurs every 20
+within its 130-cycle cap: a one-cycle step of 15 to 25 ps recurs every 20
 cycles on a 15 ps four-cycle pattern, which the model with its fixed DTC
 gain does not show (failure note 1.25).
 

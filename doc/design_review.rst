@@ -557,7 +557,7 @@ findings and their coverage are listed in the following table.
        with no bound on the mean, so it read locked at tt with the error
        near +100 ps and still falling.
      - Serious, lock rows
-     - The run goes on in 5-cycle steps, capped at 150 cycles, until 20
+     - The run goes on in 5-cycle steps, capped at 130 cycles, until 20
        cycles hold at most 20 ps peak to peak, a mean within 20 ps of the
        model's static error, a trend under 10 ps and equal counts.
        settled_cycle is printed beside model_settle_cycles.
@@ -565,7 +565,7 @@ findings and their coverage are listed in the following table.
        tail of either sign, the 98 ps pattern of an 8 % DTC gain error at
        F = 1/4 and the same error in the model are refused). On this
        criterion ff_cold settles at cycle 93, while tt and ss_hot end the
-       150-cycle cap with 33.6 and 30.3 ps peak to peak, their means within
+       150-cycle cap of the check runs with 33.6 and 30.3 ps peak to peak, their means within
        2 and 4 ps of the model's static error (loop bench check runs before
        the CI run). Pending lock_typical and lock_corners.
    * - C3

@@ -688,6 +688,16 @@ otherwise, the runs were schematic benches at the typical corner.
    about 0.9 fC more net charge in every pulse, so the pump-pulse runs stay
    at 10 ps.
 
+7.17 CI past its limit with every 8 codes on the extracted core
+   On the extracted DTC core a DTC run took about 9.5 to 11 s under load,
+   1.5 times the schematic's, and in a first CI run the three model benches
+   were still in their every-8-code tables after 46 minutes, on course for
+   over 120 minutes with the planted filter fault's three model runs to
+   follow. That run was stopped. CI now takes every 16 codes and both
+   sides of the upper carries, which moved the worst spur at tt by 0.1 dB
+   and the near-integer spur at ff_cold by 3 dB against every 8 codes on
+   earlier fits (note 7.14), and the settling run's cap is 130 cycles.
+
 8. Benches and build
 ====================
 
