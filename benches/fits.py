@@ -679,7 +679,7 @@ def dtc_runs(folder, corner, name, plan, bypass_trim=None):
         control += [f"alter vbypass dc = {vdd * bypass}",
                     f"stop when v(refd) > {0.6 * vdd}",
                     f"tran 5e-12 30e-9 0 {DTC_STEP:.3e}",
-                    f"wrdata {run}.txt v(ref) v(refd) v(xdtc.xcore.r)",
+                    f"wrdata {run}.txt v(ref) v(refd) v(xdtc.xramp.r)",
                     "destroy all", "delete all"]
         outputs.append(f"{run}.txt")
     simulate(folder, name, deck(corner, "DTC delay per code", dtc_body(corner), control), outputs)
@@ -1439,17 +1439,17 @@ def dtc_jitter(folder, corner, dtc):
     trim = dtc["trim_for_group"]["600"]
     body = [line for line in dtc_body(corner, klu=False) if not line.startswith("vref ")]
     body += [f"vref refsrc 0 {vdd}",
-             "vforce xdtc.xcore.r 0 dc 0.7 ac 1"]
+             "vforce xdtc.xramp.r 0 dc 0.7 ac 1"]
     control = [*set_bus("code", 8, 128, vdd), *set_bus("trim", 3, trim, vdd),
                f"dc vforce {dtc['ramp_trip_v'] - 0.2:.4f} {dtc['ramp_trip_v'] + 0.3:.4f} 0.005",
-               "wrdata dtc_trip.txt v(xdtc.xcore.cmp)", "destroy all"]
+               "wrdata dtc_trip.txt v(xdtc.xramp.cmp)", "destroy all"]
     simulate(folder, "dtc_trip", deck(corner, "DTC comparator trip level", body, control), ["dtc_trip.txt"])
     volts, (compare,) = table(folder, "dtc_trip.txt", 1)
     trip = fm.zero_crossing(volts, compare - vdd / 2)
     control = [*set_bus("code", 8, 128, vdd), *set_bus("trim", 3, trim, vdd),
                f"alter vforce dc = {trip}",
-               "ac dec 10 1k 10g", "wrdata dtc_gain.txt v(xdtc.xcore.cmp)", "destroy all",
-               "noise v(xdtc.xcore.cmp) vforce dec 10 1k 10g", "setplot noise1",
+               "ac dec 10 1k 10g", "wrdata dtc_gain.txt v(xdtc.xramp.cmp)", "destroy all",
+               "noise v(xdtc.xramp.cmp) vforce dec 10 1k 10g", "setplot noise1",
                "wrdata dtc_comparator_noise.txt inoise_spectrum", "destroy all"]
     outputs = ["dtc_gain.txt", "dtc_comparator_noise.txt"]
     simulate(folder, "dtc_noise", deck(corner, "DTC comparator noise at the trip level", body, control), outputs)

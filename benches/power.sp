@@ -57,8 +57,11 @@ cout7 clk7 0 100f
 * Filter preset for 800 MHz on band 13, and the ring's start-up kick. The
 * loop pulls vctrl during the run, so the preset is set by the measured
 * frequency: 0.84 V read 780 MHz after the pump and bias repairs, and
-* 0.867 V reads 802 MHz.
-.ic v(vctrl)=0.867 v(xcore.xlpf.nzero)=0.867
+* 0.867 V 802 MHz. With the DTC core extracted refd comes later and the
+* pump pulls lower: 0.867 V read 795.4 MHz, 0.872 V 799.2 and 0.875 V 801.4,
+* but 0.873 V 823.2, since the 140 ns run is not settled and the window
+* holds whatever pump pulses the start gives.
+.ic v(vctrl)=0.872 v(xcore.xlpf.nzero)=0.872
 .ic v(xcore.xring.a1p)={vdd} v(xcore.xring.a1n)=0
 
 .option method=trap klu chgtol=1e-13

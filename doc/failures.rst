@@ -717,6 +717,24 @@ otherwise, the runs were schematic benches at the typical corner.
    signoff sim on the model bench at tt runs the five mismatch samples
    beside the nominal run. Hand runs take --samples 0.
 
+8.4 Power bench stopped on its own initial conditions
+   The clean-clone CI run after the DTC core was drawn failed its spec
+   check: the power bench gave no value. A bench that simulates a drawn
+   cell has the nodes below each instance of that cell renamed to the
+   extracted netlist's flat names, and gs_dtc named its core instance
+   xcore, the same name as the power deck's gs_core instance. The deck's
+   .ic on xcore.xlpf.nzero and xcore.xring.a1p was rewritten to
+   xcore.xlpf_nzero and xcore.xring_a1p, which do not exist, and ngspice
+   stopped. gs_dtc's core instance is now xramp. The bench then ran at
+   795.4 MHz, more than 0.5 % from 800 MHz, and printed no power: with the
+   extraction refd comes later and the pump pulls vctrl lower during the
+   run. Presets of 0.872, 0.873 and 0.875 V read 799.2, 823.2 and
+   801.4 MHz (10.10 mW at 0.872 V), so the frequency of the 140 ns run is
+   not a smooth function of the preset: the run is not settled, and the
+   measuring window holds whatever pump pulses the start gives. The preset
+   is 0.872 V (power bench at tt, and hand runs of its deck); a power run
+   started in lock is not built (pending power_bench_start).
+
 9. Layout
 =========
 
