@@ -157,6 +157,17 @@ def table(folder, name, columns):
         raise FitError(str(error)) from None
 
 
+def complex_table(folder, name, what):
+    """Frequency and one complex vector from an AC run's wrdata file."""
+    try:
+        raw = np.loadtxt(folder / name, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise FitError(f"{name}: {error}") from None
+    if raw.shape[1] != 3:
+        raise FitError(f"{name} is not frequency with a complex {what}")
+    return raw[:, 0], raw[:, 1] + 1j * raw[:, 2]
+
+
 # ----------------------------------------------------------------------------
 # Charge pump and preset level
 # ----------------------------------------------------------------------------
@@ -227,14 +238,8 @@ def fit_lpf(folder, corner):
     body = ["xlpf vctrl vss gs_lpf", "vtest vctrl vss dc 0 ac 1"]
     control = ["ac dec 10 1k 10g", "wrdata lpf_ac.txt i(vtest)", "destroy all"]
     simulate(folder, "lpf", deck(corner, "loop filter admittance", body, control), ["lpf_ac.txt"])
-    try:
-        raw = np.loadtxt(folder / "lpf_ac.txt", ndmin=2)
-    except (OSError, ValueError) as error:
-        raise FitError(f"lpf_ac.txt: {error}") from None
-    if raw.shape[1] != 3:
-        raise FitError("lpf_ac.txt is not frequency with a complex current")
-    frequency = raw[:, 0]
-    admittance = -(raw[:, 1] + 1j * raw[:, 2])
+    frequency, current = complex_table(folder, "lpf_ac.txt", "current")
+    admittance = -current
     return admittance_fit(frequency, admittance)
 
 
@@ -1453,13 +1458,8 @@ def dtc_jitter(folder, corner, dtc):
                "wrdata dtc_comparator_noise.txt inoise_spectrum", "destroy all"]
     outputs = ["dtc_gain.txt", "dtc_comparator_noise.txt"]
     simulate(folder, "dtc_noise", deck(corner, "DTC comparator noise at the trip level", body, control), outputs)
-    try:
-        raw = np.loadtxt(folder / "dtc_gain.txt", ndmin=2)
-    except (OSError, ValueError) as error:
-        raise FitError(f"dtc_gain.txt: {error}") from None
-    if raw.shape[1] != 3:
-        raise FitError("dtc_gain.txt is not frequency with a complex gain")
-    bandwidth = fm.corner_frequency(raw[:, 0], np.hypot(raw[:, 1], raw[:, 2]))
+    frequency, gain = complex_table(folder, "dtc_gain.txt", "gain")
+    bandwidth = fm.corner_frequency(frequency, np.abs(gain))
     frequency, (density,) = table(folder, "dtc_comparator_noise.txt", 1)
     comparator = fm.integrated_rms(frequency, density ** 2, bandwidth) / dtc["ramp_slope_v_per_s"]
     return {"total_s": float(comparator), "comparator_s": float(comparator), "ramp_s": None,

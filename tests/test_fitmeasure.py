@@ -7,8 +7,8 @@ import pytest
 
 from benches.measure import MeasureError, crossings
 from benches import fitmeasure as fm
-from benches.fits import (FitError, TABLE_CODES, admittance_fit, calibration_frequency, pulse_charge, trim_walk,
-                          trims_needed)
+from benches.fits import (FitError, TABLE_CODES, admittance_fit, calibration_frequency, complex_table, pulse_charge,
+                          trim_walk, trims_needed)
 
 TIME = np.arange(0, 40e-9, 1e-12)
 
@@ -224,6 +224,24 @@ def test_admittance_fit_recovers_the_filter():
     assert found["r1"] == pytest.approx(r1, rel=1e-3)
     assert found["c1"] == pytest.approx(c1, rel=1e-3)
     assert found["c2"] == pytest.approx(c2, rel=1e-3)
+
+
+def test_complex_table_reads_real_and_imaginary_parts(tmp_path):
+    (tmp_path / "ac.txt").write_text("1e3 2.0 -3.0\n1e4 -0.5 4.0\n")
+    frequency, value = complex_table(tmp_path, "ac.txt", "gain")
+    assert list(frequency) == [1e3, 1e4]
+    assert list(value) == [2.0 - 3.0j, -0.5 + 4.0j]
+
+
+def test_complex_table_fails_on_a_missing_or_real_file(tmp_path):
+    with pytest.raises(FitError, match="missing.txt"):
+        complex_table(tmp_path, "missing.txt", "gain")
+    (tmp_path / "real.txt").write_text("1e3 2.0\n1e4 1.0\n")
+    with pytest.raises(FitError, match="complex gain"):
+        complex_table(tmp_path, "real.txt", "gain")
+    (tmp_path / "garbled.txt").write_text("1e3 2.0 x\n")
+    with pytest.raises(FitError, match="garbled.txt"):
+        complex_table(tmp_path, "garbled.txt", "gain")
 
 
 def test_admittance_fit_rejects_a_plain_capacitor():
