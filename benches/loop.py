@@ -451,9 +451,12 @@ def settle_run(folder, vdd, state, rise, curve, divider_delay, stage_delay, stat
     return report(folder, record, vdd, static, "Settling run, behavioural oscillator and divider, N = 12, F = 1/4")
 
 
-def settle_window(time, ref, refd, fb, vdd, static):
-    """The first settled window of a record, and its figures, from the run's first reference edge."""
-    ref_edges, refd_edges = started(time, ref, refd, vdd, FIRST_FALL)
+def settle_window(time, ref, refd, fb, vdd, static, start=FIRST_FALL):
+    """The first settled window of a record, and its figures, from the run's first reference edge.
+
+    start is the reference source's first falling edge.
+    """
+    ref_edges, refd_edges = started(time, ref, refd, vdd, start)
     fb_edges = crossings(time, fb, vdd / 2)
     errors = cycle_errors(refd_edges, fb_edges, REF_PERIOD)
     counts = window_counts(ref_edges, refd_edges, fb_edges, REF_PERIOD, SETTLE_WINDOW)
@@ -724,17 +727,21 @@ def print_reversals(reversals):
     print(f"cosim_reversal_max_ps = {max(reversals, default=0.0) * 1e12:.2f}")
 
 
-def report(folder, record, vdd, static, title):
-    """Print the settling figures of a run's record and plot its lock transient."""
+def report(folder, record, vdd, static, title, start=FIRST_FALL):
+    """Print the settling figures of a run's record and plot its lock transient.
+
+    static is the loop's static error, start the reference source's first
+    falling edge.
+    """
     time, (ref, refd, fb, vctrl) = read_columns(record, 4)
-    ref_edges, refd_edges = started(time, ref, refd, vdd, FIRST_FALL)
+    ref_edges, refd_edges = started(time, ref, refd, vdd, start)
     fb_edges = crossings(time, fb, vdd / 2)
     check_edges(ref_edges, refd_edges)
     initial = first_error(refd_edges, fb_edges)
     print(f"initial_error_ps = {initial * 1e12:.1f}")
     errors = np.column_stack([refd_edges, cycle_errors(refd_edges, fb_edges, REF_PERIOD)])
     np.savetxt(folder / "phase_error.txt", errors, header="refd_edge_s fb_minus_refd_s")
-    cycle, figures = settle_window(time, ref, refd, fb, vdd, static)
+    cycle, figures = settle_window(time, ref, refd, fb, vdd, static, start)
     if not figures:
         raise BenchError(f"the run holds {refd_edges.size} refd edges, fewer than the {SETTLE_WINDOW}-cycle window")
 

@@ -283,6 +283,18 @@ otherwise, the runs were schematic benches at the typical corner.
    not measured. A start that gives the DTC a full preset before the first
    rise is not built.
 
+1.29 Behavioural loop bench stopped after the settling criterion
+   The settled criterion of the settling run (note 1.23) gave the shared
+   report a static error and took the reference start from the settling
+   deck, but the behavioural loop bench still called it with its title and
+   reference delay in the former places, and stopped on a type error, so
+   behavioural_lock had no value in the clean-clone CI run. The report now
+   takes the start again, and the behavioural bench passes a static error
+   of zero, since its PFD resets up and dn together and its pump is an
+   ideal current. A pytest runs the bench's own call on a synthetic record.
+   It locks at cycle 136 of 300 with 17 ps peak to peak and a mean of
+   -13.7 ps (loop_beh at tt).
+
 2. Oscillator and buffers
 =========================
 

@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from benches import loop
+from benches.behavioural import loop as behavioural
 from benches.behavioural.loop import reference_delay
 from benches.loop import BenchError
 from benches.measure import MeasureError, crossings, read_columns
@@ -82,12 +83,12 @@ START = 1e-9
 STATIC = -40e-12
 
 
-def loop_record(path, errors, skip=None, startup=False):
-    """A run whose fb edge k leads refd edge k by errors[k], in wrdata form."""
+def loop_record(path, errors, skip=None, startup=False, start=START):
+    """A run whose fb edge k leads refd edge k by errors[k], in wrdata form; ref first falls at start."""
     cycles = len(errors)
-    time = np.arange(0, START + cycles * 20e-9, STEP)
-    ref_rise = START + 10e-9 + 20e-9 * np.arange(cycles)
-    ref = np.where((time > START) & ((time - START) % 20e-9 < 10e-9), 0.0, 1.8)
+    time = np.arange(0, start + cycles * 20e-9, STEP)
+    ref_rise = start + 10e-9 + 20e-9 * np.arange(cycles)
+    ref = np.where((time > start) & ((time - start) % 20e-9 < 10e-9), 0.0, 1.8)
     refd = np.zeros_like(time)
     fb = np.zeros_like(time)
     # linear 100 ps edges, so that the crossings fall between the points
@@ -98,7 +99,7 @@ def loop_record(path, errors, skip=None, startup=False):
         fb = np.maximum(fb, pulse(rise + 2e-9 - errors[k]))
     if startup:
         # a refd edge from the start-up state, after the source's first fall
-        refd[(time >= START + 0.04e-9) & (time < START + 2e-9)] = 1.8
+        refd[(time >= start + 0.04e-9) & (time < start + 2e-9)] = 1.8
     vctrl = np.full_like(time, 0.866)
     np.savetxt(path, np.column_stack([column for trace in (ref, refd, fb, vctrl) for column in (time, trace)]),
                fmt="%.6e")
@@ -142,6 +143,16 @@ def test_report_of_a_run_still_settling(tmp_path, capsys):
     assert float(printed["phase_pp_ps"]) > 100
 
 
+def test_report_counts_from_a_later_reference_start(tmp_path, capsys):
+    # A start-up refd edge 0.04 ns after a first fall at 6.65 ns is skipped
+    # only when the report is told that start.
+    path = loop_record(tmp_path / "loop.txt", settling(), startup=True, start=6.65e-9)
+    loop.report(tmp_path, path, 1.8, STATIC, "test", 6.65e-9)
+    printed = figures(capsys.readouterr().out)
+    assert float(printed["initial_error_ps"]) == pytest.approx(1000, abs=25)
+    assert printed["settled_cycle"] == "13"
+
+
 def test_report_with_a_lost_refd_edge_fails(tmp_path):
     path = loop_record(tmp_path / "loop.txt", settling(), skip=25)
     with pytest.raises(BenchError):
@@ -162,7 +173,7 @@ def test_report_of_a_garbled_record_fails(tmp_path):
     with pytest.raises(MeasureError):
         loop.report(tmp_path, path, 1.8, STATIC, "test")
     with pytest.raises(MeasureError):
-        loop.report(tmp_path, tmp_path / "absent.txt", 1.8, "test", START)
+        loop.report(tmp_path, tmp_path / "absent.txt", 1.8, STATIC, "test")
 
 
 # ----------------------------------------------------------------------------
@@ -173,6 +184,22 @@ def test_behavioural_reference_delay():
     assert reference_delay("* title\n.param ref_delay = 1.0003n\n") == pytest.approx(1.0003e-9)
     with pytest.raises(BenchError):
         reference_delay("* title\n.param ref_delay = 1.0003\n")
+
+
+def test_behavioural_bench_reports_at_zero_static_error(tmp_path, monkeypatch, capsys):
+    # The bench's own call of report, with the deck's reference delay, on a
+    # record that settles to 0 ps: it locks, and a record settling to 40 ps
+    # does not.
+    for final, locked in ((0.0, "1"), (40e-12, "0")):
+        delay = reference_delay(behavioural.DECK.read_text())
+        monkeypatch.setattr(behavioural, "simulate", lambda folder, text, name: (
+            loop_record(folder / "loop_beh.txt", settling(final=final), startup=True, start=delay), []))
+        monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+        monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+        monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+        monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+        behavioural.main()
+        assert figures(capsys.readouterr().out)["locked"] == locked
 
 
 def test_log_reversals_and_errors():

@@ -12,6 +12,10 @@ from benches.measure import MeasureError
 
 DECK = ROOT / "benches/behavioural/loop_beh.sp"
 
+# The stand-in PFD resets up and dn together and the pump is an ideal
+# current, icp (up - dn) / vdd, so the loop settles at zero phase error.
+STATIC_ERROR = 0.0
+
 
 def reference_delay(text):
     """The reference source's first falling edge, from the deck's ref_delay line."""
@@ -32,7 +36,7 @@ def main():
 
     reversals = simulate(folder, text, "loop_beh")[1]
     print_reversals(reversals)
-    report(folder, folder / "loop_beh.txt", vdd, "Behavioural loop, N = 12, F = 0.25", ref_delay)
+    report(folder, folder / "loop_beh.txt", vdd, STATIC_ERROR, "Behavioural loop, N = 12, F = 0.25", ref_delay)
 
 
 if __name__ == "__main__":
