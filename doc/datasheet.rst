@@ -414,7 +414,69 @@ each. A settling run on transistors alone would take over 30 minutes a
 corner, so two runs serve in its place, as the specification allows. Both
 take their presets from the model's cold start at their own corner,
 N = 12 and F = 1/4, with the loop-gain target at gs_regs' reset value of
-13, and start gs_ctrl in the calibrated tracking state with them.
+13, and start gs_ctrl in the calibrated tracking state with them. The
+presets and the runs' figures are given in the following table.
+
+.. list-table:: Presets of the loop runs at N = 12, F = 1/4, from the model's cold start in the loop bench (clean-clone CI run of 523d435)
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Preset
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Band
+     - 7
+     - 13
+     - 1
+   * - vctrl (V)
+     - 0.912
+     - 0.863
+     - 0.921
+   * - DTC slope trim
+     - 4
+     - 4
+     - 3
+   * - DTC gain word
+     - 61326
+     - 59642
+     - 54055
+   * - Pump code
+     - 14
+     - 6
+     - 23
+   * - Sampling-flop trim
+     - 6
+     - 5
+     - 7
+   * - Loop-gain target
+     - 13
+     - 13
+     - 13
+   * - Start error (ps)
+     - 1027.5
+     - 1042.7
+     - 1033.3
+   * - Settled cycle (model's)
+     - none in 130 (77)
+     - none in 130 (81)
+     - 93 (72)
+   * - Peak to peak, settled window or last 20 cycles (ps)
+     - 40.1
+     - 30.8
+     - 19.6
+   * - Mean error over that window, model's static error (ps)
+     - 45.8 (37.2)
+     - 55.4 (48.5)
+     - 38.4 (24.5)
+   * - step_error_pct, settling run
+     - 14.62
+     - 8.88
+     - 11.81
+   * - step_error_pct, ten transistor cycles
+     - 16.09
+     - not measured
+     - 11.18
 
 The loop bench's settling run has the oscillator as a d_osc on the ring's
 fitted tuning curve and the divider as an XSPICE state table with the
@@ -536,6 +598,95 @@ The loop filter's 165 pF of C1 takes 62 % of the total. Its MIM plates lie
 on metal 3 and 4 and could sit over other circuits, so the total is an upper
 bound.
 
+6.3 Noise
+---------
+
+Jitter and phase noise are estimates of the model from simulated
+sensitivities and device noise: the ring's device and bias noise through its
+impulse sensitivity function, the pump's, filter's, DTC comparator's and
+reference buffer's noise from .noise runs, and the residue of the DTC's
+quantization and INL, each through the closed loop and integrated from
+10 kHz to 25 MHz. The figures are from the model bench in the clean-clone CI
+run of 523d435, at the jitter case N = 12, F = 1024/65536, with the DTC core
+extracted. They are given in the following table, in ps rms.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Source
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Ring devices
+     - 0.975
+     - 1.379
+     - 0.671
+   * - Ring bias
+     - 2.175
+     - 3.235
+     - 1.772
+   * - Charge pump
+     - 2.724
+     - 3.855
+     - 2.049
+   * - Loop filter
+     - 2.056
+     - 2.983
+     - 1.451
+   * - Reference
+     - 0.023
+     - 0.026
+     - 0.021
+   * - DTC comparator
+     - 0.417
+     - 0.395
+     - 0.384
+   * - Quantization and INL residue
+     - 1.299
+     - 4.382
+     - 2.082
+   * - Total
+     - 4.381
+     - 7.449
+     - 3.792
+
+The phase noise by source at tt is plotted in ``doc/plots/phase_noise.png``.
+The ring's supply current is read from a transistor run of gs_ring alone at
+each jitter case's band and vctrl, and its figure of merit,
+FoM = L(f) - 20 log(f0/f) + 10 log(P/1 mW), from the model's ring phase
+noise L(f) at that case. The range over the six jitter cases (400 to
+800 MHz, integer and fractional) is given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Ring figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Supply current (mA)
+     - 3.09 to 3.56
+     - 2.21 to 2.92
+     - 2.99 to 4.68
+   * - Power (mW)
+     - 5.56 to 6.41
+     - 3.78 to 4.99
+     - 5.66 to 8.84
+   * - FoM at 1 MHz (dBc/Hz)
+     - -154.4 to -153.8
+     - -154.4 to -153.2
+     - -155.8 to -153.9
+   * - FoM at 10 MHz (dBc/Hz)
+     - -159.5 to -158.9
+     - -158.2 to -157.0
+     - -162.1 to -160.1
+
+A ring oscillator's figure of merit is bounded near -165 dBc/Hz by thermal
+noise, so the estimate lies 3 to 12 dB above that bound. At ff_cold the
+bands above 400 MHz draw about 1.5 times the current of the 400 MHz band.
+
 7. Known departures
 ===================
 
@@ -551,7 +702,11 @@ the comparator already conducts when the DAC step arrives (failure notes
 both sides of the upper carries. At tt every 8 codes read the worst spur
 1.2 dB higher than every 4 codes or every code, and every 16 codes read the
 near-integer spur at ff_cold 3 dB higher than every 8 (failure notes 7.14,
-7.15 and 7.17), so the CI's spur figures err high.
+7.15 and 7.17), so the CI's spur figures err high. The worst spur misses
+its -35 dBc at ss_hot, -32.68 dBc at N = 12, F = 1/65536, where the residue
+sweeps every code and the INL bow sets the error, and meets it at tt
+(-38.39 dBc) and ff_cold (-44.05 dBc) (model bench, clean-clone CI run of
+523d435).
 
 The ring tunes 2.2 to 2.4 times per band for supply and temperature drift,
 so Kvco/f is about 1.35 /V at the preset level. The ring's open band plates

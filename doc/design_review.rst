@@ -564,10 +564,11 @@ findings and their coverage are listed in the following table.
      - Loop bench at every corner; tests/test_settle.py (a decaying 100 ps
        tail of either sign, the 98 ps pattern of an 8 % DTC gain error at
        F = 1/4 and the same error in the model are refused). On this
-       criterion ff_cold settles at cycle 93, while tt and ss_hot end the
-       150-cycle cap of the check runs with 33.6 and 30.3 ps peak to peak, their means within
-       2 and 4 ps of the model's static error (loop bench check runs before
-       the CI run). Pending lock_typical and lock_corners.
+       criterion ff_cold settles at cycle 93 (the model at 72), while tt
+       and ss_hot end the 130-cycle cap with 40.1 and 30.8 ps peak to
+       peak, their means 8.6 and 6.9 ps from the model's static error
+       (loop bench, clean-clone CI run of 523d435). Pending lock_typical
+       and lock_corners.
    * - C3
      - A fit cache shared runs between the model bench, the loop benches
        and a planted fault, keyed without the kit's model files.
@@ -580,8 +581,9 @@ findings and their coverage are listed in the following table.
      - Serious, step_agreement
      - The model, started from the ten transistor cycles' own state, is
        compared with their error moves, vctrl steps and final error.
-     - Row step_agreement_transistors (loop_tran.step_error_pct), 16.1 %
-       at tt and 12.7 % at ff_cold with the core extracted; at ss_hot the
+     - Row step_agreement_transistors (loop_tran.step_error_pct), 16.09 %
+       at tt and 11.18 % at ff_cold with the core extracted (clean-clone
+       CI run of 523d435); at ss_hot the
        ten cycles cannot start (failure note 1.28, pending);
        tests/test_step.py (a ring gain 1.5 times high or low fails from
        three start errors, the unchanged model passes).
@@ -598,23 +600,26 @@ findings and their coverage are listed in the following table.
      - 64 min on 8 cores at 438 core-minutes with the cache, and more to
        come without it.
      - Serious, landing
-     - DTC table every 4 codes and at both sides of every major carry in
-       the nominal fits, every 8 codes in a mismatch sample; the every-code
-       table as make dtc-table.
-     - The README's table of core-minutes from the clean-clone CI run.
-       Every-code and every-4-code tables agree within 0.1 dB on all 18
-       spur cases at tt (-42.51 and -42.52 dBc), every 8 codes read
-       -41.32 dBc. The budget is not met (pending ci_time, model_time,
-       loop_time).
+     - The settling run goes on in pipe mode only until it settles. The
+       DTC table was to be every 4 codes, but on the extracted core every
+       8 codes put CI on course for over 120 minutes, so CI takes every 16
+       codes and both sides of the upper carries. The every-code table is
+       make dtc-table.
+     - The README's table of core-minutes from the clean-clone CI run of
+       523d435. Every-code and every-4-code tables agree within 0.1 dB on
+       all 18 spur cases at tt (-42.51 and -42.52 dBc, schematic core),
+       every 8 codes read -41.32 dBc. The budget is not met (pending
+       ci_time, model_time, loop_time, dtc_table_ci).
    * - C7
      - No bench printed the ring's power, so the ring's figure of merit
        behind the jitter estimate was unknown.
      - Minor
      - The model bench measures gs_ring's supply current at each jitter
        case and prints its power and figure of merit at 1 and 10 MHz.
-     - Model bench (ring_fom_1mhz_db, ring_fom_10mhz_db); at tt -155.2 and
-       -160.5 dBc/Hz at 5.6 to 6.4 mW, above the thermal bound of about
-       -165 dBc/Hz. Datasheet section 5.
+     - Model bench (ring_fom_1mhz_db, ring_fom_10mhz_db); at tt -154.4 to
+       -153.8 and -159.5 to -158.9 dBc/Hz at 5.6 to 6.4 mW, above the
+       thermal bound of about -165 dBc/Hz (clean-clone CI run of 523d435).
+       Datasheet section 6.3.
    * - C8
      - model/ imported benches/ and tb/, and held the 1,400-line fit
        script.

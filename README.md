@@ -20,90 +20,154 @@ offset, DTC gain and loop-gain calibrations. Every circuit runs from one
 
 The analog blocks are hand-written SPICE subcircuits in `spice/`, one block a
 file, with the reasons for their sizes beside the devices. `gs_core` wires
-them together with the kit-cell drivers of their digital inputs. The control
-logic (gs_ctrl, with the register block, start-up sequencer, band search,
-lock detector, accumulator, gain LMS and loop-gain calibration) is
+them together with the kit-cell drivers of their digital inputs. gs_dtc
+joins two leaves: gs_dtc_core (the ramp, comparator and capacitor DAC),
+drawn by the klayout.db script `layout/gs_dtc_core.py` and simulated from its
+extraction in every bench, and gs_dtc_ctl (mode and trim decoding). The
+control logic (gs_ctrl, with the register block, start-up sequencer, band
+search, lock detector, accumulator, gain LMS and loop-gain calibration) is
 synthesisable SystemVerilog in `rtl/`. gs_ctrl runs inside the closed-loop
 decks through d_cosim and Icarus Verilog, and the whole logic is tested in
 `tb/` around the phase-domain model of `model/`.
 
 ## Results
 
-The figures below are from the schematic (no block is drawn yet). They come
-from one `signoff run signoff/gazestrobe.toml` in a clean clone (the CI run
-of this version), bench and corner as named. The corners are tt (1.8 V, 27 C), ss_hot (ss,
-1.71 V, 125 C, high R and C) and ff_cold (ff, 1.89 V, -40 C, low R and C).
-Rows with a temperature sweep give the worst of -40, 27 and 125 C.
+The figures below come from one `signoff run` of each configuration in a
+clean clone, the CI run of commit 523d435. The corners are tt
+(1.8 V, 27 C), ss_hot (ss, 1.71 V, 125 C, high R and C) and ff_cold (ff,
+1.89 V, -40 C, low R and C). Rows with a temperature sweep give the worst of
+-40, 27 and 125 C. Each row is given as signoff judges it, by its name in
+the locked limits or in `signoff/gazestrobe.toml`, with its figure, its limit
+and the worst value at each corner. The DTC core (gs_dtc_core) is simulated
+from its extraction wherever it appears, and every other block from its
+schematic. The model rows come from the phase-domain model fitted at each
+corner, the loop rows from the settling run (loop) and the ten transistor
+cycles (loop_tran), and the others from transistor benches of the blocks.
+A row held at one corner leaves the other cells empty, and spur_mismatch is
+the worst of five mismatch samples at tt. "pending" marks a row listed in
+`signoff/pending`.
 
-The figures are given in the following table, worst value per corner.
+The rows are given in the following table.
 
-| Figure | Limit | tt | ss_hot | ff_cold | Bench | Source |
+| Row | Limit | Unit | tt | ss_hot | ff_cold | Bench | Verdict |
+|---|---|---|---|---|---|---|---|
+| lock_time | at most 20 | us | 14.82 | 14.82 | 14.82 | model | met |
+| bandwidth | 1.5 to 2.5 | MHz | 2.185 | 2.194 | 2.186 | model | met |
+| peaking | at most 2 | dB | 1.344 | 1.187 | 1.751 | model | met |
+| range_low | at most 400 | MHz | 243.4 | 154.7 | 372.2 | ring | met |
+| range_high | at least 800 | MHz | 1457 | 1062 | 1949 | ring | met |
+| band_overlap | at least 8 | % | 113.4 | 121.6 | 104.6 | ring | met |
+| dtc_full_scale | 2.6 to 5.4 | ns | 3.863 | 3.9 | 3.561 | dtc | met |
+| dtc_trimmed_range | at least 2.5 | ns | 2.587 | 2.624 | 2.982 | dtc | met |
+| lms_settling | at most 200 | us | 96.3 | 156.5 | 71.78 | model | met |
+| spur | at most -35 | dBc | -38.39 | -32.68 | -44.05 | model | missed at ss_hot, pending |
+| spur_mismatch | at most -35 | dBc | -45.4 (worst of 5 samples) |  |  | model | met |
+| jitter | at most 15 | ps | 4.381 | 7.449 | 3.792 | model | met |
+| jitter_stretch | at most 12 (stretch) | ps | 4.381 | 7.449 | 3.792 | model | met |
+| power | at most 22 | mW | 10.1 |  |  | power | met |
+| lock_typical | at least 1 |  | 0 |  |  | loop | missed at tt, pending |
+| lock_corners | at least 1 |  | 0 | 0 | 1 | loop | missed at tt, ss_hot, pending |
+| step_agreement | at most 20 | % | 14.62 | 8.88 | 11.81 | loop | met |
+| step_agreement_transistors | at most 20 | % | 16.09 | not measured | 11.18 | loop_tran | not measured at ss_hot, pending |
+| logic_bench | at most 0 |  | 0 |  |  | logic | met |
+| logic_reset | at most 0 |  | 0 |  |  | logic | met |
+| flow_violations | at most 0 |  |  |  |  | flow | not built, pending |
+| flow_setup | at least 0 |  |  |  |  | flow | not built, pending |
+| flow_hold | at least 0 |  |  |  |  | flow | not built, pending |
+| logic_area | printed (stretch) |  |  |  |  | flow | not built (stretch) |
+| transistor_count | at least 1 |  | 1 | not measured | 1 | loop_tran | not measured at ss_hot, pending |
+| transistor_correction | at least 1 |  | 1 | not measured | 1 | loop_tran | not measured at ss_hot, pending |
+| phase_spacing | at most 5 | deg | 0.59 | 0.58 | 0.67 | phases | met |
+| phase_order | at least 1 |  | 1 | 1 | 1 | phases | met |
+| drift_reach | at least 0 | % | -2.325 | 0.2308 | -3.101 | drift | missed at tt, ff_cold, pending |
+| divider_count | at most 0 |  | 0 | 0 | 0 | mmd | met |
+| divider_speed | at least 1 |  | 1 | 1 | 1 | mmd | met |
+| skew_trimmed | -5 to 5 (stretch) | ps | -1.522 | 1.849 | 1.599 | skew | met |
+| skew_untrimmed | printed (stretch) | ps | -44.88 | -64.48 | -31.97 | skew | met |
+| pump_mismatch | at most 1 (stretch) | % | 0.1927 | 0.256 | 0.1501 | skew | met |
+| preset_settle | at most 1 | us | 0.7008 | 0.9317 | 0.5291 | preset | met |
+| preset_kick | -2 to 2 | mV | 0.3254 | 0.7055 | 0.1042 | preset | met |
+| preset_leakage | at most 5 | nA | 1.608 | 1.204 | 2.193 | preset | met |
+| behavioural_lock | at least 1 |  | 1 |  |  | loop_beh | met |
+| dtc_full_scale_cold | 2.6 to 5.4 | ns | 4.33 | 5.161 | 3.561 | bias | met |
+| dtc_full_scale_hot | 2.6 to 5.4 | ns | 3.382 | 3.9 | 2.997 | bias | met |
+| ramp_temperature_law | -0.2 to 0.2 (stretch) |  | -0.4617 | -0.5236 | -0.3223 | bias | missed at tt, ss_hot, ff_cold (stretch) |
+| bias_startup | at most 1 | us | 0.7196 | 0.8953 | 0.5781 | startup | met |
+| bias_zero_start | at most 1 | us | 0.7182 | 0.8983 | 0.5788 | startup | met |
+| bias_ramp_start | at most 2 | us | 1.548 | 1.736 | 1.4 | startup | met |
+
+The DTC core's own configuration, `signoff/gs_dtc_core.toml`, judges the
+drawn core alone: zero DRC errors in the kit's KLayout deck and in Magic's
+full rules, an LVS match by Magic and Netgen, capacitance-only extraction,
+and the row dtc_trimmed_range on the DTC bench with the core extracted.
+In the CI run it ended SIGNOFF PASS, with a drawn area of 28162 um2
+(245.6 by 114.7 um) and 1700 fF of wiring capacitance. The schematic
+figures come from `signoff sim signoff/gazestrobe.toml dtc` runs on the
+schematic core with its estimated wire loads, before it was drawn, and the
+extracted ones from the DTC core's configuration in the CI run. The
+extraction adds about 1.2 ns to the code-0 delay and raises the INL at
+trim 0 from 2 to 5 ps to 14 to 16 ps. The wiring of cmp (88 fF) and live
+(84 fF) is the largest on the comparator's path, a suspect not yet tested
+(pending rows dtc_inl and dtc_core_wiring).
+
+The DTC's figures on the schematic and on the extraction are given in the
+following table, each from the DTC bench.
+
+| Figure | tt schematic | tt extracted | ss_hot schematic | ss_hot extracted | ff_cold schematic | ff_cold extracted |
 |---|---|---|---|---|---|---|
-| Lowest ring frequency (MHz) | at most 400 | 243.4 | 154.7 | 372.2 | ring | schematic |
-| Highest ring frequency (MHz) | at least 800 | 1457.0 | 1061.6 | 1948.5 | ring | schematic |
-| Worst overlap of adjacent bands (%) | at least 8 | 113.4 | 121.6 | 104.6 | ring | schematic |
-| DTC full scale, trim 0 (ns) | 2.6 to 5.4 | 4.19 | 4.20 | 3.87 | dtc | schematic |
-| DTC range at the 400 MHz trim (ns) | at least 2.5 | 2.85 | 2.87 | 2.63 | dtc | schematic |
-| DTC full scale at -40 C (ns) | 2.6 to 5.4 | 4.70 | 5.61 (missed) | 3.88 | bias | schematic |
-| DTC full scale at 125 C (ns) | 2.6 to 5.4 | 3.66 | 4.20 | 3.25 | bias | schematic |
-| Bias settling from en, 1 % (us) | at most 1 | 0.72 | 0.90 | 0.58 | startup | schematic |
-| Bias settling from every node at 0 V (us) | at most 1 | 0.72 | 0.90 | 0.58 | startup | schematic |
-| Bias settling on a 1 us supply ramp (us) | at most 2 | 1.55 | 1.74 | 1.40 | startup | schematic |
-| Filter preset to 1 %, from 0 V and both rails (us) | at most 1 | 0.70 | 0.93 | 0.53 | preset | schematic |
-| Power at 800 MHz, N = 15, F = 65535/65536 (mW) | at most 22 | 10.03 | | | power | schematic |
-| Settling run locked, N = 12, F = 1/4, from the cold-start presets | 1 | 1 | 1 | 1 | loop | schematic, ring and divider behavioural |
-| Settling run phase error over its last 20 cycles, peak to peak (ps) | under 100 | 94.8 | 56.4 | 90.0 | loop | schematic, ring and divider behavioural |
-| Phase step, model against the settling run (%) | at most 20 | 14.8 | 9.1 | 10.2 | loop | model and schematic |
-| Ten cycles on transistors: each divider cycle counts its ratio | 1 | 1 | 1 | 1 | loop_tran | schematic |
-| Ten cycles on transistors: first vctrl step (mV), error left of 0.5 ns | against the error, under 1 | -1.92, 0.20 | -1.54, 0.84 | -2.66, 0.06 | loop_tran | schematic |
-| Phase spacing error of the eight outputs (deg) | at most 5 | 0.59 | 0.58 | 0.67 | phases | schematic |
-| Drift margin, band chosen at the preset of one extreme (%) | at least 0 | -2.33 (missed) | 0.23 | -3.10 (missed) | drift | schematic |
-| Divider cycles of the wrong length | 0 | 0 | 0 | 0 | mmd | schematic |
-| Sampling flop against pump zero, best trim (ps) | within 5 (stretch) | -1.52 | 1.85 | 1.60 | skew | schematic |
-| Pump up/down mismatch, vctrl 0.4 to 1.3 V (%) | at most 1 (stretch) | 0.19 | 0.26 | 0.15 | skew | schematic |
-| Lock flag after reset release (us) | at most 20 | 14.82 | 14.83 | 14.82 | model | model |
-| Closed-loop bandwidth, worst of N = 8, 12, 16 (MHz) | 1.5 to 2.5 | 2.23 | 2.30 | 2.24 | model | model |
-| Closed-loop peaking (dB) | at most 2 | 1.33 | 1.10 | 1.77 | model | model |
-| Calibrated pump code, margin to the DAC ends (%) | at least 20 | 13, 44.3 | 5, 23.3 | 23, 58.4 | model | model |
-| LMS settling of the DTC gain to 2 % (us) | at most 200 | 35.0 | 28.5 | 140.4 | model | model |
-| Worst fractional spur (dBc) | at most -35 | -41.3 | -37.9 | -33.8 (missed) | model | model |
-| Worst spur, five mismatch samples at tt (dBc) | at most -35 | -41.4 to -43.1 | | | model | model |
-| Integrated jitter, 10 kHz to 25 MHz, estimate (ps) | at most 15 | 4.64 | 6.22 | 3.55 | model | model |
-| Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | 0 (four cold starts) | 0 (four cold starts) | logic | RTL |
+| Full scale, trim 0 (ns) | 3.864 | 3.863 | 3.880 | 3.900 | 3.573 | 3.561 |
+| Code-0 delay, trim 0 (ns) | 2.460 | 3.676 | 2.764 | 4.063 | 1.895 | 2.948 |
+| INL at codes 64, 128 and 192, trim 0 (ps) | 2.16 | 15.55 | 4.95 | 14.24 | 1.80 | 14.22 |
+| Range at the 400 MHz trim (ns) | 2.632 | 2.587 | 2.654 | 2.624 | 3.015 | 2.982 |
+| Trim chosen for 400 MHz | 2 | 2 | 2 | 2 | 1 | 1 |
+| INL at that trim (ps) | 4.50 | 7.53 | 8.82 | 8.68 | 2.66 | 8.31 |
 
-A settling run on transistors alone would take over 30 minutes a corner
-(34 cycles took 30 minutes at tt, and the model settles to 10 ps in 70 to
-95 cycles), so the specification's two runs serve in its place (failure
-note 1.19). Both take their presets (band, vctrl, DTC trim and gain, pump
-code and sampling-flop trim) from the model's cold start at their own
-corner, and run gs_ctrl through d_cosim from the calibrated tracking state.
-The loop bench's settling run has every block on transistors except the
-oscillator, a d_osc on the ring's fitted tuning curve, and the divider, an
-XSPICE state table with the divider bench's delay that drives fb through a
-kit buf_4, as gs_mmd's retiming flop drives it. It starts 1 ns off and
-runs 60 reference cycles; the lock rows and the model's step comparison
-read it. The loop_tran bench runs ten cycles on transistors alone, started
-at the model's lock vctrl with a 0.5 ns error, and checks that each divider
-cycle counts the ratio that gs_ctrl set for it and that the pump pulls the
-error the right way. The lock transient plot (`doc/plots/lock_transient.png`)
-is the settling run at tt. The ring's tuning curves at tt are in
-`doc/plots/ring_bands.png`, and the model's phase noise by source at tt in
-`doc/plots/phase_noise.png`.
+A settling run on transistors alone would take over 30 minutes a corner,
+so the specification's two runs serve in its place. Both take their presets
+(band, vctrl, DTC trim and gain, pump code and sampling-flop trim) from the
+model's cold start at their own corner, with the loop-gain target at
+gs_regs' reset value of 13, and run gs_ctrl through d_cosim from the
+calibrated tracking state. The loop bench's settling run has every block on
+transistors except the oscillator, a d_osc on the ring's fitted tuning
+curve, and the divider, an XSPICE state table with the divider bench's
+delay that drives fb through a kit buf_4. It starts 1 ns off and goes on in
+steps of 5 reference cycles, up to 130, until 20 cycles hold the phase error
+within 20 ps peak to peak, with a mean within 20 ps of the model's static
+error, a trend of at most 10 ps and equal counts; the lock rows read that
+decision. The loop_tran bench runs ten cycles on transistors alone, with the
+ring started from the settled state that the ring fit keeps, at the model's
+lock vctrl with a 0.5 ns error, and checks that each divider cycle counts
+the ratio that gs_ctrl set for it and that the pump pulls the error the
+right way. The model, started from each run's own state, is compared with
+both (rows step_agreement and step_agreement_transistors); only the second
+comparison sees the real ring's gain. The lock transient plot
+(`doc/plots/lock_transient.png`) is the settling run at tt. The ring's
+tuning curves at tt are in `doc/plots/ring_bands.png`, the model's phase
+noise by source at tt in `doc/plots/phase_noise.png`, and the drawn DTC core
+in `doc/plots/gs_dtc_core.png`.
 
 The model figures come from the phase-domain model in `model/`, fitted at
 each corner by the model bench to short transistor runs of the leaf blocks,
 with the control logic's RTL running its cold start in Icarus under cocotb
 around the model's plant. Jitter is an estimate from simulated sensitivities
-and device noise. A fit deck whose inputs (deck, models, the subcircuits it
-reaches, .spiceinit and ngspice) match a kept run takes that run's files, so
-the loop benches and the planted filter fault reuse the model bench's runs
-of the same corner. The logic figures come from the logic bench, the RTL in
-Icarus around the model on fitted parameters copied from model bench runs
-on these circuits (`tests/cases`), the whole case list on the tt fits and
-four cold starts on the ss_hot and ff_cold fits.
+and device noise. Every bench runs its own fit decks, and no bench reads
+another's runs. The DTC table in CI takes every 16 codes and both sides of
+the upper carries, since finer tables on the extracted core put CI past
+its 120 minutes (failure note 7.17). At tt, on the schematic core, every 4
+codes read the worst spur at -42.52 dBc, every code (`make dtc-table`) at
+-42.51 dBc, all 18 spur cases within 0.1 dB of each other, and every 8
+codes at -41.32 dBc (model bench runs at tt, failure note 7.15); every 16
+codes read the near-integer spur at ff_cold 3 dB higher than every 8 on
+earlier fits (note 7.14). The CI's spur figures therefore err high.
+
+The logic figures come from the logic bench, the RTL in Icarus around the
+model on fitted parameters copied from model bench runs (`tests/cases`), the
+whole case list on the tt fits and four cold starts on the ss_hot and
+ff_cold fits.
 
 Rows that are not met or not built yet are listed in `signoff/pending`, which
-CI prints. The DTC layout and the logic flow are not built yet.
+CI prints. The logic flow, the second planted circuit fault, the crossings
+and the band re-run are not built yet.
 
 ## Commands
 
@@ -114,54 +178,66 @@ lock transient to `doc/plots/lock_transient.png`:
 
     make loop
 
-The tests (the build of the logic images and the pytest suite) run with:
+The tests (the build of the logic images, the DTC core's GDS and the pytest
+suite) run with:
 
     make test
 
 `make transistors` runs the ten transistor cycles at tt, `make signoff` the
-whole sign-off, and `make behavioural` the behavioural bring-up loop. Each of these targets first makes `build/venv`
-with the Python packages pinned in `pyproject.toml` (NumPy 2.4.6, SciPy
-1.17.1, Matplotlib 3.11.2, pytest 9.2.0 and cocotb 2.1.0), and does so again
-only when the pins change.
+whole sign-off, `make behavioural` the behavioural bring-up loop, `make
+layout` the DTC core's GDS and picture, `make area` the area table and
+`make dtc-table` the model bench at tt on the every-code DTC table, which
+prints each spur case's difference from the CI table. Each of these targets
+first makes `build/venv` with the Python packages pinned in
+`pyproject.toml` (NumPy 2.4.6, SciPy 1.17.1, Matplotlib 3.11.2, KLayout
+0.30.12, pytest 9.2.0 and cocotb 2.1.0), and does so again only when the
+pins change.
 
 ## Tools
 
 The project needs ngspice 45 with d_cosim, Icarus Verilog, Verilator, the
-sky130A kit under `$PDK_ROOT`, Python 3.11 or newer with NumPy, SciPy, Matplotlib,
-pytest and cocotb, and `signoff`, the project's sign-off tool. Its last line
-is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
-failing item is on the pending list.
+sky130A kit under `$PDK_ROOT`, Python 3.11 or newer with the packages above,
+and `signoff`, the project's sign-off tool. Its last line is the verdict,
+and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing
+item is on the pending list. The DTC core's layout script runs on the
+machine's KLayout Python where `PYTHON_EXE` names one, and on the venv's
+klayout module otherwise.
 
 `.ci/run` installs what it uses, runs `make test`, runs `signoff run` on
 every configuration in `signoff/` side by side, each with its log in
-`build/ci/`, and prints the pending list. On 8 cores the whole run of this
-version, in a clean clone with an empty HOME, took 64 minutes and ended
-SIGNOFF OPEN: `signoff run` 62 minutes, of which the spec check 56 and the
-planted faults 6. That is over the 60-minute budget and the specification's
-aim of 30 (pending rows ci_time and model_time). The benches' times in that
-run, from their run folders, are given in the following table.
+`build/ci/`, and prints the pending list. The CI run of commit 523d435, in
+a clean clone with an empty home, passed: `make test` passed its 346 tests,
+`signoff/gazestrobe.toml` ended SIGNOFF OPEN (every failing row pending,
+both planted faults caught) and `signoff/gs_dtc_core.toml` SIGNOFF PASS. It took
+106 minutes on 8 cores, over the 60 minutes and 400 core-minutes that CI is
+allowed, and this is listed as ci_time in `signoff/pending`. The benches'
+times in that run, one core a run, from the first and last file of each run
+folder, are given in the following table.
 
-| Bench | Runs | Core-minutes | Longest run (min) | Time-out (min) |
-|---|---|---|---|---|
-| model, with five mismatch samples | 8 | 155 | 29 | 80 |
-| loop (settling run) | 3 | 44 | 18 | 60 |
-| dtc | 3 | 38 | 14 | 50 |
-| loop_tran (ten transistor cycles) | 3 | 38 | 16 | 60 |
-| mmd | 3 | 37 | 13 | 40 |
-| skew | 3 | 34 | 12 | 45 |
-| ring | 3 | 28 | 12 | 45 |
-| drift | 3 | 18 | 6 | 50 |
-| phases | 3 | 14 | 6 | 30 |
-| power | 1 | 8 | 8 | 40 |
-| bias | 3 | 8 | 3 | 30 |
-| startup | 9 | 8 | 1 | 5 |
-| logic | 1 | 7 | 7 | 30 |
-| preset, loop_beh | 4 | 2 | 1 | 5 |
-| fault lpf_c2_plates (model at three corners, 12 fit runs reused each) | 3 | 15 | 6 | 80 |
-| fault lock_sample_rising (logic) | 1 | 5 | 5 | 30 |
+| Bench | Runs | Core-minutes | Longest run (min) |
+|---|---|---|---|
+| model | 8 | 148 | 34 (ff_cold) |
+| loop | 3 | 106 | 42 (ff_cold) |
+| fault lpf_c2_plates | 3 | 94 | 35 (ff_cold) |
+| loop_tran | 3 | 58 | 26 (ff_cold) |
+| dtc | 3 | 45 | 16 (tt) |
+| ring | 3 | 32 | 14 (ff_cold) |
+| skew | 3 | 30 | 11 (ff_cold) |
+| mmd | 3 | 26 | 10 (ff_cold) |
+| drift | 3 | 17 | 6 (ss_hot) |
+| bias | 3 | 11 | 4 (ff_cold) |
+| startup | 9 | 11 | 1 (ff_cold, -40 C) |
+| phases | 3 | 10 | 4 (ff_cold) |
+| fault lock_sample_rising | 1 | 7 | 7 (logic) |
+| power | 1 | 7 | 7 (tt) |
+| logic | 1 | 6 | 6 (no corner) |
+| preset | 3 | 2 | 1 (ff_cold) |
+| loop_beh | 1 | 1 | 1 (tt) |
+| dtc (DTC core configuration) | 3 | 48 | 17 (ff_cold) |
+| total | | 659 | |
 
 ## Documents
 
-- `doc/datasheet.rst`: the design, its ports, the logic rules and the results.
+- `doc/datasheet.rst`: the design, its ports, the logic rules, the loop runs, the area, the noise and the known departures.
 - `doc/design_review.rst`: the review findings and the test or run that covers each.
 - `doc/failures.rst`: the design failures met so far, with cause and fix.
