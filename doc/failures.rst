@@ -252,11 +252,11 @@ otherwise, the runs were schematic benches at the typical corner.
    130-cycle cap, from about 65 ps to 40 ps over the last 40 cycles against
    the model's static 37.2 ps (trend -16.0 ps). Grouped by their place in
    the four-cycle code sequence of F = 1/4, those 40 errors average 43.6,
-   61.1, 58.1 and 46.6 ps, a
-   spread of 17.5 ps, while the loop bench's own DTC fit at trim 4 gives
-   INL of 0, -3.8, 2.0 and 3.0 ps at codes 0, 64, 128 and 192, a spread of
-   6.9 ps. The static INL alone therefore does not explain the pattern
-   (read from that run's phase_error.txt and params.json).
+   61.1, 58.1 and 46.6 ps, a spread of 17.5 ps, while the loop bench's own
+   DTC fit at trim 4 gives INL of 0, -3.8, 2.0 and 3.0 ps at codes 0, 64,
+   128 and 192, a spread of 6.9 ps. The static INL alone therefore does not
+   explain the pattern (read from that run's phase_error.txt and
+   params.json).
 
 1.26 Settling deck speed
    The deck takes 351 points a cycle, 2400 of 2807 at its 66 ps step limit,
