@@ -5,6 +5,7 @@
 # run has the oscillator and divider behavioural; the ten cycles are on
 # transistors alone. benches/loop_bench.py runs them as the loop and loop_tran benches.
 
+import math
 import os
 import re
 import subprocess
@@ -33,18 +34,32 @@ RESET_RELEASE   = 0.6e-9
 # The run starts at the model's lock vctrl with the ring in the state it
 # reached at the end of its band in the ring fit's preset run, since from a
 # kick its open bank plates take hundreds of nanoseconds to settle, and on
-# the chip the band is set microseconds before the loop closes. The
-# reference source starts high and falls at FIRST_FALL, which launches
-# gs_ctrl's first ratio and code before the divider's first reload; its
-# first rise is placed from a probe of the same deck, held there, that
-# finds the divider's first fb edge. The first refd edge then comes
-# TRANSISTOR_ERROR after it, and every later cycle runs at the reference
-# period. The figures are the divider's count against the accumulator's
-# ratios, the sign of the correction, and the ring's own frequency before
-# the first fb edge, from which the model starts.
+# the chip the band is set microseconds before the loop closes. A probe of
+# the same deck, its reference held low, finds the divider's first fb edge
+# and the ring's frequency before it.
+#
+# That first edge comes 7 to 9.5 ns in, too early for a measured first
+# code: a refd edge after it would need the reference to rise under 2 ns
+# after the code's launch at ss_hot, and the DTC then fired early (failure
+# note 1.28). So the run opens with a reset cycle. The reference starts
+# low, with the DTC preset at gs_ctrl's reset code from the operating
+# point, and its first rise brings refd onto the first fb edge, so that
+# the detector's first comparison is nearly balanced. Its fall launches
+# the first ratio and code, which the divider takes at the load before its
+# second fb edge, RESET_RATIO VCO periods after the first. The first
+# measured rise puts refd TRANSISTOR_ERROR after that second edge, the DTC
+# having sat in its preset for over 5 ns, and every later cycle runs at the
+# reference period. The figures are the divider's count against the
+# accumulator's ratios, the sign of the correction, and the ring's own
+# frequency before the first fb edge, from which the model starts.
 
 TRANSISTOR_CYCLES = 10
 TRANSISTOR_ERROR  = 0.5e-9               # refd later than fb at the first comparison
+RESET_RATIO       = 8                    # gs_accum's ratio and code out of reset
+RESET_CODE        = 0
+RESET_HIGH        = 1.5e-9               # reset cycle's ref high past its refd edge
+RESET_TOLERANCE   = 0.1e-9               # reset cycle's refd from the first fb edge
+PRESET_MIN        = 5e-9                 # DTC low phase before the first measured rise
 START_SKIP        = 0.5e-9               # the ring runs steadily from its .ic state at once
 START_PERIODS     = 2                    # ring periods, at least, before the first fb edge
 VCTRL_WINDOW      = 4e-9                 # vctrl's mean before each reference edge
@@ -66,21 +81,19 @@ def bits(value, width, prefix):
 
 
 def reference_source(vdd, first_rise, cycles):
-    """PWL reference: high, a fall at FIRST_FALL, the first rise, then cycles periods of 20 ns.
+    """PWL reference of the settling run: high, a fall at FIRST_FALL, the first rise, then cycles periods of 20 ns.
 
-    first_rise None holds the source low after its fall, for the probe.
     Each edge takes SOURCE_EDGE, centred on its time.
     """
     half = SOURCE_EDGE / 2
     points = [(0.0, vdd), (FIRST_FALL - half, vdd), (FIRST_FALL + half, 0.0)]
-    if first_rise is not None:
-        if first_rise - FIRST_FALL < CODE_SETTLE:
-            raise BenchError(f"the first reference rise at {first_rise * 1e9:.3f} ns leaves the first code "
-                             f"less than {CODE_SETTLE * 1e9:.0f} ns to settle")
-        for cycle in range(cycles + 1):
-            rise = first_rise + cycle * REF_PERIOD
-            points += [(rise - half, 0.0), (rise + half, vdd),
-                       (rise + REF_PERIOD / 2 - half, vdd), (rise + REF_PERIOD / 2 + half, 0.0)]
+    if first_rise - FIRST_FALL < CODE_SETTLE:
+        raise BenchError(f"the first reference rise at {first_rise * 1e9:.3f} ns leaves the first code "
+                         f"less than {CODE_SETTLE * 1e9:.0f} ns to settle")
+    for cycle in range(cycles + 1):
+        rise = first_rise + cycle * REF_PERIOD
+        points += [(rise - half, 0.0), (rise + half, vdd),
+                   (rise + REF_PERIOD / 2 - half, vdd), (rise + REF_PERIOD / 2 + half, 0.0)]
     return "vref refsrc 0 pwl(" + " ".join(f"{time:.6e} {value:g}" for time, value in points) + ")"
 
 
@@ -90,6 +103,54 @@ def first_rise(fb_edge, first_refd_delay, error=TRANSISTOR_ERROR):
     first_refd_delay is the DTC's delay from ref to refd at the first code.
     """
     return fb_edge + error - REF_BUFFER_DELAY - first_refd_delay
+
+
+def reference_start(fb_edge, ring_hz, reset_delay, first_delay):
+    """The transistor run's reset cycle and first measured rise, from the probe's first fb edge.
+
+    reset_delay and first_delay are the DTC's delays at the reset code and
+    at the first code. Fails unless the reset rise follows gs_ctrl's reset
+    release, the first ratio reaches the divider CODE_SETTLE before its
+    load, and the DTC gets PRESET_MIN of low phase before the first
+    measured rise.
+    """
+    if not all(math.isfinite(value) for value in (fb_edge, ring_hz, reset_delay, first_delay)) or ring_hz <= 0:
+        raise BenchError("the reference start needs a finite fb edge, DTC delays and a positive ring frequency")
+    period = 1 / ring_hz
+    second = fb_edge + RESET_RATIO * period
+    start = {"first_fb": fb_edge, "reset_rise": first_rise(fb_edge, reset_delay, 0.0),
+             "reset_fall": fb_edge + RESET_HIGH, "second_fb": second, "first_rise": first_rise(second, first_delay)}
+    if start["reset_rise"] < RESET_RELEASE + SOURCE_EDGE:
+        raise BenchError(f"the reset cycle's rise at {start['reset_rise'] * 1e9:.3f} ns comes before "
+                         f"gs_ctrl's reset release")
+    load = second - RATIO_LEAD * period
+    if load - start["reset_fall"] < CODE_SETTLE:
+        raise BenchError(f"the first ratio reaches the divider {(load - start['reset_fall']) * 1e9:.3f} ns "
+                         f"before its load, less than {CODE_SETTLE * 1e9:.0f} ns")
+    if start["first_rise"] - start["reset_fall"] < PRESET_MIN:
+        raise BenchError(f"the DTC has {(start['first_rise'] - start['reset_fall']) * 1e9:.3f} ns of preset "
+                         f"before the first measured rise, less than {PRESET_MIN * 1e9:.0f} ns")
+    return start
+
+
+def transistor_source(vdd, start, cycles):
+    """PWL reference of the transistor run: low, the reset cycle, then cycles periods from the first measured rise.
+
+    start None holds the source low, for the probe. Each edge takes
+    SOURCE_EDGE, centred on its time.
+    """
+    half = SOURCE_EDGE / 2
+    points = [(0.0, 0.0), (SOURCE_EDGE, 0.0)]
+    if start is not None:
+        points += [(start["reset_rise"] - half, 0.0), (start["reset_rise"] + half, vdd),
+                   (start["reset_fall"] - half, vdd), (start["reset_fall"] + half, 0.0)]
+        for cycle in range(cycles + 1):
+            rise = start["first_rise"] + cycle * REF_PERIOD
+            points += [(rise - half, 0.0), (rise + half, vdd),
+                       (rise + REF_PERIOD / 2 - half, vdd), (rise + REF_PERIOD / 2 + half, 0.0)]
+    if any(later <= earlier for (earlier, _), (later, _) in zip(points, points[1:])):
+        raise BenchError("the reference start's edges are out of order")
+    return "vref refsrc 0 pwl(" + " ".join(f"{time:.6e} {value:g}" for time, value in points) + ")"
 
 
 # ----------------------------------------------------------------------------
@@ -143,7 +204,7 @@ def core_ports():
 
 def reset_levels(state):
     """gs_ctrl's output at reset in the calibrated state, by core pin."""
-    levels = {"en": 1, "preset": 0, "bypass": 0} | bits(0, 8, "code") | bits(8, 5, "ratio")
+    levels = {"en": 1, "preset": 0, "bypass": 0} | bits(RESET_CODE, 8, "code") | bits(RESET_RATIO, 5, "ratio")
     levels |= bits(int(state["trim"]), 3, "trim") | bits(int(state["bbtrim"]), 4, "bbtrim")
     return levels | bits(int(state["cpcode"]), 6, "cpcode") | bits(int(state["band"]), 4, "band")
 
@@ -597,6 +658,37 @@ def check_initial_error(error, target=TARGET_ERROR):
                          f"not {target * 1e9:.1f} ns; its first reference edge no longer fits")
 
 
+def reset_cycle(time, ref, refd, fb, vdd, start):
+    """The reset cycle's refd edge less the first fb edge, and the fb edges from that edge on.
+
+    Fails unless the reference's only edge before the reset fall is the
+    reset rise, and refd has one edge from then to the first measured rise.
+    """
+    ref_edges = crossings(time, ref, vdd / 2)
+    reset = ref_edges[ref_edges < start["reset_fall"]]
+    if reset.size != 1:
+        raise BenchError(f"{reset.size} reference edges before the reset cycle's fall, not one")
+    later = ref_edges[ref_edges > start["reset_fall"]]
+    if later.size == 0:
+        raise BenchError("no reference edge after the reset cycle")
+    refd_edges = crossings(time, refd, vdd / 2)
+    refd_edges = refd_edges[refd_edges < later[0]]
+    if refd_edges.size != 1 or refd_edges[0] < reset[0]:
+        raise BenchError(f"{refd_edges.size} refd edges before the first measured reference edge, "
+                         f"not one after the reset rise")
+    fb_edges = crossings(time, fb, vdd / 2)
+    fb_edges = fb_edges[fb_edges > start["first_fb"] - 0.1e-9]
+    if fb_edges.size < 2:
+        raise BenchError(f"{fb_edges.size} fb edges from the reset cycle on, fewer than two")
+    return float(refd_edges[0] - fb_edges[0]), fb_edges
+
+
+def check_reset_error(error):
+    if not abs(error) <= RESET_TOLERANCE:
+        raise BenchError(f"the reset cycle's refd edge comes {error * 1e12:.0f} ps from the first fb edge, "
+                         f"more than {RESET_TOLERANCE * 1e12:.0f} ps")
+
+
 def first_fb_edge(record, vdd):
     """The divider's first rising fb edge in the probe's record."""
     time, (_, _, fb, _, _) = read_columns(record, 5)
@@ -658,7 +750,7 @@ def vctrl_at(time, vctrl, edges):
     return np.array(means)
 
 
-def transistor_run(folder, vdd, state, lock_vctrl, first_refd_delay, expected_ratios):
+def transistor_run(folder, vdd, state, lock_vctrl, reset_delay, first_delay, expected_ratios):
     """Ten cycles on transistors from the lock vctrl, the ring settled; figures printed, the run's trajectory returned."""
     build_ctrl(folder, state)
     band = int(state["band"])
@@ -668,34 +760,42 @@ def transistor_run(folder, vdd, state, lock_vctrl, first_refd_delay, expected_ra
         raise BenchError(f"the ring fit left no settled state of band {band}") from None
     ring_start = fits.state_lines(ring_state, band, "xcore.xring")
     started_state = dict(state, vctrl=lock_vctrl)
-    probe = deck(folder, vdd, started_state, reference_source(vdd, None, 0), PROBE_STOP, "probe.txt", ring_start,
+    probe = deck(folder, vdd, started_state, transistor_source(vdd, None, 0), PROBE_STOP, "probe.txt", ring_start,
                  False)
     simulate(folder, probe, "probe")
     fb_edge = first_fb_edge(folder / "probe.txt", vdd)
-    rise = first_rise(fb_edge, first_refd_delay)
-    print(f"tran_first_fb_ns = {fb_edge * 1e9:.4f}")
-    stop = rise + (TRANSISTOR_CYCLES - 0.5) * REF_PERIOD
-    text = deck(folder, vdd, started_state, reference_source(vdd, rise, TRANSISTOR_CYCLES), stop, "transistor.txt",
-                ring_start)
+    start = reference_start(fb_edge, start_frequency(folder / "ring_probe.txt", fb_edge), reset_delay, first_delay)
+    print(f"tran_reset_fb_ns = {fb_edge * 1e9:.4f}")
+    print(f"tran_reset_rise_ns = {start['reset_rise'] * 1e9:.4f}")
+    print(f"tran_reset_fall_ns = {start['reset_fall'] * 1e9:.4f}")
+    print(f"tran_first_rise_ns = {start['first_rise'] * 1e9:.4f}")
+    print(f"tran_preset_ns = {(start['first_rise'] - start['reset_fall']) * 1e9:.4f}")
+    stop = start["first_rise"] + (TRANSISTOR_CYCLES - 0.5) * REF_PERIOD
+    text = deck(folder, vdd, started_state, transistor_source(vdd, start, TRANSISTOR_CYCLES), stop,
+                "transistor.txt", ring_start)
     reversals = simulate(folder, text, "transistor")[1]
     print_reversals(reversals)
     check_controls(folder / "controls.txt", vdd)
 
     time, (ref, refd, fb, vctrl, ph0) = read_columns(folder / "transistor.txt", 5)
-    ref_edges, refd_edges = started(time, ref, refd, vdd, FIRST_FALL)
+    reset_error, reset_fb = reset_cycle(time, ref, refd, fb, vdd, start)
+    ref_edges, refd_edges = started(time, ref, refd, vdd, start["reset_fall"])
     check_edges(ref_edges, refd_edges)
-    fb_edges = crossings(time, fb, vdd / 2)
-    fb_edges = fb_edges[fb_edges > fb_edge - 0.1e-9]
+    fb_edges = reset_fb[1:]
     initial = first_error(refd_edges, fb_edges)
     pairs = phase_errors(refd_edges, fb_edges, REF_PERIOD)
     errors = np.column_stack([pairs[:, 0], -pairs[:, 1]])
     np.savetxt(folder / "transistor_error.txt", errors, header="refd_edge_s refd_minus_fb_s")
-    counts = ratio_counts(time, ph0, fb_edges, vdd)
-    step, shrink = correction(time, vctrl, errors, fb_edge)
-    count_ok = (len(counts) >= TRANSISTOR_CYCLES - 1 and pairs.shape[0] == refd_edges.size
-                and counts == list(expected_ratios[:len(counts)]))
+    reset_count, *counts = ratio_counts(time, ph0, reset_fb, vdd)
+    step, shrink = correction(time, vctrl, errors, fb_edges[0])
+    count_ok = (reset_count == RESET_RATIO and len(counts) >= TRANSISTOR_CYCLES - 1
+                and pairs.shape[0] == refd_edges.size and counts == list(expected_ratios[:len(counts)]))
     sign_ok = correction_right(step, initial, shrink)
-    frequency = start_frequency(folder / "ring_transistor.txt", fb_edges[0])
+    frequency = start_frequency(folder / "ring_transistor.txt", reset_fb[0])
+    print(f"tran_reset_error_ps = {reset_error * 1e12:.1f}")
+    print(f"tran_reset_count = {reset_count}")
+    print(f"tran_first_fb_ns = {fb_edges[0] * 1e9:.4f}")
+    print(f"tran_first_refd_edge_ns = {refd_edges[0] * 1e9:.4f}")
     print(f"tran_initial_error_ps = {initial * 1e12:.1f}")
     print(f"tran_cycles = {refd_edges.size}")
     print(f"tran_counts = {' '.join(str(count) for count in counts)}")
@@ -706,6 +806,7 @@ def transistor_run(folder, vdd, state, lock_vctrl, first_refd_delay, expected_ra
     print(f"tran_errors_ps = {' '.join(f'{value * 1e12:.1f}' for value in errors[:, 1])}")
     print(f"tran_start_mhz = {frequency / 1e6:.4f}")
     print(f"tran_first_refd_ns = {(refd_edges[0] - ref_edges[0]) * 1e9:.4f}")
+    check_reset_error(reset_error)
     check_initial_error(initial, TRANSISTOR_ERROR)
     return {"count_ok": count_ok, "correction_ok": sign_ok, "counts": counts, "initial_error": initial,
             "errors": errors[:, 1], "vctrl": vctrl_at(time, vctrl, ref_edges[:refd_edges.size]),

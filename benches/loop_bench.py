@@ -98,6 +98,11 @@ def first_refd_delay(plant, state):
     return plant.dtc_delay(code, int(state["trim"]))
 
 
+def reset_refd_delay(plant, state):
+    """DTC delay of gs_ctrl's reset code, which the transistor run's reset cycle uses."""
+    return plant.dtc_delay(deck.RESET_CODE, int(state["trim"]))
+
+
 def ratios(state, cycles):
     """The divider ratios that gs_ctrl launches from its calibrated reset, in order."""
     accumulator = Accumulator(deck.N_INT, deck.FRAC, int(state["gain"]))
@@ -248,8 +253,8 @@ def transistor_bench(folder, vdd):
     plant = Plant(params)
     lock = step.lock_vctrl(plant, int(state["band"]), LOOP_HZ)
     print(f"model_lock_vctrl = {lock:.4f}")
-    run = deck.transistor_run(folder, vdd, state, lock, first_refd_delay(plant, state),
-                              ratios(state, deck.TRANSISTOR_CYCLES + 2))
+    run = deck.transistor_run(folder, vdd, state, lock, reset_refd_delay(plant, state),
+                              first_refd_delay(plant, state), ratios(state, deck.TRANSISTOR_CYCLES + 2))
     clock.lap("transistor_run")
 
     start = transistor_start(plant, state, lock, run)

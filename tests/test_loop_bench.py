@@ -63,14 +63,158 @@ def test_reference_source_edges():
     assert falls[1:] == pytest.approx([17e-9 + k * 20e-9 for k in range(4)])
 
 
-def test_probe_source_stays_low():
-    time, value = pwl_points(loop.reference_source(1.8, None, 0))
-    assert list(value) == [1.8, 1.8, 0.0]
-
-
 def test_first_rise_too_soon_after_the_launch_fails():
     with pytest.raises(BenchError):
         loop.reference_source(1.8, loop.FIRST_FALL + 1e-9, 3)
+
+
+# ----------------------------------------------------------------------------
+# Transistor run start
+# ----------------------------------------------------------------------------
+
+RING_HZ = 612.5e6
+SS_START = (7.25e-9, RING_HZ, 2.96e-9, 4.59e-9)
+
+
+def test_reference_start_known_answer():
+    start = loop.reference_start(*SS_START)
+    second = 7.25e-9 + 8 / RING_HZ
+    assert start["first_fb"] == 7.25e-9
+    assert start["reset_rise"] == pytest.approx(7.25e-9 - 0.1e-9 - 2.96e-9, abs=1e-15)
+    assert start["reset_fall"] == pytest.approx(7.25e-9 + 1.5e-9, abs=1e-15)
+    assert start["second_fb"] == pytest.approx(second, abs=1e-15)
+    assert start["first_rise"] == pytest.approx(second + 0.5e-9 - 0.1e-9 - 4.59e-9, abs=1e-15)
+    assert start["first_rise"] - start["reset_fall"] == pytest.approx(7.371e-9, abs=1e-12)
+
+
+def test_reference_start_moves_the_right_way():
+    base = loop.reference_start(*SS_START)
+    slower_reset = loop.reference_start(7.25e-9, RING_HZ, 3.16e-9, 4.59e-9)
+    slower_first = loop.reference_start(7.25e-9, RING_HZ, 2.96e-9, 4.79e-9)
+    faster_ring = loop.reference_start(7.25e-9, 1.01 * RING_HZ, 2.96e-9, 4.59e-9)
+    assert slower_reset["reset_rise"] == pytest.approx(base["reset_rise"] - 0.2e-9)
+    assert slower_reset["first_rise"] == pytest.approx(base["first_rise"])
+    assert slower_first["first_rise"] == pytest.approx(base["first_rise"] - 0.2e-9)
+    assert slower_first["reset_rise"] == pytest.approx(base["reset_rise"])
+    assert faster_ring["second_fb"] < base["second_fb"]
+    assert faster_ring["first_rise"] - base["first_rise"] == pytest.approx(8 / (1.01 * RING_HZ) - 8 / RING_HZ)
+
+
+def test_reference_start_before_the_reset_release_fails():
+    with pytest.raises(BenchError, match="reset release"):
+        loop.reference_start(3.5e-9, RING_HZ, 2.96e-9, 4.59e-9)
+
+
+def test_reference_start_with_a_short_preset_fails():
+    with pytest.raises(BenchError, match="preset"):
+        loop.reference_start(7.25e-9, RING_HZ, 2.96e-9, 7.5e-9)
+
+
+def test_reference_start_with_a_late_ratio_fails():
+    with pytest.raises(BenchError, match="ratio"):
+        loop.reference_start(7.25e-9, 1.5e9, 2.96e-9, 0.5e-9)
+
+
+@pytest.mark.parametrize("garbled", [(float("nan"), RING_HZ, 2.96e-9, 4.59e-9), (7.25e-9, 0.0, 2.96e-9, 4.59e-9),
+                                     (7.25e-9, -RING_HZ, 2.96e-9, 4.59e-9), (7.25e-9, RING_HZ, float("inf"), 4.59e-9)])
+def test_reference_start_from_garbled_figures_fails(garbled):
+    with pytest.raises(BenchError):
+        loop.reference_start(*garbled)
+
+
+def edges_of(line):
+    time, value = pwl_points(line)
+    assert np.all(np.diff(time) > 0)
+    return [((time[i] + time[i + 1]) / 2, value[i + 1] > value[i]) for i in range(len(time) - 1)
+            if value[i] != value[i + 1]], value
+
+
+def test_transistor_source_edges():
+    start = loop.reference_start(*SS_START)
+    edges, value = edges_of(loop.transistor_source(1.8, start, 3))
+    assert value[0] == 0.0
+    assert edges[:2] == [(pytest.approx(start["reset_rise"]), True), (pytest.approx(start["reset_fall"]), False)]
+    rises = [when for when, up in edges[2:] if up]
+    falls = [when for when, up in edges[2:] if not up]
+    assert rises == pytest.approx([start["first_rise"] + k * 20e-9 for k in range(4)])
+    assert falls == pytest.approx([start["first_rise"] + 10e-9 + k * 20e-9 for k in range(4)])
+
+
+def test_probe_source_stays_low():
+    edges, value = edges_of(loop.transistor_source(1.8, None, 0))
+    assert edges == [] and not np.any(value)
+
+
+def test_transistor_source_out_of_order_fails():
+    start = dict(loop.reference_start(*SS_START), first_rise=8e-9)
+    with pytest.raises(BenchError):
+        loop.transistor_source(1.8, start, 3)
+
+
+def pulses(time, rises, width):
+    return np.where(np.any([(time >= rise) & (time < rise + width) for rise in rises], axis=0), 1.8, 0.0)
+
+
+def reset_signals(start, reset_error, extra_refd=()):
+    """ref, refd and fb of a run from start, with the reset cycle's refd reset_error after the first fb edge."""
+    time = np.arange(0, 80e-9, 5e-12)
+    ref_rises = [start["reset_rise"]] + [start["first_rise"] + k * 20e-9 for k in range(3)]
+    ref = pulses(time, [start["reset_rise"]], start["reset_fall"] - start["reset_rise"])
+    ref = np.maximum(ref, pulses(time, ref_rises[1:], 10e-9))
+    fb_edges = [start["first_fb"], start["second_fb"]] + [start["second_fb"] + k * 20e-9 for k in (1, 2)]
+    refd_edges = ([start["first_fb"] + reset_error] + [edge + 0.5e-9 for edge in fb_edges[1:]] + list(extra_refd))
+    refd = pulses(time, refd_edges, 1e-9)
+    fb = pulses(time, fb_edges, 3.2e-9)
+    fb[:20] = 1.8
+    return time, ref, refd, fb
+
+
+@pytest.mark.parametrize("reset_error", [30e-12, -30e-12])
+def test_reset_cycle_known_answer(reset_error):
+    start = loop.reference_start(*SS_START)
+    time, ref, refd, fb = reset_signals(start, reset_error)
+    error, fb_edges = loop.reset_cycle(time, ref, refd, fb, 1.8, start)
+    assert error == pytest.approx(reset_error, abs=6e-12)
+    assert fb_edges[:2] == pytest.approx([start["first_fb"], start["second_fb"]], abs=6e-12)
+    loop.check_reset_error(error)
+
+
+def test_reset_cycle_with_a_refd_edge_in_the_preset_fails():
+    start = loop.reference_start(*SS_START)
+    time, ref, refd, fb = reset_signals(start, 30e-12, extra_refd=[start["reset_fall"] + 2e-9])
+    with pytest.raises(BenchError, match="refd"):
+        loop.reset_cycle(time, ref, refd, fb, 1.8, start)
+
+
+def test_reset_cycle_with_refd_before_the_reset_rise_fails():
+    start = loop.reference_start(*SS_START)
+    time, ref, refd, fb = reset_signals(start, 30e-12, extra_refd=[2e-9])
+    with pytest.raises(BenchError, match="refd"):
+        loop.reset_cycle(time, ref, refd, fb, 1.8, start)
+
+
+def test_reset_cycle_without_the_reset_rise_fails():
+    start = loop.reference_start(*SS_START)
+    time, ref, refd, fb = reset_signals(start, 30e-12)
+    ref[time < start["reset_fall"]] = 0.0
+    with pytest.raises(BenchError, match="reference edges"):
+        loop.reset_cycle(time, ref, refd, fb, 1.8, start)
+
+
+def test_reset_cycle_without_a_second_fb_edge_fails():
+    start = loop.reference_start(*SS_START)
+    time, ref, refd, fb = reset_signals(start, 30e-12)
+    fb[time > start["first_fb"] + 5e-9] = 0.0
+    with pytest.raises(BenchError, match="fb edges"):
+        loop.reset_cycle(time, ref, refd, fb, 1.8, start)
+
+
+def test_reset_error_limits():
+    loop.check_reset_error(99e-12)
+    loop.check_reset_error(-99e-12)
+    for error in (101e-12, -101e-12, float("nan")):
+        with pytest.raises(BenchError):
+            loop.check_reset_error(error)
 
 
 # ----------------------------------------------------------------------------
@@ -379,3 +523,94 @@ def test_compare_cycles_of_the_model_itself_agree(tmp_path):
     run["errors"] = errors
     assert loop_bench.compare_cycles(tmp_path, params, start, run)[0] > 100.0
     assert (tmp_path / "cycles_model.txt").is_file()
+
+
+# ----------------------------------------------------------------------------
+# Transistor run on synthetic records
+# ----------------------------------------------------------------------------
+
+RATIOS = [12, 12, 12, 13] * 3
+RESET_DELAY, FIRST_DELAY = 2.96e-9, 4.59e-9
+
+
+def wrdata(path, time, *columns):
+    np.savetxt(path, np.column_stack([value for column in columns for value in (time, column)]))
+
+
+def synthetic_run(folder, name, errors, reset_error, counts):
+    """Records of a run whose ring is at 612.5 MHz, its fb edges the given counts apart, refd errors after them."""
+    period = 1 / RING_HZ
+    time = np.arange(0, 220e-9, 10e-12)
+    ph0 = square(time, period, 0.2e-9)
+    ring = np.sin(2 * np.pi * RING_HZ * (time - 0.2e-9) + np.pi / 2)
+    wrdata(folder / f"ring_{name}", time, 0.9 + 0.5 * ring, 0.9 - 0.5 * ring)
+    fb_edges = 0.2e-9 + period * (4 + np.concatenate([[0], np.cumsum(counts)])) + 0.72e-9
+    fb = pulses(time, fb_edges, 2 * period)
+    vctrl = np.full(time.size, 0.9)
+    if name == "probe.txt":
+        wrdata(folder / name, time, 0 * time, 0 * time, fb, vctrl, ph0)
+        return fb_edges
+    start = loop.reference_start(fb_edges[0], RING_HZ, RESET_DELAY, FIRST_DELAY)
+    rises = [start["first_rise"] + k * 20e-9 for k in range(len(errors))]
+    ref = np.maximum(pulses(time, [start["reset_rise"]], start["reset_fall"] - start["reset_rise"]),
+                     pulses(time, rises, 10e-9))
+    refd = pulses(time, [fb_edges[0] + reset_error] + [edge + error for edge, error in zip(fb_edges[1:], errors)],
+                  1e-9)
+    for edge, error in zip(fb_edges[1:], errors):
+        vctrl[time > edge] -= 2e-3 * error / 0.5e-9
+    wrdata(folder / name, time, ref, refd, fb, vctrl, ph0)
+    wrdata(folder / "controls.txt", time, 0 * time + 1.8, 0 * time)
+    return fb_edges
+
+
+def patch_run(monkeypatch, tmp_path, errors, reset_error=20e-12, counts=None):
+    counts = [8] + RATIOS if counts is None else counts
+    monkeypatch.setattr(loop, "build_ctrl", lambda folder, state: None)
+    monkeypatch.setattr(loop.fits, "load_states", lambda folder: {8: {}})
+    monkeypatch.setattr(loop.fits, "state_lines", lambda state, band, prefix: [])
+    monkeypatch.setattr(loop, "deck", lambda folder, vdd, state, reference, stop, record, ring_start, controls=True:
+                        record)
+
+    def simulate(folder, record, name):
+        synthetic_run(folder, record, errors, reset_error, counts)
+        return "", []
+    monkeypatch.setattr(loop, "simulate", simulate)
+    return lambda: loop.transistor_run(tmp_path, 1.8, {"band": 8, "vctrl": 0.9}, 0.9, RESET_DELAY, FIRST_DELAY,
+                                       RATIOS)
+
+
+SHRINKING = [0.5e-9, 0.35e-9, 0.25e-9, 0.15e-9, 0.1e-9, 0.08e-9, 0.06e-9, 0.05e-9, 0.04e-9, 0.03e-9]
+
+
+def test_transistor_run_figures_on_a_synthetic_record(tmp_path, monkeypatch, capsys):
+    run = patch_run(monkeypatch, tmp_path, SHRINKING)()
+    printed = capsys.readouterr().out
+    assert run["count_ok"] and run["correction_ok"]
+    assert run["counts"] == RATIOS[:10]
+    assert run["initial_error"] == pytest.approx(0.5e-9, abs=12e-12)
+    assert run["errors"] == pytest.approx(SHRINKING, abs=12e-12)
+    assert run["start_frequency"] == pytest.approx(RING_HZ, rel=1e-3)
+    assert run["first_refd"] == pytest.approx(0.1e-9 + FIRST_DELAY, abs=20e-12)
+    assert "tran_reset_count = 8" in printed and "tran_reset_error_ps = 20.0" in printed
+    assert "tran_count_ok = 1" in printed and "tran_correction_ok = 1" in printed
+
+
+def test_transistor_run_with_a_wrong_reset_count_is_not_counted_right(tmp_path, monkeypatch, capsys):
+    counts = [9] + RATIOS
+    assert not patch_run(monkeypatch, tmp_path, SHRINKING, counts=counts)()["count_ok"]
+    assert "tran_reset_count = 9" in capsys.readouterr().out
+
+
+def test_transistor_run_with_a_wrong_ratio_is_not_counted_right(tmp_path, monkeypatch):
+    counts = [8] + RATIOS[:5] + [14] + RATIOS[6:]
+    assert not patch_run(monkeypatch, tmp_path, SHRINKING, counts=counts)()["count_ok"]
+
+
+def test_transistor_run_with_a_growing_error_is_not_corrected(tmp_path, monkeypatch):
+    growing = [0.5e-9 + k * 0.05e-9 for k in range(10)]
+    assert not patch_run(monkeypatch, tmp_path, growing)()["correction_ok"]
+
+
+def test_transistor_run_with_an_unbalanced_reset_cycle_fails(tmp_path, monkeypatch):
+    with pytest.raises(BenchError, match="reset cycle"):
+        patch_run(monkeypatch, tmp_path, SHRINKING, reset_error=-150e-12)()
