@@ -116,6 +116,23 @@ def simulate(folder, name, text, outputs):
     return result
 
 
+OP_VALUE = re.compile(r"(?m)^(\S+) = ([-+0-9.eE]+)\s*$")
+
+
+def nodesets(folder, corner, name, body):
+    """.nodeset lines that start a deck's every run at the operating point of body, found once.
+
+    The operating points of runs that differ only after time zero are the
+    same, but ngspice finds each anew, and where direct Newton fails its
+    gmin stepping can take ten seconds a run.
+    """
+    log = simulate(folder, name, deck(corner, f"{name}: operating point", body, ["op", "print all"]), [])
+    values = [(node, value) for node, value in OP_VALUE.findall(log) if "#" not in node]
+    if not values:
+        raise FitError(f"{name} printed no node voltages; see {folder / name}.log")
+    return [f".nodeset v({node})={value}" for node, value in values]
+
+
 def pin(name, level, cell="sky130_fd_sc_hd__buf_1"):
     """A static logic pin from a kit cell, its source altered by name.
 
@@ -889,6 +906,7 @@ def fit_pump_pulse(folder, corner, shift):
             "xbbpd vdd vss refd fb vss vss vss vss sign gs_bbpd",
             "csign sign vss 2f",
             ".option klu"]
+    body += nodesets(folder, corner, "pump_op", body)
     sources = [round((skew - shift) * 1e15) * 1e-15 for skew in PUMP_SKEWS]
     control = []
     for index, skew in enumerate(sources):

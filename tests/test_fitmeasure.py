@@ -664,3 +664,42 @@ def test_table_codes_take_every_sixteenth_code_and_both_sides_of_the_upper_carri
     assert set(range(0, 256, 16)) <= set(TABLE_CODES)
     assert {63, 64, 127, 128, 191, 192} <= set(TABLE_CODES)
     assert len(TABLE_CODES) == 20
+
+
+# ----------------------------------------------------------------------------
+# Operating point as nodesets
+# ----------------------------------------------------------------------------
+
+OP_LOG = """Using KLU as Direct Linear Solver
+
+No. of Data Rows : 1
+vdd = 1.8000000000e+00
+xcp.xrpt.rb = 6.3437600000e-01
+sign = -2.500000000e-09
+vdd#branch = -3.286860000e-04
+"""
+
+
+def test_nodesets_hold_every_node_at_its_printed_voltage_and_skip_branch_currents(tmp_path, monkeypatch):
+    from benches import fits
+    corner = fits.Corner("tt", 1.8, 27.0, "header.spice", "cells.spice")
+    seen = {}
+
+    def stand_in(folder, name, text, outputs):
+        seen["text"] = text
+        return OP_LOG
+
+    monkeypatch.setattr(fits, "simulate", stand_in)
+    lines = fits.nodesets(tmp_path, corner, "pump_op", ["rload vdd vss 1k"])
+    assert lines == [".nodeset v(vdd)=1.8000000000e+00", ".nodeset v(xcp.xrpt.rb)=6.3437600000e-01",
+                     ".nodeset v(sign)=-2.500000000e-09"]
+    assert "\nop\nprint all\n" in seen["text"] and "rload vdd vss 1k" in seen["text"]
+
+
+def test_nodesets_fail_on_a_log_without_node_voltages(tmp_path, monkeypatch):
+    from benches import fits
+    corner = fits.Corner("tt", 1.8, 27.0, "header.spice", "cells.spice")
+    for log in ("", "vdd#branch = -3.2e-04\n", "vdd = garbled\n"):
+        monkeypatch.setattr(fits, "simulate", lambda folder, name, text, outputs, log=log: log)
+        with pytest.raises(FitError, match="printed no node voltages"):
+            fits.nodesets(tmp_path, corner, "pump_op", ["rload vdd vss 1k"])
