@@ -494,8 +494,12 @@ phase-error trajectories over the run, relative to the rms of the run's.
 The loop_tran bench runs ten cycles on transistors alone. The ring starts
 from the state that the ring fit keeps after holding it 200 periods in
 band 15 and reading the bands from 15 down, since its open band plates
-settle over microseconds after a start kick (failure note 2.7). It starts
-at the model's lock vctrl with a 0.5 ns error, and shows each divider cycle
+settle over microseconds after a start kick (failure note 2.7). A reset
+cycle comes first: the reference starts low, so the DTC rests preset at
+the reset code, its first refd edge meets the divider's first fb edge, and
+the first ratio and code are launched on the following fall. The ten
+cycles then start at the model's lock vctrl with a 0.5 ns error after the
+second fb edge, and show each divider cycle
 counting the ratio gs_ctrl set for it and the pump pulling the error the
 right way. The model, started from the run's own presets, first refd
 delay, first error and measured ring frequency, is compared with it, and

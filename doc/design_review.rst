@@ -583,8 +583,9 @@ findings and their coverage are listed in the following table.
        compared with their error moves, vctrl steps and final error.
      - Row step_agreement_transistors (loop_tran.step_error_pct), 16.09 %
        at tt and 11.18 % at ff_cold with the core extracted (clean-clone
-       CI run of 523d435); at ss_hot the
-       ten cycles cannot start (failure note 1.28, pending);
+       CI run of 523d435); with the reset cycle of failure note 1.30 the
+       ten cycles read 14.71, 16.76 and 15.27 % at ss_hot, tt and ff_cold
+       (loop_tran bench runs before the clean-clone CI run of 700487d);
        tests/test_step.py (a ring gain 1.5 times high or low fails from
        three start errors, the unchanged model passes).
    * - C5
@@ -642,5 +643,6 @@ findings and their coverage are listed in the following table.
        kick against 686.4 MHz at 2 ns, band 15 at ss_hot). On the schematic
        core the ten cycles at ss_hot then left 13 ps of 453 ps, where the
        model left -44 ps, and step_error_pct read 13.4 %. On the extracted
-       core the ten cycles at ss_hot do not start (failure note 1.28), so
-       step_agreement_transistors is pending.
+       core, with the reset cycle of failure note 1.30, the ten cycles at
+       ss_hot left 0.8 ps of 601.8 ps where the model left -51.8 ps, and
+       step_error_pct read 14.71 % (loop_tran bench run).

@@ -256,7 +256,7 @@ otherwise, the runs were schematic benches at the typical corner.
    DTC fit at trim 4 gives INL of 0, -3.8, 2.0 and 3.0 ps at codes 0, 64,
    128 and 192, a spread of 6.9 ps. The static INL alone therefore does not
    explain the pattern (read from that run's phase_error.txt and
-   params.json).
+   params.json). The cause is the deck's time step (note 1.31).
 
 1.26 Settling deck speed
    The deck takes 351 points a cycle, 2400 of 2807 at its 66 ps step limit,
@@ -269,7 +269,8 @@ otherwise, the runs were schematic benches at the typical corner.
    iterations and kept within 18 ps over 8 cycles, but left 50 to 80 ps
    patterns at tt and about 110 ps at ss_hot once refd and fb were close,
    and was withdrawn. The deck keeps 66 ps trapezoidal steps, at 10 to
-   15 s a cycle under load.
+   15 s a cycle under load, which set the transistor DTC's delay wrong by
+   up to 41 ps (note 1.31).
 
 1.27 Ten transistor cycles against the model
    The comparison of the model with the ten transistor cycles read 44.7 %
@@ -290,7 +291,7 @@ otherwise, the runs were schematic benches at the typical corner.
    gave an early refd edge 1.6 ns after the reference (11 refd edges for 10
    cycles), so the launch stays at 1.2 ns, and the ten cycles at ss_hot are
    not measured. A start that gives the DTC a full preset before the first
-   rise is not built.
+   rise is not built. The reset cycle of note 1.30 gives it.
 
 1.29 Behavioural loop bench stopped after the settling criterion
    The settled criterion of the settling run (note 1.23) gave the shared
@@ -303,6 +304,44 @@ otherwise, the runs were schematic benches at the typical corner.
    ideal current. A pytest runs the bench's own call on a synthetic record.
    It locks at cycle 136 of 300 with 17 ps peak to peak and a mean of
    -13.7 ps (loop_beh at tt).
+
+1.30 Reset cycle before the ten transistor cycles
+   Pairing the first measured refd edge with the divider's second fb edge
+   would leave the first fb edge unpaired, and the detector then holds DN
+   until the next refd edge. In a probe with the reference held low that
+   one edge moved the next fb edge by 250 ps at ss_hot. The run now opens
+   with a reset cycle. The reference starts low, so the DTC rests preset at
+   gs_ctrl's reset code from the operating point, and its first rise brings
+   refd onto the first fb edge (49, 21 and -2.5 ps off at ss_hot, tt and
+   ff_cold). Its fall, 1.5 ns after that edge, launches the first ratio and
+   code, the divider counts the reset ratio 8, and the first measured refd
+   edge comes 0.5 ns after the second fb edge. The DTC is then preset for
+   7.4 to 7.9 ns. With the reset ratio held, the first fb edge at ss_hot
+   came at 13.79 ns instead of 7.25 ns, most likely from the ratio at the
+   divider's inputs, which was not simulated apart. The ten cycles read
+   14.71, 16.76 and 15.27 % at ss_hot, tt and ff_cold with counts and
+   corrections right, and at ss_hot they took a 601.8 ps start error to
+   0.8 ps where the model left -51.8 ps (loop_tran bench runs on the
+   extracted DTC core before the clean-clone CI run of 700487d).
+
+1.31 DTC delay set by the settling deck's step
+   The tt settling run's four-cycle pattern and its 15 to 25 ps step every
+   20 cycles (note 1.25) come from the deck's 66 ps trapezoidal step, not
+   from the design. Replaying gs_ctrl in Icarus against the run's signs held
+   the gain within 0.02 % and the lock detector locked, with a 64-cycle
+   window, and the steps did not follow the code dither. Each step was a
+   refd edge 12 to 20 ps early, where the time points after the reference
+   edge fell on another grid, and for one code refd less ref took levels up
+   to 20 ps apart, 31 to 47 ps longer than the DTC fit. On the DTC alone the
+   codes 240, 180, 120 and 60 run back to back gave the fit's delays within
+   0.1 ps at 10 ps steps, so the DTC has no cycle memory, but read up to
+   41 ps long and 16 ps apart at 66 ps. At 33 ps steps the tt run settles
+   at cycle 80 against the model's 77, with 18.2 ps peak to peak, a mean of
+   52.7 ps against the static 37.2 ps, a trend of -6.7 ps and a step
+   agreement of 9.45 %. At 22 ps it settles at cycle 80 too (16.9 ps,
+   52.4 ps, -7.8 ps). A cycle costs 1.6 times as much at 33 ps (loop bench
+   runs lock_step33 and lock_step22 at tt). The deck keeps 66 ps until
+   ss_hot and ff_cold have run at 33 ps, so the lock rows stay pending.
 
 2. Oscillator and buffers
 =========================
@@ -452,6 +491,23 @@ otherwise, the runs were schematic benches at the typical corner.
 3.16 Reset switch cut off the start level at ss
    The nfet reset switch with its gate at 1.71 V left r 44 mV under vb at
    ss_hot, and 140 mV under a raised vb of 0.99 V.
+
+3.17 Start margin from an lvt start-level diode
+   Two attempts on dtc_inl, on the schematic core with codes 0, 16, 32 to
+   255 and repeats run back to back at trim 5 (hand probe decks, one
+   transient, a code every 20 ns cycle). The core as it stands reads a bow
+   of -7.6 ps at tt and -13.1 ps at ss_hot, both at code 64, with no cycle
+   memory above 0.03 ps. An nfet that clamps cmp to vss until ref_c rises,
+   about 1 ns into the high phase, doubled the bow to -16.4 ps at tt, since
+   its release comes close to the low codes' trip. The start-level diode
+   xpb as a pfet_01v8_lvt raises the start level and takes the bow to
+   +0.34 ps at tt and -4.15 ps at ss_hot, again with no cycle memory, at a
+   code-0 delay 0.92 ns (tt) and 0.44 ns (ss_hot) longer. It is not in the
+   design yet: ss_hot is still over the 1 ps budget, and the longer delay
+   at trim 0 at ss, 1.71 V and -40 C, where full scale is already 5.16 ns,
+   has not been run against the 10 ns high phase. The tt runs of the
+   present core and the clamp ran without signoff's start-up file, the
+   others with it.
 
 4. Detectors and charge pump
 ============================
@@ -718,6 +774,27 @@ otherwise, the runs were schematic benches at the typical corner.
    sides of the upper carries, which moved the worst spur at tt by 0.1 dB
    and the near-integer spur at ff_cold by 3 dB against every 8 codes on
    earlier fits (note 7.14), and the settling run's cap is 130 cycles.
+
+7.18 Shorter reference high phases in the DTC bench
+   Holding ref high only about 2 ns past the slowest firing would cut
+   about 14 % of the dtc bench's transient, but a code reads later after a
+   shorter high phase: +1.1, +0.8 and +0.4 ps after 6, 7 and 8 ns at tt.
+   full_scale_ns moved from 3.86271 to 3.86381 ns at tt and from 3.89966
+   to 3.90199 ns at ss_hot, inl_ps from 7.528 to 7.102 ps at tt (dtc bench
+   runs on the extracted core), so the high phases stay at 10 ns.
+
+7.19 Pump-pulse operating points by failed gmin stepping
+   At tt and ff_cold each of the 13 pump-pulse runs first ran dynamic gmin
+   stepping to failure, about 13 s a run, before true gmin stepping found
+   the point. The runs are alike at time zero, so one op run now finds it
+   and its node voltages start every run as nodesets. The pump zero read
+   37.168535 ps against 37.168536 ps at tt and 24.525850 ps at ff_cold
+   before and after, and 13 runs took 68 s against about 360 s under the
+   same load at tt (fits run by hand on the CI run's netlists; ss_hot, where
+   gmin stepping did not fail, was not run by hand). Source stepping
+   instead put gs_bbpd's sign latch in the other state at ff_cold. The
+   ring, skew, drift, dtc, mmd and phases benches also fall back to gmin
+   stepping, mostly at ff_cold; their cost is not measured.
 
 8. Benches and build
 ====================
