@@ -314,11 +314,11 @@ def deck(folder, vdd, state, reference, stop, record, ring_start, controls=True)
 # keeps a run that never settles inside CI's time.
 SETTLE_CAP       = 130
 SETTLE_CHECK     = 5
-# Steps of 66 ps keep the run within 40 ps of one at 33 ps mid-settling and
-# within 6 ps in lock, at two thirds of its time. At 200 ps the trapezoidal
-# rule rang on the PFD's dynamic nodes and set UP with no edge (failure
-# note 1.18).
-SETTLE_STEP      = 66e-12
+# At 66 ps the step grid moved the DTC's refd delay by up to 41 ps with the
+# code, which held the tt run unsettled (failure note 1.31). 33 ps costs 1.6
+# times as much a cycle. At 200 ps the trapezoidal rule rang on the PFD's
+# dynamic nodes and set UP with no edge (failure note 1.18).
+SETTLE_STEP      = 33e-12
 FIRST_COUNT      = N_INT
 RATIO_LEAD       = 3                    # gs_mmd takes the ratio three VCO edges before fb
 FB_HIGH          = 2                    # fb stays high for two VCO periods
