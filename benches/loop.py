@@ -309,9 +309,9 @@ def deck(folder, vdd, state, reference, stop, record, ring_start, controls=True)
 
 # The run goes on by SETTLE_CHECK cycles at a time until a window of
 # SETTLE_WINDOW cycles holds settled, or to SETTLE_CAP cycles. The model's
-# window holds from cycle 66 (ff_cold) to 79 (tt), and the run at ff_cold
-# settled at cycle 93 and ended at 115; the cap leaves room for that and
-# keeps a run that never settles inside CI's time.
+# window holds from cycle 72 (ff_cold) to 77 (tt), and the runs at tt and
+# ff_cold settled at cycles 80 and 68 and ended at 100 and 90. A run to the
+# cap took 26 minutes with its fits (ss_hot), inside the bench's time-out.
 SETTLE_CAP       = 130
 SETTLE_CHECK     = 5
 # At 66 ps the step grid moved the DTC's refd delay by up to 41 ps with the
