@@ -311,7 +311,7 @@ def deck(folder, vdd, state, reference, stop, record, ring_start, controls=True)
 # SETTLE_WINDOW cycles holds settled, or to SETTLE_CAP cycles. The model's
 # window holds from cycle 72 (ff_cold) to 77 (tt), and the runs at tt and
 # ff_cold settled at cycles 80 and 68 and ended at 100 and 90. A run to the
-# cap took 26 minutes with its fits (ss_hot), inside the bench's time-out.
+# cap took 26 minutes with its fits beside two others (ss_hot).
 SETTLE_CAP       = 130
 SETTLE_CHECK     = 5
 # At 66 ps the step grid moved the DTC's refd delay by up to 41 ps with the

@@ -268,9 +268,13 @@ otherwise, the runs were schematic benches at the typical corner.
    but no cheaper. Gear at 400 ps with trtol 7 took a sixth fewer
    iterations and kept within 18 ps over 8 cycles, but left 50 to 80 ps
    patterns at tt and about 110 ps at ss_hot once refd and fb were close,
-   and was withdrawn. The deck keeps 66 ps trapezoidal steps, at 10 to
+   and was withdrawn. The deck kept 66 ps trapezoidal steps, at 10 to
    15 s a cycle under load, which set the transistor DTC's delay wrong by
-   up to 41 ps (note 1.31).
+   up to 41 ps (note 1.31), and now steps at 33 ps. Device bypass, tried
+   again on the extracted core at 33 ps, cut a 12-cycle probe from 136 to
+   94 s but again left refd at a fixed delay and then without edges (note
+   1.13). Of the deck's 1315 transistors the drawn DTC core's extraction
+   holds 592, one for each finger.
 
 1.27 Ten transistor cycles against the model
    The comparison of the model with the ten transistor cycles read 44.7 %
@@ -340,8 +344,23 @@ otherwise, the runs were schematic benches at the typical corner.
    52.7 ps against the static 37.2 ps, a trend of -6.7 ps and a step
    agreement of 9.45 %. At 22 ps it settles at cycle 80 too (16.9 ps,
    52.4 ps, -7.8 ps). A cycle costs 1.6 times as much at 33 ps (loop bench
-   runs lock_step33 and lock_step22 at tt). The deck keeps 66 ps until
-   ss_hot and ff_cold have run at 33 ps, so the lock rows stay pending.
+   runs lock_step33 and lock_step22 at tt). The deck now steps at 33 ps.
+   tt and ff_cold settle at cycles 80 and 68 (model 77 and 72) and ss_hot
+   does not (note 1.32).
+
+1.32 Settling run at ss_hot not settled by its cap
+   At 33 ps steps the ss_hot run ends its 130 cycles with 21.75 ps peak to
+   peak over the last 20, a mean 14.5 ps above the model's static 48.6 ps
+   and a trend of -7.8 ps, so only the spread fails. The error overshoots
+   to about 170 ps at cycle 27 and decays by 0.3 to 0.4 ps a cycle, as the
+   model's does within about 10 ps, and a four-cycle pattern of the codes
+   of F = 1/4 rides on it. With the decay removed the last 20 cycles still
+   span 19.9 ps, where the model's span 10.6 ps, so a higher cap alone
+   would leave the run at its limit. Two suspects are open: the DTC's bow,
+   largest at ss_hot (dtc_inl), and what the 33 ps step still does to the
+   DTC's delay, which is not measured at ss_hot. lock_corners stays pending
+   (loop bench runs l33_tt, l33_ss_hot and l33_ff_cold, 20, 26 and 21 min
+   with three runs on the machine).
 
 2. Oscillator and buffers
 =========================
