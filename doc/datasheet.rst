@@ -481,7 +481,9 @@ presets and the runs' figures are given in the following table.
 The loop bench's settling run has the oscillator as a d_osc on the ring's
 fitted tuning curve and the divider as an XSPICE state table with the
 divider bench's delay, both at its corner, and every other block on
-transistors, the DTC core from its extraction. It starts 1 ns off and goes
+transistors, the DTC core from its extraction. Its trapezoidal steps are
+at most 33 ps, since 66 ps steps moved the DTC's delay by up to 41 ps with
+the code (failure note 1.31). It starts 1 ns off and goes
 on in steps of 5 reference cycles, up to 130, until 20 cycles hold the
 phase error within 20 ps peak to peak, with a mean within 20 ps of the
 model's static error, a trend of at most 10 ps over the window and as many
@@ -719,10 +721,10 @@ the fits and the ten transistor cycles start from a settled ring (failure
 note 2.7). With the band chosen at the preset level, the drift margin is
 negative at tt and ff_cold (drift bench), and the band re-run is not built.
 
-At tt the settling run does not hold 20 ps peak to peak for 20 cycles
-within its 130-cycle cap: a one-cycle step of 15 to 25 ps recurs every 20
-cycles on a 15 ps four-cycle pattern, which the model with its fixed DTC
-gain does not show (failure note 1.25).
+At ss_hot the settling run does not hold 20 ps peak to peak for 20 cycles
+within its 130-cycle cap. Its error decays as the model's does, but a
+four-cycle pattern of the F = 1/4 codes spans 19.9 ps where the model's
+spans 10.6 ps (failure note 1.32).
 
 The whole CI run is over its time budget (pending rows model_time,
 loop_time, loop_tran_time and ci_time).
