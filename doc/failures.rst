@@ -528,6 +528,20 @@ otherwise, the runs were schematic benches at the typical corner.
    present core and the clamp ran without signoff's start-up file, the
    others with it.
 
+3.18 Lvt start-level diode past the high phase at trim 0
+   The lvt start-level diode of note 3.17 was run at trims 0 and 5 at every
+   corner, with the same chained probe decks on the schematic core. The bow
+   is +0.88, -1.18 and +0.94 ps at trim 0 and +0.33, -4.20 and +0.61 ps at
+   trim 5 (tt, ss_hot, ff_cold), with no cycle memory above 0.18 ps. The
+   diode no longer sets the start level. Its gate rises to 1.41 V at tt,
+   and r stops at the reset switch's follower level, 0.37 V above the trip
+   instead of 0.19 V, which the slow ramp of trim 0 pays for most. Code 255
+   at trim 0 then fires 8.43 ns after ref at tt and 8.45 ns at ff_cold, and
+   at ss, 1.71 V and -40 C it takes 11.88 ns, past the 10 ns high phase,
+   against 8.19 ns for the present core. The change was not kept. A start
+   margin must keep r off the reset switch's follower level (note 3.16) or
+   shorten the trim-0 delays.
+
 4. Detectors and charge pump
 ============================
 
