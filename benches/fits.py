@@ -583,10 +583,12 @@ def fit_ring(folder, corner, preset_vctrl):
 # INL by 9 ps. refd drives copies of the gates that take it
 # in gs_pfd and gs_bbpd rather than the blocks themselves, since their
 # latches took 2000 iterations of gmin stepping at every operating point at
-# ff_cold.
+# ff_cold. Every run starts from nodesets of the code-0 operating point,
+# since direct Newton fails at ff_cold and gmin stepping took a third of a
+# run there; the delays moved by under 1e-4 ps (failure note 7.20).
 
 DTC_STEP       = 10e-12
-REF_EDGE       = 0.2e-9
+REF_EDGE       = 0.05e-9
 TABLE_CODES    = sorted(set(range(0, 256, 16)) | {63, 127, 191, 255})
 EVERY_CODE     = list(range(256))
 
@@ -695,16 +697,19 @@ def dtc_runs(folder, corner, name, plan, bypass_trim=None):
     runs = [(f"dtc_t{trim}_c{code}", code, trim, 0) for trim, codes in plan.items() for code in codes]
     if bypass_trim is not None:
         runs.append(("dtc_bypass", 0, bypass_trim, 1))
+    body = dtc_body(corner)
+    body += nodesets(folder, corner, f"{name}_op", body)
     control, outputs = [], []
     for run, code, trim, bypass in runs:
         control += set_bus("code", 8, code, vdd) + set_bus("trim", 3, trim, vdd)
         control += [f"alter vbypass dc = {vdd * bypass}",
+                    "save v(ref) v(refd) v(xdtc.xramp.r)",
                     f"stop when v(refd) > {0.6 * vdd}",
                     f"tran 5e-12 30e-9 0 {DTC_STEP:.3e}",
                     f"wrdata {run}.txt v(ref) v(refd) v(xdtc.xramp.r)",
                     "destroy all", "delete all"]
         outputs.append(f"{run}.txt")
-    simulate(folder, name, deck(corner, "DTC delay per code", dtc_body(corner), control), outputs)
+    simulate(folder, name, deck(corner, "DTC delay per code", body, control), outputs)
 
     delays = {}
     for run, code, trim, bypass in runs:

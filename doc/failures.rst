@@ -834,6 +834,24 @@ otherwise, the runs were schematic benches at the typical corner.
    ring, skew, drift, dtc, mmd and phases benches also fall back to gmin
    stepping, mostly at ff_cold; their cost is not measured.
 
+7.20 DTC runs from one operating point
+   At tt a DTC run spends about 3 % of its Newton iterations on its
+   operating point and the rest on 10 ps steps up to the refd edge, about
+   three a step, so its cost follows the code's delay. At ff_cold direct
+   Newton fails and dynamic gmin stepping takes 459 to 543 iterations, a
+   quarter to a third of the run. Every run now starts from nodesets of the
+   code-0 operating point, found once a deck, the reference rises at 50 ps
+   instead of 200 ps, and each run saves only the three nodes it writes.
+   Together these cut a code-0 run's instructions by 0.0 % at tt, 0.2 % at
+   ss_hot and 23.6 % at ff_cold, with every delay within 3e-5 ps (hand runs
+   under valgrind on the decks of a model bench run at tt, trims 1 to 5 at
+   tt and trim 4 at the other corners). The DTC fit is 84 % of the model
+   bench at tt with its five samples (1842 of 2187 s), 101 runs at the
+   nominal fit. Codes chained in one transient read 14.5 to 22.8 ps long
+   after a 10 ns low phase and 1.4 to 1.5 ps short after 30 ns, at 1700 and
+   2900 steps a code against about 450 (note 7.11), and device bypass moved
+   the delays by 1.6 to 9.2 ps (note 1.13).
+
 8. Benches and build
 ====================
 
