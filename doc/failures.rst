@@ -593,6 +593,11 @@ otherwise, the runs were schematic benches at the typical corner.
    20 ps steps moved the pump zero by about 10 ps and 10 ps steps by about
    2 ps, while 5 ps steps agreed with 2 ps within 0.4 ps. The edge runs keep
    5 ps, and the current runs step at 1 ns.
+   A run of the whole bench at 2.5 ps read every edge figure within 1 ps
+   of the 5 ps figures of the clean-clone CI run of 523d435 at every corner
+   (zero_diff_trimmed_ps -0.55, 1.90 and 0.79 ps against -1.52, 1.85 and
+   1.60 ps at tt, ss_hot and ff_cold; skew bench runs s25_tt, s25_ss_hot
+   and s25_ff_cold), so the bench keeps 5 ps.
 
 4.10 Filter zero too high for ff_cold
    With the zero at 318 kHz, peaking stayed under 2 dB at ff_cold only above
