@@ -88,7 +88,7 @@ cw_ph7 ph7 0 12f
 * ----------------------------------------------------------------------------
 * Each run is sized from a frequency estimate: the typical curve times the
 * speed of this corner, learnt at the same vctrl in the band before, and
-* steps at 1/50 of the estimated period. Band 0 and any retry use wide
+* steps at 1/50 of the fastest estimate. Band 0 and any retry use wide
 * margins (0.6 to 1.6 of the estimate). Rising edges 2 to 4 of ph0 are
 * measured, which agrees with a fully settled ring to 0.05 %. State that
 * must outlive destroy is kept in the const plot or in variables.
@@ -128,8 +128,9 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
           let estimate = typical * speed
           * The speed of the band before predicts this one within 2 %, and
           * rise 4 comes 3.7 periods in, so 4.3 estimated periods are enough.
+          * Steps of 1/51 keep 50 a cycle 2 % fast.
           let slow = 1
-          let fast = 1
+          let fast = 1.02
         end
         let tstop = 4.3 / (slow * estimate)
         let tmax = 1 / (50 * fast * estimate)

@@ -387,6 +387,11 @@ otherwise, the runs were schematic benches at the typical corner.
    14 minutes. The bench raises the charge tolerance (checked against a
    default run within 0.3 %), measures two periods and sizes each run from
    the band before.
+   Sized from the band before, its steps fell to about 49.5 a cycle where
+   the ring ran up to 0.9 % faster than estimated. They are now 1/51 of the
+   estimate, which keeps 50 a cycle 2 % fast. The ring rows moved by under
+   0.1 % (ring bench runs r51_tt, r51_ss_hot and r51_ff_cold against the
+   clean-clone CI run of 523d435). The drift bench already steps at 1/55.
 
 2.6 Drift margin overstated
    The drift bench chose bands at 0.85 V instead of the preset level, about
