@@ -355,12 +355,32 @@ otherwise, the runs were schematic benches at the typical corner.
    to about 170 ps at cycle 27 and decays by 0.3 to 0.4 ps a cycle, as the
    model's does within about 10 ps, and a four-cycle pattern of the codes
    of F = 1/4 rides on it. With the decay removed the last 20 cycles still
-   span 19.9 ps, where the model's span 10.6 ps, so a higher cap alone
-   would leave the run at its limit. Two suspects are open: the DTC's bow,
-   largest at ss_hot (dtc_inl), and what the 33 ps step still does to the
-   DTC's delay, which is not measured at ss_hot. lock_corners stays pending
-   (loop bench runs l33_tt, l33_ss_hot and l33_ff_cold, 20, 26 and 21 min
-   with three runs on the machine).
+   span 19.9 ps, where the model's span 8.3 ps, so a higher cap alone
+   would leave the run at its limit. lock_corners stays pending (loop bench
+   runs l33_tt, l33_ss_hot and l33_ff_cold, 20, 26 and 21 min with three
+   runs on the machine). Note 1.33 gives the cause.
+
+1.33 DTC delays in periodic running differ from the DTC fit
+   Most of the ss_hot pattern of note 1.32 comes from the DTC's state from
+   cycle to cycle, which the DTC fit does not see. The fit runs each code
+   once from the operating point. On the extracted DTC alone at ss_hot,
+   with the F = 1/4 codes 233, 175, 117 and 58 run back to back at a 20 ns
+   reference and 10 ps steps, the delays read +3.5, +2.3, -1.3 and -5.3 ps
+   against the fit's runs, so the running DTC is 0.7 % steeper (7.067
+   against 7.016 ps a code) and wants a gain of 231.0 codes a period where
+   the preset is 233.0. After a cycle the threshold node nt starts 8 mV and
+   the cascode bias vcas 3 mV below their operating points, and both
+   recover over several nanoseconds; the code before moves a delay by only
+   about 1 ps. The step adds less: 33 ps steps read the four codes 4.8 to
+   7.2 ps long, 2.4 ps apart, and 22 ps steps 1.2 to 2.4 ps long, 1.2 ps
+   apart (DTC probe decks with time points at the VCO's edges). The
+   settling run's four-cycle means less the model's span 11.1 ps at 33 ps,
+   where these two causes predict 11.2 ps of the same shape. At 22 ps the
+   ss_hot run settles at cycle 96 with 19.11 ps peak to peak, a mean of
+   66.2 ps against the static 48.6 ps and a trend of -2.8 ps (loop bench run
+   l22_ss, 35 min), which passes by 0.9 ps, so the step stays at 33 ps. The
+   mend is a stiffer nt and vcas in the DTC, or a DTC fit in periodic
+   running; neither is built yet.
 
 2. Oscillator and buffers
 =========================
