@@ -417,7 +417,7 @@ N = 12 and F = 1/4, with the loop-gain target at gs_regs' reset value of
 13, and start gs_ctrl in the calibrated tracking state with them. The
 presets and the runs' figures are given in the following table.
 
-.. list-table:: Presets of the loop runs at N = 12, F = 1/4, from the model's cold start in the loop bench (clean-clone CI run of 523d435)
+.. list-table:: Presets of the loop runs at N = 12, F = 1/4, from the model's cold start in the loop bench (clean-clone CI run of 8cc363d)
    :header-rows: 1
    :widths: 40 20 20 20
 
@@ -439,7 +439,7 @@ presets and the runs' figures are given in the following table.
      - 3
    * - DTC gain word
      - 61326
-     - 59642
+     - 59639
      - 54055
    * - Pump code
      - 14
@@ -454,29 +454,29 @@ presets and the runs' figures are given in the following table.
      - 13
      - 13
    * - Start error (ps)
-     - 1027.5
-     - 1042.7
-     - 1033.3
+     - 1016.3
+     - 1046.1
+     - 997.4
    * - Settled cycle (model's)
-     - none in 130 (77)
-     - none in 130 (81)
-     - 93 (72)
+     - 80 (77)
+     - none in 130 (76)
+     - 68 (72)
    * - Peak to peak, settled window or last 20 cycles (ps)
-     - 40.1
-     - 30.8
-     - 19.6
+     - 18.24
+     - 21.75
+     - 15.70
    * - Mean error over that window, model's static error (ps)
-     - 45.8 (37.2)
-     - 55.4 (48.5)
-     - 38.4 (24.5)
+     - 52.7 (37.2)
+     - 63.1 (48.6)
+     - 37.3 (24.5)
    * - step_error_pct, settling run
-     - 14.62
-     - 8.88
-     - 11.81
+     - 9.45
+     - 8.10
+     - 10.37
    * - step_error_pct, ten transistor cycles
-     - 16.09
-     - not measured
-     - 11.18
+     - 16.76
+     - 14.71
+     - 15.27
 
 The loop bench's settling run has the oscillator as a d_osc on the ring's
 fitted tuning curve and the divider as an XSPICE state table with the
@@ -613,7 +613,7 @@ impulse sensitivity function, the pump's, filter's, DTC comparator's and
 reference buffer's noise from .noise runs, and the residue of the DTC's
 quantization and INL, each through the closed loop and integrated from
 10 kHz to 25 MHz. The figures are from the model bench in the clean-clone CI
-run of 523d435, at the jitter case N = 12, F = 1024/65536, with the DTC core
+run of 8cc363d, at the jitter case N = 12, F = 1024/65536, with the DTC core
 extracted. They are given in the following table, in ps rms.
 
 .. list-table::
@@ -634,7 +634,7 @@ extracted. They are given in the following table, in ps rms.
      - 1.772
    * - Charge pump
      - 2.724
-     - 3.855
+     - 3.853
      - 2.049
    * - Loop filter
      - 2.056
@@ -650,14 +650,17 @@ extracted. They are given in the following table, in ps rms.
      - 0.384
    * - Quantization and INL residue
      - 1.299
-     - 4.382
+     - 3.703
      - 2.082
    * - Total
      - 4.381
-     - 7.449
+     - 7.070
      - 3.792
 
-The phase noise by source at tt is plotted in ``doc/plots/phase_noise.png``.
+At ss_hot the residue read 4.382 ps and the total 7.449 ps in the CI run of
+523d435. The pump-pulse and DTC fits have since started from one operating
+point, and the change of the residue was not traced to either. The phase
+noise by source at tt is plotted in ``doc/plots/phase_noise.png``.
 The ring's supply current is read from a transistor run of gs_ring alone at
 each jitter case's band and vctrl, and its figure of merit,
 FoM = L(f) - 20 log(f0/f) + 10 log(P/1 mW), from the model's ring phase
@@ -712,7 +715,7 @@ near-integer spur at ff_cold 3 dB higher than every 8 (failure notes 7.14,
 its -35 dBc at ss_hot, -32.68 dBc at N = 12, F = 1/65536, where the residue
 sweeps every code and the INL bow sets the error, and meets it at tt
 (-38.39 dBc) and ff_cold (-44.05 dBc) (model bench, clean-clone CI run of
-523d435).
+8cc363d).
 
 The ring tunes 2.2 to 2.4 times per band for supply and temperature drift,
 so Kvco/f is about 1.35 /V at the preset level. The ring's open band plates

@@ -33,7 +33,7 @@ decks through d_cosim and Icarus Verilog, and the whole logic is tested in
 ## Results
 
 The figures below come from one `signoff run` of each configuration in a
-clean clone, the CI run of commit 523d435. The corners are tt
+clean clone, the CI run of commit 8cc363d. The corners are tt
 (1.8 V, 27 C), ss_hot (ss, 1.71 V, 125 C, high R and C) and ff_cold (ff,
 1.89 V, -40 C, low R and C). Rows with a temperature sweep give the worst of
 -40, 27 and 125 C. Each row is given as signoff judges it, by its name in
@@ -45,7 +45,8 @@ corner, the loop rows from the settling run (loop) and the ten transistor
 cycles (loop_tran), and the others from transistor benches of the blocks.
 A row held at one corner leaves the other cells empty, and spur_mismatch is
 the worst of five mismatch samples at tt. "pending" marks a row listed in
-`signoff/pending`.
+`signoff/pending`. The table is written by `doc/results_table.py` from the
+run's `build/signoff/gazestrobe/spec/values.csv`.
 
 The rows are given in the following table.
 
@@ -56,35 +57,35 @@ The rows are given in the following table.
 | peaking | at most 2 | dB | 1.344 | 1.187 | 1.751 | model | met |
 | range_low | at most 400 | MHz | 243.4 | 154.7 | 372.2 | ring | met |
 | range_high | at least 800 | MHz | 1457 | 1062 | 1949 | ring | met |
-| band_overlap | at least 8 | % | 113.4 | 121.6 | 104.6 | ring | met |
+| band_overlap | at least 8 | % | 113.5 | 121.7 | 104.6 | ring | met |
 | dtc_full_scale | 2.6 to 5.4 | ns | 3.863 | 3.9 | 3.561 | dtc | met |
 | dtc_trimmed_range | at least 2.5 | ns | 2.587 | 2.624 | 2.982 | dtc | met |
 | lms_settling | at most 200 | us | 96.3 | 156.5 | 71.78 | model | met |
 | spur | at most -35 | dBc | -38.39 | -32.68 | -44.05 | model | missed at ss_hot, pending |
-| spur_mismatch | at most -35 | dBc | -45.4 (worst of 5 samples) |  |  | model | met |
-| jitter | at most 15 | ps | 4.381 | 7.449 | 3.792 | model | met |
-| jitter_stretch | at most 12 (stretch) | ps | 4.381 | 7.449 | 3.792 | model | met |
+| spur_mismatch | at most -35 | dBc | -45.4 |  |  | model | met |
+| jitter | at most 15 | ps | 4.381 | 7.07 | 3.792 | model | met |
+| jitter_stretch | at most 12 (stretch) | ps | 4.381 | 7.07 | 3.792 | model | met (stretch) |
 | power | at most 22 | mW | 10.1 |  |  | power | met |
-| lock_typical | at least 1 |  | 0 |  |  | loop | missed at tt, pending |
-| lock_corners | at least 1 |  | 0 | 0 | 1 | loop | missed at tt, ss_hot, pending |
-| step_agreement | at most 20 | % | 14.62 | 8.88 | 11.81 | loop | met |
-| step_agreement_transistors | at most 20 | % | 16.09 | not measured | 11.18 | loop_tran | not measured at ss_hot, pending |
+| lock_typical | at least 1 |  | 1 |  |  | loop | met |
+| lock_corners | at least 1 |  | 1 | 0 | 1 | loop | missed at ss_hot, pending |
+| step_agreement | at most 20 | % | 9.45 | 8.1 | 10.37 | loop | met |
+| step_agreement_transistors | at most 20 | % | 16.76 | 14.71 | 15.27 | loop_tran | met |
 | logic_bench | at most 0 |  | 0 |  |  | logic | met |
 | logic_reset | at most 0 |  | 0 |  |  | logic | met |
-| flow_violations | at most 0 |  |  |  |  | flow | not built, pending |
-| flow_setup | at least 0 |  |  |  |  | flow | not built, pending |
-| flow_hold | at least 0 |  |  |  |  | flow | not built, pending |
-| logic_area | printed (stretch) |  |  |  |  | flow | not built (stretch) |
-| transistor_count | at least 1 |  | 1 | not measured | 1 | loop_tran | not measured at ss_hot, pending |
-| transistor_correction | at least 1 |  | 1 | not measured | 1 | loop_tran | not measured at ss_hot, pending |
+| flow_violations | at most 0 |  |  |  |  | flow | not measured, pending |
+| flow_setup | at least 0 | ns |  |  |  | flow | not measured, pending |
+| flow_hold | at least 0 | ns |  |  |  | flow | not measured, pending |
+| logic_area | printed (stretch) | um2 |  |  |  | flow | not measured (stretch) |
+| transistor_count | at least 1 |  | 1 | 1 | 1 | loop_tran | met |
+| transistor_correction | at least 1 |  | 1 | 1 | 1 | loop_tran | met |
 | phase_spacing | at most 5 | deg | 0.59 | 0.58 | 0.67 | phases | met |
 | phase_order | at least 1 |  | 1 | 1 | 1 | phases | met |
 | drift_reach | at least 0 | % | -2.325 | 0.2308 | -3.101 | drift | missed at tt, ff_cold, pending |
 | divider_count | at most 0 |  | 0 | 0 | 0 | mmd | met |
 | divider_speed | at least 1 |  | 1 | 1 | 1 | mmd | met |
-| skew_trimmed | -5 to 5 (stretch) | ps | -1.522 | 1.849 | 1.599 | skew | met |
-| skew_untrimmed | printed (stretch) | ps | -44.88 | -64.48 | -31.97 | skew | met |
-| pump_mismatch | at most 1 (stretch) | % | 0.1927 | 0.256 | 0.1501 | skew | met |
+| skew_trimmed | -5 to 5 (stretch) | ps | -1.522 | 1.849 | 1.599 | skew | met (stretch) |
+| skew_untrimmed | printed (stretch) | ps | -44.88 | -64.48 | -31.97 | skew | met (stretch) |
+| pump_mismatch | at most 1 (stretch) | % | 0.1927 | 0.256 | 0.1501 | skew | met (stretch) |
 | preset_settle | at most 1 | us | 0.7008 | 0.9317 | 0.5291 | preset | met |
 | preset_kick | -2 to 2 | mV | 0.3254 | 0.7055 | 0.1042 | preset | met |
 | preset_leakage | at most 5 | nA | 1.608 | 1.204 | 2.193 | preset | met |
@@ -205,36 +206,36 @@ klayout module otherwise.
 
 `.ci/run` installs what it uses, runs `make test`, runs `signoff run` on
 every configuration in `signoff/` side by side, each with its log in
-`build/ci/`, and prints the pending list. The CI run of commit 523d435, in
-a clean clone with an empty home, passed: `make test` passed its 346 tests,
-`signoff/gazestrobe.toml` ended SIGNOFF OPEN (every failing row pending,
-both planted faults caught) and `signoff/gs_dtc_core.toml` SIGNOFF PASS. It took
-106 minutes on 8 cores, over the 60 minutes and 400 core-minutes that CI is
-allowed, and this is listed as ci_time in `signoff/pending`. The benches'
-times in that run, one core a run, from the first and last file of each run
-folder, are given in the following table.
+`build/ci/`, and prints the pending list. The CI run of commit 8cc363d, in
+a clean clone with an empty home, passed: `make test` passed its 390 tests,
+`signoff/gazestrobe.toml` ended SIGNOFF OPEN after 45 minutes (every failing
+row pending, both planted faults caught) and `signoff/gs_dtc_core.toml`
+SIGNOFF PASS after 8 minutes. The whole run took 46 minutes on 8 cores and
+291 core-minutes. The benches' times in that run, one core a run, from the
+first and last file of each run folder, are given in the following table,
+which `doc/times_table.py` writes from the run folders.
 
 | Bench | Runs | Core-minutes | Longest run (min) |
 |---|---|---|---|
-| model | 8 | 148 | 34 (ff_cold) |
-| loop | 3 | 106 | 42 (ff_cold) |
-| fault lpf_c2_plates | 3 | 94 | 35 (ff_cold) |
-| loop_tran | 3 | 58 | 26 (ff_cold) |
-| dtc | 3 | 45 | 16 (tt) |
-| ring | 3 | 32 | 14 (ff_cold) |
-| skew | 3 | 30 | 11 (ff_cold) |
-| mmd | 3 | 26 | 10 (ff_cold) |
-| drift | 3 | 17 | 6 (ss_hot) |
-| bias | 3 | 11 | 4 (ff_cold) |
-| startup | 9 | 11 | 1 (ff_cold, -40 C) |
-| phases | 3 | 10 | 4 (ff_cold) |
-| fault lock_sample_rising | 1 | 7 | 7 (logic) |
-| power | 1 | 7 | 7 (tt) |
-| logic | 1 | 6 | 6 (no corner) |
-| preset | 3 | 2 | 1 (ff_cold) |
-| loop_beh | 1 | 1 | 1 (tt) |
-| dtc (DTC core configuration) | 3 | 48 | 17 (ff_cold) |
-| total | | 659 | |
+| model | 8 | 65 | 14 (ff_cold) |
+| loop | 3 | 56 | 21 (ss_hot) |
+| loop_tran | 3 | 34 | 13 (ff_cold) |
+| fault lpf_c2_plates | 3 | 31 | 11 (ff_cold) |
+| dtc | 3 | 20 | 7 (ss_hot) |
+| ring | 3 | 15 | 6 (ff_cold) |
+| mmd | 3 | 11 | 4 (ff_cold) |
+| skew | 3 | 11 | 4 (ff_cold) |
+| drift | 3 | 5 | 2 (tt) |
+| power | 1 | 5 | 5 (tt) |
+| phases | 3 | 4 | 1 (ff_cold) |
+| fault lock_sample_rising | 1 | 3 | 3 (tt) |
+| logic | 1 | 3 | 3 (tt) |
+| startup | 9 | 3 | 0 (tt_temp_-40) |
+| bias | 3 | 3 | 1 (ff_cold) |
+| preset | 3 | 0 | 0 (ff_cold) |
+| loop_beh | 1 | 0 | 0 (tt) |
+| dtc (gs_dtc_core configuration) | 3 | 22 | 8 (ff_cold) |
+| total | | 291 | |
 
 ## Documents
 
