@@ -563,12 +563,12 @@ findings and their coverage are listed in the following table.
        settled_cycle is printed beside model_settle_cycles.
      - Loop bench at every corner; tests/test_settle.py (a decaying 100 ps
        tail of either sign, the 98 ps pattern of an 8 % DTC gain error at
-       F = 1/4 and the same error in the model are refused). On this
-       criterion ff_cold settles at cycle 93 (the model at 72), while tt
-       and ss_hot end the 130-cycle cap with 40.1 and 30.8 ps peak to
-       peak, their means 8.6 and 6.9 ps from the model's static error
-       (loop bench, clean-clone CI run of 523d435). Pending lock_typical
-       and lock_corners.
+       F = 1/4 and the same error in the model are refused). At 33 ps
+       steps tt and ff_cold settle at cycles 80 and 68 (the model at 77
+       and 72), and ss_hot ends the 130-cycle cap with 21.75 ps peak to
+       peak (loop bench, clean-clone CI run of 8cc363d; failure notes
+       1.31 to 1.33). lock_typical is met; lock_corners is pending at
+       ss_hot.
    * - C3
      - A fit cache shared runs between the model bench, the loop benches
        and a planted fault, keyed without the kit's model files.
@@ -581,11 +581,10 @@ findings and their coverage are listed in the following table.
      - Serious, step_agreement
      - The model, started from the ten transistor cycles' own state, is
        compared with their error moves, vctrl steps and final error.
-     - Row step_agreement_transistors (loop_tran.step_error_pct), 16.09 %
-       at tt and 11.18 % at ff_cold with the core extracted (clean-clone
-       CI run of 523d435); with the reset cycle of failure note 1.30 the
-       ten cycles read 14.71, 16.76 and 15.27 % at ss_hot, tt and ff_cold
-       (loop_tran bench runs before the clean-clone CI run of 700487d);
+     - Row step_agreement_transistors (loop_tran.step_error_pct), with
+       the reset cycle of failure note 1.30 16.76, 14.71 and 15.27 % at tt,
+       ss_hot and ff_cold with the core extracted (clean-clone CI run of
+       8cc363d);
        tests/test_step.py (a ring gain 1.5 times high or low fails from
        three start errors, the unchanged model passes).
    * - C5
@@ -607,10 +606,12 @@ findings and their coverage are listed in the following table.
        codes and both sides of the upper carries. The every-code table is
        make dtc-table.
      - The README's table of core-minutes from the clean-clone CI run of
-       523d435. Every-code and every-4-code tables agree within 0.1 dB on
-       all 18 spur cases at tt (-42.51 and -42.52 dBc, schematic core),
-       every 8 codes read -41.32 dBc. The budget is not met (pending
-       ci_time, model_time, loop_time, dtc_table_ci).
+       8cc363d: 46 min on 8 cores and 291 core-minutes, within the budget.
+       Every-code and every-4-code tables agree within 0.1 dB on all 18
+       spur cases at tt (-42.51 and -42.52 dBc, schematic core), every 8
+       codes read -41.32 dBc. The model and loop benches are still over
+       the plan's own times (pending model_time, loop_time), and the CI
+       table is not every 4 codes (pending dtc_table_ci).
    * - C7
      - No bench printed the ring's power, so the ring's figure of merit
        behind the jitter estimate was unknown.
