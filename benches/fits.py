@@ -589,7 +589,7 @@ def fit_ring(folder, corner, preset_vctrl):
 
 DTC_STEP       = 10e-12
 REF_EDGE       = 0.05e-9
-TABLE_CODES    = sorted(set(range(0, 256, 16)) | {63, 127, 191, 255})
+TABLE_CODES    = sorted(set(range(0, 256, 4)) | {255} | {side for carry in range(32, 256, 32) for side in (carry - 1, carry)})
 EVERY_CODE     = list(range(256))
 
 
