@@ -568,13 +568,11 @@ def fit_ring(folder, corner, preset_vctrl):
 # ----------------------------------------------------------------------------
 # Each run starts from the operating point with ref low, the DAC's preset
 # state, and stops when refd rises, so no code pays for a 20 ns cycle. The
-# table covers every trim in use, every 16 codes and both sides of the
-# carries of the two upper bits. On the extracted core a run takes about
-# 10 s under CI's load, and finer tables put CI past its 120 minutes. At tt
-# every 4 codes read the worst spur within 0.1 dB of every code, every 8
-# codes 1.2 dB high and every 16 codes about as every 8, but the
-# near-integer spur at ff_cold read 3 dB high on every 16 codes; the
-# every-code table is a hand run (make dtc-table).
+# table covers every trim in use, every 4 codes and both sides of every
+# carry of the three upper bits. On the schematic core every 4 codes read
+# the worst spur at tt within 0.1 dB of every code. On the extracted core
+# every 16 codes missed the near-integer spur at tt by 5 dB (failure note
+# 7.21); the every-code table is a hand run (make dtc-table).
 # The static pins come through 1 kohm rather than kit buffers,
 # which runs 25 % faster and moved the delays by 0.4 ps or less at tt, alike
 # for every code within 0.04 ps. Steps

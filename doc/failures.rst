@@ -882,6 +882,21 @@ otherwise, the runs were schematic benches at the typical corner.
    2900 steps a code against about 450 (note 7.11), and device bypass moved
    the delays by 1.6 to 9.2 ps (note 1.13).
 
+7.21 DTC table of every 16 codes hid the near-integer spur at tt
+   On the extracted core with every 4 codes and both sides of every carry
+   of the three upper bits (72 codes), the worst spur at tt is -33.18 dBc
+   at N = 12, F = 1/65536, against -38.39 dBc on every 16 codes, and
+   lms_settling 152.1 against 96.3 us. At ss_hot the worst spur is
+   -32.61 against -32.68 dBc and at ff_cold -43.55 against -44.05 dBc. The
+   DTC runs that both tables share read the same delays, and every fit
+   outside the DTC was identical, so the change is the table's alone: the
+   near-integer residue sweeps every code, and 16 codes apart the table
+   smoothed the extracted core's bow. The CI table is now every 4 codes,
+   which takes the model bench from about 13 to about 25 min a corner and a
+   mismatch sample from 4 to 7 min to about 10.5 min (model bench runs
+   t4_tt, t4_ss_hot, t4_ff_cold and t4_sample, three at once, against the
+   clean-clone CI run of 8cc363d).
+
 8. Benches and build
 ====================
 

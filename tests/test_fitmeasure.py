@@ -659,11 +659,11 @@ def test_ring_supply_reads_each_case_current_and_frequency(tmp_path, monkeypatch
         assert result["frequency_hz"] == pytest.approx(1.01 * frequency, rel=1e-3)
 
 
-def test_table_codes_take_every_sixteenth_code_and_both_sides_of_the_upper_carries():
+def test_table_codes_take_every_fourth_code_and_both_sides_of_the_upper_carries():
     assert TABLE_CODES[0] == 0 and TABLE_CODES[-1] == 255
-    assert set(range(0, 256, 16)) <= set(TABLE_CODES)
-    assert {63, 64, 127, 128, 191, 192} <= set(TABLE_CODES)
-    assert len(TABLE_CODES) == 20
+    assert set(range(0, 256, 4)) <= set(TABLE_CODES)
+    assert {31, 32, 63, 64, 95, 96, 127, 128, 159, 160, 191, 192, 223, 224} <= set(TABLE_CODES)
+    assert len(TABLE_CODES) == 72
 
 
 # ----------------------------------------------------------------------------
