@@ -613,7 +613,7 @@ impulse sensitivity function, the pump's, filter's, DTC comparator's and
 reference buffer's noise from .noise runs, and the residue of the DTC's
 quantization and INL, each through the closed loop and integrated from
 10 kHz to 25 MHz. The figures are from the model bench in the clean-clone CI
-run of 8cc363d, at the jitter case N = 12, F = 1024/65536, with the DTC core
+run of 0b6dcaa, at the jitter case N = 12, F = 1024/65536, with the DTC core
 extracted. They are given in the following table, in ps rms.
 
 .. list-table::
@@ -625,41 +625,40 @@ extracted. They are given in the following table, in ps rms.
      - ss_hot
      - ff_cold
    * - Ring devices
-     - 0.975
-     - 1.379
-     - 0.671
+     - 1.045
+     - 1.345
+     - 0.663
    * - Ring bias
-     - 2.175
-     - 3.235
-     - 1.772
+     - 2.435
+     - 3.105
+     - 1.739
    * - Charge pump
-     - 2.724
-     - 3.853
-     - 2.049
+     - 2.771
+     - 3.835
+     - 2.042
    * - Loop filter
-     - 2.056
-     - 2.983
-     - 1.451
+     - 2.199
+     - 2.907
+     - 1.435
    * - Reference
-     - 0.023
-     - 0.026
-     - 0.021
+     - 0.022
+     - 0.027
+     - 0.022
    * - DTC comparator
-     - 0.417
-     - 0.395
-     - 0.384
+     - 0.390
+     - 0.405
+     - 0.388
    * - Quantization and INL residue
-     - 1.299
-     - 3.703
-     - 2.082
+     - 1.882
+     - 4.353
+     - 2.147
    * - Total
-     - 4.381
-     - 7.070
-     - 3.792
+     - 4.819
+     - 7.330
+     - 3.802
 
-At ss_hot the residue read 4.382 ps and the total 7.449 ps in the CI run of
-523d435. The pump-pulse and DTC fits have since started from one operating
-point, and the change of the residue was not traced to either. The phase
+With the DTC table every 16 codes, in the CI run of 8cc363d, the totals
+read 4.381, 7.070 and 3.792 ps. The phase
 noise by source at tt is plotted in ``doc/plots/phase_noise.png``.
 The ring's supply current is read from a transistor run of gs_ring alone at
 each jitter case's band and vctrl, and its figure of merit,
@@ -707,15 +706,13 @@ holds 2.6 to 5.4 ns over every corner and temperature (5.18 ns at ss,
 1.71 V, -40 C, bias bench on the schematic). The DTC's INL is a smooth bow
 of 8 ps at tt and 14 ps at ss_hot at trim 5, above the 1 ps budget, because
 the comparator already conducts when the DAC step arrives (failure notes
-3.14 and 3.15). To hold CI's time the DTC table takes every 16 codes and
-both sides of the upper carries. At tt every 8 codes read the worst spur
-1.2 dB higher than every 4 codes or every code, and every 16 codes read the
-near-integer spur at ff_cold 3 dB higher than every 8 (failure notes 7.14,
-7.15 and 7.17), so the CI's spur figures err high. The worst spur misses
-its -35 dBc at ss_hot, -32.68 dBc at N = 12, F = 1/65536, where the residue
-sweeps every code and the INL bow sets the error, and meets it at tt
-(-38.39 dBc) and ff_cold (-44.05 dBc) (model bench, clean-clone CI run of
-8cc363d).
+3.14 and 3.15). The DTC table takes every 4 codes and both sides of every
+carry of the three upper bits, since every 16 codes read the near-integer
+spur at tt 5 dB low on the extracted core (failure note 7.21). The worst
+spur misses its -35 dBc at tt (-33.18 dBc) and ss_hot (-32.61 dBc), both
+at N = 12, F = 1/65536, where the residue sweeps every code and the INL bow
+sets the error, and meets it at ff_cold (-43.55 dBc) (model bench,
+clean-clone CI run of 0b6dcaa).
 
 The ring tunes 2.2 to 2.4 times per band for supply and temperature drift,
 so Kvco/f is about 1.35 /V at the preset level. The ring's open band plates

@@ -601,17 +601,16 @@ findings and their coverage are listed in the following table.
        come without it.
      - Serious, landing
      - The settling run goes on in pipe mode only until it settles. The
-       DTC table was to be every 4 codes, but on the extracted core every
-       8 codes put CI on course for over 120 minutes, so CI takes every 16
-       codes and both sides of the upper carries. The every-code table is
+       DTC runs start from one operating point. The DTC table is every 4
+       codes and both sides of every upper carry. The every-code table is
        make dtc-table.
      - The README's table of core-minutes from the clean-clone CI run of
-       8cc363d: 46 min on 8 cores and 291 core-minutes, within the budget.
-       Every-code and every-4-code tables agree within 0.1 dB on all 18
-       spur cases at tt (-42.51 and -42.52 dBc, schematic core), every 8
-       codes read -41.32 dBc. The model and loop benches are still over
-       the plan's own times (pending model_time, loop_time), and the CI
-       table is not every 4 codes (pending dtc_table_ci).
+       8cc363d: 46 min on 8 cores and 291 core-minutes with the every-16
+       table; the README gives the run with every 4 codes. Every-code and
+       every-4-code tables agree within 0.1 dB on all 18 spur cases at tt
+       (-42.51 and -42.52 dBc, schematic core). The model and loop benches
+       are still over the plan's own times (pending model_time,
+       loop_time).
    * - C7
      - No bench printed the ring's power, so the ring's figure of merit
        behind the jitter estimate was unknown.

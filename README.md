@@ -33,7 +33,7 @@ decks through d_cosim and Icarus Verilog, and the whole logic is tested in
 ## Results
 
 The figures below come from one `signoff run` of each configuration in a
-clean clone, the CI run of commit 8cc363d. The corners are tt
+clean clone, the CI run of commit 0b6dcaa. The corners are tt
 (1.8 V, 27 C), ss_hot (ss, 1.71 V, 125 C, high R and C) and ff_cold (ff,
 1.89 V, -40 C, low R and C). Rows with a temperature sweep give the worst of
 -40, 27 and 125 C. Each row is given as signoff judges it, by its name in
@@ -53,18 +53,18 @@ The rows are given in the following table.
 | Row | Limit | Unit | tt | ss_hot | ff_cold | Bench | Verdict |
 |---|---|---|---|---|---|---|---|
 | lock_time | at most 20 | us | 14.82 | 14.82 | 14.82 | model | met |
-| bandwidth | 1.5 to 2.5 | MHz | 2.185 | 2.194 | 2.186 | model | met |
-| peaking | at most 2 | dB | 1.344 | 1.187 | 1.751 | model | met |
+| bandwidth | 1.5 to 2.5 | MHz | 2.106 | 2.194 | 2.247 | model | met |
+| peaking | at most 2 | dB | 1.373 | 1.155 | 1.777 | model | met |
 | range_low | at most 400 | MHz | 243.4 | 154.7 | 372.2 | ring | met |
 | range_high | at least 800 | MHz | 1457 | 1062 | 1949 | ring | met |
 | band_overlap | at least 8 | % | 113.5 | 121.7 | 104.6 | ring | met |
 | dtc_full_scale | 2.6 to 5.4 | ns | 3.863 | 3.9 | 3.561 | dtc | met |
 | dtc_trimmed_range | at least 2.5 | ns | 2.587 | 2.624 | 2.982 | dtc | met |
-| lms_settling | at most 200 | us | 96.3 | 156.5 | 71.78 | model | met |
-| spur | at most -35 | dBc | -38.39 | -32.68 | -44.05 | model | missed at ss_hot, pending |
-| spur_mismatch | at most -35 | dBc | -45.4 |  |  | model | met |
-| jitter | at most 15 | ps | 4.381 | 7.07 | 3.792 | model | met |
-| jitter_stretch | at most 12 (stretch) | ps | 4.381 | 7.07 | 3.792 | model | met (stretch) |
+| lms_settling | at most 200 | us | 152.1 | 155.9 | 72.28 | model | met |
+| spur | at most -35 | dBc | -33.18 | -32.61 | -43.55 | model | missed at tt, ss_hot, pending |
+| spur_mismatch | at most -35 | dBc | -45.26 |  |  | model | met |
+| jitter | at most 15 | ps | 4.819 | 7.33 | 3.802 | model | met |
+| jitter_stretch | at most 12 (stretch) | ps | 4.819 | 7.33 | 3.802 | model | met (stretch) |
 | power | at most 22 | mW | 10.1 |  |  | power | met |
 | lock_typical | at least 1 |  | 1 |  |  | loop | met |
 | lock_corners | at least 1 |  | 1 | 0 | 1 | loop | missed at ss_hot, pending |
@@ -152,14 +152,12 @@ each corner by the model bench to short transistor runs of the leaf blocks,
 with the control logic's RTL running its cold start in Icarus under cocotb
 around the model's plant. Jitter is an estimate from simulated sensitivities
 and device noise. Every bench runs its own fit decks, and no bench reads
-another's runs. The DTC table in CI takes every 16 codes and both sides of
-the upper carries, since finer tables on the extracted core put CI past
-its 120 minutes (failure note 7.17). At tt, on the schematic core, every 4
-codes read the worst spur at -42.52 dBc, every code (`make dtc-table`) at
--42.51 dBc, all 18 spur cases within 0.1 dB of each other, and every 8
-codes at -41.32 dBc (model bench runs at tt, failure note 7.15); every 16
-codes read the near-integer spur at ff_cold 3 dB higher than every 8 on
-earlier fits (note 7.14). The CI's spur figures therefore err high.
+another's runs. The DTC table in CI takes every 4 codes and both sides of
+every carry of the three upper bits. On the schematic core at tt every 4
+codes read the worst spur at -42.52 dBc and every code (`make dtc-table`)
+at -42.51 dBc, all 18 spur cases within 0.1 dB of each other (failure note
+7.15). On the extracted core the former table of every 16 codes read the
+near-integer spur at tt 5 dB low, -38.39 against -33.18 dBc (note 7.21).
 
 The logic figures come from the logic bench, the RTL in Icarus around the
 model on fitted parameters copied from model bench runs (`tests/cases`), the
@@ -206,36 +204,38 @@ klayout module otherwise.
 
 `.ci/run` installs what it uses, runs `make test`, runs `signoff run` on
 every configuration in `signoff/` side by side, each with its log in
-`build/ci/`, and prints the pending list. The CI run of commit 8cc363d, in
+`build/ci/`, and prints the pending list. The CI run of commit 0b6dcaa, in
 a clean clone with an empty home, passed: `make test` passed its 390 tests,
-`signoff/gazestrobe.toml` ended SIGNOFF OPEN after 45 minutes (every failing
+`signoff/gazestrobe.toml` ended SIGNOFF OPEN after 63 minutes (every failing
 row pending, both planted faults caught) and `signoff/gs_dtc_core.toml`
-SIGNOFF PASS after 8 minutes. The whole run took 46 minutes on 8 cores and
-291 core-minutes. The benches' times in that run, one core a run, from the
-first and last file of each run folder, are given in the following table,
-which `doc/times_table.py` writes from the run folders.
+SIGNOFF PASS after 8 minutes. The whole run took 64.5 minutes on 8 cores and
+390 core-minutes, over the 60 minutes allowed (pending ci_time); with the
+DTC table every 16 codes the CI run of 8cc363d took 46 minutes and 291
+core-minutes. The benches' times in the run of 0b6dcaa, one core a run,
+from the first and last file of each run folder, are given in the following
+table, which `doc/times_table.py` writes from the run folders.
 
 | Bench | Runs | Core-minutes | Longest run (min) |
 |---|---|---|---|
-| model | 8 | 65 | 14 (ff_cold) |
-| loop | 3 | 56 | 21 (ss_hot) |
-| loop_tran | 3 | 34 | 13 (ff_cold) |
-| fault lpf_c2_plates | 3 | 31 | 11 (ff_cold) |
-| dtc | 3 | 20 | 7 (ss_hot) |
-| ring | 3 | 15 | 6 (ff_cold) |
-| mmd | 3 | 11 | 4 (ff_cold) |
-| skew | 3 | 11 | 4 (ff_cold) |
-| drift | 3 | 5 | 2 (tt) |
-| power | 1 | 5 | 5 (tt) |
-| phases | 3 | 4 | 1 (ff_cold) |
-| fault lock_sample_rising | 1 | 3 | 3 (tt) |
+| model | 8 | 136 | 25 (tt) |
+| fault lpf_c2_plates | 3 | 67 | 25 (tt) |
+| loop | 3 | 51 | 18 (ss_hot) |
+| loop_tran | 3 | 31 | 12 (ff_cold) |
+| dtc | 3 | 22 | 8 (tt) |
+| ring | 3 | 16 | 6 (ff_cold) |
+| skew | 3 | 10 | 4 (ff_cold) |
+| mmd | 3 | 10 | 4 (ff_cold) |
+| drift | 3 | 5 | 2 (ss_hot) |
+| phases | 3 | 4 | 1 (tt) |
+| power | 1 | 4 | 4 (tt) |
 | logic | 1 | 3 | 3 (tt) |
-| startup | 9 | 3 | 0 (tt_temp_-40) |
-| bias | 3 | 3 | 1 (ff_cold) |
+| fault lock_sample_rising | 1 | 3 | 3 (tt) |
+| startup | 9 | 2 | 0 (tt_temp_-40) |
+| bias | 3 | 2 | 1 (ff_cold) |
 | preset | 3 | 0 | 0 (ff_cold) |
 | loop_beh | 1 | 0 | 0 (tt) |
-| dtc (gs_dtc_core configuration) | 3 | 22 | 8 (ff_cold) |
-| total | | 291 | |
+| dtc (gs_dtc_core configuration) | 3 | 24 | 8 (ff_cold) |
+| total | | 390 | |
 
 ## Documents
 
