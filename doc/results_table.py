@@ -79,16 +79,15 @@ def pending_rows(path=ROOT / "signoff/pending"):
 
 
 def limit_text(row):
-    parts = []
     if "min" in row and "max" in row:
-        parts.append(f"{row['min']:g} to {row['max']:g}")
+        text = f"{row['min']:g} to {row['max']:g}"
     elif "min" in row:
-        parts.append(f"at least {row['min']:g}")
+        text = f"at least {row['min']:g}"
     elif "max" in row:
-        parts.append(f"at most {row['max']:g}")
+        text = f"at most {row['max']:g}"
     else:
-        parts.append("printed")
-    return parts[0] + (" (stretch)" if row.get("stretch") else "")
+        text = "printed"
+    return text + (" (stretch)" if row.get("stretch") else "")
 
 
 def verdict(row, worst, pending):
