@@ -18,7 +18,7 @@ RTL     := rtl/gs_accum.sv rtl/gs_regs.sv rtl/gs_seq.sv rtl/gs_band_search.sv rt
            rtl/gs_lms.sv rtl/gs_bwcal.sv rtl/gs_ctrl.sv
 BEH     := tb/gs_accum_cosim.sv benches/behavioural/gs_beh_loop.sv
 
-.PHONY: all venv build lint layout test loop transistors behavioural logic signoff dtc-table plots area pending clean
+.PHONY: all venv build lint layout test loop transistors behavioural logic flow signoff dtc-table plots area pending clean
 
 all: build
 
@@ -80,11 +80,19 @@ build/layout/gs_dtc_core.gds: layout/gs_dtc_core.py spice/gs_dtc_core.spice | $(
 test: venv build
 	$(PYTHON) -m pytest -q
 
-# main job: the transistor loop at the typical corner, with its lock plot
+# main job: the transistor loop at the typical corner, with its lock plot.
+# signoff prints nothing until the bench ends, about 20 minutes, so the
+# bench's progress lines and stage times are followed from its log meanwhile.
+LOOP_RUN := build/signoff/gazestrobe.sim.loop/spec/loop/tt
+
 loop: venv build
-	$(SIGNOFF) sim $(CONFIG) loop --corner tt
+	rm -f $(LOOP_RUN)/command.log
+	$(SIGNOFF) sim $(CONFIG) loop --corner tt & run=$$!; \
+	    tail -n +1 -s 2 -F --pid=$$run $(LOOP_RUN)/command.log 2>/dev/null \
+	        | grep --line-buffered -E '^(progress: |time_)'; \
+	    wait $$run
 	mkdir -p doc/plots
-	cp build/signoff/gazestrobe.sim.loop/spec/loop/tt/lock_transient.png doc/plots/lock_transient.png
+	cp $(LOOP_RUN)/lock_transient.png doc/plots/lock_transient.png
 
 # ten cycles on transistors alone, started in lock, at the typical corner
 transistors: venv build
@@ -96,12 +104,16 @@ behavioural: venv build
 logic: venv build
 	$(SIGNOFF) sim $(CONFIG) logic --corner tt
 
+# the stock OpenROAD flow of gs_ctrl, one thread, in the sign-off's run folder
+flow: venv
+	$(SIGNOFF) sim $(CONFIG) flow --corner tt
+
 signoff: venv build
 	$(SIGNOFF) run $(CONFIG)
 
 # The model bench at tt on a DTC table of every code, which prints each spur
 # case's difference against the sign-off table read off the same runs. It
-# takes about three times the model bench and is not part of the sign-off.
+# takes about 99 minutes and is not part of the sign-off.
 dtc-table: venv build
 	GAZESTROBE_DTC_EVERY_CODE=1 $(SIGNOFF) sim $(CONFIG) model --corner tt --samples 0
 

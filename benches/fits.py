@@ -568,11 +568,11 @@ def fit_ring(folder, corner, preset_vctrl):
 # ----------------------------------------------------------------------------
 # Each run starts from the operating point with ref low, the DAC's preset
 # state, and stops when refd rises, so no code pays for a 20 ns cycle. The
-# table covers every trim in use, every 4 codes and both sides of every
-# carry of the three upper bits. On the schematic core every 4 codes read
-# the worst spur at tt within 0.1 dB of every code. On the extracted core
-# every 16 codes missed the near-integer spur at tt by 5 dB (failure note
-# 7.21); the every-code table is a hand run (make dtc-table).
+# table covers every trim that a calibration rests on, every 16 codes and
+# every 4 below code 16, where the bow is steepest. At the least-squares
+# gain and 0.5 % either side it read every spur case within 10 dB of the
+# worst within 0.42 dB of the every-code table at tt and 0.16 dB at ss_hot
+# (failure note 7.23). The every-code table is a hand run (make dtc-table).
 # The static pins come through 1 kohm rather than kit buffers,
 # which runs 25 % faster and moved the delays by 0.4 ps or less at tt, alike
 # for every code within 0.04 ps. Steps
@@ -587,7 +587,10 @@ def fit_ring(folder, corner, preset_vctrl):
 
 DTC_STEP       = 10e-12
 REF_EDGE       = 0.05e-9
-TABLE_CODES    = sorted(set(range(0, 256, 4)) | {255} | {side for carry in range(32, 256, 32) for side in (carry - 1, carry)})
+BOW_END        = 16                       # codes below it take the steep end of the bow
+BOW_STEP       = 4
+TABLE_STEP     = 16
+TABLE_CODES    = sorted(set(range(0, BOW_END, BOW_STEP)) | set(range(BOW_END, 256, TABLE_STEP)) | {128, 255})
 EVERY_CODE     = list(range(256))
 
 
@@ -620,11 +623,16 @@ def dtc_body(corner, klu=True):
 # Slope trim walk
 # ----------------------------------------------------------------------------
 # gs_lms starts each setting at a trim chosen by N and steps it while the
-# gain, codes per VCO period, lies outside 169 to 241. The fits follow the
-# same walk on the fitted full scales, so that every trim a calibration
-# rests on is fitted, at nominal and in a mismatch sample alike.
+# calibrated gain, codes per VCO period, lies outside 169 to 241. The fits
+# follow the same walk, so that every trim a calibration rests on is fitted,
+# at nominal and in a mismatch sample alike. The calibrated gain is the
+# least-squares slope over the codes in use, which the DTC's bow put 1.1 %
+# from the slope of the end codes at ss_hot. A walk therefore steps on the
+# end codes only where they lie more than 3 % outside the window, and
+# otherwise rests at the trim until its table gives the least-squares gain.
 
 TRIM_WINDOW = (169, 241)
+BOW_MARGIN  = 0.03
 REF_HZ      = 50e6
 
 
@@ -645,8 +653,20 @@ def calibration_frequency(n, frac):
     return (n + frac / one) * REF_HZ
 
 
-def trim_walk(n, frequency, full_scales):
-    """Trim at which the walk from N's first trim rests, and whether every trim on the way was fitted."""
+def least_squares_gain(frequency, codes, delays):
+    """Codes per VCO period from the least-squares slope over the codes that the gain sweeps."""
+    every = np.interp(np.arange(256), codes, delays)
+    top = min(255, int(np.ceil(255 / (frequency * (every[255] - every[0])))))
+    used = np.arange(top + 1)
+    return 1 / (frequency * np.polyfit(used, every[used], 1)[0])
+
+
+def trim_walk(n, frequency, full_scales, tables=None):
+    """Trim at which the walk from N's first trim rests, and whether every trim on the way was fitted.
+
+    tables, {trim: (codes, delays)}, gives the least-squares gain where a
+    trim has one; without them the walk steps on the end codes alone.
+    """
     trim = first_trim(n)
     for _ in range(8):
         if trim not in full_scales:
@@ -654,16 +674,21 @@ def trim_walk(n, frequency, full_scales):
         if not full_scales[trim] > 0:
             raise FitError(f"trim {trim} has no full scale: {full_scales[trim]!r}")
         gain = 255 / (frequency * full_scales[trim])
-        if gain < TRIM_WINDOW[0] and trim < 7:
+        margin = 1.0
+        if tables is not None and trim in tables:
+            gain = least_squares_gain(frequency, *tables[trim])
+        elif tables is not None:
+            margin = 1 + BOW_MARGIN
+        if gain < TRIM_WINDOW[0] / margin and trim < 7:
             trim += 1
-        elif gain > TRIM_WINDOW[1] and trim > 0:
+        elif gain > TRIM_WINDOW[1] * margin and trim > 0:
             trim -= 1
         else:
             return trim, True
     raise FitError(f"the slope trim walk at N = {n}, {frequency / 1e6:.3f} MHz does not settle")
 
 
-def trims_needed(settings, full_scales):
+def trims_needed(settings, full_scales, tables=None):
     """Trims still to fit for the walks of the fractional settings, and the trim each rests on.
 
     Integer settings bypass the DTC and run no walk.
@@ -672,7 +697,7 @@ def trims_needed(settings, full_scales):
     for n, frac in settings:
         if frac == 0:
             continue
-        trim, done = trim_walk(n, calibration_frequency(n, frac), full_scales)
+        trim, done = trim_walk(n, calibration_frequency(n, frac), full_scales, tables)
         if done:
             resting[(n, frac)] = trim
         else:
@@ -682,11 +707,14 @@ def trims_needed(settings, full_scales):
 
 GROUP_SETTINGS = [(8, 1), (12, 655), (15, 65535)]          # the first fractional case of each group
 FIRST_TRIMS    = {group: first_trim(n) for group, (n, _) in zip(TARGETS_HZ, GROUP_SETTINGS)}
+SPUR_SETTINGS  = [(n, frac) for n in (8, 12, 15) for frac in (1, 1024, 4095, 4097, 32768, 65535)]
 
 
 def nominal_settings():
-    return [(int(target / REF_HZ), int(round((target / REF_HZ % 1) * 65536)) % 65536)
-            for targets in TARGETS_HZ.values() for target in targets]
+    """The case frequencies and the model bench's spur cases, whose walks can rest on other trims."""
+    targets = [(int(target / REF_HZ), int(round((target / REF_HZ % 1) * 65536)) % 65536)
+               for targets in TARGETS_HZ.values() for target in targets]
+    return list(dict.fromkeys(targets + SPUR_SETTINGS))
 
 
 def dtc_runs(folder, corner, name, plan, bypass_trim=None):
@@ -719,16 +747,15 @@ def dtc_runs(folder, corner, name, plan, bypass_trim=None):
     return delays
 
 
-def fit_dtc(folder, corner, settings=None, with_bypass=True, probe=False, codes=TABLE_CODES, groups=True):
+def fit_dtc(folder, corner, settings=None, with_bypass=True, probe=True, codes=TABLE_CODES, groups=True):
     """DTC table at every trim that the slope trim walks of the settings rest on.
 
-    The walks start at N's first trim. Without probe the first round runs the
-    whole table there, which is where nominal runs rest. With probe, as in a
-    mismatch sample, every round runs only the end codes of the trims a walk
-    passes and the table of the trims it rests on, so no table is run at a
-    trim that no calibration uses. codes is the table; groups adds the first
-    fractional setting of each frequency group, whose trims the ramp slope
-    and the summary read.
+    The walks start at N's first trim. With probe every round runs only the
+    end codes of the trims a walk passes and the table of the trims it rests
+    on, so no table is run at a trim that no calibration uses. Without probe
+    the first round runs the whole table at every first trim. codes is the
+    table; groups adds the first fractional setting of each frequency group,
+    whose trims the ramp slope and the summary read.
     """
     codes = sorted(codes)
     settings = list(settings or nominal_settings()) + (GROUP_SETTINGS if groups else [])
@@ -745,7 +772,9 @@ def fit_dtc(folder, corner, settings=None, with_bypass=True, probe=False, codes=
         delays |= found
         full_scales = {trim: delays[(trim, ends[1])] - delays[(trim, ends[0])]
                        for trim in range(8) if (trim, ends[0]) in delays}
-        missing, resting = trims_needed(settings, full_scales)
+        tables = {trim: (codes, [delays[(trim, code)] for code in codes])
+                  for trim in full_scales if all((trim, code) in delays for code in codes)}
+        missing, resting = trims_needed(settings, full_scales, tables)
         plan = {trim: ends for trim in missing}
         plan |= {trim: [code for code in codes if (trim, code) not in delays]
                  for trim in set(resting.values())}
@@ -776,7 +805,7 @@ def fit_dtc(folder, corner, settings=None, with_bypass=True, probe=False, codes=
               "resting_trims": {f"{n}/{frac}": trim for (n, frac), trim in resting.items()},
               "method": f"one run a code from the preset state to the refd edge, {DTC_STEP * 1e12:.0f} ps "
                         f"steps, {len(codes)} codes, at every trim that the gs_lms slope trim walks "
-                        "rest on (schematic)"}
+                        "rest on (extracted DTC core)"}
     if groups:
         output["trim_for_group"] = {group: resting[setting] for group, setting in zip(TARGETS_HZ, GROUP_SETTINGS)}
         output["ramp_slope_v_per_s"], output["ramp_trip_v"] = ramp_slope(folder, corner,
@@ -1582,3 +1611,17 @@ def ring_supply(folder, corner, cases):
 
 if __name__ == "__main__":
     main()
+
+
+# ----------------------------------------------------------------------------
+# Mismatch sample
+# ----------------------------------------------------------------------------
+
+def fit_sample(folder, settings):
+    """Every fit that a mismatch sample's cold start and spur need.
+
+    The DTC is fitted at the trims that the sample's own walks need, and the
+    blocks around it as in the nominal run, since the sample runs the RTL's
+    cold start and reads its spur at the gain that tracking holds.
+    """
+    return fit_all(folder, dtc_options=(settings, True, True))

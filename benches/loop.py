@@ -9,14 +9,16 @@ import math
 import os
 import re
 import subprocess
+import time as wall
 from pathlib import Path
 
 import numpy as np
 
-from benches.measure import (SETTLE_WINDOW, MeasureError, crossings, cycle_errors, phase_errors, read_columns,
-                             settled_window, window_counts)
+from benches.measure import (SETTLE_WINDOW, MeasureError, crossings, cycle_errors, held_window, phase_errors,
+                             read_columns, settled_window, window_counts)
 from tb.sim import RTL
 from benches import fits
+from model.accumulator import run as accumulate
 
 ROOT            = Path(__file__).resolve().parent.parent
 REF_PERIOD      = 20e-9
@@ -25,6 +27,7 @@ FRAC            = 16384                  # F = 0.25
 TARGET_ERROR    = 1e-9                   # refd later than fb at the first comparison
 ERROR_TOLERANCE = 0.25e-9
 VCO_HZ          = (N_INT + FRAC / 65536) / REF_PERIOD
+FRACTION_CYCLES = 65536 // math.gcd(FRAC, 65536)   # the residue's period, 4 at F = 1/4
 BRIDGE_DELAY    = 1e-12                  # XSPICE would take 1 ns
 RESET_RELEASE   = 0.6e-9
 
@@ -308,11 +311,11 @@ def deck(folder, vdd, state, reference, stop, record, ring_start, controls=True)
 # reference is placed from the fitted frequency without a probe run.
 
 # The run goes on by SETTLE_CHECK cycles at a time until a window of
-# SETTLE_WINDOW cycles holds settled, or to SETTLE_CAP cycles. The model's
-# window holds from cycle 72 (ff_cold) to 77 (tt), and the runs at tt and
-# ff_cold settled at cycles 80 and 68 and ended at 100 and 90. A run to the
-# cap took 26 minutes with its fits beside two others (ss_hot).
-SETTLE_CAP       = 130
+# SETTLE_WINDOW cycles holds settled and the window after it holds too, or
+# to SETTLE_CAP cycles. On the error averaged over four cycles the ss_hot run
+# of failure note 1.32 held over its last window, cycles 110 to 129, so the
+# cap leaves room for the second window of a first one there.
+SETTLE_CAP       = 150
 SETTLE_CHECK     = 5
 # At 66 ps the step grid moved the DTC's refd delay by up to 41 ps with the
 # code, which held the tt run unsettled (failure note 1.31). 33 ps costs 1.6
@@ -474,7 +477,7 @@ def settle_deck(folder, vdd, state, rise, stop, curve, divider_delay, stage_dela
         ".control",
         "set num_threads=1",
         "set xtrtol=7",
-        "save v(ref) v(refd) v(fb) v(vctrl) v(en) v(preset)",
+        "save v(ref) v(refd) v(fb) v(vctrl) v(en) v(preset) " + " ".join(f"v(code{bit})" for bit in range(8)),
         f"stop when time > {pause:.6e}",
         f"tran {SETTLE_STEP:.4e} {stop:.6e} 0 {SETTLE_STEP:.4e}",
         settle_record(record),
@@ -501,38 +504,77 @@ def settle_run(folder, vdd, state, rise, curve, divider_delay, stage_delay, stat
     record = folder / "settle.txt"
     text = settle_deck(folder, vdd, state, rise, stop, curve, divider_delay, stage_delay, record.name, pauses[0])
 
+    reached = []
+
     def settled():
         time, (ref, refd, fb, _) = read_columns(record, 4)
-        return settle_window(time, ref, refd, fb, vdd, static)[0] is not None
+        cycle = settle_window(time, ref, refd, fb, vdd, static, hold=True)[0]
+        ref_edges = started(time, ref, refd, vdd, FIRST_FALL)[0]
+        reached.append((ref_edges.size, wall.monotonic()))
+        progress(f"settling run at cycle {ref_edges.size}, "
+                 + ("held" if cycle is not None else "not yet held"))
+        return cycle is not None
 
     reversals = simulate_in_chunks(folder, text, "settle", pauses[1:], settle_record(record.name), settled,
-                                   LOGIC_REVERSAL_LIMIT)
+                                   LOGIC_REVERSAL_LIMIT, [CODE_RECORD])
     print_reversals(reversals)
     check_controls(folder / "controls.txt", vdd)
-    return report(folder, record, vdd, static, "Settling run, behavioural oscillator and divider, N = 12, F = 1/4")
+    run = report(folder, record, vdd, static, "Settling run, behavioural oscillator and divider, N = 12, F = 1/4",
+                 hold=True)
+    if run["settled_cycle"] is not None:
+        first = run["settled_cycle"] + SETTLE_WINDOW
+        print(f"time_second_window_s = {reached[-1][1] - min(moment for count, moment in reached if count >= first):.1f}")
+    time, (ref, refd, *_) = read_columns(record, 4)
+    return run | {"codes": launched_codes(folder / "codes.txt", started(time, ref, refd, vdd, FIRST_FALL)[0], vdd)}
 
 
-def settle_window(time, ref, refd, fb, vdd, static, start=FIRST_FALL):
+CODE_RECORD = "wrdata codes.txt " + " ".join(f"v(code{bit})" for bit in range(8))
+
+
+def launched_codes(record, ref_edges, vdd):
+    """The code at gs_core's pins at each reference rise, from a record of code0 to code7."""
+    time, levels = read_columns(record, 8)
+    codes = np.zeros(len(ref_edges), int)
+    for bit, level in enumerate(levels):
+        sampled = np.interp(ref_edges, time, level)
+        if np.any(np.abs(sampled - vdd / 2) < 0.3 * vdd):
+            raise BenchError(f"code{bit} is between levels at a reference rise")
+        codes += (sampled > vdd / 2).astype(int) << bit
+    return codes
+
+
+def progress(text):
+    """A line for whoever follows the bench's log; signoff reads no figure from it."""
+    print(f"progress: {text}", flush=True)
+
+
+def settle_window(time, ref, refd, fb, vdd, static, start=FIRST_FALL, hold=False):
     """The first settled window of a record, and its figures, from the run's first reference edge.
 
-    start is the reference source's first falling edge.
+    start is the reference source's first falling edge. With hold the
+    errors are averaged over the fractional period and the window must be
+    followed by a second that holds; the figures of that second window
+    come third.
     """
     ref_edges, refd_edges = started(time, ref, refd, vdd, start)
     fb_edges = crossings(time, fb, vdd / 2)
     errors = cycle_errors(refd_edges, fb_edges, REF_PERIOD)
     counts = window_counts(ref_edges, refd_edges, fb_edges, REF_PERIOD, SETTLE_WINDOW)
     if errors.size < SETTLE_WINDOW:
-        return None, {}
-    return settled_window(errors, static, counts)
+        return None, {}, None
+    if hold:
+        return held_window(errors, static, counts, period=FRACTION_CYCLES)
+    return (*settled_window(errors, static, counts), None)
 
 
-def simulate_in_chunks(folder, text, name, pauses, record, settled, reversal_limit):
+def simulate_in_chunks(folder, text, name, pauses, record, settled, reversal_limit, final=()):
     """Run a deck through ngspice's pipe mode, paused at each of pauses, until settled() holds.
 
     The deck's control section runs to its own first pause and writes its
     record; each later pause is set, the run resumed and the record line
-    sent again. Past the last pause the run goes to its stop. The log and
-    its checks are simulate()'s. Returns the time reversals.
+    sent again. Past the last pause the run goes to its stop, and final
+    commands follow the controls' record. The log and its checks are
+    simulate()'s. Returns the time reversals.
     """
     path = folder / f"{name}.sp"
     path.write_text(text)
@@ -565,7 +607,7 @@ def simulate_in_chunks(folder, text, name, pauses, record, settled, reversal_lim
             pause = remaining.pop(0)
             more = [f"stop when time > {pause:.6e}"] if pause is not None else []
             send("delete all", *more, "resume", record)
-        send("wrdata controls.txt v(en) v(preset)", "rusage totiter traniter trantime")
+        send("wrdata controls.txt v(en) v(preset)", *final, "rusage totiter traniter trantime")
         process.stdin.write("quit\n")
         process.stdin.close()
         transcript.append(process.stdout.read())
@@ -828,11 +870,14 @@ def print_reversals(reversals):
     print(f"cosim_reversal_max_ps = {max(reversals, default=0.0) * 1e12:.2f}")
 
 
-def report(folder, record, vdd, static, title, start=FIRST_FALL):
+def report(folder, record, vdd, static, title, start=FIRST_FALL, hold=False):
     """Print the settling figures of a run's record and plot its lock transient.
 
     static is the loop's static error, start the reference source's first
-    falling edge.
+    falling edge. With hold the settled window is judged on the errors
+    averaged over the fractional period and must be followed by a second
+    that holds, and the pattern's cycles are the two windows, or the
+    run's last two windows where none held.
     """
     time, (ref, refd, fb, vctrl) = read_columns(record, 4)
     ref_edges, refd_edges = started(time, ref, refd, vdd, start)
@@ -842,7 +887,7 @@ def report(folder, record, vdd, static, title, start=FIRST_FALL):
     print(f"initial_error_ps = {initial * 1e12:.1f}")
     errors = np.column_stack([refd_edges, cycle_errors(refd_edges, fb_edges, REF_PERIOD)])
     np.savetxt(folder / "phase_error.txt", errors, header="refd_edge_s fb_minus_refd_s")
-    cycle, figures = settle_window(time, ref, refd, fb, vdd, static, start)
+    cycle, figures, second = settle_window(time, ref, refd, fb, vdd, static, start, hold)
     if not figures:
         raise BenchError(f"the run holds {refd_edges.size} refd edges, fewer than the {SETTLE_WINDOW}-cycle window")
 
@@ -851,6 +896,10 @@ def report(folder, record, vdd, static, title, start=FIRST_FALL):
     print(f"phase_pp_ps = {figures['phase_pp'] * 1e12:.2f}")
     print(f"phase_mean_ps = {figures['phase_mean'] * 1e12:.2f}")
     print(f"phase_trend_ps = {figures['trend'] * 1e12:.2f}")
+    if hold:
+        print(f"phase_raw_pp_ps = {figures['raw_pp'] * 1e12:.2f}")
+        for name, key in (("pp", "phase_pp"), ("mean", "phase_mean"), ("trend", "trend")):
+            print(f"hold_{name}_ps = {second[key] * 1e12:.2f}" if second else f"hold_{name}_ps = none")
     print(f"model_static_ps = {static * 1e12:.2f}")
     print(f"count_ref = {figures['count_ref']}")
     print(f"count_fb = {figures['count_fb']}")
@@ -862,8 +911,10 @@ def report(folder, record, vdd, static, title, start=FIRST_FALL):
     window = time >= first
     lock_vctrl = float(np.trapezoid(vctrl[window], time[window]) / (time[window][-1] - time[window][0]))
     check_initial_error(initial)
+    pattern_first = cycle if cycle is not None else max(refd_edges.size - 2 * SETTLE_WINDOW, 0)
     return dict(figures, locked=int(cycle is not None), settled_cycle=cycle, initial_error=initial,
-                errors=errors, lock_vctrl=lock_vctrl)
+                errors=errors, lock_vctrl=lock_vctrl,
+                pattern_cycles=(pattern_first, min(pattern_first + 2 * SETTLE_WINDOW, refd_edges.size)))
 
 
 def plot(path, time, vctrl, errors, title):
@@ -879,3 +930,157 @@ def plot(path, time, vctrl, errors, title):
     upper.set_title(title, fontsize=9)
     figure.tight_layout()
     figure.savefig(path, dpi=90)
+
+
+# ----------------------------------------------------------------------------
+# DTC in periodic running
+# ----------------------------------------------------------------------------
+# The DTC fit runs each code once from the operating point and stops at its
+# refd edge. In the loop the codes follow one another every reference
+# cycle, and nt and vcas start each cycle a few millivolts low (failure
+# note 1.33), so the model takes a correction per code from one run of the
+# DTC alone in the loop's own code order. The deck is the fit's, with the
+# reference at 20 ns and the code driven through gs_core's buf_2 stages,
+# changing at each reference fall as gs_ctrl launches it. After the loop's
+# order the last period's codes run once in reverse, so that every code is
+# read after another predecessor. At tt every code repeated its delay
+# within 0.01 ps from the second cycle on, and the run costs 0.5 to 1.3 s a
+# nanosecond, so one period warms it up and two are read.
+
+PERIODIC_WARM  = 4                       # loop-order cycles before the read
+PERIODIC_READ  = 8                       # loop-order cycles read, whole fractional periods
+PERIODIC_FIRST = 3e-9                    # first reference rise
+PERIODIC_DRIFT = 1e-12                   # a code's mean over the read's two halves
+
+
+def periodic_sequence(gain, warm=PERIODIC_WARM, read=PERIODIC_READ):
+    """Codes in the loop's order from gs_accum's reset, then the last period's in reverse.
+
+    Returns the codes and the number of loop-order cycles.
+    """
+    if read % FRACTION_CYCLES or read < 2 * FRACTION_CYCLES:
+        raise BenchError(f"the periodic read of {read} cycles is not two whole fractional periods or more")
+    codes = [int(code) for code in accumulate(N_INT, FRAC, int(gain), warm + read)[1]]
+    last = codes[-FRACTION_CYCLES:]
+    return codes + last[::-1], warm + read
+
+
+def code_sources(vdd, codes, first):
+    """PWL source of each code bit: the first code from time zero, the next at each reference fall.
+
+    Each edge takes SOURCE_EDGE, REF_BUFFER_DELAY after the source's fall,
+    as gs_ctrl launches the code off the buffered reference.
+    """
+    half = SOURCE_EDGE / 2
+    lines = []
+    for bit in range(8):
+        level = [vdd * ((code >> bit) & 1) for code in codes]
+        points = [(0.0, level[0])]
+        for cycle in range(1, len(codes)):
+            if level[cycle] != level[cycle - 1]:
+                change = first + (cycle - 0.5) * REF_PERIOD + REF_BUFFER_DELAY
+                points += [(change - half, level[cycle - 1]), (change + half, level[cycle])]
+        lines.append(f"vcode{bit} code{bit}_src 0 pwl(" + " ".join(f"{time:.6e} {value:g}" for time, value in points)
+                     + ")")
+    return lines
+
+
+def periodic_deck(corner, trim, codes):
+    """The DTC fit's deck with a 20 ns reference and the code sequence through buf_2 drivers."""
+    vdd = corner.vdd
+    body = fits.dtc_body(corner)
+    kept = [line for line in body if not re.match(r"(vref|vcode\d|rcode\d|vtrim\d|rtrim\d) ", line)]
+    if len(body) - len(kept) != 1 + 16 + 6:
+        raise BenchError("the DTC fit's deck no longer holds one reference source and 1 kohm code and trim pins")
+    half = REF_PERIOD / 2
+    stop = PERIODIC_FIRST + (len(codes) - 0.5) * REF_PERIOD
+    reference = (f"vref refsrc 0 pulse(0 {vdd} {PERIODIC_FIRST - SOURCE_EDGE / 2:.4e} {SOURCE_EDGE:.0e} "
+                 f"{SOURCE_EDGE:.0e} {half - SOURCE_EDGE:.4e} {REF_PERIOD:.0e})")
+    body = kept + [
+        "",
+        "* 20 ns reference, and the code through gs_core's drivers from each reference fall",
+        reference,
+        *code_sources(vdd, codes, PERIODIC_FIRST),
+        *(f"xdrv_code{bit} code{bit}_src vss vss vdd vdd code{bit} sky130_fd_sc_hd__buf_2" for bit in range(8)),
+        *fits.bus("trim", 3, trim, vdd, None),
+    ]
+    control = ["save v(ref) v(refd)",
+               f"tran 5e-12 {stop:.6e} 0 {fits.DTC_STEP:.3e}",
+               "rusage totiter traniter trantime",
+               "wrdata periodic_dtc.txt v(ref) v(refd)"]
+    return fits.deck(corner, "DTC in periodic running", body, control)
+
+
+def periodic_delays(time, ref, refd, vdd, cycles):
+    """refd less ref at each of cycles reference rises; fails unless each has one refd edge before the next."""
+    rises = crossings(time, ref, vdd / 2)
+    rises = rises[rises > PERIODIC_FIRST / 2]
+    edges = crossings(time, refd, vdd / 2)
+    if rises.size != cycles:
+        raise BenchError(f"the periodic DTC run has {rises.size} reference rises, not {cycles}")
+    bounds = np.append(rises[1:], np.inf)
+    delays = []
+    for rise, bound in zip(rises, bounds):
+        inside = edges[(edges > rise) & (edges < bound)]
+        if inside.size != 1:
+            raise BenchError(f"{inside.size} refd edges after the reference rise at {rise * 1e9:.3f} ns, not one")
+        delays.append(inside[0] - rise)
+    return np.array(delays)
+
+
+def periodic_correction(codes, delays, ordered, table, read=PERIODIC_READ):
+    """The correction of every code against table, from the loop-order cycles read, and each code's readings.
+
+    table gives the model's delay of a code. The correction of a code read
+    is its mean delay less the table's, and codes between or beyond them
+    take it by straight lines or the nearest end. Fails unless each code's
+    mean over the read's two halves agrees within PERIODIC_DRIFT, the
+    mark of steady periodic running.
+    """
+    codes, delays = np.asarray(codes), np.asarray(delays, float)
+    if codes.size != delays.size or ordered > codes.size or read > ordered:
+        raise BenchError(f"{delays.size} delays for {codes.size} codes, {ordered} of them in the loop's order")
+    read_codes, read_delays = codes[ordered - read:ordered], delays[ordered - read:ordered]
+    half = read // 2
+    found = {}
+    for code in sorted(set(read_codes.tolist())):
+        early = read_delays[:half][read_codes[:half] == code]
+        late = read_delays[half:][read_codes[half:] == code]
+        drift = float(late.mean() - early.mean()) if early.size and late.size else 0.0
+        if abs(drift) > PERIODIC_DRIFT:
+            raise BenchError(f"code {code} moves {drift * 1e12:.2f} ps between the read's halves: "
+                             f"the DTC is not yet in steady periodic running")
+        mean = float(read_delays[read_codes == code].mean())
+        found[code] = dict(delay=mean, table=float(table(code)), correction=mean - float(table(code)), drift=drift)
+    known = sorted(found)
+    correction = np.interp(np.arange(256), known, [found[code]["correction"] for code in known])
+    return correction, found
+
+
+def predecessors(codes, delays, first):
+    """Each code's mean delay after each predecessor, from cycle first on: {(code, before): delay}."""
+    groups = {}
+    for cycle in range(max(first, 1), len(codes)):
+        groups.setdefault((int(codes[cycle]), int(codes[cycle - 1])), []).append(delays[cycle])
+    return {key: float(np.mean(values)) for key, values in sorted(groups.items())}
+
+
+def periodic_dtc(folder, corner, trim, gain, table):
+    """The DTC run in the loop's code order at the trim and gain; the per-code correction against table, printed."""
+    codes, ordered = periodic_sequence(gain)
+    text = periodic_deck(corner, trim, codes)
+    fits.simulate(folder, "periodic_dtc", text, ["periodic_dtc.txt"])
+    time, (ref, refd) = read_columns(folder / "periodic_dtc.txt", 2)
+    delays = periodic_delays(time, ref, refd, corner.vdd, len(codes))
+    np.savetxt(folder / "periodic_dtc_delays.txt", np.column_stack([codes, delays]), fmt=["%d", "%.6e"],
+               header="code refd_minus_ref_s")
+    correction, found = periodic_correction(codes, delays, ordered, table)
+    print(f"periodic_codes = {' '.join(str(code) for code in codes[ordered - FRACTION_CYCLES:ordered])}")
+    for code, reading in found.items():
+        print(f"periodic_c{code}_delay_ns = {reading['delay'] * 1e9:.5f}")
+        print(f"periodic_c{code}_table_ns = {reading['table'] * 1e9:.5f}")
+        print(f"periodic_c{code}_correction_ps = {reading['correction'] * 1e12:.2f}")
+        print(f"periodic_c{code}_drift_ps = {reading['drift'] * 1e12:.2f}")
+    for (code, before), delay in predecessors(codes, delays, PERIODIC_WARM).items():
+        print(f"periodic_c{code}_after_c{before}_ns = {delay * 1e9:.5f}")
+    return correction

@@ -14,9 +14,9 @@ from pathlib import Path
 import numpy as np
 
 from benches import fits, loop as deck, model_bench as bench
-from benches.measure import MeasureError, settled_window
+from benches.measure import MeasureError, held_window, pattern_difference
 from model import params as params_module, step
-from model.accumulator import Accumulator
+from model.accumulator import Accumulator, run as accumulate
 from model.timedomain import Plant
 
 SETTING   = (deck.N_INT, deck.FRAC)
@@ -124,22 +124,50 @@ def step_start(state, run):
                           initial_error=-run["initial_error"])
 
 
-def model_static(params, state):
+def model_static(params, state, correction=None):
     """The model's static error from the run's start, its lock vctrl taken as the preset's."""
     start = step_start(state, {"lock_vctrl": float(state["vctrl"]), "initial_error": deck.TARGET_ERROR})
-    return step.static_error(step.run(params, start, SETTLE_CYCLES))
+    return step.static_error(step.run(params, start, SETTLE_CYCLES, dtc_correction=correction))
 
 
-def compare(folder, params, state, run):
-    """step_error_pct, the preset's relative frequency error and the model's settled cycle, model started like the run."""
+def compare(folder, params, state, run, correction=None):
+    """step_error_pct, the preset's relative frequency error, the model's settled cycle and its errors.
+
+    The model starts like the run, with the DTC's periodic correction, and
+    its settled cycle follows the run's rule.
+    """
     start = step_start(state, run)
     transistor = run["errors"][:, 1]
-    model = step.run(params, start, SETTLE_CYCLES)
+    model = step.run(params, start, SETTLE_CYCLES, dtc_correction=correction)
     np.savetxt(folder / "step_model.txt", np.column_stack([transistor, model[:transistor.size]]),
                header="settling_run_s model_s")
-    settled = settled_window(model, step.static_error(model))[0]
+    settled = held_window(model, step.static_error(model), period=deck.FRACTION_CYCLES)[0]
     return (step.step_error_pct(model[:transistor.size], transistor), step.frequency_error(Plant(params), start),
-            settled)
+            settled, model)
+
+
+def pattern(run, model, cycles):
+    """pattern_difference over the run's pattern cycles, keyed to gs_accum's residue, and the two means."""
+    first, last = cycles
+    residues = accumulate(deck.N_INT, deck.FRAC, 0, last)[2][first:last]
+    return pattern_difference(run[first:last], model[first:last], residues)
+
+
+def code_difference(run_codes, gain, cycles, delay):
+    """Cycles of the pattern whose code differs from the model's, and the run's code delay less the model's by residue.
+
+    The model's codes come from the preset gain, while gs_lms moves the
+    run's gain during the run; delay gives the model's delay of a code.
+    """
+    first, last = cycles
+    if len(run_codes) < last:
+        raise BenchError(f"the run's code record holds {len(run_codes)} cycles, not {last}")
+    _, model_codes, residues = accumulate(deck.N_INT, deck.FRAC, gain, last)
+    run_codes, model_codes, residues = np.asarray(run_codes)[first:last], model_codes[first:last], residues[first:last]
+    difference = np.array([delay(ran) - delay(expected) for ran, expected in zip(run_codes, model_codes)])
+    keys = np.unique(residues)
+    return int(np.count_nonzero(run_codes != model_codes)), np.array([difference[residues == key].mean()
+                                                                        for key in keys])
 
 
 # ----------------------------------------------------------------------------
@@ -168,12 +196,14 @@ class Clock:
 
 def prepare(folder, clock):
     """Fits and the RTL cold start: the parameters and the calibrated state."""
+    deck.progress("block fits")
     params = params_module.load(fit_loop(folder))
     params_path = folder / "params.json"
     params_path.write_text(json.dumps(params, indent=1))
     clock.lap("fits")
 
     # a band without a fitted curve gets one, and the start is run again
+    deck.progress("cold start")
     print(f"bwcal_target = {bench.BWCAL_TARGET}")
     state = bench.cold_starts(params_path, [SETTING], folder, bench.BWCAL_TARGET)[SETTING]
     band = int(state["band"])
@@ -195,24 +225,53 @@ def prepare(folder, clock):
     return params, state
 
 
+def periodic_correction(folder, plant, state, clock):
+    """The DTC's correction per code in periodic running at the preset trim and gain, as the model takes it."""
+    deck.progress("DTC in periodic running")
+    trim = int(state["trim"])
+    try:
+        correction = deck.periodic_dtc(folder, fits.corner_from_environment(), trim, int(state["gain"]),
+                                       lambda code: plant.dtc_delay(code, trim))
+    except fits.FitError as error:
+        raise BenchError(f"the periodic DTC run: {error}") from None
+    clock.lap("periodic_dtc")
+    return {trim: correction}
+
+
 def settling_bench(folder, vdd):
     clock = Clock()
     params, state = prepare(folder, clock)
     plant = Plant(params)
     band = int(state["band"])
+    correction = periodic_correction(folder, plant, state, clock)
     rise = deck.settle_first_rise(plant.ring_frequency(band, float(state["vctrl"]))[0],
                                   plant.divider_delay, first_refd_delay(plant, state))
     print(f"first_rise_ns = {rise * 1e9:.4f}")
-    static = model_static(params, state)
+    static = model_static(params, state, correction)
+    deck.progress("settling run")
     settle = deck.settle_run(folder, vdd, state, rise, tuning_curve(params, plant, band), plant.divider_delay,
                              float(params["delays"]["fb_stage"]), static)
     print(f"lock_vctrl = {settle['lock_vctrl']:.4f}")
     clock.lap("settling_run")
 
-    error_pct, frequency_error, settled = compare(folder, params, state, settle)
+    deck.progress("model step and pattern")
+    error_pct, frequency_error, settled, model = compare(folder, params, state, settle, correction)
     print(f"preset_freq_error_pct = {100 * frequency_error:.4f}")
     print(f"step_error_pct = {error_pct:.2f}")
     print(f"model_settle_cycles = {settled if settled is not None else 'none'}")
+    difference, run_means, model_means, residues = pattern(settle["errors"][:, 1], model, settle["pattern_cycles"])
+    print(f"pattern_cycles = {settle['pattern_cycles'][0]} {settle['pattern_cycles'][1]}")
+    print(f"pattern_residues = {' '.join(str(int(value)) for value in residues)}")
+    print(f"pattern_run_ps = {' '.join(f'{value * 1e12:.2f}' for value in run_means)}")
+    print(f"pattern_model_ps = {' '.join(f'{value * 1e12:.2f}' for value in model_means)}")
+    print(f"pattern_run_pp_ps = {np.ptp(run_means) * 1e12:.2f}")
+    print(f"pattern_model_pp_ps = {np.ptp(model_means) * 1e12:.2f}")
+    print(f"pattern_difference_ps = {difference * 1e12:.2f}")
+    trim = int(state["trim"])
+    mismatch, code_delay = code_difference(settle["codes"], int(state["gain"]), settle["pattern_cycles"],
+                                           lambda code: plant.dtc_delay(code, trim) + correction[trim][code])
+    print(f"pattern_code_mismatch = {mismatch}")
+    print(f"pattern_code_delay_ps = {' '.join(f'{value * 1e12:.2f}' for value in code_delay)}")
     clock.lap("step")
     clock.total()
 
@@ -253,6 +312,7 @@ def transistor_bench(folder, vdd):
     plant = Plant(params)
     lock = step.lock_vctrl(plant, int(state["band"]), LOOP_HZ)
     print(f"model_lock_vctrl = {lock:.4f}")
+    deck.progress("ten transistor cycles")
     run = deck.transistor_run(folder, vdd, state, lock, reset_refd_delay(plant, state),
                               first_refd_delay(plant, state), ratios(state, deck.TRANSISTOR_CYCLES + 2))
     clock.lap("transistor_run")
@@ -274,6 +334,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", choices=("settling", "transistors"))
     options = parser.parse_args(argv)
+    sys.stdout.reconfigure(line_buffering=True)
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     (settling_bench if options.run == "settling" else transistor_bench)(folder, vdd)

@@ -188,31 +188,39 @@ def window_counts(ref_edges, refd_edges, fb_edges, period, cycles):
     return count(ref_edges), count(fb_edges)
 
 
-# Settled: the errors of SETTLE_WINDOW successive cycles hold within
-# SETTLE_PP peak to peak, their mean within SETTLE_OFFSET of the model's
-# static error, and the least-squares line through them moves less than
-# SETTLE_TREND over the window. The model's slowest mode decays with a time
-# constant of 17 to 20 cycles, so a tail that passes the trend figure is
-# under about 15 ps at the window's start and 6 ps at its end. A pattern of
-# period 4 (F = 1/4) moves the line by at most 0.3 of its peak to peak, 6 ps
-# at the SETTLE_PP limit.
+# Settled: the errors of SETTLE_WINDOW successive cycles, each averaged over
+# the fractional period (four cycles at F = 1/4), hold within SETTLE_PP peak
+# to peak, their mean within SETTLE_OFFSET of the model's static error, and
+# the least-squares line through the averages moves less than SETTLE_TREND
+# over the window. The average takes out the DTC's steady pattern, which is
+# a spur and is judged against the model's apart (pattern_difference). The
+# model's slowest mode decays with a time constant of 17 to 20 cycles, so a
+# tail that passes the trend figure is under about 15 ps at the window's
+# start and 6 ps at its end. A window that holds must be followed by a
+# second that holds too.
 SETTLE_WINDOW = 20
 SETTLE_PP     = 20e-12
 SETTLE_OFFSET = 20e-12
 SETTLE_TREND  = 10e-12
 
 
-def window_figures(errors, static):
-    """Peak to peak, mean, offset of the mean from static and trend of one window of errors."""
+def window_figures(errors, static, period=1):
+    """Peak to peak, mean, offset of the mean from static and trend of one window of errors.
+
+    The peak to peak and the trend are those of the errors averaged over
+    period successive cycles; raw_pp is the errors' own.
+    """
     errors = np.asarray(errors, float)
-    if errors.size < 3:
-        raise MeasureError("a settling window needs three errors or more")
+    if period < 1 or errors.size < period + 2:
+        raise MeasureError(f"a settling window needs {period + 2} errors or more at a period of {period}")
     if not np.all(np.isfinite(errors)):
-        return dict(phase_pp=float("inf"), phase_mean=float("nan"), offset=float("inf"), trend=float("inf"))
-    slope = np.polyfit(np.arange(errors.size), errors, 1)[0]
+        return dict(phase_pp=float("inf"), phase_mean=float("nan"), offset=float("inf"), trend=float("inf"),
+                    raw_pp=float("inf"))
+    averaged = np.convolve(errors, np.ones(period) / period, "valid")
+    slope = np.polyfit(np.arange(averaged.size), averaged, 1)[0]
     mean = float(np.mean(errors))
-    return dict(phase_pp=float(np.ptp(errors)), phase_mean=mean, offset=mean - static,
-                trend=float(slope * errors.size))
+    return dict(phase_pp=float(np.ptp(averaged)), phase_mean=mean, offset=mean - static,
+                trend=float(slope * errors.size), raw_pp=float(np.ptp(errors)))
 
 
 def holds(figures):
@@ -220,15 +228,7 @@ def holds(figures):
             and abs(figures["trend"]) <= SETTLE_TREND)
 
 
-def settled_window(errors, static, counts=None, cycles=SETTLE_WINDOW):
-    """The first window of cycles errors that holds settled, and its figures.
-
-    errors are fb minus refd at successive refd edges, static the model's
-    static error for the same start. counts, a pair of arrays of reference
-    and fb edges in each window, must be equal as well; the model's errors
-    come without. Without a settled window the cycle is None and the
-    figures are the last window's.
-    """
+def _windows(errors, static, counts, cycles, period):
     if not np.isfinite(static):
         raise MeasureError("the static error is not a number")
     errors = np.asarray(errors, float)
@@ -237,16 +237,77 @@ def settled_window(errors, static, counts=None, cycles=SETTLE_WINDOW):
     windows = errors.size - cycles + 1
     if counts is not None and (len(counts[0]) != windows or len(counts[1]) != windows):
         raise MeasureError("one reference and one fb count are needed for every window")
-    figures = None
+    result = []
     for first in range(windows):
-        figures = window_figures(errors[first:first + cycles], static)
+        figures = window_figures(errors[first:first + cycles], static, period)
+        held = True
         if counts is not None:
             figures |= dict(count_ref=int(counts[0][first]), count_fb=int(counts[1][first]))
-            if counts[0][first] != counts[1][first]:
-                continue
-        if holds(figures):
+            held = counts[0][first] == counts[1][first]
+        result.append((figures, held and holds(figures)))
+    return result
+
+
+def settled_window(errors, static, counts=None, cycles=SETTLE_WINDOW, period=1):
+    """The first window of cycles errors that holds settled, and its figures.
+
+    errors are fb minus refd at successive refd edges, static the model's
+    static error for the same start, period the cycles each error is
+    averaged over. counts, a pair of arrays of reference and fb edges in
+    each window, must be equal as well; the model's errors come without.
+    Without a settled window the cycle is None and the figures are the
+    last window's.
+    """
+    windows = _windows(errors, static, counts, cycles, period)
+    for first, (figures, held) in enumerate(windows):
+        if held:
             return first, figures
-    return None, figures
+    return None, windows[-1][0]
+
+
+def held_window(errors, static, counts=None, cycles=SETTLE_WINDOW, period=1):
+    """The first settled window that the next window of cycles holds as well, and both windows' figures.
+
+    Without one the cycle is None, the figures are the last window's, and
+    the second figures are those of the last window that followed a
+    settled one, or None where the errors never reached one.
+    """
+    windows = _windows(errors, static, counts, cycles, period)
+    second = None
+    for first, (figures, held) in enumerate(windows):
+        if held and first + cycles < len(windows):
+            second = windows[first + cycles][0]
+            if windows[first + cycles][1]:
+                return first, figures, second
+    return None, windows[-1][0], second
+
+
+# Pattern: the mean error at each residue of the accumulator over the same
+# cycles of two runs, the transistor run's less the model's. A constant
+# offset between the two leaves no pattern.
+
+def phase_means(errors, residues):
+    """The mean error at each residue, in order of residue, and the residues."""
+    errors, residues = np.asarray(errors, float), np.asarray(residues)
+    if errors.ndim != 1 or errors.shape != residues.shape:
+        raise MeasureError("one residue is needed for every error")
+    if not np.all(np.isfinite(errors)):
+        raise MeasureError("a pattern cycle has a refd edge without an fb edge")
+    keys, counts = np.unique(residues, return_counts=True)
+    if keys.size < 2 or counts.min() < 2 or counts.min() != counts.max():
+        raise MeasureError(f"the pattern needs whole fractional periods of two cycles or more, "
+                           f"not {errors.size} cycles over {keys.size} residues")
+    return np.array([np.mean(errors[residues == key]) for key in keys]), keys
+
+
+def pattern_difference(run, model, residues):
+    """Peak to peak over the residues of the run's per-residue mean less the model's, and both means."""
+    run, model = np.asarray(run, float), np.asarray(model, float)
+    if run.shape != model.shape:
+        raise MeasureError(f"the pattern compares {run.size} cycles of the run with {model.size} of the model")
+    run_means, keys = phase_means(run, residues)
+    model_means, _ = phase_means(model, residues)
+    return float(np.ptp(run_means - model_means)), run_means, model_means, keys
 
 
 # ----------------------------------------------------------------------------

@@ -8,6 +8,7 @@ import importlib
 import json
 import math
 import os
+import pickle
 import sys
 import time
 from pathlib import Path
@@ -16,7 +17,7 @@ import numpy as np
 
 from benches import fitmeasure as fm
 from benches.measure import MeasureError
-from model import noise, params as params_module, spur, step
+from model import lms, noise, params as params_module, spur, step
 from model.linear import Loop
 from model.timedomain import INL_CODES, REF_PERIOD, Plant
 
@@ -68,8 +69,9 @@ def frequency(setting):
 def fitted_params(folder, sample=False, every_code=False):
     """Parameters fitted to this corner's block runs; any fit failure fails the bench.
 
-    A mismatch sample fits the DTC alone, at every trim that the slope trim
-    walks of its spur settings need. every_code fits the DTC at every code.
+    A mismatch sample fits the DTC at every trim that the slope trim walks of
+    its spur settings need, and the blocks around it that its cold start
+    needs. every_code fits the DTC at every code.
     """
     try:
         fits = importlib.import_module("benches.fits")
@@ -77,7 +79,7 @@ def fitted_params(folder, sample=False, every_code=False):
         raise BenchError(f"the block fits are not available ({error})") from None
     try:
         if sample:
-            values = fits.fit_dtc_only(folder, SAMPLE_SPUR)
+            values = fits.fit_sample(folder, SAMPLE_SPUR)
         elif every_code:
             values = fits.fit_all(folder, dtc_options=(None, True, False, fits.EVERY_CODE))
         else:
@@ -125,8 +127,14 @@ def bwcal_target(params):
     return float(correction)
 
 
+COLD_SEED = 1            # the plant's jitter in every cold start
+
+
 def cold_starts(params_path, settings, folder, target):
-    """Calibrated state of each setting from the RTL's cold start around the plant, in one run."""
+    """Calibrated state of each setting from the RTL's cold start around the plant, in one run.
+
+    The plant draws the fitted jitter. Each state keeps where its run left
+    the plant and its per-cycle trace, for the tracking that follows."""
     if not settings:
         return {}
     try:
@@ -135,12 +143,61 @@ def cold_starts(params_path, settings, folder, target):
         raise BenchError(f"the RTL cold-start harness is not available ({error})") from None
     cases = [{"n": n, "frac": frac, "target": target} for n, frac in settings]
     try:
-        found = harness.cold_start(str(params_path), cases=cases, work=str(folder / "cold"))
+        found = harness.cold_start(str(params_path), cases=cases, work=str(folder / "cold"), noise=True,
+                                   seed=COLD_SEED)
     except Exception as error:
         raise BenchError(f"the cold starts failed: {type(error).__name__}: {error}") from None
     if not isinstance(found, list) or len(found) != len(settings):
         raise BenchError(f"the cold starts gave {type(found).__name__} for {len(settings)} cases")
-    return {setting: check_state(state, setting) for setting, state in zip(settings, found)}
+    results = folder / "cold" / "results"
+    states = {}
+    for index, (setting, state) in enumerate(zip(settings, found)):
+        states[setting] = check_state(state, setting)
+        states[setting]["plant_file"] = results / f"plant_{index}.pickle"
+        states[setting]["trace_file"] = results / f"trace_{index}.npz"
+    return states
+
+
+# ----------------------------------------------------------------------------
+# Tracking after the cold start
+# ----------------------------------------------------------------------------
+
+def tracked_gain(setting, state):
+    """Gain (8 fraction bits) that tracking holds after the cold start.
+
+    Near an integer gs_lms moves the gain only at residue wraps, so its
+    NumPy form runs lms.WRAPS wraps around the cold start's plant; elsewhere
+    the cold start already ends in tracking, which moves on every cycle.
+    """
+    n, frac = setting
+    if not frac or not lms.near_integer(frac) or not state.get("lock_reached", 1):
+        return int(state["gain"])
+    try:
+        plant = pickle.loads(Path(state["plant_file"]).read_bytes())
+        return int(lms.track(plant, state, n, frac)[-1])
+    except (OSError, pickle.UnpicklingError, KeyError, ValueError) as error:
+        raise BenchError(f"no tracked gain at {label(setting)}: {type(error).__name__}: {error}") from None
+
+
+def settle_to_tracked(setting, state):
+    """LMS settling from the lock flag to within 2 % of the tracked gain."""
+    try:
+        measure = importlib.import_module("tb.logic_measure")
+    except ImportError as error:
+        raise BenchError(f"the settling measure is not available ({error})") from None
+    try:
+        trace = np.load(state["trace_file"])
+        settle = measure.settle_time(trace["time_us"], trace["gain"], float(state["locked_at_us"]),
+                                     final=float(state["tracked_gain"]))
+        state["lms_settled"] = 1
+        state.pop("lms_note", None)
+        return settle
+    except (OSError, KeyError) as error:
+        raise BenchError(f"no gain trace at {label(setting)}: {type(error).__name__}: {error}") from None
+    except measure.MeasureError as error:
+        state["lms_settled"] = 0
+        state["lms_note"] = str(error)
+        return float(trace["time_us"][-1] - float(state["locked_at_us"]))
 
 
 def check_state(state, setting):
@@ -204,8 +261,16 @@ def case_spur(plant, setting, state):
     if frac == 0:
         return spur.FLOOR_DBC, 0.0
     loop = loop_of(plant, setting, state)
-    error = spur.time_error(dtc_table(plant, int(state["trim"])), n, frac, int(state["gain"]))
+    error = spur.time_error(dtc_table(plant, int(state["trim"])), n, frac, int(state["tracked_gain"]))
     return spur.worst_spur(error, loop.closed_loop, frequency(setting))
+
+
+def spur_gain_error(plant, setting, state):
+    n, frac = setting
+    try:
+        return lms.gain_error_pct(dtc_table(plant, int(state["trim"])), n, frac, int(state["tracked_gain"]))
+    except ValueError as error:
+        raise BenchError(f"no gain error at {label(setting)}: {error}") from None
 
 
 def table_subset(params, codes):
@@ -225,44 +290,6 @@ def table_spur_difference(params, states, settings, spurs, codes):
     """Spur of each setting on the table of the given codes less that on the full table, at the same states."""
     plant = Plant(table_subset(params, codes))
     return {setting: case_spur(plant, setting, states[setting])[0] - spurs[setting][0] for setting in settings}
-
-
-def sample_spur(params, settings):
-    """Worst spur of a mismatch sample, from its own DTC alone.
-
-    A sample fits only the DTC, so it has no plant for the cold start. The
-    gain is taken as the best-fit slope of the sample's DTC over the codes in
-    use (where a converged calibration would sit, without its dither). The sample's fits hold the trims its slope trim walks rest on,
-    and each of them that puts the gain inside GAIN_RANGE is tried.
-    The closed loop is bounded by the 2 dB peaking limit up to the 2.5 MHz
-    bandwidth limit and by a 20 dB a decade fall above it, which no loop that
-    meets the bandwidth and peaking rows exceeds.
-    """
-    peak = 10 ** (PEAKING_LIMIT_DB / 20)
-
-    def bound(s):
-        offset = np.abs(s) / (2 * math.pi)
-        return peak * np.minimum(1.0, BANDWIDTH_LIMITS[1] / np.maximum(offset, 1.0))
-
-    worst = (spur.FLOOR_DBC, 0.0, None)
-    for setting in settings:
-        n, frac = setting
-        period = 1.0 / frequency(setting)
-        tried = 0
-        for trim, table in params["dtc"]["trims"].items():
-            delay = np.interp(np.arange(256), table["codes"], table["delay"])
-            if not GAIN_RANGE[0] <= period * 255 / (delay[255] - delay[0]) <= GAIN_RANGE[1]:
-                continue
-            used = np.arange(int(math.ceil(period * 255 / (delay[255] - delay[0]))) + 1)
-            slope = np.polyfit(used, delay[used], 1)[0]
-            error = spur.time_error(delay, n, frac, int(round(period / slope * 256)))
-            level, offset = spur.worst_spur(error, bound, frequency(setting))
-            tried += 1
-            if level > worst[0]:
-                worst = (level, offset, (n, frac, int(trim)))
-        if not tried:
-            raise BenchError(f"no fitted DTC trim puts {label(setting)} inside {GAIN_RANGE} codes")
-    return worst
 
 
 def case_jitter(plant, params, setting, state):
@@ -362,48 +389,46 @@ def main(argv=None):
         clock["last"] = now
 
     # parameters
-    groups = ("dtc",) if sample else None
     if options.params:
-        params = params_module.load(options.params, groups)
+        params = params_module.load(options.params)
     else:
         fitted = fitted_params(folder, sample, every_code)
         (folder / "params_fitted.json").write_text(json.dumps(fitted, indent=1))
-        params = params_module.load(fitted, groups)
+        params = params_module.load(fitted)
     params_path = folder / "params.json"
     params_path.write_text(json.dumps(params, indent=1))
     lap("fits")
-
-    # a mismatch sample prints its spur alone
-    if sample:
-        level, offset, worst = sample_spur(params, SAMPLE_SPUR)
-        print("spur_dbc below is from the sample's DTC at its best-fit gain, through a bound of the closed loop")
-        print(f"spur_dbc = {level:.2f}")
-        print(f"spur_offset_hz = {offset:.0f}")
-        print(f"spur_n = {worst[0]}")
-        print(f"spur_frac = {worst[1]}")
-        print(f"spur_trim = {worst[2]}")
-        lap("spur")
-        clock.pop("last")
-        lap("total")
-        return
     plant = Plant(params)
     print(f"pump_zero_ps = {plant.zero_at_fit * 1e12:.2f}")
     print(f"pump_gain = {plant.pump_gain:.4f}")
 
-    # cold starts
-    spur_cases = [(n, frac) for n in SPUR_N for frac in SPUR_FRACS]
-    lock_cases = LOCK_CASES + [boundary_case(params)]
-    settings = list(dict.fromkeys(lock_cases + BANDWIDTH_CASES + spur_cases + JITTER_CASES))
+    # cold starts; a mismatch sample runs its spur cases alone
+    spur_cases = SAMPLE_SPUR if sample else [(n, frac) for n in SPUR_N for frac in SPUR_FRACS]
+    lock_cases = [] if sample else LOCK_CASES + [boundary_case(params)]
+    extra = [] if sample else BANDWIDTH_CASES + JITTER_CASES
+    settings = list(dict.fromkeys(lock_cases + spur_cases + extra))
     print(f"cold_start_cases = {len(settings)}")
     print(f"bwcal_target_codes = {bwcal_target(params):.2f}")
     print(f"bwcal_target_design = {BWCAL_TARGET}")
     states = cold_starts(params_path, settings, folder, BWCAL_TARGET)
     lap("cold_starts")
 
+    # tracking, and LMS settling against the gain it holds
+    for setting in settings:
+        states[setting]["tracked_gain"] = tracked_gain(setting, states[setting])
+        if setting[1] and states[setting].get("lock_reached", 1):
+            states[setting]["lms_settle_us"] = settle_to_tracked(setting, states[setting])
+    print(f"tracking_wraps = {lms.WRAPS}")
+    print(f"tracking_learn_jumps = {lms.LEARN_JUMPS}")
+    lap("tracking")
+
     # spur; integer mode has no fractional spur
     spurs = {setting: case_spur(plant, setting, states[setting]) for setting in spur_cases}
-    spurs |= {setting: (spur.FLOOR_DBC, 0.0) for setting in SPUR_INTEGER}
+    if not sample:
+        spurs |= {setting: (spur.FLOOR_DBC, 0.0) for setting in SPUR_INTEGER}
     worst = max(spurs, key=lambda setting: spurs[setting][0])
+    if sample:
+        print("spur_dbc below is the sample's, from its own cold start and the gain that tracking holds")
     print(f"spur_dbc = {spurs[worst][0]:.2f}")
     print(f"spur_offset_hz = {spurs[worst][1]:.0f}")
     print(f"spur_n = {worst[0]}")
@@ -414,7 +439,11 @@ def main(argv=None):
         table = params["dtc"]["trims"].get(str(trim))
         print("spur_trim_inl_own is 0 where the trim in use borrows the bow of a densely fitted trim")
         print(f"spur_trim_inl_own = {int(bool(table) and len(table['codes']) >= INL_CODES)}")
-        print(f"spur_gain_codes = {states[worst]['gain'] / 256:.2f}")
+        print(f"spur_gain_codes = {states[worst]['tracked_gain'] / 256:.2f}")
+        print(f"spur_cold_gain_codes = {states[worst]['gain'] / 256:.2f}")
+        print("spur_gain_error_pct below is the tracked gain against the least-squares slope of the DTC "
+              "over the codes that it uses at the worst spur case")
+        print(f"spur_gain_error_pct = {spur_gain_error(plant, worst, states[worst]):.3f}")
 
     # every-code table against the sign-off table read off the same runs
     if every_code:
@@ -435,6 +464,10 @@ def main(argv=None):
         print(f"spur_table_diff_max_n = {widest[0]}")
         print(f"spur_table_diff_max_frac = {widest[1]}")
     lap("spur")
+    if sample:
+        clock.pop("last")
+        lap("total")
+        return
 
     # lock and LMS
     # a case that never locked or settled carries its run length and fails the row
@@ -448,10 +481,11 @@ def main(argv=None):
     print(f"lock_time_us = {states[lock]['lock_time_us']:.3f}")
     print(f"lock_n = {lock[0]}")
     print(f"lock_frac = {lock[1]}")
-    lms = max((setting for setting in settings if setting[1]), key=lambda setting: states[setting]["lms_settle_us"])
-    print(f"lms_settle_us = {states[lms]['lms_settle_us']:.3f}")
-    print(f"lms_n = {lms[0]}")
-    print(f"lms_frac = {lms[1]}")
+    slowest = max((setting for setting in settings if setting[1]), key=lambda setting: states[setting]["lms_settle_us"])
+    print("lms_settle_us below is from the lock flag until the gain stays within 2 % of the gain that tracking holds")
+    print(f"lms_settle_us = {states[slowest]['lms_settle_us']:.3f}")
+    print(f"lms_n = {slowest[0]}")
+    print(f"lms_frac = {slowest[1]}")
 
     # bandwidth, peaking and the pump code after calibration
     bandwidth, peaking, margins = {}, {}, {}

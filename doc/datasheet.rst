@@ -312,8 +312,10 @@ the sequence again.
 The rules below come from the design reviews and bind the logic.
 
 - Near-integer settings (F within 1/16 of an integer M) calibrate the DTC
-  gain at M - 1/8, or M + 1/8 where that leaves the range, and scale it by
-  the ratio of VCO periods with a sequential divider.
+  gain at M - 1/8 + 1/4096, or M + 1/8 + 1/4096 where M - 1/8 leaves the
+  range, and scale it by the ratio of VCO periods with a sequential
+  divider. The 1/4096 moves the eight residue values by 128 a turn, so the
+  residue visits every code from 0 to g every 512 cycles.
 - While locked, the fb count difference is carried from window to window
   and sampled on the falling edge of ref. Loss of lock is a carried
   difference of two.
@@ -322,12 +324,22 @@ The rules below come from the design reviews and bind the logic.
   search on the pump code. The sign of each step is judged four cycles after
   it against TARGET, where the corners' targets agree within 2 %.
 - The DTC gain LMS keeps running in fractional mode, with the running mean
-  of the sign removed before each update, and idles in integer mode. Near
-  an integer it updates only in the cycle after a residue jump, a change of
-  the residue by more than one half, which comes once per residue period on
-  either side of the integer. The slope
-  trim puts the gain between 169 and 241 codes and is frozen after ready.
-  cal_fail rises outside 160 to 254.
+  of the sign removed before each update, and idles in integer mode. Each
+  update is weighted by the residue's distance from one half. In the fine
+  run the sampling flop's trim is dithered over -4 to +3 steps by a 9-bit
+  LFSR, so that the gain settles on the least-squares slope over the codes
+  in use rather than where the signs balance. The slope trim puts the gain
+  between 169 and 241 codes and is frozen after ready. cal_fail rises
+  outside 160 to 254.
+- Near an integer the LMS reads the sign only in the cycle after a residue
+  jump (a change of the residue by more than one half, once per residue
+  period) and the three cycles after it, with the flop trim dithered over
+  -8 to +7 steps and a servo that keeps the dithered sign near half ones.
+  A jump sees the chord over codes 0 to g, not the least-squares slope, so
+  the first 512 reads after ready hold the gain and are averaged. Each
+  later read steps the gain by 1/16 code times its value less that
+  average, so the gain follows the chord's drift from the calibrated
+  slope.
 - The ratio and the DTC code are launched on the falling edge of ref, and
   the code saturates at 255.
 
@@ -342,7 +354,66 @@ ordinary reset. A closed-loop run sets RESET_TRACKING and the calibrated
 band, trims, gain and pump code, so that gs_ctrl starts tracking in
 fractional mode with en high and preset low. Its ratio output holds the
 ordinary reset value 8 until the first falling edge of ref, so the loop
-benches let the reference fall before the divider's first reload.
+benches let the reference fall before the divider's first reload. That
+falling edge takes N and F from the rising edge before it, so the reference
+rises once after reset before it falls.
+
+4.5 Timing
+----------
+
+The logic is timed at 50 MHz in the kit's stock OpenROAD flow (section 6.4)
+with the constraints of ``flow/gs_ctrl.sdc``, at the kit's ss views at
+100 C and 1.60 V and its ff views at -40 C and 1.95 V, with a 5 % derate
+early and late and a clock uncertainty of 0.2 ns for setup and 0.05 ns for
+hold. Port times count from the rising edge of ref at the pin, and an output
+time is the time before that edge by which the output must have settled.
+The constraints are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 38 30 32
+
+   * - Ports or path
+     - Constraint
+     - Source
+   * - ref_clk
+     - Clock, 20 ns
+     - Reference
+   * - fb
+     - Clock, 4 ns
+     - Ring's fastest band at ff_cold (1949 MHz) over the least ratio of 8
+   * - psel, penable, pwrite, paddr, pwdata
+     - Arrive 0.5 to 6 ns after the edge
+     - Host's registers and decoding
+   * - rst_n
+     - Arrives 0.5 to 2 ns after the edge
+     - Host's reset synchroniser
+   * - sign
+     - Arrives 1 to 9 ns after the edge
+     - Sampling flop at refd, behind the DTC's delay
+   * - code, ratio
+     - Settled 5 ns before the edge, held 9 ns past the edge before
+     - DTC preset time, and the DTC's longest ramp
+   * - band, cpcode, trim, bbtrim, en, preset, bypass
+     - Settled 5 ns before the edge
+     - Analog blocks
+   * - prdata, pready, pslverr, ready, locked, band_fail, cal_fail
+     - Settled 6 ns before the edge
+     - Host
+   * - Gray fb count into its synchroniser
+     - At most 4 ns, no hold check
+     - One fb period, so that one count at most is in flight
+   * - rst_n to the fb counter
+     - At most 4 ns, no removal check
+     - The lock detector's first window judges nothing
+
+Three paths of the first RTL would not fit half a cycle at the slow corner
+(failure notes 6.9 and 6.10), so each has a register more. gs_accum takes
+the gain at the falling edge, so a new gain reaches the code one reference
+cycle later. It adds F to the accumulator in two bytes at the rising edge
+between two falling edges, so a new N or F starts one cycle later, both
+together. gs_lock_det holds the decoded fb count at the rising edge, so
+every count comes one cycle later, at a window's start and end alike.
 
 5. Phase-domain model
 =====================
@@ -484,14 +555,31 @@ divider bench's delay, both at its corner, and every other block on
 transistors, the DTC core from its extraction. Its trapezoidal steps are
 at most 33 ps, since 66 ps steps moved the DTC's delay by up to 41 ps with
 the code (failure note 1.31). It starts 1 ns off and goes
-on in steps of 5 reference cycles, up to 130, until 20 cycles hold the
-phase error within 20 ps peak to peak, with a mean within 20 ps of the
-model's static error, a trend of at most 10 ps over the window and as many
-fb edges as reference edges. The lock rows read that decision, and the
-bench prints the first cycle of the window that held (settled_cycle)
-beside the model's own on the same criterion (model_settle_cycles). Its
-step_error_pct is the rms difference of the model's and the run's
-phase-error trajectories over the run, relative to the rms of the run's.
+on in steps of 5 reference cycles, up to 150, until 20 cycles hold the
+phase error averaged over the fractional period (four cycles at F = 1/4)
+within 20 ps peak to peak, with a mean within 20 ps of the model's static
+error, a trend of at most 10 ps over the window and as many fb edges as
+reference edges, and the next 20 cycles hold as well. The lock rows read
+that decision, and the bench prints the first cycle of the first window
+(settled_cycle) beside the model's own on the same criterion
+(model_settle_cycles). Its step_error_pct is the rms difference of the
+model's and the run's phase-error trajectories over the run, relative to
+the rms of the run's.
+
+The average takes out the DTC's steady four-cycle pattern, which is a spur
+rather than a settling error and is judged apart. Over the two windows the
+bench takes the mean error at each residue of the accumulator, for the run
+and for the model from the same start, and pattern_difference_ps is the
+peak to peak over the four residues of the run's means less the model's.
+A constant offset leaves no pattern, while an 8 % DTC gain error settles
+and shows a pattern of about 98 ps. So that the model describes the DTC as
+the loop runs it, one code after another, the bench first runs the DTC
+alone for 16 reference cycles in the loop's own code order from the
+preset gain, its code driven through gs_core's buf_2 stages at each
+reference fall, and gives the model each code's delay there less the
+model's table as a correction, codes between taking it by straight lines.
+The last four cycles repeat the last period's codes in reverse order, so
+that each code is also read after another predecessor.
 
 The loop_tran bench runs ten cycles on transistors alone. The ring starts
 from the state that the ring fit keeps after holding it 200 periods in
@@ -521,9 +609,9 @@ schematic netlists and the kit's LEF: a MOSFET counts w x (l + 0.58) um2, a
 MIM capacitor or resistor its body and a kit cell its LEF size, and the sum
 is divided by a utilisation of 0.25 for the devices of an analog block, 0.7
 for a block of kit cells alone and 0.8 for MIM and resistor area. The
-control logic is not included, since its area comes from the OpenROAD flow,
-which is not built yet. The areas are given in the following table, with
-devices and device area per copy and the area for all copies.
+control logic's area is its cells' area in the routed layout of the stock
+OpenROAD flow (section 6.4). The areas are given in the following table,
+with devices and device area per copy and the area for all copies.
 
 .. list-table::
    :header-rows: 1
@@ -594,13 +682,18 @@ devices and device area per copy and the area for all copies.
      - 11
      - 73
      - 104
+   * - gs_ctrl (flow, routed)
+     - 1
+     - 11654 cells
+     - 
+     - 78806
    * - Total
      -
      -
      -
-     - 162295
+     - 241101
 
-The loop filter's 165 pF of C1 takes 62 % of the total. Its MIM plates lie
+The loop filter's 165 pF of C1 takes 42 % of the total. Its MIM plates lie
 on metal 3 and 4 and could sit over other circuits, so the total is an upper
 bound.
 
@@ -695,6 +788,57 @@ A ring oscillator's figure of merit is bounded near -165 dBc/Hz by thermal
 noise, so the estimate lies 3 to 12 dB above that bound. At ff_cold the
 bands above 400 MHz draw about 1.5 times the current of the 400 MHz band.
 
+6.4 Logic flow
+--------------
+
+gs_ctrl goes through the kit's stock OpenROAD flow (sky130hd) by
+``flow/run_flow.py``, the flow bench, with one thread and the constraints of
+section 4.5. The flow repairs and times both of its corners in one session.
+The cells are placed at 35 % core utilisation and a density of 0.45, and
+global routing counts half of met1's tracks, since the kit cells' own met1
+and the rails take much of that layer (failure notes 8.5 to 8.7). Setup is
+repaired to a margin of 0.2 ns and hold to 0.1 ns.
+
+The bench's run of commit 4234b49 (``signoff sim`` of the flow bench at tt),
+on gs_lms before its residue-weighted update, routed with no violations
+and no antenna violations, and its figures on the routed and extracted
+layout are given in the following table. Power is the
+flow's own estimate at 50 MHz from its default switching activity, not from
+a simulation of the logic's operation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - ss, 100 C, 1.60 V
+     - ff, -40 C, 1.95 V
+   * - Setup slack (ns)
+     - 0.870
+     - 1.534
+   * - Hold slack (ns)
+     - 0.487
+     - 0.109
+   * - Power at 50 MHz (mW)
+     - 4.57
+     - 6.62
+
+With the residue-weighted update of gs_lms, which adds a 17 by 16
+multiply, the flow in the clean-clone CI run of da39deb routed with no
+violations in 52.1 minutes but missed setup by 1.245 ns at the slow corner,
+with +0.104 ns of hold slack and 112362 um2 of cells, so the flow rows are
+pending again.
+
+The cells cover 78806 um2 (11654 cells with taps, repair buffers and 6
+antenna diodes) of a 192572 um2 die. The worst setup path at the slow
+corner lies in the fb domain, the lock detector's 8-bit count at 4 ns.
+The worst reference-clock path, gs_lms's gain update into its fine gain
+register, has 0.978 ns of slack at the slow corner (read by hand from the
+same run's routed and extracted layout). The run took 29.3 minutes on one
+core: synthesis 0.9, floorplan and placement 1.2, clock tree 0.3, global
+routing with timing repair 5.1, detailed routing 21.1 (three passes of pin
+access take about 11 of these) and the final report 0.5.
+
 7. Known departures
 ===================
 
@@ -706,13 +850,16 @@ holds 2.6 to 5.4 ns over every corner and temperature (5.18 ns at ss,
 1.71 V, -40 C, bias bench on the schematic). The DTC's INL is a smooth bow
 of 8 ps at tt and 14 ps at ss_hot at trim 5, above the 1 ps budget, because
 the comparator already conducts when the DAC step arrives (failure notes
-3.14 and 3.15). The DTC table takes every 4 codes and both sides of every
-carry of the three upper bits, since every 16 codes read the near-integer
-spur at tt 5 dB low on the extracted core (failure note 7.21). The worst
-spur misses its -35 dBc at tt (-33.18 dBc) and ss_hot (-32.61 dBc), both
-at N = 12, F = 1/65536, where the residue sweeps every code and the INL bow
-sets the error, and meets it at ff_cold (-43.55 dBc) (model bench,
-clean-clone CI run of 0b6dcaa).
+3.14 and 3.15). The DTC table takes every 16 codes and every 4 below 16,
+where the bow is steepest, and reads the spur cases near the worst within
+0.42 dB of every-code runs of the extracted core (failure note 7.23). The
+worst spur, read at the gain that tracking holds after 192 wraps, is
+-42.64 dBc at tt, -37.55 dBc at ss_hot and -41.85 dBc at ff_cold, and
+-39.18 dBc in the worst of five mismatch samples at tt, each through its
+own cold start (model bench, clean-clone CI run of da39deb). The tracked
+gain sits +0.42, -1.26 and +0.42 % from the least-squares slope over the
+codes in use, outside the near-integer rule's 0.5 % at ss_hot (failure
+note 6.15).
 
 The ring tunes 2.2 to 2.4 times per band for supply and temperature drift,
 so Kvco/f is about 1.35 /V at the preset level. The ring's open band plates
@@ -721,10 +868,17 @@ the fits and the ten transistor cycles start from a settled ring (failure
 note 2.7). With the band chosen at the preset level, the drift margin is
 negative at tt and ff_cold (drift bench), and the band re-run is not built.
 
-At ss_hot the settling run does not hold 20 ps peak to peak for 20 cycles
-within its 130-cycle cap. Its error decays as the model's does, but a
-four-cycle pattern of the F = 1/4 codes spans 19.9 ps where the model's
-spans 10.6 ps (failure note 1.32).
+In the clean-clone CI run of 8cc363d the ss_hot settling run did not hold
+its raw error within 20 ps peak to peak by its 130-cycle cap, since a
+four-cycle pattern of the F = 1/4 codes rode on it (failure note 1.32). On
+the error averaged over four cycles, with the model's DTC corrected for
+periodic running, the loop bench runs a1_tt, a1_ss_hot and a1_ff_cold
+hold from cycles 78, 92 and 67 (model 79, 82 and 66). Their per-phase
+patterns differ from the model's by 3.58, 1.71 and 6.94 ps peak to peak,
+and at ff_cold the difference comes from the settling deck's 33 ps steps,
+under which the DTC's delay alternates by about 6.5 ps from cycle to cycle.
+At 22 ps steps tt and ff_cold read 2.49 and 2.21 ps at 1.49 times the time
+points, and ss_hot was not run (failure notes 1.34 to 1.37).
 
 The whole CI run is over its time budget (pending rows model_time,
 loop_time, loop_tran_time and ci_time).

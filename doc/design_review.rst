@@ -646,3 +646,193 @@ findings and their coverage are listed in the following table.
        core, with the reset cycle of failure note 1.30, the ten cycles at
        ss_hot left 0.8 ps of 601.8 ps where the model left -51.8 ps, and
        step_error_pct read 14.71 % (loop_tran bench run).
+
+8. Review of the drawn DTC
+==========================
+
+The landing that drew the DTC core was reviewed by reading its netlists,
+RTL, layout script and layout picture, by fresh reviewers with the
+specification, the plan and the project, and by computations from the
+fitted DTC tables and the settling run's phase error of its clean-clone CI
+run. The findings and their coverage are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Near an integer the gain calibrated at M - 1/8, where the residue
+       takes eight values, and settled 2.43 and 2.79 % below the
+       least-squares slope over codes 0 to g at tt and ss_hot (-33.2 and
+       -32.6 dBc). In tracking the jump's sign drove the gain to the chord
+       over codes 0 to g, 0.5 to 1.1 % above that slope.
+     - Serious, spur
+     - Calibration at M - 1/8 + 1/4096, whose residue visits every code
+       every 512 cycles; each update weighted by the residue's distance
+       from one half; the flop trim dithered over eight steps in the fine
+       run. In tracking the jump's cycle and the three after it are read
+       with the trim dithered over sixteen steps, the first 512 reads are
+       learned with the gain held, and each later read steps the gain by
+       its value less the learned average. The cold starts run with the
+       fitted jitter, and the spur and lms_settle_us are read at the gain
+       that gs_lms's NumPy form holds after 192 wraps around the cold
+       start's plant (failure notes 6.11 to 6.15).
+     - Model bench spur_gain_error_pct: +0.353 % at tt (-44.35 dBc),
+       -0.567 % at ss_hot (-37.74 dBc), +0.442 % at ff_cold
+       (-41.49 dBc); lms_settle_us 93.6, 52.0 and 75.8 us (hand runs of
+       the model bench), so the spur row is met at the three corners and
+       the rule's 0.5 % is not at ss_hot (pending lms_slope). Logic-bench
+       cases on the bowed fits with the fitted jitter: bowed_cold_1 to 3
+       (N = 12, F = 1/65536, within 0.5 % of the slope), bowed_step_up_1
+       to 3 and bowed_step_down_1 to 3 (F = 1/512, held within 0.5 % for
+       50 wraps, then back within 0.5 % of a slope 1.5 % steeper or
+       shallower within 150 wraps and held there). bowed_cold_1 and 3 and
+       the step cases of seed 3 pass (back after 40 and 65 wraps);
+       bowed_cold_2, 0.54 % low, and the step cases of seeds 1 and 2 are
+       listed misses. numpy_agrees_down and numpy_agrees_up agree bit for
+       bit at every cycle over 200 wraps at F = 1/64 and 1 - 1/64.
+       jump_updates_top and jump_updates_bottom now count four reads a
+       jump and a gain held while learning.
+   * - D2
+     - A mismatch sample took its gain as the least-squares slope of its
+       own table and bounded the closed loop, so it read -45.3 to
+       -48.4 dBc where the nominal run read -33.2 dBc.
+     - Serious, honest verification
+     - A sample fits every block that its cold start needs (fit_sample),
+       runs the same RTL cold start with the fitted jitter on its own
+       plant, and reads each spur case at the gain that tracking holds,
+       through its own closed loop.
+     - spur_mismatch from the model bench's samples at tt. Samples 1 and
+       2 read -39.93 and -43.90 dBc, both at N = 15, F = 1/64, their
+       tracked gains 0.584 and 0.326 % above their own slopes, in 21.2 and
+       23.4 min (hand runs of the model bench); samples 3 to 5 were not
+       run by hand. tests/test_bench.py checks that a
+       sample asks fit_sample for its spur cases and runs their cold
+       starts.
+   * - D3
+     - At ss_hot the settling run ended its 130-cycle cap with 21.75 ps
+       peak to peak over its last 20 cycles, while its error averaged over
+       four cycles spanned 4.9 ps with a mean 14.8 ps from the model's
+       static error and a trend of -7.8 ps. The decision measured the DTC's
+       steady four-cycle pattern, and the model's DTC, run a code at a time
+       from the operating point, under-stated that pattern (14.6 against
+       8.3 ps).
+     - Serious, lock_corners
+     - Settling judged on the error averaged over the fractional period,
+       with a second window that holds, up to 150 cycles. The per-phase
+       pattern over both windows, keyed to the residue, compared with the
+       model's (pattern_agreement). The model's DTC corrected per code from
+       a 16-cycle run of the DTC alone in the loop's code order.
+     - tests/test_pattern.py (a settled loop with a 20 ps four-cycle
+       pattern holds, a decaying 100 ps tail does not, an 8 % gain error
+       settles and reads 98 ps of pattern, a pattern shifted by one phase
+       fails and a constant 15 ps offset passes), tests/test_periodic_dtc.py
+       and tests/test_loop_measure.py. Loop bench runs a1_tt, a1_ss_hot and
+       a1_ff_cold: held from cycles 78, 92 and 67 (model 79, 82 and 66),
+       pattern_difference_ps 3.58, 1.71 and 6.94 (failure notes 1.34 to
+       1.37). Pending: pattern_agreement at ff_cold, where the settling
+       deck's 33 ps steps make the DTC's delay alternate by about 6.5 ps
+       from cycle to cycle; at 22 ps steps tt and ff_cold read 2.49 and
+       2.21 ps (runs a3_tt and a3_ff_cold), and ss_hot was not run.
+   * - D4
+     - The extraction roughly triples the DTC's bow (INL 14.2 to 15.6 ps
+       at trim 0 against 1.8 to 5.0 ps on the schematic, 24.3 ps peak to
+       peak over the codes in use at ss_hot), which holds the spur at
+       ss_hot near -37 to -42 dBc even at the least-squares gain.
+     - Serious, spur margin
+     - Runs saving nt, vcas, s, cmp and r at codes 0 to 255 at four
+       corners to confirm the cause, then a mend in the circuit.
+     - Not covered yet (pending dtc_inl).
+   * - D5
+     - The DTC core's layout script reads the netlist, packs devices in
+       rows and routes by channel, and bit 4 of the DAC sits on one row.
+     - Serious, rule and parasitics
+     - A short script that places by hand by function with fixed wires,
+       and a two-dimensional common-centroid DAC.
+     - Not covered yet (pending dtc_core_wiring).
+   * - D6
+     - The ring's open bank plates float, so the ring drifts 0.2 to 0.4 %
+       after it starts and after every band change.
+     - Minor, model
+     - A defined level on each open plate.
+     - Not covered yet (pending ring_plate_drift).
+
+9. Review of the revised gain calibration
+=========================================
+
+The revised near-integer calibration, the tracking rule after ready and the
+extra registers that the logic's place and route asked for were given to a
+fresh reviewer with the specification and the changed plan alone. The
+reviewer worked the cases by hand and with short NumPy scripts on an
+assumed bow, jitter and loop, not on the project's fits. The findings and
+their coverage are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - With a 16-bit gain of 8 fraction bits the residue-weighted steps of
+       2^-8 and 2^-12 are below one LSB, so they round to zero or truncate
+       into a steady drift.
+     - Serious as read
+     - None needed. gs_lms accumulates the gain in 32 bits with 24
+       fraction bits and passes the top 16 to gs_accum, which the changed
+       plan did not state.
+     - numpy_agrees_down and numpy_agrees_up (bit for bit over 200 wraps);
+       lms_settling at three corners (model bench).
+   * - V2
+     - The dither of -8 to +7 trims in tracking fits the 4-bit sampling
+       flop trim only with the servo at 8. A flop offset of 3.5 ps already
+       clips it, and a 30 ps offset puts the servo near an end of its
+       range. gs_lms clamps the dithered trim, so the dither is one-sided
+       there (0.05 to 0.13 % of gain in the reviewer's model).
+     - Serious
+     - A dither range that shrinks near the ends, or a dither delay of its
+       own in gs_bbpd.
+     - Not covered yet (pending review_lms_dither_range).
+   * - V3
+     - The 9-bit LFSR's successive values are correlated, and jumps at a
+       fixed spacing see only part of its sequence during the 128 jumps of
+       learning. At F = 1/64 the learned average then differs with the
+       phase of ready, up to 0.56 % near 800 MHz in the reviewer's model.
+     - Serious
+     - A balanced dither for the jump reads, every trim used equally in
+       each set of jumps, with learning over whole sets.
+     - Not covered yet (pending review_lms_learning_phase). The model bench
+       reads the spur at one phase of ready.
+   * - V4
+     - The split accumulator may pair a sign with the residue of the cycle
+       before. The gradient would then reverse between F = 0.211 and
+       0.789, and the gain would run away at F = 1/4 and 1/2.
+     - Serious if present
+     - Count the cycles from the accumulator to the code and to the LMS's
+       residue tap.
+     - Logic bench cold starts at F = 1/4 and 1/2 (cold_n12_quarter and
+       the bwcal_fractions case) converge; model bench lms_settle_us at
+       three corners.
+   * - V5
+     - The learned average's divisor and the tracking step are not stated.
+       A divisor of 128 in place of 512 would drive each read to four
+       times its calibrated value.
+     - Minor
+     - gs_lms sums 512 reads and shifts the sum by 9 bits, and steps the
+       gain by 1/16 code times each read less the average.
+     - numpy_agrees_down and numpy_agrees_up.
+   * - V6
+     - Away from an integer the tracking update runs without the dither,
+       so it settles where the signs balance, 0.09 to 0.28 % from the
+       least-squares slope in the reviewer's model.
+     - Minor
+     - Keep the dither in all tracking.
+     - Not covered yet (pending review_lms_track_dither).

@@ -382,6 +382,89 @@ otherwise, the runs were schematic benches at the typical corner.
    mend is a stiffer nt and vcas in the DTC, or a DTC fit in periodic
    running; neither is built yet.
 
+1.34 Settled decision refused a settled loop for the DTC's pattern
+   The ss_hot run of note 1.32 ended its cap unsettled on 21.75 ps peak to
+   peak, although its error averaged over four cycles (the fractional
+   period at F = 1/4) spanned 4.9 ps over the same cycles, with a mean
+   14.8 ps above the model's static error and a trend of -7.8 ps. The
+   decision measured the DTC's steady four-cycle pattern, which is a spur,
+   rather than settling. The decision now judges the error averaged over
+   the fractional period, and a window that holds must be followed by a
+   second one that holds as well, up to a cap of 150 cycles. The pattern is
+   judged apart against the model's (pattern_agreement, note 1.35). tt,
+   ss_hot and ff_cold now hold from cycles 78, 92 and 67 (model 79, 82 and
+   66), with 8.92, 8.02 and 9.10 ps peak to peak on the averaged error and
+   29.17, 23.11 and 26.58 ps on the raw one, means of 54.16, 68.68 and
+   38.19 ps against the model's static 37.28, 48.77 and 24.54 ps, and
+   trends of -9.67, -7.70 and -9.20 ps; their second windows read 5.97,
+   5.75 and 2.95 ps with trends of -8.41, -5.25 and 0.47 ps (loop bench runs
+   a1_tt, a1_ss_hot and a1_ff_cold, step_error_pct 9.45, 8.07 and 10.50 %).
+
+1.35 DTC fit against the DTC in periodic running
+   The DTC fit runs each code once from the operating point, which the
+   loop never does (note 1.33). The loop bench now runs the DTC alone for
+   16 reference cycles of 20 ns, 12 in the loop's own code order from the
+   preset gain and 4 with the last period's codes reversed, each code
+   driven through gs_core's buf_2 stages at the reference fall, at the
+   fit's 10 ps steps. Each code's mean delay over the last 8 cycles of the
+   loop's order less the model's table is the model's correction of that
+   code, and codes between take it by straight lines. The read's two
+   periods agreed within 0.02 ps for every code. The corrections read
+   +2.14, +2.42, +0.28 and -3.80 ps at codes 240, 179, 119 and 60 (tt),
+   +3.51, +2.49, -1.16 and -5.84 ps at codes 233, 175, 116 and 59 (ss_hot),
+   and +4.00, +2.85, +1.96 and +0.28 ps at codes 211, 158, 105 and 53
+   (ff_cold), where the tables run every 32 codes. The code before moves a
+   delay by at most 0.9 ps (code 233 at ss_hot reads 4.60449 ns after code
+   58 and 4.60530 ns after code 175). The run takes 5.0 to 6.6 min a corner
+   with three loop benches and other runs on the machine. With the
+   correction the per-phase patterns of run and model over the two
+   settled windows differ by 3.58, 1.71 and 6.94 ps peak to peak at tt,
+   ss_hot and ff_cold, against 5 ps (loop bench runs a1_tt, a1_ss_hot and
+   a1_ff_cold). ff_cold misses (note 1.36).
+
+1.36 Pattern at ff_cold set by the settling deck's step
+   At ff_cold the run's per-phase errors less the model's read 4.07, 9.30,
+   5.60 and 11.01 ps at residues 0, 1/4, 1/2 and 3/4, 6.94 ps peak to
+   peak. The run's codes, now recorded at gs_core's pins, differ from the
+   model's in 14 of the 40 pattern cycles, since gs_lms moves the gain while
+   the model's step run holds the preset, but by residue they move the
+   delay by only 0, 0.79, -0.78 and 0 ps. The run's own refd delays less
+   the corrected table at each cycle's code read 12.82, 7.07, 13.43 and
+   6.40 ps by residue, so in the settling deck the DTC's delay alternates by
+   about 6.5 ps from cycle to cycle, and the run's pattern against the
+   model's mirrors it. The same reads 8.96, 6.34, 9.60 and 5.82 ps at tt
+   and 6.61, 6.42, 5.49 and 5.86 ps at ss_hot. Reading each crossing from a
+   cubic through four points moves these by under 0.7 ps, so the simulated
+   delay itself follows the deck's 33 ps step grid, as on the DTC alone in
+   note 1.33. The DTC alone in periodic running at 10 ps steps shows no
+   such alternation (loop bench runs a2_tt, a2_ss_hot and a2_ff_cold, which
+   repeat every figure of the a1 runs).
+
+1.37 Settling deck at 22 ps steps
+   With the settling deck's step at 22 ps and the code unchanged
+   otherwise, tt and ff_cold hold from cycles 80 and 68 (model 79 and 66)
+   and their patterns differ from the model's by 2.49 and 2.21 ps, against
+   3.58 and 6.94 ps at 33 ps. The run's codes against the model's still
+   move the delay by under 1.3 ps by residue. The settling run takes 1.49
+   times the time points (113146 against 76170 at tt), 1444 and 1311 s
+   beside one other loop bench, and its second window 216 and 220 s. The
+   ss_hot run at 22 ps was stopped for lack of time, so the deck stays at
+   33 ps and pattern_agreement stays pending at ff_cold (loop bench runs
+   a3_tt and a3_ff_cold).
+
+1.38 Loop runs against the model after the accumulator's added cycle
+   Once gs_accum copied its gain at the falling edge and split its
+   addition across the half cycles (note 6.10), the loop bench's settling
+   run no longer held within 150 cycles at tt and ss_hot, and its codes
+   differed from the model's in all 40 pattern cycles (clean-clone CI run
+   of da39deb). step_error_pct read 89.38 and 88.62 % and
+   pattern_difference_ps 17.47 and 14.84 ps, against 9.45 and 8.07 % and
+   3.58 and 1.71 ps on the RTL before. The run's own pattern stayed at
+   13.22 ps peak to peak at ss_hot, so the DTC still cancels the
+   fractional error, and the suspect is the model's accumulator, which
+   does not take the added cycle. The logic bench, whose plant reads the
+   RTL's codes, passes. Not mended yet; the lock and step rows are listed.
+
 2. Oscillator and buffers
 =========================
 
@@ -721,6 +804,108 @@ otherwise, the runs were schematic benches at the typical corner.
    scale_loss_of_lock, scale_enable_toggle and scale_timeout, which all
    failed on the former RTL).
 
+6.9 Accumulator's gain path over half a cycle at the slow corner
+   The first run of the stock OpenROAD flow (hand run in build/flow,
+   stopped after clock tree synthesis) read -15.69 ns of setup slack at
+   ss, 100 C, 1.60 V. The gain moves at rising edges, and its product with
+   the complement of the residue, the shaping addition, the saturation and
+   the step's addition ran 24.6 ns to the code's falling edge, 10 ns away.
+   gs_accum now takes the gain into a register of its own at each falling
+   edge, so a new gain reaches the code one reference cycle later, and the
+   product has a whole cycle.
+
+6.10 Accumulator's addition and the fb count over half a cycle
+   With the gain taken at the falling edge, the second hand run read
+   -3.71 ns after global routing on two other half-cycle paths. F went from
+   rising-edge registers through the 16-bit addition to the falling-edge
+   accumulator and ratio (-2.63 ns), and the fb count went from the
+   falling-edge synchroniser through its Gray decoding and the band
+   search's and lock detector's arithmetic to rising-edge registers
+   (-3.71 ns). The decoded count is now held at the rising edge, one cycle
+   later at both ends of every window. The addition moved whole to the
+   rising edge missed by 1.20 ns in a third run, since synthesis builds it
+   as a ripple of majority gates (0.68 ns a bit at the slow corner), so its
+   two bytes are now added at the rising edge and the low byte's carry
+   enters the high byte in the half cycle after. A new N or F starts one
+   cycle later.
+
+6.11 Near-integer gain calibrated on eight codes
+   At M - 1/8 the residue takes eight values, so the LMS saw only the
+   codes g/8 apart and settled where the signs balanced on them, 2.43 and
+   2.79 % below the least-squares slope over codes 0 to g at tt and ss_hot
+   (clean-clone CI run of ce0b26d). The calibration fraction is now
+   M - 1/8 + 1/4096, whose eight values move by 128 a turn and visit every
+   code every 512 cycles. On the bowed fits (tests/cases/params_bowed.json,
+   N = 12, F = 1/65536, fitted jitter, seed 1) that alone left the gain
+   0.59 % below the slope, and weighting each update by the residue's
+   distance from one half 0.57 %, since the bow's error after the best line
+   spans several times the jitter and the sign LMS still balanced signs.
+   Dithering the flop trim over -4 to +3 steps in the fine run took it to
+   0.28 % (hand runs of the harness's cold start).
+
+6.12 Tracking near an integer drifted to the chord
+   The jump's sign has its null where the DTC's delay over codes 0 to g
+   spans one VCO period, the chord, which lies 0.5 to 1.1 % above the
+   least-squares slope on the drawn core's tables. The NumPy form of the
+   rule, run around the wraps of the cold start's plant on the bowed fits,
+   moved the gain from 0.59 % below the slope to 0.30 % above it in 64
+   wraps at F = 1/65536 (still rising) and to 1.06 % above at
+   F = 65535/65536. Tracking now learns the average of the jump's value
+   over the first jumps after ready, with the gain held, and then steps the
+   gain by each value less that average.
+
+6.13 Jump reads one-sided at a downward jump
+   With the trim dithered over eight steps and no servo in tracking, the
+   dithered sign read almost always zero in lock, and a downward jump added
+   23 ps to the error, so every read at such a jump was zero, the learned
+   average equalled every later read, and the gain never moved after a
+   1.5 % slope step at F = 1/1024 (NumPy form on the bowed fits). The dither in tracking spans sixteen
+   steps, and a servo steps the trim whenever 128 cycles hold more than
+   80 or fewer than 48 ones.
+
+6.14 Tracking slow and wandering on one read a jump
+   With one read a jump, 128 jumps learned and 1/8 code a read, the gain
+   wandered up to 0.5 % about the slope, and after a -1.5 % slope step it
+   took 180 wraps to come within 0.5 % at F = 1/1024 and was still 0.6 %
+   off after 270 wraps at F = 1 - 1/1024. The jump's cycle and the three
+   after it are now read, 512 reads are learned and a read moves 1/16
+   code. The NumPy form then came back within 0.5 % 40 to 110 wraps after
+   a 1.5 % step either way and held within 0.35 % (bowed fits, seed 5).
+
+6.15 Cold start 0.2 to 0.5 % below the slope on the bowed fits
+   With the trim dithered over -4 to +3 steps about the servo's value in
+   the fine run, six seeds of the cold start at N = 12, F = 1/65536 on the
+   bowed fits end 0.20 to 0.54 % below the least-squares slope (mean
+   0.35 %), with the servo's trim at 2 or 3, so the dither's window is
+   clipped at 0. Three attempts did not help (same six seeds, hand runs of
+   the harness's cold start): a window of -8 to +7 steps, 0.13 to 0.68 %
+   low; the whole trim range in every cycle, 0.42 to 0.86 % low; a fine
+   step of 1/256 code in place of 1/64, 0.30 to 0.88 % low. A linear
+   estimate of the LMS's null, through the loop's closed-loop response
+   with the dithered flop and 1.5 ps of jitter, sits 0.07 % low and stays
+   within 0.1 % for a threshold 30 ps off centre, so neither the loop's
+   linear response nor the dither's window explains it. Suspects not yet
+   checked are the pump's up and down mismatch acting on the error pattern
+   and the flop's switch-point table between trims. The -4 to +3 window is
+   kept, and bowed_cold_2 is a listed miss.
+
+6.16 Bowed step cases on the merged RTL
+   The bowed step cases of seed 3 passed on gs_lms before the accumulator
+   took its gain at the falling edge and split its addition across the
+   half cycles (notes 6.9 and 6.10). On the merged RTL the logic bench
+   read the held gain at -0.71 to -0.06 % of the slope on the fixed table,
+   and after the 1.5 % steps it ended -0.62 % (up) and -0.67 % (down) off,
+   outside the 0.5 % (logic bench run of the merged RTL at tt). The one
+   cycle more from the gain to the code moves the jump reads against the
+   loop's answer. bowed_step_up_3 and bowed_step_down_3 are listed misses,
+   under the same open cause as note 6.15.
+
+6.17 Planted lock-detector fault on the new count register
+   The planted fault that samples the fb count on the rising edge no
+   longer applied once gs_lock_det held its decoded count on the rising
+   edge (note 6.10). The patch now moves the synchroniser's first flop to
+   the rising edge, which is the same slip on the new file.
+
 7. Phase-domain model and fits
 ==============================
 
@@ -897,6 +1082,95 @@ otherwise, the runs were schematic benches at the typical corner.
    t4_tt, t4_ss_hot, t4_ff_cold and t4_sample, three at once, against the
    clean-clone CI run of 8cc363d).
 
+7.22 DTC tables at trims that no calibration used
+   The fits walked the slope trims on the end codes' slope and ran the
+   whole table at every first trim, so on the extracted core at tt they
+   tabled trims 1 to 5 (360 runs with every 4 codes), while the RTL's cold
+   starts rested every spur case on trims 2, 4 and 5. gs_lms steps the trim
+   on its calibrated gain, which lands near the least-squares slope over
+   the codes in use, and the bow puts that slope up to 1.1 % from the end
+   codes' (ss_hot, trim 4, N = 12, F = 1/65536: 244.0 codes on the end
+   codes, 241.3 least squares). The walk now takes its first round on the
+   end codes alone, steps where they lie more than 3 % outside 169 to 241,
+   and otherwise tables the trim and steps on its least-squares gain. The
+   fits also follow the walks of the model bench's 18 spur settings. At
+   the least-squares gain the near-integer settings at tt step down one
+   trim from their first (242.9, 246.9 and 244.7 codes at trims 2, 4 and
+   5), so tt tables trims 1 to 5 and ss_hot trims 2 to 5 (every-code runs
+   everycode_tt and everycode_ss_hot, walk read off their tables). With one
+   trim tabled and the others borrowing its bow, the spur cases within
+   10 dB of the worst moved by up to 2.96 to 7.99 dB at tt and 6.31 to
+   14.16 dB at ss_hot, whichever trim was tabled, so every resting trim
+   keeps its own table (note 7.23 gives the method). A gain
+   within 0.5 % of a window edge, such as 240.9 codes at ss_hot, trim 2,
+   N = 8, F = 4097/65536, may rest on the next trim in the RTL, which then
+   borrows the bow of the nearest table.
+
+7.23 DTC table chosen at the least-squares gain
+   Every code of the trims in use was run at tt and ss_hot (model bench
+   runs everycode_tt and everycode_ss_hot, two at once on a machine loaded
+   about 7 of 8 cores, 1280 and 1028 DTC runs in 5655 and 4576 s, about
+   4.4 s a run). Each table choice was read off these runs and put through
+   the model's spur functions at each case's calibrated loop, at the
+   least-squares gain over codes 0 to g of its own table and 0.5 % either
+   side. The figure is the largest difference from the every-code table
+   over the cases within 10 dB of the worst, at the three gains.
+
+   ============================================  =====  ========  ========
+   Table                                         Codes  tt (dB)   ss_hot
+   ============================================  =====  ========  ========
+   every 4, both sides of the upper carries         72      0.10      0.04
+   every 8                                          33      0.16      0.15
+   every 16, both sides of the upper carries        24      0.60      0.45
+   every 16                                         17      0.71      0.47
+   every 16, every 8 below 32                       19      0.47      0.23
+   every 16, every 4 below 16                       20      0.42      0.16
+   every 32, every 4 below 32                       16      0.91      0.63
+   ============================================  =====  ========  ========
+
+   The every-code table reads the worst spur at -45.41, -49.42 and
+   -41.38 dBc at tt (0.5 % low, least squares, 0.5 % high) and -37.70,
+   -36.82 and -35.25 dBc at ss_hot, all three at N = 15, F = 65535/65536
+   there. Every 16 codes with every 4 below 16 reads these within 0.34 dB,
+   so it is the table now. The bow is steepest below code 16 (INL down to
+   -6.9 ps at tt and -21.5 ps at ss_hot), and no carry of the upper bits
+   showed more than 0.10 LSB of DNL. With five trims
+   of 20 codes the DTC fit at tt took 101 runs in 434 s and the model bench
+   13.1 min (run t16_tt, on the same loaded machine), where the
+   every-4-code table took 25.2 min in the clean-clone CI run of 0b6dcaa.
+   The fits outside the DTC took 231 s, the cold starts 98 s and the ring
+   supply run 20 s. At ss_hot four tables took 81 runs in 236 s and the
+   bench 9.0 min, at ff_cold four tables (trims 1 to 4, trim 5 passed on
+   its end codes) 83 runs in 263 s and the bench 10.6 min (runs t16_ss_hot
+   and t16_ff_cold).
+
+   At the calibrated gains of the every-code run's own cold starts, which
+   today's gs_lms leaves up to 2.8 % below the least-squares slope, the new
+   table reads the worst spur at -33.12 against -33.18 dBc at tt and
+   -29.80 against -29.93 dBc at ss_hot. The sign-off figure of run t16_tt
+   is -38.40 dBc at N = 15, F = 1/65536 all the same, since its cold start
+   calibrated N = 12, F = 1/65536 on trim 3 (197.77 codes), where the
+   every-code run's stayed on trim 4 at 238.32 codes, just inside the
+   window. Near the window's edge the biased gain decides the trim, and
+   the spur at that gain lies on the steep side of its notch, so the
+   spur row moves by several dB between runs until the gain lands on the
+   least-squares slope.
+
+7.24 Tracked gain 0.57 % below the slope at ss_hot
+   With the near-integer calibration of notes 6.11 to 6.14, the cold starts
+   run with the fitted jitter and the spur read at the gain that tracking
+   holds after 192 wraps, the worst spur is -44.35, -37.74 and -41.49 dBc
+   at tt, ss_hot and ff_cold (N = 12, F = 1/64; N = 15, F = 65535/65536;
+   N = 12, F = 1/64), where the gain sits +0.353, -0.567 and +0.442 % from
+   the least-squares slope over the codes in use (hand runs of the model
+   bench with the every-4-code DTC table on the extracted core, against
+   -33.18 and -32.61 dBc at tt and ss_hot in the clean-clone CI run of
+   0b6dcaa). At ss_hot the gain is the cold start's, since tracking held
+   it unchanged over the windows around 64 wraps after learning, so the
+   0.57 % is the cold start's low bias of note 6.15. The spur row is met
+   at the three corners; the 0.5 % of the near-integer rule is not
+   (pending lms_slope).
+
 8. Benches and build
 ====================
 
@@ -933,6 +1207,54 @@ otherwise, the runs were schematic benches at the typical corner.
    measuring window holds whatever pump pulses the start gives. The preset
    is 0.872 V (power bench at tt, and hand runs of its deck); a power run
    started in lock is not built (pending power_bench_start).
+
+8.5 Flow bench over its time-out in detailed routing
+   The first whole run of the flow bench (signoff sim flow, commit 1bf3414)
+   stopped at its 40-minute time-out in the eighth iteration of detailed
+   routing, with 6 violations left (5 met3 spacing, 1 met1 short) after
+   6034, 3428, 2926, 423, 41, 6 and 6. Synthesis took 1.2 min, placement
+   1.5, the clock tree 0.4 and global routing with its timing repair 6.5,
+   and detailed routing the rest. Global routing had used 42 % of met1 and
+   10 % of met3 at 47 % cell utilisation, so the router's first iterations
+   met mostly met1 shorts. The time-out is now 60 minutes, and a lower
+   utilisation or density that routes in fewer iterations is not yet tried.
+
+8.6 Lower utilisation and density alone
+   The flow bench at commit a8cc394 placed the cells at 35 % core
+   utilisation and a density of 0.45 (from 40 % and 0.60). Global routing
+   still used 42 % of met1 and 5 % of met3 and read -0.088 ns of setup
+   slack. Detailed routing began with 5130 violations (3145 met1 shorts),
+   against 6034, and still held 4009 at 60 % of its second iteration, 19
+   minutes into the run, when it was stopped by hand in favour of note 8.7.
+   The spread shortens each iteration (4.1 min for the first, against 5.8)
+   but leaves the met1 shorts, since the global router counts met1 tracks
+   that the kit cells' own met1 and the rails take.
+
+8.7 Met1 capacity halved in global routing
+   A hand run of the flow (folder build/variants/b) kept the spread of
+   note 8.6, gave met1 an adjustment of 0.5 in place of the kit's 0.2 for
+   every layer, and repaired setup to a 0.2 ns margin. Global routing moved
+   wires to met3 (15 % used, met1 56 % of its halved capacity) and read
+   +0.121 ns of setup slack. Detailed routing met 3432, 1687, 1514, 243, 13
+   and 0 violations in six iterations (11.2 min after 3.6 min of pin
+   access). The antenna check then found 5 nets, took 6 diodes and rerouted
+   them, with a pin access of its own, in 6 min. The run was clean after
+   29.9 min: synthesis 0.9, placement 1.4, clock tree 0.3, global routing
+   with repair 5.4, detailed routing with the antenna pass 20.8, final
+   report 0.5. These settings are in flow/config.mk and flow/fastroute.tcl
+   (commit 4234b49), and the flow bench's run of them is note 8.8.
+
+8.8 Flow bench clean
+   The flow bench's run of commit 4234b49 (signoff sim flow at tt) repeated
+   the hand run of note 8.7 figure for figure, with one thread and the
+   same settings. It routed with no violations and no antenna violations
+   and read +0.870 ns of setup slack at the slow corner and +1.534 ns at
+   the fast one, +0.487 and +0.109 ns of hold slack, on the routed and
+   extracted layout, in 29.3 min. The time-out stays at 60 minutes, twice
+   the run. The run is still over the 20 minutes aimed at beside the other
+   benches, since pin access runs three times (before global routing,
+   before detailed routing and before the antenna reroute, 3.2 to 4.1 min
+   each).
 
 9. Layout
 =========

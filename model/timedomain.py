@@ -162,7 +162,7 @@ def dtc_tables(trims):
 
 class Plant:
     def __init__(self, params, seed=1, noise=False, bbpd_extra_offset=0.0, dtc_gain_scale=1.0, ring_scale=1.0,
-                 vctrl_start=0.0):
+                 vctrl_start=0.0, dtc_correction=None):
         self.params = params_module.load(params)
         self.rng = np.random.default_rng(seed)
         self.noise = bool(noise)
@@ -174,8 +174,13 @@ class Plant:
         self.vdd = float(p["vdd"])
         self.ring = Ring(p["ring"], self.vdd)
 
-        # DTC delay of every code, by trim
+        # DTC delay of every code, by trim, and a correction of every code at some trims
         self.dtc_table = dtc_tables(p["dtc"]["trims"])
+        for trim, extra in (dtc_correction or {}).items():
+            extra = np.asarray(extra, float)
+            if extra.shape != (256,) or not np.all(np.isfinite(extra)):
+                raise ValueError(f"the DTC correction of trim {trim} is not 256 numbers")
+            self.dtc_table[int(trim)] = (np.asarray(self.dtc_table[int(trim)]) + extra).tolist()
         self.bypass_delay = float(p["dtc"]["bypass_delay"])
 
         # pump

@@ -4,7 +4,9 @@
 
 `timescale 1ns / 1ps
 
-module gs_accum (
+module gs_accum #(
+    parameter logic [15:0] RESET_GAIN = 16'd205 << 8
+) (
     input  logic        ref_clk,
     input  logic        rst_n,
     input  logic        frac_en,
@@ -24,11 +26,51 @@ module gs_accum (
     // The ratio leads the code by one addition: the ratio set at this falling
     // edge is taken at the divider's next reload, one cycle after the
     // reference edge that uses this code.
+    //
+    // A sixteen-bit addition in either half cycle outlasts it at the slow
+    // corner, so the sum is split. Its two bytes are added at the rising edge
+    // between two falling edges, and the low byte's carry enters the high byte
+    // in the half cycle after. N is taken with them, so a new N or F starts
+    // one cycle later, with both parts together.
 
     logic [15:0] acc;
+    logic [8:0]  low_sum;
+    logic [8:0]  high_sum;
+    logic [8:0]  high_carried;
     logic [16:0] acc_sum;
+    logic [4:0]  sum_n_int;
 
-    assign acc_sum = {1'b0, acc} + {1'b0, frac};
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            low_sum   <= '0;
+            high_sum  <= '0;
+            sum_n_int <= 5'd8;
+        end else begin
+            low_sum   <= {1'b0, acc[7:0]} + {1'b0, frac[7:0]};
+            high_sum  <= {1'b0, acc[15:8]} + {1'b0, frac[15:8]};
+            sum_n_int <= n_int;
+        end
+    end
+
+    assign high_carried = high_sum + {8'd0, low_sum[8]};
+    assign acc_sum      = {high_carried, low_sum[7:0]};
+
+    // ------------------------------------------------------------------------
+    // Gain, taken at the falling edge
+    // ------------------------------------------------------------------------
+    // The gain moves at rising edges, and the product with it takes longer
+    // than the half cycle to the code's falling edge at the slow corner. This
+    // copy gives the product a whole cycle, so a new gain reaches the code
+    // one reference cycle later. Its reset value is the gain's own.
+
+    logic [15:0] gain_held;
+
+    always_ff @(negedge ref_clk or negedge rst_n) begin
+        if (!rst_n)
+            gain_held <= RESET_GAIN;
+        else
+            gain_held <= gain;
+    end
 
     // ------------------------------------------------------------------------
     // DTC code, g x (1 - r) with first-order noise-shaped truncation
@@ -43,7 +85,7 @@ module gs_accum (
     logic [7:0]  stepped;
 
     assign complement = 17'h10000 - {1'b0, acc};
-    assign product    = {16'b0, complement} * {17'b0, gain};
+    assign product    = {16'b0, complement} * {17'b0, gain_held};
     // product carries 24 fraction bits; keep 16 of them for the shaping error
     assign shaped     = product[32:8] + {9'b0, shaping_error};
 
@@ -76,7 +118,7 @@ module gs_accum (
             residue       <= '0;
         end else begin
             acc           <= acc_sum[15:0];
-            ratio         <= n_int + {4'b0, acc_sum[16]};
+            ratio         <= sum_n_int + {4'b0, acc_sum[16]};
             residue       <= acc;
             shaping_error <= shaped[15:0];
             code          <= {stepped[7] ^ flip, stepped[6:0]};

@@ -217,7 +217,9 @@ module gs_ctrl #(
     // Accumulator, at the calibration fraction until the programmed mode
     // ------------------------------------------------------------------------
 
-    gs_accum accum (
+    gs_accum #(
+        .RESET_GAIN (RESET_GAIN)
+    ) accum (
         .ref_clk,
         .rst_n,
         .frac_en,

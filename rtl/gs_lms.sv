@@ -39,12 +39,14 @@ module gs_lms #(
 
     localparam int          OFFSET_WINDOW = 128;
     localparam int          ONE_SIDED     = 4;
+    localparam int          BALANCE       = 16;
     localparam int          BLOCK         = 32;
     localparam int          REVERSALS     = 8;
     localparam int          COARSE_LIMIT  = 4096;
     localparam int          FINE_CYCLES   = 1024;
     localparam logic [15:0] NEAR          = 16'd4096;     // 1/16
     localparam logic [15:0] EIGHTH        = 16'd8192;     // 1/8
+    localparam logic [15:0] CREEP         = 16'd16;       // 1/4096
     localparam logic [7:0]  WINDOW_LOW    = 8'd169;
     localparam logic [7:0]  WINDOW_HIGH   = 8'd241;
     localparam logic [7:0]  FAIL_LOW      = 8'd160;
@@ -54,8 +56,11 @@ module gs_lms #(
     // ------------------------------------------------------------------------
     // Near-integer rule
     // ------------------------------------------------------------------------
-    // F within 1/16 of an integer M, strictly, calibrates at M - 1/8, or at
-    // M + 1/8 where M - 1/8 lies below N = 8.
+    // F within 1/16 of an integer M, strictly, calibrates at M - 1/8 + 1/4096,
+    // or at M + 1/8 + 1/4096 where M - 1/8 lies below N = 8. At exactly 1/8
+    // the residue takes eight values and the LMS fits the DTC on eight codes
+    // g/8 apart. The creep moves those eight values by 128 a turn, under one
+    // code, so every code from 0 to g is visited every 512 cycles.
 
     logic near_low;
     logic near_high;
@@ -67,13 +72,13 @@ module gs_lms #(
     always_comb begin
         if (near_high) begin
             cal_n_int = n_int;
-            cal_frac  = 16'hffff - EIGHTH + 16'd1;
+            cal_frac  = 16'hffff - EIGHTH + 16'd1 + CREEP;
         end else if (near_low && n_int > 5'd8) begin
             cal_n_int = n_int - 5'd1;
-            cal_frac  = 16'hffff - EIGHTH + 16'd1;
+            cal_frac  = 16'hffff - EIGHTH + 16'd1 + CREEP;
         end else if (near_low) begin
             cal_n_int = n_int;
-            cal_frac  = EIGHTH;
+            cal_frac  = EIGHTH + CREEP;
         end else begin
             cal_n_int = n_int;
             cal_frac  = frac;
@@ -109,7 +114,9 @@ module gs_lms #(
     // switch point has left the error's span, where the mean-removed LMS
     // stands still; the trim then steps once towards balance. The servo's
     // first run sees the error of the reset gain, and its skew can leave
-    // the switch point outside the span of the calibrated error.
+    // the switch point outside the span of the calibrated error. In tracking
+    // by jumps the trim keeps the dithered sign near balance, so that a jump
+    // either way stays inside the dither's span.
 
     logic [7:0] offset_timer;
     logic [7:0] ones;
@@ -117,6 +124,8 @@ module gs_lms #(
     logic       move_up;
     logic       move_down;
     logic       gain_servo;
+    logic [3:0] bbtrim_base;
+    logic       jump_mode;
 
     assign move_down  = (ones > 8'(OFFSET_WINDOW / 2));
     assign move_up    = (ones < 8'(OFFSET_WINDOW / 2));
@@ -124,7 +133,7 @@ module gs_lms #(
 
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
-            bbtrim       <= RESET_BBTRIM;
+            bbtrim_base  <= RESET_BBTRIM;
             offset_timer <= '0;
             ones         <= '0;
             last_move    <= '0;
@@ -141,10 +150,21 @@ module gs_lms #(
             if (offset_timer == 8'(OFFSET_WINDOW - 1)) begin
                 offset_timer <= '0;
                 ones         <= '0;
-                if (ones > 8'(OFFSET_WINDOW - ONE_SIDED) && bbtrim != 4'd0)
-                    bbtrim <= bbtrim - 4'd1;
-                else if (ones < 8'(ONE_SIDED) && bbtrim != 4'd15)
-                    bbtrim <= bbtrim + 4'd1;
+                if (ones > 8'(OFFSET_WINDOW - ONE_SIDED) && bbtrim_base != 4'd0)
+                    bbtrim_base <= bbtrim_base - 4'd1;
+                else if (ones < 8'(ONE_SIDED) && bbtrim_base != 4'd15)
+                    bbtrim_base <= bbtrim_base + 4'd1;
+            end
+        end else if (jump_mode && !hold_bbtrim) begin
+            offset_timer <= offset_timer + 8'd1;
+            ones         <= ones + {7'd0, sign};
+            if (offset_timer == 8'(OFFSET_WINDOW - 1)) begin
+                offset_timer <= '0;
+                ones         <= '0;
+                if (ones > 8'(OFFSET_WINDOW / 2 + BALANCE) && bbtrim_base != 4'd0)
+                    bbtrim_base <= bbtrim_base - 4'd1;
+                else if (ones < 8'(OFFSET_WINDOW / 2 - BALANCE) && bbtrim_base != 4'd15)
+                    bbtrim_base <= bbtrim_base + 4'd1;
             end
         end else if (!offset_run || hold_bbtrim) begin
             offset_timer <= '0;
@@ -156,11 +176,11 @@ module gs_lms #(
             if (offset_timer == 8'(OFFSET_WINDOW - 1)) begin
                 offset_timer <= '0;
                 ones         <= '0;
-                if (move_down && last_move != 2'b01 && bbtrim != 4'd0) begin
-                    bbtrim    <= bbtrim - 4'd1;
+                if (move_down && last_move != 2'b01 && bbtrim_base != 4'd0) begin
+                    bbtrim_base <= bbtrim_base - 4'd1;
                     last_move <= 2'b10;
-                end else if (move_up && last_move != 2'b10 && bbtrim != 4'd15) begin
-                    bbtrim    <= bbtrim + 4'd1;
+                end else if (move_up && last_move != 2'b10 && bbtrim_base != 4'd15) begin
+                    bbtrim_base <= bbtrim_base + 4'd1;
                     last_move <= 2'b01;
                 end else begin
                     offset_done <= 1'b1;
@@ -182,7 +202,6 @@ module gs_lms #(
     logic [15:0] residue_last;
     logic [16:0] jump;                 // bit 16 set: the residue jumped down
     logic        jumped;
-    logic        jump_mode;
 
     assign jump      = {1'b0, residue} - {1'b0, residue_last};
     assign jumped    = jump[16] ? (jump[15:0] < 16'h8000) : (jump[15:0] > 16'h8000);
@@ -196,6 +215,89 @@ module gs_lms #(
     end
 
     // ------------------------------------------------------------------------
+    // Threshold dither in the fine gain run and in tracking by jumps
+    // ------------------------------------------------------------------------
+    // The flop's threshold steps over eight trims, -4 to +3 about the servo's,
+    // chosen by a 9-bit LFSR each cycle, and over sixteen, -8 to +7, in
+    // tracking by jumps. The bow's error after the best line
+    // spans a few trim steps and the jitter is smaller, so without the dither
+    // the LMS settles where the signs balance, not on the least-squares slope.
+    // Tracking by jumps keeps the dither, so that the sign at a jump reads
+    // the jump's error in proportion. The dither only moves the sampling
+    // flop, never the loop.
+
+    logic [8:0] lfsr;
+    logic       dithering;
+    logic [5:0] dithered;
+
+    assign dithering = ((gain_run && geared && !gain_done) || jump_mode) && !hold_bbtrim;
+    assign dithered  = jump_mode ? {2'b0, bbtrim_base} + {{2{lfsr[3]}}, lfsr[3:0]}
+                                 : {2'b0, bbtrim_base} + {{3{lfsr[2]}}, lfsr[2:0]};
+    assign bbtrim    = !dithering    ? bbtrim_base :
+                       dithered[5]   ? 4'd0        :
+                       dithered[4]   ? 4'd15       : dithered[3:0];
+
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n)
+            lfsr <= 9'h1;
+        else
+            lfsr <= {lfsr[7:0], lfsr[8] ^ lfsr[4]};
+    end
+
+    // ------------------------------------------------------------------------
+    // Jump statistic after ready
+    // ------------------------------------------------------------------------
+    // A jump reads the chord over codes 0 to g, which lies 0.5 to 1.1 % from
+    // the least-squares slope that the calibration found. The jump's cycle
+    // and the three after it, before the loop has answered, are each read as
+    // the sign less its mean, signed by the jump. Over the first 128 jumps the
+    // gain is held and these reads are summed. After that each read steps the
+    // gain by its value less their learned average, so the gain keeps the
+    // jump error it had at the calibrated slope and follows the chord's drift
+    // from there.
+
+    localparam int LEARN_READS = 512;
+
+    logic signed [17:0] jump_value;    // 2^16 is one
+    logic signed [27:0] jump_sum;
+    logic signed [18:0] jump_update;
+    logic [9:0]         jump_reads;
+    logic [1:0]         jump_after;
+    logic               jump_down;
+    logic               jump_read;
+    logic               learned;
+
+    assign jump_read   = jumped || (jump_after != 2'd0);
+    assign jump_value  = (sign ^ (jumped ? jump[16] : jump_down)) ? $signed({1'b0, error_weight})
+                                                                   : -$signed({1'b0, error_weight});
+    assign learned     = (jump_reads == 10'(LEARN_READS));
+    assign jump_update = 19'(jump_value - (jump_sum >>> 9));
+
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            jump_sum   <= '0;
+            jump_reads <= '0;
+            jump_after <= '0;
+            jump_down  <= 1'b0;
+        end else if (init || !jump_mode) begin
+            jump_sum   <= '0;
+            jump_reads <= '0;
+            jump_after <= '0;
+        end else begin
+            if (jumped) begin
+                jump_after <= 2'd3;
+                jump_down  <= jump[16];
+            end else if (jump_after != 2'd0) begin
+                jump_after <= jump_after - 2'd1;
+            end
+            if (jump_read && !learned && !hold_gain) begin
+                jump_sum   <= jump_sum + 28'(jump_value);
+                jump_reads <= jump_reads + 10'd1;
+            end
+        end
+    end
+
+    // ------------------------------------------------------------------------
     // LMS of the DTC gain
     // ------------------------------------------------------------------------
     // The gain grows when a late residue meets a sign of one. Each step is
@@ -204,11 +306,15 @@ module gs_lms #(
 
     logic [31:0] gain_fine;            // 24 fraction bits
     logic [31:0] step;
+    logic [15:0] distance;             // residue from one half
+    logic [33:0] weighted;
     logic        step_up;
     logic        updating;
     logic [31:0] gain_added;
     logic [31:0] gain_taken;
     logic [31:0] gain_moved;
+    logic signed [33:0] jump_moved;
+    logic [31:0] gain_jumped;
     logic signed [15:0] trend;
     logic [4:0]  block_timer;
     logic        trend_up;
@@ -225,15 +331,18 @@ module gs_lms #(
     assign gain           = gain_fine[31:16];
     assign gain_code      = gain[15:8];
     assign pinned         = (gain_code == 8'd255) || (gain_code < PINNED_LOW);
-    assign step           = (geared && !jump_mode) ? {13'd0, error_weight, 2'b0}
-                                                   : {9'd0, error_weight, 6'b0};
-    assign step_up        = jump_mode ? sign ^ jump[16] : sign ~^ residue[15];
+    assign distance       = residue[15] ? {1'b0, residue[14:0]} : 16'h8000 - {1'b0, residue[14:0]};
+    assign weighted       = error_weight * {17'd0, distance};
+    assign step           = geared ? {10'd0, weighted[33:12]} : {6'd0, weighted[33:8]};
+    assign step_up        = sign ~^ residue[15];
     assign gain_done_hold = gain_done && !track_run;
     assign updating       = (gain_run || track_run) && !hold_gain && !gain_done_hold &&
-                            (!jump_mode || jumped);
+                            (!jump_mode || (jump_read && learned));
     assign gain_added     = (gain_fine > 32'hffffffff - step) ? 32'hffffffff : gain_fine + step;
     assign gain_taken     = (gain_fine < step) ? 32'd0 : gain_fine - step;
-    assign gain_moved     = step_up ? gain_added : gain_taken;
+    assign gain_moved     = jump_mode ? gain_jumped : step_up ? gain_added : gain_taken;
+    assign jump_moved     = $signed({2'b0, gain_fine}) + (34'(jump_update) <<< 4);
+    assign gain_jumped    = jump_moved[33] ? 32'd0 : jump_moved[32] ? 32'hffffffff : jump_moved[31:0];
 
     // trim steps scale the ramp current by about 1.22
     assign gain_up   = gain + (gain >> 2) - (gain >> 5);

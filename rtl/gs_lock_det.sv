@@ -48,6 +48,7 @@ module gs_lock_det #(
 
     logic [7:0] gray_meta;
     logic [7:0] gray_sync;
+    logic [7:0] sync_binary;
 
     always_ff @(negedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -61,7 +62,18 @@ module gs_lock_det #(
 
     always_comb
         for (int i = 0; i < 8; i++)
-            fb_count[i] = ^(gray_sync >> i);
+            sync_binary[i] = ^(gray_sync >> i);
+
+    // The count is decoded on the half cycle after the falling edge and held
+    // at the rising edge, since the decoding and the window arithmetic behind
+    // it together outlast a half cycle at the slow corner. Every count comes
+    // one cycle later, which moves a window's start and end alike.
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n)
+            fb_count <= '0;
+        else
+            fb_count <= sync_binary;
+    end
 
     // ------------------------------------------------------------------------
     // Windows of 64 reference cycles

@@ -19,7 +19,9 @@ module gs_accum_cosim #(
     logic [7:0] code;
     logic [15:0] residue;
 
-    gs_accum accum (
+    gs_accum #(
+        .RESET_GAIN (16'(GAIN))
+    ) accum (
         .ref_clk (ctl[0]),
         .rst_n   (ctl[1]),
         .frac_en (1'b1),

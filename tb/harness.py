@@ -18,7 +18,7 @@ def reset_target():
     return int(match[1])
 
 
-def cold_start(params_path, n=None, frac=None, work="build/harness", cases=None):
+def cold_start(params_path, n=None, frac=None, work="build/harness", cases=None, noise=False, seed=1):
     """Runs gs_ctrl from reset around the plant built from params_path.
 
     Each case runs 15,000 reference cycles (300 us) and gives lock_time_us,
@@ -30,14 +30,18 @@ def cold_start(params_path, n=None, frac=None, work="build/harness", cases=None)
     list of results comes back in the same order; otherwise one result.
 
     The cold start runs gs_regs' reset TARGET, so a case that names another
-    target fails rather than run the reset one in its place."""
+    target fails rather than run the reset one in its place. With noise the
+    plant draws the fitted jitter from seed, the same seed for every case.
+    Each case also leaves its plant at the end of the run, for the tracking
+    that follows it."""
     single = cases is None
     if single:
         cases = [{"n": n, "frac": frac}]
     for case in cases:
         if "target" in case and case["target"] != reset_target():
             raise SimulationError(f"the cold start runs TARGET {reset_target()} from reset, not {case['target']}")
-    cases = [{"n": int(case["n"]), "frac": int(case["frac"])} for case in cases]
+    cases = [{"n": int(case["n"]), "frac": int(case["frac"]), "noise": bool(noise), "seed": int(seed)}
+             for case in cases]
     work = Path(work)
     results = work / "results"
     for old in results.glob("harness_*.json"):

@@ -4,6 +4,7 @@
 
 import json
 import os
+import pickle
 from pathlib import Path
 
 import cocotb
@@ -11,6 +12,7 @@ import numpy as np
 
 from tb.logic_bench import calibrated_state, cold_start, column, times
 from tb.logic_measure import MeasureError, lock_time, settle_time
+from tb.loop_driver import read
 
 CYCLES = 15_000
 
@@ -19,7 +21,7 @@ CYCLES = 15_000
 async def cold_starts(dut):
     folder = Path(os.environ["GS_RESULTS"])
     for index, case in enumerate(json.loads(os.environ["GS_CASES"])):
-        loop = await cold_start(dut, case["n"], case["frac"], cycles=CYCLES)
+        loop = await cold_start(dut, case["n"], case["frac"], cycles=CYCLES, seed=case["seed"], noise=case["noise"])
         time_us = times(loop)
         record = {"n": case["n"], "frac": case["frac"], "cycles": CYCLES}
         run_us = float(time_us[-1] - loop.released_us)
@@ -33,6 +35,7 @@ async def cold_starts(dut):
             record["lock_reached"] = 0
             record["lock_note"] = str(error)
         locked_at = loop.released_us + record["lock_time_us"]
+        record["locked_at_us"] = locked_at
         gain = np.array([sample.gain for sample in loop.record.samples], dtype=float)
         try:
             if not record["lock_reached"]:
@@ -47,6 +50,9 @@ async def cold_starts(dut):
         record["band_fail"] = int(column(loop, "band_fail")[-1])
         record["cal_fail"] = int(column(loop, "cal_fail")[-1])
         record.update(calibrated_state(loop))
+        record["gain_fine"] = read(dut.lms.gain_fine)
+        record["lms_mean"] = read(dut.lms.mean)
+        (folder / f"plant_{index}.pickle").write_bytes(pickle.dumps(loop.plant))
         (folder / f"harness_{index}.json").write_text(json.dumps(record, indent=1))
 
         # per-cycle trace for diagnosis, under the run's results folder

@@ -10,6 +10,7 @@ import cocotb
 import numpy as np
 from cocotb.handle import Force, Release
 
+from model import lms
 from model.timedomain import Plant
 from tb.logic_measure import MeasureError, gain_error, lock_time, residue_jumps, rises
 from tb.loop_driver import PERIOD_PS, REF_HZ, LoopDriver, read
@@ -42,12 +43,15 @@ def fraction_word(value):
     return int(round(value * 65536))
 
 
+CREEP = 16 / 65536           # the near-integer calibration's offset from M -+ 1/8
+
+
 def calibration_ratio(n, frac):
     """The pair at which step 6 runs, by the near-integer rule."""
     if frac < 4096:
-        return n - 1 + 0.875 if n > 8 else n + 0.125
+        return (n - 1 + 0.875 if n > 8 else n + 0.125) + CREEP
     if frac > 61440:
-        return n + 0.875
+        return n + 0.875 + CREEP
     return n + frac / 65536
 
 
@@ -83,8 +87,9 @@ async def program(loop, n, frac, integer=False):
     return errors
 
 
-async def cold_start(dut, n, frac, cycles=COLD_CYCLES, integer=False, tree_ps=0, **plant_options):
-    plant = Plant(params(), seed=1, noise=False, **plant_options)
+async def cold_start(dut, n, frac, cycles=COLD_CYCLES, integer=False, tree_ps=0, seed=1, noise=False,
+                     **plant_options):
+    plant = Plant(params(), seed=seed, noise=noise, **plant_options)
     loop = LoopDriver(dut, plant, tree_ps=tree_ps)
     await loop.start()
     errors = await program(loop, n, frac, integer)
@@ -441,48 +446,61 @@ async def close_losses(dut):
 
 RESIDUE_PERIOD = 65536
 TRACK_STATE    = 11
+JUMP_READS     = 4            # the jump's cycle and the three after it
 
 
-async def jump_case(dut, name, n, frac):
-    """Counts the cycles in which the LMS updates over one whole residue
-    period in tracking, against the residue jumps of more than one half that
-    the datasheet's rule allows them after."""
-    outcome = Outcome(name)
-    plant = Plant(params(), seed=1, noise=False)
-    loop = LoopDriver(dut, plant)
-    await loop.start()
-    await program(loop, n, frac)
+async def until_tracking(dut, loop, outcome):
+    """Runs until the sequencer tracks, and ends the case if ready has not risen by then."""
     for _ in range(COLD_CYCLES):
         await loop.run(1)
         if read(loop.state_handle) == TRACK_STATE:
             break
     if not outcome.check(int(dut.ready.value) == 1, f"not ready {COLD_CYCLES} cycles after the start"):
         outcome.finish()
+
+
+async def jump_case(dut, name, n, frac):
+    """Counts the cycles at which the LMS reads the sign over one whole
+    residue period in tracking, against the residue jumps of more than one
+    half and the three cycles after each, and checks that the gain holds
+    while the jump's reads are learned."""
+    outcome = Outcome(name)
+    plant = Plant(params(), seed=1, noise=False)
+    loop = LoopDriver(dut, plant)
+    await loop.start()
+    await program(loop, n, frac)
+    await until_tracking(dut, loop, outcome)
     outcome.data["ready_us"] = loop.cycle * PERIOD_PS * 1e-6 - loop.released_us
 
-    # one read a cycle, just before the rising edge that takes the update
+    # one read a cycle, just before the rising edge that takes the read
     loop.keep = False
-    residue, updates, carries, ready = [], [], [], []
+    residue, reads, carries, ready = [], [], [], []
     gain_start = int(dut.dtc_gain.value)
-    handles = (dut.lms.residue, dut.lms.updating, dut.ratio, dut.ready)
+    handles = (dut.lms.residue, dut.lms.jump_read, dut.ratio, dut.ready)
     for _ in range(RESIDUE_PERIOD + 2):
         await loop.run(1)
         values = [read(handle) for handle in handles]
         residue.append(values[0])
-        updates.append(values[1])
+        reads.append(values[1])
         carries.append(values[2] == n + 1)
         ready.append(values[3])
     residue = np.array(residue)
-    updates = np.array(updates[1:], dtype=bool)
+    reads = np.array(reads[1:], dtype=bool)
     jumps = residue_jumps(residue)
-    window = updates[:RESIDUE_PERIOD]
-    outcome.data.update(updates_per_period=int(window.sum()), jumps_per_period=int(jumps[:RESIDUE_PERIOD].sum()),
+    expected = jumps.copy()
+    for shift in range(1, JUMP_READS):
+        expected[shift:] |= jumps[:-shift]
+    window = reads[:RESIDUE_PERIOD]
+    gain_end = int(dut.dtc_gain.value)
+    outcome.data.update(reads_per_period=int(window.sum()), jumps_per_period=int(jumps[:RESIDUE_PERIOD].sum()),
                         carries_per_period=int(np.sum(carries[1:RESIDUE_PERIOD + 1])),
-                        gain_codes=[gain_start / 256, int(dut.dtc_gain.value) / 256])
+                        gain_codes=[gain_start / 256, gain_end / 256])
     outcome.check(all(ready), "ready fell while tracking")
-    outcome.check(int(window.sum()) == 1, f"{int(window.sum())} LMS updates in one residue period, 1 allowed")
-    outcome.check(np.array_equal(updates, jumps),
-                  f"updates away from the residue jumps at cycles {np.flatnonzero(updates != jumps)[:4].tolist()}")
+    outcome.check(int(window.sum()) == JUMP_READS,
+                  f"{int(window.sum())} LMS reads in one residue period, {JUMP_READS} allowed")
+    outcome.check(np.array_equal(reads, expected),
+                  f"reads away from the residue jumps at cycles {np.flatnonzero(reads != expected)[:4].tolist()}")
+    outcome.check(gain_end == gain_start, f"the gain moved from {gain_start} to {gain_end} while learning")
     outcome.finish()
 
 
@@ -896,3 +914,172 @@ async def bwcal_fractions(dut):
         outcome.data["spread"] = spread
         outcome.check(spread <= BWCAL_SPREAD, f"calibrated loop gains {spread * 100:.1f} % apart")
     outcome.finish()
+
+
+# ----------------------------------------------------------------------------
+# Gain against the least-squares slope on a bowed DTC
+# ----------------------------------------------------------------------------
+# The bowed fits put the chord over codes 0 to g about 0.9 % above the
+# least-squares slope over the same codes. Every case runs the fitted jitter.
+
+BOWED          = ROOT / "tests/cases/params_bowed.json"
+SLOPE_LIMIT    = 0.5          # % of the least-squares slope
+SLOPE_STEP     = 0.015
+STEP_FRAC      = 128          # a wrap every 512 cycles
+RETURN_WRAPS   = 150
+HOLD_WRAPS     = 50
+LEARN_WRAPS    = 140          # 128 jumps learn, with room for the first
+AGREE_WRAPS    = 200
+
+
+def slope_error(plant, state, n, frac, gain):
+    table = [plant.dtc_delay(code, int(state["trim"])) for code in range(256)]
+    return lms.gain_error_pct(table, n, frac, int(gain))
+
+
+async def bowed_start(dut, seed, n, frac, cycles=COLD_CYCLES):
+    plant = Plant(json.loads(BOWED.read_text()), seed=seed, noise=True)
+    loop = LoopDriver(dut, plant)
+    await loop.start()
+    errors = await program(loop, n, frac)
+    if any(errors):
+        raise AssertionError(f"valid writes refused: {errors}")
+    await loop.run(cycles)
+    return loop
+
+
+async def bowed_cold(dut, seed):
+    outcome = Outcome(f"bowed_cold_{seed}")
+    n, frac = 12, 1
+    loop = await bowed_start(dut, seed, n, frac)
+    state = calibrated_state(loop)
+    outcome.check(bool(column(loop, "ready")[-1]), "not ready at the end of the cold start")
+    error = slope_error(loop.plant, state, n, frac, state["gain"])
+    outcome.data.update(seed=seed, gain_codes=state["gain"] / 256, slope_error_pct=error)
+    outcome.check(abs(error) <= SLOPE_LIMIT, f"gain {error:+.3f} % off the least-squares slope")
+    outcome.finish()
+
+
+async def wraps_of(loop, count, frac):
+    """Gain after each of count residue wraps."""
+    period = int(round(65536 / min(frac, 65536 - frac)))
+    gains = []
+    for _ in range(count):
+        await loop.run(period)
+        gains.append(read(loop.gain_handle))
+    return gains
+
+
+async def bowed_step(dut, seed, scale, name):
+    outcome = Outcome(name)
+    n, frac = 12, STEP_FRAC
+    loop = await bowed_start(dut, seed, n, frac)
+    loop.keep = False
+    state = calibrated_state(loop)
+    if not outcome.check(bool(column(loop, "ready")[-1]), "not ready at the end of the cold start"):
+        outcome.finish()
+    await wraps_of(loop, LEARN_WRAPS, frac)
+    outcome.check(read(loop.dut.lms.learned) == 1, f"the jump's reads not learned after {LEARN_WRAPS} wraps")
+
+    # fixed table, then the step
+    held = [slope_error(loop.plant, state, n, frac, gain) for gain in await wraps_of(loop, HOLD_WRAPS, frac)]
+    loop.plant.set(dtc_gain_scale=scale)
+    after = [slope_error(loop.plant, state, n, frac, gain)
+             for gain in await wraps_of(loop, RETURN_WRAPS + HOLD_WRAPS, frac)]
+    inside = [abs(error) <= SLOPE_LIMIT for error in after]
+    back = next((index + 1 for index in range(len(after)) if all(inside[index:])), None)
+    outcome.data.update(seed=seed, held_pct=[min(held), max(held)], first_after_pct=after[0],
+                        last_pct=after[-1], back_after_wraps=back)
+    outcome.check(max(abs(error) for error in held) <= SLOPE_LIMIT,
+                  f"held {min(held):+.3f} to {max(held):+.3f} % of the slope on the fixed table")
+    outcome.check(back is not None and back <= RETURN_WRAPS,
+                  f"not back within {SLOPE_LIMIT} % of the new slope for good in {RETURN_WRAPS} wraps "
+                  f"(last {after[-1]:+.3f} %)")
+    outcome.finish()
+
+
+async def numpy_agreement(dut, name, frac):
+    """The NumPy form of the tracking rule, fed the RTL's own sign and
+    residue each cycle, against the RTL's gain register at every cycle."""
+    outcome = Outcome(name)
+    n = 12
+    loop = await bowed_start(dut, 1, n, frac, cycles=0)
+    await until_tracking(dut, loop, outcome)
+    loop.keep = False
+    model = lms.Tracking(read(dut.lms.gain_fine), read(dut.lms.mean), read(dut.lms.residue_last))
+    model.jump_sum = dut.lms.jump_sum.value.to_signed()
+    model.jump_reads = read(dut.lms.jump_reads)
+    model.after = read(dut.lms.jump_after)
+    model.down = read(dut.lms.jump_down)
+    handles = (dut.lms.sign, dut.lms.residue, dut.lms.gain_fine)
+    start_gain = model.gain_fine
+    differences, cycles = [], 0
+    while model.jumps < AGREE_WRAPS:
+        sign, residue, gain_fine = (read(handle) for handle in handles)
+        if gain_fine != model.gain_fine:
+            differences.append([cycles, gain_fine, model.gain_fine])
+        model.cycle(sign, residue)
+        cycles += 1
+        await loop.run(1)
+    outcome.data.update(wraps=model.jumps, cycles=cycles, learned=model.learned, first_differences=differences[:3],
+                        gain_codes=[start_gain / 2 ** 24, model.gain_fine / 2 ** 24])
+    outcome.check(model.learned, "the NumPy form never finished learning")
+    outcome.check(model.gain_fine != start_gain, "the gain never moved after learning")
+    outcome.check(not differences, f"{len(differences)} cycles where the RTL's gain differs from the NumPy form's")
+    outcome.finish()
+
+
+@cocotb.test()
+async def bowed_cold_1(dut):
+    await bowed_cold(dut, 1)
+
+
+@cocotb.test()
+async def bowed_cold_2(dut):
+    await bowed_cold(dut, 2)
+
+
+@cocotb.test()
+async def bowed_cold_3(dut):
+    await bowed_cold(dut, 3)
+
+
+@cocotb.test()
+async def bowed_step_up_1(dut):
+    await bowed_step(dut, 1, 1 + SLOPE_STEP, "bowed_step_up_1")
+
+
+@cocotb.test()
+async def bowed_step_up_2(dut):
+    await bowed_step(dut, 2, 1 + SLOPE_STEP, "bowed_step_up_2")
+
+
+@cocotb.test()
+async def bowed_step_up_3(dut):
+    await bowed_step(dut, 3, 1 + SLOPE_STEP, "bowed_step_up_3")
+
+
+@cocotb.test()
+async def bowed_step_down_1(dut):
+    await bowed_step(dut, 1, 1 - SLOPE_STEP, "bowed_step_down_1")
+
+
+@cocotb.test()
+async def bowed_step_down_2(dut):
+    await bowed_step(dut, 2, 1 - SLOPE_STEP, "bowed_step_down_2")
+
+
+@cocotb.test()
+async def bowed_step_down_3(dut):
+    await bowed_step(dut, 3, 1 - SLOPE_STEP, "bowed_step_down_3")
+
+
+@cocotb.test()
+async def numpy_agrees_down(dut):
+    await numpy_agreement(dut, "numpy_agrees_down", 1024)
+
+
+@cocotb.test()
+async def numpy_agrees_up(dut):
+    await numpy_agreement(dut, "numpy_agrees_up", 64512)
+

@@ -40,14 +40,18 @@ def lock_time(times_us, locked, start_us):
     return float(times[after[0]] - start_us)
 
 
-def settle_time(times_us, gain, start_us, tolerance=0.02):
+def settle_time(times_us, gain, start_us, tolerance=0.02, final=None):
     """Time from start_us until the gain stays within tolerance of its final
-    value, the mean over the last 50 us of a run at least 250 us long."""
+    value, by default the mean over the last 50 us of a run at least 250 us
+    long; final gives it instead, as the gain that tracking holds later."""
     times, values = _series(times_us, gain, "settle_time")
     if times[-1] - start_us < MIN_RUN_US:
         raise MeasureError(f"settle_time: {times[-1] - start_us:.1f} us after the start, "
                            f"{MIN_RUN_US:.0f} us needed")
-    final = float(np.mean(values[times >= times[-1] - TAIL_US]))
+    if final is None:
+        final = float(np.mean(values[times >= times[-1] - TAIL_US]))
+    elif isinstance(final, bool) or not isinstance(final, (int, float)) or not np.isfinite(final):
+        raise MeasureError(f"settle_time: final gain {final!r} is not a finite number")
     if final <= 0:
         raise MeasureError("settle_time: final gain is not positive")
     window = times >= start_us

@@ -17,6 +17,9 @@ CASES = ["cold_n8_integer", "cold_n12_quarter", "cold_n16_integer", "cold_n15_to
          "falling_edge_count", "top_gain_saturation", "bwcal_fractions"]
 REVIEW_CASES = ["restart_writes", "spaced_losses", "close_losses", "jump_updates_top", "jump_updates_bottom",
                 "scale_rewrite", "scale_loss_of_lock", "scale_enable_toggle", "scale_timeout"]
+SLOPE_CASES  = ([f"bowed_cold_{seed}" for seed in (1, 2, 3)] +
+                [f"bowed_step_{way}_{seed}" for way in ("up", "down") for seed in (1, 2, 3)] +
+                ["numpy_agrees_down", "numpy_agrees_up"])
 CALIBRATED = "calibrated_reset"
 STATE_CASE = "cold_n12_quarter"
 
@@ -84,7 +87,7 @@ def main():
         old.unlink()
     misses = listed_misses(ROOT / "tb" / "misses.txt")
     corner_cases = [f"{case}_{corner}" for corner in START_CORNERS for case in START_CASES]
-    cases = CASES + REVIEW_CASES + [CALIBRATED] + corner_cases
+    cases = CASES + REVIEW_CASES + SLOPE_CASES + [CALIBRATED] + corner_cases
     unknown = set(misses) - set(cases)
     if unknown:
         raise SimulationError(f"tb/misses.txt lists cases the bench does not have: {sorted(unknown)}")

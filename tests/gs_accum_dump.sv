@@ -17,7 +17,9 @@ module gs_accum_dump #(
     logic [7:0]  code;
     logic [15:0] residue;
 
-    gs_accum accum (
+    gs_accum #(
+        .RESET_GAIN (16'(GAIN))
+    ) accum (
         .ref_clk (ref_clk),
         .rst_n   (rst_n),
         .frac_en (1'b1),

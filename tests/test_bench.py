@@ -26,7 +26,7 @@ NOMINAL = json.loads(NOMINAL_PATH.read_text())
 # Stand-ins for the fits and the RTL cold start
 # ----------------------------------------------------------------------------
 
-def stand_in_cases(params_path, n=None, frac=None, work=None, cases=None):
+def stand_in_cases(params_path, n=None, frac=None, work=None, cases=None, **options):
     return [stand_in_state(params_path, case["n"], case["frac"]) for case in cases]
 
 
@@ -44,6 +44,9 @@ def stand_in_state(params_path, n, frac):
 
 @pytest.fixture
 def harness(monkeypatch):
+    # the stand-in states have no plant to track, so tracking holds their gain
+    monkeypatch.setattr(bench, "tracked_gain", lambda setting, state: int(state["gain"]))
+    monkeypatch.setattr(bench, "settle_to_tracked", lambda setting, state: float(state["lms_settle_us"]))
     module = types.ModuleType("tb.harness")
     module.cold_start = stand_in_cases
     package = types.ModuleType("tb")
@@ -128,7 +131,7 @@ def test_missing_harness_fails(folder, monkeypatch):
 
 
 def test_cold_start_missing_a_key_fails(folder, harness):
-    def broken(params_path, n=None, frac=None, work=None, cases=None):
+    def broken(params_path, n=None, frac=None, work=None, cases=None, **options):
         states = stand_in_cases(params_path, cases=cases)
         del states[2]["cpcode"]
         return states
@@ -138,7 +141,7 @@ def test_cold_start_missing_a_key_fails(folder, harness):
 
 
 def test_cold_start_ending_unready_prints_run_length(folder, harness, capsys):
-    def unready(params_path, n=None, frac=None, work=None, cases=None):
+    def unready(params_path, n=None, frac=None, work=None, cases=None, **options):
         states = stand_in_cases(params_path, cases=cases)
         states[-1].update(ready=0, cycles=15_000)
         return states
@@ -150,7 +153,7 @@ def test_cold_start_ending_unready_prints_run_length(folder, harness, capsys):
 
 
 def test_unsettled_case_prints_run_length_not_dropped(folder, harness, capsys):
-    def unsettled(params_path, n=None, frac=None, work=None, cases=None):
+    def unsettled(params_path, n=None, frac=None, work=None, cases=None, **options):
         states = stand_in_cases(params_path, cases=cases)
         index = next(i for i, case in enumerate(cases) if case["frac"])
         states[index].update(lms_settle_us=284.5, lms_settled=0, lms_note="never inside the band")
@@ -163,7 +166,7 @@ def test_unsettled_case_prints_run_length_not_dropped(folder, harness, capsys):
 
 
 def test_cold_start_with_too_few_results_fails(folder, harness):
-    harness.cold_start = lambda params_path, n=None, frac=None, work=None, cases=None: [{}]
+    harness.cold_start = lambda params_path, n=None, frac=None, work=None, cases=None, **options: [{}]
     with pytest.raises(bench.BenchError, match="cases"):
         bench.main(["--params", str(NOMINAL_PATH)])
 
@@ -269,54 +272,80 @@ def test_sample_run_prints_spur_only(folder, harness, capsys, monkeypatch):
     monkeypatch.setenv("SIGNOFF_SEED", "3")
     bench.main(["--params", str(NOMINAL_PATH)])
     printed = figures(capsys.readouterr().out)
-    assert "spur_dbc" in printed
+    assert "spur_dbc" in printed and "spur_gain_error_pct" in printed
     assert "jitter_ps" not in printed and "lock_time_us" not in printed
+    for name in ("fits", "cold_starts", "tracking", "spur", "total"):
+        assert f"time_{name}_s" in printed
 
 
 # ----------------------------------------------------------------------------
 # Mismatch sample
 # ----------------------------------------------------------------------------
 
-def dtc_only(bow_s):
-    params = {"corner": "tt", "vdd": 1.8, "temp": 27, "cp": copy.deepcopy(NOMINAL["cp"]),
-              "dtc": copy.deepcopy(NOMINAL["dtc"])}
-    for table in params["dtc"]["trims"].values():
-        span = table["delay"][-1] - table["delay"][0]
-        table["delay"] = [table["delay"][0] + span * code / 255 + bow_s * np.sin(np.pi * code / 255)
-                          for code in table["codes"]]
-    return params
-
-
-def test_sample_spur_of_a_straight_dtc_is_truncation_only():
-    level, _, worst = bench.sample_spur(dtc_only(0.0), [(15, 1024)])
-    assert level < -62
-    assert worst[:2] == (15, 1024)
-
-
-def test_sample_spur_grows_with_the_bow():
-    small = bench.sample_spur(dtc_only(1e-12), [(15, 1024)])[0]
-    large = bench.sample_spur(dtc_only(4e-12), [(15, 1024)])[0]
-    # the bow's tones dominate, so four times the bow is close to 12 dB
-    assert large - small == pytest.approx(12.0, abs=2.0)
-    assert -60 < large < -30
-
-
-def test_sample_without_a_usable_trim_fails():
-    params = dtc_only(0.0)
-    params["dtc"]["trims"] = {"0": params["dtc"]["trims"]["0"]}
-    with pytest.raises(bench.BenchError, match="trim"):
-        bench.sample_spur(params, [(15, 1024)])
-
-
-def test_sample_fits_the_dtc_alone(folder, monkeypatch, capsys):
+def test_sample_fits_the_cold_start_blocks_and_runs_its_spur_cases(folder, harness, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_SEED", "2")
     module = types.ModuleType("benches.fits")
-    module.fit_dtc_only = lambda work, settings: dtc_only(2e-12)
-    module.fit_all = lambda work: pytest.fail("a sample must not run every fit")
+    asked = []
+    module.fit_sample = lambda work, settings: asked.append(list(settings)) or copy.deepcopy(NOMINAL)
+    module.fit_all = lambda work: pytest.fail("a sample runs its own fit entry")
     monkeypatch.setitem(sys.modules, "benches.fits", module)
+    started = []
+    harness.cold_start = lambda params_path, cases=None, **options: started.append(cases) or stand_in_cases(
+        params_path, cases=cases)
     bench.main([])
     printed = figures(capsys.readouterr().out)
-    assert printed["spur_dbc"] < -30
+    assert asked == [bench.SAMPLE_SPUR]
+    assert [(case["n"], case["frac"]) for case in started[0]] == bench.SAMPLE_SPUR
+    assert printed["spur_dbc"] < -20
+
+
+# ----------------------------------------------------------------------------
+# Tracked gain
+# ----------------------------------------------------------------------------
+
+def test_spur_gain_error_known_answer():
+    plant = Plant(copy.deepcopy(NOMINAL))
+    state = stand_in_state(NOMINAL_PATH, 12, 1)
+    table = bench.dtc_table(plant, state["trim"])
+    best = bench.lms.least_squares_gain(table, 12, 1, state["gain"])
+    for factor in (1.02, 0.98):
+        state["tracked_gain"] = int(round(best * factor * 256))
+        assert bench.spur_gain_error(plant, (12, 1), state) == pytest.approx(100 * (factor - 1), abs=0.02)
+
+
+def test_tracked_gain_off_an_integer_is_the_cold_starts():
+    assert bench.tracked_gain((12, 16384), {"gain": 54000}) == 54000
+    assert bench.tracked_gain((16, 0), {"gain": 0}) == 0
+
+
+def test_tracked_gain_without_a_plant_fails(tmp_path):
+    state = {"gain": 54000, "gain_fine": 54000 << 16, "lms_mean": 0x8000, "plant_file": tmp_path / "none.pickle"}
+    with pytest.raises(bench.BenchError, match="n12_f1"):
+        bench.tracked_gain((12, 1), state)
+
+
+def trace(tmp_path, gain):
+    time_us = 0.02 * np.arange(len(gain))
+    path = tmp_path / "trace.npz"
+    np.savez(path, time_us=time_us, gain=np.asarray(gain, float))
+    return path
+
+
+def test_settling_is_read_against_the_tracked_gain(tmp_path, monkeypatch):
+    # 1000 at first, 1100 from 40 us: settled at 40 us against 1100, at 0 against 1000
+    gain = np.where(np.arange(15000) < 2000, 1000.0, 1100.0)
+    state = {"trace_file": trace(tmp_path, gain), "locked_at_us": 0.0, "tracked_gain": 1100}
+    assert bench.settle_to_tracked((12, 1), state) == pytest.approx(40.0, abs=0.03)
+    assert state["lms_settled"] == 1
+    state["tracked_gain"] = 1000
+    settle = bench.settle_to_tracked((12, 1), state)
+    assert state["lms_settled"] == 0 and settle == pytest.approx(300.0, abs=0.03)
+
+
+def test_settling_without_a_trace_fails(tmp_path):
+    state = {"trace_file": tmp_path / "missing.npz", "locked_at_us": 0.0, "tracked_gain": 1100}
+    with pytest.raises(bench.BenchError, match="trace"):
+        bench.settle_to_tracked((12, 1), state)
 
 
 # ----------------------------------------------------------------------------

@@ -7,8 +7,8 @@ import pytest
 
 from benches.measure import MeasureError, crossings
 from benches import fitmeasure as fm
-from benches.fits import (FitError, TABLE_CODES, admittance_fit, calibration_frequency, complex_table, pulse_charge,
-                          trim_walk, trims_needed)
+from benches.fits import (FitError, TABLE_CODES, admittance_fit, calibration_frequency, complex_table,
+                          least_squares_gain, pulse_charge, trim_walk, trims_needed)
 
 TIME = np.arange(0, 40e-9, 1e-12)
 
@@ -286,6 +286,46 @@ def test_trims_needed_follow_the_near_integer_rule():
     assert trims_needed([(9, 1)], scales)[1] == {(9, 1): 2}
 
 
+def bowed(full_scale, sag):
+    """Delay of every code over full_scale, sagging by sag at code 85 like the DTC's bow."""
+    codes = np.arange(256)
+    part = codes / 255
+    return list(codes), list(1e-9 + full_scale * part - 6.75 * sag * part * (1 - part) ** 2)
+
+
+def test_least_squares_gain_reads_a_straight_and_a_bowed_table():
+    codes, straight = bowed(2.5e-9, 0.0)
+    assert least_squares_gain(400e6, codes, straight) == pytest.approx(255, rel=1e-9)
+    assert least_squares_gain(500e6, codes, straight) == pytest.approx(204, rel=1e-9)
+    # a sag steepens the line over the codes in use, fewer codes per period
+    _, sagging = bowed(2.5e-9, 20e-12)
+    assert 0.9 * 255 < least_squares_gain(400e6, codes, sagging) < 0.995 * 255
+    # a table of a few codes reads its straight segments
+    few = [0, 64, 128, 192, 255]
+    assert least_squares_gain(400e6, few, [straight[code] for code in few]) == pytest.approx(255, rel=1e-9)
+
+
+def test_walk_steps_on_the_least_squares_gain_of_a_tabled_trim():
+    # end codes 1 % above the window at 406.25 MHz: the walk waits for the table
+    full_scale = 255 / (406.25e6 * 1.01 * 241)
+    scales = {2: full_scale, 1: 1.22 * full_scale}
+    assert trim_walk(8, 406.25e6, scales, {}) == (2, True)
+    # a bow that puts the least-squares gain 1 % lower keeps trim 2
+    sag = 0.02 * full_scale
+    codes, delay = bowed(full_scale, sag)
+    found = least_squares_gain(406.25e6, codes, delay)
+    assert found < 241
+    assert trim_walk(8, 406.25e6, scales, {2: (codes, delay)}) == (2, True)
+    # a straight table leaves it outside, and the walk steps down
+    codes, delay = bowed(full_scale, 0.0)
+    assert trim_walk(8, 406.25e6, scales, {2: (codes, delay)}) == (1, True)
+    # without tables the end codes decide at once
+    assert trim_walk(8, 406.25e6, scales) == (1, True)
+    # end codes 5 % outside step without a table
+    far = {2: full_scale / 1.04, 1: 1.22 * full_scale / 1.04}
+    assert trim_walk(8, 406.25e6, far, {}) == (1, True)
+
+
 def test_trim_walk_fails_on_a_garbled_scale():
     with pytest.raises(FitError):
         trim_walk(8, 400e6, {2: 0.0})
@@ -494,23 +534,31 @@ def rounds(monkeypatch):
     calls = []
     monkeypatch.setattr(fits, "ramp_slope", lambda folder, corner, trim: (1.6e8, 0.6))
 
-    def run(scale, probe):
+    def run(scale, *probe):
         calls.clear()
         monkeypatch.setattr(fits, "dtc_runs", synthetic_dtc(scale, calls))
-        return fits.fit_dtc(None, None, [(8, 1024), (12, 1024), (15, 1024)], True, probe), calls
+        return fits.fit_dtc(None, None, [(8, 1024), (12, 1024), (15, 1024)], True, *probe), calls
     return run
 
 
-def test_nominal_rounds_run_the_first_trims_whole(rounds):
-    found, calls = rounds(4.2e-9, probe=False)
-    assert len(calls) == 1 and sorted(calls[0]) == [2, 4, 5]
+def test_nominal_rounds_probe_the_walk_then_table_the_resting_trims(rounds):
+    found, calls = rounds(4.2e-9)
+    assert calls[0] == {2: [0, 255], 4: [0, 255], 5: [0, 255]}
+    assert calls[1] == {trim: TABLE_CODES[1:-1] for trim in (2, 4, 5)}
+    assert len(calls) == 2
     assert sorted(found["trims"]) == ["2", "4", "5"]
     assert found["trims"]["4"]["full_scale"] == pytest.approx(4.2e-9 / 1.22 ** 4)
 
 
+def test_rounds_without_probe_run_the_first_trims_whole(rounds):
+    found, calls = rounds(0.8 * 4.2e-9, False)
+    assert calls[0] == {trim: TABLE_CODES for trim in (2, 4, 5)}
+    assert sorted(found["trims"]) == ["1", "2", "3", "4", "5"]
+
+
 def test_probe_rounds_table_only_the_resting_trims(rounds):
     # a ramp 25 % steeper: every walk steps down one trim, and trims 2 and 5 are only passed
-    found, calls = rounds(0.8 * 4.2e-9, probe=True)
+    found, calls = rounds(0.8 * 4.2e-9, True)
     assert calls[0] == {2: [0, 255], 4: [0, 255], 5: [0, 255]}
     assert sorted(found["trims"]) == ["1", "3", "4"]
     assert sorted(found["full_scale_passed"]) == ["2", "5"]
@@ -522,7 +570,7 @@ def test_probe_rounds_table_only_the_resting_trims(rounds):
 
 def test_rounds_fail_on_a_dtc_without_range(rounds):
     with pytest.raises(FitError):
-        rounds(0.0, probe=True)
+        rounds(0.0)
 
 
 # ----------------------------------------------------------------------------
@@ -659,11 +707,9 @@ def test_ring_supply_reads_each_case_current_and_frequency(tmp_path, monkeypatch
         assert result["frequency_hz"] == pytest.approx(1.01 * frequency, rel=1e-3)
 
 
-def test_table_codes_take_every_fourth_code_and_both_sides_of_the_upper_carries():
-    assert TABLE_CODES[0] == 0 and TABLE_CODES[-1] == 255
-    assert set(range(0, 256, 4)) <= set(TABLE_CODES)
-    assert {31, 32, 63, 64, 95, 96, 127, 128, 159, 160, 191, 192, 223, 224} <= set(TABLE_CODES)
-    assert len(TABLE_CODES) == 72
+def test_table_codes_take_every_sixteenth_code_and_every_fourth_below_16():
+    assert TABLE_CODES == [0, 4, 8, 12] + list(range(16, 256, 16)) + [255]
+    assert 128 in TABLE_CODES                  # the ramp slope's code
 
 
 # ----------------------------------------------------------------------------

@@ -103,19 +103,20 @@ def scaling_record(*runs):
 
 
 def test_scaling_error_known_answer():
-    # N = 12, F = 1/65536 calibrates at 11.875
-    scaled = 40000 * 11.875 / (12 + 1 / 65536)
+    # N = 12, F = 1/65536 calibrates at 11.875 + 1/4096
+    scaled = 40000 * (11.875 + 16 / 65536) / (12 + 1 / 65536)
     loop = scaling_record([(8, 40000), (9, 40000), (9, 40000), (10, scaled * 1.001), (11, scaled)])
     assert scaling_error(loop, 12, 1) == pytest.approx(0.001, abs=1e-6)
 
 
 def test_scaling_error_reads_the_scaling_after_start():
-    scaled = 40000 * 11.875 / (12 + 1 / 65536)
+    scaled = 40000 * (11.875 + 16 / 65536) / (12 + 1 / 65536)
     aborted = [(9, 50000), (9, 50000), (1, 50000)]
     complete = [(9, 40000), (10, scaled * 0.998)]
     loop = scaling_record(aborted, complete)
     assert scaling_error(loop, 12, 1, start=3) == pytest.approx(-0.002, abs=1e-6)
-    assert scaling_error(loop, 12, 1) == pytest.approx(scaled * 0.998 / (50000 * 11.875 / (12 + 1 / 65536)) - 1)
+    earlier = 50000 * (11.875 + 16 / 65536) / (12 + 1 / 65536)
+    assert scaling_error(loop, 12, 1) == pytest.approx(scaled * 0.998 / earlier - 1)
 
 
 def test_scaling_error_without_scaling_fails():

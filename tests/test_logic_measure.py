@@ -161,3 +161,14 @@ def test_jumps_reject_garbled_residue():
         residue_jumps(np.array([3]))
     with pytest.raises(MeasureError):
         residue_jumps(np.array([-1, 4]))
+
+
+def test_settle_time_against_a_given_final_gain():
+    time_us = cycles(15000)
+    gain = np.where(time_us < 40.0, 1000.0, 1100.0)
+    assert settle_time(time_us, gain, 0.0) == pytest.approx(40.0, abs=0.021)
+    assert settle_time(time_us, gain, 0.0, final=1090.0) == pytest.approx(40.0, abs=0.021)
+    with pytest.raises(MeasureError, match="never stays"):
+        settle_time(time_us, gain, 0.0, final=1000.0)
+    with pytest.raises(MeasureError, match="finite"):
+        settle_time(time_us, gain, 0.0, final=float("nan"))

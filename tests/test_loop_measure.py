@@ -213,3 +213,62 @@ def test_log_reversals_and_errors():
     assert trouble == []
     reversals, trouble = loop.read_log(text + "\ndoAnalyses: TRAN:  Timestep too small; time = 1e-9")
     assert len(trouble) == 1
+
+
+# ----------------------------------------------------------------------------
+# Settling run's report: averaged errors and a second window
+# ----------------------------------------------------------------------------
+
+PATTERN = np.tile([12e-12, -12e-12, 6e-12, -6e-12], 20)
+
+
+def test_report_holds_through_a_four_cycle_pattern(tmp_path, capsys):
+    path = loop_record(tmp_path / "loop.txt", settling(70) + PATTERN[:70])
+    run = loop.report(tmp_path, path, 1.8, STATIC, "test", hold=True)
+    printed = figures(capsys.readouterr().out)
+    assert printed["locked"] == "1"
+    assert printed["settled_cycle"] == "13"
+    assert float(printed["phase_raw_pp_ps"]) > 24 and float(printed["hold_pp_ps"]) < 0.5
+    assert float(printed["hold_mean_ps"]) == pytest.approx(-40, abs=1)
+    assert run["pattern_cycles"] == (13, 53)
+
+
+def test_report_without_its_second_window_is_not_locked(tmp_path, capsys):
+    path = loop_record(tmp_path / "loop.txt", settling(50) + PATTERN[:50])
+    run = loop.report(tmp_path, path, 1.8, STATIC, "test", hold=True)
+    printed = figures(capsys.readouterr().out)
+    assert printed["locked"] == "0" and printed["settled_cycle"] == "none"
+    assert printed["hold_pp_ps"] == "none"
+    assert run["pattern_cycles"] == (10, 50)
+
+
+def test_report_of_the_raw_errors_refuses_the_pattern(tmp_path, capsys):
+    path = loop_record(tmp_path / "loop.txt", settling(70) + PATTERN[:70])
+    loop.report(tmp_path, path, 1.8, STATIC, "test")
+    assert figures(capsys.readouterr().out)["locked"] == "0"
+
+
+def test_settle_run_goes_on_until_the_second_window_holds(tmp_path, monkeypatch, capsys):
+    # the synthetic run is written in 5-cycle chunks, as ngspice pauses
+    errors = settling(70) + PATTERN[:70]
+    monkeypatch.setattr(loop, "build_ctrl", lambda folder, state: None)
+    monkeypatch.setattr(loop, "settle_deck", lambda *args: "")
+    written = []
+
+    def simulate_in_chunks(folder, text, name, pauses, record, settled, limit, final):
+        for cycles in range(25, 71, 5):
+            path = loop_record(folder / "settle.txt", errors[:cycles])
+            written.append(cycles)
+            if settled():
+                break
+        time = np.loadtxt(path)[:, 0]
+        np.savetxt(folder / "controls.txt", np.column_stack([time, np.full(time.size, 1.8), time, 0 * time]))
+        np.savetxt(folder / "codes.txt", np.column_stack([column for _ in range(8) for column in (time, 0 * time)]))
+        return []
+    monkeypatch.setattr(loop, "simulate_in_chunks", simulate_in_chunks)
+    run = loop.settle_run(tmp_path, 1.8, {}, 1e-9, None, 0.0, 0.0, STATIC)
+    printed = figures("\n".join(line for line in capsys.readouterr().out.splitlines() if " = " in line))
+    assert written[-1] == 55
+    assert printed["settled_cycle"] == "13" and printed["locked"] == "1"
+    assert float(printed["time_second_window_s"]) >= 0
+    assert list(run["codes"]) == [0] * 55

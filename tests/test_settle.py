@@ -57,6 +57,8 @@ def decaying_tail(amplitude=100e-12, tau=17.0, cycles=60):
 # ----------------------------------------------------------------------------
 # Refused
 # ----------------------------------------------------------------------------
+# These judge the raw errors, as the behavioural loop does; the settling run
+# averages them over four cycles first (tests/test_pattern.py).
 
 def test_decaying_100ps_tail_is_refused():
     # 100 ps at the last window's start, still falling, as the 60-cycle run at tt read

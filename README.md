@@ -48,6 +48,20 @@ the worst of five mismatch samples at tt. "pending" marks a row listed in
 `signoff/pending`. The table is written by `doc/results_table.py` from the
 run's `build/signoff/gazestrobe/spec/values.csv`.
 
+The table is from the run of 0b6dcaa, before the near-integer calibration,
+the averaged settling decision, the flow and the accumulator's added cycle.
+In the clean-clone CI run of da39deb the model bench read the worst spur at
+-42.64, -37.55 and -41.85 dBc at tt, ss_hot and ff_cold and -39.18 dBc in
+the worst of five mismatch samples, each at the gain that tracking holds,
+with lms_settle_us 91.3, 51.3 and 84.0 us and jitter estimates of 4.39,
+7.33 and 3.86 ps. The ten transistor cycles read step_error_pct 12.70,
+14.71 and 17.21 %. The settling run did not hold within 150 cycles at tt
+and ss_hot, and its model comparison no longer lines up with the RTL's
+codes (failure note 1.38), so lock_typical, lock_corners, step_agreement
+and pattern_agreement are pending. The flow routed with no violations but
+missed setup by 1.245 ns at the slow corner. The spec phase took 76
+minutes, and that run's faults were not read before this was written.
+
 The rows are given in the following table.
 
 | Row | Limit | Unit | tt | ss_hot | ff_cold | Bench | Verdict |
@@ -132,10 +146,14 @@ calibrated tracking state. The loop bench's settling run has every block on
 transistors except the oscillator, a d_osc on the ring's fitted tuning
 curve, and the divider, an XSPICE state table with the divider bench's
 delay that drives fb through a kit buf_4. It starts 1 ns off and goes on in
-steps of 5 reference cycles, up to 130, until 20 cycles hold the phase error
-within 20 ps peak to peak, with a mean within 20 ps of the model's static
-error, a trend of at most 10 ps and equal counts; the lock rows read that
-decision. The loop_tran bench runs ten cycles on transistors alone, with the
+steps of 5 reference cycles, up to 150, until 20 cycles hold the phase error
+averaged over four cycles (the fractional period at F = 1/4) within 20 ps
+peak to peak, with a mean within 20 ps of the model's static error, a trend
+of at most 10 ps and equal counts, and the next 20 cycles hold as well; the
+lock rows read that decision. The DTC's four-cycle pattern over those 40
+cycles is compared with the model's (pattern_agreement), the model's DTC
+corrected per code from a 16-cycle run of the DTC alone in the loop's own
+code order. The loop_tran bench runs ten cycles on transistors alone, with the
 ring started from the settled state that the ring fit keeps, at the model's
 lock vctrl with a 0.5 ns error, and checks that each divider cycle counts
 the ratio that gs_ctrl set for it and that the pump pulls the error the
@@ -152,21 +170,27 @@ each corner by the model bench to short transistor runs of the leaf blocks,
 with the control logic's RTL running its cold start in Icarus under cocotb
 around the model's plant. Jitter is an estimate from simulated sensitivities
 and device noise. Every bench runs its own fit decks, and no bench reads
-another's runs. The DTC table in CI takes every 4 codes and both sides of
-every carry of the three upper bits. On the schematic core at tt every 4
-codes read the worst spur at -42.52 dBc and every code (`make dtc-table`)
-at -42.51 dBc, all 18 spur cases within 0.1 dB of each other (failure note
-7.15). On the extracted core the former table of every 16 codes read the
-near-integer spur at tt 5 dB low, -38.39 against -33.18 dBc (note 7.21).
+another's runs. The DTC table takes every 16 codes and every 4 below 16,
+at the trims on which the slope trim walks rest. Read off every-code runs
+of the extracted core at tt and ss_hot, at the least-squares gain and 0.5 %
+either side of it, this table reads each spur case within 10 dB of the
+worst within 0.42 dB of the every-code table (failure note 7.23).
 
 The logic figures come from the logic bench, the RTL in Icarus around the
 model on fitted parameters copied from model bench runs (`tests/cases`), the
 whole case list on the tt fits and four cold starts on the ss_hot and
 ff_cold fits.
 
+The flow rows come from the flow bench, gs_ctrl through the stock
+OpenROAD flow at its slow and fast corners. The table above predates its
+first clean run. The bench's run of commit 4234b49 (`signoff sim` at tt)
+routed with no violations in 29.3 minutes and read +0.870 ns of setup
+slack and +0.109 ns of hold slack at the worse corner (datasheet section
+6.4).
+
 Rows that are not met or not built yet are listed in `signoff/pending`, which
-CI prints. The logic flow, the second planted circuit fault, the crossings
-and the band re-run are not built yet.
+CI prints. The second planted circuit fault, the crossings and the band
+re-run are not built yet.
 
 ## Commands
 
@@ -177,13 +201,19 @@ lock transient to `doc/plots/lock_transient.png`:
 
     make loop
 
+It took 40 minutes at tt with other runs on the machine (loop bench run
+a1_tt). While signoff runs, it prints each stage from the bench's log as
+the stage starts (block fits, cold start, the DTC in periodic running, the
+settling run every 5 cycles, the model's step) with each stage's time.
+
 The tests (the build of the logic images, the DTC core's GDS and the pytest
 suite) run with:
 
     make test
 
-`make transistors` runs the ten transistor cycles at tt, `make signoff` the
-whole sign-off, `make behavioural` the behavioural bring-up loop, `make
+`make transistors` runs the ten transistor cycles at tt, `make flow` the
+control logic through the stock OpenROAD flow on one thread (about 30
+minutes), `make signoff` the whole sign-off, `make behavioural` the behavioural bring-up loop, `make
 layout` the DTC core's GDS and picture, `make area` the area table and
 `make dtc-table` the model bench at tt on the every-code DTC table, which
 prints each spur case's difference from the CI table. Each of these targets
@@ -196,8 +226,10 @@ pins change.
 
 The project needs ngspice 45 with d_cosim, Icarus Verilog, Verilator, the
 sky130A kit under `$PDK_ROOT`, Python 3.11 or newer with the packages above,
-and `signoff`, the project's sign-off tool. Its last line is the verdict,
-and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing
+the machine's OpenROAD flow scripts under `$FLOW_HOME` (with their
+OpenROAD, and Yosys reading the RTL through its built-in read_slang), and
+`signoff`, the project's sign-off tool. Its last line is the verdict, and
+only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing
 item is on the pending list. The DTC core's layout script runs on the
 machine's KLayout Python where `PYTHON_EXE` names one, and on the venv's
 klayout module otherwise.
