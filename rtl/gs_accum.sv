@@ -32,6 +32,11 @@ module gs_accum #(
     // between two falling edges, and the low byte's carry enters the high byte
     // in the half cycle after. N is taken with them, so a new N or F starts
     // one cycle later, with both parts together.
+    //
+    // A reset released in the high phase leaves no rising edge before the
+    // first falling edge, so until primed is set that edge adds the fraction
+    // to the cleared accumulator directly. Without it the first cycle repeats
+    // residue 0 at ratio 8, a step of several VCO periods.
 
     logic [15:0] acc;
     logic [8:0]  low_sum;
@@ -39,16 +44,19 @@ module gs_accum #(
     logic [8:0]  high_carried;
     logic [16:0] acc_sum;
     logic [4:0]  sum_n_int;
+    logic        primed;
 
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
             low_sum   <= '0;
             high_sum  <= '0;
             sum_n_int <= 5'd8;
+            primed    <= 1'b0;
         end else begin
             low_sum   <= {1'b0, acc[7:0]} + {1'b0, frac[7:0]};
             high_sum  <= {1'b0, acc[15:8]} + {1'b0, frac[15:8]};
             sum_n_int <= n_int;
+            primed    <= 1'b1;
         end
     end
 
@@ -117,8 +125,8 @@ module gs_accum #(
             code          <= '0;
             residue       <= '0;
         end else begin
-            acc           <= acc_sum[15:0];
-            ratio         <= sum_n_int + {4'b0, acc_sum[16]};
+            acc           <= primed ? acc_sum[15:0] : frac;
+            ratio         <= primed ? sum_n_int + {4'b0, acc_sum[16]} : n_int;
             residue       <= acc;
             shaping_error <= shaped[15:0];
             code          <= {stepped[7] ^ flip, stepped[6:0]};

@@ -8,7 +8,8 @@ module gs_accum_dump #(
     parameter int N_INT  = 12,
     parameter int FRAC   = 16384,
     parameter int GAIN   = 200 * 256,
-    parameter int CYCLES = 1000
+    parameter int CYCLES = 1000,
+    parameter int RELEASE = 15
 );
 
     logic        ref_clk = 1'b1;
@@ -34,7 +35,7 @@ module gs_accum_dump #(
     always #10 ref_clk = ~ref_clk;
 
     initial begin
-        #15 rst_n = 1'b1;
+        #RELEASE rst_n = 1'b1;
         repeat (CYCLES) begin
             @(negedge ref_clk);
             #1 $display("%0d %0d %0d", ratio, code, residue);

@@ -24,13 +24,14 @@ SETTINGS = [
 ]
 
 
-def rtl(tmp_path, n_int, frac, gain):
+def rtl(tmp_path, n_int, frac, gain, release=15):
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
         pytest.fail("Icarus Verilog is not installed")
     image = tmp_path / "accum.vvp"
     subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", "gs_accum_dump",
                     f"-Pgs_accum_dump.N_INT={n_int}", f"-Pgs_accum_dump.FRAC={frac}",
                     f"-Pgs_accum_dump.GAIN={gain}", f"-Pgs_accum_dump.CYCLES={CYCLES}",
+                    f"-Pgs_accum_dump.RELEASE={release}",
                     str(ROOT / "rtl/gs_accum.sv"), str(ROOT / "tests/gs_accum_dump.sv")],
                    check=True, capture_output=True, text=True)
     done = subprocess.run(["vvp", "-n", str(image)], check=True, capture_output=True, text=True)
@@ -44,6 +45,17 @@ def rtl(tmp_path, n_int, frac, gain):
 def test_numpy_matches_rtl_bit_for_bit(tmp_path, n_int, frac, gain):
     ratio, code, residue = accumulator.run(n_int, frac, gain, CYCLES)
     rtl_ratio, rtl_code, rtl_residue = rtl(tmp_path, n_int, frac, gain)
+    assert np.array_equal(residue, rtl_residue)
+    assert np.array_equal(ratio, rtl_ratio)
+    assert np.array_equal(code, rtl_code)
+
+
+# The clock starts high and falls at 10 ns, so a release at 15 ns comes in
+# the low phase and one at 25 ns in the high phase, as in the loop bench.
+@pytest.mark.parametrize("n_int, frac, gain", [SETTINGS[0], SETTINGS[3]])
+def test_release_in_high_phase_starts_like_the_model(tmp_path, n_int, frac, gain):
+    ratio, code, residue = accumulator.run(n_int, frac, gain, CYCLES)
+    rtl_ratio, rtl_code, rtl_residue = rtl(tmp_path, n_int, frac, gain, release=25)
     assert np.array_equal(residue, rtl_residue)
     assert np.array_equal(ratio, rtl_ratio)
     assert np.array_equal(code, rtl_code)
