@@ -460,6 +460,10 @@ team receives for system work. Its parts are given in the following table.
    * - step
      - Response to the settling run's phase step from that run's own
        state, and the comparison figure
+   * - filter_window
+     - Range of the filter's zero and pole over which the calibrated loop
+       keeps its bandwidth and peaking rows, which sets the filter bench's
+       windows
 
 The logic is never written a second time in Python. The cold start runs the
 RTL of gs_ctrl in Icarus under cocotb with the plant closing every loop, and
@@ -838,6 +842,59 @@ same run's routed and extracted layout). The run took 29.3 minutes on one
 core: synthesis 0.9, floorplan and placement 1.2, clock tree 0.3, global
 routing with timing repair 5.1, detailed routing 21.1 (three passes of pin
 access take about 11 of these) and the final report 0.5.
+
+6.5 Loop filter
+---------------
+
+The filter bench holds vctrl with a test source at 0.4, 0.85 and 1.3 V and
+reads the admittance there from 1 kHz to 1 GHz. gs_cp sits beside gs_lpf,
+enabled and idle with its preset released, and the ring's four starving
+gates and the core's 40 fF route load vctrl. The capacitance at 1 kHz is
+C1 + C2, the capacitance at 100 MHz is C2 and the conductance at 100 MHz is
+1/R1, so R1 and C1 include the servo's copy and C2 includes the loads on
+vctrl. The zero is 1/(2 pi R1 C1) and the ripple pole is
+(C1 + C2)/(2 pi R1 C1 C2). A run takes about 2 s.
+
+The windows come from the model on the corners' fits. At each corner and at
+N = 8, 12.25 and 16, the pump current that meets the calibration target is
+found on the model's plant, and one pump code either side of it is kept.
+The pole is then moved at the corner's zero, and the zero at the corner's
+pole, until peaking passes 2 dB or the bandwidth leaves 1.5 to 2.5 MHz.
+Both edges move with R1, so each corner has its own rows, 10 % inside the
+loop's edges. The loop's edges and the bench's figures on the schematic
+(``signoff sim`` of the filter bench at each corner) are given in the
+following table, with the worst of the three vctrl levels.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Corner
+     - Pole, loop (MHz)
+     - Pole, bench (MHz)
+     - Zero, loop (kHz)
+     - Zero, bench (kHz)
+   * - tt
+     - 2.89 to 15.2
+     - 6.73 to 6.77
+     - at most 391
+     - 265.7 to 266.0
+   * - ss_hot
+     - 2.68 to 12.9
+     - 5.07 to 5.09
+     - at most 359
+     - 199.6 to 200.0
+   * - ff_cold
+     - 4.73 to 14.2
+     - 9.02 to 9.08
+     - 94 to 422
+     - 356.9 to 357.2
+
+The model's own filter fit reads gs_lpf alone, without the servo's copy and
+the loads on vctrl, so its pole lies 2 % under the bench's (6.60, 4.93 and
+8.89 MHz). With C2's plates drawn at C1's size (planted fault
+lpf_c2_plates) the bench reads the pole at 2.36 MHz at tt, under the row's
+3.2 MHz.
 
 7. Known departures
 ===================
