@@ -906,6 +906,26 @@ otherwise, the runs were schematic benches at the typical corner.
    edge (note 6.10). The patch now moves the synchroniser's first flop to
    the rising edge, which is the same slip on the new file.
 
+6.18 Fine run ended before the gain had converged
+   The cause of note 6.15 is the length of the fine run. Its 1024 cycles at
+   1/64 code ended while the gain still rose by about 0.05 codes a
+   microsecond towards the slope, so the cold start always stopped on its
+   way up from the reset gain (gain traces of the harness's cold start at
+   N = 12, F = 1/65536 on the bowed fits, seeds 1 to 6, -0.29 to -0.62 %).
+   Harness runs on altered copies of the bowed fits ruled out the other
+   suspects, each with three seeds: no pump mismatch (-0.31 to -0.62 %),
+   4 ps of DTC jitter (-0.34 to -0.41 %), flop offsets shifted by -20 ps so
+   that the dither is not clipped (-0.33 to -0.45 %), and twice the trim
+   step about a centred trim (-0.18 to -0.54 %). On a straight table the
+   same start ends +0.05 to +0.14 %. The fine run now takes 4096 cycles a
+   trim, and the six seeds end -0.24 to -0.30 %. A fine step of 1/16 code
+   in place of 1/64 spread them to -0.23 to -0.41 %, so the step is kept.
+   The rest of the offset is the loop's own. With the plant alone at three
+   fixed gains, the phase error's covariance with the residue vanishes
+   0.11 % below the slope, against 0.025 % for the DTC's error on its own.
+   Ready now comes up to 225 us after reset release (logic bench run at
+   tt), and rewrite_restart waits 14,000 cycles for it.
+
 7. Phase-domain model and fits
 ==============================
 

@@ -43,7 +43,7 @@ module gs_lms #(
     localparam int          BLOCK         = 32;
     localparam int          REVERSALS     = 8;
     localparam int          COARSE_LIMIT  = 4096;
-    localparam int          FINE_CYCLES   = 1024;
+    localparam int          FINE_CYCLES   = 4096;
     localparam logic [15:0] NEAR          = 16'd4096;     // 1/16
     localparam logic [15:0] EIGHTH        = 16'd8192;     // 1/8
     localparam logic [15:0] CREEP         = 16'd16;       // 1/4096

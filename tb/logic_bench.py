@@ -635,7 +635,7 @@ async def register_writes(dut):
 @cocotb.test()
 async def rewrite_restart(dut):
     outcome = Outcome("rewrite_restart")
-    loop = await cold_start(dut, 12, 16384, cycles=8_000)
+    loop = await cold_start(dut, 12, 16384, cycles=14_000)
     ready = column(loop, "ready")
     if not outcome.check(ready.any() and ready[-1], "not ready before the writes"):
         outcome.finish()
