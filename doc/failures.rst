@@ -461,9 +461,25 @@ otherwise, the runs were schematic benches at the typical corner.
    pattern_difference_ps 17.47 and 14.84 ps, against 9.45 and 8.07 % and
    3.58 and 1.71 ps on the RTL before. The run's own pattern stayed at
    13.22 ps peak to peak at ss_hot, so the DTC still cancels the
-   fractional error, and the suspect is the model's accumulator, which
-   does not take the added cycle. The logic bench, whose plant reads the
-   RTL's codes, passes. Not mended yet; the lock and step rows are listed.
+   fractional error. The cause was the reset release. The settling run
+   releases gs_ctrl's reset in the reference's high phase, so no rising
+   edge formed the split sum before the first falling edge, and that edge
+   launched residue 0 a second time at ratio 8, the sum's reset value. The
+   divider then ran four VCO periods short in the first cycle, and every
+   later code came a cycle behind the model's. The logic bench and the
+   accumulator's own test release reset in the low phase and did not show
+   it. gs_accum now adds the fraction to the cleared accumulator directly
+   until a rising edge has formed the sum, and tests/test_accumulator.py
+   releases reset in both phases.
+
+1.39 Loop after the reset release mend
+   With the mend of note 1.38 the settling run held from cycles 83, 92
+   and 69 at tt, ss_hot and ff_cold (model 78, 82 and 66), step_error_pct
+   read 9.58, 8.13 and 10.37 % and pattern_difference_ps 3.82, 4.35 and
+   11.18 ps (loop bench runs of f1df9d3). At ff_cold the run's per-phase
+   pattern read 16.40 ps peak to peak against the model's 7.59 ps, the
+   alternation of note 1.36, so the settling deck now takes 22 ps steps on
+   the fast process, as in note 1.37, and 33 ps elsewhere.
 
 2. Oscillator and buffers
 =========================
