@@ -320,8 +320,12 @@ SETTLE_CHECK     = 5
 # At 66 ps the step grid moved the DTC's refd delay by up to 41 ps with the
 # code, which held the tt run unsettled (failure note 1.31). 33 ps costs 1.6
 # times as much a cycle. At 200 ps the trapezoidal rule rang on the PFD's
-# dynamic nodes and set UP with no edge (failure note 1.18).
+# dynamic nodes and set UP with no edge (failure note 1.18). On the fast
+# process the 33 ps grid moved the DTC's delay by about 6.5 ps from cycle to
+# cycle and the pattern read 6.9 to 11.2 ps off the model's, against 2.2 ps
+# at 22 ps (failure notes 1.36 and 1.39), so the fast corners take 22 ps.
 SETTLE_STEP      = 33e-12
+SETTLE_STEP_FAST = 22e-12
 FIRST_COUNT      = N_INT
 RATIO_LEAD       = 3                    # gs_mmd takes the ratio three VCO edges before fb
 FB_HIGH          = 2                    # fb stays high for two VCO periods
@@ -417,6 +421,11 @@ def settle_record(record):
     return f"wrdata {record} v(ref) v(refd) v(fb) v(vctrl)"
 
 
+def settle_step(corner):
+    """The settling run's time step at a corner, finer on the fast process."""
+    return SETTLE_STEP_FAST if corner.startswith("ff") else SETTLE_STEP
+
+
 def settle_deck(folder, vdd, state, rise, stop, curve, divider_delay, stage_delay, record, pause):
     """The settling deck to stop, paused at pause with its record written; settle_run resumes it."""
     vctrl = state["vctrl"]
@@ -428,6 +437,7 @@ def settle_deck(folder, vdd, state, rise, stop, curve, divider_delay, stage_dela
         raise BenchError(f"the fb stage's {stage_delay * 1e12:.0f} ps leave no launch delay within the divider's")
     table, first = divider_states(FIRST_COUNT, N_INT, wrapper_parameters(state)["FLIP"] & 0x1f)
     (folder / "divider.states").write_text(table)
+    step = settle_step(fits.corner_from_environment().name)
     lines = [
         "* gazestrobe settling run: behavioural oscillator and divider, transistors elsewhere",
         f".include {os.environ['SIGNOFF_HEADER']}",
@@ -479,7 +489,7 @@ def settle_deck(folder, vdd, state, rise, stop, curve, divider_delay, stage_dela
         "set xtrtol=7",
         "save v(ref) v(refd) v(fb) v(vctrl) v(en) v(preset) " + " ".join(f"v(code{bit})" for bit in range(8)),
         f"stop when time > {pause:.6e}",
-        f"tran {SETTLE_STEP:.4e} {stop:.6e} 0 {SETTLE_STEP:.4e}",
+        f"tran {step:.4e} {stop:.6e} 0 {step:.4e}",
         settle_record(record),
         ".endc",
         ".end",
