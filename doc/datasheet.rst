@@ -283,7 +283,8 @@ cycles are given in the following table.
    * - 6
      - Offset servo in 128-cycle windows, DTC gain LMS (1/4 code steps,
        then 1/64 code after 8 sign reversals, at most 4096 coarse cycles),
-       4096 fine cycles per trim step, offset servo again
+       4096 fine cycles on the last trim, 1024 before a trim step,
+       offset servo again
      - varies
    * - 7
      - Loop-gain calibration, 6 bits of 8 steps 65 cycles apart, each

@@ -942,6 +942,17 @@ otherwise, the runs were schematic benches at the typical corner.
    Ready now comes up to 225 us after reset release (logic bench run at
    tt), and rewrite_restart waits 14,000 cycles for it.
 
+6.19 Cold starts unready after a trim step
+   With 4096 fine cycles on every trim, the four cold starts at ff_cold
+   whose gain left the window after the first fine run (N = 8, 12 and 15 at
+   F = 65535/65536, N = 16 at F = 0) were not ready at the end of the
+   harness's 300 us, and lock_time read 300 us (model bench run of 63612a1
+   at ff_cold). The fine run now steps the trim after 1024 cycles when the
+   gain lies outside the window, as before, and only the last trim's run
+   takes the whole 4096. Those starts are ready 252, 256 and 266 us after
+   reset release at N = 8, 12 and 16 (harness runs on that run's fits), and
+   the harness runs 350 us.
+
 7. Phase-domain model and fits
 ==============================
 

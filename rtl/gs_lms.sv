@@ -43,6 +43,7 @@ module gs_lms #(
     localparam int          BLOCK         = 32;
     localparam int          REVERSALS     = 8;
     localparam int          COARSE_LIMIT  = 4096;
+    localparam int          FINE_CHECK    = 1024;
     localparam int          FINE_CYCLES   = 4096;
     localparam logic [15:0] NEAR          = 16'd4096;     // 1/16
     localparam logic [15:0] EIGHTH        = 16'd8192;     // 1/8
@@ -327,6 +328,7 @@ module gs_lms #(
     logic [7:0]  gain_code;
     logic        gain_done_hold;
     logic        pinned;
+    logic        trim_due;
 
     assign gain           = gain_fine[31:16];
     assign gain_code      = gain[15:8];
@@ -336,6 +338,12 @@ module gs_lms #(
     assign step           = geared ? {10'd0, weighted[33:12]} : {6'd0, weighted[33:8]};
     assign step_up        = sign ~^ residue[15];
     assign gain_done_hold = gain_done && !track_run;
+
+    // A gain outside the window after the first 1024 fine cycles moves the
+    // trim at once. Only the last trim's fine run takes the whole 4096
+    // cycles, which it needs to converge, so ready is not delayed further.
+    assign trim_due       = !hold_trim && trim_moves != 4'd15 &&
+                            ((gain_code < WINDOW_LOW && trim != 3'd7) || (gain_code > WINDOW_HIGH && trim != 3'd0));
     assign updating       = (gain_run || track_run) && !hold_gain && !gain_done_hold &&
                             (!jump_mode || (jump_read && learned));
     assign gain_added     = (gain_fine > 32'hffffffff - step) ? 32'hffffffff : gain_fine + step;
@@ -443,7 +451,8 @@ module gs_lms #(
                 end else if (!geared && (reversals >= 4'(REVERSALS) || phase_timer == 13'(COARSE_LIMIT - 1))) begin
                     geared      <= 1'b1;
                     phase_timer <= '0;
-                end else if (geared && phase_timer == 13'(FINE_CYCLES - 1)) begin
+                end else if (geared && (phase_timer == 13'(FINE_CYCLES - 1) ||
+                                        (phase_timer == 13'(FINE_CHECK - 1) && trim_due))) begin
                     phase_timer <= '0;
                     if (!hold_trim && gain_code < WINDOW_LOW && trim != 3'd7 && trim_moves != 4'd15) begin
                         trim        <= trim + 3'd1;

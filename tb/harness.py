@@ -21,7 +21,7 @@ def reset_target():
 def cold_start(params_path, n=None, frac=None, work="build/harness", cases=None, noise=False, seed=1):
     """Runs gs_ctrl from reset around the plant built from params_path.
 
-    Each case runs 15,000 reference cycles (300 us) and gives lock_time_us,
+    Each case runs 17,500 reference cycles (350 us) and gives lock_time_us,
     from reset release to the lock flag, and lms_settle_us, from the lock flag
     until the DTC gain stays within 2 % of its final value, the mean over the
     last 50 us of the run. It also gives the calibrated state (band, vctrl,

@@ -14,7 +14,7 @@ from tb.logic_bench import calibrated_state, cold_start, column, times
 from tb.logic_measure import MeasureError, lock_time, settle_time
 from tb.loop_driver import read
 
-CYCLES = 15_000
+CYCLES = 17_500
 
 
 @cocotb.test()
