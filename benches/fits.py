@@ -582,8 +582,9 @@ def fit_ring(folder, corner, preset_vctrl):
 # in gs_pfd and gs_bbpd rather than the blocks themselves, since their
 # latches took 2000 iterations of gmin stepping at every operating point at
 # ff_cold. Every run starts from nodesets of the code-0 operating point,
-# since direct Newton fails at ff_cold and gmin stepping took a third of a
-# run there; the delays moved by under 1e-4 ps (failure note 7.20).
+# found once a fit, since direct Newton fails at ff_cold and gmin stepping
+# took a third of a run there; the delays moved by under 1e-4 ps (failure
+# note 7.20).
 
 DTC_STEP       = 10e-12
 REF_EDGE       = 0.05e-9
@@ -717,14 +718,22 @@ def nominal_settings():
     return list(dict.fromkeys(targets + SPUR_SETTINGS))
 
 
-def dtc_runs(folder, corner, name, plan, bypass_trim=None):
-    """Delay of each code of plan, {trim: codes}, and in bypass, one run each from the preset state."""
+def dtc_runs(folder, corner, name, plan, bypass_trim=None, start=None):
+    """Delay of each code of plan, {trim: codes}, and in bypass, one run each from the preset state.
+
+    start holds the nodesets of the deck's operating point. Every round's
+    deck has the same body, so an empty list is filled by the first round
+    and serves the rounds after it.
+    """
     vdd = corner.vdd
     runs = [(f"dtc_t{trim}_c{code}", code, trim, 0) for trim, codes in plan.items() for code in codes]
     if bypass_trim is not None:
         runs.append(("dtc_bypass", 0, bypass_trim, 1))
     body = dtc_body(corner)
-    body += nodesets(folder, corner, f"{name}_op", body)
+    start = [] if start is None else start
+    if not start:
+        start += nodesets(folder, corner, f"{name}_op", body)
+    body += start
     control, outputs = [], []
     for run, code, trim, bypass in runs:
         control += set_bus("code", 8, code, vdd) + set_bus("trim", 3, trim, vdd)
@@ -765,9 +774,10 @@ def fit_dtc(folder, corner, settings=None, with_bypass=True, probe=True, codes=T
         raise FitError(f"a DTC table must run from code 0 to 255, not {ends}")
     first = sorted({first_trim(n) for n, frac in settings if frac})
     plan = {trim: ends if probe else codes for trim in first}
+    start = []
     for round_ in range(10):
         found = dtc_runs(folder, corner, f"dtc_{round_}", plan,
-                         FIRST_TRIMS["600"] if with_bypass and round_ == 0 else None)
+                         FIRST_TRIMS["600"] if with_bypass and round_ == 0 else None, start)
         bypass = found.pop("bypass", bypass)
         delays |= found
         full_scales = {trim: delays[(trim, ends[1])] - delays[(trim, ends[0])]

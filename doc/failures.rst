@@ -1171,6 +1171,65 @@ otherwise, the runs were schematic benches at the typical corner.
    at the three corners; the 0.5 % of the near-integer rule is not
    (pending lms_slope).
 
+7.25 Model bench time
+   Three quarters of a model bench run at tt is its fits (hand run
+   base_tt of f1df9d3, 575 of 790 s). The DTC took 309 s for 101 runs of
+   about 3 s in four rounds, with tables at trims 1 to 5, and each of the
+   five trims carries spur cases in the cold starts. Codes up to 245 were
+   in use at trims 2, 4 and 5, and only codes 224 and 240 of trims 1 and
+   3 were never used. The ring took 124 s (81 s the preset run with its
+   200-period hold), the pump-pulse and flop runs 69 s, the pump legs
+   40 s (each of their 55 DC points falls back to gmin stepping), the
+   noise 18 s and the divider 12 s. The 24 cold starts took 92 s and
+   tracking 106 s. A mismatch sample fits every block, since its cold
+   start needs them all, with tables at trims 2, 4 and 5 (61 DTC runs in
+   187 s), and then runs the cold starts and tracking of its 18 spur
+   cases: 456 s of fits, 79 s of cold starts and 112 s of tracking, 648 s
+   in all.
+
+   Six cases of every run (F = 1/65536 and 65535/65536 at N = 8, 12 and
+   15) make 94 % of the tracking's plant cycles, 192 windows of 1032
+   cycles each. The deep copy of the plant for each window also copied
+   the ring's tables, which took about a third of that time. The window
+   copies now share the fitted tables, which no cycle writes. The plant
+   reads the ring once a step rather than once for every trial crossing,
+   and the DTC fit finds its operating point once for all its rounds.
+   Every printed figure and every fitted parameter is unchanged to the
+   last digit at tt, at ss_hot and in sample 1 (spur -42.64, -37.55 and
+   -41.65 dBc). The bench took the times below in pairs of runs, the old
+   code beside the new on a machine loaded about 8 of 8 cores (hand runs
+   base2 and new1 at tt and ss_hot, base_s1 and new_s1 of sample 1 at tt
+   on signoff's mismatch netlist).
+
+   ============  ==========  ==========  ==========  ==========
+   Run           Fits (s)    Cold (s)    Track (s)   Total (s)
+   ============  ==========  ==========  ==========  ==========
+   tt, old            769         103         134        1029
+   tt, new            777          99          97         997
+   ss_hot, old        569          96         119         800
+   ss_hot, new        587          98          95         797
+   sample, old        437         123         170         732
+   sample, new        444         121         142         709
+   ============  ==========  ==========  ==========  ==========
+
+   Tracking is 16 to 28 % cheaper, and the whole bench 0.4 to 3 %, which is
+   within the spread that the load puts on the fits. The pump legs' DC
+   points kept their gmin stepping with nodesets, with itl2 of 100 and 200,
+   with noopiter, with KLU and with 1 kohm pins, and the last two moved the
+   currents. Saving only the written nodes did not speed the ring runs. The
+   plan's 12 min a corner and 5 min a sample are not reached without
+   cutting runs whose results the rows use.
+
+   The windowed tracking never learns. Each window ends at its wrap, so it
+   takes one of the jump's four reads, and 192 windows give 192 of the 512
+   reads that learning needs. At these six cases tracking therefore holds
+   the cold start's gain, as it did in every window at tt and in sample 1,
+   and at ss_hot in note 7.24. With the three reads after the wrap run as
+   well, the tracked gains moved by up to 0.34 codes and these cases' spurs
+   by -3.0 to +0.2 dB, none of them the worst case of its run (tt and
+   sample 1, by hand from the runs' saved plants). That change is not made
+   here, since it changes the spur rows.
+
 8. Benches and build
 ====================
 

@@ -178,6 +178,12 @@ def wrap_period(frac):
     return ONE / distance
 
 
+def _copy(plant):
+    """A copy of the plant that shares its fitted tables, which no cycle writes."""
+    shared = (plant.params, plant.ring, plant.dtc_table)
+    return copy.deepcopy(plant, {id(table): table for table in shared})
+
+
 def _controls(state, code, ratio, bbtrim):
     return Controls(en=1, preset=0, bypass=0, code=int(code), trim=int(state["trim"]), bbtrim=int(bbtrim),
                     cpcode=int(state["cpcode"]), band=int(state["band"]), ratio=int(ratio))
@@ -216,13 +222,13 @@ def track(plant, state, n, frac, wraps=WRAPS, seed=1):
     period = wrap_period(frac)
     gains = []
     if period <= CONTINUOUS:
-        running = copy.deepcopy(plant)
+        running = _copy(plant)
         running.rng = np.random.default_rng(seed)
         cycles = WARM_CYCLES + int(math.ceil(period)) * (wraps + 2)
         _stretch(running, state, n, frac, lms, dither, 0, cycles, WARM_CYCLES, gains, wraps)
     else:
         for wrap in range(wraps):
-            window = copy.deepcopy(plant)
+            window = _copy(plant)
             window.rng = np.random.default_rng((seed, wrap))
             _stretch(window, state, n, frac, lms, dither, -BEFORE * frac, BEFORE + AFTER, BEFORE - 2, gains, wrap + 1)
     if len(gains) < wraps:

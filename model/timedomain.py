@@ -338,14 +338,15 @@ class Plant:
     # Filter and ring over one segment
     # ------------------------------------------------------------------------
 
-    def _segment(self, length, current, preset):
+    def _segment(self, length, current, preset, ring=None):
         """Node voltages and VCO phase (cycles) after length seconds.
 
         The pump current is constant over the segment, and the filter is
         solved exactly for it; the ring is linearised at the segment start.
+        ring is the ring's frequency and slope there, where already known.
         """
         v1, v2 = self.v1, self.v2
-        freq, slope = self.ring_frequency(self.band, v2)
+        freq, slope = ring or self.ring_frequency(self.band, v2)
         if preset:
             decay = math.exp(-length / self.preset_tau)
             target = self.preset_vctrl
@@ -375,14 +376,17 @@ class Plant:
         quiet = current == 0.0 and not preset and abs(self.v2 - self.v1) < QUIET
         while time < stop:
             length = stop - time if quiet else min(stop - time, MAX_STEP)
-            new1, new2, phase, freq, slope = self._segment(length, current, preset)
+
+            # one ring reading serves the step and its trial crossings, which start from the same nodes
+            ring = self.ring_frequency(self.band, self.v2)
+            new1, new2, phase, freq, slope = self._segment(length, current, preset, ring)
             if phase >= self.to_edge:
                 cross = min(self.to_edge / max(freq, 1.0), length)
                 for _ in range(6):
-                    new1, new2, phase, freq_start, _ = self._segment(cross, current, preset)
+                    new1, new2, phase, freq_start, _ = self._segment(cross, current, preset, ring)
                     rate = self.ring_frequency(self.band, new2)[0]
                     cross = min(max(cross - (phase - self.to_edge) / max(rate, 1.0), 0.0), length)
-                new1, new2, phase, _, _ = self._segment(cross, current, preset)
+                new1, new2, phase, _, _ = self._segment(cross, current, preset, ring)
                 self._commit(new1, new2)
                 self.to_edge = 0.0
                 return time + cross, True

@@ -518,7 +518,7 @@ def test_integrated_rms_fails_outside_the_spectrum():
 
 def synthetic_dtc(scale, calls):
     """dtc_runs on a straight DTC whose trim t spans scale / 1.22^t, logging each round's plan."""
-    def runs(folder, corner, name, plan, bypass_trim=None):
+    def runs(folder, corner, name, plan, bypass_trim=None, start=None):
         calls.append({trim: list(codes) for trim, codes in plan.items()})
         found = {(trim, code): 2e-9 + code / 255 * scale / 1.22 ** trim
                  for trim, codes in plan.items() for code in codes}

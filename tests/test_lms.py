@@ -2,11 +2,17 @@
 # test_lms.py          Known-answer tests of the tracking rule's NumPy form
 # ============================================================================
 
+import json
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from model import lms
 from model.accumulator import ONE
+from model.timedomain import Controls, Plant
+
+NOMINAL = json.loads((Path(__file__).parent / "cases" / "params_nominal.json").read_text())
 
 PERIOD = 1 / ((12 + 1 / 65536) * 50e6)
 
@@ -167,3 +173,25 @@ def test_wrap_period_and_near_integer():
     assert lms.near_integer(4095) and lms.near_integer(61441) and not lms.near_integer(4097)
     with pytest.raises(ValueError):
         lms.wrap_period(0)
+
+
+# ----------------------------------------------------------------------------
+# Window copies
+# ----------------------------------------------------------------------------
+
+def test_window_copy_shares_the_tables_and_runs_alone():
+    plant = Plant(NOMINAL, noise=True)
+    controls = Controls(en=1, code=40, trim=4, band=8, ratio=12)
+    for _ in range(50):
+        plant.cycle(controls)
+    window = lms._copy(plant)
+    assert window.params is plant.params and window.ring is plant.ring and window.dtc_table is plant.dtc_table
+    assert window.queue is not plant.queue and window.rng is not plant.rng
+
+    # the copy runs exactly as a full copy would, and leaves the original as it was
+    held = (plant.index, plant.v1, plant.v2, plant.to_edge, list(plant.queue))
+    full = lms.copy.deepcopy(plant)
+    for _ in range(50):
+        assert window.cycle(controls) == full.cycle(controls)
+    assert (plant.index, plant.v1, plant.v2, plant.to_edge, list(plant.queue)) == held
+    assert window.v2 == full.v2 and window.index == full.index == held[0] + 50
