@@ -1227,8 +1227,9 @@ otherwise, the runs were schematic benches at the typical corner.
    and at ss_hot in note 7.24. With the three reads after the wrap run as
    well, the tracked gains moved by up to 0.34 codes and these cases' spurs
    by -3.0 to +0.2 dB, none of them the worst case of its run (tt and
-   sample 1, by hand from the runs' saved plants). That change is not made
-   here, since it changes the spur rows.
+   sample 1, by hand from the runs' saved plants). A wrap now counts once
+   the three reads after its jump are in, so each window takes all four,
+   and tests/test_lms.py checks that a window reads four times.
 
 8. Benches and build
 ====================

@@ -191,9 +191,11 @@ def _controls(state, code, ratio, bbtrim):
 
 def _stretch(plant, state, n, frac, lms, dither, start, cycles, hold_until, gains=None, wraps=None):
     """Runs the plant from an accumulator value, the LMS on its signs; with
-    gains, the gain after each wrap is kept until there are wraps of them."""
+    gains, the gain after each wrap's reads is kept until there are wraps of
+    them."""
     steps = Accumulator(n, frac, lms.gain)
     steps.acc = int(start) % ONE
+    reading = False
     for index in range(cycles):
         steps.gain = lms.gain
         ratio, code, residue = steps.step()
@@ -201,7 +203,13 @@ def _stretch(plant, state, n, frac, lms, dither, start, cycles, hold_until, gain
         dither.balance(sign)
         before = lms.jumps
         lms.cycle(sign, residue, hold=index < hold_until)
-        if gains is not None and lms.jumps > before:
+        if gains is None:
+            continue
+
+        # a wrap counts once the three reads after its jump are in
+        reading = reading or lms.jumps > before
+        if reading and lms.after == 0:
+            reading = False
             gains.append(lms.gain)
             if len(gains) >= wraps:
                 return

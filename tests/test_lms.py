@@ -195,3 +195,13 @@ def test_window_copy_shares_the_tables_and_runs_alone():
         assert window.cycle(controls) == full.cycle(controls)
     assert (plant.index, plant.v1, plant.v2, plant.to_edge, list(plant.queue)) == held
     assert window.v2 == full.v2 and window.index == full.index == held[0] + 50
+
+
+def test_window_takes_the_jump_and_the_three_reads_after():
+    plant = Plant(NOMINAL)
+    state = {"trim": 4, "cpcode": 24, "band": 8}
+    model = lms.Tracking(216 << 24, 0x8000)
+    gains = []
+    lms._stretch(plant, state, 12, 1, model, lms.Dither(8), -lms.BEFORE, lms.BEFORE + lms.AFTER, lms.BEFORE - 2,
+                 gains, 1)
+    assert model.jumps == 1 and model.jump_reads == 4 and len(gains) == 1
