@@ -178,6 +178,12 @@ def wrap_period(frac):
     return ONE / distance
 
 
+def _copy(plant):
+    """A copy of the plant that shares its fitted tables, which no cycle writes."""
+    shared = (plant.params, plant.ring, plant.dtc_table)
+    return copy.deepcopy(plant, {id(table): table for table in shared})
+
+
 def _controls(state, code, ratio, bbtrim):
     return Controls(en=1, preset=0, bypass=0, code=int(code), trim=int(state["trim"]), bbtrim=int(bbtrim),
                     cpcode=int(state["cpcode"]), band=int(state["band"]), ratio=int(ratio))
@@ -185,9 +191,11 @@ def _controls(state, code, ratio, bbtrim):
 
 def _stretch(plant, state, n, frac, lms, dither, start, cycles, hold_until, gains=None, wraps=None):
     """Runs the plant from an accumulator value, the LMS on its signs; with
-    gains, the gain after each wrap is kept until there are wraps of them."""
+    gains, the gain after each wrap's reads is kept until there are wraps of
+    them."""
     steps = Accumulator(n, frac, lms.gain)
     steps.acc = int(start) % ONE
+    reading = False
     for index in range(cycles):
         steps.gain = lms.gain
         ratio, code, residue = steps.step()
@@ -195,7 +203,13 @@ def _stretch(plant, state, n, frac, lms, dither, start, cycles, hold_until, gain
         dither.balance(sign)
         before = lms.jumps
         lms.cycle(sign, residue, hold=index < hold_until)
-        if gains is not None and lms.jumps > before:
+        if gains is None:
+            continue
+
+        # a wrap counts once the three reads after its jump are in
+        reading = reading or lms.jumps > before
+        if reading and lms.after == 0:
+            reading = False
             gains.append(lms.gain)
             if len(gains) >= wraps:
                 return
@@ -216,13 +230,13 @@ def track(plant, state, n, frac, wraps=WRAPS, seed=1):
     period = wrap_period(frac)
     gains = []
     if period <= CONTINUOUS:
-        running = copy.deepcopy(plant)
+        running = _copy(plant)
         running.rng = np.random.default_rng(seed)
         cycles = WARM_CYCLES + int(math.ceil(period)) * (wraps + 2)
         _stretch(running, state, n, frac, lms, dither, 0, cycles, WARM_CYCLES, gains, wraps)
     else:
         for wrap in range(wraps):
-            window = copy.deepcopy(plant)
+            window = _copy(plant)
             window.rng = np.random.default_rng((seed, wrap))
             _stretch(window, state, n, frac, lms, dither, -BEFORE * frac, BEFORE + AFTER, BEFORE - 2, gains, wrap + 1)
     if len(gains) < wraps:
