@@ -218,7 +218,8 @@ def ctrl_lines(folder, vdd, levels, bridged):
     bridged names the analog nets that come in through adc bridges, in the
     wrapper's input order; fb_d comes from the deck's divider where fb is
     not among them. The bits that the wrapper flips are turned back by kit
-    inverters.
+    inverters. ngspice lowercases the deck, so its files are named from the
+    run folder, where ngspice runs, and a path with capitals still works.
     """
     logic_outputs = [f"{name}_d" for name in STATUS + DRIVEN]
     digital = ["rst_d" if net == "rst_a" else f"{net}_d" for net in bridged]
@@ -229,7 +230,7 @@ def ctrl_lines(folder, vdd, levels, bridged):
         f".model bridge_in adc_bridge in_low={vdd / 2} in_high={vdd / 2} "
         f"rise_delay={BRIDGE_DELAY:.0e} fall_delay={BRIDGE_DELAY:.0e}",
         "actrl [sign_d fb_d rst_d ref_d] [" + " ".join(logic_outputs) + "] ctrl",
-        f'.model ctrl d_cosim simulation="ivlng" sim_args=["{folder / "ctrl.vvp"}"] delay={BRIDGE_DELAY:.0e}',
+        f'.model ctrl d_cosim simulation="ivlng" sim_args=["ctrl.vvp"] delay={BRIDGE_DELAY:.0e}',
         "adac [" + " ".join(f"{pin}_d" for pin in DRIVEN) + "] ["
         + " ".join(f"{pin}_n" if levels[pin] else pin for pin in DRIVEN) + "] bridge_out",
         f".model bridge_out dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p",
@@ -465,7 +466,7 @@ def settle_deck(folder, vdd, state, rise, stop, curve, divider_delay, stage_dela
         "* and drives fb with gs_mmd's delay through a bridge and a drive-4 kit",
         "* stage, whose output impedance moves the pump's zero as gs_mmd's flop does",
         "adiv [" + " ".join(f"ratio{bit}_d" for bit in range(4, -1, -1)) + "] vco_d one_d [fb_d] divider",
-        f'.model divider d_state(state_file="{folder / "divider.states"}" reset_state={first} '
+        f'.model divider d_state(state_file="divider.states" reset_state={first} '
         f"clk_delay={launch:.4e} reset_delay=1e-12)",
         "aone one_d zero",
         ".model zero d_pulldown(load=1e-15)",
