@@ -681,23 +681,27 @@ run. The findings and their coverage are listed in the following table.
        its value less the learned average. The cold starts run with the
        fitted jitter, and the spur and lms_settle_us are read at the gain
        that gs_lms's NumPy form holds after 192 wraps around the cold
-       start's plant (failure notes 6.11 to 6.15).
-     - Model bench spur_gain_error_pct: +0.353 % at tt (-44.35 dBc),
-       -0.567 % at ss_hot (-37.74 dBc), +0.442 % at ff_cold
-       (-41.49 dBc); lms_settle_us 93.6, 52.0 and 75.8 us (hand runs of
-       the model bench), so the spur row is met at the three corners and
-       the rule's 0.5 % is not at ss_hot (pending lms_slope). Logic-bench
-       cases on the bowed fits with the fitted jitter: bowed_cold_1 to 3
-       (N = 12, F = 1/65536, within 0.5 % of the slope), bowed_step_up_1
-       to 3 and bowed_step_down_1 to 3 (F = 1/512, held within 0.5 % for
-       50 wraps, then back within 0.5 % of a slope 1.5 % steeper or
-       shallower within 150 wraps and held there). bowed_cold_1 and 3 and
-       the step cases of seed 3 pass (back after 40 and 65 wraps);
-       bowed_cold_2, 0.54 % low, and the step cases of seeds 1 and 2 are
-       listed misses. numpy_agrees_down and numpy_agrees_up agree bit for
-       bit at every cycle over 200 wraps at F = 1/64 and 1 - 1/64.
-       jump_updates_top and jump_updates_bottom now count four reads a
-       jump and a gain held while learning.
+       start's plant, each wrap with its four reads. The fine run takes
+       4096 cycles on the trim it ends on (failure notes 6.11 to 6.19 and
+       7.25).
+     - Model bench spur_gain_error_pct: +0.301 % at tt (-44.45 dBc at
+       N = 15, F = 1024/65536), -0.419 % at ss_hot (-37.70 dBc at N = 15,
+       F = 65535/65536) and +0.302 % at ff_cold (-42.19 dBc at N = 15,
+       F = 1024/65536), with lms_settle_us 91.3, 51.3 and 84.0 us (model
+       bench runs of 39bc127, without the samples), so the spur row and the
+       rule's 0.5 % are met at the three corners. The cold start's low bias
+       on a bow came from a fine run that ended before it converged
+       (failure notes 6.18 and 6.19), and the windowed tracking took one
+       read a wrap and never learned (failure note 7.25). Logic-bench cases
+       on the bowed fits with the fitted jitter: bowed_cold_1 to 3 (N = 12,
+       F = 1/65536, within 0.5 % of the slope) pass at -0.29, -0.24 and
+       -0.30 %, and so does bowed_step_up_1 (F = 128/65536, held within
+       0.5 % for 50 wraps, then back within 0.5 % of a slope 1.5 % steeper
+       after 27 wraps and held there). The other step cases are listed
+       misses: tracking returns to the new slope less the cold start's own
+       offset at that fraction, and wanders about 0.3 % about it (logic
+       bench run of c91ea3a). numpy_agrees_down and numpy_agrees_up agree
+       bit for bit at every cycle over 200 wraps at F = 1/64 and 1 - 1/64.
    * - D2
      - A mismatch sample took its gain as the least-squares slope of its
        own table and bounded the closed loop, so it read -45.3 to
@@ -732,13 +736,14 @@ run. The findings and their coverage are listed in the following table.
        pattern holds, a decaying 100 ps tail does not, an 8 % gain error
        settles and reads 98 ps of pattern, a pattern shifted by one phase
        fails and a constant 15 ps offset passes), tests/test_periodic_dtc.py
-       and tests/test_loop_measure.py. Loop bench runs a1_tt, a1_ss_hot and
-       a1_ff_cold: held from cycles 78, 92 and 67 (model 79, 82 and 66),
-       pattern_difference_ps 3.58, 1.71 and 6.94 (failure notes 1.34 to
-       1.37). Pending: pattern_agreement at ff_cold, where the settling
-       deck's 33 ps steps make the DTC's delay alternate by about 6.5 ps
-       from cycle to cycle; at 22 ps steps tt and ff_cold read 2.49 and
-       2.21 ps (runs a3_tt and a3_ff_cold), and ss_hot was not run.
+       and tests/test_loop_measure.py. Loop bench runs of 39bc127 held
+       from cycles 86, 92 and 69 at tt, ss_hot and ff_cold (model 79, 80
+       and 67), with pattern_difference_ps 4.99, 4.35 and 2.21 ps and
+       step_error_pct 9.55, 8.13 and 10.01 %, so lock_corners,
+       step_agreement and pattern_agreement are met at the three corners.
+       The settling deck runs at 22 ps steps on the fast process, where
+       the 33 ps grid made the DTC's delay alternate by about 6.5 ps from
+       cycle to cycle (failure notes 1.34 to 1.39).
    * - D4
      - The extraction roughly triples the DTC's bow (INL 14.2 to 15.6 ps
        at trim 0 against 1.8 to 5.0 ps on the schematic, 24.3 ps peak to

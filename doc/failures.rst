@@ -479,7 +479,15 @@ otherwise, the runs were schematic benches at the typical corner.
    11.18 ps (loop bench runs of f1df9d3). At ff_cold the run's per-phase
    pattern read 16.40 ps peak to peak against the model's 7.59 ps, the
    alternation of note 1.36, so the settling deck now takes 22 ps steps on
-   the fast process, as in note 1.37, and 33 ps elsewhere.
+   the fast process, as in note 1.37, and 33 ps elsewhere. With that, and
+   the fine run and harness changes of notes 6.18 and 6.19, the runs held
+   from cycles 86, 92 and 69 (model 79, 80 and 67), step_error_pct read
+   9.55, 8.13 and 10.01 % and pattern_difference_ps 4.99, 4.35 and 2.21 ps
+   (loop bench runs of 39bc127). At tt the pattern sits at its 5 ps limit,
+   since the settling run's 33 ps grid moves its per-phase mean by a few
+   picoseconds (note 1.37 read 2.49 ps there at 22 ps). The bench took
+   31.2, 33.0 and 36.5 min with about six other runs on 8 cores, the
+   ff_cold settling run 1591 s at 22 ps.
 
 2. Oscillator and buffers
 =========================
