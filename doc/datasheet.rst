@@ -293,8 +293,8 @@ cycles are given in the following table.
      - 3130, then 40, then 128
 
 The lock flag rises about 740 cycles (14.8 us) after enable. ready rises
-when step 7 is done, 119 to 207 us after enable in the logic bench on the
-fits of the three corners, and falls on a restart, a write of N or the mode,
+when step 7 is done, 182 to 225 us after enable in the logic bench on the
+fits of the three corners (logic bench run of c91ea3a), and falls on a restart, a write of N or the mode,
 and a failure flag. The PHY waits for ready. band_fail rises when band 0 or
 band 15 fails lock twice. The gain scaling of step 7 times out 64 reference
 cycles after its divide starts, against the 39 that the divide and its
