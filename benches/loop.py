@@ -438,7 +438,9 @@ def settle_deck(folder, vdd, state, rise, stop, curve, divider_delay, stage_dela
         raise BenchError(f"the fb stage's {stage_delay * 1e12:.0f} ps leave no launch delay within the divider's")
     table, first = divider_states(FIRST_COUNT, N_INT, wrapper_parameters(state)["FLIP"] & 0x1f)
     (folder / "divider.states").write_text(table)
-    step = settle_step(fits.corner_from_environment().name)
+    if "SIGNOFF_CORNER" not in os.environ:
+        raise BenchError("the environment has no SIGNOFF_CORNER for the settling run's step")
+    step = settle_step(os.environ["SIGNOFF_CORNER"])
     lines = [
         "* gazestrobe settling run: behavioural oscillator and divider, transistors elsewhere",
         f".include {os.environ['SIGNOFF_HEADER']}",

@@ -471,7 +471,8 @@ def test_divider_without_its_first_state_fails():
 # Settling run's divider stand-in
 # ----------------------------------------------------------------------------
 
-def settle_text(tmp_path, monkeypatch, divider_delay, stage_delay):
+def settle_text(tmp_path, monkeypatch, divider_delay, stage_delay, corner="tt"):
+    monkeypatch.setenv("SIGNOFF_CORNER", corner)
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     curve = ([0.8, 0.85, 0.9], [580e6, 600e6, 620e6])
@@ -614,3 +615,18 @@ def test_transistor_run_with_a_growing_error_is_not_corrected(tmp_path, monkeypa
 def test_transistor_run_with_an_unbalanced_reset_cycle_fails(tmp_path, monkeypatch):
     with pytest.raises(BenchError, match="reset cycle"):
         patch_run(monkeypatch, tmp_path, SHRINKING, reset_error=-150e-12)()
+
+
+def test_settle_step_is_finer_on_the_fast_process(tmp_path, monkeypatch):
+    assert loop.settle_step("ff_cold") == pytest.approx(22e-12)
+    assert loop.settle_step("tt") == loop.settle_step("ss_hot") == pytest.approx(33e-12)
+    fast = settle_text(tmp_path, monkeypatch, 310e-12, 140e-12, corner="ff_cold")
+    typical = settle_text(tmp_path, monkeypatch, 310e-12, 140e-12, corner="tt")
+    assert "tran 2.2000e-11 " in fast and "tran 3.3000e-11 " in typical
+
+
+def test_settle_deck_needs_its_corner(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    curve = ([0.8, 0.85, 0.9], [580e6, 600e6, 620e6])
+    with pytest.raises(loop.BenchError):
+        loop.settle_deck(tmp_path, 1.8, STATE, 16e-9, 1.2e-6, curve, 310e-12, 140e-12, "settle.txt", 0.5e-6)
