@@ -84,7 +84,6 @@ module gs_ctrl #(
     logic [15:0] residue;
     logic [15:0] residue_delay_1;
     logic [15:0] residue_delay_2;
-    logic [15:0] residue_delay_3;
 
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -92,13 +91,11 @@ module gs_ctrl #(
             sign_sync       <= 1'b0;
             residue_delay_1 <= '0;
             residue_delay_2 <= '0;
-            residue_delay_3 <= '0;
         end else begin
             sign_meta       <= sign;
             sign_sync       <= sign_meta;
             residue_delay_1 <= residue;
             residue_delay_2 <= residue_delay_1;
-            residue_delay_3 <= residue_delay_2;
         end
     end
 
@@ -185,7 +182,7 @@ module gs_ctrl #(
         .RESET_BBTRIM (RESET_BBTRIM),
         .RESET_GEARED (RESET_TRACKING)
     ) lms (
-        .ref_clk, .rst_n, .sign (sign_sync), .residue (residue_delay_3), .init (cal_init),
+        .ref_clk, .rst_n, .sign (sign_sync), .residue_ahead (residue_delay_2), .init (cal_init),
         .offset_run, .gain_run, .track_run, .scale_start, .n_int, .frac (programmed_frac),
         .hold_gain (hold[2]), .hold_trim (hold[1]), .hold_bbtrim (hold[4]),
         .gain (lms_gain), .trim (lms_trim), .bbtrim (lms_bbtrim), .cal_n_int, .cal_frac,

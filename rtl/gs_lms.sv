@@ -13,7 +13,7 @@ module gs_lms #(
     input  logic        ref_clk,
     input  logic        rst_n,
     input  logic        sign,          // after the two-flop synchroniser
-    input  logic [15:0] residue,       // delayed to match sign
+    input  logic [15:0] residue_ahead, // a cycle ahead of sign
     input  logic        init,
     input  logic        offset_run,
     input  logic        gain_run,
@@ -52,6 +52,7 @@ module gs_lms #(
     localparam logic [7:0]  FAIL_LOW      = 8'd160;
     localparam logic [7:0]  FAIL_HIGH     = 8'd254;
     localparam logic [7:0]  PINNED_LOW    = 8'd100;
+    localparam logic [15:0] MEAN_START    = 16'h8000;
 
     // ------------------------------------------------------------------------
     // Near-integer rule
@@ -90,19 +91,20 @@ module gs_lms #(
     // ------------------------------------------------------------------------
 
     logic [15:0] mean;
+    logic [15:0] mean_next;
     logic [16:0] mean_target;
     logic [16:0] error_weight;         // sign less its mean, magnitude
 
     assign mean_target  = sign ? 17'h0ffff : 17'h0;
+    assign mean_next    = init ? MEAN_START
+                               : 16'($signed({1'b0, mean}) + ($signed(mean_target - {1'b0, mean}) >>> 5));
     assign error_weight = sign ? 17'h10000 - {1'b0, mean} : {1'b0, mean};
 
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n)
-            mean <= 16'h8000;
-        else if (init)
-            mean <= 16'h8000;
+            mean <= MEAN_START;
         else
-            mean <= 16'($signed({1'b0, mean}) + ($signed(mean_target - {1'b0, mean}) >>> 5));
+            mean <= mean_next;
     end
 
     // ------------------------------------------------------------------------
@@ -199,6 +201,7 @@ module gs_lms #(
     // the LMS updates only there, by the sign of the jump and at the coarse
     // step, since jumps are rare.
 
+    logic [15:0] residue;              // matched to sign
     logic [15:0] residue_last;
     logic [16:0] jump;                 // bit 16 set: the residue jumped down
     logic        jumped;
@@ -208,10 +211,13 @@ module gs_lms #(
     assign jump_mode = track_run && near_integer;
 
     always_ff @(posedge ref_clk or negedge rst_n) begin
-        if (!rst_n)
+        if (!rst_n) begin
+            residue      <= '0;
             residue_last <= '0;
-        else
+        end else begin
+            residue      <= residue_ahead;
             residue_last <= residue;
+        end
     end
 
     // ------------------------------------------------------------------------
@@ -303,10 +309,19 @@ module gs_lms #(
     // The gain grows when a late residue meets a sign of one. Each step is
     // scaled by the sign less its running mean, so a sampling-flop offset
     // that holds the sign still moves nothing.
+    //
+    // The step's multiply would not fit the cycle together with the
+    // saturating add at the slow corner. The mean and the residue's distance
+    // of the next cycle are known a cycle ahead, so their product is
+    // registered then, and the sign's cycle forms the step as that product
+    // or 2^16 times the distance less it. The step is the same, bit for bit,
+    // and is applied in the same cycle as before.
 
     logic [31:0] gain_fine;            // 24 fraction bits
     logic [31:0] step;
     logic [15:0] distance;             // residue from one half
+    logic [15:0] distance_ahead;
+    logic [31:0] mean_product;         // mean x distance
     logic [33:0] weighted;
     logic        step_up;
     logic        updating;
@@ -331,8 +346,9 @@ module gs_lms #(
     assign gain           = gain_fine[31:16];
     assign gain_code      = gain[15:8];
     assign pinned         = (gain_code == 8'd255) || (gain_code < PINNED_LOW);
-    assign distance       = residue[15] ? {1'b0, residue[14:0]} : 16'h8000 - {1'b0, residue[14:0]};
-    assign weighted       = error_weight * {17'd0, distance};
+    assign distance       = distance_of(residue);
+    assign distance_ahead = distance_of(residue_ahead);
+    assign weighted       = sign ? {2'b0, distance, 16'd0} - {2'b0, mean_product} : {2'b0, mean_product};
     assign step           = geared ? {10'd0, weighted[33:12]} : {6'd0, weighted[33:8]};
     assign step_up        = sign ~^ residue[15];
     assign gain_done_hold = gain_done && !track_run;
@@ -343,6 +359,18 @@ module gs_lms #(
     assign gain_moved     = jump_mode ? gain_jumped : step_up ? gain_added : gain_taken;
     assign jump_moved     = $signed({2'b0, gain_fine}) + (34'(jump_update) <<< 4);
     assign gain_jumped    = jump_moved[33] ? 32'd0 : jump_moved[32] ? 32'hffffffff : jump_moved[31:0];
+
+    function automatic logic [15:0] distance_of(input logic [15:0] value);
+        return value[15] ? {1'b0, value[14:0]} : 16'h8000 - {1'b0, value[14:0]};
+    endfunction
+
+    // the reset mean times the distance of residue 0
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n)
+            mean_product <= {1'b0, MEAN_START, 15'd0};
+        else
+            mean_product <= {16'd0, mean_next} * {16'd0, distance_ahead};
+    end
 
     // trim steps scale the ramp current by about 1.22
     assign gain_up   = gain + (gain >> 2) - (gain >> 5);
