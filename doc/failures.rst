@@ -1256,6 +1256,33 @@ otherwise, the runs were schematic benches at the typical corner.
    before detailed routing and before the antenna reroute, 3.2 to 4.1 min
    each).
 
+8.9 Setup miss of the residue-weighted LMS step
+   With gs_lms's residue-weighted update the flow missed setup at the slow
+   corner, by 1.245 ns in the clean-clone CI run of da39deb and by 0.962 ns
+   in the flow bench run of f1df9d3 (50.9 min). The failing path ran from
+   the last stage of the residue delay through the residue's distance from
+   one half, its 17 by 16 multiply by the sign less its mean, and the 32-bit
+   saturating add into gain_fine, all in one rising-edge cycle. After
+   placement the multiply took about 11 ns of the 20 ns cycle and the add
+   about 8.6 ns. The timing repair after global routing upsized 615 cells
+   and added 122 buffers and still left the path failing, with 114277 um2 of
+   cells.
+
+   The mean and the residue of a cycle are both known a cycle earlier, so
+   gs_lms now takes the residue one stage ahead of the sign and registers the
+   product of the next mean and the next distance. In the sign's cycle the
+   step is that product for a sign of zero, and 2^16 times the distance less
+   it for a sign of one. This equals the former product exactly, so the
+   update keeps its value and its cycle, and the NumPy form of the tracking
+   rule is unchanged. The former and the new gs_lms gave the same gain and
+   outputs on every cycle of 800000 cycles of random stimulus, and the logic
+   bench at tt gave the same result for every case as before the change (runs
+   of f1df9d3 and 373f907). The flow bench run of dbb5853 routed with no
+   violations and read +0.335 ns of setup slack at the slow corner (a host
+   bus path, paddr to prdata) and +1.820 ns at the fast one, and +0.483 and
+   +0.107 ns of hold slack, on the routed and extracted layout, with 103920
+   um2 of cells, in 53.7 min.
+
 9. Layout
 =========
 
