@@ -1283,6 +1283,34 @@ otherwise, the runs were schematic benches at the typical corner.
    +0.107 ns of hold slack, on the routed and extracted layout, with 103920
    um2 of cells, in 53.7 min.
 
+8.10 Flow bench time with the weighted LMS step
+   The flow bench run of dbb5853, with the step's product registered a cycle
+   ahead, took 53.7 min on one thread against the bench's 60-minute time-out.
+   Detailed routing took 39.0 min of it. Its iterations met 5009, 2495, 2159,
+   217, 74, 41, 41 and 0 violations, mostly met1 shorts and spacing, in 26.9
+   min, and the antenna reroute of one net ran pin access again (5.2 min, as
+   before global routing and before detailed routing).
+
+   Global routing now takes 65 % of met1's tracks out of its capacity in
+   place of 50 %, so met3 takes 24 % of its capacity against 12 %. Detailed
+   routing then met 3583, 1420, 1280, 128, 2 and 0 violations in 14.4 min,
+   though two antenna reroutes (5 nets, then 1) took 6.9 min each. The flow
+   bench run of 12eb6c9 read +0.371 ns of setup slack at the slow corner and
+   +1.460 ns at the fast one, and +0.382 and +0.109 ns of hold slack, with
+   104434 um2 of cells, in 42.5 min. A hand run of the same files gave the
+   same figures in 46.8 min, since the machine was shared with other benches.
+
+   The core utilisation is now 30 % in place of 35 % (die 284900 um2 against
+   244347 um2). A hand run of 12eb6c9 with that change routed in five
+   iterations (3462, 1261, 1085, 91 and 0 violations, 11.4 min) and one
+   antenna reroute of 5 nets (5.9 min). It read +0.434 and +1.862 ns of setup
+   slack at the slow and fast corners and +0.426 and +0.105 ns of hold slack,
+   with 106287 um2 of cells, in 35.3 min. Synthesis took 1.2 min, placement
+   1.6, the clock tree 0.7, global routing 7.9 and detailed routing 22.6. Pin
+   access still runs once before global routing, once before detailed routing
+   and once for each antenna reroute, about 4.5 min each, so an extra reroute
+   adds some 6 min. No constraint, corner, derate or margin was changed.
+
 9. Layout
 =========
 

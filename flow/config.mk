@@ -38,7 +38,7 @@ export HOLD_SLACK_MARGIN  = 0.1
 # Floorplan and placement
 # ----------------------------------------------------------------------------
 
-export CORE_UTILIZATION = 35
+export CORE_UTILIZATION = 30
 export PLACE_DENSITY    = 0.45
 
 # ----------------------------------------------------------------------------
