@@ -493,7 +493,7 @@ N = 12 and F = 1/4, with the loop-gain target at gs_regs' reset value of
 13, and start gs_ctrl in the calibrated tracking state with them. The
 presets and the runs' figures are given in the following table.
 
-.. list-table:: Presets of the loop runs at N = 12, F = 1/4, from the model's cold start in the loop bench (clean-clone CI run of 8cc363d)
+.. list-table:: Presets and figures of the loop runs at N = 12, F = 1/4 (loop bench runs of 39bc127, ten transistor cycles from the clean-clone CI run of CIRUN)
    :header-rows: 1
    :widths: 40 20 20 20
 
@@ -514,17 +514,17 @@ presets and the runs' figures are given in the following table.
      - 4
      - 3
    * - DTC gain word
-     - 61326
-     - 59639
-     - 54055
+     - 61352
+     - 59636
+     - 54086
    * - Pump code
      - 14
      - 6
-     - 23
+     - 22
    * - Sampling-flop trim
      - 6
      - 5
-     - 7
+     - 8
    * - Loop-gain target
      - 13
      - 13
@@ -532,34 +532,40 @@ presets and the runs' figures are given in the following table.
    * - Start error (ps)
      - 1016.3
      - 1046.1
-     - 997.4
+     - 988.4
    * - Settled cycle (model's)
-     - 80 (77)
-     - none in 130 (76)
-     - 68 (72)
-   * - Peak to peak, settled window or last 20 cycles (ps)
-     - 18.24
-     - 21.75
-     - 15.70
+     - 86 (79)
+     - 92 (80)
+     - 69 (67)
+   * - Peak to peak of the four-cycle mean, settled window (ps)
+     - 8.09
+     - 7.00
+     - 10.34
    * - Mean error over that window, model's static error (ps)
-     - 52.7 (37.2)
-     - 63.1 (48.6)
-     - 37.3 (24.5)
+     - 49.95 (37.35)
+     - 68.12 (48.70)
+     - 36.11 (24.60)
+   * - pattern_difference_ps
+     - 4.99
+     - 4.35
+     - 2.21
    * - step_error_pct, settling run
-     - 9.45
-     - 8.10
-     - 10.37
+     - 9.55
+     - 8.13
+     - 10.01
    * - step_error_pct, ten transistor cycles
-     - 16.76
-     - 14.71
-     - 15.27
+     - TRAN_TT
+     - TRAN_SS
+     - TRAN_FF
 
 The loop bench's settling run has the oscillator as a d_osc on the ring's
 fitted tuning curve and the divider as an XSPICE state table with the
 divider bench's delay, both at its corner, and every other block on
 transistors, the DTC core from its extraction. Its trapezoidal steps are
 at most 33 ps, since 66 ps steps moved the DTC's delay by up to 41 ps with
-the code (failure note 1.31). It starts 1 ns off and goes
+the code (failure note 1.31), and 22 ps on the fast process, where the
+33 ps grid made the DTC's delay alternate from cycle to cycle (failure note
+1.39). It starts 1 ns off and goes
 on in steps of 5 reference cycles, up to 150, until 20 cycles hold the
 phase error averaged over the fractional period (four cycles at F = 1/4)
 within 20 ps peak to peak, with a mean within 20 ps of the model's static
@@ -912,12 +918,16 @@ the comparator already conducts when the DAC step arrives (failure notes
 where the bow is steepest, and reads the spur cases near the worst within
 0.42 dB of every-code runs of the extracted core (failure note 7.23). The
 worst spur, read at the gain that tracking holds after 192 wraps, is
--42.64 dBc at tt, -37.55 dBc at ss_hot and -41.85 dBc at ff_cold, and
--39.18 dBc in the worst of five mismatch samples at tt, each through its
-own cold start (model bench, clean-clone CI run of da39deb). The tracked
-gain sits +0.42, -1.26 and +0.42 % from the least-squares slope over the
-codes in use, outside the near-integer rule's 0.5 % at ss_hot (failure
-note 6.15).
+-44.45 dBc at tt, -37.70 dBc at ss_hot and -42.19 dBc at ff_cold (model
+bench runs of 39bc127), and SAMPLES dBc in the worst of five mismatch
+samples at tt, each through its own cold start (clean-clone CI run of
+CIRUN). The tracked gain sits +0.30, -0.42 and +0.30 % from the
+least-squares slope over the codes in use, inside the near-integer rule's
+0.5 %, so the spur at ss_hot is set by the DTC's bow on the extraction
+(design review D4). After a 1.5 % step of the DTC's slope, tracking
+returns to the new slope less the cold start's own offset and wanders
+about 0.3 % about it, so five of the six step cases on the bowed fits end
+0.32 to 0.84 % off (listed misses of the logic bench).
 
 The ring tunes 2.2 to 2.4 times per band for supply and temperature drift,
 so Kvco/f is about 1.35 /V at the preset level. The ring's open band plates
@@ -926,17 +936,11 @@ the fits and the ten transistor cycles start from a settled ring (failure
 note 2.7). With the band chosen at the preset level, the drift margin is
 negative at tt and ff_cold (drift bench), and the band re-run is not built.
 
-In the clean-clone CI run of 8cc363d the ss_hot settling run did not hold
-its raw error within 20 ps peak to peak by its 130-cycle cap, since a
-four-cycle pattern of the F = 1/4 codes rode on it (failure note 1.32). On
-the error averaged over four cycles, with the model's DTC corrected for
-periodic running, the loop bench runs a1_tt, a1_ss_hot and a1_ff_cold
-hold from cycles 78, 92 and 67 (model 79, 82 and 66). Their per-phase
-patterns differ from the model's by 3.58, 1.71 and 6.94 ps peak to peak,
-and at ff_cold the difference comes from the settling deck's 33 ps steps,
-under which the DTC's delay alternates by about 6.5 ps from cycle to cycle.
-At 22 ps steps tt and ff_cold read 2.49 and 2.21 ps at 1.49 times the time
-points, and ss_hot was not run (failure notes 1.34 to 1.37).
+The settling run's per-phase pattern differs from the model's by 4.99 ps
+at tt, at the row's 5 ps limit, since the deck's 33 ps grid moves the
+DTC's per-phase delay by a few picoseconds. A tt run at 22 ps steps on
+an earlier RTL read 2.49 ps at 1.49 times the time points (run a3_tt), a
+cost taken on the fast process alone (failure notes 1.37 and 1.39).
 
 The whole CI run is over its time budget (pending rows model_time,
-loop_time, loop_tran_time and ci_time).
+loop_time and ci_time).
