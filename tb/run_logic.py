@@ -2,6 +2,7 @@
 # run_logic.py          Logic bench: cases around the plant, reset test
 # ============================================================================
 
+import argparse
 import json
 import os
 import sys
@@ -79,7 +80,35 @@ def calibrated_parameters(state):
             "RESET_CPCODE": state["cpcode"], "RESET_BBTRIM": state["bbtrim"]}
 
 
+def run_cases(names):
+    """Only the named cases of the list at tt, for a planted fault's own test.
+
+    Returns the number of failures, listed misses aside; a case that is
+    not on the bench's list fails before anything runs.
+    """
+    unknown = [name for name in names if name not in CASES + REVIEW_CASES + SLOPE_CASES]
+    if unknown:
+        raise SimulationError(f"the bench has no case {unknown[0]}")
+    folder = ROOT / "build" / "logic_cases"
+    results = folder / "results"
+    for old in results.glob("*.json"):
+        old.unlink()
+    environment = {"GS_PARAMS": os.environ.get("GS_PARAMS", str(ROOT / f"tests/cases/params_{FULL_CORNER}.json"))}
+    runner = build(folder / "image")
+    run(runner, folder / "image", "tb.logic_bench", results, testcase=names, environment=environment)
+    failures, lines = count(names, results, listed_misses(ROOT / "tb" / "misses.txt"))
+    print("\n".join(lines))
+    print(f"failures = {failures}")
+    return failures
+
+
 def main():
+    parser = argparse.ArgumentParser(description="Logic bench around the model, or some of its cases.")
+    parser.add_argument("--cases", nargs="+", metavar="CASE",
+                        help="run only these cases at tt, and exit 1 on a failure")
+    options = parser.parse_args()
+    if options.cases:
+        sys.exit(1 if run_cases(options.cases) else 0)
     start = time.time()
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic"))
     results = folder / "results"

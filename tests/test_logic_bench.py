@@ -10,7 +10,7 @@ import pytest
 from tb.logic_bench import scaling_error
 from tb.logic_measure import MeasureError
 from tb.reset_test import OUTPUTS, unknown_bits
-from tb.run_logic import count, listed_misses
+from tb.run_logic import count, listed_misses, run_cases
 from tb.sim import SimulationError
 
 
@@ -124,3 +124,8 @@ def test_scaling_error_without_scaling_fails():
         scaling_error(scaling_record([(8, 40000), (9, 40000)]), 12, 1)
     with pytest.raises(MeasureError):
         scaling_error(scaling_record([(9, 40000), (10, 38000)]), 12, 1, start=2)
+
+
+def test_run_cases_refuses_a_case_the_bench_lacks():
+    with pytest.raises(SimulationError, match="no case falling_edge_counts"):
+        run_cases(["falling_edge_count", "falling_edge_counts"])
