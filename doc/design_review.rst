@@ -166,7 +166,8 @@ the following table.
        load.
      - Risks the phase outputs
      - gs_mmdload on ph1 to ph7 and a phases bench with a 5 degree limit.
-     - phases bench at every corner (phase_error_deg, phase_order_ok).
+     - phases bench at every corner (phase_error_deg, phase_order_ok) and
+       the planted fault ring_tap_sides.
 
 3. Review of the changed plan
 =============================

@@ -189,8 +189,7 @@ slack and +0.109 ns of hold slack at the worse corner (datasheet section
 6.4).
 
 Rows that are not met or not built yet are listed in `signoff/pending`, which
-CI prints. The second planted circuit fault, the crossings and the band
-re-run are not built yet.
+CI prints. The crossings and the band re-run are not built yet.
 
 ## Commands
 
