@@ -34,38 +34,60 @@ xm10   tail  vdd   vss   vss  sky130_fd_pr__nfet_01v8_lvt w=1.95  l=0.3  nf=1 ad
 * 193 fF x 1.068^(15 - k) x 0.068, so the band steps are close to
 * one ratio of 1.068. Switches scale with their capacitor, so every step has
 * the same RC.
+*
+* An open step's plate is tied to its node by a pfet on the same enable.
+* A floating plate was pumped by the swing through the off switch's junction
+* and settled over microseconds, and a plate held at a fixed level would
+* swing 0.85 V either side of it, past a rail. Tied to its node the plate
+* follows the node, so no junction conducts. Since the pfet shorts the
+* capacitor rather than holding it to a level, its strength loads nothing.
 
-.subckt gs_ring_bank node vss en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15
+.subckt gs_ring_bank node vdd vss en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15
 xc1    node  cap1   sky130_fd_pr__cap_mim_m3_1 w=3.91 l=3.91 $ 33.0 fF
 xm1    cap1  en1   vss   vss  sky130_fd_pr__nfet_01v8     w=3.3   l=0.15 nf=1 ad=0.957   as=0.957   pd=7.18   ps=7.18   $ 1 um per 10 fF
+xh1    cap1  en1   node  vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=0.15 nf=1 ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ minimum, for the least load on the node
 xc2    node  cap2   sky130_fd_pr__cap_mim_m3_1 w=3.78 l=3.78 $ 30.9 fF
 xm2    cap2  en2   vss   vss  sky130_fd_pr__nfet_01v8     w=3.09  l=0.15 nf=1 ad=0.8961  as=0.8961  pd=6.76   ps=6.76   $ 1 um per 10 fF
+xh2    cap2  en2   node  vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=0.15 nf=1 ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ minimum, for the least load on the node
 xc3    node  cap3   sky130_fd_pr__cap_mim_m3_1 w=3.65 l=3.65 $ 28.9 fF
 xm3    cap3  en3   vss   vss  sky130_fd_pr__nfet_01v8     w=2.89  l=0.15 nf=1 ad=0.8381  as=0.8381  pd=6.36   ps=6.36   $ 1 um per 10 fF
+xh3    cap3  en3   node  vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=0.15 nf=1 ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ minimum, for the least load on the node
 xc4    node  cap4   sky130_fd_pr__cap_mim_m3_1 w=3.53 l=3.53 $ 27.1 fF
 xm4    cap4  en4   vss   vss  sky130_fd_pr__nfet_01v8     w=2.71  l=0.15 nf=1 ad=0.7859  as=0.7859  pd=6      ps=6      $ 1 um per 10 fF
+xh4    cap4  en4   node  vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=0.15 nf=1 ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ minimum, for the least load on the node
 xc5    node  cap5   sky130_fd_pr__cap_mim_m3_1 w=3.41 l=3.41 $ 25.3 fF
 xm5    cap5  en5   vss   vss  sky130_fd_pr__nfet_01v8     w=2.53  l=0.15 nf=1 ad=0.7337  as=0.7337  pd=5.64   ps=5.64   $ 1 um per 10 fF
+xh5    cap5  en5   node  vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=0.15 nf=1 ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ minimum, for the least load on the node
 xc6    node  cap6   sky130_fd_pr__cap_mim_m3_1 w=3.29 l=3.29 $ 23.7 fF
 xm6    cap6  en6   vss   vss  sky130_fd_pr__nfet_01v8     w=2.37  l=0.15 nf=1 ad=0.6873  as=0.6873  pd=5.32   ps=5.32   $ 1 um per 10 fF
+xh6    cap6  en6   node  vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=0.15 nf=1 ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ minimum, for the least load on the node
 xc7    node  cap7   sky130_fd_pr__cap_mim_m3_1 w=3.18 l=3.18 $ 22.2 fF
 xm7    cap7  en7   vss   vss  sky130_fd_pr__nfet_01v8     w=2.22  l=0.15 nf=1 ad=0.6438  as=0.6438  pd=5.02   ps=5.02   $ 1 um per 10 fF
+xh7    cap7  en7   node  vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=0.15 nf=1 ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ minimum, for the least load on the node
 xc8    node  cap8   sky130_fd_pr__cap_mim_m3_1 w=3.07 l=3.07 $ 20.8 fF
 xm8    cap8  en8   vss   vss  sky130_fd_pr__nfet_01v8     w=2.08  l=0.15 nf=1 ad=0.6032  as=0.6032  pd=4.74   ps=4.74   $ 1 um per 10 fF
+xh8    cap8  en8   node  vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=0.15 nf=1 ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ minimum, for the least load on the node
 xc9    node  cap9   sky130_fd_pr__cap_mim_m3_1 w=2.97 l=2.97 $ 19.5 fF
 xm9    cap9  en9   vss   vss  sky130_fd_pr__nfet_01v8     w=1.95  l=0.15 nf=1 ad=0.5655  as=0.5655  pd=4.48   ps=4.48   $ 1 um per 10 fF
+xh9    cap9  en9   node  vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=0.15 nf=1 ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ minimum, for the least load on the node
 xc10   node  cap10  sky130_fd_pr__cap_mim_m3_1 w=2.87 l=2.87 $ 18.2 fF
 xm10   cap10 en10  vss   vss  sky130_fd_pr__nfet_01v8     w=1.82  l=0.15 nf=1 ad=0.5278  as=0.5278  pd=4.22   ps=4.22   $ 1 um per 10 fF
+xh10   cap10 en10  node  vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=0.15 nf=1 ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ minimum, for the least load on the node
 xc11   node  cap11  sky130_fd_pr__cap_mim_m3_1 w=2.77 l=2.77 $ 17.1 fF
 xm11   cap11 en11  vss   vss  sky130_fd_pr__nfet_01v8     w=1.71  l=0.15 nf=1 ad=0.4959  as=0.4959  pd=4      ps=4      $ 1 um per 10 fF
+xh11   cap11 en11  node  vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=0.15 nf=1 ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ minimum, for the least load on the node
 xc12   node  cap12  sky130_fd_pr__cap_mim_m3_1 w=2.68 l=2.68 $ 16.0 fF
 xm12   cap12 en12  vss   vss  sky130_fd_pr__nfet_01v8     w=1.6   l=0.15 nf=1 ad=0.464   as=0.464   pd=3.78   ps=3.78   $ 1 um per 10 fF
+xh12   cap12 en12  node  vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=0.15 nf=1 ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ minimum, for the least load on the node
 xc13   node  cap13  sky130_fd_pr__cap_mim_m3_1 w=2.59 l=2.59 $ 15.0 fF
 xm13   cap13 en13  vss   vss  sky130_fd_pr__nfet_01v8     w=1.5   l=0.15 nf=1 ad=0.435   as=0.435   pd=3.58   ps=3.58   $ 1 um per 10 fF
+xh13   cap13 en13  node  vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=0.15 nf=1 ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ minimum, for the least load on the node
 xc14   node  cap14  sky130_fd_pr__cap_mim_m3_1 w=2.5  l=2.5  $ 14.0 fF
 xm14   cap14 en14  vss   vss  sky130_fd_pr__nfet_01v8     w=1.4   l=0.15 nf=1 ad=0.406   as=0.406   pd=3.38   ps=3.38   $ 1 um per 10 fF
+xh14   cap14 en14  node  vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=0.15 nf=1 ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ minimum, for the least load on the node
 xc15   node  cap15  sky130_fd_pr__cap_mim_m3_1 w=2.41 l=2.41 $ 13.1 fF
 xm15   cap15 en15  vss   vss  sky130_fd_pr__nfet_01v8     w=1.31  l=0.15 nf=1 ad=0.3799  as=0.3799  pd=3.2    ps=3.2    $ 1 um per 10 fF
+xh15   cap15 en15  node  vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=0.15 nf=1 ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ minimum, for the least load on the node
 .ends gs_ring_bank
 
 * ----------------------------------------------------------------------------
@@ -124,14 +146,14 @@ xs3   vdd vss vctrl a3p a3n a4p a4n gs_ring_cell
 xs4   vdd vss vctrl a4p a4n a1n a1p gs_ring_cell
 
 * banks
-xba1p  a1p vss en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 gs_ring_bank
-xba2p  a2p vss en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 gs_ring_bank
-xba3p  a3p vss en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 gs_ring_bank
-xba4p  a4p vss en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 gs_ring_bank
-xba1n  a1n vss en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 gs_ring_bank
-xba2n  a2n vss en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 gs_ring_bank
-xba3n  a3n vss en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 gs_ring_bank
-xba4n  a4n vss en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 gs_ring_bank
+xba1p  a1p vdd vss en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 gs_ring_bank
+xba2p  a2p vdd vss en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 gs_ring_bank
+xba3p  a3p vdd vss en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 gs_ring_bank
+xba4p  a4p vdd vss en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 gs_ring_bank
+xba1n  a1n vdd vss en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 gs_ring_bank
+xba2n  a2n vdd vss en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 gs_ring_bank
+xba3n  a3n vdd vss en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 gs_ring_bank
+xba4n  a4n vdd vss en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 gs_ring_bank
 
 * taps, 45 degrees apart
 xt0    vdd vss a1p ph0 gs_ring_tap
