@@ -295,17 +295,15 @@ def admittance_fit(frequency, admittance):
 # gs_mmdload stands in for gs_mmd on ph0 as well, since the divider's kit flops
 # double the deck's set-up time; the replica is 1.3 fF heavier than gs_mmd.
 #
-# The bank steps that a band leaves open float on their switches' junctions.
-# From the kick their plates start at 0 V and the ring's swing pumps them up
-# over hundreds of nanoseconds, and the ring speeds up with them, by 0.6 %
-# at ss_hot in band 13 from 2 ns to 1 us. Closing a step grounds its plate at
-# once, and a vctrl step leaves the plates as they were. So the preset run
-# holds band 15, where every step floats, for RING_SETTLE_PERIODS and then
-# reads the bands from 15 down; the curve runs and the ten transistor cycles
+# The plate of every open bank step is tied to its node, so the ring runs at
+# its settled frequency within a few periods of the kick or of a band change
+# (failure note 2.8). The preset run holds band 15 for RING_SETTLE_PERIODS,
+# which gives the start table its rows to 20 ns at every corner, and then
+# reads the bands from 15 down. The curve runs and the ten transistor cycles
 # start from the ring's state at the end of their band in that run, kept in
 # RING_STATES.
 
-RING_SETTLE_PERIODS = 200
+RING_SETTLE_PERIODS = 40
 RING_STATES         = "ring_states.json"
 RING_STATE_NODES    = ["a1p", "a2p", "a3p", "a4p", "a1n", "a2n", "a3n", "a4n"]
 START_TABLE_NS      = [2, 5, 10, 20, 40, 80, 120, 200, 300, 400, 500]
@@ -321,7 +319,7 @@ def state_lines(state, band, prefix="xring"):
     """.ic lines that start the ring from a state of the preset run in its band.
 
     Every open step of a bank takes the plate voltage read on that bank's
-    step 1, since all open plates of a node float alike.
+    step 1, since all open plates of a node follow it alike.
     """
     lines = [f".ic v({prefix}.{node})={state[node]:.6f}" for node in RING_STATE_NODES]
     for node in RING_STATE_NODES:
