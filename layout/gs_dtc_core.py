@@ -3,7 +3,6 @@
 # ============================================================================
 
 import os
-import sys
 
 import klayout.db as db
 
@@ -25,8 +24,6 @@ LAYERS = {
     "m3":    (70, 20), "via3":  (70, 44), "m4":    (71, 20), "capm":  (89, 44),
     "nsdm":  (93, 44), "psdm":  (94, 20), "lvtn":  (125, 44), "hvtp":  (78, 44),
 }
-LABELS = {"li": (67, 5), "m1": (68, 5), "m2": (69, 5), "m3": (70, 5), "m4": (71, 5)}
-PINS   = {"li": (67, 16), "m1": (68, 16), "m2": (69, 16), "m3": (70, 16), "m4": (71, 16)}
 
 # ----------------------------------------------------------------------------
 # Drawing
@@ -37,15 +34,15 @@ layout = db.Layout()
 layout.dbu = 0.001
 layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
 top = layout.create_cell("gs_dtc_core")
+into = [top]
 
 
 def rect(name, x1, y1, x2, y2):
-    top.shapes(layer[name]).insert(db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+    into[-1].shapes(layer[name]).insert(db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
 
 def square(name, x, y, size):
-    half = size // 2
-    rect(name, x - half, y - half, x - half + size, y - half + size)
+    rect(name, x - size // 2, y - size // 2, x - size // 2 + size, y - size // 2 + size)
 
 
 def pad(name, x, y, width, height):
@@ -53,7 +50,6 @@ def pad(name, x, y, width, height):
 
 
 def wire(name, x1, y1, x2, y2, width):
-    """A straight wire from one centre point to another, square ends."""
     half = width // 2
     if y1 == y2:
         rect(name, min(x1, x2) - half, y1 - half, max(x1, x2) + half, y1 - half + width)
@@ -63,10 +59,9 @@ def wire(name, x1, y1, x2, y2, width):
         raise ValueError("wire is not straight")
 
 
-def label(metal, x, y, text, box=None):
-    top.shapes(layout.layer(*LABELS[metal])).insert(db.Text(text, db.Trans(x, y)))
-    if box is not None:
-        top.shapes(layout.layer(*PINS[metal])).insert(db.Box(*box))
+def label(x, y, text):
+    top.shapes(layout.layer(70, 5)).insert(db.Text(text, db.Trans(x, y)))
+    top.shapes(layout.layer(70, 16)).insert(db.Box(x - 150, y - 150, x + 150, y + 150))
 
 
 # via stacks, centred; the pads meet each metal's minimum area
@@ -76,7 +71,7 @@ STACK = ["li", "m1", "m2", "m3", "m4"]
 def via(x, y, lower, upper, li=True):
     """li=False leaves out the li1 pad, for a kit cell's own pin."""
     for index in range(STACK.index(lower), STACK.index(upper)):
-        below, above = STACK[index], STACK[index + 1]
+        below = STACK[index]
         if below == "li":
             square("mcon", x, y, 170)
             if li:
@@ -96,20 +91,6 @@ def via(x, y, lower, upper, li=True):
             square("m4", x, y, 500)
 
 
-# ----------------------------------------------------------------------------
-# Transistors
-# ----------------------------------------------------------------------------
-# Gate fingers run up from the diffusion to a contacted poly bar. Every
-# source and drain column carries a met1 strip; the sources run down to a
-# bus, the drains run up over the bar to another, and the body tap lies
-# below. Each diffusion column is 0.29 um wide, so a one-finger device has
-# the schematic's 0.29 um junctions. Fingers are split to 12 um at most, so
-# that no diffusion lies 15 um from its tap.
-
-SD = 290
-MAX_FINGER = 12000
-
-
 def contacts(start, stop, size, space):
     """Centres of a column of cuts, centred in start..stop."""
     count = max(1, (stop - start + space) // (size + space))
@@ -118,45 +99,45 @@ def contacts(start, stop, size, space):
     return [first + index * (size + space) for index in range(count)]
 
 
-def fingers(w, nf):
-    while w // nf > MAX_FINGER or (w // nf) * nf != w:
-        nf += 1
-    return nf
+# ----------------------------------------------------------------------------
+# Transistors
+# ----------------------------------------------------------------------------
+# Each transistor is its own cell. Gate fingers run up from the diffusion to
+# a contacted poly bar whose pad lies to the left; the sources run down to a
+# bus, the drains up to another that ends in a pad on the right, and the
+# body tap lies below. Fingers are split to 12 um at most, so that no
+# diffusion lies 15 um from its tap.
+
+SD = 290
+MAX_FINGER = 12000
 
 
 class Mos:
-    """Pins, relative to the lower left of the diffusion: g, s, d, b."""
+    def __init__(self, name, kind, w, l, nf=1, lvt=False, diode=False, tied=False):
+        while w // nf > MAX_FINGER or (w // nf) * nf != w:
+            nf += 1
+        self.kind, self.l, self.nf, self.finger = kind, l, nf, w // nf
+        self.width = nf * l + (nf + 1) * SD
+        self.cell = layout.create_cell(name)
+        into.append(self.cell)
+        self.draw(lvt, diode, tied)
+        into.pop()
 
-    def __init__(self, kind, w, l, nf, lvt=False):
-        self.kind, self.w, self.l, self.lvt = kind, w, l, lvt
-        self.nf = fingers(w, nf)
-        self.finger = w // self.nf
-        assert self.finger % 5 == 0
-        self.width = self.nf * l + (self.nf + 1) * SD
-        top_y = self.finger
-        bar_y = top_y + 415
-        self.pins = {"g": (-600, bar_y), "s": (SD // 2, -340),
-                     "d": (self.width + 600, top_y + 970), "b": (self.width, -895)}
-        self.bottom, self.top = -1420, top_y + 1110
-        self.left, self.right = -900, self.width + 900
-
-    def draw(self, x0, y0):
-        l, nf, width = self.l, self.nf, self.width
-        top_y = y0 + self.finger
-        rect("diff", x0, y0, x0 + width, top_y)
-        rect("nsdm" if self.kind == "n" else "psdm", x0 - 125, y0 - 125, x0 + width + 125, top_y + 125)
-        if self.lvt:
-            rect("lvtn", x0 - 180, y0 - 180, x0 + width + 180, top_y + 180)
+    def draw(self, lvt, diode, tied):
+        l, nf, width, top_y = self.l, self.nf, self.width, self.finger
+        rect("diff", 0, 0, width, top_y)
+        rect("nsdm" if self.kind == "n" else "psdm", -125, -125, width + 125, top_y + 125)
+        if lvt:
+            rect("lvtn", -180, -180, width + 180, top_y + 180)
 
         # gates and bar
         bar_lo, bar_hi = top_y + 250, top_y + 580
         bar_y = (bar_lo + bar_hi) // 2
-        gates = [x0 + SD + k * (l + SD) for k in range(nf)]
+        gates = [SD + k * (l + SD) for k in range(nf)]
         for gx in gates:
-            rect("poly", gx, y0 - 130, gx + l, bar_hi)
-        rect("poly", x0 - 765, bar_lo, gates[-1] + l + 90, bar_hi)
-        cuts = [gx + l // 2 for gx in (gates if l >= 170 or nf == 1 else gates[::2])]
-        cuts = [x0 - 600] + cuts
+            rect("poly", gx, -130, gx + l, bar_hi)
+        rect("poly", -765, bar_lo, gates[-1] + l + 90, bar_hi)
+        cuts = [-600] + [gx + l // 2 for gx in (gates if l >= 170 or nf == 1 else gates[::2])]
         for cx in cuts:
             square("licon", cx, bar_y, 170)
         rect("npc", cuts[0] - 100, bar_y - 185, cuts[-1] + 100, bar_y + 185)
@@ -167,8 +148,8 @@ class Mos:
         # source and drain columns
         sources, drains = [], []
         for k in range(nf + 1):
-            cx = x0 + k * (l + SD) + SD // 2
-            ys = contacts(y0 + 60, top_y - 60, 170, 170)
+            cx = k * (l + SD) + SD // 2
+            ys = contacts(60, top_y - 60, 170, 170)
             for cy in ys:
                 square("licon", cx, cy, 170)
             rect("li", cx - 85, ys[0] - 165, cx + 85, ys[-1] + 165)
@@ -176,28 +157,51 @@ class Mos:
             for cy in ms:
                 square("mcon", cx, cy, 170)
             if k % 2 == 0:
-                rect("m1", cx - 115, y0 - 480, cx + 115, ms[-1] + 145)
+                rect("m1", cx - 115, -480, cx + 115, ms[-1] + 145)
                 sources.append(cx)
             else:
                 rect("m1", cx - 115, ms[0] - 145, cx + 115, top_y + 1110)
                 drains.append(cx)
-        rect("m1", sources[0] - 115, y0 - 480, sources[-1] + 115, y0 - 200)
-        rect("m1", drains[0] - 115, top_y + 830, x0 + width + 760, top_y + 1110)
+        rect("m1", sources[0] - 115, -480, sources[-1] + 115, -200)
+        rect("m1", -745 if diode else drains[0] - 115, top_y + 830, width + 760, top_y + 1110)
+        if diode:
+            rect("m1", -745, bar_y - 145, -455, top_y + 1110)
 
-        # body tap
-        tap_lo, tap_hi = y0 - 1100, y0 - 690
-        rect("tap", x0, tap_lo, x0 + width, tap_hi)
-        rect("psdm" if self.kind == "n" else "nsdm", x0 - 125, tap_lo - 125, x0 + width + 125, tap_hi + 125)
-        tap_y = (tap_lo + tap_hi) // 2
-        xs = contacts(x0 + 60, x0 + width - 60, 170, 170)
+        # body tap, with the sources tied to it where they share its net
+        rect("tap", 0, -1100, width, -690)
+        rect("psdm" if self.kind == "n" else "nsdm", -125, -1225, width + 125, -565)
+        xs = contacts(60, width - 60, 170, 170)
         for cx in xs:
-            square("licon", cx, tap_y, 170)
-        rect("li", xs[0] - 165, tap_y - 85, xs[-1] + 165, tap_y + 85)
+            square("licon", cx, -895, 170)
+        rect("li", xs[0] - 165, -980, xs[-1] + 165, -810)
         for cx in contacts(xs[0] - 85, xs[-1] + 85, 170, 190):
-            square("mcon", cx, tap_y, 170)
-        rect("m1", x0 - 145, tap_y - 145, x0 + width + 145, tap_y + 145)
+            square("mcon", cx, -895, 170)
+        rect("m1", -145, -1040, width + 145, -750)
+        if tied:
+            rect("m1", sources[0] - 115, -1040, sources[-1] + 115, -200)
         if self.kind == "p":
-            rect("nwell", x0 - 380, tap_lo - 380, x0 + width + 380, top_y + 380)
+            rect("nwell", -380, -1480, width + 380, top_y + 380)
+
+        self.local = {"g": (-600, bar_y), "s": (SD // 2, -340), "d": (width + 600, top_y + 970)}
+
+    def place(self, x0, level, face="up", mirror=False, rail=None):
+        """face up: diffusion tops at level, pins up; face down: tops turned
+        down to level. rail: the y of the row's tap rail, strapped on met1."""
+        if face == "up":
+            trans = db.Trans(db.Trans.M90 if mirror else db.Trans.R0,
+                             db.Vector(x0 + (self.width if mirror else 0), level - self.finger))
+        else:
+            trans = db.Trans(db.Trans.M0, db.Vector(x0, level + self.finger))
+        top.insert(db.CellInstArray(self.cell.cell_index(), trans))
+        self.trans = trans
+        for name, (x, y) in self.local.items():
+            point = trans * db.Point(x, y)
+            setattr(self, name, (point.x, point.y, "m1"))
+        tap = trans * db.Box(-145, -1040, self.width + 145, -750)
+        self.tap = tap
+        if rail is not None:
+            rect("m1", tap.left, rail, tap.right, tap.bottom if face == "up" else tap.top)
+        return self
 
 
 # ----------------------------------------------------------------------------
@@ -215,68 +219,25 @@ def mim(x, y, width, height, plate=True):
     rect("m4", x, y, x + width, y + height)
 
 
-class Cap:
-    """A single MIM capacitor; its top plate leaves on met4 far enough from
-    the plate edge for the kit's 1.34 um rule, its bottom plate on a tongue."""
-
-    def __init__(self, w, l):
-        self.w, self.l = w, l
-        self.pins = {"t": (-1800, 300), "b": (200, -300)}
-        self.bottom, self.top = -600, l + 140
-        self.left, self.right = -3500, w + 140
-
-    def draw(self, x0, y0):
-        mim(x0, y0, self.w, self.l)
-        rect("m3", x0 - 140, y0 - 600, x0 + 540, y0)
-        rect("m4", x0 - 2050, y0, x0, y0 + 600)
-        square("via3", x0 - 1800, y0 + 300, 200)
-        square("m3", x0 - 1800, y0 + 300, 500)
-
-
 kit = db.Layout()
 kit.read(KIT_GDS)
-placed = {}
+kit_cells = {}
 
-
-def kit_cell(name):
-    if name not in placed:
-        cell = layout.create_cell(SC + name)
-        cell.copy_tree(kit.cell(SC + name))
-        placed[name] = cell
-    return placed[name]
-
-
-def kit_pins(kind):
-    """Centres of the pin squares under each li1 label of a kit cell."""
-    cell = kit.cell(SC + kind)
-    boxes = [shape.box for shape in cell.shapes(kit.layer(67, 16)).each() if shape.is_box()]
-    pins = {}
-    for shape in cell.shapes(kit.layer(67, 5)).each():
-        if not shape.is_text():
-            continue
-        point = db.Point(shape.text.trans.disp.x, shape.text.trans.disp.y)
-        for box in boxes:
-            if box.contains(point):
-                pins.setdefault(shape.text.string, []).append(box.center())
-    return pins
-
-
-def kit_ports(kind):
-    path = os.path.join(os.path.dirname(os.path.dirname(KIT_GDS)), "spice", "sky130_fd_sc_hd.spice")
-    with open(path) as handle:
-        for line in handle:
-            words = line.split()
-            if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == SC + kind:
-                return words[2:]
-    raise SystemExit("kit cell %s has no subcircuit" % kind)
-
-
-# driver pins: A is taken high on its own li1 so that B's wire passes under it
+# li1 pin squares used, in the kit cell's own frame
 PIN = {
-    "and2_1": {"A": (230, 1530), "B": (1150, 1190), "X": (2070, 850)},
-    "and2_2": {"A": (230, 1530), "B": (1150, 1190), "X": (2070, 850)},
-    "and2_4": {"A": (230, 1530), "B": (690, 1190), "X": (2990, 850)},
+    "inv_1":         {"A": (445, 1190), "Y": (905, 1190)},
+    "buf_1":         {"A": (230, 1190), "X": (1140, 1870)},
+    "buf_2":         {"A": (230, 1190), "X": (1145, 1870)},
+    "dlygate4sd3_1": {"A": (230, 1190), "X": (3470, 1190)},
+    "nor3_1":        {"A": (1615, 850), "B": (695, 1530), "C": (235, 1190), "Y": (235, 2210)},
+    "o21ai_4":       {"A1": (1150, 1530), "A2": (2070, 1190), "B1": (4370, 1190), "Y": (5750, 850)},
+    "nand2_1":       {"A": (1145, 1190), "B": (225, 1190), "Y": (685, 850)},
+    "and2_1":        {"A": (230, 1190), "B": (1150, 1190), "X": (2070, 850)},
 }
+
+# plate drivers: A is taken high on its own li1 so that B's wire passes under it
+DRIVER_PIN = {"A": (230, 1530), "B": (1150, 1190), "X": (2070, 850)}
+DRIVER_PIN_4 = {"A": (230, 1530), "B": (690, 1190), "X": (2990, 850)}
 
 
 def width_of(kind):
@@ -286,8 +247,11 @@ def width_of(kind):
 class Std:
     """A kit cell at x, y; flip mirrors it about its own middle row line, mirror about x."""
 
-    def __init__(self, name, kind, x, y, flip=False, mirror=False):
-        self.kind, self.x, self.y, self.flip, self.mirror = kind, x, y, flip, mirror
+    def __init__(self, kind, x, y, flip=False, mirror=False):
+        if kind not in kit_cells:
+            cell = layout.create_cell(SC + kind)
+            cell.copy_tree(kit.cell(SC + kind))
+            kit_cells[kind] = cell
         width = width_of(kind)
         if flip and mirror:
             trans = db.Trans(db.Trans.R180, db.Vector(x + width, y + 2720))
@@ -297,43 +261,40 @@ class Std:
             trans = db.Trans(db.Trans.M90, db.Vector(x + width, y))
         else:
             trans = db.Trans(db.Vector(x, y))
-        top.insert(db.CellInstArray(kit_cell(kind).cell_index(), trans))
-        self.trans, self.width = trans, width
+        top.insert(db.CellInstArray(kit_cells[kind].cell_index(), trans))
+        self.kind, self.trans = kind, trans
 
-    def pin(self, name):
-        point = self.trans * db.Point(*PIN[self.kind][name])
-        return point.x, point.y
+    def pin(self, name, table=None):
+        point = self.trans * db.Point(*(table or PIN[self.kind])[name])
+        return point.x, point.y, "kit"
 
 
 # ----------------------------------------------------------------------------
 # Capacitor DAC
 # ----------------------------------------------------------------------------
 # 16 x 16 units on a 3.32 um pitch inside a ring of dummies. The pitch keeps
-# every top plate 1.34 um from another unit's bottom plate where row 8 puts
-# its via2 beside each unit. A slice of eight units shares one
-# met3 plate, half a row. The slices of each bit sit point-symmetric about
-# the array centre; row 8 holds bits 3 to 0 unit by unit on met2 tracks under
-# its plates, and one dummy shorted to the top plate.
+# every top plate 1.34 um from another unit's bottom plate where a via2 sits
+# beside a unit. Bits 7 to 5 take half rows of eight units, one slice and
+# driver each, mirrored about both centre lines. Rows 7 and 8 hold a block
+# of four columns of bit 4 at each end, so each bit 4 slice spans both rows,
+# and bits 3 to 0 between them in a common-centroid map, fed unit by unit
+# from met2 tracks under the units.
 
 PITCH, UNIT = 3320, 1500
-ROWS = {7: [0, 1, 2, 3, 12, 13, 14, 15], 6: [4, 5, 10, 11], 5: [6, 9]}
-MIXED = ["p3", "p2", "p3", "p1", "p3", "p2", "p3", "p0",
-         "dummy", "p3", "p2", "p3", "p1", "p3", "p2", "p3"]
-TRACK = {"p3": 620, "p2": 1070, "p1": 1520, "p0": 1970}   # above the row's cell origin
+LEFT_X, COLUMN = 0, 3220
+ARRAY_X, ARRAY_Y = 8900, 4000
+RIGHT_X = ARRAY_X + 16 * PITCH + 4000
+SLICE_ROWS = {7: [0, 1, 2, 3, 12, 13, 14, 15], 6: [4, 5, 10, 11], 5: [6, 9]}
 
-
-def slices():
-    """Net of each half row, in driver order."""
-    plates = {}
-    for bit in (7, 6, 5):
-        letter = 0
-        for row in ROWS[bit]:
-            for half in ("L", "R"):
-                plates[(row, half)] = "p%d%s" % (bit, "abcdefghijklmnop"[letter])
-                letter += 1
-    plates[(7, "L")] = "p4a"
-    plates[(7, "R")] = "p4b"
-    return plates
+#   rows 7 and 8, columns 4 to 11
+#   row 8:  p3 p3 p2 p1 dm p2 p3 p3
+#   row 7:  p3 p3 p2 p0 p1 p2 p3 p3
+# plates as (net, first row, first column, last row, last column, tongue)
+PLATES = [("p4a", 7, 0, 8, 3, False), ("p4b", 7, 12, 8, 15, False),
+          ("p3", 7, 4, 8, 5, False), ("p3", 7, 10, 8, 11, False),
+          ("p2", 7, 6, 8, 6, True), ("p2", 7, 9, 8, 9, True),
+          ("p0", 7, 7, 7, 7, True), ("p1", 7, 8, 7, 8, True),
+          ("p1", 8, 7, 8, 7, True), ("dummy", 8, 8, 8, 8, True)]
 
 
 def cap_x(column):
@@ -348,36 +309,50 @@ def cell_y(row):
     return cap_y(row) - 500
 
 
+SPINE_X = cap_x(14) + UNIT + 910
+TRACK8 = {"p3": cap_y(8) + 120, "p2": cap_y(8) + 570, "p1": cap_y(8) + 1020}
+TRACK7 = {"p1": cap_y(7) + 120, "p0": cap_y(7) + 570}
+P1_X, P0_X = LEFT_X + COLUMN + 500, RIGHT_X - 500
+
+
+def slice_nets():
+    nets = {}
+    for bit, rows in SLICE_ROWS.items():
+        letters = iter("abcdefghijklmnop")
+        for row in rows:
+            for half in "LR":
+                nets[(row, half)] = "p%d%s" % (bit, next(letters))
+    return nets
+
+
 def draw_array():
-    # active units and their top-plate rows
+    # units and their top-plate rows, joined by the spine
     for row in range(16):
         for column in range(16):
             mim(cap_x(column), cap_y(row), UNIT, UNIT, plate=False)
         rect("m4", cap_x(0), cap_y(row), cap_x(15) + UNIT, cap_y(row) + UNIT)
-    global SPINE_X
-    spine = SPINE_X = cap_x(7) + UNIT + 910
-    rect("m4", spine - 300, cap_y(0), spine + 300, cap_y(16) + UNIT + 1500)
+    rect("m4", SPINE_X - 300, cap_y(0), SPINE_X + 300, 60400)
 
-    # slice plates, fed on met2 from the side
-    for (row, half), net in slices().items():
+    # half-row slice plates
+    for (row, half), net in slice_nets().items():
         first, last = (0, 7) if half == "L" else (8, 15)
         rect("m3", cap_x(first) - 140, cap_y(row) - 140, cap_x(last) + UNIT + 140, cap_y(row) + UNIT + 140)
-        gap = cap_x(first) + UNIT + 910 if half == "L" else cap_x(last) - 910
-        FEEDS[net] = (row, half, gap)
 
-    # row 8, unit by unit
-    for column, net in enumerate(MIXED):
-        x, y = cap_x(column), cap_y(8)
-        if net == "dummy":
-            rect("m3", x - 465, y - 140, x + UNIT + 140, y + UNIT + 140)
-            square("via3", x - 240, y + 750, 200)
-            continue
-        rect("m3", x - 465, y - 140, x + UNIT + 140, y + UNIT + 140)
-        # the plate itself is the met3 pad, as a full pad would come too near the next unit
-        square("via2", x - 300, cell_y(8) + TRACK[net], 200)
-        pad("m2", x - 300, cell_y(8) + TRACK[net], 370, 280)
-    for net, track_y in TRACK.items():
-        wire("m2", cap_x(0) - 300, cell_y(8) + track_y, cap_x(15) + UNIT, cell_y(8) + track_y, 200)
+    # centre rows
+    for net, row1, column1, row2, column2, tongue in PLATES:
+        rect("m3", cap_x(column1) - (465 if tongue else 140), cap_y(row1) - 140,
+             cap_x(column2) + UNIT + 140, cap_y(row2) + UNIT + 140)
+    feeds = [("p3", cap_x(5) - 910, TRACK8["p3"]), ("p3", cap_x(11) - 910, TRACK8["p3"]),
+             ("p2", cap_x(6) - 300, TRACK8["p2"]), ("p2", cap_x(9) - 300, TRACK8["p2"]),
+             ("p1", cap_x(7) - 300, TRACK8["p1"]), ("p1", cap_x(8) - 300, TRACK7["p1"]),
+             ("p0", cap_x(7) - 300, TRACK7["p0"])]
+    for net, x, y in feeds:
+        square("via2", x, y, 200)
+        pad("m2", x, y, 370, 280)
+    square("via3", cap_x(8) - 240, cap_y(8) + 750, 200)
+    wire("m2", P1_X, TRACK8["p1"], cap_x(7) - 300, TRACK8["p1"], 200)
+    wire("m2", P1_X, TRACK7["p1"], cap_x(8) - 300, TRACK7["p1"], 200)
+    wire("m2", P0_X, TRACK7["p0"], cap_x(7) - 300, TRACK7["p0"], 200)
 
     # dummy ring, both plates on vss
     low, high = cap_x(-1) - 140, cap_x(16) + UNIT + 140
@@ -396,7 +371,7 @@ def draw_array():
                 rect("m4", x, min(y, gy - 165), x + UNIT, max(y + UNIT, gy + 165))
                 square("via3", x + 750, gy, 200)
             else:
-                gx = x - 910 if (row, column) != (16, 8) else x + UNIT + 910
+                gx = x - 910 if (row, column) != (16, 15) else x + UNIT + 910
                 rect("m4", min(x, gx - 165), y, max(x + UNIT, gx + 165), y + UNIT)
                 square("via3", gx, y + 750, 200)
 
@@ -404,12 +379,14 @@ def draw_array():
 # ----------------------------------------------------------------------------
 # Plate drivers
 # ----------------------------------------------------------------------------
-# One column of drivers on each side, a driver on the 3 um pitch of each
+# One column of drivers on each side, a driver on the 3.32 um pitch of each
 # row, so that its output runs straight under the dummies to its plate. The
 # rows alternate in flip; the 0.6 um between them is bridged on met1, li1,
-# nwell, hvtp and the implants. live runs on met3 over the A pins, the codes on met3 outside.
+# nwell, hvtp and the implants. live runs on met3 over the A pins, the codes
+# on met3 outside.
 
-COLUMN = 3220
+SUPPLY_LOW, TOP_Y = -5100, 124800
+CODE_X = {}
 
 
 def driver_column(side, cells):
@@ -419,25 +396,26 @@ def driver_column(side, cells):
     outward = -1 if side == "L" else 1
     edge = x0 if side == "L" else x0 + COLUMN
     code_x = {code: edge + outward * (460 + 600 + index * 700) for index, code in enumerate(codes)}
+    CODE_X[side] = code_x
     live_x = x0 + 230 if side == "L" else x0 + COLUMN - 230
     rows = sorted(cells)
     low, high = cell_y(rows[0]), cell_y(rows[-1]) + 2720
     tap_x = x0 - 460 if side == "L" else x0 + COLUMN
+    outputs = {}
 
-    for row in range(rows[0], rows[-1] + 1):
+    for row in rows:
         y = cell_y(row)
         flip = row % 2 != 0
-        Std("tap", "tapvpwrvgnd_1", tap_x, y, flip=flip)
+        Std("tapvpwrvgnd_1", tap_x, y, flip=flip)
         x1, x2 = min(tap_x, x0), max(tap_x + 460, x0 + COLUMN)
         if row < rows[-1]:
             # rail bridges to the next row
             rect("m1", x1, y + 2480, x2, y + PITCH + 240)
             rect("li", x1, y + 2635, x2, y + PITCH + 85)
+            rect("nsdm" if flip else "psdm", x1, y + 2720, x2, y + PITCH)
         if not flip:
             rect("nwell", x1 - 190, y + 1305, x2 + 190, y + PITCH + 1415)
             rect("hvtp", x1, y + 1250, x2, y + PITCH + 1470)
-        if row < rows[-1]:
-            rect("nsdm" if flip else "psdm", x1, y + 2720, x2, y + PITCH)
         rect("m1", x1, y - 240, x2, y + 240)
         rect("m1", x1, y + 2480, x2, y + 2960)
 
@@ -448,454 +426,423 @@ def driver_column(side, cells):
         via(rail_x[top_net], y + 2720 + (PITCH - 2720) // 2 if row < rows[-1] else y + 2720, "m1", "m4")
         if row == rows[0]:
             via(rail_x["vdd" if flip else "vss"], y, "m1", "m4")
-        if row not in cells:
-            continue
+
         kind, net, code = cells[row]
-        width = width_of(kind)
-        cell = Std(net, kind, x0 if side == "L" else x0 + COLUMN - width, y, flip=flip, mirror=(side == "R"))
+        table = DRIVER_PIN_4 if kind == "and2_4" else DRIVER_PIN
+        cell = Std(kind, x0 if side == "L" else x0 + COLUMN - width_of(kind), y, flip=flip, mirror=(side == "R"))
 
         # live on A
-        ax, ay = cell.pin("A")
+        ax, ay, _ = cell.pin("A", table)
         via(ax, ay, "li", "m2", li=False)
         square("via2", ax, ay, 200)
         pad("m2", ax, ay, 280, 370)
         square("m3", ax, ay, 500)
 
         # code on B, on met2 out to its line
-        bx, by = cell.pin("B")
+        bx, by, _ = cell.pin("B", table)
         via(bx, by, "li", "m2", li=False)
         wire_y = by - 60 if not flip else by + 60
         wire("m2", bx, wire_y, code_x[code], wire_y, 140)
         via(code_x[code], wire_y, "m2", "m3")
 
         # output on met2 to its plate or track
-        xx, xy = cell.pin("X")
+        xx, xy, _ = cell.pin("X", table)
         via(xx, xy, "li", "m2", li=False)
-        OUTPUTS[net] = (xx, xy)
+        outputs[net] = (xx, xy)
 
     # live, codes and supplies along the column
-    wire("m3", live_x, low, live_x, high, 300)
-    LIVE_LINES.append((live_x, low, high))
+    wire("m3", live_x, low, live_x, high if side == "R" else 57600, 300)
     for code, x in code_x.items():
         wire("m3", x, low, x, high, 300)
-        CODE_LINES[(side, code)] = (x, low, high)
     for offset, net in ((2500, "vss"), (1500, "vdd")):
         x = x0 + (offset if side == "L" else COLUMN - offset)
-        wire("m4", x, cell_y(rows[0]) - 300, x, cell_y(rows[-1]) + 3020, 600)
-        SUPPLY_LINES.append((net, x, cell_y(rows[0]) - 300, cell_y(rows[-1]) + 3020))
+        wire("m4", x, SUPPLY_LOW, x, high + 300 if side == "R" else TOP_Y, 600)
+    return outputs
 
 
-def draw_drivers(drivers):
-    """drivers: schematic instances whose output is a plate net."""
-    by_plate = {}
-    for name, (nets, model, _) in drivers.items():
-        by_plate[nets[-1]] = (model[len(SC):].lower(), nets[1])
-    plates = slices()
-    left, right = {}, {}
-    for (row, half), net in plates.items():
-        (left if half == "L" else right)[row] = (by_plate[net][0], net, by_plate[net][1])
-    left[8] = (by_plate["p3"][0], "p3", by_plate["p3"][1])
-    right[8] = (by_plate["p2"][0], "p2", by_plate["p2"][1])
-    left[-1] = (by_plate["p1"][0], "p1", by_plate["p1"][1])
-    right[-1] = (by_plate["p0"][0], "p0", by_plate["p0"][1])
-    driver_column("L", left)
-    driver_column("R", right)
+def draw_drivers():
+    slices = slice_nets()
+    left = {row: ("and2_4", net, "code" + net[1]) for (row, half), net in slices.items() if half == "L"}
+    right = {row: ("and2_4", net, "code" + net[1]) for (row, half), net in slices.items() if half == "R"}
+    left.update({-1: ("and2_1", "p1", "code1"), 7: ("and2_4", "p4a", "code4"), 8: ("and2_4", "p3", "code3")})
+    right.update({-1: ("and2_1", "p0", "code0"), 7: ("and2_4", "p4b", "code4"), 8: ("and2_2", "p2", "code2")})
+    outputs = driver_column("L", left)
+    outputs.update(driver_column("R", right))
 
     # dummy ring to vss, through a dummy's met4 on each side
-    for net, x, _, _ in SUPPLY_LINES:
-        if net == "vss":
-            column = -1 if x < ARRAY_X else 16
-            wire("m4", x, cap_y(12) + 750, cap_x(column) + 750, cap_y(12) + 750, 600)
+    for x, column in ((LEFT_X + 2500, -1), (RIGHT_X + COLUMN - 2500, 16)):
+        wire("m4", x, cap_y(12) + 750, cap_x(column) + 750, cap_y(12) + 750, 600)
 
-    # slice feeds
-    for net, (row, half, gap) in FEEDS.items():
-        xx, xy = OUTPUTS[net]
+    # slice feeds into the gap beside a plate's first or last unit
+    feeds = dict(slices)
+    feeds[(7, "L")], feeds[(7, "R")] = "p4a", "p4b"
+    for (row, half), net in feeds.items():
+        xx, xy = outputs[net]
+        gap = cap_x(0) + UNIT + 910 if half == "L" else cap_x(15) - 910
         wire("m2", xx, xy, gap, xy, 200)
         via(gap, xy, "m2", "m3")
 
-    # row 8 tracks out to the drivers
-    track = lambda net: cell_y(8) + TRACK[net]
-    xx, xy = OUTPUTS["p3"]
-    rect("m2", xx - 160, track("p3") - 100, xx + 160, xy)
-    wire("m2", xx, track("p3"), cap_x(0) - 300, track("p3"), 200)
-    xx, xy = OUTPUTS["p2"]
-    rect("m2", xx - 160, xy, xx + 160, track("p2") + 100)
-    wire("m2", xx, track("p2"), cap_x(15) + UNIT, track("p2"), 200)
-    for net, side in (("p1", -1), ("p0", 1)):
-        xx, xy = OUTPUTS[net]
-        line_x = LEFT_X + COLUMN + 500 if side < 0 else RIGHT_X - 500
+    # centre-row tracks out to the drivers
+    xx, xy = outputs["p3"]
+    rect("m2", xx - 160, TRACK8["p3"] - 100, xx + 160, xy)
+    wire("m2", xx, TRACK8["p3"], cap_x(11) - 910, TRACK8["p3"], 200)
+    xx, xy = outputs["p2"]
+    rect("m2", xx - 160, xy, xx + 160, TRACK8["p2"] + 100)
+    wire("m2", xx, TRACK8["p2"], cap_x(6) - 300, TRACK8["p2"], 200)
+    for net, line_x, tracks in (("p1", P1_X, (TRACK7["p1"], TRACK8["p1"])), ("p0", P0_X, (TRACK7["p0"],))):
+        xx, xy = outputs[net]
         wire("m2", xx, xy, line_x, xy, 200)
         via(line_x, xy, "m2", "m3")
-        wire("m3", line_x, xy, line_x, track(net), 300)
-        via(line_x, track(net), "m2", "m3")
-        end = cap_x(0) - 300 if side < 0 else cap_x(15) + UNIT
-        wire("m2", line_x, track(net), end, track(net), 200)
+        wire("m3", line_x, xy, line_x, tracks[-1], 300)
+        for y in tracks:
+            via(line_x, y, "m2", "m3")
+
+    # codes of both columns joined under the array, then the supplies
+    for index, code in enumerate(("code7", "code6", "code5", "code4")):
+        y = -1000 - index * 700
+        for side in "LR":
+            x = CODE_X[side][code]
+            wire("m3", x, y, x, cell_y(-1), 300)
+            track_via(x, y)
+        wire("m2", CODE_X["L"][code], y, CODE_X["R"][code], y, 200)
+    for code in ("code7", "code6", "code5", "code4", "code3", "code1"):
+        label(CODE_X["L"][code], cell_y(15) + 2500, code)
+    for code in ("code2", "code0"):
+        label(CODE_X["R"][code], cell_y(15) + 2500, code)
+    for y, net in ((-4000, "vdd"), (-5000, "vss")):
+        ends = (LEFT_X + 1500, RIGHT_X + COLUMN - 1500) if net == "vdd" else (LEFT_X + 2500, RIGHT_X + COLUMN - 2500)
+        wire("m3", ends[0], y, ends[1], y, 600)
+        for x in ends:
+            via(x, y, "m3", "m4")
+
+    # live of both columns joined over the array, then up to the logic
+    right_live = RIGHT_X + COLUMN - 230
+    wire("m3", right_live, cell_y(15) + 2720, right_live, 57200, 300)
+    for x in (LEFT_X + 230, right_live):
+        via(x, 57200, "m2", "m3")
+    wire("m2", LEFT_X + 230, 57200, right_live, 57200, 200)
+    via(LEFT_X + 230, 57600, "m3", "m4")
 
 
 # ----------------------------------------------------------------------------
-# Schematic
+# Channels
 # ----------------------------------------------------------------------------
-# Device sizes and nets come from the schematic, so the drawing follows it;
-# the placement below names every instance it draws.
+# Every pin drops a met2 line to its net's met3 track, on a level written
+# out below. Nets of the row beneath a channel lie low in it and those of
+# the row above lie high, so that lines from the two rows never overlap.
+# Lines from one channel to the other rise on met4.
 
-def read_schematic(path, name):
-    lines, inside, ports, devices = [], False, [], {}
-    with open(path) as handle:
-        for raw in handle:
-            line = raw.split("$")[0].rstrip()
-            if line.startswith("+") and lines:
-                lines[-1] += " " + line[1:]
-            elif line and not line.startswith("*"):
-                lines.append(line)
-    for line in lines:
-        words = line.split()
-        if words[0].lower() == ".subckt":
-            inside = words[1] == name
-            if inside:
-                ports = words[2:]
-            continue
-        if words[0].lower() == ".ends":
-            inside = False
-            continue
-        if not inside:
-            continue
-        if words[0].lower().startswith("c"):
-            raise SystemExit("%s: %s is an estimated wire load, which the drawn block replaces" % (path, words[0]))
-        nets = [word for word in words[1:] if "=" not in word]
-        params = dict(word.split("=") for word in words[1:] if "=" in word)
-        devices[words[0]] = (nets[:-1], nets[-1], params)
-    if not ports:
-        raise SystemExit("%s has no subcircuit %s" % (path, name))
-    return ports, devices
-
-
-def nm(value):
-    return int(round(float(value) * 1000))
-
-
-# ----------------------------------------------------------------------------
-# Rows and channel
-# ----------------------------------------------------------------------------
-# Transistors sit in two rows about one routing channel: the nfets below,
-# the pfets, capacitors and kit cells above. Every pin drops a met2 line to
-# its net's met3 track in the channel, each on an x of its own; tracks share
-# a height where their spans do not meet.
-
-SPACE = 460        # between any two vertical met2 lines, the kit's pin pitch
 TRACK_PITCH = 700
 
 
-class Row:
-    def __init__(self):
-        self.cursor, self.items = 0, []
-
-
-def free(row, points):
-    """points: (x, net). Lines of one row never share an x; lines from the two
-    rows may, unless both run to the middle band of nets that both rows use."""
-    for x, net in points:
-        for other, other_row, other_net in RESERVED:
-            if abs(x - other) < SPACE and (other_row is row or (net in BOTH and other_net in BOTH)):
-                return False
-    return True
-
-
-def place(row, shape, nets, start=None):
-    """Finds the first x from the row's cursor where every pin line is free."""
-    x = (row.cursor if start is None else start) - shape.left
-    while not free(row, [(x + px, nets[pin]) for pin, (px, _) in shape.pins.items()]):
-        x += 20
-    RESERVED.extend((x + px, row, nets[pin]) for pin, (px, _) in shape.pins.items())
-    row.cursor = x + shape.right
-    row.items.append((x, shape, nets))
-
-
-def draw_row(row, base):
-    for x, shape, nets in row.items:
-        y = base - shape.bottom
-        shape.draw(x, y)
-        for pin, (px, py) in shape.pins.items():
-            PIN_AT.setdefault(nets[pin], []).append((x + px, y + py, shape.layer[pin]))
-    return max(base - shape.bottom + shape.top for _, shape, _ in row.items)
-
-
-class KitBlock:
-    """Kit cells in one abutting run, a tap cell before each and one at the end."""
-
-    def __init__(self, cells):
-        self.pins, self.layer, self.jogs, self.places = {}, {}, [], []
-        chosen, x = [], 0
-        for index, (kind, _) in enumerate(cells):
-            pins = kit_pins(kind)
-            x += 460
-            self.places.append((kind, x))
-            for pin in kit_ports(kind):
-                if pin in ("VGND", "VNB", "VPB", "VPWR"):
-                    continue
-                for px, py in sorted(((point.x, point.y) for point in pins[pin]), key=lambda p: abs(p[1] - 1360)):
-                    if all(abs(px + x - other) >= SPACE for other in chosen):
-                        chosen.append(px + x)
-                        self.pins[(index, pin)] = (px + x, py)
-                        break
-                else:
-                    # a pin under another pin's line leaves sideways on met1
-                    px, py = pins[pin][0].x + x, pins[pin][0].y
-                    for step in range(1, 8):
-                        jog = px + step * 460
-                        if jog < x + width_of(kind) and all(abs(jog - other) >= SPACE for other in chosen):
-                            break
-                    else:
-                        raise SystemExit("no free pin square for %s of %s" % (pin, kind))
-                    chosen.append(jog)
-                    self.pins[(index, pin)] = (jog, py - 300)
-                    self.jogs.append((px, jog, py))
-            x += width_of(kind)
-        self.width = x + 460
-        for rail, y in (("VGND", 0), ("VPWR", 2720)):
-            for spot in range(170, self.width - 160 + 1, 10):
-                if all(abs(spot - other) >= SPACE for other in chosen):
-                    self.pins[rail] = (spot, y)
-                    chosen.append(spot)
-                    break
-            else:
-                raise SystemExit("no free rail place in the kit cells")
-        jogged = {(jog, py - 300) for _, jog, py in self.jogs}
-        for pin, point in self.pins.items():
-            self.layer[pin] = "m1" if pin in ("VGND", "VPWR") or point in jogged else "li"
-        self.bottom, self.top = -240, 2960
-        self.left, self.right = -200, self.width + 200
-
-    def draw(self, x0, y0):
-        for start, end, y in self.jogs:
-            square("mcon", x0 + start, y0 + y, 170)
-            rect("m1", x0 + start - 145, y0 + y - 115, x0 + end + 160, y0 + y + 115)
-            rect("m1", x0 + end - 160, y0 + y - 460, x0 + end + 160, y0 + y + 115)
-        for kind, x in self.places:
-            Std("tap", "tapvpwrvgnd_1", x0 + x - 460, y0)
-            Std(kind, kind, x0 + x, y0)
-        Std("tap", "tapvpwrvgnd_1", x0 + self.width - 460, y0)
-
-
-def kit_block(names, devices):
-    cells, nets = [], {}
-    for index, name in enumerate(names):
-        pins, model, _ = devices[name]
-        kind = model[len(SC):]
-        cells.append((kind, pins))
-        for pin, net in zip(kit_ports(kind), pins):
-            nets[(index, pin)] = net
-            if pin in ("VGND", "VPWR"):
-                if nets.setdefault(pin, net) != net:
-                    raise SystemExit("kit cells in one run need one supply pair")
-    return KitBlock(cells), nets
-
-
-def shape_of(name, device):
-    nets, model, params = device
-    model = model.lower()
-    if "fet" in model:
-        kind = "n" if "nfet" in model else "p"
-        shape = Mos(kind, nm(params["w"]), nm(params["l"]), int(params.get("nf", 1)), lvt="lvt" in model)
-        shape.layer = {pin: "m1" for pin in "gsdb"}
-        return shape, dict(zip("dgsb", nets))
-    if "cap_mim" in model:
-        shape = Cap(nm(params["w"]), nm(params["l"]))
-        shape.layer = {"t": "m3", "b": "m3"}
-        return shape, dict(zip("tb", nets))
-    raise SystemExit("%s: no drawing for %s" % (name, model))
-
-
 def track_via(x, y, upper="m3"):
-    """A via onto a 0.3 um track, its pads no taller than the track needs."""
-    square("via2", x, y, 200)
-    pad("m2", x, y, 280, 370)
-    pad("m3", x, y, 370, 330)
-    if upper == "m4":
+    """A via onto a 0.33 um track, its pads no taller than the track."""
+    if upper == "m3":
+        square("via2", x, y, 200)
+        pad("m2", x, y, 280, 370)
+        pad("m3", x, y, 370, 330)
+    else:
         square("via3", x, y, 200)
         pad("m3", x, y, 380, 320)
         square("m4", x, y, 330)
 
 
-def pack(rows, specials):
-    """Track level of every net. Nets of the lower row alone take the bottom
-    band, nets of both rows the middle, the upper row's own the top; vss lies
-    under the ramp track and a second vss line over it, tied at its ends."""
-    spans, sides = {}, {}
-    for row in rows:
-        for x, shape, nets in row.items:
-            for pin, (px, _) in shape.pins.items():
-                spans.setdefault(nets[pin], []).append(x + px)
-    for net, points in specials.items():
-        spans.setdefault(net, []).extend(x for x, _ in points)
-    spans = {net: (min(xs), max(xs)) for net, xs in spans.items()}
-    ramp_left, ramp_right = spans[RAMP]
-    spans["vss"] = (min(spans["vss"][0], ramp_left - 800), max(spans["vss"][1], ramp_right + 800))
-
-    track, base = {}, 0
-    for band in ("lower", "both", "upper"):
-        levels = []
-        members = [net for net in spans if BAND[net] == band and net not in (RAMP, "vss")]
-        for net in sorted(members, key=lambda net: spans[net][0]):
-            left, right = spans[net]
-            for index, end in enumerate(levels):
-                if end + 1200 < left:
-                    levels[index] = right
-                    track[net] = base + index
-                    break
-            else:
-                levels.append(right)
-                track[net] = base + len(levels) - 1
-        base += len(levels)
-        if band == "both":
-            track["vss"], track[RAMP] = base, base + 1
-            base += 3
-    return track, spans, base
+def run(base, level, pins, cross=(), port=None):
+    """A track at base + level pitches, with a drop from each pin and a via
+    up to met4 at each x in cross. Returns the track's y."""
+    y = base + level * TRACK_PITCH
+    xs = [x for x, _, _ in pins] + list(cross)
+    wire("m3", min(xs), y, max(max(xs), min(xs) + 800), y, 330)
+    for x, pin_y, kind in pins:
+        if kind == "m3":
+            square("via2", x, pin_y, 200)
+            pad("m2", x, pin_y, 370, 280)
+        else:
+            via(x, pin_y, "li" if kind == "kit" else kind, "m2", li=False)
+        wire("m2", x, pin_y, x, y, 200)
+        track_via(x, y)
+    for x in cross:
+        track_via(x, y, "m4")
+    if port:
+        label(min(xs), y, port)
+    return y
 
 
-def route_channel(low, track, spans, specials):
-    for net, level in track.items():
-        y = low + level * TRACK_PITCH
-        left, right = spans[net]
-        wire("m3", left, y, max(right, left + 500), y, 330)
-        for x, py, layer_name in PIN_AT.get(net, []):
-            if layer_name == "m3":
-                square("via2", x, py, 200)
-                pad("m2", x, py, 280, 370)
-            else:
-                via(x, py, layer_name, "m2", li=(layer_name != "li"))
-            wire("m2", x, py, x, y, 200)
-            track_via(x, y)
-        for x, kind in specials.get(net, []):
-            if kind == "m4":
-                square("via3", x, y, 200)
-                pad("m3", x, y, 380, 320)
-            else:
-                square("via2", x, low - 900, 200)
-                pad("m2", x, low - 900, 280, 370)
-                pad("m3", x, low - 900, 370, 330)
-                wire("m2", x, low - 900, x, y, 200)
-                track_via(x, y)
-        TRACK_Y[net] = (y, left, right)
+def rise(x, y1, y2):
+    wire("m4", x, y1, x, y2, 300)
 
-    # second vss line over the ramp track
-    y, left, right = TRACK_Y[RAMP]
+
+def supply(x, y1, y2, rail_y):
+    """A met2 line from a pin or rail at y1 to a met1 rail at y2."""
+    via(x, y1, "m1", "m2")
+    wire("m2", x, y1, x, y2, 200)
+    via(x, y2, "m1", "m2")
+
+
+# ----------------------------------------------------------------------------
+# Ramp and comparator row
+# ----------------------------------------------------------------------------
+# nfets with their diffusion tops in line under the first channel; the
+# comparator pfet xpc and the first inverter xi1 sit between the comparator
+# sinks and the ramp switches, so that cmp and r stay short. The ramp
+# capacitor lies over xpc and the sinks, its bottom plate on vss as a
+# shield; the coupling capacitor lies over the ramp switches on the spine.
+
+R1_TOP, R1_RAIL = 72500, 61605
+C1 = 75000
+XCR = (54000, 61400, 12000)
+XCS = (70000, 66700, 6700)
+
+
+def ramp_row():
+    up = {"face": "up", "rail": R1_RAIL}
+    d = {}
+    d["xnt"] = Mos("xnt", "n", 5000, 1000, diode=True, tied=True).place(4900, R1_TOP, **up)
+    d["xntd"] = Mos("xntd", "n", 500, 150, tied=True).place(8280, R1_TOP, **up)
+    for k, (w, x) in enumerate(((2000, 31090), (3000, 27710), (3000, 24330), (4000, 20950),
+                                (5000, 17570), (6000, 14190), (7000, 10810)), 1):
+        d["xnc%d" % k] = Mos("xnc%d" % k, "n", w, 1000, tied=True).place(x, R1_TOP, **up)
+    d["xnc"] = Mos("xnc", "n", 10000, 1000, tied=True).place(34470, R1_TOP, **up)
+    for k in range(1, 8):
+        d["xcw%d" % k] = Mos("xcw%d" % k, "n", 1000, 150).place(53030 - (k - 1) * 2530, R1_TOP, **up)
+    d["xncd"] = Mos("xncd", "n", 500, 150, tied=True).place(55560, R1_TOP, **up)
+    d["xpc"] = Mos("xpc", "p", 28000, 450, nf=8, tied=True).place(60100, R1_TOP, mirror=True)
+    d["xrp"] = Mos("xrp", "n", 4000, 150, tied=True).place(68110, R1_TOP, **up)
+    d["xrr"] = Mos("xrr", "n", 20000, 150).place(70640, R1_TOP, **up)
+    d["xstr"] = Mos("xstr", "n", 16000, 150, nf=2).place(73610, R1_TOP, **up)
+    d["xstd"] = Mos("xstd", "n", 16000, 150, nf=2).place(76580, R1_TOP, **up)
+    d["xrx"] = Mos("xrx", "n", 4000, 150, tied=True).place(79550, R1_TOP, **up)
+    rect("m1", 2200, R1_RAIL - 145, 81200, R1_RAIL + 145)
+    via(2500, R1_RAIL, "m1", "m4")
+    label(2500, R1_RAIL, "vss")
+
+    # first inverter, turned over so that its pins face the channel; its
+    # rails reach the vss rail on met2 and the pfet's tap on met1
+    d["xi1"] = Std("inv_1", 57790, 73400 - 2720, flip=True)
+    rect("m1", 57340, 73160, 57790, 73640)
+    supply(57490, 73400, R1_RAIL, R1_RAIL)
+    rect("m1", 58900, d["xpc"].tap.bottom, 59190, 70920)
+    rect("m1", 58900, d["xpc"].tap.bottom, d["xpc"].tap.left + 100, d["xpc"].tap.top)
+    rect("nwell", 57600, 70490, 59800, 72095)
+
+    # ramp capacitor: top plate r, bottom plate vss on a tongue to the rail
+    x, y, size = XCR
+    mim(x, y, size, size)
+    rect("m3", 52900, y - 140, x, R1_RAIL + 350)
+    via(53300, R1_RAIL, "m1", "m3")
+    rect("m4", x + size, 72300, 68450, 72900)
+
+    # coupling capacitor: top plate x from the spine, bottom plate r, which
+    # takes the ramp capacitor's top plate on a tongue
+    x, y, size = XCS
+    mim(x, y, size, size)
+    rect("m3", 67950, 72100, x, 73100)
+    square("via3", 68200, 72600, 200)
+    rect("m4", SPINE_X - 300, 59800, 73300, 60400)
+    rect("m4", 72700, 59800, 73300, y + 100)
+
+    # x to the array reset switch
+    xx, xy, _ = d["xrx"].d
+    via(xx, xy, "m1", "m4")
+    rect("m4", x + size - 100, 73000, xx + 250, 73720)
+    return d
+
+
+# ----------------------------------------------------------------------------
+# Logic row
+# ----------------------------------------------------------------------------
+# Kit cells in one abutting run above the first channel: the phase chain,
+# then the output logic, with a tap cell between groups.
+
+KIT_Y = 87000
+KIT_RUN = [("tap", 20390), ("xbra", "buf_2", 20850), ("xbd1", "buf_1", 22690),
+           ("xbd2", "dlygate4sd3_1", 24070), ("xicn", "inv_1", 27750), ("tap", 29130),
+           ("xpdg", "nor3_1", 29590), ("xrst", "o21ai_4", 31430), ("xlive", "and2_4", 37410),
+           ("tap", 40630), ("xgate", "and2_1", 41090), ("tap", 43390), ("xron", "nand2_1", 43850),
+           ("xon", "inv_1", 45230), ("xi2", "inv_1", 46610), ("tap", 47990)]
+
+
+def logic_row():
+    cells = {}
+    for entry in KIT_RUN:
+        if entry[0] == "tap":
+            Std("tapvpwrvgnd_1", entry[1], KIT_Y)
+        else:
+            name, kind, x = entry
+            cells[name] = Std(kind, x, KIT_Y)
+    rect("m1", 2200, KIT_Y - 240, 20390, KIT_Y + 240)
+    rect("m1", 1200, KIT_Y + 2480, 20390, KIT_Y + 2960)
+    rect("m1", 48450, KIT_Y + 2480, 81000, KIT_Y + 2960)
+    via(2500, KIT_Y, "m1", "m4")
+    via(1500, KIT_Y + 2720, "m1", "m4")
+    label(1500, KIT_Y + 2720, "vdd")
+
+    # nor3_1's C and Y share an x, so Y leaves on met1 into the tap before it
+    yx, yy, _ = cells["xpdg"].pin("Y")
+    square("mcon", yx, yy, 170)
+    rect("m1", 29200, yy - 115, yx + 145, yy + 115)
+    rect("m1", 29200, yy - 460, 29520, yy + 115)
+    return cells
+
+
+# ----------------------------------------------------------------------------
+# Bias and slope trim rows
+# ----------------------------------------------------------------------------
+# The slope trim nfets pair each step with its switch, largest step first,
+# under the second channel; the bias pfets above it face down into it. The
+# cascode capacitor lies over the cascode diodes.
+
+R3_TOP, R3_RAIL = 103800, 90905
+C2 = 105600
+R4_FACE, R4_RAIL = 113600, 124495
+XCCS = (63500, 90000, 14000)
+
+
+def bias_rows():
+    up = {"face": "up", "rail": R3_RAIL}
+    down = {"face": "down", "rail": R4_RAIL}
+    d = {}
+    d["xnr"] = Mos("xnr", "n", 20000, 1000, diode=True, tied=True).place(4900, R3_TOP, **up)
+    d["xnrd"] = Mos("xnrd", "n", 500, 150, tied=True).place(9570, R3_TOP, **up)
+    d["xs0"] = Mos("xs0", "n", 20000, 1000, tied=True).place(12100, R3_TOP, **up)
+    steps = {7: (14000, 7000, 16770, 21440), 6: (12000, 6000, 23970, 27350), 5: (10000, 5000, 29880, 33260),
+             4: (8000, 4000, 35790, 39170), 3: (6000, 3000, 41700, 45080), 2: (6000, 3000, 47610, 50990),
+             1: (4000, 2000, 53520, 56900)}
+    for k, (w_step, w_switch, x_step, x_switch) in steps.items():
+        d["xs%d" % k] = Mos("xs%d" % k, "n", w_step, 1000, tied=True).place(x_step, R3_TOP, **up)
+        d["xw%d" % k] = Mos("xw%d" % k, "n", w_switch, 150).place(x_switch, R3_TOP, **up)
+    d["xvc1"] = Mos("xvc1", "n", 40000, 500, nf=2, lvt=True, diode=True).place(59430, R3_TOP, **up)
+    d["xvc2"] = Mos("xvc2", "n", 40000, 500, nf=2, lvt=True, diode=True, tied=True).place(64680, R3_TOP, **up)
+    rect("m1", 2200, R3_RAIL - 145, 78600, R3_RAIL + 145)
+    via(2500, R3_RAIL, "m1", "m4")
+
+    d["xpt"] = Mos("xpt", "p", 3500, 450, diode=True, tied=True).place(4900, R4_FACE, **down)
+    d["xpt2"] = Mos("xpt2", "p", 7000, 450, nf=2, tied=True).place(7730, R4_FACE, **down)
+    d["xpte"] = Mos("xpte", "p", 4000, 150).place(11300, R4_FACE, **down)
+    d["xpd"] = Mos("xpd", "p", 20000, 1000, diode=True, tied=True).place(13830, R4_FACE, **down)
+    d["xpd2"] = Mos("xpd2", "p", 80000, 1000, nf=4, tied=True).place(18500, R4_FACE, **down)
+    d["xpde"] = Mos("xpde", "p", 8000, 150).place(30910, R4_FACE, **down)
+    d["xpcs"] = Mos("xpcs", "p", 40000, 1000, nf=2, tied=True).place(33440, R4_FACE, **down)
+    d["xpce"] = Mos("xpce", "p", 2000, 150).place(40690, R4_FACE, **down)
+    d["xpb"] = Mos("xpb", "p", 140000, 450, nf=40, diode=True, tied=True).place(43220, R4_FACE, **down)
+    rect("nwell", 4520, R4_FACE - 380, 73490, R4_FACE + 10000 + 1480)
+    rect("m1", 1200, R4_RAIL - 145, 73300, R4_RAIL + 145)
+    via(1500, R4_RAIL, "m1", "m4")
+
+    # cascode capacitor: bottom plate to the vss rail, top plate out on the right
+    x, y, size = XCCS
+    mim(x, y, size, size)
+    rect("m3", x + size, y - 140, 78600, R3_RAIL + 400)
+    via(78300, R3_RAIL, "m1", "m3")
+    rect("m4", x + size, 103400, 79550, 104000)
+    square("via3", 79300, 103700, 200)
+    square("m3", 79300, 103700, 500)
+    return d
+
+
+# ----------------------------------------------------------------------------
+# Wiring
+# ----------------------------------------------------------------------------
+# Levels of the first channel, bottom up: 0 cmp and the lower ramp shield,
+# 1 r, 2 the upper shield, 3 to 7 the sink switch nodes and the ramp's own
+# bias nets, 8 nt and the trim lines, then the nets of the logic row.
+
+R_CROSS = {"vb": 60000, "vcas": 61000, "s": 62000, "nt": 20000, "enr_b": 21000}
+
+
+def wiring(a, k, b):
+    th_cross = {n: a["xcw%d" % n].g[0] + 600 for n in range(1, 8)}
+
+    # r, shielded by vss above and below, tied at both ends
+    r_pins = [a["xpc"].g, a["xrp"].d, a["xrr"].d, a["xstr"].d, (68700, 72600, "m3")]
+    run(C1, 1, r_pins)
+    left, right = min(x for x, _, _ in r_pins), max(x for x, _, _ in r_pins)
+    y = C1 + TRACK_PITCH
+    wire("m3", left - 800, y - TRACK_PITCH, 77300, y - TRACK_PITCH, 300)
     wire("m3", left - 800, y + TRACK_PITCH, right + 800, y + TRACK_PITCH, 300)
     for x in (left - 800, right + 800):
         wire("m3", x, y - TRACK_PITCH, x, y + TRACK_PITCH, 300)
+    via(77300, R1_RAIL, "m1", "m2")
+    wire("m2", 77300, R1_RAIL, 77300, C1, 200)
+    track_via(77300, C1)
+
+    # comparator node and sink switch nodes
+    run(C1, 0, [a["xnc"].d] + [a["xcw%d" % n].d for n in range(1, 8)]
+        + [a["xncd"].d, a["xi1"].pin("A"), a["xpc"].d])
+    for n in range(1, 8):
+        run(C1, n, [a["xnc%d" % n].d, a["xcw%d" % n].s])
+
+    # ramp bias nets, crossing to the second channel on met4
+    crossing = {}
+    crossing["vb"] = run(C1, 4, [a["xrr"].s], cross=[R_CROSS["vb"]])
+    crossing["s"] = run(C1, 5, [a["xstr"].s, a["xstd"].s], cross=[R_CROSS["s"]])
+    crossing["vcas"] = run(C1, 6, [a["xstr"].g], cross=[R_CROSS["vcas"]])
+    run(C1, 7, [k["xon"].pin("Y"), a["xstd"].g])
+    crossing["nt"] = run(C1, 8, [a["xnt"].g, a["xntd"].d, a["xnc"].g]
+                         + [a["xnc%d" % n].g for n in range(1, 8)], cross=[R_CROSS["nt"]])
+    for n in range(1, 8):
+        crossing["th%d" % n] = run(C1, 8, [a["xcw%d" % n].g], cross=[th_cross[n]])
+    crossing["enr_b"] = run(C1, 10, [a["xntd"].g, k["xpdg"].pin("C"), a["xncd"].g],
+                            cross=[R_CROSS["enr_b"]], port="enr_b")
+
+    # vdd of xstd and of the comparator pfet, straight up to the logic row's rail
+    supply(a["xstd"].d[0], a["xstd"].d[1], KIT_Y + 2720, None)
+    supply(63000, a["xpc"].tap.center().y, KIT_Y + 2720, None)
+
+    # logic row nets
+    run(C1, 9, [k["xicn"].pin("Y"), k["xpdg"].pin("B")])
+    run(C1, 9, [k["xrst"].pin("Y"), a["xrr"].g, a["xrx"].g])
+    run(C1, 11, [(29360, k["xpdg"].pin("Y")[1] - 300, "m1"), a["xrp"].g])
+    live = run(C1, 12, [k["xlive"].pin("X", DRIVER_PIN_4)], cross=[LEFT_X + 230])
+    rise(LEFT_X + 230, 57600, live)
+    run(C1, 12, [k["xgate"].pin("A"), k["xron"].pin("A"), k["xi2"].pin("Y")])
+    run(C1, 13, [k["xbra"].pin("A"), k["xrst"].pin("A1"), k["xlive"].pin("A", DRIVER_PIN_4)], port="ref")
+    run(C1, 13, [k["xron"].pin("Y"), k["xon"].pin("A")])
+    run(C1, 13, [k["xi2"].pin("A"), a["xi1"].pin("Y")])
+    run(C1, 14, [k["xbra"].pin("X"), k["xbd1"].pin("A"), k["xgate"].pin("B"), k["xron"].pin("B")], port="ref_a")
+    run(C1, 15, [k["xbd1"].pin("X"), k["xbd2"].pin("A"), k["xpdg"].pin("A")])
+    run(C1, 15, [k["xrst"].pin("B1"), k["xlive"].pin("B", DRIVER_PIN_4)], port="enr")
+    run(C1, 15, [k["xgate"].pin("X")], cross=[], port="dly")
+    run(C1, 16, [k["xbd2"].pin("X"), k["xicn"].pin("A"), k["xrst"].pin("A2")])
+
+    # second channel: trim step nodes and vcm low, then s, nr and the trim
+    # lines, the bias pfets' nets high
+    for n in range(1, 8):
+        run(C2, 0, [b["xs%d" % n].d, b["xw%d" % n].s])
+    run(C2, 0, [b["xvc1"].s, b["xvc2"].g])
+    top_y = run(C2, 1, [b["xs0"].d] + [b["xw%d" % n].d for n in range(1, 8)], cross=[R_CROSS["s"]])
+    rise(R_CROSS["s"], crossing["s"], top_y)
+    run(C2, 2, [b["xnr"].g, b["xnrd"].d, b["xs0"].g, b["xpde"].d] + [b["xs%d" % n].g for n in range(1, 8)])
+    th_level = {7: 3, 3: 3, 1: 3, 6: 4, 2: 4, 5: 5, 4: 6}
+    for n, level in th_level.items():
+        top_y = run(C2, level, [b["xw%d" % n].g], cross=[th_cross[n]], port="th%d" % n)
+        rise(th_cross[n], crossing["th%d" % n], top_y)
+    top_y = run(C2, 7, [b["xnrd"].g, b["xpte"].g, b["xpde"].g, b["xpce"].g], cross=[R_CROSS["enr_b"]])
+    rise(R_CROSS["enr_b"], crossing["enr_b"], top_y)
+    top_y = run(C2, 8, [b["xpte"].d], cross=[R_CROSS["nt"]])
+    rise(R_CROSS["nt"], crossing["nt"], top_y)
+    top_y = run(C2, 8, [b["xpce"].d, b["xvc1"].g, (79300, 103700, "m3")], cross=[R_CROSS["vcas"]])
+    rise(R_CROSS["vcas"], crossing["vcas"], top_y)
+    run(C2, 9, [b["xpt"].g, b["xpt2"].g], port="ib_thr")
+    run(C2, 9, [b["xpt2"].d, b["xpte"].s])
+    run(C2, 9, [b["xpd2"].d, b["xpde"].s])
+    top_y = run(C2, 9, [b["xpb"].g], cross=[R_CROSS["vb"]])
+    rise(R_CROSS["vb"], crossing["vb"], top_y)
+    run(C2, 10, [b["xpd"].g, b["xpd2"].g, b["xpcs"].g], port="ib_dtc")
+    run(C2, 10, [b["xpcs"].d, b["xpce"].s])
 
 
 # ----------------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------------
 
-FEEDS, OUTPUTS = {}, {}
-SPINE_X = None
-DAC_CELLS = {"gs_dtc_c1": 1, "gs_dtc_c2": 2, "gs_dtc_c4": 4, "gs_dtc_c8": 8}
-DAC_NETS = {"p0": 1, "p1": 2, "p2": 4, "p3": 8}
-DAC_NETS.update({"p4" + letter: 8 for letter in "ab"})
-DAC_NETS.update({"p5" + letter: 8 for letter in "abcd"})
-DAC_NETS.update({"p6" + letter: 8 for letter in "abcdefgh"})
-DAC_NETS.update({"p7" + letter: 8 for letter in "abcdefghijklmnop"})
-CODE_LINES, LIVE_LINES, SUPPLY_LINES = {}, [], []
-RESERVED, PIN_AT, TRACK_Y, BAND, BOTH = [], {}, {}, {}, set()
-RAMP = "r"
-LEFT_X = 0
-ARRAY_X = LEFT_X + 8900
-ARRAY_Y = 4000
-RIGHT_X = ARRAY_X + 16 * PITCH + 4000
-
-
-LOWER = ["xrp", "xrr", "xstr", "xstd", "xrx", "xnr", "xnrd", "xs0", "xs1", "xs2", "xs3", "xs4", "xs5",
-         "xs6", "xs7", "xw1", "xw2", "xw3", "xw4", "xw5", "xw6", "xw7", "xvc1", "xvc2", "xnt", "xntd",
-         "xnc", "xnc1", "xnc2", "xnc3", "xnc4", "xnc5", "xnc6", "xnc7", "xcw1", "xcw2", "xcw3", "xcw4",
-         "xcw5", "xcw6", "xcw7", "xncd"]
-UPPER = ["xcr", "xcs", "xpc", "xpb", "xpt", "xpt2", "xpte", "xpd", "xpd2", "xpde", "xpcs", "xpce", "xccs",
-         "xrst", "xlive", "xbra", "xbd1", "xbd2", "xicn", "xpdg", "xon", "xi1", "xi2", "xron", "xgate"]
-
-
 def main():
-    ports, devices = read_schematic(os.path.join(ROOT, "spice", "gs_dtc_core.spice"), "gs_dtc_core")
-    drivers = {name: device for name, device in devices.items()
-               if device[0][-1] in DAC_NETS and device[1] not in DAC_CELLS}
-    array = {device[0][1]: DAC_CELLS[device[1]] for device in devices.values() if device[1] in DAC_CELLS}
-    if array != DAC_NETS or {device[0][0] for device in devices.values() if device[1] in DAC_CELLS} != {"x"}:
-        raise SystemExit("the schematic's capacitor array differs from the drawn one")
-    rest = {name: device for name, device in devices.items()
-            if name not in drivers and device[1].lower() not in DAC_CELLS}
-    missing = set(rest) - set(LOWER) - set(UPPER)
-    if missing:
-        raise SystemExit("no place for " + ", ".join(sorted(missing)))
-    for name in LOWER + UPPER:
-        if name not in rest:
-            raise SystemExit("%s is placed but not in the schematic" % name)
-
     draw_array()
-    draw_drivers(drivers)
-
-    # lines entering the channel from below
-    specials = {}
-    live = drivers["xd0"][0][0]
-    for x, _, _ in LIVE_LINES:
-        specials.setdefault(live, []).append((x, "m2"))
-    for (side, code), (x, _, _) in CODE_LINES.items():
-        specials.setdefault(code, []).append((x, "m2"))
-    for net, x, _, _ in SUPPLY_LINES:
-        specials.setdefault(net, []).append((x, "m4"))
-    specials.setdefault("x", []).append((SPINE_X, "m4"))
-
-    lower, upper = Row(), Row()
-    lower.cursor = upper.cursor = LEFT_X - 6000
-
-    # which rows use each net; lines from below count with the lower row
-    used = {}
-    for names, side in ((LOWER, "lower"), (UPPER, "upper")):
-        for name in names:
-            for net in rest[name][0]:
-                used.setdefault(net, set()).add(side)
-    for net in specials:
-        used.setdefault(net, set()).add("lower")
-    for net, sides in used.items():
-        BAND[net] = "both" if len(sides) == 2 else sides.pop()
-        if BAND[net] == "both":
-            BOTH.add(net)
-    BAND[RAMP], BAND["vss"] = "both", "both"
-    BOTH.update((RAMP, "vss"))
-    RESERVED.extend((x, lower, net) for net, points in specials.items() for x, kind in points if kind == "m2")
-    for name in LOWER:
-        shape, nets = shape_of(name, rest[name])
-        place(lower, shape, nets)
-    for name in UPPER:
-        if not rest[name][1].startswith(SC):
-            shape, nets = shape_of(name, rest[name])
-            place(upper, shape, nets)
-    shape, nets = kit_block([name for name in UPPER if rest[name][1].startswith(SC)], rest)
-    place(upper, shape, nets)
-    track, spans, levels = pack([lower, upper], specials)
-
-    row_base = cap_y(16) + UNIT + 140 + 1500
-    low = draw_row(lower, row_base) + 1500
-    high = low + (levels - 1) * TRACK_PITCH
-    draw_row(upper, high + 1500)
-
-    # one nwell over the pfet run, whose own wells would stand closer than 1.27 um
-    pfets = [(x, shape) for x, shape, _ in upper.items if isinstance(shape, Mos) and shape.kind == "p"]
-    if pfets:
-        y0 = high + 1500 - pfets[0][1].bottom
-        finger = max(shape.finger for _, shape in pfets)
-        rect("nwell", pfets[0][0] - 380, y0 - 1480, pfets[-1][0] + pfets[-1][1].width + 380, y0 + finger + 380)
-    route_channel(low, track, spans, specials)
-
-    # lines from below up to the channel
-    for x, _, top_y in LIVE_LINES + [value for value in CODE_LINES.values()]:
-        wire("m3", x, top_y, x, low - 900, 300)
-    for net, x, _, top_y in SUPPLY_LINES:
-        wire("m4", x, top_y, x, TRACK_Y[net][0], 600)
-    wire("m4", SPINE_X, cap_y(16) + UNIT + 1500, SPINE_X, TRACK_Y["x"][0], 600)
-
-    # ports
-    for port in ports:
-        y, left, right = TRACK_Y[port]
-        label("m3", left, y, port, (left - 150, y - 150, left + 150, y + 150))
+    draw_drivers()
+    ramp = ramp_row()
+    logic = logic_row()
+    bias = bias_rows()
+    wiring(ramp, logic, bias)
 
     os.makedirs(os.path.dirname(GDS_OUT), exist_ok=True)
     layout.write(GDS_OUT)
@@ -909,7 +856,7 @@ def picture():
     view.max_hier()
     view.zoom_fit()
     os.makedirs(os.path.dirname(PNG_OUT), exist_ok=True)
-    view.save_image(PNG_OUT, 1000, 560)
+    view.save_image(PNG_OUT, 800, 1000)
 
 
 if __name__ == "__main__":
