@@ -52,8 +52,8 @@ DRIVERS = "gs_core drivers"
 BLOCKS  = ("gs_bias", "gs_dtc_ctl", "gs_pfd", "gs_bbpd", "gs_cp", "gs_lpf",
            "gs_ring", "gs_mmd", "gs_mmdload", "gs_buf")
 
-# figure gs_dtc_core.area_um2 of the DTC core's sign-off run, 245.6 x 114.7 um
-DRAWN = {"gs_dtc_core": 28162.0}
+# figure gs_dtc_core.area_um2 of the DTC core's sign-off run, 86.0 x 130.5 um
+DRAWN = {"gs_dtc_core": 11224.0}
 
 
 # ----------------------------------------------------------------------------

@@ -115,9 +115,12 @@ the following table.
        units whose plates swing rail to rail, comparator tripping at a
        matched pfet_01v8 Vgs, slope-trim current sinks. A larger code gives
        a longer delay. Drawn: the DAC units in a 16 by 16 common-centroid
-       array inside a ring of dummies tied to vss, the plate drivers in a
-       column of kit cells on each side, and the ramp track between two vss
-       lines.
+       array inside a ring of dummies tied to vss, bit 4 split over the two
+       centre rows, and the plate drivers in a column of kit cells on each
+       side. Above it a row holds the comparator sinks and switches, the
+       comparator pfet and the ramp switches, with the ramp and coupling
+       capacitors over them and the ramp track between two vss lines, then
+       the phase logic, and the slope trim and bias rows.
    * - gs_dtc_ctl
      - Mode and slope-trim decoding and the bypass mux with refd's output
        gate.
@@ -613,7 +616,7 @@ first.
 6.2 Area
 --------
 
-The DTC core's area is that of its drawn layout, 245.6 by 114.7 um
+The DTC core's area is that of its drawn layout, 86.0 by 130.5 um
 (gs_dtc_core.area_um2 of the DTC core's sign-off run, with 369 devices in
 its LVS). Every other block is an estimate by ``make area`` from the
 schematic netlists and the kit's LEF: a MOSFET counts w x (l + 0.58) um2, a
@@ -642,7 +645,7 @@ with devices and device area per copy and the area for all copies.
      - 1
      - 369
      - 
-     - 28162
+     - 11224
    * - gs_bias
      - 1
      - 38
@@ -702,9 +705,9 @@ with devices and device area per copy and the area for all copies.
      -
      -
      -
-     - 241101
+     - 224163
 
-The loop filter's 165 pF of C1 takes 42 % of the total. Its MIM plates lie
+The loop filter's 165 pF of C1 takes 45 % of the total. Its MIM plates lie
 on metal 3 and 4 and could sit over other circuits, so the total is an upper
 bound.
 

@@ -1463,3 +1463,15 @@ otherwise, the runs were schematic benches at the typical corner.
 9.7 Kit pins on one column
    nor3_1's C and Y pins share an x, so one of them leaves on a short met1
    jog.
+
+9.8 Untapped well at the end of the logic row
+   When the first inverter moved down beside the comparator pfet, the tap
+   cell that had closed the logic row was left 1.4 um beyond the last cell,
+   so LVS found a well on no net and DRC an nwell gap under 1.27 um (first
+   DRC and LVS run of the hand-placed core). The tap now abuts the last
+   cell.
+
+9.9 Kit row implant against the trim row's taps
+   The bias and trim row's body taps stood 0.27 um above the kit cells'
+   psdm, under the 0.38 um of psdm.1, in the same run. The trim row was
+   raised by 0.4 um.

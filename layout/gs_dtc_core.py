@@ -193,12 +193,10 @@ class Mos:
         else:
             trans = db.Trans(db.Trans.M0, db.Vector(x0, level + self.finger))
         top.insert(db.CellInstArray(self.cell.cell_index(), trans))
-        self.trans = trans
         for name, (x, y) in self.local.items():
             point = trans * db.Point(x, y)
             setattr(self, name, (point.x, point.y, "m1"))
-        tap = trans * db.Box(-145, -1040, self.width + 145, -750)
-        self.tap = tap
+        self.tap = tap = trans * db.Box(-145, -1040, self.width + 145, -750)
         if rail is not None:
             rect("m1", tap.left, rail, tap.right, tap.bottom if face == "up" else tap.top)
         return self
@@ -252,15 +250,8 @@ class Std:
             cell = layout.create_cell(SC + kind)
             cell.copy_tree(kit.cell(SC + kind))
             kit_cells[kind] = cell
-        width = width_of(kind)
-        if flip and mirror:
-            trans = db.Trans(db.Trans.R180, db.Vector(x + width, y + 2720))
-        elif flip:
-            trans = db.Trans(db.Trans.M0, db.Vector(x, y + 2720))
-        elif mirror:
-            trans = db.Trans(db.Trans.M90, db.Vector(x + width, y))
-        else:
-            trans = db.Trans(db.Vector(x, y))
+        turn = {(0, 0): db.Trans.R0, (1, 0): db.Trans.M0, (0, 1): db.Trans.M90, (1, 1): db.Trans.R180}
+        trans = db.Trans(turn[(flip, mirror)], db.Vector(x + width_of(kind) * mirror, y + 2720 * flip))
         top.insert(db.CellInstArray(kit_cells[kind].cell_index(), trans))
         self.kind, self.trans = kind, trans
 
@@ -462,8 +453,8 @@ def driver_column(side, cells):
 
 def draw_drivers():
     slices = slice_nets()
-    left = {row: ("and2_4", net, "code" + net[1]) for (row, half), net in slices.items() if half == "L"}
-    right = {row: ("and2_4", net, "code" + net[1]) for (row, half), net in slices.items() if half == "R"}
+    left, right = [{row: ("and2_4", net, "code" + net[1]) for (row, half), net in slices.items() if half == side}
+                   for side in "LR"]
     left.update({-1: ("and2_1", "p1", "code1"), 7: ("and2_4", "p4a", "code4"), 8: ("and2_4", "p3", "code3")})
     right.update({-1: ("and2_1", "p0", "code0"), 7: ("and2_4", "p4b", "code4"), 8: ("and2_2", "p2", "code2")})
     outputs = driver_column("L", left)
@@ -505,10 +496,9 @@ def draw_drivers():
             wire("m3", x, y, x, cell_y(-1), 300)
             track_via(x, y)
         wire("m2", CODE_X["L"][code], y, CODE_X["R"][code], y, 200)
-    for code in ("code7", "code6", "code5", "code4", "code3", "code1"):
-        label(CODE_X["L"][code], cell_y(15) + 2500, code)
-    for code in ("code2", "code0"):
-        label(CODE_X["R"][code], cell_y(15) + 2500, code)
+    for side, codes in (("L", "765431"), ("R", "20")):
+        for code in codes:
+            label(CODE_X[side]["code" + code], cell_y(15) + 2500, "code" + code)
     for y, net in ((-4000, "vdd"), (-5000, "vss")):
         ends = (LEFT_X + 1500, RIGHT_X + COLUMN - 1500) if net == "vdd" else (LEFT_X + 2500, RIGHT_X + COLUMN - 2500)
         wire("m3", ends[0], y, ends[1], y, 600)
@@ -572,7 +562,7 @@ def rise(x, y1, y2):
     wire("m4", x, y1, x, y2, 300)
 
 
-def supply(x, y1, y2, rail_y):
+def supply(x, y1, y2):
     """A met2 line from a pin or rail at y1 to a met1 rail at y2."""
     via(x, y1, "m1", "m2")
     wire("m2", x, y1, x, y2, 200)
@@ -620,7 +610,7 @@ def ramp_row():
     # rails reach the vss rail on met2 and the pfet's tap on met1
     d["xi1"] = Std("inv_1", 57790, 73400 - 2720, flip=True)
     rect("m1", 57340, 73160, 57790, 73640)
-    supply(57490, 73400, R1_RAIL, R1_RAIL)
+    supply(57490, 73400, R1_RAIL)
     rect("m1", 58900, d["xpc"].tap.bottom, 59190, 70920)
     rect("m1", 58900, d["xpc"].tap.bottom, d["xpc"].tap.left + 100, d["xpc"].tap.top)
     rect("nwell", 57600, 70490, 59800, 72095)
@@ -786,8 +776,8 @@ def wiring(a, k, b):
                             cross=[R_CROSS["enr_b"]], port="enr_b")
 
     # vdd of xstd and of the comparator pfet, straight up to the logic row's rail
-    supply(a["xstd"].d[0], a["xstd"].d[1], KIT_Y + 2720, None)
-    supply(63000, a["xpc"].tap.center().y, KIT_Y + 2720, None)
+    supply(a["xstd"].d[0], a["xstd"].d[1], KIT_Y + 2720)
+    supply(63000, a["xpc"].tap.center().y, KIT_Y + 2720)
 
     # logic row nets
     run(C1, 9, [k["xicn"].pin("Y"), k["xpdg"].pin("B")])
@@ -802,7 +792,7 @@ def wiring(a, k, b):
     run(C1, 14, [k["xbra"].pin("X"), k["xbd1"].pin("A"), k["xgate"].pin("B"), k["xron"].pin("B")], port="ref_a")
     run(C1, 15, [k["xbd1"].pin("X"), k["xbd2"].pin("A"), k["xpdg"].pin("A")])
     run(C1, 15, [k["xrst"].pin("B1"), k["xlive"].pin("B", DRIVER_PIN_4)], port="enr")
-    run(C1, 15, [k["xgate"].pin("X")], cross=[], port="dly")
+    run(C1, 15, [k["xgate"].pin("X")], port="dly")
     run(C1, 16, [k["xbd2"].pin("X"), k["xicn"].pin("A"), k["xrst"].pin("A2")])
 
     # second channel: trim step nodes and vcm low, then s, nr and the trim
