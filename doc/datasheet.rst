@@ -711,6 +711,36 @@ The loop filter's 165 pF of C1 takes 45 % of the total. Its MIM plates lie
 on metal 3 and 4 and could sit over other circuits, so the total is an upper
 bound.
 
+The drawn core's wiring capacitance on the nets of the ramp and comparator
+path is given in the following table, read from the extraction of the DTC
+core's sign-off run of c321038, beside that of the layout placed by rows
+that it replaced (the same configuration at f3aafdd). Each figure sums a
+net's capacitance to every other net. Of r's, 20.5 fF is to vss and 9 fF to
+vb and s, the sources of the reset and cascode switches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Net
+     - Placed by rows (fF)
+     - Placed by function (fF)
+   * - r, ramp
+     - 58.7
+     - 40.7
+   * - cmp, comparator output
+     - 88.4
+     - 18.5
+   * - live, plate driver enable
+     - 84.4
+     - 56.7
+   * - x, DAC top plates
+     - 160.3
+     - 152.6
+   * - whole core
+     - 1700
+     - 1100
+
 6.3 Noise
 ---------
 

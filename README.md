@@ -115,27 +115,27 @@ The DTC core's own configuration, `signoff/gs_dtc_core.toml`, judges the
 drawn core alone: zero DRC errors in the kit's KLayout deck and in Magic's
 full rules, an LVS match by Magic and Netgen, capacitance-only extraction,
 and the row dtc_trimmed_range on the DTC bench with the core extracted.
-In the CI run it ended SIGNOFF PASS, with a drawn area of 28162 um2
-(245.6 by 114.7 um) and 1700 fF of wiring capacitance. The schematic
-figures come from `signoff sim signoff/gazestrobe.toml dtc` runs on the
-schematic core with its estimated wire loads, before it was drawn, and the
-extracted ones from the DTC core's configuration in the CI run. The
-extraction adds about 1.2 ns to the code-0 delay and raises the INL at
-trim 0 from 2 to 5 ps to 14 to 16 ps. The wiring of cmp (88 fF) and live
-(84 fF) is the largest on the comparator's path, a suspect not yet tested
-(pending rows dtc_inl and dtc_core_wiring).
+In its run of c321038, on the layout placed by hand by function, it ended
+SIGNOFF PASS, with a drawn area of 11224 um2 (86.0 by 130.5 um) and 1100 fF
+of wiring capacitance. The schematic figures come from `signoff sim
+signoff/gazestrobe.toml dtc` runs on the schematic core with its estimated
+wire loads, before it was drawn, and the extracted ones from the DTC core's
+configuration in that run. The extraction adds 0.5 to 0.6 ns to the code-0
+delay and raises the INL at trim 0 from 2 to 5 ps to 5 to 9 ps, against 14
+to 16 ps with the earlier layout placed by rows. cmp now carries 18.5 fF of
+wiring and r 40.7 fF (pending rows dtc_inl and dtc_core_wiring).
 
 The DTC's figures on the schematic and on the extraction are given in the
 following table, each from the DTC bench.
 
 | Figure | tt schematic | tt extracted | ss_hot schematic | ss_hot extracted | ff_cold schematic | ff_cold extracted |
 |---|---|---|---|---|---|---|
-| Full scale, trim 0 (ns) | 3.864 | 3.863 | 3.880 | 3.900 | 3.573 | 3.561 |
-| Code-0 delay, trim 0 (ns) | 2.460 | 3.676 | 2.764 | 4.063 | 1.895 | 2.948 |
-| INL at codes 64, 128 and 192, trim 0 (ps) | 2.16 | 15.55 | 4.95 | 14.24 | 1.80 | 14.22 |
-| Range at the 400 MHz trim (ns) | 2.632 | 2.587 | 2.654 | 2.624 | 3.015 | 2.982 |
-| Trim chosen for 400 MHz | 2 | 2 | 2 | 2 | 1 | 1 |
-| INL at that trim (ps) | 4.50 | 7.53 | 8.82 | 8.68 | 2.66 | 8.31 |
+| Full scale, trim 0 (ns) | 3.864 | 4.067 | 3.880 | 4.061 | 3.573 | 3.783 |
+| Code-0 delay, trim 0 (ns) | 2.460 | 3.004 | 2.764 | 3.372 | 1.895 | 2.367 |
+| INL at codes 64, 128 and 192, trim 0 (ps) | 2.16 | 5.33 | 4.95 | 8.60 | 1.80 | 6.70 |
+| Range at the 400 MHz trim (ns) | 2.632 | 2.762 | 2.654 | 2.766 | 3.015 | 2.566 |
+| Trim chosen for 400 MHz | 2 | 2 | 2 | 2 | 1 | 2 |
+| INL at that trim (ps) | 4.50 | 8.06 | 8.82 | 15.91 | 2.66 | 7.83 |
 
 A settling run on transistors alone would take over 30 minutes a corner,
 so the specification's two runs serve in its place. Both take their presets
