@@ -716,7 +716,9 @@ path is given in the following table, read from the extraction of the DTC
 core's sign-off run of c321038, beside that of the layout placed by rows
 that it replaced (the same configuration at f3aafdd). Each figure sums a
 net's capacitance to every other net. Of r's, 20.5 fF is to vss and 9 fF to
-vb and s, the sources of the reset and cascode switches.
+vb and s, the sources of the reset and cascode switches. The extraction
+counts part of the ramp capacitor's own plates as wiring: a hand run with
+xcr drawn 6 by 6 um instead of 12 by 12 um read 10.7 fF from r to vss.
 
 .. list-table::
    :header-rows: 1
