@@ -144,7 +144,9 @@ the following table.
    * - gs_ring
      - Four cells of nfet_01v8_lvt (0.3 um) and pfet_01v8 (0.15 um) with
        cross-coupled pairs, tail starved by vctrl beside a floor device,
-       2.2 to 2.4 times tuning per band, bands 6.8 % apart.
+       2.2 to 2.4 times tuning per band, bands 5.7 to 6.9 % apart. The
+       plate of every open band step is tied to its node by a minimum
+       pfet on the step's enable.
    * - gs_mmd
      - Two TSPC 2/3 cells and a kit-cell end counter, K = 2 to 4, ratio =
        4K + 2 ratio1 + ratio0. The ratio is registered 3 ck periods before the
@@ -593,9 +595,8 @@ The last four cycles repeat the last period's codes in reverse order, so
 that each code is also read after another predecessor.
 
 The loop_tran bench runs ten cycles on transistors alone. The ring starts
-from the state that the ring fit keeps after holding it 200 periods in
-band 15 and reading the bands from 15 down, since its open band plates
-settle over microseconds after a start kick (failure note 2.7). A reset
+from the state that the ring fit keeps after holding it 40 periods in
+band 15 and reading the bands from 15 down (failure notes 2.7 and 2.8). A reset
 cycle comes first: the reference starts low, so the DTC rests preset at
 the reset code, its first refd edge meets the divider's first fb edge, and
 the first ratio and code are launched on the following fall. The ten
@@ -903,6 +904,41 @@ the loads on vctrl, so its pole lies 2 % under the bench's (6.60, 4.93 and
 lpf_c2_plates) the bench reads the pole at 2.36 MHz at tt, under the row's
 3.2 MHz.
 
+6.6 Ring band steps
+-------------------
+
+The ring_step bench starts the ring from a supply ramp in band 15 and,
+in a second run, steps it from band 0 to band 8, which opens eight steps
+with their plates at 0 V, with vctrl at vdd/2. Its figures are the spread
+of the frequency from 10 to 120 ns after the start and from 160 ns to
+1.5 us after the step, where the band search counts, each against a limit
+of 0.05 %. They are given in the following table (ring_step runs of
+df8e9d0 and b14d45e, which share the ring and bench, on the schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Corner
+     - Start spread (%)
+     - Step spread (%)
+     - Band 8 (MHz)
+   * - tt
+     - 0
+     - 0.0002
+     - 624.59
+   * - ss_hot
+     - 0.0001
+     - 0.0009
+     - 410.59
+   * - ff_cold
+     - 0.0005
+     - 0.0001
+     - 936.72
+
+Before the open plates were tied to their nodes the step spread read
+0.071 % at tt (failure note 2.8).
+
 7. Known departures
 ===================
 
@@ -930,10 +966,7 @@ about 0.3 % about it, so five of the six step cases on the bowed fits end
 0.32 to 0.84 % off (listed misses of the logic bench).
 
 The ring tunes 2.2 to 2.4 times per band for supply and temperature drift,
-so Kvco/f is about 1.35 /V at the preset level. The ring's open band plates
-float on their off switches and settle over microseconds after a start, so
-the fits and the ten transistor cycles start from a settled ring (failure
-note 2.7). With the band chosen at the preset level, the drift margin is
+so Kvco/f is about 1.35 /V at the preset level. With the band chosen at the preset level, the drift margin is
 negative at tt and ff_cold (drift bench), and the band re-run is not built.
 
 The settling run's per-phase pattern differs from the model's by 4.99 ps

@@ -764,8 +764,10 @@ run. The findings and their coverage are listed in the following table.
      - The ring's open bank plates float, so the ring drifts 0.2 to 0.4 %
        after it starts and after every band change.
      - Minor, model
-     - A defined level on each open plate.
-     - Not covered yet (pending ring_plate_drift).
+     - Each open plate tied to its node by a minimum pfet on the step's
+       enable.
+     - ring_step bench rows ring_band_step_hold and ring_start_hold at
+       tt, ss_hot and ff_cold, 0.0009 % or less (failure note 2.8).
 
 9. Review of the revised gain calibration
 =========================================

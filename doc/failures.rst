@@ -540,6 +540,31 @@ otherwise, the runs were schematic benches at the typical corner.
    the curve runs and the ten cycles start. The ten cycles at ss_hot then
    left 13 ps of 453 ps. A bias on the open plates is not built.
 
+2.8 Ring drifting after a band change
+   The open band steps' plates still floated after note 2.7, so a step
+   opened by a band change started with its plate at 0 V and the ring sped
+   up for microseconds. After a step from band 0 to band 8 at tt the ring
+   rose from 640.91 MHz 160 ns after the step to 641.37 MHz at 1.4 us
+   (0.071 %, ring_step bench on the old ring, read by its post from the
+   run's table), and the fit's start table rose from 989.99 MHz at 2 ns to
+   993.15 MHz at 120 ns (loop_tran run at tt). Each open plate is now tied
+   to its node by a minimum pfet_01v8 on the step's own enable, which
+   shorts the open capacitor, so the plate follows the node and no
+   junction is forward biased. A weak hold to a fixed level was not used,
+   since the plate would swing 0.85 V either side of it and a single
+   device would conduct far more on one side, pushing the plate past a
+   rail. The ring_step bench
+   reads 0.0002, 0.0009 and 0.0001 % from 160 ns to 1.5 us after the step
+   at tt, ss_hot and ff_cold, and 0 to 0.0005 % from 10 to 120 ns after a
+   supply start in band 15 (ring_step runs of df8e9d0 and b14d45e). The fit's start table holds within
+   0.002 % from 2 to 120 ns at tt, so its band-15 hold is cut from 200 to
+   40 periods (ring preset fit 56.0 s to 38.9 s, fits 166 s to 155 s,
+   loop_tran runs at tt). The pfets load each node by about 1.3 fF a step
+   while open, so band 15 is 5.2 to 5.5 % slower and band 0 0.7 to 0.8 %
+   slower (ring bench at vctrl 0.85 V), and the bands step by 6.3 % rather
+   than 6.7 % at tt. Every ring row is still met (range_high 1006.5 MHz at
+   ss_hot, range_low 368.9 MHz at ff_cold).
+
 3. DTC and bias
 ===============
 
