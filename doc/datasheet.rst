@@ -498,7 +498,7 @@ N = 12 and F = 1/4, with the loop-gain target at gs_regs' reset value of
 13, and start gs_ctrl in the calibrated tracking state with them. The
 presets and the runs' figures are given in the following table.
 
-.. list-table:: Presets and figures of the loop runs at N = 12, F = 1/4 (loop bench runs of 39bc127, ten transistor cycles from the clean-clone CI run of CIRUN)
+.. list-table:: Presets and figures of the loop runs at N = 12, F = 1/4 (loop bench runs of 39bc127, ten transistor cycles from the clean-clone CI run of 71f5a33)
    :header-rows: 1
    :widths: 40 20 20 20
 
@@ -990,9 +990,9 @@ where the bow is steepest, and reads the spur cases near the worst within
 0.42 dB of every-code runs of the extracted core (failure note 7.23). The
 worst spur, read at the gain that tracking holds after 192 wraps, is
 -44.45 dBc at tt, -37.70 dBc at ss_hot and -42.19 dBc at ff_cold (model
-bench runs of 39bc127), and SAMPLES dBc in the worst of five mismatch
+bench runs of 39bc127), and -41.66 dBc in the worst of five mismatch
 samples at tt, each through its own cold start (clean-clone CI run of
-CIRUN). The tracked gain sits +0.30, -0.42 and +0.30 % from the
+71f5a33). The tracked gain sits +0.30, -0.42 and +0.30 % from the
 least-squares slope over the codes in use, inside the near-integer rule's
 0.5 %, so the spur at ss_hot is set by the DTC's bow on the extraction
 (design review D4). After a 1.5 % step of the DTC's slope, tracking

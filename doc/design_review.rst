@@ -712,11 +712,11 @@ run. The findings and their coverage are listed in the following table.
        runs the same RTL cold start with the fitted jitter on its own
        plant, and reads each spur case at the gain that tracking holds,
        through its own closed loop.
-     - spur_mismatch from the model bench's samples at tt. Samples 1 and
-       2 read -39.93 and -43.90 dBc, both at N = 15, F = 1/64, their
-       tracked gains 0.584 and 0.326 % above their own slopes, in 21.2 and
-       23.4 min (hand runs of the model bench); samples 3 to 5 were not
-       run by hand. tests/test_bench.py checks that a
+     - spur_mismatch from the model bench's samples at tt, each through its
+       own cold start and tracking: -41.66, -41.68, -42.95, -42.45 and
+       -42.35 dBc, with tracked gains 0.432, 0.557, 0.395, 0.410 and
+       0.465 % above their own slopes, in 9.2 to 11.5 min a sample
+       (clean-clone CI run of 71f5a33). tests/test_bench.py checks that a
        sample asks fit_sample for its spur cases and runs their cold
        starts.
    * - D3
