@@ -753,14 +753,21 @@ run. The findings and their coverage are listed in the following table.
      - Serious, spur margin
      - Runs saving nt, vcas, s, cmp and r at codes 0 to 255 at four
        corners to confirm the cause, then a mend in the circuit.
-     - Not covered yet (pending dtc_inl).
+     - Not covered yet (pending dtc_inl). The drawn core by function
+       (D5) lowered the INL at trim 0 on the extraction to 5.3 to 8.6 ps,
+       but the bow's cause is not yet mended in the circuit.
    * - D5
      - The DTC core's layout script reads the netlist, packs devices in
        rows and routes by channel, and bit 4 of the DAC sits on one row.
      - Serious, rule and parasitics
      - A short script that places by hand by function with fixed wires,
        and a two-dimensional common-centroid DAC.
-     - Not covered yet (pending dtc_core_wiring).
+     - layout/gs_dtc_core.py places the core by hand by function with
+       fixed wires, bit 4 split across the centre rows of a two-dimensional
+       common centroid. The DTC core's configuration passed DRC, LVS,
+       extraction and dtc_trimmed_range (its run of c321038). cmp carries
+       18.5 fF of wiring, but r 40.7 fF against about 15 fF, and the script
+       is 853 lines rather than a few hundred (pending dtc_core_wiring).
    * - D6
      - The ring's open bank plates float, so the ring drifts 0.2 to 0.4 %
        after it starts and after every band change.
