@@ -498,7 +498,7 @@ N = 12 and F = 1/4, with the loop-gain target at gs_regs' reset value of
 13, and start gs_ctrl in the calibrated tracking state with them. The
 presets and the runs' figures are given in the following table.
 
-.. list-table:: Presets and figures of the loop runs at N = 12, F = 1/4 (loop bench runs of 39bc127, ten transistor cycles from the clean-clone CI run of 71f5a33)
+.. list-table:: Presets and figures of the loop runs at N = 12, F = 1/4 (clean-clone CI run of 782193e)
    :header-rows: 1
    :widths: 40 20 20 20
 
@@ -507,61 +507,61 @@ presets and the runs' figures are given in the following table.
      - ss_hot
      - ff_cold
    * - Band
-     - 7
-     - 13
+     - 8
+     - 14
      - 1
    * - vctrl (V)
-     - 0.912
-     - 0.863
-     - 0.921
+     - 0.885
+     - 0.852
+     - 0.929
    * - DTC slope trim
      - 4
      - 4
-     - 3
+     - 4
    * - DTC gain word
-     - 61352
-     - 59636
-     - 54086
+     - 56100
+     - 55640
+     - 60494
    * - Pump code
-     - 14
+     - 12
      - 6
-     - 22
+     - 24
    * - Sampling-flop trim
      - 6
      - 5
-     - 8
+     - 9
    * - Loop-gain target
      - 13
      - 13
      - 13
    * - Start error (ps)
-     - 1016.3
-     - 1046.1
-     - 988.4
+     - 1031.2
+     - 1049.0
+     - 990.6
    * - Settled cycle (model's)
-     - 86 (79)
-     - 92 (80)
-     - 69 (67)
+     - 79 (78)
+     - 94 (85)
+     - 71 (64)
    * - Peak to peak of the four-cycle mean, settled window (ps)
-     - 8.09
-     - 7.00
-     - 10.34
+     - 8.11
+     - 7.55
+     - 8.53
    * - Mean error over that window, model's static error (ps)
-     - 49.95 (37.35)
-     - 68.12 (48.70)
-     - 36.11 (24.60)
+     - 48.42 (37.27)
+     - 68.47 (48.58)
+     - 35.48 (24.36)
    * - pattern_difference_ps
-     - 4.99
-     - 4.35
-     - 2.21
+     - 3.85
+     - 2.62
+     - 2.29
    * - step_error_pct, settling run
-     - 9.55
-     - 8.13
-     - 10.01
+     - 8.72
+     - 6.57
+     - 9.88
    * - step_error_pct, ten transistor cycles
-     - TRAN_TT
-     - TRAN_SS
-     - TRAN_FF
+     - 14.06
+     - 14.43
+     - 9.93
 
 The loop bench's settling run has the oscillator as a d_osc on the ring's
 fitted tuning curve and the divider as an XSPICE state table with the
@@ -697,18 +697,18 @@ with devices and device area per copy and the area for all copies.
      - 11
      - 73
      - 104
-   * - gs_ctrl (flow, routed)
+   * - gs_ctrl (flow, routed, clean-clone CI run of 782193e)
      - 1
-     - 11654 cells
+     - 16387 cells
      - 
-     - 78806
+     - 104834
    * - Total
      -
      -
      -
-     - 224163
+     - 250191
 
-The loop filter's 165 pF of C1 takes 45 % of the total. Its MIM plates lie
+The loop filter's 165 pF of C1 takes 40 % of the total. Its MIM plates lie
 on metal 3 and 4 and could sit over other circuits, so the total is an upper
 bound.
 
@@ -841,17 +841,18 @@ bands above 400 MHz draw about 1.5 times the current of the 400 MHz band.
 gs_ctrl goes through the kit's stock OpenROAD flow (sky130hd) by
 ``flow/run_flow.py``, the flow bench, with one thread and the constraints of
 section 4.5. The flow repairs and times both of its corners in one session.
-The cells are placed at 35 % core utilisation and a density of 0.45, and
-global routing counts half of met1's tracks, since the kit cells' own met1
-and the rails take much of that layer (failure notes 8.5 to 8.7). Setup is
-repaired to a margin of 0.2 ns and hold to 0.1 ns.
+The cells are placed at 30 % core utilisation and a density of 0.45, and
+global routing takes 65 % of met1's tracks out of its capacity, since the
+kit cells' own met1 and the rails take much of that layer (failure notes
+8.5 to 8.10). Setup is repaired to a margin of 0.2 ns and hold to 0.1 ns.
 
-The bench's run of commit 4234b49 (``signoff sim`` of the flow bench at tt),
-on gs_lms before its residue-weighted update, routed with no violations
-and no antenna violations, and its figures on the routed and extracted
-layout are given in the following table. Power is the
-flow's own estimate at 50 MHz from its default switching activity, not from
-a simulation of the logic's operation.
+In the clean-clone CI run of 782193e the flow bench routed with no
+violations and no antenna violations in 29.8 minutes on one thread, and its
+figures on the routed and extracted layout are given in the following
+table. Power is the flow's own estimate at 50 MHz from its default
+switching activity, not from a simulation of the logic's operation, so it
+is an upper figure rather than the logic's running power, which is not
+yet estimated.
 
 .. list-table::
    :header-rows: 1
@@ -861,30 +862,16 @@ a simulation of the logic's operation.
      - ss, 100 C, 1.60 V
      - ff, -40 C, 1.95 V
    * - Setup slack (ns)
-     - 0.870
-     - 1.534
+     - 0.621
+     - 1.864
    * - Hold slack (ns)
-     - 0.487
-     - 0.109
-   * - Power at 50 MHz (mW)
-     - 4.57
-     - 6.62
+     - 0.426
+     - 0.106
+   * - Power at 50 MHz, default activity (mW)
+     - 58.7
+     - 83.4
 
-With the residue-weighted update of gs_lms, which adds a 17 by 16
-multiply, the flow in the clean-clone CI run of da39deb routed with no
-violations in 52.1 minutes but missed setup by 1.245 ns at the slow corner,
-with +0.104 ns of hold slack and 112362 um2 of cells, so the flow rows are
-pending again.
-
-The cells cover 78806 um2 (11654 cells with taps, repair buffers and 6
-antenna diodes) of a 192572 um2 die. The worst setup path at the slow
-corner lies in the fb domain, the lock detector's 8-bit count at 4 ns.
-The worst reference-clock path, gs_lms's gain update into its fine gain
-register, has 0.978 ns of slack at the slow corner (read by hand from the
-same run's routed and extracted layout). The run took 29.3 minutes on one
-core: synthesis 0.9, floorplan and placement 1.2, clock tree 0.3, global
-routing with timing repair 5.1, detailed routing 21.1 (three passes of pin
-access take about 11 of these) and the final report 0.5.
+The cells cover 104834 um2 (16387 cells with taps and repair buffers).
 
 6.5 Loop filter
 ---------------
@@ -989,13 +976,14 @@ the comparator already conducts when the DAC step arrives (failure notes
 where the bow is steepest, and reads the spur cases near the worst within
 0.42 dB of every-code runs of the extracted core (failure note 7.23). The
 worst spur, read at the gain that tracking holds after 192 wraps, is
--44.45 dBc at tt, -37.70 dBc at ss_hot and -42.19 dBc at ff_cold (model
-bench runs of 39bc127), and -41.66 dBc in the worst of five mismatch
-samples at tt, each through its own cold start (clean-clone CI run of
-71f5a33). The tracked gain sits +0.30, -0.42 and +0.30 % from the
-least-squares slope over the codes in use, inside the near-integer rule's
-0.5 %, so the spur at ss_hot is set by the DTC's bow on the extraction
-(design review D4). After a 1.5 % step of the DTC's slope, tracking
+-39.99 dBc at tt, -35.25 dBc at ss_hot and -41.17 dBc at ff_cold, and
+-39.06 dBc in the worst of five mismatch samples at tt, each through its
+own cold start (model bench, clean-clone CI run of 782193e). The tracked
+gain sits +0.13, +0.23 and +0.25 % from the least-squares slope over the
+codes in use, inside the near-integer rule's 0.5 %, so the spur at ss_hot,
+0.25 dB inside the specification's -35 dBc, is set by the DTC's bow on the
+extraction of the core as now drawn, whose INL at the 400 MHz trim reads
+15.9 ps at ss_hot (design review D4). After a 1.5 % step of the DTC's slope, tracking
 returns to the new slope less the cold start's own offset and wanders
 about 0.3 % about it, so five of the six step cases on the bowed fits end
 0.32 to 0.84 % off (listed misses of the logic bench).

@@ -685,11 +685,10 @@ run. The findings and their coverage are listed in the following table.
        start's plant, each wrap with its four reads. The fine run takes
        4096 cycles on the trim it ends on (failure notes 6.11 to 6.19 and
        7.25).
-     - Model bench spur_gain_error_pct: +0.301 % at tt (-44.45 dBc at
-       N = 15, F = 1024/65536), -0.419 % at ss_hot (-37.70 dBc at N = 15,
-       F = 65535/65536) and +0.302 % at ff_cold (-42.19 dBc at N = 15,
-       F = 1024/65536), with lms_settle_us 91.3, 51.3 and 84.0 us (model
-       bench runs of 39bc127, without the samples), so the spur row and the
+     - Model bench spur_gain_error_pct: +0.133 % at tt (-39.99 dBc),
+       +0.231 % at ss_hot (-35.25 dBc) and +0.249 % at ff_cold
+       (-41.17 dBc), with lms_settle_us 39.1, 45.5 and 76.3 us (clean-clone
+       CI run of 782193e), so the spur row and the
        rule's 0.5 % are met at the three corners. The cold start's low bias
        on a bow came from a fine run that ended before it converged
        (failure notes 6.18 and 6.19), and the windowed tracking took one
@@ -713,10 +712,10 @@ run. The findings and their coverage are listed in the following table.
        plant, and reads each spur case at the gain that tracking holds,
        through its own closed loop.
      - spur_mismatch from the model bench's samples at tt, each through its
-       own cold start and tracking: -41.66, -41.68, -42.95, -42.45 and
-       -42.35 dBc, with tracked gains 0.432, 0.557, 0.395, 0.410 and
-       0.465 % above their own slopes, in 9.2 to 11.5 min a sample
-       (clean-clone CI run of 71f5a33). tests/test_bench.py checks that a
+       own cold start and tracking: -40.14, -39.65, -39.06, -40.70 and
+       -40.14 dBc, with tracked gains +0.299, +0.115, +0.251, -0.197 and
+       +0.474 % from their own slopes, in 7.4 to 9.0 min a sample
+       (clean-clone CI run of 782193e). tests/test_bench.py checks that a
        sample asks fit_sample for its spur cases and runs their cold
        starts.
    * - D3
@@ -737,11 +736,12 @@ run. The findings and their coverage are listed in the following table.
        pattern holds, a decaying 100 ps tail does not, an 8 % gain error
        settles and reads 98 ps of pattern, a pattern shifted by one phase
        fails and a constant 15 ps offset passes), tests/test_periodic_dtc.py
-       and tests/test_loop_measure.py. Loop bench runs of 39bc127 held
-       from cycles 86, 92 and 69 at tt, ss_hot and ff_cold (model 79, 80
-       and 67), with pattern_difference_ps 4.99, 4.35 and 2.21 ps and
-       step_error_pct 9.55, 8.13 and 10.01 %, so lock_corners,
-       step_agreement and pattern_agreement are met at the three corners.
+       and tests/test_loop_measure.py. In the clean-clone CI run of 782193e
+       the loop bench held from cycles 79, 94 and 71 at tt, ss_hot and
+       ff_cold (model 78, 85 and 64), with pattern_difference_ps 3.85, 2.62
+       and 2.29 ps and step_error_pct 8.72, 6.57 and 9.88 %, so
+       lock_corners, step_agreement and pattern_agreement are met at the
+       three corners.
        The settling deck runs at 22 ps steps on the fast process, where
        the 33 ps grid made the DTC's delay alternate by about 6.5 ps from
        cycle to cycle (failure notes 1.34 to 1.39).

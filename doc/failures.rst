@@ -704,6 +704,15 @@ otherwise, the runs were schematic benches at the typical corner.
    margin must keep r off the reset switch's follower level (note 3.16) or
    shorten the trim-0 delays.
 
+3.19 Full scale past 5.4 ns after the redraw
+   The DTC core drawn by function lengthened the full scale on the
+   extraction by about 5 % (4.067 against 3.863 ns at trim 0, tt), and the
+   bias bench read 5.430 ns at ss, 1.71 V, -40 C against the
+   specification's 5.4 ns (clean-clone CI run of 782193e). The full scale was
+   centred at 3.88 ns for the layout placed by rows. It is to be centred
+   again on the new extraction, for example by the ramp capacitor, with
+   the bow's mend (pending dtc_full_scale_cold).
+
 4. Detectors and charge pump
 ============================
 
@@ -1450,6 +1459,23 @@ otherwise, the runs were schematic benches at the typical corner.
    access still runs once before global routing, once before detailed routing
    and once for each antenna reroute, about 4.5 min each, so an extra reroute
    adds some 6 min. No constraint, corner, derate or margin was changed.
+
+8.11 CI time
+   The clean-clone CI run of da39deb took 76 minutes for its spec phase on
+   8 cores, and the planted lock-detector fault reran the whole logic bench
+   (about 10 minutes) after it. The fault is now caught by the logic bench's
+   falling_edge_count case alone, run by a command of its own on a clean
+   and a planted copy (about 5 s each). The ring's open bank plates, now tied
+   to their nodes (note 2.8), let the ring fit hold band 15 for 40 periods
+   in place of 200, and the DTC core drawn by function carries 1100 fF of
+   wiring in place of 1700 fF. With these the clean-clone CI run of 782193e
+   took 48.2 minutes and 259 core-minutes of processor time. The loop
+   bench's settling run took 10.0 to 14.0 min a corner against 21.8 to
+   26.5 min (loop bench runs of 39bc127), and the model bench 9.4 to
+   11.5 min a corner and 7.4 to 9.0 min a sample against 13 to 14 and 9.2
+   to 11.5. The flow started 15 minutes into the run and took 29.8 minutes,
+   the last bench to end. The release's 240 core-minutes are not reached.
+
 
 9. Layout
 =========

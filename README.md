@@ -33,7 +33,7 @@ decks through d_cosim and Icarus Verilog, and the whole logic is tested in
 ## Results
 
 The figures below come from one `signoff run` of each configuration in a
-clean clone, the CI run of commit 0b6dcaa. The corners are tt
+clean clone, the CI run of commit 782193e. The corners are tt
 (1.8 V, 27 C), ss_hot (ss, 1.71 V, 125 C, high R and C) and ff_cold (ff,
 1.89 V, -40 C, low R and C). Rows with a temperature sweep give the worst of
 -40, 27 and 125 C. Each row is given as signoff judges it, by its name in
@@ -48,53 +48,53 @@ the worst of five mismatch samples at tt. "pending" marks a row listed in
 `signoff/pending`. The table is written by `doc/results_table.py` from the
 run's `build/signoff/gazestrobe/spec/values.csv`.
 
-The table is from the run of 0b6dcaa, before the near-integer calibration,
-the averaged settling decision, the flow and the accumulator's added cycle.
-In the clean-clone CI run of da39deb the model bench read the worst spur at
--42.64, -37.55 and -41.85 dBc at tt, ss_hot and ff_cold and -39.18 dBc in
-the worst of five mismatch samples, each at the gain that tracking holds,
-with lms_settle_us 91.3, 51.3 and 84.0 us and jitter estimates of 4.39,
-7.33 and 3.86 ps. The ten transistor cycles read step_error_pct 12.70,
-14.71 and 17.21 %. The settling run did not hold within 150 cycles at tt
-and ss_hot, and its model comparison no longer lines up with the RTL's
-codes (failure note 1.38), so lock_typical, lock_corners, step_agreement
-and pattern_agreement are pending. The flow routed with no violations but
-missed setup by 1.245 ns at the slow corner. The spec phase took 76
-minutes, and that run's faults were not read before this was written.
+In that run the model bench read the worst spur at -39.99, -35.25 and
+-41.17 dBc at tt, ss_hot and ff_cold and -39.06 dBc in the worst of five
+mismatch samples, each at the gain that tracking holds. The settling run
+held from cycles 79, 94 and 71, and the ten transistor cycles read
+step_error_pct 14.06, 14.43 and 9.93 %. The flow routed with no violations
+and +0.621 ns of setup slack and +0.106 ns of hold slack. Two rows failed:
+drift_reach, which is pending, and dtc_full_scale_cold, whose 5.430 ns at
+ss_hot (against 5.4 ns) came from the DTC core drawn by function and was
+not on the pending list in that run, so the run ended SIGNOFF FAIL. The row
+is pending now, and CI has not been run again since.
 
 The rows are given in the following table.
 
 | Row | Limit | Unit | tt | ss_hot | ff_cold | Bench | Verdict |
 |---|---|---|---|---|---|---|---|
-| lock_time | at most 20 | us | 14.82 | 14.82 | 14.82 | model | met |
-| bandwidth | 1.5 to 2.5 | MHz | 2.106 | 2.194 | 2.247 | model | met |
-| peaking | at most 2 | dB | 1.373 | 1.155 | 1.777 | model | met |
-| range_low | at most 400 | MHz | 243.4 | 154.7 | 372.2 | ring | met |
-| range_high | at least 800 | MHz | 1457 | 1062 | 1949 | ring | met |
-| band_overlap | at least 8 | % | 113.5 | 121.7 | 104.6 | ring | met |
-| dtc_full_scale | 2.6 to 5.4 | ns | 3.863 | 3.9 | 3.561 | dtc | met |
-| dtc_trimmed_range | at least 2.5 | ns | 2.587 | 2.624 | 2.982 | dtc | met |
-| lms_settling | at most 200 | us | 152.1 | 155.9 | 72.28 | model | met |
-| spur | at most -35 | dBc | -33.18 | -32.61 | -43.55 | model | missed at tt, ss_hot, pending |
-| spur_mismatch | at most -35 | dBc | -45.26 |  |  | model | met |
-| jitter | at most 15 | ps | 4.819 | 7.33 | 3.802 | model | met |
-| jitter_stretch | at most 12 (stretch) | ps | 4.819 | 7.33 | 3.802 | model | met (stretch) |
-| power | at most 22 | mW | 10.1 |  |  | power | met |
+| lock_time | at most 20 | us | 14.83 | 14.82 | 14.82 | model | met |
+| bandwidth | 1.5 to 2.5 | MHz | 2.169 | 2.22 | 2.214 | model | met |
+| peaking | at most 2 | dB | 1.358 | 1.066 | 1.707 | model | met |
+| range_low | at most 400 | MHz | 241.5 | 153.5 | 368.9 | ring | met |
+| range_high | at least 800 | MHz | 1385 | 1006 | 1851 | ring | met |
+| band_overlap | at least 8 | % | 115.1 | 124.9 | 105.3 | ring | met |
+| dtc_full_scale | 2.6 to 5.4 | ns | 4.067 | 4.061 | 3.783 | dtc | met |
+| dtc_trimmed_range | at least 2.5 | ns | 2.762 | 2.766 | 2.566 | dtc | met |
+| lms_settling | at most 200 | us | 39.14 | 45.54 | 76.26 | model | met |
+| spur | at most -35 | dBc | -39.99 | -35.25 | -41.17 | model | met |
+| spur_mismatch | at most -35 | dBc | -39.06 |  |  | model | met |
+| jitter | at most 15 | ps | 4.574 | 6.935 | 3.395 | model | met |
+| jitter_stretch | at most 12 (stretch) | ps | 4.574 | 6.935 | 3.395 | model | met (stretch) |
+| power | at most 22 | mW | 10.29 |  |  | power | met |
 | lock_typical | at least 1 |  | 1 |  |  | loop | met |
-| lock_corners | at least 1 |  | 1 | 0 | 1 | loop | missed at ss_hot, pending |
-| step_agreement | at most 20 | % | 9.45 | 8.1 | 10.37 | loop | met |
-| step_agreement_transistors | at most 20 | % | 16.76 | 14.71 | 15.27 | loop_tran | met |
+| lock_corners | at least 1 |  | 1 | 1 | 1 | loop | met |
+| step_agreement | at most 20 | % | 8.72 | 6.57 | 9.88 | loop | met |
+| step_agreement_transistors | at most 20 | % | 14.06 | 14.43 | 9.93 | loop_tran | met |
+| pattern_agreement | at most 5 | ps | 3.85 | 2.62 | 2.29 | loop | met |
 | logic_bench | at most 0 |  | 0 |  |  | logic | met |
 | logic_reset | at most 0 |  | 0 |  |  | logic | met |
-| flow_violations | at most 0 |  |  |  |  | flow | not measured, pending |
-| flow_setup | at least 0 | ns |  |  |  | flow | not measured, pending |
-| flow_hold | at least 0 | ns |  |  |  | flow | not measured, pending |
-| logic_area | printed (stretch) | um2 |  |  |  | flow | not measured (stretch) |
+| flow_violations | at most 0 |  | 0 |  |  | flow | met |
+| flow_setup | at least 0 | ns | 0.6205 |  |  | flow | met |
+| flow_hold | at least 0 | ns | 0.1061 |  |  | flow | met |
+| logic_area | printed (stretch) | um2 | 1.048e+05 |  |  | flow | met (stretch) |
 | transistor_count | at least 1 |  | 1 | 1 | 1 | loop_tran | met |
 | transistor_correction | at least 1 |  | 1 | 1 | 1 | loop_tran | met |
-| phase_spacing | at most 5 | deg | 0.59 | 0.58 | 0.67 | phases | met |
+| ring_start_hold | at most 0.05 | % | 0 | 0.0001 | 0.0005 | ring_step | met |
+| ring_band_step_hold | at most 0.05 | % | 0.0002 | 0.0009 | 0.0001 | ring_step | met |
+| phase_spacing | at most 5 | deg | 0.69 | 0.68 | 0.73 | phases | met |
 | phase_order | at least 1 |  | 1 | 1 | 1 | phases | met |
-| drift_reach | at least 0 | % | -2.325 | 0.2308 | -3.101 | drift | missed at tt, ff_cold, pending |
+| drift_reach | at least 0 | % | -0.4765 | -0.8093 | -3.948 | drift | missed at tt, ss_hot, ff_cold, pending |
 | divider_count | at most 0 |  | 0 | 0 | 0 | mmd | met |
 | divider_speed | at least 1 |  | 1 | 1 | 1 | mmd | met |
 | skew_trimmed | -5 to 5 (stretch) | ps | -1.522 | 1.849 | 1.599 | skew | met (stretch) |
@@ -103,13 +103,20 @@ The rows are given in the following table.
 | preset_settle | at most 1 | us | 0.7008 | 0.9317 | 0.5291 | preset | met |
 | preset_kick | -2 to 2 | mV | 0.3254 | 0.7055 | 0.1042 | preset | met |
 | preset_leakage | at most 5 | nA | 1.608 | 1.204 | 2.193 | preset | met |
+| lpf_pole_tt | 3.2 to 13.6 | MHz | 6.732 |  |  | lpf | met |
+| lpf_pole_ss_hot | 3 to 11.5 | MHz |  | 5.065 |  | lpf | met |
+| lpf_pole_ff_cold | 5.2 to 12.8 | MHz |  |  | 9.084 | lpf | met |
+| lpf_zero_tt | at most 350 | kHz | 266 |  |  | lpf | met |
+| lpf_zero_ss_hot | at most 320 | kHz |  | 200 |  | lpf | met |
+| lpf_zero_ff_cold | 105 to 375 | kHz |  |  | 357.2 | lpf | met |
+| lpf_fit | at most 2 | % | 0.4562 | 0.805 | 0.3659 | lpf | met |
 | behavioural_lock | at least 1 |  | 1 |  |  | loop_beh | met |
-| dtc_full_scale_cold | 2.6 to 5.4 | ns | 4.33 | 5.161 | 3.561 | bias | met |
-| dtc_full_scale_hot | 2.6 to 5.4 | ns | 3.382 | 3.9 | 2.997 | bias | met |
-| ramp_temperature_law | -0.2 to 0.2 (stretch) |  | -0.4617 | -0.5236 | -0.3223 | bias | missed at tt, ss_hot, ff_cold (stretch) |
-| bias_startup | at most 1 | us | 0.7196 | 0.8953 | 0.5781 | startup | met |
-| bias_zero_start | at most 1 | us | 0.7182 | 0.8983 | 0.5788 | startup | met |
-| bias_ramp_start | at most 2 | us | 1.548 | 1.736 | 1.4 | startup | met |
+| dtc_full_scale_cold | 2.6 to 5.4 | ns | 4.565 | 5.43 | 3.781 | bias | missed at ss_hot, pending |
+| dtc_full_scale_hot | 2.6 to 5.4 | ns | 3.552 | 4.062 | 3.175 | bias | met |
+| ramp_temperature_law | -0.2 to 0.2 (stretch) |  | -0.4687 | -0.5424 | -0.3266 | bias | missed at tt, ss_hot, ff_cold (stretch) |
+| bias_startup | at most 1 | us | 0.719 | 0.8921 | 0.5781 | startup | met |
+| bias_zero_start | at most 1 | us | 0.7192 | 0.8965 | 0.5784 | startup | met |
+| bias_ramp_start | at most 2 | us | 1.548 | 1.736 | 1.401 | startup | met |
 
 The DTC core's own configuration, `signoff/gs_dtc_core.toml`, judges the
 drawn core alone: zero DRC errors in the kit's KLayout deck and in Magic's
@@ -235,38 +242,40 @@ klayout module otherwise.
 
 `.ci/run` installs what it uses, runs `make test`, runs `signoff run` on
 every configuration in `signoff/` side by side, each with its log in
-`build/ci/`, and prints the pending list. The CI run of commit 0b6dcaa, in
-a clean clone with an empty home, passed: `make test` passed its 390 tests,
-`signoff/gazestrobe.toml` ended SIGNOFF OPEN after 63 minutes (every failing
-row pending, both planted faults caught) and `signoff/gs_dtc_core.toml`
-SIGNOFF PASS after 8 minutes. The whole run took 64.5 minutes on 8 cores and
-390 core-minutes, over the 60 minutes allowed (pending ci_time); with the
-DTC table every 16 codes the CI run of 8cc363d took 46 minutes and 291
-core-minutes. The benches' times in the run of 0b6dcaa, one core a run,
-from the first and last file of each run folder, are given in the following
+`build/ci/`, and prints the pending list. The CI run of commit 782193e, in
+a clean clone with an empty home, took 48.2 minutes on 8 cores and
+259 core-minutes of processor time: `make test` passed its 514 tests,
+`signoff/gazestrobe.toml` ended SIGNOFF FAIL after 47 minutes on the
+unpended row dtc_full_scale_cold (every other failing row pending, all
+three planted faults caught) and `signoff/gs_dtc_core.toml` SIGNOFF PASS
+after 5.5 minutes. The benches' times in that run, one core a run, from
+the first and last file of each run folder, are given in the following
 table, which `doc/times_table.py` writes from the run folders.
 
 | Bench | Runs | Core-minutes | Longest run (min) |
 |---|---|---|---|
-| model | 8 | 136 | 25 (tt) |
-| fault lpf_c2_plates | 3 | 67 | 25 (tt) |
-| loop | 3 | 51 | 18 (ss_hot) |
-| loop_tran | 3 | 31 | 12 (ff_cold) |
-| dtc | 3 | 22 | 8 (tt) |
-| ring | 3 | 16 | 6 (ff_cold) |
+| model | 8 | 70 | 11 (ff_cold) |
+| loop | 3 | 50 | 19 (ff_cold) |
+| flow | 1 | 30 | 30 (tt) |
+| loop_tran | 3 | 22 | 8 (ff_cold) |
+| ring_step | 3 | 15 | 7 (ff_cold) |
+| dtc | 3 | 14 | 5 (tt) |
+| ring | 3 | 12 | 5 (ff_cold) |
 | skew | 3 | 10 | 4 (ff_cold) |
-| mmd | 3 | 10 | 4 (ff_cold) |
-| drift | 3 | 5 | 2 (ss_hot) |
-| phases | 3 | 4 | 1 (tt) |
-| power | 1 | 4 | 4 (tt) |
-| logic | 1 | 3 | 3 (tt) |
-| fault lock_sample_rising | 1 | 3 | 3 (tt) |
-| startup | 9 | 2 | 0 (tt_temp_-40) |
+| mmd | 3 | 9 | 3 (ff_cold) |
+| logic | 1 | 8 | 8 (tt) |
+| drift | 3 | 5 | 2 (ff_cold) |
+| fault ring_tap_sides | 3 | 4 | 1 (ff_cold) |
+| phases | 3 | 4 | 1 (ff_cold) |
+| power | 1 | 2 | 2 (tt) |
+| startup | 9 | 2 | 0 (ss_hot_temp_-40) |
 | bias | 3 | 2 | 1 (ff_cold) |
 | preset | 3 | 0 | 0 (ff_cold) |
 | loop_beh | 1 | 0 | 0 (tt) |
-| dtc (gs_dtc_core configuration) | 3 | 24 | 8 (ff_cold) |
-| total | | 390 | |
+| lpf | 3 | 0 | 0 (tt) |
+| fault lpf_c2_plates | 1 | 0 | 0 (tt) |
+| dtc (gs_dtc_core configuration) | 3 | 15 | 5 (ff_cold) |
+| total | | 274 | |
 
 ## Documents
 
