@@ -1526,3 +1526,11 @@ otherwise, the runs were schematic benches at the typical corner.
    The bias and trim row's body taps stood 0.27 um above the kit cells'
    psdm, under the 0.38 um of psdm.1, in the same run. The trim row was
    raised by 0.4 um.
+
+9.10 npc short of the poly contacts
+   Each gate bar's npc reached only 15 nm beyond its outer poly contacts,
+   under the 0.1 um of licon.15, at 104 contacts. Neither DRC deck of the
+   core's configuration reports that rule here, so it passed sign-off. The
+   kit's sky130A.lydrc with its front-end rules on finds it. The npc now
+   reaches 0.1 um beyond every contact, and the npc of xpc and xrp, whose
+   gate pads face each other 0.23 um apart, is drawn as one to keep npc.2.

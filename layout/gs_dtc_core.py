@@ -140,7 +140,8 @@ class Mos:
         cuts = [-600] + [gx + l // 2 for gx in (gates if l >= 170 or nf == 1 else gates[::2])]
         for cx in cuts:
             square("licon", cx, bar_y, 170)
-        rect("npc", cuts[0] - 100, bar_y - 185, cuts[-1] + 100, bar_y + 185)
+        # npc encloses each poly contact by 0.1 um on all sides (licon.15)
+        rect("npc", cuts[0] - 185, bar_y - 185, cuts[-1] + 185, bar_y + 185)
         rect("li", cuts[0] - 165, bar_y - 85, cuts[-1] + 165, bar_y + 85)
         square("mcon", cuts[0], bar_y, 170)
         square("m1", cuts[0], bar_y, 290)
@@ -599,6 +600,10 @@ def ramp_row():
     d["xpc"] = Mos("xpc", "p", 28000, 450, nf=8, tied=True).place(60100, R1_TOP, mirror=True)
     d["xrp"] = Mos("xrp", "n", 4000, 150, tied=True).place(68110, R1_TOP, **up)
     d["xrr"] = Mos("xrr", "n", 20000, 150).place(70640, R1_TOP, **up)
+    # the gate pads of xpc and xrp face each other 0.23 um apart, under the
+    # 0.27 um npc spacing, so their npc is drawn as one (npc.2)
+    (x1, y, _), (x2, _, _) = d["xpc"].g, d["xrp"].g
+    rect("npc", x1 - 185, y - 185, x2 + 185, y + 185)
     d["xstr"] = Mos("xstr", "n", 16000, 150, nf=2).place(73610, R1_TOP, **up)
     d["xstd"] = Mos("xstd", "n", 16000, 150, nf=2).place(76580, R1_TOP, **up)
     d["xrx"] = Mos("xrx", "n", 4000, 150, tied=True).place(79550, R1_TOP, **up)
