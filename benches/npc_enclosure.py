@@ -4,8 +4,6 @@
 # Neither DRC deck that sign-off runs reports the periphery rule licon.15
 # (npc encloses a poly contact by 0.1 um), so it is checked here.
 
-import sys
-
 import klayout.db as db
 
 LICON, POLY, NPC = (66, 44), (66, 20), (95, 20)
@@ -47,14 +45,3 @@ def npc_faults(path):
     places += [polygon.bbox().center() for polygon in bare.each()]
     return sorted((point.x * layout.dbu, point.y * layout.dbu) for point in places)
 
-
-def main(path):
-    faults = npc_faults(path)
-    for x, y in faults[:10]:
-        print("licon.15 npc enclosure under %.2f um at (%.3f, %.3f)" % (ENCLOSURE_UM, x, y))
-    print("%d poly contacts short of npc enclosure" % len(faults))
-    return 1 if faults else 0
-
-
-if __name__ == "__main__":
-    sys.exit(main(sys.argv[1]))

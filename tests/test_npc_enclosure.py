@@ -18,8 +18,8 @@ def contact_gds(path, left, right=185, npc=True, licon=True, tops=1):
     layout = db.Layout()
     layout.dbu = 0.001
     cell = layout.create_cell("top")
-    for name in range(1, tops):
-        layout.create_cell("spare%d" % name)
+    for index in range(1, tops):
+        layout.create_cell("spare%d" % index)
     cell.shapes(layout.layer(66, 20)).insert(db.Box(-300, -165, 300, 165))
     if licon:
         cell.shapes(layout.layer(66, 44)).insert(db.Box(-85, -85, 85, 85))

@@ -122,8 +122,9 @@ The DTC core's own configuration, `signoff/gs_dtc_core.toml`, judges the
 drawn core alone: zero DRC errors in the kit's KLayout deck and in Magic's
 full rules, an LVS match by Magic and Netgen, capacitance-only extraction,
 and the row dtc_trimmed_range on the DTC bench with the core extracted.
-Both DRC decks passed this core with its npc short of the poly contacts
-(the periphery rule licon.15, 0.1 um), so `make test` checks that rule on
+The kit's KLayout deck checks the npc enclosure of poly contacts only
+inside areaid:core, and Magic's rules passed this core with that enclosure
+15 nm short, so `make test` checks the periphery rule licon.15 (0.1 um) on
 the drawn core with `benches/npc_enclosure.py`.
 In its run of c321038, on the layout placed by hand by function, it ended
 SIGNOFF PASS, with a drawn area of 11224 um2 (86.0 by 130.5 um) and 1100 fF
