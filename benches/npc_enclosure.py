@@ -44,4 +44,3 @@ def npc_faults(path):
     places = [pair.bbox().center() for pair in short.each()]
     places += [polygon.bbox().center() for polygon in bare.each()]
     return sorted((point.x * layout.dbu, point.y * layout.dbu) for point in places)
-
